@@ -1,0 +1,47 @@
+# Fabric clock PLL
+CONFIG := signoff/pll.toml
+SIM    := signoff sim $(CONFIG)
+
+.PHONY: all build lock test unit signoff corners crossings wires plots clean
+
+all: build
+
+# Nothing is compiled yet: the blocks are hand-written SPICE read as they are.
+build:
+	@echo "build: sources are SPICE netlists and Python benches, nothing to compile"
+
+# MAIN JOB
+lock:
+	$(SIM) loop --corner tt --out build/sim/loop
+	python3 tools/plot_lock.py build/sim/loop doc/img/lock_tt.png
+
+# TESTS
+test: build unit signoff
+
+unit:
+	python3 -m pytest -q tests
+
+signoff:
+	@mkdir -p build
+	@echo 'Pending items (signoff/pending):'
+	@cat signoff/pending
+	signoff run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# SWEEPS OUTSIDE CI
+corners:
+	for bench in ring divider bias pump pump_dc gate; do \
+	  $(SIM) $$bench --corner tt,ss,ff --out build/sim/corners-$$bench || exit 1; done
+
+crossings:
+	for bench in ring divider bias pump gate; do \
+	  $(SIM) $$bench --corner ss --at temp=-40 --out build/sim/cold-ss-$$bench || exit 1; \
+	  $(SIM) $$bench --corner ff --at vdd=0.665,temp=125 --out build/sim/hot-ff-$$bench || exit 1; \
+	  $(SIM) $$bench --corner ss --at res_scale=0.8,cap_scale=0.8 --out build/sim/passives-ss-$$bench || exit 1; done
+
+wires:
+	for bench in ring divider bias pump gate; do \
+	  $(SIM) $$bench --corner tt,ss,ff --at wire_scale=2 --out build/sim/wires-$$bench || exit 1; done
+
+clean:
+	rm -rf build

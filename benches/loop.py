@@ -1,0 +1,548 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# LOOP SETTING
+F_REF = 250e6
+T_REF = 1 / F_REF
+F_OUT = 4.0e9
+DIVIDE = 16
+PROGRAM = 8
+SWALLOW = 0
+
+# RUNS
+V_TARGET = 0.325
+FIT_POINTS = (0.20, 0.2625, 0.325, 0.3875, 0.45)
+FIT_TIME = 4e-9
+FIT_SETTLE = 1.5e-9
+PHASE_STEP = 100e-12
+OFFSET = 40e-12
+SETTLE_TIME = 500e-9
+LAST_CYCLES = 20
+TRANSISTOR_CYCLES = 10
+SPLIT_MINUTES = 30
+STEP_TRANSISTOR = 1e-12
+STEP_SETTLE = 10e-12
+EDGE = 10e-12
+RAMP = 100e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# ENVIRONMENT
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"environment variable {name} is not set")
+    return value
+
+
+def setup():
+    global HEADER, NETLIST, WORK, VDD, CORNER
+    HEADER = Path(setting("SIGNOFF_HEADER")).resolve()
+    NETLIST = Path(setting("SIGNOFF_NETLIST")).resolve()
+    WORK = Path(setting("SIGNOFF_DIR")).resolve()
+    VDD = float(setting("SIGNOFF_VDD"))
+    CORNER = os.environ.get("SIGNOFF_CORNER", "unknown")
+    for path in (HEADER, NETLIST, ROOT / "spice/pll.sp"):
+        if not path.is_file():
+            raise BenchError(f"missing file {path}")
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n"
+        "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n".replace(
+            "/opt/pdk", os.environ.get("PDK_ROOT", "/opt/pdk")))
+
+
+# DECK PIECES
+
+def head(title, models=False, ramp=False):
+    lines = [title,
+             f'.include "{HEADER}"',
+             f'.include "{NETLIST}"',
+             f'.include "{ROOT / "spice/pll.sp"}"']
+    if models:
+        lines += [f'.include "{ROOT / "benches/models/ring_model.sp"}"',
+                  f'.include "{ROOT / "benches/models/divider_model.sp"}"']
+    lines += [".options method=trap",
+              "",
+              ".subckt ref_buffer vdd vss in out",
+              "Nn1 mid in vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7",
+              "Np1 mid in vdd vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7",
+              "Nn2 out mid vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+              "Np2 out mid vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+              "Cwmid mid vss {0.15f*wire_scale}",
+              "Cwout out vss {0.15f*wire_scale}",
+              ".ends ref_buffer",
+              ""]
+    if ramp:
+        # The dynamic divider nodes have no unique operating point at full supply
+        # and ngspice fails to find one, so these decks power up from zero.
+        lines.append(f"Vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})")
+    else:
+        lines.append("Vdd vdd 0 {vdd}")
+    return lines
+
+
+def level(name, high):
+    # static control inputs through a source resistance
+    return [f"R{name} {'vdd' if high else '0'} {name} 1k"]
+
+
+def switched(name, moment):
+    return [f"V{name} {name}_s 0 pwl(0 0 {moment:.6e} 0 {moment + EDGE:.6e} {{vdd}})",
+            f"R{name} {name}_s {name} 1k"]
+
+
+def controls(band, hold, pump_en, lock, out_en, pump_on=None):
+    lines = []
+    for bit in range(4):
+        lines += level(f"band{bit}", (band >> bit) & 1)
+    for bit in range(4):
+        lines += level(f"p{bit}", (PROGRAM >> bit) & 1)
+    lines += level("s", SWALLOW)
+    lines += level("hold", hold)
+    lines += level("pump_en", pump_en) if pump_on is None else switched("pump_en", pump_on)
+    lines += level("lock", lock)
+    lines += level("out_en", out_en)
+    return lines
+
+
+def reference_pulse(first_edge):
+    width = T_REF / 2 - EDGE
+    start = first_edge - EDGE / 2
+    return [f"Vrefsrc refsrc 0 pulse(0 {{vdd}} {start:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {T_REF:.6e})",
+            "Rrefsrc refsrc refin 200",
+            "Xrefbuf vdd 0 refin ref ref_buffer"]
+
+
+def reference_pwl(edges, delay):
+    # rising edges at the detector input fall at the given times, every edge
+    # goes low again half way to the next one
+    points = [(0.0, 0.0)]
+    follow = np.append(edges[1:], edges[-1] + T_REF)
+    for edge, after in zip(edges, follow):
+        rise = edge - delay - EDGE / 2
+        fall = rise + (after - edge) / 2
+        if rise <= points[-1][0]:
+            raise BenchError(f"reference edge at {edge * 1e12:.1f} ps is too early for the driver")
+        points += [(rise, 0.0), (rise + EDGE, VDD), (fall, VDD), (fall + EDGE, 0.0)]
+    text = " ".join(f"{moment:.6e} {value:.4f}" for moment, value in points)
+    return [f"Vrefsrc refsrc 0 pwl({text})",
+            "Rrefsrc refsrc refin 200",
+            "Xrefbuf vdd 0 refin ref ref_buffer"]
+
+
+def reference_schedule(fb_edges, offset, cycles, delay):
+    # Pair a periodic reference with the feedback of a dry run. Feedback edges
+    # that come before the periodic part (start-up of the dividers) get a
+    # reference edge of their own at zero offset, so the detector starts with
+    # as many reference edges as feedback edges and pairs them correctly.
+    earliest = delay + EDGE + 50e-12
+    regular = np.abs(np.diff(fb_edges) - T_REF) <= 0.02 * T_REF
+    first = None
+    for index in range(len(fb_edges) - 2):
+        if fb_edges[index] - offset >= earliest and np.all(regular[index:]):
+            first = index
+            break
+    if first is None:
+        raise BenchError("the dry run shows no regular feedback to pair a reference with")
+    early = fb_edges[:first]
+    if early.size and early[0] < earliest:
+        raise BenchError(f"feedback edge at {early[0] * 1e12:.1f} ps comes before the reference driver can follow")
+    periodic = fb_edges[first] - offset + T_REF * np.arange(cycles)
+    return early, periodic
+
+
+def loop_top(band, pump_on, vctrl, extra_ic=""):
+    lines = controls(band, hold=0, pump_en=0, lock=1, out_en=1, pump_on=pump_on)
+    lines += ["Xpll vdd 0 ref band0 band1 band2 band3 p0 p1 p2 p3 s hold pump_en lock out_en clkout fb pll",
+              "Cclkout clkout 0 20f",
+              "Cfblogic fb 0 0.5f",
+              f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f} {extra_ic}"]
+    return lines
+
+
+def control(stop, max_step, data, vectors, uic=False):
+    return [".control",
+            "set wr_vecnames",
+            "set wr_singlescale",
+            "set numdgt=15",
+            "save " + " ".join(vectors),
+            f"tran {max_step / 2:.3e} {stop:.6e} 0 {max_step:.3e}" + (" uic" if uic else ""),
+            "rusage all",
+            f"wrdata {data} " + " ".join(vectors),
+            "echo loop_bench_run_end",
+            ".endc",
+            ".end"]
+
+
+# NGSPICE
+
+def simulate(name, lines, stop=None):
+    deck = WORK / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    logfile = WORK / f"{name}.log"
+    started = time.time()
+    with open(logfile, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    wall = time.time() - started
+    text = logfile.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {logfile}")
+    for marker in ("Timestep too small", "timestep too small", "simulation(s) aborted", "run simulation(s) aborted",
+                   "Error:", "ERROR"):
+        if marker in text:
+            raise BenchError(f"{logfile} reports '{marker}'")
+    if "loop_bench_run_end" not in text:
+        raise BenchError(f"{logfile} does not reach the end of the run")
+    found = re.findall(r"Transient analysis time = ([0-9.eE+-]+)", text)
+    cpu = float(found[-1]) if found else math.nan
+    log(f"{name}: wall {wall:.1f} s, transient cpu {cpu:.1f} s")
+    return cpu
+
+
+def waveform(name, stop):
+    data = measure.read_wrdata(WORK / f"{name}.txt")
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name} stopped at {data['time'][-1]:.4e} s, before {stop:.4e} s")
+    return data
+
+
+def rising(data, vector, start=None):
+    edges = measure.crossings(data["time"], data[vector], VDD / 2, "rising", hysteresis=VDD / 5)
+    if start is not None:
+        edges = edges[edges >= start]
+    return edges
+
+
+# FIT OF THE TRANSISTOR RING
+
+def fit_deck(name, band, point):
+    lines = head(f"loop bench ring fit {name}", ramp=True)
+    lines += controls(band, hold=0, pump_en=0, lock=0, out_en=1)
+    lines += ["Xbias vdd 0 ibias_pump ibias_ring vmid bias",
+              "Xring vdd 0 vctrl ibias_ring band0 band1 band2 band3 clkp clkn ring",
+              "Xprescaler vdd 0 clkp clkn mc pclk prescaler",
+              "Xgate vdd 0 clkp clkn out_en clkout gate",
+              "Cclkout clkout 0 20f",
+              "Cpclk pclk 0 1f",
+              "Rmc mc 0 1k",
+              f"Vctrl vctrl 0 {point}"]
+    lines += PUMP_BIAS_LOAD
+    lines += control(FIT_TIME, STEP_TRANSISTOR, f"{name}.txt", ["v(clkp)"])
+    return lines
+
+
+FITTED = {}
+
+
+def ring_frequencies(band, points):
+    result = []
+    for point in points:
+        if (band, point) not in FITTED:
+            name = f"fit_band{band}_{int(round(point * 1e4))}"
+            simulate(name, fit_deck(name, band, point))
+            data = waveform(name, FIT_TIME)
+            FITTED[band, point] = measure.mean_frequency(rising(data, "v(clkp)", FIT_SETTLE))
+        result.append(FITTED[band, point])
+    log(f"band {band}: " + ", ".join(f"{p:.4f} V {f / 1e9:.4f} GHz" for p, f in zip(points, result)))
+    return result
+
+
+def crossing_voltage(points, frequencies, target):
+    points = np.asarray(points)
+    frequencies = np.asarray(frequencies)
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("ring frequency does not rise with vctrl")
+    if target <= frequencies[0]:
+        slope = (frequencies[1] - frequencies[0]) / (points[1] - points[0])
+        return points[0] + (target - frequencies[0]) / slope
+    if target >= frequencies[-1]:
+        slope = (frequencies[-1] - frequencies[-2]) / (points[-1] - points[-2])
+        return points[-1] + (target - frequencies[-1]) / slope
+    return float(np.interp(target, frequencies, points))
+
+
+def fit_ring():
+    # search the band at the target voltage
+    low, high = 0, 15
+    if ring_frequencies(low, [V_TARGET])[0] < F_OUT:
+        high = low
+    elif ring_frequencies(high, [V_TARGET])[0] > F_OUT:
+        low = high
+    else:
+        while high - low > 1:
+            middle = (low + high) // 2
+            if ring_frequencies(middle, [V_TARGET])[0] >= F_OUT:
+                low = middle
+            else:
+                high = middle
+
+    # sweep the likelier neighbour, and the other one too if its estimate comes nearer
+    def crossing(band):
+        return crossing_voltage(FIT_POINTS, ring_frequencies(band, FIT_POINTS), F_OUT)
+
+    def estimate(band, swept):
+        # a ring's gain scales with its frequency
+        centre = ring_frequencies(band, [V_TARGET])[0]
+        slope = np.gradient(np.asarray(ring_frequencies(swept, FIT_POINTS)), np.asarray(FIT_POINTS))
+        gain = float(np.interp(V_TARGET, FIT_POINTS, slope)) * centre / FITTED[swept, V_TARGET]
+        return V_TARGET + (F_OUT - centre) / gain
+
+    candidates = sorted({low, high}, key=lambda code: abs(math.log(FITTED[code, V_TARGET] / F_OUT)))
+    band = candidates[0]
+    voltage = crossing(band)
+    if len(candidates) > 1:
+        other = candidates[1]
+        if abs(estimate(other, band) - V_TARGET) < abs(voltage - V_TARGET):
+            other_voltage = crossing(other)
+            if abs(other_voltage - V_TARGET) < abs(voltage - V_TARGET):
+                band, voltage = other, other_voltage
+
+    # one secant step at the crossing, since the sweep is coarse
+    points = list(FIT_POINTS)
+    frequencies = ring_frequencies(band, points)
+    slope = np.gradient(np.asarray(frequencies), np.asarray(points))
+    gain = float(np.interp(voltage, points, slope))
+    first = round(voltage, 5)
+    if min(abs(first - point) for point in points) < 1e-3:
+        first += 2e-3 if first < V_TARGET else -2e-3
+    frequency = ring_frequencies(band, [first])[0]
+    vlock = first + (F_OUT - frequency) / gain
+    table = sorted(zip(points + [first], frequencies + [frequency]))
+    if np.any(np.diff([f for _, f in table]) <= 0):
+        raise BenchError(f"ring frequency of band {band} does not rise with vctrl")
+    return band, table, vlock, gain
+
+
+# WHOLE TRANSISTOR LOOP
+
+LOOP_VECTORS = ["v(ref)", "v(fb)", "v(xpll.clkp)", "v(xpll.pclk)", "v(xpll.vctrl)", "v(xpll.vc1)",
+                "v(xpll.up)", "v(xpll.dn)"]
+
+
+def loop_deck(name, band, vlock, pump_on, source, stop, max_step):
+    lines = head(f"loop bench {name}", ramp=True)
+    lines += source
+    lines += loop_top(band, pump_on, vlock)
+    # Start from zero with vctrl and vc1 preset. An operating point at zero supply
+    # leaves vctrl wherever the unpowered hold switches put it.
+    lines += control(stop, max_step, f"{name}.txt", LOOP_VECTORS, uic=True)
+    return lines
+
+
+def count_ok(clk_edges, fb_edges):
+    counts = [int(np.count_nonzero((clk_edges >= start) & (clk_edges < stop)))
+              for start, stop in zip(fb_edges[:-1], fb_edges[1:])]
+    if not counts:
+        raise BenchError("no whole feedback period in the transistor run")
+    log("clkp periods per fb period: " + " ".join(str(count) for count in counts))
+    return all(count == DIVIDE for count in counts)
+
+
+def divider_delays(clk_edges, pclk_edges, fb_edges):
+    def lag(later, earlier):
+        index = np.searchsorted(earlier, later) - 1
+        keep = index >= 0
+        return float(np.median(later[keep] - earlier[index[keep]]))
+    return lag(pclk_edges, clk_edges), lag(fb_edges, pclk_edges)
+
+
+# SETTLING RUN (BEHAVIOURAL RING AND DIVIDERS)
+
+SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)", "v(pclk)"]
+
+# loads on the bias outputs of blocks left out of a run
+RING_BIAS_LOAD = ["Rringbias ibias_ring 0 10k"]
+PUMP_BIAS_LOAD = ["Rpumpbias ibias_pump 0 10k"]
+RING_INPUT = 0.6e-15
+
+
+def settle_deck(name, model, pump_en, source, stop, max_step):
+    table = " ".join(f"v{index + 1}={point:.6f} f{index + 1}={frequency:.6e}"
+                     for index, (point, frequency) in enumerate(model["table"]))
+    lines = head(f"loop bench {name}", models=True)
+    lines += source
+    lines += level("hold", 0) + level("pump_en", pump_en) + level("lock", 1)
+    lines += ["Xpfd vdd 0 ref fb up upb dn dnb pfd",
+              "Xpump vdd 0 up upb dn dnb pump_en hold lock pclk ref ibias_pump vmid vctrl vc1 pump",
+              "Xfilter vctrl vc1 0 filter",
+              "Xbias vdd 0 ibias_pump ibias_ring vmid bias",
+              f"Xring vctrl 0 clk ring_model {table} cin={model['cin']:.4e}",
+              f"Xdivider clk 0 pclk fb divider_model pclk_delay={model['pclk_delay']:.4e} "
+              f"fb_delay={model['fb_delay']:.4e} edge={EDGE:.3e}",
+              "Cfblogic fb 0 0.5f"]
+    lines += RING_BIAS_LOAD
+    for net in ("up", "upb", "dn", "dnb", "vctrl", "vc1", "vmid", "ibias_pump", "ibias_ring", "pclk"):
+        lines.append(f"Cw{net} {net} 0 {{0.15f*wire_scale}}")
+    lines.append(f".ic v(vctrl)={model['vlock']:.6f} v(vc1)={model['vlock']:.6f}")
+    lines += control(stop, max_step, f"{name}.txt", SETTLE_VECTORS)
+    return lines
+
+
+# RUNS
+
+DRY_FIRST = 2e-9
+DRY_TIME = 20e-9
+SETTLE_DRY_TIME = 12e-9
+
+
+def dry_run(band, vlock):
+    cpu = simulate("dry", loop_deck("dry", band, vlock, None, reference_pulse(DRY_FIRST), DRY_TIME,
+                                    STEP_TRANSISTOR))
+    if not math.isfinite(cpu) or cpu <= 0:
+        raise BenchError("no transient CPU time in dry.log")
+    data = waveform("dry", DRY_TIME)
+    edges = {"delay": rising(data, "v(ref)")[0] - DRY_FIRST,
+             "fb": rising(data, "v(fb)"),
+             "clk": rising(data, "v(xpll.clkp)"),
+             "pclk": rising(data, "v(xpll.pclk)")}
+    return cpu, edges
+
+
+def settle_run(model):
+    simulate("settle_dry", settle_deck("settle_dry", model, 0, reference_pulse(DRY_FIRST),
+                                       SETTLE_DRY_TIME, STEP_SETTLE))
+    dry = waveform("settle_dry", SETTLE_DRY_TIME)
+    delay = rising(dry, "v(ref)")[0] - DRY_FIRST
+    cycles = int(SETTLE_TIME / T_REF) + 1
+    early, periodic = reference_schedule(rising(dry, "v(fb)"), PHASE_STEP, cycles, delay)
+    source = reference_pwl(np.concatenate((early, periodic)), delay)
+    simulate("settle", settle_deck("settle", model, 1, source, SETTLE_TIME, STEP_SETTLE))
+    data = waveform("settle", SETTLE_TIME)
+    ref_edges = rising(data, "v(ref)")[early.size:]
+    ref_edges = ref_edges[ref_edges < SETTLE_TIME - T_REF / 2]
+    fb_edges = rising(data, "v(fb)")
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    log(f"settle: {early.size} start-up reference edges, first phase error {errors[0] * 1e12:.1f} ps")
+    worst = measure.worst_phase_error(ref_edges, fb_edges, LAST_CYCLES)
+    spur_start = ref_edges[-LAST_CYCLES] - T_REF / 2
+    spur = measure.reference_spur_from_ripple(data["time"], data["v(vctrl)"], F_REF, model["gain"],
+                                              spur_start, LAST_CYCLES)
+    return worst.magnitude * 1e12, spur, errors[0] * 1e12
+
+
+def pump_start(periodic):
+    # the pump is enabled half a reference period ahead of the first paired edge,
+    # after the power-up and the start-up edges
+    return max(periodic[0] - T_REF / 2, 5 * RAMP)
+
+
+def step_run(band, vlock, dry):
+    early, periodic = reference_schedule(dry["fb"], OFFSET, TRANSISTOR_CYCLES + 1, dry["delay"])
+    stop = periodic[-1] + T_REF / 2
+    source = reference_pwl(np.concatenate((early, periodic)), dry["delay"])
+    simulate("step", loop_deck("step", band, vlock, pump_start(periodic), source, stop, STEP_TRANSISTOR))
+    data = waveform("step", stop)
+    ref_edges = rising(data, "v(ref)")[early.size:]
+    fb_edges = rising(data, "v(fb)")
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    log("step phase errors (ps): " + " ".join(f"{error * 1e12:.1f}" for error in errors))
+    correction = (errors[-1] - errors[0]) * 1e12
+    paired = fb_edges[(fb_edges >= ref_edges[0] - T_REF / 2) & (fb_edges <= ref_edges[-1] + T_REF / 2)]
+    counted = count_ok(rising(data, "v(xpll.clkp)"), paired)
+    vc1 = data["v(xpll.vc1)"]
+    log(f"step: vc1 moved {(vc1[-1] - vc1[0]) * 1e3:.3f} mV")
+    if DRY_TIME >= ref_edges[-1] + T_REF / 2:
+        open_loop = measure.phase_errors(ref_edges, dry["fb"])
+        log(f"step: open-loop drift over the same edges {(open_loop[-1] - open_loop[0]) * 1e12:.1f} ps")
+    right_sign = correction * errors[0] < 0
+    return counted, correction, right_sign
+
+
+def full_run(band, vlock, dry):
+    cycles = int(SETTLE_TIME / T_REF) + 1
+    early, periodic = reference_schedule(dry["fb"], PHASE_STEP, cycles, dry["delay"])
+    source = reference_pwl(np.concatenate((early, periodic)), dry["delay"])
+    simulate("full", loop_deck("full", band, vlock, pump_start(periodic), source, SETTLE_TIME,
+                                STEP_TRANSISTOR))
+    data = waveform("full", SETTLE_TIME)
+    ref_edges = rising(data, "v(ref)")[early.size:]
+    ref_edges = ref_edges[ref_edges < SETTLE_TIME - T_REF / 2]
+    worst = measure.worst_phase_error(ref_edges, rising(data, "v(fb)"), LAST_CYCLES)
+    spur = measure.reference_spur_from_edges(rising(data, "v(xpll.clkp)"), F_REF,
+                                             ref_edges[-LAST_CYCLES], LAST_CYCLES - 1)
+    return worst.magnitude * 1e12, spur
+
+
+# FIGURES
+
+def main():
+    setup()
+    figures = []
+
+    def figure(name, value, run):
+        figures.append((name, value, run))
+        print(f"{name} = {value:.6g}", flush=True)
+
+    band, table, vlock, gain = fit_ring()
+    log(f"preset band {band}, vctrl {vlock:.4f} V, gain {gain / 1e9:.3f} GHz/V")
+
+    cpu, dry = dry_run(band, vlock)
+    cpu_per_ns = cpu / (DRY_TIME * 1e9)
+    full_minutes = cpu_per_ns * SETTLE_TIME * 1e9 / 60
+    figure("cpu_s_per_ns", cpu_per_ns, "dry")
+    figure("full_run_min", full_minutes, "dry")
+    split = full_minutes > SPLIT_MINUTES
+
+    if not split:
+        lock_error, spur = full_run(band, vlock, dry)
+        figure("lock_error_ps", lock_error, "full")
+        figure("spur_dbc", spur, "full")
+        write_report(figures, band, vlock, gain, split)
+        return 0
+
+    pclk_delay, fb_delay = divider_delays(dry["clk"], dry["pclk"], dry["fb"])
+    model = {"table": table, "vlock": vlock, "gain": gain, "cin": RING_INPUT,
+             "pclk_delay": max(pclk_delay - EDGE / 2, 1e-13), "fb_delay": max(fb_delay, 1e-13)}
+    settle_error, spur, settle_first = settle_run(model)
+    counted, correction, right_sign = step_run(band, vlock, dry)
+
+    figure("settle_lock_error_ps", settle_error, "settle")
+    figure("tr_count_ok", 1 if counted else 0, "step")
+    figure("tr_correction_ps", correction, "step")
+    figure("spur_dbc", spur, "settle")
+    ok = counted and right_sign
+    if ok:
+        figure("lock_error_ps", settle_error, "settle")
+    write_report(figures, band, vlock, gain, split)
+    if not ok:
+        raise BenchError("the ten transistor cycles do not show the right count and correction")
+    return 0
+
+
+def write_report(figures, band, vlock, gain, split):
+    lines = [f"corner {CORNER}", f"preset band {band}, vctrl {vlock:.4f} V, gain {gain / 1e9:.3f} GHz/V",
+             f"split used: {'yes' if split else 'no'}", ""]
+    lines += [f"{name:24s} {value:12.5g}  {run}" for name, value, run in figures]
+    (WORK / "loop_report.txt").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError) as error:
+        log(f"loop bench failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,75 @@
+power at 4.75 GHz with the loop near lock
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
+.include ../spice/pfd.sp
+.include ../spice/pump.sp
+.include ../spice/filter.sp
+.include ../spice/ring.sp
+.include ../spice/prescaler.sp
+.include ../spice/counters.sp
+.include ../spice/bias.sp
+.include ../spice/gate.sp
+.include ../spice/pll.sp
+.param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
+
+* OPERATING POINT
+* N = 19 (P = 9, S = 1). A ring run at tt with bias, prescaler and gate attached gave 4.740 GHz
+* at vctrl 0.311 V and 4.767 GHz at 0.313 V in band 2, so vctrl and vc1 start at 0.312 V.
+.param ref_period=4n edge=10p
+* The reference edges are placed about 40 ps ahead of the feedback edges seen in the same run,
+* so the detector starts near zero phase error.
+.param ref_delay=0.44n
+
+* SUPPLIES
+* The PLL has its own source so that the reference driver stays out of the figure.
+Vpll vdd_pll 0 pwl(0 0 0.2n {vdd})
+Vdrive vdd 0 pwl(0 0 0.2n {vdd})
+
+* REFERENCE
+Vref_source ref_source 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {ref_period/2-edge} {ref_period})
+Rref_source ref_source ref_in 200
+Npref1 ref_mid ref_in vdd vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Nnref1 ref_mid ref_in 0 0 nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Npref2 ref ref_mid vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Nnref2 ref ref_mid 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+
+* CONTROLS
+* Static levels through 1 kOhm: band 2, P = 9, S = 1, hold low, pump_en, lock and out_en high.
+Rband0 0 band0 1k
+Rband1 vdd band1 1k
+Rband2 0 band2 1k
+Rband3 0 band3 1k
+Rp0 vdd p0 1k
+Rp1 0 p1 1k
+Rp2 0 p2 1k
+Rp3 vdd p3 1k
+Rs vdd s 1k
+Rhold 0 hold 1k
+Rpump_en vdd pump_en 1k
+Rlock vdd lock 1k
+Rout_en vdd out_en 1k
+
+Xpll vdd_pll 0 ref band0 band1 band2 band3 p0 p1 p2 p3 s hold pump_en lock out_en clkout fb pll
+Cclkout clkout 0 20f
+Cfb fb 0 0.5f
+
+* START
+* The run starts from zero with only vctrl, vc1 and one ring stage set, because the
+* operating point of the ring together with the flip-flops does not converge. The
+* unequal stage voltages start the ring, which would otherwise rest at its balanced point.
+.ic v(xpll.vctrl)=0.312 v(xpll.vc1)=0.312 v(xpll.xring.s1p)=0.7 v(xpll.xring.s1n)=0.3
+
+.options method=trap
+.tran 1p 40.5n 0 1p uic
+
+.control
+run
+
+* MEAN POWER OVER THE LAST 8 REFERENCE CYCLES
+linearize v(vdd_pll) i(Vpll) v(xpll.clkp) v(xpll.vctrl)
+let supply_power = -v(vdd_pll) * i(Vpll)
+let window = supply_power[8500, 40500]
+let power_mw = mean(window) * 1e3
+echo "power_mw = $&power_mw"
+.endc
+
+.end

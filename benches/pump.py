@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, charge, crossings, read_wrdata  # noqa: E402
+
+# OPERATING POINT
+VCTRL_LOCK = 0.325  # V, control voltage that holds 4.0 GHz
+T_REF = 4e-9
+T_PCLK = 0.5e-9
+EDGE = 10e-12
+FIRST_EDGE = 1e-9
+ICP = 40e-6
+MAX_STEP = 1e-12
+PRE_WINDOW = 0.8e-9  # before the source edge, ends before the detector sees it
+PROMPT_STOP = 1.8e-9
+
+# PHASE POINTS (ps, fb lag behind ref)
+NEAR_ZERO = [0.0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 3.0, -3.0, 5.0, -5.0, 10.0, -10.0]
+WIDE = [20.0, -20.0, 50.0, -50.0, 100.0, -100.0, 200.0, -200.0]
+SEED_POINTS = [0.0, 2.0, -2.0, 10.0, -10.0]
+LINEAR_RANGE = (3.0, 200.0)
+SLOPE_RANGE = (20.0, 200.0)
+DEAD_ZONE_SPAN = 20.0
+DEAD_ZONE_GRID = 0.01
+
+CONVERGENCE_AIDS = ("itl1=500", "itl1=500 vntol=1e-5", "klu itl1=500", "itl1=1000 gmin=1e-15")
+
+# MISMATCH
+SEEDS = (1, 2, 3, 4, 5)
+SIGMA_ONE_FIN = 0.015  # V
+
+# GUARD
+GUARD_CYCLES = 3  # locked cycles before the missing reference edge
+GUARD_FLOOR = 0.1
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# ENVIRONMENT
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"environment variable {name} is not set")
+    return value
+
+
+def setup():
+    global HEADER, NETLIST, WORK, VDD
+    HEADER = Path(setting("SIGNOFF_HEADER")).resolve()
+    NETLIST = Path(setting("SIGNOFF_NETLIST")).resolve()
+    WORK = Path(setting("SIGNOFF_DIR")).resolve()
+    VDD = float(setting("SIGNOFF_VDD"))
+    for path in (HEADER, NETLIST):
+        if not path.is_file():
+            raise BenchError(f"missing file {path}")
+    WORK.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (WORK / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+# MISMATCH NETLIST
+
+def mismatched_netlist(seed):
+    # Every transistor gets its own threshold offset, drawn in file order.
+    rng = np.random.default_rng(seed)
+    lines = []
+    for line in NETLIST.read_text().splitlines():
+        if re.match(r"\s*[Nn]\w*\s", line):
+            fins = re.search(r"\bnfin\s*=\s*(\d+)", line)
+            if not fins:
+                raise BenchError(f"no fin count on device line: {line.strip()}")
+            offset = rng.normal(0.0, SIGMA_ONE_FIN / math.sqrt(int(fins.group(1))))
+            body, _, comment = line.partition("$")
+            line = f"{body.rstrip()} delvtrand={offset:.6e}" + (f" ${comment}" if comment else "")
+        lines.append(line)
+    path = WORK / f"netlist_seed{seed}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pump_output_devices():
+    # Output devices are the pump's transistors on vctrl, less the hold switches to vmid.
+    devices = {"up": [], "dn": []}
+    inside = False
+    for line in NETLIST.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "pump"
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not re.match(r"[Nn]", words[0]) or len(words) < 6:
+            continue
+        drain, source, model = words[1], words[3], words[5].lower()
+        if "vctrl" not in (drain, source) or "vmid" in (drain, source):
+            continue
+        devices["up" if model.startswith("pmos") else "dn"].append(words[0].lower())
+    if len(devices["up"]) != 1 or len(devices["dn"]) != 1:
+        raise BenchError(f"expected one output device a branch on the pump's vctrl, found {devices}")
+    return devices["up"][0], devices["dn"][0]
+
+
+# DECK
+
+def deck(title, netlist, ref_edges, fb_edges, stop, lock):
+    up_device, dn_device = pump_output_devices()
+    lines = [title,
+             f'.include "{HEADER}"',
+             f'.include "{netlist}"',
+             ".options method=trap OPERATING_POINT_AIDS",
+             "",
+             "* DRIVERS",
+             ".subckt driver vdd vss in out",
+             "Nn1 mid in vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7",
+             "Np1 mid in vdd vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7",
+             "Nn2 out mid vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+             "Np2 out mid vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+             "Cwmid mid vss {0.15f*wire_scale}",
+             "Cwout out vss {0.15f*wire_scale}",
+             ".ends driver",
+             "",
+             "* SUPPLIES",
+             "Vdd vdd 0 {vdd}",
+             "Vpfd vdd_pfd 0 {vdd}",
+             "",
+             "* CLOCKS",
+             f"Vref ref_s 0 pwl({pwl(ref_edges, stop)})",
+             f"Vfb fb_s 0 pwl({pwl(fb_edges, stop)})",
+             f"Vpclk pclk_s 0 pulse(0 {{vdd}} {FIRST_EDGE - T_PCLK:.6e} {EDGE:.3e} {EDGE:.3e} "
+             f"{T_PCLK / 2 - EDGE:.6e} {T_PCLK:.6e})",
+             "Rref ref_s ref_r 200",
+             "Rfb fb_s fb_r 200",
+             "Rpclk pclk_s pclk_r 200",
+             "Xref vdd 0 ref_r ref driver",
+             "Xfb vdd 0 fb_r fb driver",
+             "Xpclk vdd 0 pclk_r pclk driver",
+             "",
+             "* CONTROLS",
+             "Vpump_en pump_en_s 0 {vdd}",
+             "Vhold hold_s 0 0",
+             f"Vlock lock_s 0 {'{vdd}' if lock else '0'}",
+             "Rpump_en pump_en_s pump_en 1k",
+             "Rhold hold_s hold 1k",
+             "Rlock lock_s lock 1k",
+             "",
+             "* DETECTOR, PUMP, FILTER AND BIAS",
+             "Xpfd vdd_pfd 0 ref fb up upb dn dnb pfd",
+             "Xpump vdd 0 up upb dn dnb pump_en hold lock pclk ref ibias_pump vmid pump_out vc1 pump",
+             "Vout pump_out vctrl 0",
+             "Xfilter vctrl vc1 0 filter",
+             "Xbias vdd 0 ibias_pump ibias_ring vmid bias",
+             "* ring bias receiver",
+             "Nring ibias_ring ibias_ring 0 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-7 pdej=5.4e-7",
+             "Cwup up 0 {0.15f*wire_scale}",
+             "Cwupb upb 0 {0.15f*wire_scale}",
+             "Cwdn dn 0 {0.15f*wire_scale}",
+             "Cwdnb dnb 0 {0.15f*wire_scale}",
+             f".ic v(vctrl)={VCTRL_LOCK} v(vc1)={VCTRL_LOCK}",
+             "",
+             ".control",
+             "set wr_vecnames",
+             "set wr_singlescale",
+             f"save v(ref) v(fb) v(up) v(dn) v(vctrl) i(vout) i(vpfd) @n.xpump.{up_device}[ids] @n.xpump.{dn_device}[ids]",
+             f"tran {MAX_STEP / 2:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+             f"wrdata {title_name(title)}.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vout) i(vpfd) "
+             f"@n.xpump.{up_device}[ids] @n.xpump.{dn_device}[ids]",
+             "echo pump_bench_run_end",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n", (f"@n.xpump.{up_device}[ids]", f"@n.xpump.{dn_device}[ids]")
+
+
+def title_name(title):
+    return title.split()[1]
+
+
+def pwl(edges, stop):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        for moment, level in ((edge, 0.0), (edge + EDGE, VDD), (edge + T_REF / 2, VDD), (edge + T_REF / 2 + EDGE, 0.0)):
+            if moment > points[-1][0]:
+                points.append((moment, level))
+    points.append((stop, points[-1][1]))
+    return " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
+
+
+def simulate(name, text):
+    # The first operating point of the whole deck can fail by chance (Newton ends in NaN), so the run
+    # is repeated with other convergence aids. None of them moves the solution.
+    for aids in CONVERGENCE_AIDS:
+        waves = simulate_once(name, text.replace("OPERATING_POINT_AIDS", aids))
+        if waves is not None:
+            if aids != CONVERGENCE_AIDS[0]:
+                log(f"{name}: operating point found with {aids}")
+            return waves
+    raise BenchError(f"{name}: no operating point with any of {CONVERGENCE_AIDS}")
+
+
+def simulate_once(name, text):
+    path = WORK / f"{name}.sp"
+    path.write_text(text)
+    data = WORK / f"{name}.dat"
+    if data.exists():
+        data.unlink()
+    logfile = WORK / f"{name}.log"
+    with open(logfile, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, stdout=handle, stderr=subprocess.STDOUT)
+    report = logfile.read_text(errors="replace")
+    if "operating point could not be simulated" in report:
+        return None
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {path.name}, see {logfile}")
+    for marker in ("imestep too small", "aborted", "Error:", "ERROR"):
+        if marker in report:
+            raise BenchError(f"{logfile} reports '{marker}'")
+    if "pump_bench_run_end" not in report:
+        raise BenchError(f"{logfile} does not reach the end of the run")
+    waves = read_wrdata(data)
+    if abs(waves["v(vctrl)"][0] - VCTRL_LOCK) > 5e-3:
+        raise BenchError(f"{name}: vctrl starts at {waves['v(vctrl)'][0]:.4f} V, the initial condition was not kept")
+    return waves
+
+
+# CHARGE RUNS
+
+def phase_run(name, netlist, phases_ps):
+    # One reference cycle a phase point, after one locked cycle that sets up the detector.
+    phases = [0.0] + list(phases_ps)
+    ref_edges = [FIRST_EDGE + k * T_REF for k in range(len(phases))]
+    fb_edges = [edge + phase * 1e-12 for edge, phase in zip(ref_edges, phases)]
+    stop = ref_edges[-1] + T_REF
+    text, (up_name, dn_name) = deck(f"* {name}", netlist, ref_edges, fb_edges, stop, lock=False)
+    data = simulate(name, text)
+    time = data["time"]
+    up_current = data[up_name]
+    dn_current = data[dn_name]
+
+    # Branch charge within the prompt window, above a straight line through the current just before
+    # the edge. The line follows the slow source-node recovery left by earlier pulses, which would
+    # otherwise be counted as on-time.
+    def branch(current, edge, sign):
+        early = charge(time, current, edge - PRE_WINDOW, edge - PRE_WINDOW / 2) / (PRE_WINDOW / 2)
+        late = charge(time, current, edge - PRE_WINDOW / 2, edge) / (PRE_WINDOW / 2)
+        rate = (late - early) / (PRE_WINDOW / 2)
+        centre = edge + PROMPT_STOP / 2
+        base = late + rate * (centre - (edge - PRE_WINDOW / 4))
+        return sign * (charge(time, current, edge, edge + PROMPT_STOP) - base * PROMPT_STOP)
+
+    results = []
+    for k in range(1, len(phases)):
+        edge = ref_edges[k]
+        first = min(edge, fb_edges[k])
+        results.append({
+            "phase": phases[k],
+            "up": branch(up_current, first, -1.0) / ICP * 1e12,
+            "dn": branch(dn_current, first, 1.0) / ICP * 1e12,
+            "output": charge(time, data["i(vout)"], edge - T_REF / 4, edge + 3 * T_REF / 4) / ICP * 1e12,
+            "pfd_power": -charge(time, data["i(vpfd)"], edge - T_REF / 4, edge + 3 * T_REF / 4) * VDD / T_REF,
+        })
+    for row in results:
+        row["net"] = row["up"] - row["dn"]
+        if abs(row["phase"]) >= 50 and row["net"] * row["phase"] <= 0:
+            raise MeasureError(f"{name}: net charge at {row['phase']} ps has the wrong sign")
+        log(f"{name}: phase {row['phase']:7.1f} ps  up {row['up']:8.3f}  dn {row['dn']:8.3f}  net {row['net']:8.3f}"
+            f"  output {row['output']:8.3f} ps")
+    return results
+
+
+def lock_point(rows):
+    # The lock point lies between the last point still pulling down and the first pulling up.
+    rows = sorted(rows, key=lambda row: row["phase"])
+    floor = 0.05
+    below = [row for row in rows if row["net"] < -floor]
+    above = [row for row in rows if row["net"] > floor]
+    if not below or not above:
+        raise MeasureError("net charge does not change sign over the phase points")
+    low = max(below, key=lambda row: row["phase"])
+    high = min(above, key=lambda row: row["phase"])
+    if high["phase"] <= low["phase"]:
+        raise MeasureError("net charge is not monotonic around the lock point")
+    fraction = -low["net"] / (high["net"] - low["net"])
+    return low["phase"] + fraction * (high["phase"] - low["phase"])
+
+
+def slope(rows, span):
+    # least-squares slope through the origin
+    chosen = [row for row in rows if span[0] <= abs(row["phase"]) <= span[1]]
+    if len(chosen) < 2:
+        raise MeasureError("too few phase points for the slope")
+    phases = np.array([row["phase"] for row in chosen])
+    nets = np.array([row["net"] for row in chosen])
+    return float(np.dot(phases, nets) / np.dot(phases, phases))
+
+
+def dead_zone(rows, centre, gain):
+    # Width around the lock point where the net charge stays below half of the fitted line
+    # or has the wrong sign, on a fine grid through the measured points.
+    rows = sorted(rows, key=lambda row: row["phase"])
+    phases = np.array([row["phase"] for row in rows])
+    nets = np.array([row["net"] for row in rows])
+    if phases[0] > centre - DEAD_ZONE_SPAN or phases[-1] < centre + DEAD_ZONE_SPAN:
+        raise MeasureError("phase points do not cover the dead-zone span")
+    grid = np.arange(centre - DEAD_ZONE_SPAN, centre + DEAD_ZONE_SPAN + DEAD_ZONE_GRID / 2, DEAD_ZONE_GRID)
+    offset = grid - centre
+    follows = np.interp(grid, phases, nets) * np.sign(offset) >= 0.5 * gain * np.abs(offset)
+    return float(np.count_nonzero(~follows & (offset != 0)) * DEAD_ZONE_GRID)
+
+
+def linearity(rows, gain):
+    chosen = [row for row in rows if LINEAR_RANGE[0] <= abs(row["phase"]) <= LINEAR_RANGE[1]]
+    if not chosen:
+        raise MeasureError("no phase points in the linearity range")
+    errors = [abs(row["net"] - gain * row["phase"]) / abs(gain * row["phase"]) for row in chosen]
+    return 100.0 * max(errors)
+
+
+# GUARD RUN
+
+def guard_run():
+    # Locked cycles, then a reference edge that never comes while fb, launched by pclk, rises on time.
+    ref_edges = [FIRST_EDGE + k * T_REF for k in range(GUARD_CYCLES)]
+    fb_edges = ref_edges + [FIRST_EDGE + GUARD_CYCLES * T_REF]
+    stop = fb_edges[-1] + T_REF / 2
+    text, _ = deck("* guard", NETLIST, ref_edges, fb_edges, stop, lock=True)
+    data = simulate("guard", text)
+    time = data["time"]
+    start = fb_edges[-1] - T_REF / 4
+    on = crossings(time, data["v(dn)"], VDD / 2, "rising")
+    on = on[on > start]
+    if on.size == 0:
+        raise MeasureError("dn never turns on after the missing reference edge")
+    sink = -data["i(vout)"]
+    late = time > on[0]
+    full = np.flatnonzero(late & (sink > 0.5 * ICP))
+    if full.size == 0:
+        raise MeasureError("the pump never sinks half its current after dn turns on")
+    cut = np.flatnonzero((time > time[full[0]]) & (sink < GUARD_FLOOR * ICP))
+    if cut.size == 0:
+        raise MeasureError("the pump current never falls below the guard floor")
+    return (time[cut[0]] - on[0]) * 1e12
+
+
+# MAIN
+
+def main():
+    setup()
+    figures = {}
+
+    nominal = phase_run("nominal", NETLIST, NEAR_ZERO + WIDE)
+    inphase = [row for row in nominal if row["phase"] == 0.0]
+    figures["inphase_pulse_ps"] = max(max(row["up"], row["dn"]) for row in inphase)
+    centre = lock_point(nominal)
+    gain = slope(nominal, SLOPE_RANGE)
+    figures["dead_zone_ps"] = dead_zone(nominal, centre, gain)
+    figures["linearity_error_pct"] = linearity(nominal, gain)
+    figures["pfd_power_uw"] = float(np.mean([row["pfd_power"] for row in inphase])) * 1e6
+
+    errors = {"nominal": centre}
+    for seed in SEEDS:
+        rows = phase_run(f"seed{seed}", mismatched_netlist(seed), SEED_POINTS)
+        errors[f"seed{seed}"] = lock_point(rows)
+    for key, value in errors.items():
+        log(f"lock point {key}: {value:.3f} ps")
+    figures["phase_error_ps"] = max(abs(value) for value in errors.values())
+
+    figures["guard_cut_ps"] = guard_run()
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, OSError) as error:
+        log(f"pump bench failed: {error}")
+        sys.exit(1)
