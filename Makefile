@@ -36,8 +36,8 @@ corners:
 crossings:
 	for bench in ring divider bias pump gate; do \
 	  $(SIM) $$bench --corner ss --at temp=-40 --out build/sim/cold-ss-$$bench || exit 1; \
-	  $(SIM) $$bench --corner ff --at vdd=0.665,temp=125 --out build/sim/hot-ff-$$bench || exit 1; \
-	  $(SIM) $$bench --corner ss --at res_scale=0.8,cap_scale=0.8 --out build/sim/passives-ss-$$bench || exit 1; done
+	  $(SIM) $$bench --corner ff --at vdd=0.665 --at temp=125 --out build/sim/hot-ff-$$bench || exit 1; \
+	  $(SIM) $$bench --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/sim/passives-ss-$$bench || exit 1; done
 
 wires:
 	for bench in ring divider bias pump gate; do \

@@ -8,6 +8,11 @@ Vsupply vdd 0 pwl(0 0 10n {vdd})
 
 Xbias vdd 0 ibias_pump ibias_ring vmid bias
 
+* ROUTING
+Cwibias_pump ibias_pump 0 {0.15f*wire_scale}
+Cwibias_ring ibias_ring 0 {0.15f*wire_scale}
+Cwvmid vmid 0 {0.15f*wire_scale}
+
 * RECEIVER DIODES
 Vsense_pump ibias_pump pump_diode 0
 Vsense_ring ibias_ring ring_diode 0
@@ -16,7 +21,7 @@ Nring_diode ring_diode ring_diode 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5
 
 * LOOP FILTER C1 THROUGH A HOLD SWITCH
 Rhold vmid hold_node 1k
-Chold hold_node 0 19.4p
+Chold hold_node 0 {19.4p*cap_scale}
 
 .options method=trap
 .tran 20p 1u 0 100p

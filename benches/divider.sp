@@ -7,8 +7,10 @@ Divider bench: prescaler and counters on the ring at its top frequency, N = 10 t
 .include ../spice/counters.sp
 
 * SUPPLIES
-* The divider has its own supply, ramped from zero in every run, because the dynamic counter
-* nodes leave the operating point at full supply without a unique solution.
+* The divider has its own supply, ramped from zero in every run, and every node gets 10 GOhm
+* to ground (70 pA at most). Without both, ngspice finds no operating point for the dynamic
+* counter nodes at reltol=1e-4.
+.option rshunt=1e10
 Vdd vdd 0 {vdd}
 Vdiv vdiv 0 pwl(0 0 100p {vdd})
 Vss vss 0 0
@@ -31,7 +33,8 @@ Rband2 band2 vss 1k
 Rband3 band3 vss 1k
 Xring vdd vss vctrl ibias_ring band0 band1 band2 band3 clkp clkn ring
 
-* Synchroniser inputs of the output gate
+* GATE LOAD
+* Synchroniser inputs of the output gate.
 Np1 gateloadp clkp vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 Nn1 gateloadp clkp vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 Np2 gateloadn clkn vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7

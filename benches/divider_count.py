@@ -17,6 +17,11 @@ def rising_edges(data, name, threshold):
 
 def count_periods(clock_edges, feedback_edges, ratio):
     """Clock edges in each feedback period after the first one, and how many differ from ratio."""
+    if clock_edges.size < ratio:
+        raise MeasureError(f"N {ratio}: {clock_edges.size} clock edges")
+
+    # An fb edge before the first clock edge is the supply ramp, not the divider.
+    feedback_edges = feedback_edges[feedback_edges > clock_edges[0]]
     if feedback_edges.size < PERIODS_NEEDED + 2:
         raise MeasureError(f"N {ratio}: {feedback_edges.size} feedback edges, {PERIODS_NEEDED + 2} needed")
 
@@ -39,7 +44,7 @@ def main():
         wrong += misses
 
         # clock frequency over the judged periods
-        span = clock[(clock >= feedback[1]) & (clock <= feedback[-1])]
+        span = clock[clock >= feedback[-counts.size - 1]]
         frequencies.append((span.size - 1) / (span[-1] - span[0]))
         lines.append(f"N {ratio}  counts {' '.join(map(str, counts))}  clock {frequencies[-1] / 1e9:.3f} GHz")
 

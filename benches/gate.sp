@@ -34,6 +34,10 @@ Nnrequest out_en request 0 0 nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 p
 Xgate vdd_gate 0 clkp clkn out_en clkout gate
 Cload clkout 0 20f
 
+* ROUTING
+Cwclkp clkp 0 {0.15f*wire_scale}
+Cwclkn clkn 0 {0.15f*wire_scale}
+
 .options method=trap
 .tran 0.5p 63n 0 1p
 

@@ -37,7 +37,10 @@ SPLIT_MINUTES = 30
 STEP_TRANSISTOR = 1e-12
 STEP_SETTLE = 10e-12
 EDGE = 10e-12
-RAMP = 100e-12
+
+# Started with both sides equal, the ring settles in its common-mode latch
+# state and never oscillates, so this node of its first stage starts 0.1 V off.
+RING_KICK = "s1p"
 
 
 class BenchError(Exception):
@@ -68,15 +71,13 @@ def setup():
         if not path.is_file():
             raise BenchError(f"missing file {path}")
     WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n"
-        "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n".replace(
-            "/opt/pdk", os.environ.get("PDK_ROOT", "/opt/pdk")))
+    osdi = Path(setting("PDK_ROOT")) / "asap7/models/osdi/bsimcmg.osdi"
+    (WORK / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
 
 
 # DECK PIECES
 
-def head(title, models=False, ramp=False):
+def head(title, models=False):
     lines = [title,
              f'.include "{HEADER}"',
              f'.include "{NETLIST}"',
@@ -94,13 +95,8 @@ def head(title, models=False, ramp=False):
               "Cwmid mid vss {0.15f*wire_scale}",
               "Cwout out vss {0.15f*wire_scale}",
               ".ends ref_buffer",
-              ""]
-    if ramp:
-        # The dynamic divider nodes have no unique operating point at full supply
-        # and ngspice fails to find one, so these decks power up from zero.
-        lines.append(f"Vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})")
-    else:
-        lines.append("Vdd vdd 0 {vdd}")
+              "",
+              "Vdd vdd 0 {vdd}"]
     return lines
 
 
@@ -153,16 +149,16 @@ def reference_pwl(edges, delay):
             "Xrefbuf vdd 0 refin ref ref_buffer"]
 
 
-def reference_schedule(fb_edges, offset, cycles, delay):
+def reference_schedule(fb_edges, offset, cycles, delay, ready=0.0):
     # Pair a periodic reference with the feedback of a dry run. Feedback edges
-    # that come before the periodic part (start-up of the dividers) get a
-    # reference edge of their own at zero offset, so the detector starts with
-    # as many reference edges as feedback edges and pairs them correctly.
+    # that come before the periodic part (start-up of the dividers and of the
+    # pump bias) get a reference edge of their own at zero offset, so the
+    # detector starts with as many reference edges as feedback edges.
     earliest = delay + EDGE + 50e-12
     regular = np.abs(np.diff(fb_edges) - T_REF) <= 0.02 * T_REF
     first = None
     for index in range(len(fb_edges) - 2):
-        if fb_edges[index] - offset >= earliest and np.all(regular[index:]):
+        if fb_edges[index] - offset >= max(earliest, ready) and np.all(regular[index:]):
             first = index
             break
     if first is None:
@@ -174,12 +170,12 @@ def reference_schedule(fb_edges, offset, cycles, delay):
     return early, periodic
 
 
-def loop_top(band, pump_on, vctrl, extra_ic=""):
+def loop_top(band, pump_on, start):
     lines = controls(band, hold=0, pump_en=0, lock=1, out_en=1, pump_on=pump_on)
     lines += ["Xpll vdd 0 ref band0 band1 band2 band3 p0 p1 p2 p3 s hold pump_en lock out_en clkout fb pll",
               "Cclkout clkout 0 20f",
-              "Cfblogic fb 0 0.5f",
-              f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f} {extra_ic}"]
+              "Cfblogic fb 0 0.5f"]
+    lines += [f".ic v({node})={value:.6e}" for node, value in start.items()]
     return lines
 
 
@@ -199,7 +195,7 @@ def control(stop, max_step, data, vectors, uic=False):
 
 # NGSPICE
 
-def simulate(name, lines, stop=None):
+def simulate(name, lines):
     deck = WORK / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     logfile = WORK / f"{name}.log"
@@ -211,8 +207,8 @@ def simulate(name, lines, stop=None):
     text = logfile.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {logfile}")
-    for marker in ("Timestep too small", "timestep too small", "simulation(s) aborted", "run simulation(s) aborted",
-                   "Error:", "ERROR"):
+    for marker in ("Timestep too small", "timestep too small", "simulation(s) aborted", "Error:", "ERROR",
+                   "IC on non-existent node"):
         if marker in text:
             raise BenchError(f"{logfile} reports '{marker}'")
     if "loop_bench_run_end" not in text:
@@ -220,7 +216,49 @@ def simulate(name, lines, stop=None):
     found = re.findall(r"Transient analysis time = ([0-9.eE+-]+)", text)
     cpu = float(found[-1]) if found else math.nan
     log(f"{name}: wall {wall:.1f} s, transient cpu {cpu:.1f} s")
+    TIMES[name] = wall
     return cpu
+
+
+# Decks that hold the detector and the pump at full supply can miss their first
+# operating point with every node NaN, and converge with one of these aids. The
+# last one loosens reltol for the whole run (needed at ff), and the report says so.
+CONVERGENCE_AIDS = ("", "itl1=500", "itl1=500 vntol=1e-5", "itl1=500 gmin=1e-15", "itl1=500 reltol=1e-3")
+
+
+def simulate_converged(name, lines):
+    for aid in CONVERGENCE_AIDS:
+        attempt = lines if not aid else [line if line != ".options method=trap" else f".options method=trap {aid}"
+                                          for line in lines]
+        try:
+            cpu = simulate(name, attempt)
+        except BenchError as error:
+            text = (WORK / f"{name}.log").read_text(errors="replace")
+            if "could not be simulated" not in text:
+                raise
+            log(f"{name}: no operating point with '{aid or 'no aid'}'")
+            last = error
+            continue
+        if aid:
+            log(f"{name}: operating point found with {aid}")
+            AIDS_USED[name] = aid
+        return cpu
+    raise last
+
+
+AIDS_USED = {}
+NOTES = []
+TIMES = {}
+
+
+def solve(name, lines):
+    # operating point, as a dict of node voltages
+    simulate_converged(name, lines + [".control", "op", "print all", "echo loop_bench_run_end", ".endc", ".end"])
+    text = (WORK / f"{name}.log").read_text(errors="replace")
+    values = {node: float(value) for node, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)$", text, re.MULTILINE)}
+    if not values:
+        raise BenchError(f"no node voltages in {name}.log")
+    return values
 
 
 def waveform(name, stop):
@@ -239,20 +277,33 @@ def rising(data, vector, start=None):
 
 # FIT OF THE TRANSISTOR RING
 
-def fit_deck(name, band, point):
-    lines = head(f"loop bench ring fit {name}", ramp=True)
+def fit_circuit(title, band, point, solve):
+    lines = head(title)
     lines += controls(band, hold=0, pump_en=0, lock=0, out_en=1)
     lines += ["Xbias vdd 0 ibias_pump ibias_ring vmid bias",
               "Xring vdd 0 vctrl ibias_ring band0 band1 band2 band3 clkp clkn ring",
-              "Xprescaler vdd 0 clkp clkn mc pclk prescaler",
-              "Xgate vdd 0 clkp clkn out_en clkout gate",
-              "Cclkout clkout 0 20f",
-              "Cpclk pclk 0 1f",
-              "Rmc mc 0 1k",
               f"Vctrl vctrl 0 {point}"]
     lines += PUMP_BIAS_LOAD
-    lines += control(FIT_TIME, STEP_TRANSISTOR, f"{name}.txt", ["v(clkp)"])
+    if not solve:
+        lines += ["Xprescaler vdd 0 clkp clkn mc pclk prescaler",
+                  "Xgate vdd 0 clkp clkn out_en clkout gate",
+                  "Cclkout clkout 0 20f",
+                  "Cpclk pclk 0 1f",
+                  "Rmc mc 0 1k"]
     return lines
+
+
+def fit_point(band, point):
+    name = f"fit_band{band}_{int(round(point * 1e4))}"
+    values = solve(f"{name}_op", fit_circuit(f"loop bench ring fit {name} operating point", band, point, True))
+    start = {node: value for node, value in values.items() if not SWINGING.match(node) and node != "vdd"}
+    start[f"xring.{RING_KICK}"] = 0.1
+    lines = fit_circuit(f"loop bench ring fit {name}", band, point, False)
+    lines += [f".ic v({node})={value:.6e}" for node, value in start.items()]
+    lines += control(FIT_TIME, STEP_TRANSISTOR, f"{name}.txt", ["v(clkp)"], uic=True)
+    simulate(name, lines)
+    data = waveform(name, FIT_TIME)
+    return measure.mean_frequency(rising(data, "v(clkp)", FIT_SETTLE))
 
 
 FITTED = {}
@@ -262,12 +313,9 @@ def ring_frequencies(band, points):
     result = []
     for point in points:
         if (band, point) not in FITTED:
-            name = f"fit_band{band}_{int(round(point * 1e4))}"
-            simulate(name, fit_deck(name, band, point))
-            data = waveform(name, FIT_TIME)
-            FITTED[band, point] = measure.mean_frequency(rising(data, "v(clkp)", FIT_SETTLE))
+            FITTED[band, point] = fit_point(band, point)
+            log(f"band {band}: {point:.4f} V {FITTED[band, point] / 1e9:.4f} GHz")
         result.append(FITTED[band, point])
-    log(f"band {band}: " + ", ".join(f"{p:.4f} V {f / 1e9:.4f} GHz" for p, f in zip(points, result)))
     return result
 
 
@@ -340,17 +388,57 @@ def fit_ring():
 # WHOLE TRANSISTOR LOOP
 
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(xpll.clkp)", "v(xpll.pclk)", "v(xpll.vctrl)", "v(xpll.vc1)",
-                "v(xpll.up)", "v(xpll.dn)"]
+                "v(xpll.up)", "v(xpll.dn)", "v(xpll.ibias_pump)"]
 
 
-def loop_deck(name, band, vlock, pump_on, source, stop, max_step):
-    lines = head(f"loop bench {name}", ramp=True)
+def loop_deck(name, band, start, pump_on, source, stop, max_step):
+    lines = head(f"loop bench {name}")
     lines += source
-    lines += loop_top(band, pump_on, vlock)
-    # Start from zero with vctrl and vc1 preset. An operating point at zero supply
-    # leaves vctrl wherever the unpowered hold switches put it.
+    lines += loop_top(band, pump_on, start)
     lines += control(stop, max_step, f"{name}.txt", LOOP_VECTORS, uic=True)
     return lines
+
+
+# STARTING POINT
+# The dynamic divider nodes have no unique operating point at full supply and
+# ngspice fails to find one. The detector, pump, filter, ring and bias are solved
+# at the preset vctrl without the divider and gate, and the transistor runs start
+# from that point with uic. The ring's stage and band-switch nodes start at zero
+# like the divider's: started from its balanced operating point, the floating
+# band-switch nodes hold the ring 0.8% slow for tens of nanoseconds.
+
+PLL_NETS = ("up", "upb", "dn", "dnb", "ibias_pump", "ibias_ring", "vmid", "vctrl", "vc1")
+PLL_BLOCKS = ("xpfd.", "xpump.", "xfilter.", "xbias.", "xring.")
+BENCH_NETS = ("ref", "refin", "xrefbuf.mid")
+SWINGING = re.compile(r"^(xring\.(s\d[pn](x\d)?|b[pn])|clkp|clkn)$")
+
+
+def operating_point(band, vlock):
+    lines = head("loop bench operating point")
+    lines += ["Vrefsrc refsrc 0 0", "Rrefsrc refsrc refin 200", "Xrefbuf vdd 0 refin ref ref_buffer"]
+    lines += controls(band, hold=0, pump_en=0, lock=1, out_en=1)
+    lines += ["Xpfd vdd 0 ref fb up upb dn dnb pfd",
+              "Xpump vdd 0 up upb dn dnb pump_en hold lock pclk ref ibias_pump vmid vctrl vc1 pump",
+              "Xfilter vctrl vc1 0 filter",
+              "Xring vdd 0 vctrl ibias_ring band0 band1 band2 band3 clkp clkn ring",
+              "Xbias vdd 0 ibias_pump ibias_ring vmid bias",
+              "Rfb fb 0 1k",
+              "Rpclk pclk 0 1k",
+              f"Vctrl vctrl 0 {vlock:.6f}"]
+    start = {}
+    for node, value in solve("start", lines).items():
+        if SWINGING.match(node):
+            continue
+        if node.startswith(PLL_BLOCKS) or node in PLL_NETS:
+            start[f"xpll.{node}"] = value
+        elif node in BENCH_NETS:
+            start[node] = value
+    for node in ("xpll.vctrl", "xpll.ibias_pump", "xpll.xbias.nbias", "ref"):
+        if node not in start:
+            raise BenchError(f"operating point has no value for {node}")
+    start[f"xpll.xring.{RING_KICK}"] = 0.1
+    start["xpll.vc1"] = vlock
+    return start
 
 
 def count_ok(clk_edges, fb_edges):
@@ -374,9 +462,14 @@ def divider_delays(clk_edges, pclk_edges, fb_edges):
 
 SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)", "v(pclk)"]
 
-# loads on the bias outputs of blocks left out of a run
-RING_BIAS_LOAD = ["Rringbias ibias_ring 0 10k"]
-PUMP_BIAS_LOAD = ["Rpumpbias ibias_pump 0 10k"]
+# diode loads on the bias outputs of blocks left out of a run, as in the pump and the ring
+RING_BIAS_LOAD = [
+    "Nringbias ibias_ring ibias_ring 0 0 nmos_rvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7"]
+PUMP_BIAS_LOAD = [
+    "Nrn1 ibias_pump ibias_pump rn1 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
+    "Nrn2 rn1 ibias_pump rn2 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
+    "Nrn3 rn2 ibias_pump rn3 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
+    "Nrn4 rn3 ibias_pump 0 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07"]
 RING_INPUT = 0.6e-15
 
 
@@ -405,56 +498,75 @@ def settle_deck(name, model, pump_en, source, stop, max_step):
 # RUNS
 
 DRY_FIRST = 2e-9
-DRY_TIME = 20e-9
+DRY_TIME = 24e-9
+START_SETTLED = 0.5e-3
 SETTLE_DRY_TIME = 12e-9
 
 
-def dry_run(band, vlock):
-    cpu = simulate("dry", loop_deck("dry", band, vlock, None, reference_pulse(DRY_FIRST), DRY_TIME,
-                                    STEP_TRANSISTOR))
+def dry_run(name, band, start):
+    cpu = simulate(name, loop_deck(name, band, start, None, reference_pulse(DRY_FIRST), DRY_TIME,
+                                   STEP_TRANSISTOR))
     if not math.isfinite(cpu) or cpu <= 0:
-        raise BenchError("no transient CPU time in dry.log")
-    data = waveform("dry", DRY_TIME)
-    edges = {"delay": rising(data, "v(ref)")[0] - DRY_FIRST,
+        raise BenchError(f"no transient CPU time in {name}.log")
+    data = waveform(name, DRY_TIME)
+    # Pairing starts once the pump bias is within 1% of its final value and the
+    # start-up kick on vctrl (a few mV, from the ring starting) has decayed into C1.
+    bias = data["v(xpll.ibias_pump)"]
+    away = np.abs(bias - bias[-1]) > 0.01 * abs(bias[-1])
+    away |= np.abs(data["v(xpll.vctrl)"] - data["v(xpll.vc1)"]) > START_SETTLED
+    away = np.flatnonzero(away)
+    ready = data["time"][away[-1]] if away.size else 0.0
+    if ready > DRY_TIME - 3 * T_REF:
+        raise BenchError(f"loop still settling at {ready * 1e9:.1f} ns of the dry run")
+    log(f"{name}: start-up settled at {ready * 1e9:.2f} ns")
+    edges = {"delay": rising(data, "v(ref)")[0] - DRY_FIRST, "ready": ready,
              "fb": rising(data, "v(fb)"),
              "clk": rising(data, "v(xpll.clkp)"),
              "pclk": rising(data, "v(xpll.pclk)")}
+    edges["frequency"] = measure.mean_frequency(edges["clk"], start=DRY_TIME - 2 * T_REF)
     return cpu, edges
 
 
 def settle_run(model):
-    simulate("settle_dry", settle_deck("settle_dry", model, 0, reference_pulse(DRY_FIRST),
+    simulate_converged("settle_dry", settle_deck("settle_dry", model, 0, reference_pulse(DRY_FIRST),
                                        SETTLE_DRY_TIME, STEP_SETTLE))
     dry = waveform("settle_dry", SETTLE_DRY_TIME)
     delay = rising(dry, "v(ref)")[0] - DRY_FIRST
     cycles = int(SETTLE_TIME / T_REF) + 1
     early, periodic = reference_schedule(rising(dry, "v(fb)"), PHASE_STEP, cycles, delay)
     source = reference_pwl(np.concatenate((early, periodic)), delay)
-    simulate("settle", settle_deck("settle", model, 1, source, SETTLE_TIME, STEP_SETTLE))
+    simulate_converged("settle", settle_deck("settle", model, 1, source, SETTLE_TIME, STEP_SETTLE))
     data = waveform("settle", SETTLE_TIME)
+    if abs(data["v(vctrl)"][0] - model["vlock"]) > 5e-3:
+        raise BenchError(f"settling run starts at vctrl {data['v(vctrl)'][0]:.4f} V, not at the preset")
     ref_edges = rising(data, "v(ref)")[early.size:]
     ref_edges = ref_edges[ref_edges < SETTLE_TIME - T_REF / 2]
     fb_edges = rising(data, "v(fb)")
     errors = measure.phase_errors(ref_edges, fb_edges)
     log(f"settle: {early.size} start-up reference edges, first phase error {errors[0] * 1e12:.1f} ps")
+    NOTES.append(f"settle: first phase error {errors[0] * 1e12:.1f} ps, "
+                 f"static error over the last {LAST_CYCLES} cycles {np.mean(errors[-LAST_CYCLES:]) * 1e12:.1f} ps")
     worst = measure.worst_phase_error(ref_edges, fb_edges, LAST_CYCLES)
+
+    # Reference spur from the ripple of vctrl at 250 MHz over the last 20 cycles,
+    # as narrowband FM through the fitted ring gain at the locking vctrl.
     spur_start = ref_edges[-LAST_CYCLES] - T_REF / 2
     spur = measure.reference_spur_from_ripple(data["time"], data["v(vctrl)"], F_REF, model["gain"],
                                               spur_start, LAST_CYCLES)
-    return worst.magnitude * 1e12, spur, errors[0] * 1e12
+    return worst.magnitude * 1e12, spur
 
 
 def pump_start(periodic):
     # the pump is enabled half a reference period ahead of the first paired edge,
     # after the power-up and the start-up edges
-    return max(periodic[0] - T_REF / 2, 5 * RAMP)
+    return max(periodic[0] - T_REF / 2, 0.5e-9)
 
 
-def step_run(band, vlock, dry):
-    early, periodic = reference_schedule(dry["fb"], OFFSET, TRANSISTOR_CYCLES + 1, dry["delay"])
+def step_run(band, start, dry):
+    early, periodic = reference_schedule(dry["fb"], OFFSET, TRANSISTOR_CYCLES + 1, dry["delay"], dry["ready"])
     stop = periodic[-1] + T_REF / 2
     source = reference_pwl(np.concatenate((early, periodic)), dry["delay"])
-    simulate("step", loop_deck("step", band, vlock, pump_start(periodic), source, stop, STEP_TRANSISTOR))
+    simulate("step", loop_deck("step", band, start, pump_start(periodic), source, stop, STEP_TRANSISTOR))
     data = waveform("step", stop)
     ref_edges = rising(data, "v(ref)")[early.size:]
     fb_edges = rising(data, "v(fb)")
@@ -464,19 +576,23 @@ def step_run(band, vlock, dry):
     paired = fb_edges[(fb_edges >= ref_edges[0] - T_REF / 2) & (fb_edges <= ref_edges[-1] + T_REF / 2)]
     counted = count_ok(rising(data, "v(xpll.clkp)"), paired)
     vc1 = data["v(xpll.vc1)"]
-    log(f"step: vc1 moved {(vc1[-1] - vc1[0]) * 1e3:.3f} mV")
-    if DRY_TIME >= ref_edges[-1] + T_REF / 2:
-        open_loop = measure.phase_errors(ref_edges, dry["fb"])
-        log(f"step: open-loop drift over the same edges {(open_loop[-1] - open_loop[0]) * 1e12:.1f} ps")
-    right_sign = correction * errors[0] < 0
+    moved = vc1[np.searchsorted(data["time"], ref_edges[-1])] - vc1[np.searchsorted(data["time"], ref_edges[0])]
+    log(f"step: vc1 moved {moved * 1e3:.3f} mV")
+    NOTES.append(f"step: vc1 moved {moved * 1e3:.3f} mV over the ten cycles")
+    drift = TRANSISTOR_CYCLES * T_REF * (F_OUT / dry["frequency"] - 1) * 1e12
+    log(f"step: open-loop drift over ten cycles, projected from the dry run, {drift:.1f} ps")
+    NOTES.append(f"step: open-loop drift over the ten cycles projected from the dry run {drift:.1f} ps")
+    NOTES.append("step: phase errors " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps")
+    # a lagging feedback (positive error) must pull the error down and vctrl up
+    right_sign = correction * errors[0] < 0 or moved * errors[0] > 0
     return counted, correction, right_sign
 
 
-def full_run(band, vlock, dry):
+def full_run(band, start, dry):
     cycles = int(SETTLE_TIME / T_REF) + 1
-    early, periodic = reference_schedule(dry["fb"], PHASE_STEP, cycles, dry["delay"])
+    early, periodic = reference_schedule(dry["fb"], PHASE_STEP, cycles, dry["delay"], dry["ready"])
     source = reference_pwl(np.concatenate((early, periodic)), dry["delay"])
-    simulate("full", loop_deck("full", band, vlock, pump_start(periodic), source, SETTLE_TIME,
+    simulate("full", loop_deck("full", band, start, pump_start(periodic), source, SETTLE_TIME,
                                 STEP_TRANSISTOR))
     data = waveform("full", SETTLE_TIME)
     ref_edges = rising(data, "v(ref)")[early.size:]
@@ -500,25 +616,39 @@ def main():
     band, table, vlock, gain = fit_ring()
     log(f"preset band {band}, vctrl {vlock:.4f} V, gain {gain / 1e9:.3f} GHz/V")
 
-    cpu, dry = dry_run(band, vlock)
+    start = operating_point(band, vlock)
+    cpu, dry = dry_run("dry", band, start)
     cpu_per_ns = cpu / (DRY_TIME * 1e9)
     full_minutes = cpu_per_ns * SETTLE_TIME * 1e9 / 60
     figure("cpu_s_per_ns", cpu_per_ns, "dry")
     figure("full_run_min", full_minutes, "dry")
-    split = full_minutes > SPLIT_MINUTES
+    # --full runs the whole 500 ns on transistors whatever it costs
+    split = full_minutes > SPLIT_MINUTES and "--full" not in sys.argv[1:]
 
     if not split:
-        lock_error, spur = full_run(band, vlock, dry)
+        lock_error, spur = full_run(band, start, dry)
         figure("lock_error_ps", lock_error, "full")
         figure("spur_dbc", spur, "full")
         write_report(figures, band, vlock, gain, split)
         return 0
 
+    # The whole loop runs 0.1 to 0.2% off the ring fit at the same vctrl, partly
+    # from the filter and pump on vctrl that the fit leaves out. That is 5 to 8 ps
+    # of drift a reference cycle, as large as the correction to be shown, so the
+    # transistor runs take their preset from the dry run with one secant step,
+    # and a second dry run places the reference.
+    trim = vlock - (dry["frequency"] - F_OUT) / gain
+    NOTES.append(f"dry: {dry['frequency'] / 1e9:.5f} GHz at vctrl {vlock:.5f} V, "
+                 f"transistor runs preset to {trim:.5f} V")
+    start = operating_point(band, trim)
+    _, trimmed = dry_run("dry_trim", band, start)
+    NOTES.append(f"dry_trim: {trimmed['frequency'] / 1e9:.5f} GHz")
+
     pclk_delay, fb_delay = divider_delays(dry["clk"], dry["pclk"], dry["fb"])
     model = {"table": table, "vlock": vlock, "gain": gain, "cin": RING_INPUT,
              "pclk_delay": max(pclk_delay - EDGE / 2, 1e-13), "fb_delay": max(fb_delay, 1e-13)}
-    settle_error, spur, settle_first = settle_run(model)
-    counted, correction, right_sign = step_run(band, vlock, dry)
+    settle_error, spur = settle_run(model)
+    counted, correction, right_sign = step_run(band, start, trimmed)
 
     figure("settle_lock_error_ps", settle_error, "settle")
     figure("tr_count_ok", 1 if counted else 0, "step")
@@ -533,10 +663,27 @@ def main():
     return 0
 
 
+RUNS = {
+    "fit": "transistor ring, bias, prescaler and gate, vctrl from a source (fit_band*)",
+    "dry": "all eight blocks on transistors, pump disabled, open loop (dry, and dry_trim at the trimmed preset)",
+    "settle": "transistor detector, pump, filter and bias with ring_model and divider_model, 500 ns from a 100 ps step",
+    "step": "all eight blocks on transistors, ten reference cycles from 40 ps off lock",
+    "full": "all eight blocks on transistors, 500 ns from a 100 ps step",
+}
+
+
 def write_report(figures, band, vlock, gain, split):
-    lines = [f"corner {CORNER}", f"preset band {band}, vctrl {vlock:.4f} V, gain {gain / 1e9:.3f} GHz/V",
-             f"split used: {'yes' if split else 'no'}", ""]
-    lines += [f"{name:24s} {value:12.5g}  {run}" for name, value, run in figures]
+    lines = [f"Loop bench at corner {CORNER}, schematic netlists",
+             f"preset band {band}, vctrl {vlock:.4f} V, ring gain {gain / 1e9:.3f} GHz/V at 4.0 GHz",
+             f"split into settling and transistor runs: {'yes' if split else 'no'}", "",
+             "figure                   value         run"]
+    lines += [f"{name:24s} {value:<12.5g}  {run}" for name, value, run in figures]
+    used = sorted({run for _, _, run in figures} | {"fit"})
+    lines += ["", "runs"] + [f"{run:8s} {RUNS[run]}" for run in used]
+    lines += ["", "notes"] + NOTES
+    lines += [f"{name}: operating point found with {aid}" for name, aid in AIDS_USED.items()]
+    lines += ["", "wall time per ngspice run (s)"] + [f"{name:20s} {wall:.1f}" for name, wall in TIMES.items()]
+    lines.append(f"total {sum(TIMES.values()) / 60:.1f} min")
     (WORK / "loop_report.txt").write_text("\n".join(lines) + "\n")
 
 

@@ -13,16 +13,16 @@ power at 4.75 GHz with the loop near lock
 
 * OPERATING POINT
 * N = 19 (P = 9, S = 1). A ring run at tt with bias, prescaler and gate attached gave 4.740 GHz
-* at vctrl 0.311 V and 4.767 GHz at 0.313 V in band 2, so vctrl and vc1 start at 0.312 V.
+* at vctrl 0.335 V and 4.758 GHz at 0.337 V in band 1, so vctrl and vc1 start at 0.336 V.
 .param ref_period=4n edge=10p
-* The reference edges are placed about 40 ps ahead of the feedback edges seen in the same run,
+* The reference edges line up with the first feedback edge of the same run (4.59 ns at tt),
 * so the detector starts near zero phase error.
-.param ref_delay=0.44n
+.param ref_delay=0.57n
 
 * SUPPLIES
 * The PLL has its own source so that the reference driver stays out of the figure.
-Vpll vdd_pll 0 pwl(0 0 0.2n {vdd})
-Vdrive vdd 0 pwl(0 0 0.2n {vdd})
+Vpll vdd_pll 0 {vdd}
+Vdrive vdd 0 {vdd}
 
 * REFERENCE
 Vref_source ref_source 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {ref_period/2-edge} {ref_period})
@@ -33,9 +33,9 @@ Npref2 ref ref_mid vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 pse
 Nnref2 ref ref_mid 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 
 * CONTROLS
-* Static levels through 1 kOhm: band 2, P = 9, S = 1, hold low, pump_en, lock and out_en high.
-Rband0 0 band0 1k
-Rband1 vdd band1 1k
+* Static levels through 1 kOhm: band 1, P = 9, S = 1, hold low, pump_en, lock and out_en high.
+Rband0 vdd band0 1k
+Rband1 0 band1 1k
 Rband2 0 band2 1k
 Rband3 0 band3 1k
 Rp0 vdd p0 1k
@@ -53,23 +53,35 @@ Cclkout clkout 0 20f
 Cfb fb 0 0.5f
 
 * START
-* The run starts from zero with only vctrl, vc1 and one ring stage set, because the
-* operating point of the ring together with the flip-flops does not converge. The
-* unequal stage voltages start the ring, which would otherwise rest at its balanced point.
-.ic v(xpll.vctrl)=0.312 v(xpll.vc1)=0.312 v(xpll.xring.s1p)=0.7 v(xpll.xring.s1n)=0.3
+* One ring stage is held unequal during the operating point. At its balanced point the ring gives
+* the flip-flops no definite clock level, and the operating point does not converge.
+.ic v(xpll.vctrl)=0.336 v(xpll.vc1)=0.336 v(xpll.xring.s1p)=0.7 v(xpll.xring.s1n)=0.3
 
 .options method=trap
-.tran 1p 40.5n 0 1p uic
+* The operating point of the whole PLL does not converge at reltol 1e-4, so this deck runs at
+* the ngspice default. A mean power over 32 ns does not need the tighter tolerance.
+.options reltol=1e-3
+.tran 1p 40.5n 0 1p
 
 .control
 run
 
 * MEAN POWER OVER THE LAST 8 REFERENCE CYCLES
-linearize v(vdd_pll) i(Vpll) v(xpll.clkp) v(xpll.vctrl)
+* Indices below count the 1 ps steps of the linearized vectors.
+linearize v(vdd_pll) i(Vpll) v(xpll.clkp)
 let supply_power = -v(vdd_pll) * i(Vpll)
 let window = supply_power[8500, 40500]
 let power_mw = mean(window) * 1e3
+
+* OUTPUT FREQUENCY OVER THE SAME WINDOW
+let high = v(xpll.clkp) gt (v(vdd_pll) / 2)
+let later = high[8501, 40500]
+let earlier = high[8500, 40499]
+let rises = later gt earlier
+let fout_ghz = mean(rises) * length(rises) / 32
+
 echo "power_mw = $&power_mw"
+echo "fout_ghz = $&fout_ghz"
 .endc
 
 .end

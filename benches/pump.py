@@ -23,22 +23,26 @@ PRE_WINDOW = 0.8e-9  # before the source edge, ends before the detector sees it
 PROMPT_STOP = 1.8e-9
 
 # PHASE POINTS (ps, fb lag behind ref)
+# After a wide pulse a branch recovers for several ns. The wide points are grouped by sign so that
+# the slow recovery of one branch never lands under a wide pulse of the other.
 NEAR_ZERO = [0.0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 3.0, -3.0, 5.0, -5.0, 10.0, -10.0]
-WIDE = [20.0, -20.0, 50.0, -50.0, 100.0, -100.0, 200.0, -200.0]
-SEED_POINTS = [0.0, 2.0, -2.0, 10.0, -10.0]
+WIDE = [20.0, 50.0, 100.0, 200.0, -20.0, -50.0, -100.0, -200.0]
+SEED_POINTS = [0.0, 2.0, -2.0, 10.0, -10.0, 40.0, -40.0]
 LINEAR_RANGE = (3.0, 200.0)
 SLOPE_RANGE = (20.0, 200.0)
 DEAD_ZONE_SPAN = 20.0
 DEAD_ZONE_GRID = 0.01
 
-CONVERGENCE_AIDS = ("itl1=500", "itl1=500 vntol=1e-5", "klu itl1=500", "itl1=1000 gmin=1e-15")
+# A 10 GOhm shunt on every node gives the nodes that only off devices reach a DC path. Without it
+# the operating point ends in NaN at ff (-40 C), where leakage all but vanishes. It adds 33 pA at vctrl.
+CONVERGENCE_AIDS = ("itl1=500 rshunt=1e10", "itl1=500 rshunt=1e10 vntol=1e-5", "klu itl1=500 rshunt=1e10")
 
 # MISMATCH
 SEEDS = (1, 2, 3, 4, 5)
 SIGMA_ONE_FIN = 0.015  # V
 
 # GUARD
-GUARD_CYCLES = 3  # locked cycles before the missing reference edge
+GUARD_CYCLES = 2  # locked cycles before the missing reference edge
 GUARD_FLOOR = 0.1
 
 
@@ -197,15 +201,15 @@ def pwl(edges, stop):
     points = [(0.0, 0.0)]
     for edge in edges:
         for moment, level in ((edge, 0.0), (edge + EDGE, VDD), (edge + T_REF / 2, VDD), (edge + T_REF / 2 + EDGE, 0.0)):
-            if moment > points[-1][0]:
+            if points[-1][0] < moment < stop:
                 points.append((moment, level))
     points.append((stop, points[-1][1]))
     return " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
 
 
 def simulate(name, text):
-    # The first operating point of the whole deck can fail by chance (Newton ends in NaN), so the run
-    # is repeated with other convergence aids. None of them moves the solution.
+    # The first operating point of the whole deck can still fail by chance (Newton ends in NaN), so
+    # the run is repeated with other convergence aids, none of which moves the solution.
     for aids in CONVERGENCE_AIDS:
         waves = simulate_once(name, text.replace("OPERATING_POINT_AIDS", aids))
         if waves is not None:
@@ -247,7 +251,7 @@ def phase_run(name, netlist, phases_ps):
     phases = [0.0] + list(phases_ps)
     ref_edges = [FIRST_EDGE + k * T_REF for k in range(len(phases))]
     fb_edges = [edge + phase * 1e-12 for edge, phase in zip(ref_edges, phases)]
-    stop = ref_edges[-1] + T_REF
+    stop = max(ref_edges[-1], fb_edges[-1]) + PROMPT_STOP + 0.2e-9
     text, (up_name, dn_name) = deck(f"* {name}", netlist, ref_edges, fb_edges, stop, lock=False)
     data = simulate(name, text)
     time = data["time"]
@@ -273,8 +277,9 @@ def phase_run(name, netlist, phases_ps):
             "phase": phases[k],
             "up": branch(up_current, first, -1.0) / ICP * 1e12,
             "dn": branch(dn_current, first, 1.0) / ICP * 1e12,
-            "output": charge(time, data["i(vout)"], edge - T_REF / 4, edge + 3 * T_REF / 4) / ICP * 1e12,
-            "pfd_power": -charge(time, data["i(vpfd)"], edge - T_REF / 4, edge + 3 * T_REF / 4) * VDD / T_REF,
+            "output": charge(time, data["i(vout)"], first - PRE_WINDOW, first + PROMPT_STOP) / ICP * 1e12,
+            "pfd_power": (-charge(time, data["i(vpfd)"], edge - T_REF / 2, edge + T_REF / 2) * VDD / T_REF
+                          if phases[k] == 0.0 and edge + T_REF / 2 < stop else math.nan),
         })
     for row in results:
         row["net"] = row["up"] - row["dn"]
@@ -286,19 +291,18 @@ def phase_run(name, netlist, phases_ps):
 
 
 def lock_point(rows):
-    # The lock point lies between the last point still pulling down and the first pulling up.
-    rows = sorted(rows, key=lambda row: row["phase"])
+    # A lock point is a crossing from net down to net up charge, found between the points that
+    # clear a small floor. Where mismatch gives more than one, the largest is kept.
     floor = 0.05
-    below = [row for row in rows if row["net"] < -floor]
-    above = [row for row in rows if row["net"] > floor]
-    if not below or not above:
-        raise MeasureError("net charge does not change sign over the phase points")
-    low = max(below, key=lambda row: row["phase"])
-    high = min(above, key=lambda row: row["phase"])
-    if high["phase"] <= low["phase"]:
-        raise MeasureError("net charge is not monotonic around the lock point")
-    fraction = -low["net"] / (high["net"] - low["net"])
-    return low["phase"] + fraction * (high["phase"] - low["phase"])
+    rows = sorted((row for row in rows if abs(row["net"]) > floor), key=lambda row: row["phase"])
+    crossings_found = []
+    for low, high in zip(rows, rows[1:]):
+        if low["net"] < 0 < high["net"]:
+            fraction = -low["net"] / (high["net"] - low["net"])
+            crossings_found.append(low["phase"] + fraction * (high["phase"] - low["phase"]))
+    if not crossings_found:
+        raise MeasureError("net charge does not cross from down to up over the phase points")
+    return max(crossings_found, key=abs)
 
 
 def slope(rows, span):
@@ -372,7 +376,10 @@ def main():
     gain = slope(nominal, SLOPE_RANGE)
     figures["dead_zone_ps"] = dead_zone(nominal, centre, gain)
     figures["linearity_error_pct"] = linearity(nominal, gain)
-    figures["pfd_power_uw"] = float(np.mean([row["pfd_power"] for row in inphase])) * 1e6
+    powers = [row["pfd_power"] for row in inphase if math.isfinite(row["pfd_power"])]
+    if not powers:
+        raise MeasureError("no complete locked cycle for the detector power")
+    figures["pfd_power_uw"] = float(np.mean(powers)) * 1e6
 
     errors = {"nominal": centre}
     for seed in SEEDS:

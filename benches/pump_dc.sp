@@ -4,9 +4,10 @@ Charge pump branch currents, tri-state leakage, hold switches and in-lock guard
 .include ../spice/filter.sp
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
 
-* Device nodes that carry no current leave the matrix singular, and the operating points after each alter then fail
-* at reltol=1e-4, worst at ff. A 10 GOhm shunt on every node cures this and adds at most 45 pA at a node.
-.option rshunt=1e10
+* Tri-state leaves nodes that carry next to no current, and the operating points then fail at reltol=1e-4.
+* A 1 GOhm shunt on every node cures this. Through the floating nodes of the pump it draws up to about 15 nA
+* from vctrl, which leak_ua includes, so leak_ua is an upper bound.
+.option rshunt=1e9
 
 * INPUT DRIVER
 .subckt driver in out outb vdd vss
@@ -21,7 +22,7 @@ Np2 out outb vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32
 Vsup vdd 0 {vdd}
 Vmid vmid 0 0.325
 Ibias vdd ibias 10u
-.nodeset v(ibias)=0.48
+.nodeset v(ibias)=0.48 v(xpump.vbp)=0.24
 
 * STIMULUS
 * dn rises with pclk at 1.005 ns and ref never rises again, as after a lost reference edge.
@@ -60,6 +61,7 @@ set vhalf = "$&half"
 set vfull = "$&full"
 
 * GUARD
+* Time from dn on to the pump current falling below a tenth of its on value
 tran 0.5p 2n 0 1p
 meas tran t_dn when v(dn)=$vhalf rise=1 td=0.9n
 meas tran i_on avg i(Vc) from=1.1n to=1.2n
@@ -75,12 +77,12 @@ alter Vpclk dc=0
 alter Vref dc=0
 alter Vup dc=$vfull
 alter Vdn dc=0
-dc Vc 0.2 0.45 0.0125
+dc Vc 0.45 0.2 -0.0125
 let up_ua = i(Vc)*1e6
 set up_plot = $curplot
 alter Vup dc=0
 alter Vdn dc=$vfull
-dc Vc 0.2 0.45 0.0125
+dc Vc 0.45 0.2 -0.0125
 let dn_ua = -i(Vc)*1e6
 let up_ua = {$up_plot}.up_ua
 let mismatch = 200*abs(up_ua - dn_ua)/(up_ua + dn_ua)
@@ -96,20 +98,21 @@ set dn_ua_max = "$&dn_max"
 set mismatch_pct = "$&mismatch_max"
 
 * TRI-STATE LEAKAGE
-* pump_en low with neither branch asked for, then with up held, then with dn held
-alter Ven dc=0
+* Operating points found from scratch in tri-state often fail, so at every vctrl the sweep solves
+* the enabled pump first and then drops pump_en. Only the points with pump_en low are kept.
+set en_step = "-$vfull"
 alter Vdn dc=0
-dc Vc 0.2 0.45 0.0125
-let leak = vecmax(abs(i(Vc)))
+dc Ven $vfull 0 $en_step Vc 0.45 0.2 -0.0625
+let leak = vecmax(abs(i(Vc))*(v(pump_en) lt 0.05*$vfull))
 set leak_none = "$&leak"
 alter Vup dc=$vfull
-dc Vc 0.2 0.45 0.0125
-let leak = vecmax(abs(i(Vc)))
+dc Ven $vfull 0 $en_step Vc 0.45 0.2 -0.0625
+let leak = vecmax(abs(i(Vc))*(v(pump_en) lt 0.05*$vfull))
 set leak_up = "$&leak"
 alter Vup dc=0
 alter Vdn dc=$vfull
-dc Vc 0.2 0.45 0.0125
-let leak = vecmax(abs(i(Vc)))
+dc Ven $vfull 0 $en_step Vc 0.45 0.2 -0.0625
+let leak = vecmax(abs(i(Vc))*(v(pump_en) lt 0.05*$vfull))
 set leak_dn = "$&leak"
 echo leaks none up dn $leak_none $leak_up $leak_dn
 compose leaks values $leak_none $leak_up $leak_dn
@@ -118,29 +121,31 @@ set leak_ua = "$&leak_max"
 
 * HOLD RESISTANCE
 * The vc1 switch current is the current in R1, and the vctrl switch takes the rest of Vc's current.
+* The pump stays enabled, and each sweep starts with dn on and then turns it off, for the same reason as above.
 * Chord resistance from vmid to each window end, then slope at vmid
 alter Vup dc=0
-alter Vdn dc=0
+alter Ven dc=$vfull
 alter Vhold dc=$vfull
-dc Vc 0.2 0.45 0.125
+set dn_step = "-$vfull"
+dc Vdn $vfull 0 $dn_step Vc 0.45 0.2 -0.125
 let r1 = 5200*v(rscale)
 let i_r1 = (v(vctrl) - v(vc1))/r1
 let r_vctrl = abs((v(vctrl) - 0.325)/(-i(Vc) - i_r1))
 let r_vc1 = abs((v(vc1) - 0.325)/i_r1)
-let r_low = r_vctrl[0]
-let r_high = r_vctrl[2]
+let r_low = r_vctrl[1]
+let r_high = r_vctrl[5]
 set r_vctrl_low = "$&r_low"
 set r_vctrl_high = "$&r_high"
-let r_low = r_vc1[0]
-let r_high = r_vc1[2]
+let r_low = r_vc1[1]
+let r_high = r_vc1[5]
 set r_vc1_low = "$&r_low"
 set r_vc1_high = "$&r_high"
-dc Vc 0.32 0.33 0.01
+dc Vdn $vfull 0 $dn_step Vc 0.33 0.32 -0.01
 let r1 = 5200*v(rscale)
 let i_r1 = (v(vctrl) - v(vc1))/r1
 let i_vctrl = -i(Vc) - i_r1
-let r_vctrl = abs(0.01/(i_vctrl[1] - i_vctrl[0]))
-let r_vc1 = abs((v(vc1)[1] - v(vc1)[0])/(i_r1[1] - i_r1[0]))
+let r_vctrl = abs(0.01/(i_vctrl[3] - i_vctrl[1]))
+let r_vc1 = abs((v(vc1)[3] - v(vc1)[1])/(i_r1[3] - i_r1[1]))
 set r_vctrl_mid = "$&r_vctrl"
 set r_vc1_mid = "$&r_vc1"
 echo hold switches in ohms $r_vctrl_low $r_vctrl_high $r_vctrl_mid $r_vc1_low $r_vc1_high $r_vc1_mid

@@ -44,12 +44,13 @@ Nnln ln clkn 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 
 .option method=trap noinit
 
 .control
-* The ring starts from its balanced operating point and is timed over three
-* periods after 1.5 ns, which clears the start-up at the slowest band and corner.
+* The ring starts from its balanced operating point on numerical noise alone, which
+* takes up to 1.5 ns (band 15 at ss, 0.20 V). It is timed over three periods after 2 ns.
 let flo = vector(16)*0
 let fhi = vector(16)*0
 let fmid = vector(16)*0
 let bad = 0
+echo "code,vctrl,f_ghz" > ring_tuning.csv
 
 foreach b3 0 1
  foreach b2 0 1
@@ -68,12 +69,12 @@ foreach b3 0 1
     foreach vc $points
      alterparam vset = $vc
      reset
-     tran 1p 5n
+     tran 1p 5.5n
      let vhalf = v(vdd)[0]/2
      let t1 = 0
      let t2 = 0
-     meas tran t1 when v(clkp)=vhalf td=1.5n rise=1
-     meas tran t2 when v(clkp)=vhalf td=1.5n rise=4
+     meas tran t1 when v(clkp)=vhalf td=2n rise=1
+     meas tran t2 when v(clkp)=vhalf td=2n rise=4
      let freq = 0
      if (t1 > 0) and (t2 > t1)
       let freq = 3/(t2 - t1)/1e9
@@ -82,6 +83,7 @@ foreach b3 0 1
       let bad = bad + 1
       echo ring bench: no steady oscillation at code $code vctrl $vc
      end
+     echo "$code,$vc,$&freq" >> ring_tuning.csv
      if $vc = 0.2
       let flo[$code] = freq
      end
@@ -128,7 +130,13 @@ if bad > 0
  quit 1
 end
 let fmin = vecmin(flo)
+if vecmin(fhi) < fmin
+ let fmin = vecmin(fhi)
+end
 let fmax = vecmax(fhi)
+if vecmax(flo) > fmax
+ let fmax = vecmax(flo)
+end
 let ovmin = vecmin(overlap)
 echo band at 4.0 GHz: $&band4g
 echo fmin_ghz = $&fmin

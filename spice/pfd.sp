@@ -25,38 +25,49 @@ Nnor_n2 reset core_dnb vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15
 
 * MODIFIED INVERTERS AND DIVIDER STACKS
 * The series pull-up fights the two-NMOS stack while the branch's own input is high, so level_*
-* rises slowly towards a divided level and the short in-phase pulse ends before it reaches the
-* trip point of buffer_*. The pull-ups differ between branches because the dn side carries the
-* second NOR input lower in the stack and switches later, which widens its core pulse. Both were
-* set so that neither branch fires at zero phase error and each fires within 1.5 ps of it at tt.
-Nmod_up_p1 series_up core_upb vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
-Nmod_up_p2 level_up core_upb series_up vdd pmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+* rises slowly towards a divided level. The in-phase pulse ends while level_* has been above the
+* trip point of buffer_* for only a few ps, and the runt dies in the buffer chain. Longer pulses
+* get through and are restored to full swing.
+* The dn side is weaker because its core pulse is about 3 ps wider (the NOR is not symmetric).
+* Both sides are set so that the in-phase pulse just fails and about 1 ps more gets through, at tt.
+* One fin moves that point by several ps, so the last step is made with channel length.
+Nmod_up_p1 series_up core_upb vdd vdd pmos_lvt l=21.5n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7 $ 21.5 nm trims below one fin
+Nmod_up_p2 level_up core_upb series_up vdd pmos_lvt l=21.5n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-7 pdej=5.4e-7
 Nmod_up_n level_up core_upb vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Ndiv_up1 level_up ref divider_up vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ two in series, four thresholds do not fit in 0.665 V
 Ndiv_up2 divider_up ref vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 
 Nmod_dn_p1 series_dn core_dnb vdd vdd pmos_lvt l=21n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Nmod_dn_p2 level_dn core_dnb series_dn vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Nmod_dn_p2 level_dn core_dnb series_dn vdd pmos_lvt l=21n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
 Nmod_dn_n level_dn core_dnb vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Ndiv_dn1 level_dn fb divider_dn vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Ndiv_dn2 divider_dn fb vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Ndiv_dn1 level_dn fb divider_dn vss nmos_rvt l=23n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 23 nm trims below one fin
+Ndiv_dn2 divider_dn fb vss vss nmos_rvt l=23n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 
 * BUFFERS
-* The first inverter of each chain is the threshold. Its pull-up is rvt on the dn side to move
-* the trip point, again to balance the two branches.
-Nbuf_up1_p buffer_upb level_up vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Nbuf_up1_n buffer_upb level_up vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Nbuf_up2_p up buffer_upb vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7 $ pump dummy, guard sense and upb stage
-Nbuf_up2_n up buffer_upb vss vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
-Nbuf_up3_p upb up vdd vdd pmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7 $ 24-fin pump switch
-Nbuf_up3_n upb up vss vss nmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+* The first inverter of each chain sets the trip point. Five stages let a runt that just fails die
+* out before the pump, whose kick capacitors would otherwise turn it into charge. The dn pull-up
+* of the first stage is rvt, which trims that branch by less than a fin would.
+Nbuf_up1_p buffer_upb level_up vdd vdd pmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nbuf_up1_n buffer_upb level_up vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nbuf_up2_p buffer_up2 buffer_upb vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nbuf_up2_n buffer_up2 buffer_upb vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nbuf_up3_p buffer_up3b buffer_up2 vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nbuf_up3_n buffer_up3b buffer_up2 vss vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nbuf_up4_p up buffer_up3b vdd vdd pmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07 $ guard sense, kick capacitor and upb stage
+Nbuf_up4_n up buffer_up3b vss vss nmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
+Nbuf_up5_p upb up vdd vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 32-fin pump switch
+Nbuf_up5_n upb up vss vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
 
-Nbuf_dn1_p buffer_dnb level_dn vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Nbuf_dn1_n buffer_dnb level_dn vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Nbuf_dn2_p dn buffer_dnb vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7 $ 16-fin pump switch and guard sense
-Nbuf_dn2_n dn buffer_dnb vss vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
-Nbuf_dn3_p dnb dn vdd vdd pmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Nbuf_dn3_n dnb dn vss vss nmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Nbuf_dn1_p buffer_dnb level_dn vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nbuf_dn1_n buffer_dnb level_dn vss vss nmos_lvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nbuf_dn2_p buffer_dn2 buffer_dnb vdd vdd pmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nbuf_dn2_n buffer_dn2 buffer_dnb vss vss nmos_lvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nbuf_dn3_p buffer_dn3b buffer_dn2 vdd vdd pmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nbuf_dn3_n buffer_dn3b buffer_dn2 vss vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nbuf_dn4_p dn buffer_dn3b vdd vdd pmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07 $ 16-fin pump switch and guard sense
+Nbuf_dn4_n dn buffer_dn3b vss vss nmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
+Nbuf_dn5_p dnb dn vdd vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
+Nbuf_dn5_n dnb dn vss vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
 
 * WIRE LOADS
 Cwpre_up pre_up vss {0.15f*wire_scale}
@@ -66,6 +77,8 @@ Cwseries_up series_up vss {0.15f*wire_scale}
 Cwlevel_up level_up vss {0.15f*wire_scale}
 Cwdivider_up divider_up vss {0.15f*wire_scale}
 Cwbuffer_upb buffer_upb vss {0.15f*wire_scale}
+Cwbuffer_up2 buffer_up2 vss {0.15f*wire_scale}
+Cwbuffer_up3b buffer_up3b vss {0.15f*wire_scale}
 Cwpre_dn pre_dn vss {0.15f*wire_scale}
 Cwcore_dnb core_dnb vss {0.15f*wire_scale}
 Cwstack_dn stack_dn vss {0.15f*wire_scale}
@@ -73,6 +86,8 @@ Cwseries_dn series_dn vss {0.15f*wire_scale}
 Cwlevel_dn level_dn vss {0.15f*wire_scale}
 Cwdivider_dn divider_dn vss {0.15f*wire_scale}
 Cwbuffer_dnb buffer_dnb vss {0.15f*wire_scale}
+Cwbuffer_dn2 buffer_dn2 vss {0.15f*wire_scale}
+Cwbuffer_dn3b buffer_dn3b vss {0.15f*wire_scale}
 Cwreset reset vss {0.15f*wire_scale}
 Cwreset_mid reset_mid vss {0.15f*wire_scale}
 Cwup up vss {0.15f*wire_scale}

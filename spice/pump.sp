@@ -1,4 +1,3 @@
-* Switched-source charge pump with hold switches and an in-lock guard.
 .subckt pump vdd vss up upb dn dnb pump_en hold lock pclk ref ibias vmid vctrl vc1
 
 * CURRENT REFERENCE
@@ -9,40 +8,48 @@ Nrn2 rn1 ibias rn2 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e
 Nrn3 rn2 ibias rn3 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
 Nrn4 rn3 ibias rn4 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
 Nrn5 rn4 vdd rn5 vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
-Nrn6 rn5 vdd vss vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nrn6 rn5 vdd vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+* keeps the gates still while the branch switches move the sources
 Cbn ibias vss {0.5p*cap_scale}
 
 * PMOS GATE LEG
+* 10 uA copied from ibias into a diode-connected PMOS stack
 Nfn1 vbp ibias fn1 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
 Nfn2 fn1 ibias fn2 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
 Nfn3 fn2 ibias fn3 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
 Nfn4 fn3 ibias fn4 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
 Nfn5 fn4 vdd fn5 vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
-Nfn6 fn5 vdd vss vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
-Nrp1 vbp vbp rp1 vdd pmos_rvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
-Nrp2 rp1 vbp rp2 vdd pmos_rvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
-Nrp3 rp2 vbp rp3 vdd pmos_rvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
-Nrp4 rp3 vbp rp4 vdd pmos_rvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
+Nfn6 fn5 vdd vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nrp1 vbp vbp rp1 vdd pmos_rvt l=21n nfin=10 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
+Nrp2 rp1 vbp rp2 vdd pmos_rvt l=21n nfin=10 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
+Nrp3 rp2 vbp rp3 vdd pmos_rvt l=21n nfin=10 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
+Nrp4 rp3 vbp rp4 vdd pmos_rvt l=21n nfin=10 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
 Nrp5 rp4 vss rp5 vdd pmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
-Nrp6 rp5 vss vdd vdd pmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
+Nrp6 rp5 vss vdd vdd pmos_rvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
 Cbp vbp vdd {0.5p*cap_scale}
 
 * DOWN BRANCH
+* Four stacked devices act as one long channel, so the current moves only a few percent over the window.
 Nsn1 vctrl ibias sn1 vss nmos_rvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
 Nsn2 sn1 ibias sn2 vss nmos_rvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
 Nsn3 sn2 ibias sn3 vss nmos_rvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
 Nsn4 sn3 ibias ns vss nmos_rvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
+* signal and enable switches drop about 13 mV each at 40 uA
 Nwn ns dn ne vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
-Nen ne en_n vss vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Nen ne en_n vss vss nmos_rvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
+* dnb kicks ns up as the switch opens, so the stack stops at once instead of trailing off
+Ckn ns dnb {2f*cap_scale}
 
 * UP BRANCH
-Nsp1 vctrl vbp sp1 vdd pmos_rvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=3.456e-06 pdej=3.456e-06
-Nsp2 sp1 vbp sp2 vdd pmos_rvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=3.456e-06 pdej=3.456e-06
-Nsp3 sp2 vbp sp3 vdd pmos_rvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=3.456e-06 pdej=3.456e-06
-Nsp4 sp3 vbp ps vdd pmos_rvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=3.456e-06 pdej=3.456e-06
-Nwp ps upb pe vdd pmos_lvt l=21n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=2.592e-06 pdej=2.592e-06
-Nep pe en_pb vdd vdd pmos_lvt l=21n nfin=24 asej=3.504e-14 adej=3.504e-14 psej=2.592e-06 pdej=2.592e-06
-
+* 39 fins against 10 in the reference, slightly over 4:1, centers the up current between 0.665 V and 0.7 V.
+Nsp1 vctrl vbp sp1 vdd pmos_rvt l=21n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.212e-06 pdej=4.212e-06
+Nsp2 sp1 vbp sp2 vdd pmos_rvt l=21n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.212e-06 pdej=4.212e-06
+Nsp3 sp2 vbp sp3 vdd pmos_rvt l=21n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.212e-06 pdej=4.212e-06
+Nsp4 sp3 vbp ps vdd pmos_rvt l=21n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.212e-06 pdej=4.212e-06
+* about 9 mV each, since the up branch has the least headroom at the top of the window
+Nwp ps upb pe vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=3.456e-06 pdej=3.456e-06
+Nep pe en_pb vdd vdd pmos_rvt l=21n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=4.32e-06 pdej=4.32e-06
+Ckp ps up {3f*cap_scale}
 
 * HOLD SWITCHES
 * Low-threshold devices, because each gate has only about 0.34 V of drive at vmid with a 0.665 V supply
@@ -56,6 +63,7 @@ Nhn2 vc1 holdn vmid vss nmos_slvt l=21n nfin=12 asej=1.752e-14 adej=1.752e-14 ps
 Nhp2 vc1 holdb vmid vdd pmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
 
 * ENABLE
+* pump_en low or kill high opens the enable switch of both branches.
 Nei1 pump_enb pump_en vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nei2 pump_enb pump_en vdd vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nen1 en pump_enb vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
@@ -68,6 +76,7 @@ Nei5 en_n en_pb vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4
 Nei6 en_n en_pb vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
 
 * GUARD SENSE AND CLOCK
+* on is high while either branch is asked for
 Nse1 on_b up vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nse2 on_b dn vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nse3 on_b dn sex vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
@@ -103,7 +112,8 @@ Nrs5 rstb rst vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.1
 Nrs6 rstb rst vdd vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 
 * GUARD FLIP-FLOP
-* Samples on on the falling edge of pclk. The master is open while pclk is high.
+* Samples the net on at the falling edge of pclk, half a period after the counters launch fb.
+* kill stays high until rst clears it.
 Nma1 on clk ma vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nma2 on clkb ma vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nma3 mb ma mbx vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07

@@ -1,15 +1,31 @@
-* Four-stage pseudo-differential ring with a 4-bit capacitor band bank.
-
 .subckt ring vdd vss vctrl ibias band0 band1 band2 band3 clkp clkn
 
-* STARVING SINK
-* ibias takes 10 uA from the bias block into the diode Nbias.
+* BIAS MIRROR
+* ibias is 10 uA sourced by the bias block into the diode Nbias.
 Nbias ibias ibias vss vss nmos_rvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Nfix vbot ibias vss vss nmos_rvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7  $ 6x mirror, sets the floor at vctrl 0.2 V
-Ntune vbot vctrl vss vss nmos_slvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7  $ transconductor, slvt for gain over 0.2..0.45 V
+* 24 fins: 120 uA, a 40 uA floor plus the whole tail, which Npret hands back at low vctrl
+Nfix vbot ibias vss vss nmos_rvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
+* 8 fins each: two 40 uA tails
+Ntailc tailc ibias vss vss nmos_rvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Ntailr tailr ibias vss vss nmos_rvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+
+* CONTROL PAIR
+* vref sits at the middle of the window (0.325 V at 0.7 V). The wide pair steers in weak
+* inversion, and Rdeg spreads the steering over the whole window to keep the gain at vmid
+* near its average.
+Rref1 vdd vref {120k*res_scale}
+Rref2 vref vss {104k*res_scale}
+Cref vref vss {200f*cap_scale}
+Nctl vdd vctrl tailc vss nmos_slvt l=42n nfin=64 asej=93.44e-15 adej=93.44e-15 psej=69.12e-7 pdej=69.12e-7
+Nref pref vref tailr vss nmos_slvt l=42n nfin=64 asej=93.44e-15 adej=93.44e-15 psej=69.12e-7 pdej=69.12e-7
+Rdeg tailc tailr {1.2k*res_scale}
+* the reference side is handed back into vbot, so the ring draws the floor plus the vctrl side
+Npref pref pref vdd vdd pmos_lvt l=42n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
+Npret vbot pref vdd vdd pmos_lvt l=42n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
 Cdec vbot vss {100f*cap_scale}
 
-* STAGE 1 (inputs crossed to close the ring)
+* STAGE 1
+* inputs crossed to close the ring with one inversion
 Np1a s1n s4n vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
 Nn1a s1n s4n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
 Np1b s1p s4p vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
@@ -50,78 +66,112 @@ Np4d s4p s4n vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.1
 Nn4d s4p s4n vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 
 * BAND BANK
-* The switch sits at the bottom plate so that it always sees a grounded source and full gate drive.
+* The switch sits at the bottom plate so it always has full gate drive. The 10 MOhm
+* leak gives the floating plate a DC level, without it the operating point fails cold.
 Cs1p0 s1p s1px0 {0.55f*cap_scale}
 Nsws1p0 s1px0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Rls1p0 s1px0 vss {10meg*res_scale}
 Cs1p1 s1p s1px1 {1.1f*cap_scale}
 Nsws1p1 s1px1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Rls1p1 s1px1 vss {10meg*res_scale}
 Cs1p2 s1p s1px2 {2.2f*cap_scale}
 Nsws1p2 s1px2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls1p2 s1px2 vss {10meg*res_scale}
 Cs1p3 s1p s1px3 {4.4f*cap_scale}
 Nsws1p3 s1px3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls1p3 s1px3 vss {10meg*res_scale}
 Cs1n0 s1n s1nx0 {0.55f*cap_scale}
 Nsws1n0 s1nx0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Rls1n0 s1nx0 vss {10meg*res_scale}
 Cs1n1 s1n s1nx1 {1.1f*cap_scale}
 Nsws1n1 s1nx1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Rls1n1 s1nx1 vss {10meg*res_scale}
 Cs1n2 s1n s1nx2 {2.2f*cap_scale}
 Nsws1n2 s1nx2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls1n2 s1nx2 vss {10meg*res_scale}
 Cs1n3 s1n s1nx3 {4.4f*cap_scale}
 Nsws1n3 s1nx3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls1n3 s1nx3 vss {10meg*res_scale}
 Cs2p0 s2p s2px0 {0.55f*cap_scale}
 Nsws2p0 s2px0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Rls2p0 s2px0 vss {10meg*res_scale}
 Cs2p1 s2p s2px1 {1.1f*cap_scale}
 Nsws2p1 s2px1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Rls2p1 s2px1 vss {10meg*res_scale}
 Cs2p2 s2p s2px2 {2.2f*cap_scale}
 Nsws2p2 s2px2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls2p2 s2px2 vss {10meg*res_scale}
 Cs2p3 s2p s2px3 {4.4f*cap_scale}
 Nsws2p3 s2px3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls2p3 s2px3 vss {10meg*res_scale}
 Cs2n0 s2n s2nx0 {0.55f*cap_scale}
 Nsws2n0 s2nx0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Rls2n0 s2nx0 vss {10meg*res_scale}
 Cs2n1 s2n s2nx1 {1.1f*cap_scale}
 Nsws2n1 s2nx1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Rls2n1 s2nx1 vss {10meg*res_scale}
 Cs2n2 s2n s2nx2 {2.2f*cap_scale}
 Nsws2n2 s2nx2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls2n2 s2nx2 vss {10meg*res_scale}
 Cs2n3 s2n s2nx3 {4.4f*cap_scale}
 Nsws2n3 s2nx3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls2n3 s2nx3 vss {10meg*res_scale}
 Cs3p0 s3p s3px0 {0.55f*cap_scale}
 Nsws3p0 s3px0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Rls3p0 s3px0 vss {10meg*res_scale}
 Cs3p1 s3p s3px1 {1.1f*cap_scale}
 Nsws3p1 s3px1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Rls3p1 s3px1 vss {10meg*res_scale}
 Cs3p2 s3p s3px2 {2.2f*cap_scale}
 Nsws3p2 s3px2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls3p2 s3px2 vss {10meg*res_scale}
 Cs3p3 s3p s3px3 {4.4f*cap_scale}
 Nsws3p3 s3px3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls3p3 s3px3 vss {10meg*res_scale}
 Cs3n0 s3n s3nx0 {0.55f*cap_scale}
 Nsws3n0 s3nx0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Rls3n0 s3nx0 vss {10meg*res_scale}
 Cs3n1 s3n s3nx1 {1.1f*cap_scale}
 Nsws3n1 s3nx1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Rls3n1 s3nx1 vss {10meg*res_scale}
 Cs3n2 s3n s3nx2 {2.2f*cap_scale}
 Nsws3n2 s3nx2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls3n2 s3nx2 vss {10meg*res_scale}
 Cs3n3 s3n s3nx3 {4.4f*cap_scale}
 Nsws3n3 s3nx3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls3n3 s3nx3 vss {10meg*res_scale}
 Cs4p0 s4p s4px0 {0.55f*cap_scale}
 Nsws4p0 s4px0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Rls4p0 s4px0 vss {10meg*res_scale}
 Cs4p1 s4p s4px1 {1.1f*cap_scale}
 Nsws4p1 s4px1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Rls4p1 s4px1 vss {10meg*res_scale}
 Cs4p2 s4p s4px2 {2.2f*cap_scale}
 Nsws4p2 s4px2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls4p2 s4px2 vss {10meg*res_scale}
 Cs4p3 s4p s4px3 {4.4f*cap_scale}
 Nsws4p3 s4px3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls4p3 s4px3 vss {10meg*res_scale}
 Cs4n0 s4n s4nx0 {0.55f*cap_scale}
 Nsws4n0 s4nx0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Rls4n0 s4nx0 vss {10meg*res_scale}
 Cs4n1 s4n s4nx1 {1.1f*cap_scale}
 Nsws4n1 s4nx1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Rls4n1 s4nx1 vss {10meg*res_scale}
 Cs4n2 s4n s4nx2 {2.2f*cap_scale}
 Nsws4n2 s4nx2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls4n2 s4nx2 vss {10meg*res_scale}
 Cs4n3 s4n s4nx3 {4.4f*cap_scale}
 Nsws4n3 s4nx3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls4n3 s4nx3 vss {10meg*res_scale}
 
 * OUTPUT BUFFERS
-* The first inverters switch high because the ring swings only from vbot to vdd.
+* The ring swings from vbot to vdd, so the first inverters are skewed to switch high.
 Npbp bp s4p vdd vdd pmos_slvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Nnbp bp s4p vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 Npbn bn s4n vdd vdd pmos_slvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Nnbn bn s4n vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+* cross-coupled pair keeps bp and bn complementary
 Npxp bp bn vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Nnxp bp bn vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Npxn bn bp vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
@@ -133,6 +183,10 @@ Nncn clkn bp vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32
 
 * WIRE LOADS
 Cwvbot vbot vss {0.15f*wire_scale}
+Cwtailc tailc vss {0.15f*wire_scale}
+Cwtailr tailr vss {0.15f*wire_scale}
+Cwvref vref vss {0.15f*wire_scale}
+Cwpref pref vss {0.15f*wire_scale}
 Cws1p s1p vss {0.15f*wire_scale}
 Cws1n s1n vss {0.15f*wire_scale}
 Cws2p s2p vss {0.15f*wire_scale}

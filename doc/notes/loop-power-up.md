@@ -1,15 +1,24 @@
-# Loop bench: operating point of the transistor loop
+# Loop bench: starting the transistor runs
 
 ## What failed
 
-With the transistor prescaler or gate in the loop, ngspice found no operating point at full supply (gmin and source stepping and the transient operating point all failed), and the run stopped before the transient.
+We met five failures in a row while starting the transistor ring and the whole transistor loop from a preset vctrl.
 
-We then ramped the supply from zero and kept `.ic` on vctrl and vc1. The operating point converged at zero supply, but vctrl started at 71 mV instead of the preset 316 mV, so the loop started far from lock.
+- With the prescaler, counters or gate in the deck, ngspice found no operating point at full supply. Gmin stepping, source stepping and the transient fallback all failed.
+- We then ramped vdd from zero with `.ic` on vctrl and vc1. The operating point at zero supply left vctrl at 71 mV, because the unpowered hold switches conduct. With `uic` vctrl kept its preset, but the pump did nothing for the first 35 ns. Its bias node (0.5 pF plus the gates of the current-source stacks) charges from zero through the 10 uA reference.
+- From a zero start with both sides of the ring equal, the ring settled in its common-mode latch state (every stage pair at the same level) and never oscillated.
+- With the ring started from its own balanced operating point, it ran 0.8% slower than in the fit for more than 15 ns, so the open-loop phase drift was about 30 ps a reference cycle.
+- After the ring gained a control pair with an RC-filtered reference (`vref`, about 11 ns time constant), the ring fit from a supply ramp measured the ring before `vref` had settled. Every band then looked flat in vctrl (3.978 to 3.980 GHz over 0.20 to 0.45 V in band 5 at tt) and the fit stopped.
 
 ## Cause
 
-The dynamic nodes of the divider flip-flops have no unique solution at full supply. At zero supply the hold switches are not off, and the operating point with vctrl forced by `.ic` ends with vctrl pulled towards the unpowered vmid.
+The divider has dynamic nodes with no unique DC solution. The pump bias and the ring's reference are slow to charge from zero by design. The ring's symmetry is exact in simulation. The bottom plates of the switched-off band capacitors float, and they reach their running level only through junction leakage. From the balanced operating point they start at 0 V, which loads the stages more than in normal running.
 
 ## Fix
 
-The decks that hold the whole transistor loop (dry run, ten-cycle run, full run) and the ring fit ramp vdd from zero in 100 ps and start the transient with `uic`, so vctrl and vc1 start at their preset and every other node at zero. The bias settles within 1 ns of the ramp. vctrl moved by less than 2 mV during power-up and vc1 by less than 0.1 mV. The settling run holds no divider, so it keeps a normal operating point at full supply.
+- Every transistor run (ring fit, dry run, ten-cycle run, full run) first solves the operating point of the parts that have one at full supply: the bias and the ring with vctrl from a source for the fit, and the detector, pump, filter, ring and bias for the loop. These decks use the same convergence aids as the pump bench (`itl1=500`, then `vntol=1e-5`).
+- The transient starts from those node voltages with `uic` at full supply. The ring's stage, band-switch and buffer nodes and the divider and gate nodes start at zero, which charges the band capacitors as a supply ramp does.
+- One node of the ring's first stage (`s1p`) starts at 0.1 V to break the symmetry. The bench fails if that node is not found.
+- The ring's start kicks vctrl down by a few millivolts, and this decays through R into C1 within about 10 ns. Reference pairing starts only after vctrl is within 0.5 mV of vc1 in the dry run.
+
+The settling run holds no divider or transistor ring, so it keeps a normal operating point at full supply.

@@ -1,0 +1,85 @@
+# Feedback divider
+
+The feedback divider is a 2/3 prescaler (`spice/prescaler.sp`) clocked by the ring, followed by TSPC program and swallow counters (`spice/counters.sp`) clocked by the prescaler output. It divides by N = 2P + S for P = 5 to 9 and S = 0 or 1. All figures below come from schematic simulations.
+
+## Prescaler
+
+The prescaler is built from two static C2MOS master-slave flops clocked directly by clkp and clkn, in the manner of the complementary clocking D flip-flop of Park, Lee and Yu ("Phase Frequency Detector and Charge Pump for Low Jitter PLL Applications", section 2.3, figure 7b). No clock inverter is used inside the cell. Both flops capture on the rising edge of clkp.
+
+- The first flop takes nor(q1, q2). The logic is merged into its master stage as a clocked nand of q1b and q2b.
+- The second flop takes q1 and mc, merged in the same way.
+- pclk is q1 inverted. It is low for one clock period and high for one (divide by 2) or two (divide by 3).
+
+mc is sampled on the clock edge that ends q1 high, which is also the edge that raises pclk. The counters therefore have two clock periods from pclk rising to present the next mc, and their own delay from pclk covers the hold time. The master and slave nodes have clocked feedback, so the cell holds its state at any clock rate.
+
+## Counters
+
+The program counter is a four-bit binary down counter of positive-edge TSPC flops. It counts P, P - 1, down to 1, and loads P on the edge after state 1. The swallow counter is one flop that goes high for the pclk cycle after a load when s is high. In that cycle mc makes the prescaler divide the following cycle by 3, so each output period holds S cycles of 3 and P - S cycles of 2.
+
+fb comes from a third TSPC flop that samples the terminal count. It rises on the pclk edge that loads P. The pump's in-lock guard samples on the next falling edge of pclk, one or two clock periods later.
+
+Two details are not usual for TSPC logic:
+
+- Each flop has weak keepers (one fin, 42 nm) on its internal nodes and output, because a TSPC flop leaves nodes held by leakage alone while pclk is static.
+- The feedback and swallow flops store a signal that is never high on two successive edges. A TSPC output that should stay high dips while its precharged node discharges, and this polarity keeps the dip away from fb and mc.
+
+Terminal count is decoded in state 1 and in the unused states 0 and 10 to 15, so the counters load within nine pclk cycles of any power-up state (see `divider-startup.md`).
+
+## Ports
+
+| Block | Port | Direction | Notes |
+|---|---|---|---|
+| prescaler | clkp, clkn | in | full-swing ring outputs |
+| prescaler | mc | in | high for divide by 3 |
+| prescaler | pclk | out | drives the counters and the pump guard flop |
+| counters | pclk | in | |
+| counters | p0 to p3, s | in | static, loaded at terminal count |
+| counters | mc | out | to the prescaler |
+| counters | fb | out | to the detector |
+
+## Timing and power
+
+Measured at tt with pulse clocks at 4 GHz (N = 16), supplies split per block, 1 ps step.
+
+| Quantity | Value |
+|---|---|
+| pclk rising to fb rising | 67.5 ps |
+| Prescaler supply power (clock inputs excluded) | 0.0095 mW |
+| Counters supply power | 0.017 mW |
+
+The clock inputs of the prescaler are charged by the ring's output buffers and are counted in the ring's power.
+
+## Divider bench
+
+`benches/divider.sp` drives the divider from the ring in band 0 with vctrl at the supply, which is the highest voltage the pump can reach, and biases the ring from the bias block. The ring's output also carries the synchroniser inputs of the output gate, pclk carries the pump guard input, and fb carries two detector input gates. p0 to p3 and s are set through 1 kOhm. The bench first measures the clock period, then runs one transient per N from 10 to 19 with a step of a fiftieth of that period. The script `benches/divider_count.py` counts clkp rising edges between successive fb rising edges. It drops fb edges before the first clock edge, which come from the supply ramp, skips the first feedback period, and judges at least four periods for each N. A missing file or too few edges makes it exit with an error.
+
+| Figure | Meaning |
+|---|---|
+| `miscounts` | feedback periods over all N whose clock count differs from N |
+| `ftop_ghz` | ring frequency during the judged periods (lowest over the ten runs) |
+
+The divider is powered from its own supply, ramped from zero in every run, and the deck sets `rshunt=1e10` (see `divider-operating-point.md`).
+
+## Results
+
+Divider bench through `signoff sim`, schematic, with the ring as it stood at the time of these runs.
+
+| Corner | vdd | Temperature | ftop_ghz | miscounts |
+|---|---|---|---|---|
+| tt | 0.70 V | 25 C | 6.12 | 0 |
+| ss | 0.665 V | 125 C | 5.13 | 0 |
+| ff | 0.735 V | -40 C | 6.95 | 0 |
+| ss crossing | 0.665 V | -40 C | 4.66 | 0 |
+| ff crossing | 0.665 V | 125 C | 7.39 | 0 |
+
+Highest clock frequency with correct counts for N = 10 and 11, from the same bench with the ring replaced by pulse clocks through two inverters, in 1 GHz steps:
+
+| Corner | N = 11 (divide by 2 and 3) | N = 10 (divide by 2 only) |
+|---|---|---|
+| tt | 12 GHz | 14 GHz or more |
+| ss | 8 GHz | 9 GHz |
+| ff | 16 GHz | 18 GHz |
+| ss crossing | 10 GHz | 10 GHz |
+| ff crossing | 12 GHz | 14 GHz or more |
+
+The limit with N = 11 is the swallow path from pclk rising through the swallow flop to the second flop of the prescaler, which must settle within two clock periods. The prescaler itself toggles up to the divide-by-2 limit.
