@@ -2,7 +2,7 @@
 CONFIG := signoff/pll.toml
 SIM    := signoff sim $(CONFIG)
 
-.PHONY: all build lock test unit signoff corners crossings wires plots clean
+.PHONY: all build lock loop-full test unit signoff corners crossings wires clean
 
 all: build
 
@@ -13,7 +13,7 @@ build:
 # MAIN JOB
 lock:
 	$(SIM) loop --corner tt --out build/sim/loop
-	python3 tools/plot_lock.py build/sim/loop doc/img/lock_tt.png
+	python3 tools/plot_lock.py build/sim/loop/spec/loop/tt/settle.txt doc/img/lock_tt.png
 
 # TESTS
 test: build unit signoff
@@ -38,6 +38,11 @@ crossings:
 	  $(SIM) $$bench --corner ss --at temp=-40 --out build/sim/cold-ss-$$bench || exit 1; \
 	  $(SIM) $$bench --corner ff --at vdd=0.665 --at temp=125 --out build/sim/hot-ff-$$bench || exit 1; \
 	  $(SIM) $$bench --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/sim/passives-ss-$$bench || exit 1; done
+
+# The 500 ns closed loop on transistors alone, about 75 minutes; it reuses the header and cells of make lock.
+loop-full: lock
+	SIGNOFF_HEADER=build/sim/loop/spec/loop/tt/header.spice SIGNOFF_NETLIST=build/sim/loop/spec/loop/tt/cells.spice \
+	SIGNOFF_DIR=build/sim/loop_full SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt python3 benches/loop.py --full
 
 wires:
 	for bench in ring divider bias pump gate; do \

@@ -180,7 +180,10 @@ def loop_top(band, pump_on, start):
 
 
 def control(stop, max_step, data, vectors, uic=False):
-    return [".control",
+    # With uic a node without .ic starts at 0 V, so a capacitor to vdd (the pump's PMOS gate
+    # decoupling) would start 0.7 V off and cut the up branch for about 25 ns.
+    supply = [f".ic v(vdd)={VDD}"] if uic else []
+    return supply + [".control",
             "set wr_vecnames",
             "set wr_singlescale",
             "set numdgt=15",
@@ -322,6 +325,8 @@ def ring_frequencies(band, points):
 def crossing_voltage(points, frequencies, target):
     points = np.asarray(points)
     frequencies = np.asarray(frequencies)
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(frequencies))):
+        raise BenchError("ring fit has a point without a finite frequency")
     if np.any(np.diff(frequencies) <= 0):
         raise BenchError("ring frequency does not rise with vctrl")
     if target <= frequencies[0]:
@@ -473,7 +478,7 @@ PUMP_BIAS_LOAD = [
 RING_INPUT = 0.6e-15
 
 
-def settle_deck(name, model, pump_en, source, stop, max_step):
+def settle_deck(name, model, start, pump_en, source, stop, max_step):
     table = " ".join(f"v{index + 1}={point:.6f} f{index + 1}={frequency:.6e}"
                      for index, (point, frequency) in enumerate(model["table"]))
     lines = head(f"loop bench {name}", models=True)
@@ -490,8 +495,13 @@ def settle_deck(name, model, pump_en, source, stop, max_step):
     lines += RING_BIAS_LOAD
     for net in ("up", "upb", "dn", "dnb", "vctrl", "vc1", "vmid", "ibias_pump", "ibias_ring", "pclk"):
         lines.append(f"Cw{net} {net} 0 {{0.15f*wire_scale}}")
+    # same starting point as the transistor runs, since at ff this deck has no operating point of its own
+    for node, value in start.items():
+        node = node.removeprefix("xpll.")
+        if not node.startswith("xring."):
+            lines.append(f".ic v({node})={value:.6e}")
     lines.append(f".ic v(vctrl)={model['vlock']:.6f} v(vc1)={model['vlock']:.6f}")
-    lines += control(stop, max_step, f"{name}.txt", SETTLE_VECTORS)
+    lines += control(stop, max_step, f"{name}.txt", SETTLE_VECTORS, uic=True)
     return lines
 
 
@@ -527,15 +537,15 @@ def dry_run(name, band, start):
     return cpu, edges
 
 
-def settle_run(model):
-    simulate_converged("settle_dry", settle_deck("settle_dry", model, 0, reference_pulse(DRY_FIRST),
+def settle_run(model, start):
+    simulate("settle_dry", settle_deck("settle_dry", model, start, 0, reference_pulse(DRY_FIRST),
                                        SETTLE_DRY_TIME, STEP_SETTLE))
     dry = waveform("settle_dry", SETTLE_DRY_TIME)
     delay = rising(dry, "v(ref)")[0] - DRY_FIRST
     cycles = int(SETTLE_TIME / T_REF) + 1
     early, periodic = reference_schedule(rising(dry, "v(fb)"), PHASE_STEP, cycles, delay)
     source = reference_pwl(np.concatenate((early, periodic)), delay)
-    simulate_converged("settle", settle_deck("settle", model, 1, source, SETTLE_TIME, STEP_SETTLE))
+    simulate("settle", settle_deck("settle", model, start, 1, source, SETTLE_TIME, STEP_SETTLE))
     data = waveform("settle", SETTLE_TIME)
     if abs(data["v(vctrl)"][0] - model["vlock"]) > 5e-3:
         raise BenchError(f"settling run starts at vctrl {data['v(vctrl)'][0]:.4f} V, not at the preset")
@@ -584,7 +594,7 @@ def step_run(band, start, dry):
     NOTES.append(f"step: open-loop drift over the ten cycles projected from the dry run {drift:.1f} ps")
     NOTES.append("step: phase errors " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps")
     # a lagging feedback (positive error) must pull the error down and vctrl up
-    right_sign = correction * errors[0] < 0 or moved * errors[0] > 0
+    right_sign = correction * errors[0] < 0 and moved * errors[0] > 0
     return counted, correction, right_sign
 
 
@@ -617,6 +627,7 @@ def main():
     log(f"preset band {band}, vctrl {vlock:.4f} V, gain {gain / 1e9:.3f} GHz/V")
 
     start = operating_point(band, vlock)
+    settle_start = start
     cpu, dry = dry_run("dry", band, start)
     cpu_per_ns = cpu / (DRY_TIME * 1e9)
     full_minutes = cpu_per_ns * SETTLE_TIME * 1e9 / 60
@@ -640,14 +651,15 @@ def main():
     trim = vlock - (dry["frequency"] - F_OUT) / gain
     NOTES.append(f"dry: {dry['frequency'] / 1e9:.5f} GHz at vctrl {vlock:.5f} V, "
                  f"transistor runs preset to {trim:.5f} V")
-    start = operating_point(band, trim)
+    # the trim is about a millivolt, so the rest of the starting point stands
+    start = dict(start, **{"xpll.vctrl": trim, "xpll.vc1": trim})
     _, trimmed = dry_run("dry_trim", band, start)
     NOTES.append(f"dry_trim: {trimmed['frequency'] / 1e9:.5f} GHz")
 
     pclk_delay, fb_delay = divider_delays(dry["clk"], dry["pclk"], dry["fb"])
     model = {"table": table, "vlock": vlock, "gain": gain, "cin": RING_INPUT,
              "pclk_delay": max(pclk_delay - EDGE / 2, 1e-13), "fb_delay": max(fb_delay, 1e-13)}
-    settle_error, spur = settle_run(model)
+    settle_error, spur = settle_run(model, settle_start)
     counted, correction, right_sign = step_run(band, start, trimmed)
 
     figure("settle_lock_error_ps", settle_error, "settle")

@@ -290,10 +290,17 @@ def phase_run(name, netlist, phases_ps):
     return results
 
 
+def finite_rows(rows):
+    if not all(np.isfinite(row["phase"]) and np.isfinite(row["net"]) for row in rows):
+        raise MeasureError("a phase point has no finite net charge")
+    return rows
+
+
 def lock_point(rows):
     # A lock point is a crossing from net down to net up charge, found between the points that
     # clear a small floor. Where mismatch gives more than one, the largest is kept.
     floor = 0.05
+    rows = finite_rows(rows)
     rows = sorted((row for row in rows if abs(row["net"]) > floor), key=lambda row: row["phase"])
     crossings_found = []
     for low, high in zip(rows, rows[1:]):
@@ -318,7 +325,9 @@ def slope(rows, span):
 def dead_zone(rows, centre, gain):
     # Width around the lock point where the net charge stays below half of the fitted line
     # or has the wrong sign, on a fine grid through the measured points.
-    rows = sorted(rows, key=lambda row: row["phase"])
+    if not (np.isfinite(centre) and np.isfinite(gain)):
+        raise MeasureError("dead zone needs a finite lock point and gain")
+    rows = sorted(finite_rows(rows), key=lambda row: row["phase"])
     phases = np.array([row["phase"] for row in rows])
     nets = np.array([row["net"] for row in rows])
     if phases[0] > centre - DEAD_ZONE_SPAN or phases[-1] < centre + DEAD_ZONE_SPAN:
@@ -330,7 +339,7 @@ def dead_zone(rows, centre, gain):
 
 
 def linearity(rows, gain):
-    chosen = [row for row in rows if LINEAR_RANGE[0] <= abs(row["phase"]) <= LINEAR_RANGE[1]]
+    chosen = [row for row in finite_rows(rows) if LINEAR_RANGE[0] <= abs(row["phase"]) <= LINEAR_RANGE[1]]
     if not chosen:
         raise MeasureError("no phase points in the linearity range")
     errors = [abs(row["net"] - gain * row["phase"]) / abs(gain * row["phase"]) for row in chosen]

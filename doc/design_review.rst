@@ -30,7 +30,7 @@ First review
      - serious
      - The pump's in-lock guard tri-states the pump when a branch is still on half a pclk period after
        it turned on, until the next reference edge. The flag moves to the third feedback edge.
-     - Pump bench case of a missing reference edge (``pump.guard_cut_ps``, ``pump_dc.guard_cut_ps``);
+     - Pump bench case of a missing reference edge, project row ``guard_cut`` (at most 1 ns);
        rows ``lor_flag`` and ``lor_hold`` are pending (``model``).
    * - 3
      - Feedback edges counted on the reference clock never change in lock and alias in the search.
@@ -56,14 +56,14 @@ First review
      - A 20 ps dead zone leaves the loop open inside it and adds 5.8 ps rms.
      - serious
      - Dead zone at most 3 ps in total, printed by the pump bench and added to the jitter estimate.
-     - Pump bench (``pump.dead_zone_ps``, rows ``inphase_pulse`` and ``pump_linearity``); the jitter
-       estimate is pending (``model``).
+     - Pump bench, project row ``dead_zone`` (pending at ff, 3.55 ps) and rows ``inphase_pulse`` and
+       ``pump_linearity``; the jitter estimate is pending (``model``).
    * - 7
      - The hold reached C1 only through R, so the search probes read the ring up to 13% slow.
      - moderate
      - Hold on from reset, switches of at most 1 kOhm on vctrl and on C1, vmid able to charge C1.
-     - Pump DC bench (``pump_dc.hold_kohm``), bias bench (vmid into 19.4 pF); the search is pending
-       (``logic``).
+     - Project row ``hold_switch`` (pump DC bench), bias bench (vmid into 19.4 pF); the search is
+       pending (``logic``).
    * - 8
      - The loss-of-reference flag fired on a healthy reference during acquisition from above, and with
        a reference dead from power-up it stayed unknown.
@@ -109,8 +109,8 @@ Second review
      - serious
      - ``lor_drift_pct`` is taken from every output period, at N = 10 and 16. The guard cuts after half
        a pclk period.
-     - Guard: pump bench case of a missing reference edge. Drift over every period: pending
-       (``model``).
+     - Guard: project row ``guard_cut``, sampled on the pclk falling edge after the branch turns on.
+       Drift over every period: pending (``lor_hold``).
    * - 13
      - A reference that stopped high returns with a falling edge that clears the flag before the
        sequencer sees it, so lock and the pump come back at once with the frequency 10% off.

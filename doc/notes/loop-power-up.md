@@ -16,9 +16,9 @@ The divider has dynamic nodes with no unique DC solution. The pump bias and the 
 
 ## Fix
 
-- Every transistor run (ring fit, dry run, ten-cycle run, full run) first solves the operating point of the parts that have one at full supply: the bias and the ring with vctrl from a source for the fit, and the detector, pump, filter, ring and bias for the loop. These decks use the same convergence aids as the pump bench (`itl1=500`, then `vntol=1e-5`).
+- Every run first solves the operating point of the parts that have one at full supply: the bias and the ring with vctrl from a source for the fit, and the detector, pump, filter, ring and bias for the loop. These decks use the same convergence aids as the pump bench (`itl1=500`, then `vntol=1e-5`). At ff only a looser `reltol=1e-3` converges, which is acceptable for a starting point and is written in the bench report.
 - The transient starts from those node voltages with `uic` at full supply. The ring's stage, band-switch and buffer nodes and the divider and gate nodes start at zero, which charges the band capacitors as a supply ramp does.
 - One node of the ring's first stage (`s1p`) starts at 0.1 V to break the symmetry. The bench fails if that node is not found.
 - The ring's start kicks vctrl down by a few millivolts, and this decays through R into C1 within about 10 ns. Reference pairing starts only after vctrl is within 0.5 mV of vc1 in the dry run.
 
-The settling run holds no divider or transistor ring, so it keeps a normal operating point at full supply.
+The settling run first kept its own operating point, since it holds no divider or transistor ring. At ff that deck (detector, pump, filter and bias) converged with none of the aids, so it now starts from the loop's operating point with `uic` as well, with vctrl and vc1 at the behavioural ring's locking value.

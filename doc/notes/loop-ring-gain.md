@@ -10,5 +10,6 @@ The ring now steers its current with a control pair, and the loop bench fit give
 |---|---|---|---|
 | tt | 3 | 0.340 V | 6.8 GHz/V |
 | ss | 1 | 0.303 V | 4.1 GHz/V |
+| ff | 4 | 0.328 V | 10.6 GHz/V |
 
-At tt the loop gain is still 1.7 times nominal, outside the window of the margin budget. The settling run locks (10 ps over the last 20 cycles at tt), but the phase error undershoots to -38 ps after the 100 ps step and then wanders by about 15 ps peak to peak with a period of five to six reference cycles. The loop bench prints the fitted gain in its report at every corner, so a change of the ring's control pair or of R can be checked against it.
+At tt the loop gain is still 1.7 times nominal and at ff 2.6 times, both outside the window of the margin budget. The settling run locks (10 ps over the last 20 cycles at tt), but the phase error undershoots to -38 ps after the 100 ps step and then wanders by about 15 ps peak to peak with a period of five to six reference cycles. The loop bench prints the fitted gain in its report at every corner, so a change of the ring's control pair or of R can be checked against it.
