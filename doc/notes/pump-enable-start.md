@@ -35,3 +35,5 @@ With the supply set correctly, the first up pulse in the scratch run still moved
 ## Correction check of the ten-cycle run
 
 With the up branch dead, the ten-cycle run still passed its correction check, because the phase error fell through open-loop drift of the preset while vc1 stayed flat (-0.007 mV), and the check took either a falling error or a rising vctrl. The check now needs both, the error falling toward zero and vc1 moving the way that corrects it.
+
+With the supply set, the ring's start now kicks vctrl by about 4.7 mV against vc1 at tt, and the kick takes until 12.6 ns to fall below 0.5 mV. The dry run, whose last three reference cycles must come after that, was lengthened from 24 to 28 ns.
