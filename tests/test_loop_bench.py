@@ -620,6 +620,7 @@ def test_dry_run_without_cpu_time_fails(monkeypatch, tmp_path):
 def run_main(monkeypatch, tmp_path, capsys, cpu, step=(True, -12.0, True), argv=()):
     calls = []
     monkeypatch.setattr(loop, "setup", lambda: None)
+    monkeypatch.setattr(loop, "DRY_TIME", 24e-9)  # the CPU figures below are per 24 ns
     monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
     monkeypatch.setattr(loop, "CORNER", "tt", raising=False)
     monkeypatch.setattr(loop, "NOTES", [])
