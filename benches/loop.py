@@ -508,7 +508,7 @@ def settle_deck(name, model, start, pump_en, source, stop, max_step):
 # RUNS
 
 DRY_FIRST = 2e-9
-DRY_TIME = 28e-9
+DRY_TIME = 40e-9
 START_SETTLED = 0.5e-3
 SETTLE_DRY_TIME = 12e-9
 
