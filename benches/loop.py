@@ -508,7 +508,7 @@ def settle_deck(name, model, start, pump_en, source, stop, max_step):
 # RUNS
 
 DRY_FIRST = 2e-9
-DRY_TIME = 40e-9
+DRY_TIME = 32e-9
 START_SETTLED = 0.5e-3
 SETTLE_DRY_TIME = 12e-9
 
@@ -523,7 +523,9 @@ def dry_run(name, band, start):
     # start-up kick on vctrl (a few mV, from the ring starting) has decayed into C1.
     bias = data["v(xpll.ibias_pump)"]
     away = np.abs(bias - bias[-1]) > 0.01 * abs(bias[-1])
-    away |= np.abs(data["v(xpll.vctrl)"] - data["v(xpll.vc1)"]) > START_SETTLED
+    # Judged against its own final value, since at ss leakage through R holds a steady 0.4 mV.
+    across = data["v(xpll.vctrl)"] - data["v(xpll.vc1)"]
+    away |= np.abs(across - across[-1]) > START_SETTLED
     away = np.flatnonzero(away)
     ready = data["time"][away[-1]] if away.size else 0.0
     if ready > DRY_TIME - 3 * T_REF:

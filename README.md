@@ -20,7 +20,53 @@ block is plain.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn), from one whole `signoff run
+signoff/pll.toml` at the three corners of the locked limits (tt 0.70 V 25 °C, ss 0.665 V 125 °C,
+ff 0.735 V -40 °C), run by `.ci/run` on a clean clone of RUN_COMMIT. The bench that printed each
+figure is named with it. Rows marked pending are in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| Lowest output frequency | ≤ 2.5 GHz | T_range_low | S_range_low | F_range_low | ring | met |
+| Highest output frequency | ≥ 4.75 GHz | T_range_high | S_range_high | F_range_high | ring | met |
+| Smallest band overlap | ≥ 3% | T_band_overlap | S_band_overlap | F_band_overlap | ring | met |
+| Divider miscounts, N = 10 to 19 at the ring's top frequency | 0 | T_divider_counts | S_divider_counts | F_divider_counts | divider | met |
+| Bias start after a 10 ns ramp | ≤ 200 ns | T_bias_start | S_bias_start | F_bias_start | bias | met |
+| Static phase error, nominal and 5 mismatch seeds | ≤ 80 ps | T_static_phase_error | S_static_phase_error | F_static_phase_error | pump | met |
+| In-phase on-time of either branch | ≤ 2 ps | T_inphase_pulse | S_inphase_pulse | F_inphase_pulse | pump | met |
+| Dead zone (plan budget) | ≤ 3 ps | T_dead_zone | S_dead_zone | F_dead_zone | pump | pending at ff |
+| Pump linearity, 3 to 200 ps (stretch) | ≤ 20% | T_pump_linearity | S_pump_linearity | F_pump_linearity | pump | missed |
+| In-lock guard cut (plan budget) | ≤ 1000 ps | T_guard_cut | S_guard_cut | F_guard_cut | pump | met |
+| Up against down current (plan budget) | ≤ 10% | T_pump_mismatch | S_pump_mismatch | F_pump_mismatch | pump_dc | met |
+| Shortest output pulse through enable and disable | ≥ 40% | T_gate_pulse | S_gate_pulse | F_gate_pulse | gate | met |
+| Power at 4.75 GHz | ≤ 14 mW | T_power | | | power | met |
+| Closed-loop phase error, last 20 cycles at 4.0 GHz | ≤ 80 ps | T_lock_corners | S_lock_corners | F_lock_corners | loop | met |
+| Reference spur at 4.0 GHz | ≤ -35 dBc | T_reference_spur | S_reference_spur | F_reference_spur | loop | met |
+| Lock time, jitter, loss of reference, model agreement, logic, flow | | | | | | pending |
+
+The closed-loop figures come from the split that the loop bench chooses because the whole 500 ns
+run on transistors would take LOOP_MINUTES minutes a corner on one thread. The phase error and the spur are taken
+from a 500 ns settling run with the transistor detector, pump, filter and bias and a behavioural ring
+and divider fitted at that corner, and the spur is an estimate from the vctrl ripple through the
+fitted ring gain. Ten reference cycles with all eight blocks on transistors, started 40 ps off lock,
+must show 16 ring periods a feedback period and a correction of the right sign, or the phase error
+is not printed. The power deck holds the whole PLL on transistors at 4.75 GHz near lock for ten
+reference cycles.
+
+The detector's divider stacks are what keep the in-phase pulse off the pump. In a scratch run at tt
+with the stacks removed, each branch was on for 70 ps (up) and 36 ps (down) per reference cycle at
+zero phase error, against the figures above with them.
+
+The main gaps are listed in `signoff/pending`. The ring's gain at the 4.0 GHz band is 6.8 GHz/V at tt
+and 10.6 GHz/V at ff against the 4 GHz/V the filter was sized for, so the loop rings for a few cycles
+after the step. The dead zone is 3.55 ps at ff. The real-number model, the logic and its flow are not
+built yet, so no row that rests on them is measured.
+
+![Lock transient at tt](doc/img/lock_tt.png)
+
+The ring's tuning curves at tt, from the ring bench:
+
+![Tuning curves at tt](doc/img/tuning_tt.png)
 
 ## Running it
 

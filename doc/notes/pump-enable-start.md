@@ -36,4 +36,4 @@ With the supply set correctly, the first up pulse in the scratch run still moved
 
 With the up branch dead, the ten-cycle run still passed its correction check, because the phase error fell through open-loop drift of the preset while vc1 stayed flat (-0.007 mV), and the check took either a falling error or a rising vctrl. The check now needs both, the error falling toward zero and vc1 moving the way that corrects it.
 
-With the supply set, the ring's start now kicks vctrl by about 4.7 mV against vc1 at tt, and the kick takes until 12.6 ns to fall below 0.5 mV. At ss the kick decays more slowly and reached 0.5 mV only at 27.4 ns, so the dry run, whose last three reference cycles must come after that, was lengthened from 24 to 40 ns.
+With the supply set, the ring's start now kicks vctrl by about 4.7 mV against vc1 at tt, and the kick takes until 12.6 ns to fall below 0.5 mV. At ss the difference does not fall below 0.5 mV at all, because leakage through R holds about 0.4 mV across it at 125 °C. The start is now judged settled once the difference stays within 0.5 mV of its value at the end of the dry run, and the dry run, whose last three reference cycles must come after that, was lengthened from 24 to 32 ns.
