@@ -22,30 +22,30 @@ block is plain.
 
 Every figure below is from the schematic (no block is drawn), from one whole `signoff run
 signoff/pll.toml` at the three corners of the locked limits (tt 0.70 V 25 °C, ss 0.665 V 125 °C,
-ff 0.735 V -40 °C), run by `.ci/run` on a clean clone of RUN_COMMIT. The bench that printed each
+ff 0.735 V -40 °C), run by `.ci/run` on a clean clone of 58da761, before C2 was set to 0.779 pF and before the loop bench's start-up fixes (a rerun on the final commit was still running when this was written). The bench that printed each
 figure is named with it. Rows marked pending are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| Lowest output frequency | ≤ 2.5 GHz | T_range_low | S_range_low | F_range_low | ring | met |
-| Highest output frequency | ≥ 4.75 GHz | T_range_high | S_range_high | F_range_high | ring | met |
-| Smallest band overlap | ≥ 3% | T_band_overlap | S_band_overlap | F_band_overlap | ring | met |
-| Divider miscounts, N = 10 to 19 at the ring's top frequency | 0 | T_divider_counts | S_divider_counts | F_divider_counts | divider | met |
-| Bias start after a 10 ns ramp | ≤ 200 ns | T_bias_start | S_bias_start | F_bias_start | bias | met |
-| Static phase error, nominal and 5 mismatch seeds | ≤ 80 ps | T_static_phase_error | S_static_phase_error | F_static_phase_error | pump | met |
-| In-phase on-time of either branch | ≤ 2 ps | T_inphase_pulse | S_inphase_pulse | F_inphase_pulse | pump | met |
-| Dead zone (plan budget) | ≤ 3 ps | T_dead_zone | S_dead_zone | F_dead_zone | pump | pending at ff |
-| Pump linearity, 3 to 200 ps (stretch) | ≤ 20% | T_pump_linearity | S_pump_linearity | F_pump_linearity | pump | missed |
-| In-lock guard cut (plan budget) | ≤ 1000 ps | T_guard_cut | S_guard_cut | F_guard_cut | pump | met |
-| Up against down current (plan budget) | ≤ 10% | T_pump_mismatch | S_pump_mismatch | F_pump_mismatch | pump_dc | met |
-| Shortest output pulse through enable and disable | ≥ 40% | T_gate_pulse | S_gate_pulse | F_gate_pulse | gate | met |
-| Power at 4.75 GHz | ≤ 14 mW | T_power | | | power | met |
-| Closed-loop phase error, last 20 cycles at 4.0 GHz | ≤ 80 ps | T_lock_corners | S_lock_corners | F_lock_corners | loop | met |
-| Reference spur at 4.0 GHz | ≤ -35 dBc | T_reference_spur | S_reference_spur | F_reference_spur | loop | met |
+| Lowest output frequency | ≤ 2.5 GHz | 1.6 | 1.23 | 1.99 | ring | met |
+| Highest output frequency | ≥ 4.75 GHz | 6.2 | 4.95 | 7.24 | ring | met |
+| Smallest band overlap | ≥ 3% | 26.1 | 12.1 | 42.6 | ring | met |
+| Divider miscounts, N = 10 to 19 at the ring's top frequency | 0 | 0 | 0 | 0 | divider | met |
+| Bias start after a 10 ns ramp | ≤ 200 ns | 8.8 | 9.2 | 8.6 | bias | met |
+| Static phase error, nominal and 5 mismatch seeds | ≤ 80 ps | 5 | 4.75 | 10.3 | pump | met |
+| In-phase on-time of either branch | ≤ 2 ps | 0.236 | 0.869 | 0.0508 | pump | met |
+| Dead zone (plan budget) | ≤ 3 ps | 0.47 | 0 | 3.55 | pump | pending at ff |
+| Pump linearity, 3 to 200 ps (stretch) | ≤ 20% | 860 | 758 | 338 | pump | missed |
+| In-lock guard cut (plan budget) | ≤ 1000 ps | 437 | 484 | 401 | pump | met |
+| Up against down current (plan budget) | ≤ 10% | 6.75 | 9.7 | 6.27 | pump_dc | met |
+| Shortest output pulse through enable and disable | ≥ 40% | 49.8 | 49.7 | 49.9 | gate | met |
+| Power at 4.75 GHz | ≤ 14 mW | 0.383 | | | power | met |
+| Closed-loop phase error, last 20 cycles at 4.0 GHz | ≤ 80 ps | 10.5 | 3.96 | 8.74 | loop | met |
+| Reference spur at 4.0 GHz | ≤ -35 dBc | -60.7 | -60.5 | -56 | loop | met |
 | Lock time, jitter, loss of reference, model agreement, logic, flow | | | | | | pending |
 
 The closed-loop figures come from the split that the loop bench chooses because the whole 500 ns
-run on transistors would take LOOP_MINUTES minutes a corner on one thread. The phase error and the spur are taken
+run on transistors would take 74 to 78 minutes a corner on one thread. The phase error and the spur are taken
 from a 500 ns settling run with the transistor detector, pump, filter and bias and a behavioural ring
 and divider fitted at that corner, and the spur is an estimate from the vctrl ripple through the
 fitted ring gain. Ten reference cycles with all eight blocks on transistors, started 40 ps off lock,
