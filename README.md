@@ -22,7 +22,7 @@ block is plain.
 
 Every figure below is from the schematic (no block is drawn), from one whole `signoff run
 signoff/pll.toml` at the three corners of the locked limits (tt 0.70 V 25 °C, ss 0.665 V 125 °C,
-ff 0.735 V -40 °C), run by `.ci/run` on a clean clone of 58da761, before C2 was set to 0.779 pF and before the loop bench's start-up fixes (a rerun on the final commit was still running when this was written). The bench that printed each
+ff 0.735 V -40 °C), run on a copy of the working tree at commit 58da761 with the pump bench's input checks added, before C2 was set to 0.779 pF and before the loop bench's start-up fixes. The rerun on the final commit by `.ci/run` was still running when this table was written. The bench that printed each
 figure is named with it. Rows marked pending are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
