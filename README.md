@@ -40,8 +40,8 @@ figure is named with it. Rows marked pending are in `signoff/pending`.
 | Up against down current (plan budget) | ≤ 10% | 6.75 | 9.7 | 6.27 | pump_dc | met |
 | Shortest output pulse through enable and disable | ≥ 40% | 49.8 | 49.7 | 49.9 | gate | met |
 | Power at 4.75 GHz | ≤ 14 mW | 0.383 | | | power | met |
-| Closed-loop phase error, last 20 cycles at 4.0 GHz | ≤ 80 ps | 10.5 | 3.96 | 8.74 | loop | met |
-| Reference spur at 4.0 GHz | ≤ -35 dBc | -60.7 | -60.5 | -56 | loop | met |
+| Closed-loop phase error, last 20 cycles at 4.0 GHz | ≤ 80 ps | 10.5 | 3.96 | 8.74 | loop | met at tt and ff, ss pending |
+| Reference spur at 4.0 GHz | ≤ -35 dBc | -60.7 | -60.5 | -56 | loop | met at tt and ff, ss pending |
 | Lock time, jitter, loss of reference, model agreement, logic, flow | | | | | | pending |
 
 The closed-loop figures come from the split that the loop bench chooses because the whole 500 ns
@@ -59,7 +59,7 @@ zero phase error, against the figures above with them.
 
 The main gaps are listed in `signoff/pending`. The ring's gain at the 4.0 GHz band is 6.8 GHz/V at tt
 and 10.6 GHz/V at ff against the 4 GHz/V the filter was sized for, so the loop rings for a few cycles
-after the step. The dead zone is 3.55 ps at ff. The real-number model, the logic and its flow are not
+after the step. The dead zone is 3.55 ps at ff. Since the supply is set in the loop bench's starts, the bench stops at ss in its dry run, because vctrl against vc1 does not settle within its 0.5 mV start-up check there. The real-number model, the logic and its flow are not
 built yet, so no row that rests on them is measured.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
