@@ -62,6 +62,8 @@ and 10.6 GHz/V at ff against the 4 GHz/V the filter was sized for, so the loop r
 after the step. The dead zone is 3.55 ps at ff. Since the supply is set in the loop bench's starts, the bench stops at ss in its dry run, because vctrl against vc1 does not settle within its 0.5 mV start-up check there. The real-number model, the logic and its flow are not
 built yet, so no row that rests on them is measured.
 
+The lock transient below is the tt settling run of the `.ci/run` on a clean clone of 53474fb, which has the loop bench's start-up fixes (schematic, behavioural ring and divider fitted at tt).
+
 ![Lock transient at tt](doc/img/lock_tt.png)
 
 The ring's tuning curves at tt, from the ring bench:
