@@ -1,14 +1,21 @@
-Ring oscillator bench: band coverage and tuning over the control window
+ring bench
 
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../spice/ring.sp
+.include ../spice/bias.sp
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
-.param bit0=0 bit1=0 bit2=0 bit3=0 vset=0.2
+.param bit0=0 bit1=0 bit2=0 bit3=0 vset=0.325
+.param supply_start=1 ramp=2n preset=0
+.param stage1=0 stage2=0 stage3=0 stage4=0 offset=0
 
 * SUPPLY AND BIAS
-* The resistor stands in for the bias block and gives about 10 uA into the ring's diode.
-Vsup vdd 0 {vdd}
-Rbias vdd ibias {(vdd-0.45)/10u}
+* The supply ramps from supply_start times vdd to vdd, so supply_start = 1 gives a flat supply.
+* Each node gets 10 GOhm to ground, without which the operating point with the bias block
+* fails at ff.
+.option rshunt=1e10
+Vsup vdd 0 pwl(0 {vdd*supply_start} {ramp} {vdd})
+Xbias vdd 0 ibias_pump ibias vmid bias
+Npump ibias_pump ibias_pump 0 0 nmos_rvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 
 * CONTROL VOLTAGE
 Vctl vset 0 {vset}
@@ -41,17 +48,41 @@ Nnlp lp clkp 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 
 Npln ln clkn vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Nnln ln clkn 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 
+* STAGE PRESET
+* For the start cases, bench switches hold the p side of stage N at stageN times vdd and the
+* n side offset lower through the operating point, and let go at 50 ps. preset = 0 leaves
+* them open.
+.model preset_switch sw vt=0.35 vh=0.05 ron=10 roff=1e13
+Vpreset hold 0 pwl(0 {0.7*preset} 50p {0.7*preset} 60p 0)
+Vs1p p1p 0 {stage1*vdd}
+Vs1n p1n 0 {stage1*vdd-offset}
+Vs2p p2p 0 {stage2*vdd}
+Vs2n p2n 0 {stage2*vdd-offset}
+Vs3p p3p 0 {stage3*vdd}
+Vs3n p3n 0 {stage3*vdd-offset}
+Vs4p p4p 0 {stage4*vdd}
+Vs4n p4n 0 {stage4*vdd-offset}
+Sh1p p1p xring.s1p hold 0 preset_switch
+Sh1n p1n xring.s1n hold 0 preset_switch
+Sh2p p2p xring.s2p hold 0 preset_switch
+Sh2n p2n xring.s2n hold 0 preset_switch
+Sh3p p3p xring.s3p hold 0 preset_switch
+Sh3n p3n xring.s3n hold 0 preset_switch
+Sh4p p4p xring.s4p hold 0 preset_switch
+Sh4n p4n xring.s4n hold 0 preset_switch
+
 .option method=trap noinit
 
 .control
-* The ring starts from its balanced operating point on numerical noise alone, which
-* takes up to 1.5 ns (band 15 at ss, 0.20 V). It is timed over three periods after 2 ns.
-let flo = vector(16)*0
-let fhi = vector(16)*0
-let fmid = vector(16)*0
-let bad = 0
-echo "code,vctrl,f_ghz" > ring_tuning.csv
+* Every run writes its waveforms for benches/ring_tuning.py, which makes every figure.
+* Codes 0 to 7 hold 4.0 GHz at some corner, so they get five points across the window for
+* the gain. The rest get the window ends, and code 15 also vmid.
+echo "kind,code,vctrl,file" > ring_runs.csv
+save v(clkp) v(vdd) v(xring.held1) v(xring.held2)
+set wr_singlescale
+set wr_vecnames
 
+* TUNING
 foreach b3 0 1
  foreach b2 0 1
   foreach b1 0 1
@@ -63,36 +94,21 @@ foreach b3 0 1
     alterparam bit2 = $b2
     alterparam bit3 = $b3
     set points = ( 0.2 0.45 )
-    if ($code = 0) or ($code = 15)
+    set stop = 4.5n
+    if $b3 = 0
+     set points = ( 0.2 0.2625 0.325 0.3875 0.45 )
+     set stop = 3n
+    end
+    if $code = 15
      set points = ( 0.2 0.325 0.45 )
     end
     foreach vc $points
      alterparam vset = $vc
      reset
-     tran 1p 5.5n
-     let vhalf = v(vdd)[0]/2
-     let t1 = 0
-     let t2 = 0
-     meas tran t1 when v(clkp)=vhalf td=2n rise=1
-     meas tran t2 when v(clkp)=vhalf td=2n rise=4
-     let freq = 0
-     if (t1 > 0) and (t2 > t1)
-      let freq = 3/(t2 - t1)/1e9
-     end
-     if (freq < 0.5) or (freq > 30)
-      let bad = bad + 1
-      echo ring bench: no steady oscillation at code $code vctrl $vc
-     end
-     echo "$code,$vc,$&freq" >> ring_tuning.csv
-     if $vc = 0.2
-      let flo[$code] = freq
-     end
-     if $vc = 0.45
-      let fhi[$code] = freq
-     end
-     if $vc = 0.325
-      let fmid[$code] = freq
-     end
+     tran 1p $stop
+     set file = ring_tune_{$code}_{$vc}.txt
+     wrdata $file v(clkp) v(vdd) v(xring.held1) v(xring.held2)
+     echo "tune,$code,$vc,$file" >> ring_runs.csv
      destroy all
     end
    end
@@ -100,53 +116,54 @@ foreach b3 0 1
  end
 end
 
-* SUMMARY
-* Overlap of bands k and k+1 is how far the slower band's top end reaches above
-* the faster band's bottom end. It is negative where the bands leave a gap.
-let overlap = vector(15)*0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
- let next = $k + 1
- let overlap[$k] = 100*(fhi[next] - flo[$k])/flo[$k]
-end
-
-* Kvco is the mean slope over the window of the band centred nearest 4.0 GHz.
-let centre = abs((flo + fhi)/2 - 4)
-let nearest = vecmin(centre)
-let kvco = 0
-let band4g = -1
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
- if (centre[$k] = nearest) and (band4g < 0)
-  let band4g = $k
-  let kvco = (fhi[$k] - flo[$k])/0.25
+* START FROM EITHER LATCH STATE
+* State 1 has stages 1 and 3 high, state 2 stages 2 and 4.
+alterparam vset = 0.325
+alterparam preset = 1
+alterparam offset = 0.001
+foreach code 0 15
+ let bit = $code/15
+ alterparam bit0 = $&bit
+ alterparam bit1 = $&bit
+ alterparam bit2 = $&bit
+ alterparam bit3 = $&bit
+ foreach state 1 2
+  let odd = 2 - $state
+  let even = $state - 1
+  alterparam stage1 = $&odd
+  alterparam stage2 = $&even
+  alterparam stage3 = $&odd
+  alterparam stage4 = $&even
+  reset
+  tran 1p 8n
+  set file = ring_latch{$state}_{$code}.txt
+  wrdata $file v(clkp) v(vdd) v(xring.held1) v(xring.held2)
+  echo "latch$state,$code,0.325,$file" >> ring_runs.csv
+  destroy all
  end
 end
 
-print flo fhi overlap
-if (vecmin(flo) = 0) or (vecmin(fhi) = 0) or (fmid[0] = 0) or (fmid[15] = 0)
- let bad = bad + 1
+* START FROM A SUPPLY RAMP
+* The supply rises from zero in 2 ns with every n side held 1 mV above its p side.
+alterparam supply_start = 0
+alterparam stage1 = 0
+alterparam stage2 = 0
+alterparam stage3 = 0
+alterparam stage4 = 0
+alterparam offset = -0.001
+foreach code 0 15
+ let bit = $code/15
+ alterparam bit0 = $&bit
+ alterparam bit1 = $&bit
+ alterparam bit2 = $&bit
+ alterparam bit3 = $&bit
+ reset
+ tran 1p 10n
+ set file = ring_ramp_{$code}.txt
+ wrdata $file v(clkp) v(vdd) v(xring.held1) v(xring.held2)
+ echo "ramp,$code,0.325,$file" >> ring_runs.csv
+ destroy all
 end
-if bad > 0
- echo ring bench: $&bad points failed, no figures printed
- quit 1
-end
-let fmin = vecmin(flo)
-if vecmin(fhi) < fmin
- let fmin = vecmin(fhi)
-end
-let fmax = vecmax(fhi)
-if vecmax(flo) > fmax
- let fmax = vecmax(flo)
-end
-let ovmin = vecmin(overlap)
-echo band at 4.0 GHz: $&band4g
-echo fmin_ghz = $&fmin
-echo fmax_ghz = $&fmax
-echo overlap_pct = $&ovmin
-let f0mid = fmid[0]
-let f15mid = fmid[15]
-echo f0_vmid_ghz = $&f0mid
-echo f15_vmid_ghz = $&f15mid
-echo kvco_ghz_per_v = $&kvco
 quit 0
 .endc
 

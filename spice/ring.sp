@@ -1,172 +1,194 @@
 .subckt ring vdd vss vctrl ibias band0 band1 band2 band3 clkp clkn
 
 * BIAS MIRROR
-* ibias is 10 uA sourced by the bias block into the diode Nbias.
+* ibias is 10 uA at 25 C sourced by the bias block into the diode Nbias.
 Nbias ibias ibias vss vss nmos_rvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-* 24 fins: 120 uA, a 40 uA floor plus the whole tail, which Npret hands back at low vctrl
-Nfix vbot ibias vss vss nmos_rvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
-* 8 fins each: two 40 uA tails
+* The sink returns the whole tail into vbot, less the reference side that Npret hands back,
+* so vbot carries the floor plus the vctrl side of the pair.
+Nsink vbot ibias vss vss nmos_rvt l=42n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
+* Keep the floor slvt. From the rvt diode's gate voltage it sinks about 60 uA whose change with
+* temperature is small, where an rvt mirror would follow the bias block's PTAT current.
+Nfloor vbot ibias vss vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+* two 40 uA tails
 Ntailc tailc ibias vss vss nmos_rvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Ntailr tailr ibias vss vss nmos_rvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 
 * CONTROL PAIR
-* vref sits at the middle of the window (0.325 V at 0.7 V). The wide pair steers in weak
-* inversion, and Rdeg spreads the steering over the whole window to keep the gain at vmid
-* near its average.
+* vref sits at the middle of the window (0.325 V at 0.7 V). Rdeg spreads the steering over
+* the window and sets the gain.
 Rref1 vdd vref {120k*res_scale}
 Rref2 vref vss {104k*res_scale}
 Cref vref vss {200f*cap_scale}
 Nctl vdd vctrl tailc vss nmos_slvt l=42n nfin=64 asej=93.44e-15 adej=93.44e-15 psej=69.12e-7 pdej=69.12e-7
 Nref pref vref tailr vss nmos_slvt l=42n nfin=64 asej=93.44e-15 adej=93.44e-15 psej=69.12e-7 pdej=69.12e-7
-Rdeg tailc tailr {1.2k*res_scale}
-* the reference side is handed back into vbot, so the ring draws the floor plus the vctrl side
+Rdeg tailc tailr {1.8k*res_scale}
 Npref pref pref vdd vdd pmos_lvt l=42n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
 Npret vbot pref vdd vdd pmos_lvt l=42n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
 Cdec vbot vss {100f*cap_scale}
 
 * STAGE 1
 * inputs crossed to close the ring with one inversion
-Np1a s1n s4n vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Nn1a s1n s4n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Np1b s1p s4p vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Nn1b s1p s4p vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Np1c s1n s1p vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Nn1c s1n s1p vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Np1d s1p s1n vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Nn1d s1p s1n vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Np1n s1n s4n vdd vdd pmos_slvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Nn1n s1n s4n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Npx1n s1n s1p vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Nnx1n s1n s1p vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Np1p s1p s4p vdd vdd pmos_slvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Nn1p s1p s4p vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Npx1p s1p s1n vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Nnx1p s1p s1n vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 
 * STAGE 2
-Np2a s2n s1p vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Nn2a s2n s1p vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Np2b s2p s1n vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Nn2b s2p s1n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Np2c s2n s2p vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Nn2c s2n s2p vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Np2d s2p s2n vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Nn2d s2p s2n vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Np2n s2n s1p vdd vdd pmos_slvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Nn2n s2n s1p vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Npx2n s2n s2p vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Nnx2n s2n s2p vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Np2p s2p s1n vdd vdd pmos_slvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Nn2p s2p s1n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Npx2p s2p s2n vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Nnx2p s2p s2n vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 
 * STAGE 3
-Np3a s3n s2p vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Nn3a s3n s2p vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Np3b s3p s2n vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Nn3b s3p s2n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Np3c s3n s3p vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Nn3c s3n s3p vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Np3d s3p s3n vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Nn3d s3p s3n vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Np3n s3n s2p vdd vdd pmos_slvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Nn3n s3n s2p vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Npx3n s3n s3p vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Nnx3n s3n s3p vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Np3p s3p s2n vdd vdd pmos_slvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Nn3p s3p s2n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Npx3p s3p s3n vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Nnx3p s3p s3n vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 
 * STAGE 4
-Np4a s4n s3p vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Nn4a s4n s3p vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Np4b s4p s3n vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Nn4b s4p s3n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Np4c s4n s4p vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Nn4c s4n s4p vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Np4d s4p s4n vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Nn4d s4p s4n vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Np4n s4n s3p vdd vdd pmos_slvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Nn4n s4n s3p vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Npx4n s4n s4p vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Nnx4n s4n s4p vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Np4p s4p s3n vdd vdd pmos_slvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Nn4p s4p s3n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Npx4p s4p s4n vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Nnx4p s4p s4n vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+
+* START-UP AID
+* A ring of four inverting stages also holds still with both sides of each stage equal, stages
+* 1 and 3 at one rail and 2 and 4 at the other. The detector of a stage whose two outputs sit
+* low together charges held1 or held2 through 200 kOhm, and the aid then adds a cross-coupled
+* pull-down to the other stage, which splits its two sides. While the ring runs the outputs are
+* low together only for a few picoseconds each edge, so held1 and held2 stay near ground.
+Npdet1a low1x s1p vdd vdd pmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Npdet1b held1 s1n low1x vdd pmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Rdet1 held1 vss {200k*res_scale}
+Npdet2a low2x s2p vdd vdd pmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Npdet2b held2 s2n low2x vdd pmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Rdet2 held2 vss {200k*res_scale}
+Naid1a s1p held2 aid1x vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Naid1b aid1x s1n vss vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Naid2a s2p held1 aid2x vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Naid2b aid2x s2n vss vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+* dummies give s1n and s2n the aid's load on s1p and s2p
+Ndum1 s1n vss vss vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Ndum2 s2n vss vss vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 
 * BAND BANK
 * The switch sits at the bottom plate so it always has full gate drive. The 10 MOhm
 * leak gives the floating plate a DC level, without it the operating point fails cold.
-Cs1p0 s1p s1px0 {0.55f*cap_scale}
+Cs1p0 s1p s1px0 {0.748f*cap_scale}
 Nsws1p0 s1px0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Rls1p0 s1px0 vss {10meg*res_scale}
-Cs1p1 s1p s1px1 {1.1f*cap_scale}
+Cs1p1 s1p s1px1 {1.496f*cap_scale}
 Nsws1p1 s1px1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 Rls1p1 s1px1 vss {10meg*res_scale}
-Cs1p2 s1p s1px2 {2.2f*cap_scale}
+Cs1p2 s1p s1px2 {2.992f*cap_scale}
 Nsws1p2 s1px2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls1p2 s1px2 vss {10meg*res_scale}
-Cs1p3 s1p s1px3 {4.4f*cap_scale}
+Cs1p3 s1p s1px3 {5.984f*cap_scale}
 Nsws1p3 s1px3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls1p3 s1px3 vss {10meg*res_scale}
-Cs1n0 s1n s1nx0 {0.55f*cap_scale}
+Cs1n0 s1n s1nx0 {0.748f*cap_scale}
 Nsws1n0 s1nx0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Rls1n0 s1nx0 vss {10meg*res_scale}
-Cs1n1 s1n s1nx1 {1.1f*cap_scale}
+Cs1n1 s1n s1nx1 {1.496f*cap_scale}
 Nsws1n1 s1nx1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 Rls1n1 s1nx1 vss {10meg*res_scale}
-Cs1n2 s1n s1nx2 {2.2f*cap_scale}
+Cs1n2 s1n s1nx2 {2.992f*cap_scale}
 Nsws1n2 s1nx2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls1n2 s1nx2 vss {10meg*res_scale}
-Cs1n3 s1n s1nx3 {4.4f*cap_scale}
+Cs1n3 s1n s1nx3 {5.984f*cap_scale}
 Nsws1n3 s1nx3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls1n3 s1nx3 vss {10meg*res_scale}
-Cs2p0 s2p s2px0 {0.55f*cap_scale}
+Cs2p0 s2p s2px0 {0.748f*cap_scale}
 Nsws2p0 s2px0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Rls2p0 s2px0 vss {10meg*res_scale}
-Cs2p1 s2p s2px1 {1.1f*cap_scale}
+Cs2p1 s2p s2px1 {1.496f*cap_scale}
 Nsws2p1 s2px1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 Rls2p1 s2px1 vss {10meg*res_scale}
-Cs2p2 s2p s2px2 {2.2f*cap_scale}
+Cs2p2 s2p s2px2 {2.992f*cap_scale}
 Nsws2p2 s2px2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls2p2 s2px2 vss {10meg*res_scale}
-Cs2p3 s2p s2px3 {4.4f*cap_scale}
+Cs2p3 s2p s2px3 {5.984f*cap_scale}
 Nsws2p3 s2px3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls2p3 s2px3 vss {10meg*res_scale}
-Cs2n0 s2n s2nx0 {0.55f*cap_scale}
+Cs2n0 s2n s2nx0 {0.748f*cap_scale}
 Nsws2n0 s2nx0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Rls2n0 s2nx0 vss {10meg*res_scale}
-Cs2n1 s2n s2nx1 {1.1f*cap_scale}
+Cs2n1 s2n s2nx1 {1.496f*cap_scale}
 Nsws2n1 s2nx1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 Rls2n1 s2nx1 vss {10meg*res_scale}
-Cs2n2 s2n s2nx2 {2.2f*cap_scale}
+Cs2n2 s2n s2nx2 {2.992f*cap_scale}
 Nsws2n2 s2nx2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls2n2 s2nx2 vss {10meg*res_scale}
-Cs2n3 s2n s2nx3 {4.4f*cap_scale}
+Cs2n3 s2n s2nx3 {5.984f*cap_scale}
 Nsws2n3 s2nx3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls2n3 s2nx3 vss {10meg*res_scale}
-Cs3p0 s3p s3px0 {0.55f*cap_scale}
+Cs3p0 s3p s3px0 {0.748f*cap_scale}
 Nsws3p0 s3px0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Rls3p0 s3px0 vss {10meg*res_scale}
-Cs3p1 s3p s3px1 {1.1f*cap_scale}
+Cs3p1 s3p s3px1 {1.496f*cap_scale}
 Nsws3p1 s3px1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 Rls3p1 s3px1 vss {10meg*res_scale}
-Cs3p2 s3p s3px2 {2.2f*cap_scale}
+Cs3p2 s3p s3px2 {2.992f*cap_scale}
 Nsws3p2 s3px2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls3p2 s3px2 vss {10meg*res_scale}
-Cs3p3 s3p s3px3 {4.4f*cap_scale}
+Cs3p3 s3p s3px3 {5.984f*cap_scale}
 Nsws3p3 s3px3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls3p3 s3px3 vss {10meg*res_scale}
-Cs3n0 s3n s3nx0 {0.55f*cap_scale}
+Cs3n0 s3n s3nx0 {0.748f*cap_scale}
 Nsws3n0 s3nx0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Rls3n0 s3nx0 vss {10meg*res_scale}
-Cs3n1 s3n s3nx1 {1.1f*cap_scale}
+Cs3n1 s3n s3nx1 {1.496f*cap_scale}
 Nsws3n1 s3nx1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 Rls3n1 s3nx1 vss {10meg*res_scale}
-Cs3n2 s3n s3nx2 {2.2f*cap_scale}
+Cs3n2 s3n s3nx2 {2.992f*cap_scale}
 Nsws3n2 s3nx2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls3n2 s3nx2 vss {10meg*res_scale}
-Cs3n3 s3n s3nx3 {4.4f*cap_scale}
+Cs3n3 s3n s3nx3 {5.984f*cap_scale}
 Nsws3n3 s3nx3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls3n3 s3nx3 vss {10meg*res_scale}
-Cs4p0 s4p s4px0 {0.55f*cap_scale}
+Cs4p0 s4p s4px0 {0.748f*cap_scale}
 Nsws4p0 s4px0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Rls4p0 s4px0 vss {10meg*res_scale}
-Cs4p1 s4p s4px1 {1.1f*cap_scale}
+Cs4p1 s4p s4px1 {1.496f*cap_scale}
 Nsws4p1 s4px1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 Rls4p1 s4px1 vss {10meg*res_scale}
-Cs4p2 s4p s4px2 {2.2f*cap_scale}
+Cs4p2 s4p s4px2 {2.992f*cap_scale}
 Nsws4p2 s4px2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls4p2 s4px2 vss {10meg*res_scale}
-Cs4p3 s4p s4px3 {4.4f*cap_scale}
+Cs4p3 s4p s4px3 {5.984f*cap_scale}
 Nsws4p3 s4px3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls4p3 s4px3 vss {10meg*res_scale}
-Cs4n0 s4n s4nx0 {0.55f*cap_scale}
+Cs4n0 s4n s4nx0 {0.748f*cap_scale}
 Nsws4n0 s4nx0 band0 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Rls4n0 s4nx0 vss {10meg*res_scale}
-Cs4n1 s4n s4nx1 {1.1f*cap_scale}
+Cs4n1 s4n s4nx1 {1.496f*cap_scale}
 Nsws4n1 s4nx1 band1 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 Rls4n1 s4nx1 vss {10meg*res_scale}
-Cs4n2 s4n s4nx2 {2.2f*cap_scale}
+Cs4n2 s4n s4nx2 {2.992f*cap_scale}
 Nsws4n2 s4nx2 band2 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls4n2 s4nx2 vss {10meg*res_scale}
-Cs4n3 s4n s4nx3 {4.4f*cap_scale}
+Cs4n3 s4n s4nx3 {5.984f*cap_scale}
 Nsws4n3 s4nx3 band3 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls4n3 s4nx3 vss {10meg*res_scale}
 
 * OUTPUT BUFFERS
-* The ring swings from vbot to vdd, so the first inverters are skewed to switch high.
+* The first inverters are skewed high because the stages swing from vbot to vdd.
 Npbp bp s4p vdd vdd pmos_slvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Nnbp bp s4p vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 Npbn bn s4n vdd vdd pmos_slvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
@@ -187,49 +209,55 @@ Cwtailc tailc vss {0.15f*wire_scale}
 Cwtailr tailr vss {0.15f*wire_scale}
 Cwvref vref vss {0.15f*wire_scale}
 Cwpref pref vss {0.15f*wire_scale}
-Cws1p s1p vss {0.15f*wire_scale}
-Cws1n s1n vss {0.15f*wire_scale}
-Cws2p s2p vss {0.15f*wire_scale}
-Cws2n s2n vss {0.15f*wire_scale}
-Cws3p s3p vss {0.15f*wire_scale}
-Cws3n s3n vss {0.15f*wire_scale}
-Cws4p s4p vss {0.15f*wire_scale}
-Cws4n s4n vss {0.15f*wire_scale}
-Cws1px0 s1px0 vss {0.15f*wire_scale}
-Cws1px1 s1px1 vss {0.15f*wire_scale}
-Cws1px2 s1px2 vss {0.15f*wire_scale}
-Cws1px3 s1px3 vss {0.15f*wire_scale}
-Cws1nx0 s1nx0 vss {0.15f*wire_scale}
-Cws1nx1 s1nx1 vss {0.15f*wire_scale}
-Cws1nx2 s1nx2 vss {0.15f*wire_scale}
-Cws1nx3 s1nx3 vss {0.15f*wire_scale}
-Cws2px0 s2px0 vss {0.15f*wire_scale}
-Cws2px1 s2px1 vss {0.15f*wire_scale}
-Cws2px2 s2px2 vss {0.15f*wire_scale}
-Cws2px3 s2px3 vss {0.15f*wire_scale}
-Cws2nx0 s2nx0 vss {0.15f*wire_scale}
-Cws2nx1 s2nx1 vss {0.15f*wire_scale}
-Cws2nx2 s2nx2 vss {0.15f*wire_scale}
-Cws2nx3 s2nx3 vss {0.15f*wire_scale}
-Cws3px0 s3px0 vss {0.15f*wire_scale}
-Cws3px1 s3px1 vss {0.15f*wire_scale}
-Cws3px2 s3px2 vss {0.15f*wire_scale}
-Cws3px3 s3px3 vss {0.15f*wire_scale}
-Cws3nx0 s3nx0 vss {0.15f*wire_scale}
-Cws3nx1 s3nx1 vss {0.15f*wire_scale}
-Cws3nx2 s3nx2 vss {0.15f*wire_scale}
-Cws3nx3 s3nx3 vss {0.15f*wire_scale}
-Cws4px0 s4px0 vss {0.15f*wire_scale}
-Cws4px1 s4px1 vss {0.15f*wire_scale}
-Cws4px2 s4px2 vss {0.15f*wire_scale}
-Cws4px3 s4px3 vss {0.15f*wire_scale}
-Cws4nx0 s4nx0 vss {0.15f*wire_scale}
-Cws4nx1 s4nx1 vss {0.15f*wire_scale}
-Cws4nx2 s4nx2 vss {0.15f*wire_scale}
-Cws4nx3 s4nx3 vss {0.15f*wire_scale}
+Cwheld1 held1 vss {0.15f*wire_scale}
+Cwheld2 held2 vss {0.15f*wire_scale}
+Cwlow1x low1x vss {0.15f*wire_scale}
+Cwlow2x low2x vss {0.15f*wire_scale}
+Cwaid1x aid1x vss {0.15f*wire_scale}
+Cwaid2x aid2x vss {0.15f*wire_scale}
 Cwbp bp vss {0.15f*wire_scale}
 Cwbn bn vss {0.15f*wire_scale}
 Cwclkp clkp vss {0.15f*wire_scale}
 Cwclkn clkn vss {0.15f*wire_scale}
+Cws1p s1p vss {0.15f*wire_scale}
+Cws1px0 s1px0 vss {0.15f*wire_scale}
+Cws1px1 s1px1 vss {0.15f*wire_scale}
+Cws1px2 s1px2 vss {0.15f*wire_scale}
+Cws1px3 s1px3 vss {0.15f*wire_scale}
+Cws1n s1n vss {0.15f*wire_scale}
+Cws1nx0 s1nx0 vss {0.15f*wire_scale}
+Cws1nx1 s1nx1 vss {0.15f*wire_scale}
+Cws1nx2 s1nx2 vss {0.15f*wire_scale}
+Cws1nx3 s1nx3 vss {0.15f*wire_scale}
+Cws2p s2p vss {0.15f*wire_scale}
+Cws2px0 s2px0 vss {0.15f*wire_scale}
+Cws2px1 s2px1 vss {0.15f*wire_scale}
+Cws2px2 s2px2 vss {0.15f*wire_scale}
+Cws2px3 s2px3 vss {0.15f*wire_scale}
+Cws2n s2n vss {0.15f*wire_scale}
+Cws2nx0 s2nx0 vss {0.15f*wire_scale}
+Cws2nx1 s2nx1 vss {0.15f*wire_scale}
+Cws2nx2 s2nx2 vss {0.15f*wire_scale}
+Cws2nx3 s2nx3 vss {0.15f*wire_scale}
+Cws3p s3p vss {0.15f*wire_scale}
+Cws3px0 s3px0 vss {0.15f*wire_scale}
+Cws3px1 s3px1 vss {0.15f*wire_scale}
+Cws3px2 s3px2 vss {0.15f*wire_scale}
+Cws3px3 s3px3 vss {0.15f*wire_scale}
+Cws3n s3n vss {0.15f*wire_scale}
+Cws3nx0 s3nx0 vss {0.15f*wire_scale}
+Cws3nx1 s3nx1 vss {0.15f*wire_scale}
+Cws3nx2 s3nx2 vss {0.15f*wire_scale}
+Cws3nx3 s3nx3 vss {0.15f*wire_scale}
+Cws4p s4p vss {0.15f*wire_scale}
+Cws4px0 s4px0 vss {0.15f*wire_scale}
+Cws4px1 s4px1 vss {0.15f*wire_scale}
+Cws4px2 s4px2 vss {0.15f*wire_scale}
+Cws4px3 s4px3 vss {0.15f*wire_scale}
+Cws4n s4n vss {0.15f*wire_scale}
+Cws4nx0 s4nx0 vss {0.15f*wire_scale}
+Cws4nx1 s4nx1 vss {0.15f*wire_scale}
+Cws4nx2 s4nx2 vss {0.15f*wire_scale}
+Cws4nx3 s4nx3 vss {0.15f*wire_scale}
 
 .ends ring

@@ -1,0 +1,135 @@
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import (MeasureError, crossings, frequency_at, gain_at, mean_frequency,  # noqa: E402
+                     read_wrdata, ring_bands, ring_range, smallest_overlap, start_time)
+
+WINDOW = (0.2, 0.45)
+VMID = 0.325
+TARGET_GHZ = 4.0
+SETTLE = 1e-9  # tuning runs start from the balanced operating point
+RAMP_END = 2e-9  # end of the supply ramp in the ramp cases
+NEVER_NS = 1000.0  # printed for a case that never starts, so the row fails
+STEADY = 0.05  # largest spread of the periods of a tuning point
+
+
+def clock_edges(data):
+    supply = float(data["v(vdd)"][-1])
+    if supply <= 0:
+        raise MeasureError("the supply ends at or below zero")
+    return crossings(data["time"], data["v(clkp)"], supply / 2, "rising", hysteresis=0.3 * supply)
+
+
+def tuning_frequency(data, name):
+    """Mean frequency of a tuning run after SETTLE, checked for a steady clock."""
+    edges = clock_edges(data)
+    edges = edges[edges >= SETTLE]
+    if edges.size < 3:
+        raise MeasureError(f"{name}: {edges.size} rising edges after {SETTLE * 1e9:g} ns, no steady oscillation")
+    periods = np.diff(edges)
+    if periods.max() / periods.min() - 1 > STEADY:
+        raise MeasureError(f"{name}: periods spread by more than {100 * STEADY:g}%, no steady oscillation")
+    return mean_frequency(edges)
+
+
+def aid_level(data):
+    """Highest voltage on either aid gate after SETTLE."""
+    late = data["time"] >= SETTLE
+    return float(max(data["v(xring.held1)"][late].max(), data["v(xring.held2)"][late].max()))
+
+
+def start_delay(data, kind):
+    """Start time in ns after the latch is released or the ramp ends, NEVER_NS if it never starts."""
+    origin = RAMP_END if kind == "ramp" else 0.0
+    started = start_time(clock_edges(data), data["time"][-1])
+    if started is None:
+        return NEVER_NS
+    return max(0.0, (started - origin) * 1e9)
+
+
+def read_runs(folder):
+    path = folder / "ring_runs.csv"
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not rows:
+        raise MeasureError(f"{path} has no runs")
+    runs = []
+    for row in rows:
+        try:
+            runs.append((row["kind"].strip(), int(row["code"]), float(row["vctrl"]), row["file"].strip()))
+        except (KeyError, TypeError, ValueError, AttributeError):
+            raise MeasureError(f"{path}: garbled row {row}") from None
+    return runs
+
+
+def measure(folder):
+    points, starts, aid = [], {}, 0.0
+    for kind, code, vctrl, name in read_runs(folder):
+        data = read_wrdata(folder / name)
+        for key in ("v(clkp)", "v(vdd)", "v(xring.held1)", "v(xring.held2)"):
+            if key not in data:
+                raise MeasureError(f"{name} has no {key}")
+        if kind == "tune":
+            points.append((code, vctrl, tuning_frequency(data, name) / 1e9))
+            aid = max(aid, aid_level(data))
+        elif kind in ("latch1", "latch2", "ramp"):
+            starts[(kind, code)] = start_delay(data, kind)
+        else:
+            raise MeasureError(f"unknown run kind {kind!r}")
+
+    expected = {(kind, code) for kind in ("latch1", "latch2", "ramp") for code in (0, 15)}
+    if set(starts) != expected:
+        raise MeasureError(f"start cases {sorted(expected - set(starts))} are missing")
+
+    tuning = [point for point in points if WINDOW[0] <= point[1] <= WINDOW[1]]
+    bands = ring_bands(tuning, WINDOW)
+    fmin, fmax = ring_range(bands, range(16))
+    overlap = smallest_overlap(bands)
+    gain = gain_at(points, TARGET_GHZ, VMID)
+    slowest = max(starts, key=starts.get)
+    figures = {
+        "fmin_ghz": fmin,
+        "fmax_ghz": fmax,
+        "overlap_pct": overlap.value,
+        "f0_vmid_ghz": frequency_at(points, 0, VMID),
+        "f15_vmid_ghz": frequency_at(points, 15, VMID),
+        "kvco_ghz_v": gain.gain,
+        "kvco_vctrl_v": gain.vctrl,
+        "start_ns": starts[slowest],
+        "aid_run_mv": 1e3 * aid,
+    }
+    notes = [f"smallest overlap between codes {overlap.key[0]} and {overlap.key[1]}",
+             f"4.0 GHz in code {gain.code}", f"slowest start: {slowest[0]} at code {slowest[1]}"]
+    return figures, notes, points
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures, notes, points = measure(folder)
+    except (MeasureError, OSError) as error:
+        print(f"ring_tuning: {error}", file=sys.stderr)
+        return 1
+
+    with open(folder / "ring_tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vctrl", "f_ghz"])
+        for code, vctrl, frequency in sorted(points):
+            writer.writerow([code, vctrl, f"{frequency:.5f}"])
+    for note in notes:
+        print(f"ring_tuning: {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,165 @@
+import random
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import ring_tuning
+from measure import (Band, MeasureError, band_overlap, frequency_at, gain_at, ring_bands, ring_range,
+                     smallest_overlap, start_time)
+
+CASES = Path(__file__).resolve().parent / "cases" / "ring"
+WINDOW = (0.2, 0.45)
+
+
+def linear_bank(rising=True):
+    """16 bands of 25% span, each 10% apart, so every overlap is 100 * (1.25 / 1.1 - 1) = 13.64%."""
+    points = []
+    for code in range(16):
+        step = code if rising else 15 - code
+        bottom = 2.0 * 1.1 ** step
+        points += [(code, 0.2, bottom), (code, 0.325, bottom * 1.125), (code, 0.45, bottom * 1.25)]
+    return points
+
+
+# RANGE AND OVERLAP
+
+def test_range_and_overlap_known_answer():
+    bands = ring_bands(linear_bank(), WINDOW)
+    low, high = ring_range(bands, range(16))
+    assert low == pytest.approx(2.0)
+    assert high == pytest.approx(2.0 * 1.1 ** 15 * 1.25)
+    assert smallest_overlap(bands).value == pytest.approx(100 * (1.25 / 1.1 - 1))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_overlap_does_not_assume_code_order(rising):
+    points = linear_bank(rising)
+    random.Random(7).shuffle(points)
+    assert smallest_overlap(ring_bands(points, WINDOW)).value == pytest.approx(100 * (1.25 / 1.1 - 1))
+
+
+def test_shuffled_band_labels_give_the_same_overlap():
+    points = linear_bank()
+    labels = list(range(16))
+    random.Random(3).shuffle(labels)
+    relabelled = [(labels[code], vctrl, frequency) for code, vctrl, frequency in points]
+    assert smallest_overlap(ring_bands(relabelled, WINDOW)).value == pytest.approx(100 * (1.25 / 1.1 - 1))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_overlap_wins_in_either_order(order):
+    bands = {0: Band(0, 1.0, 1.2), 1: Band(1, 1.15, 1.5), 2: Band(2, 1.45, 1.8)}
+    bands = dict(list(bands.items())[::order])
+    worst = smallest_overlap(bands)
+    assert worst.key == (1, 2)
+    assert worst.value == pytest.approx(100 * (1.5 - 1.45) / 1.45)
+
+
+def test_gap_gives_negative_overlap():
+    assert band_overlap(Band(0, 1.0, 1.2), Band(1, 1.3, 1.6)) == pytest.approx(100 * (1.2 - 1.3) / 1.3)
+
+
+def test_band_with_no_point_fails():
+    points = [point for point in linear_bank() if point[0] != 9]
+    with pytest.raises(MeasureError, match="9"):
+        ring_range(ring_bands(points, WINDOW), range(16))
+
+
+def test_band_missing_a_window_end_fails():
+    points = [point for point in linear_bank() if not (point[0] == 4 and point[1] == 0.45)]
+    with pytest.raises(MeasureError, match="code 4"):
+        ring_bands(points, WINDOW)
+
+
+def test_point_outside_window_fails():
+    with pytest.raises(MeasureError):
+        ring_bands(linear_bank() + [(3, 0.6, 5.0)], WINDOW)
+
+
+def test_non_positive_frequency_fails():
+    points = linear_bank()
+    points[5] = (points[5][0], points[5][1], 0.0)
+    with pytest.raises(MeasureError):
+        ring_bands(points, WINDOW)
+
+
+# GAIN AND VMID POINTS
+
+def test_gain_at_known_slope():
+    points = [(3, v, 3.0 + 4.0 * (v - 0.2)) for v in (0.2, 0.2625, 0.325, 0.3875, 0.45)]
+    points += [(4, v, 2.0 + 8.0 * (v - 0.2)) for v in (0.2, 0.2625, 0.325, 0.3875, 0.45)]
+    gain = gain_at(points, 3.5, 0.325)
+    assert gain.code == 3
+    assert gain.vctrl == pytest.approx(0.325)
+    assert gain.gain == pytest.approx(4.0)
+
+
+def test_gain_takes_the_band_crossing_nearest_centre():
+    points = [(1, v, 3.0 + 4.0 * (v - 0.2)) for v in (0.2, 0.2625, 0.325, 0.3875, 0.45)]
+    points += [(2, v, 3.8 + 2.0 * (v - 0.2)) for v in (0.2, 0.2625, 0.325, 0.3875, 0.45)]
+    gain = gain_at(points, 3.9, 0.325)
+    assert gain.code == 2
+    assert gain.gain == pytest.approx(2.0)
+
+
+def test_gain_ignores_coarse_bands_and_fails_when_none_reaches():
+    points = [(8, 0.2, 3.0), (8, 0.45, 5.0)]
+    with pytest.raises(MeasureError):
+        gain_at(points, 4.0, 0.325)
+
+
+def test_frequency_at_vmid_needs_exactly_one_point():
+    assert frequency_at(linear_bank(), 0, 0.325) == pytest.approx(2.25)
+    with pytest.raises(MeasureError):
+        frequency_at(linear_bank(), 8, 0.3)
+
+
+# START TIME
+
+def test_start_time_known_answer():
+    edges = np.concatenate([[0.3e-9, 1.9e-9], 2.0e-9 + 0.25e-9 * np.arange(30)])
+    assert start_time(edges, 9.5e-9) == pytest.approx(2.0e-9)
+
+
+def test_stopped_clock_never_starts():
+    edges = 0.25e-9 * np.arange(20)
+    assert start_time(edges, 10e-9) is None
+    assert start_time(np.array([1e-9, 2e-9]), 10e-9) is None
+
+
+def test_slow_growth_counts_from_first_steady_edge():
+    periods = np.concatenate([[0.6e-9, 0.5e-9, 0.4e-9, 0.3e-9], np.full(20, 0.25e-9)])
+    edges = np.cumsum(periods)
+    assert start_time(edges, edges[-1] + 0.1e-9) == pytest.approx(edges[3])
+
+
+# POST SCRIPT
+
+def test_post_script_known_answers(tmp_path):
+    shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    figures, _, _ = ring_tuning.measure(tmp_path)
+    assert figures["start_ns"] == pytest.approx(ring_tuning.NEVER_NS)
+    assert figures["fmin_ghz"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["fmax_ghz"] == pytest.approx(4.0, rel=2e-3)
+    assert figures["aid_run_mv"] == pytest.approx(20.0)
+
+
+def test_post_script_fails_on_missing_csv(tmp_path):
+    with pytest.raises(MeasureError):
+        ring_tuning.measure(tmp_path)
+
+
+def test_post_script_fails_on_garbled_csv(tmp_path):
+    shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    (tmp_path / "ring_runs.csv").write_text("kind,code,vctrl,file\ntune,zero,0.2,x.txt\n")
+    with pytest.raises(MeasureError):
+        ring_tuning.measure(tmp_path)
+
+
+def test_post_script_fails_on_garbled_waveform(tmp_path):
+    shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    (tmp_path / "ring_tune_3_0.2.txt").write_text("time v(clkp) v(vdd)\n0 0.1 nan\n")
+    with pytest.raises(MeasureError):
+        ring_tuning.measure(tmp_path)
