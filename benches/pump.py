@@ -9,10 +9,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, charge, crossings, read_wrdata  # noqa: E402
+from measure import MeasureError, charge, crossings, read_wrdata, worst_of  # noqa: E402
 
 # OPERATING POINT
-VCTRL_LOCK = 0.325  # V, control voltage that holds 4.0 GHz
+# The control voltage that holds 4.0 GHz moves with the corner and the band, so the lock point is
+# taken at both ends of the control window as well as at its middle.
+VMID = 0.325  # V
+WINDOW = (0.20, 0.45)  # V
 T_REF = 4e-9
 T_PCLK = 0.5e-9
 EDGE = 10e-12
@@ -25,13 +28,18 @@ PROMPT_STOP = 1.8e-9
 # PHASE POINTS (ps, fb lag behind ref)
 # After a wide pulse a branch recovers for several ns. The wide points are grouped by sign so that
 # the slow recovery of one branch never lands under a wide pulse of the other.
-NEAR_ZERO = [0.0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 3.0, -3.0, 5.0, -5.0, 10.0, -10.0]
+NEAR_ZERO = [0.0, 0.5, -0.5, 1.0, -1.0, 2.0, -2.0, 3.0, -3.0, 5.0, -5.0, 10.0, -10.0, 15.0, -15.0]
 WIDE = [20.0, 50.0, 100.0, 200.0, -20.0, -50.0, -100.0, -200.0]
-SEED_POINTS = [0.0, 2.0, -2.0, 10.0, -10.0, 40.0, -40.0]
+SEED_POINTS = [0.0, 1.0, -1.0, 2.0, -2.0, 3.0, -3.0, 5.0, -5.0, 10.0, -10.0, 15.0, -15.0]
 LINEAR_RANGE = (3.0, 200.0)
 SLOPE_RANGE = (20.0, 200.0)
-DEAD_ZONE_SPAN = 20.0
+GAIN_RANGE = (10.0, 15.0)  # ps, line that the dead zone is judged against, in every run
+DEAD_ZONE_SPAN = 10.0
 DEAD_ZONE_GRID = 0.01
+
+# Window ends: three points around the lock point found at VMID, widened once if they miss it.
+WINDOW_STEP = 4.0
+WINDOW_WIDE = 20.0
 
 # A 10 GOhm shunt on every node gives the nodes that only off devices reach a DC path. Without it
 # the operating point ends in NaN at ff (-40 C), where leakage all but vanishes. It adds 33 pA at vctrl.
@@ -125,7 +133,7 @@ def pump_output_devices():
 
 # DECK
 
-def deck(title, netlist, ref_edges, fb_edges, stop, lock):
+def deck(title, netlist, ref_edges, fb_edges, stop, lock, vctrl=VMID):
     up_device, dn_device = pump_output_devices()
     lines = [title,
              f'.include "{HEADER}"',
@@ -178,7 +186,7 @@ def deck(title, netlist, ref_edges, fb_edges, stop, lock):
              "Cwupb upb 0 {0.15f*wire_scale}",
              "Cwdn dn 0 {0.15f*wire_scale}",
              "Cwdnb dnb 0 {0.15f*wire_scale}",
-             f".ic v(vctrl)={VCTRL_LOCK} v(vc1)={VCTRL_LOCK}",
+             f".ic v(vctrl)={vctrl} v(vc1)={vctrl}",
              "",
              ".control",
              "set wr_vecnames",
@@ -207,11 +215,11 @@ def pwl(edges, stop):
     return " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
 
 
-def simulate(name, text):
+def simulate(name, text, vctrl=VMID):
     # The first operating point of the whole deck can still fail by chance (Newton ends in NaN), so
     # the run is repeated with other convergence aids, none of which moves the solution.
     for aids in CONVERGENCE_AIDS:
-        waves = simulate_once(name, text.replace("OPERATING_POINT_AIDS", aids))
+        waves = simulate_once(name, text.replace("OPERATING_POINT_AIDS", aids), vctrl)
         if waves is not None:
             if aids != CONVERGENCE_AIDS[0]:
                 log(f"{name}: operating point found with {aids}")
@@ -219,7 +227,7 @@ def simulate(name, text):
     raise BenchError(f"{name}: no operating point with any of {CONVERGENCE_AIDS}")
 
 
-def simulate_once(name, text):
+def simulate_once(name, text, vctrl=VMID):
     path = WORK / f"{name}.sp"
     path.write_text(text)
     data = WORK / f"{name}.dat"
@@ -239,21 +247,21 @@ def simulate_once(name, text):
     if "pump_bench_run_end" not in report:
         raise BenchError(f"{logfile} does not reach the end of the run")
     waves = read_wrdata(data)
-    if abs(waves["v(vctrl)"][0] - VCTRL_LOCK) > 5e-3:
+    if abs(waves["v(vctrl)"][0] - vctrl) > 5e-3:
         raise BenchError(f"{name}: vctrl starts at {waves['v(vctrl)'][0]:.4f} V, the initial condition was not kept")
     return waves
 
 
 # CHARGE RUNS
 
-def phase_run(name, netlist, phases_ps):
+def phase_run(name, netlist, phases_ps, vctrl=VMID):
     # One reference cycle a phase point, after one locked cycle that sets up the detector.
     phases = [0.0] + list(phases_ps)
     ref_edges = [FIRST_EDGE + k * T_REF for k in range(len(phases))]
     fb_edges = [edge + phase * 1e-12 for edge, phase in zip(ref_edges, phases)]
     stop = max(ref_edges[-1], fb_edges[-1]) + PROMPT_STOP + 0.2e-9
-    text, (up_name, dn_name) = deck(f"* {name}", netlist, ref_edges, fb_edges, stop, lock=False)
-    data = simulate(name, text)
+    text, (up_name, dn_name) = deck(f"* {name}", netlist, ref_edges, fb_edges, stop, lock=False, vctrl=vctrl)
+    data = simulate(name, text, vctrl)
     time = data["time"]
     up_current = data[up_name]
     dn_current = data[dn_name]
@@ -374,29 +382,64 @@ def guard_run():
 
 # MAIN
 
+def inphase_pulse(rows):
+    zero = [row for row in rows if row["phase"] == 0.0]
+    if not zero:
+        raise MeasureError("no phase point at zero error")
+    return max(max(row["up"], row["dn"]) for row in zero)
+
+
+def window_lock(name, netlist, centre, vctrl):
+    start = float(round(centre))
+    rows = phase_run(name, netlist, [start - WINDOW_STEP, start, start + WINDOW_STEP], vctrl)
+    try:
+        return lock_point(rows)
+    except MeasureError as error:
+        log(f"{name}: {error}, widening to {WINDOW_WIDE:g} ps")
+    rows += phase_run(f"{name}_wide", netlist, [start - WINDOW_WIDE, start + WINDOW_WIDE], vctrl)
+    return lock_point(rows)
+
+
 def main():
     setup()
     figures = {}
+    runs = {"nominal": NETLIST}
+    runs.update({f"seed{seed}": mismatched_netlist(seed) for seed in SEEDS})
 
-    nominal = phase_run("nominal", NETLIST, NEAR_ZERO + WIDE)
-    inphase = [row for row in nominal if row["phase"] == 0.0]
-    figures["inphase_pulse_ps"] = max(max(row["up"], row["dn"]) for row in inphase)
-    centre = lock_point(nominal)
-    gain = slope(nominal, SLOPE_RANGE)
-    figures["dead_zone_ps"] = dead_zone(nominal, centre, gain)
-    figures["linearity_error_pct"] = linearity(nominal, gain)
-    powers = [row["pfd_power"] for row in inphase if math.isfinite(row["pfd_power"])]
+    # IN-PHASE PULSE, DEAD ZONE AND LOCK POINTS
+    inphase, zones, locks = {}, {}, {}
+    for name, netlist in runs.items():
+        rows = phase_run(name, netlist, NEAR_ZERO + WIDE if name == "nominal" else SEED_POINTS)
+        if name == "nominal":
+            nominal = rows
+        inphase[name] = inphase_pulse(rows)
+        centre = lock_point(rows)
+
+        # A lock point far from zero needs points beyond the seed grid for the dead-zone span.
+        side = math.copysign(1.0, centre)
+        if max(side * row["phase"] for row in rows) < side * centre + DEAD_ZONE_SPAN:
+            far = [float(round(centre)) + side * step for step in (DEAD_ZONE_SPAN, 2 * DEAD_ZONE_SPAN)]
+            rows += phase_run(f"{name}_far", netlist, far)
+        zones[name] = dead_zone(rows, centre, slope(rows, GAIN_RANGE))
+        locks[f"{name} at {VMID:.3f} V"] = centre
+        for vctrl in WINDOW:
+            locks[f"{name} at {vctrl:.3f} V"] = window_lock(f"{name}_{vctrl * 1000:.0f}mv", netlist, centre, vctrl)
+        log(f"{name}: in-phase {inphase[name]:.3f} ps, dead zone {zones[name]:.2f} ps, lock point {centre:.3f} ps")
+    for key, value in locks.items():
+        log(f"lock point {key}: {value:.3f} ps")
+
+    figures["inphase_pulse_ps"] = max(inphase.values())
+    figures["dead_zone_ps"] = max(zones.values())
+    worst = worst_of(locks)
+    log(f"largest static phase error: {worst.key}")
+    figures["phase_error_ps"] = worst.magnitude
+
+    # NOMINAL ONLY
+    figures["linearity_error_pct"] = linearity(nominal, slope(nominal, SLOPE_RANGE))
+    powers = [row["pfd_power"] for row in nominal if row["phase"] == 0.0 and math.isfinite(row["pfd_power"])]
     if not powers:
         raise MeasureError("no complete locked cycle for the detector power")
     figures["pfd_power_uw"] = float(np.mean(powers)) * 1e6
-
-    errors = {"nominal": centre}
-    for seed in SEEDS:
-        rows = phase_run(f"seed{seed}", mismatched_netlist(seed), SEED_POINTS)
-        errors[f"seed{seed}"] = lock_point(rows)
-    for key, value in errors.items():
-        log(f"lock point {key}: {value:.3f} ps")
-    figures["phase_error_ps"] = max(abs(value) for value in errors.values())
 
     figures["guard_cut_ps"] = guard_run()
 

@@ -165,16 +165,16 @@ def test_dead_zone_counts_wrong_sign():
 
 
 @pytest.mark.parametrize("phases, centre", [
-    (np.arange(-10.0, 200.0), 0.0),
-    (np.arange(-200.0, 10.0), 0.0),
-    (np.arange(-30.0, 30.5, 0.5), 15.0),
+    (np.arange(-5.0, 200.0), 0.0),
+    (np.arange(-200.0, 5.0), 0.0),
+    (np.arange(-30.0, 30.5, 0.5), 25.0),
 ])
 def test_dead_zone_span_not_covered_fails(phases, centre):
     with pytest.raises(MeasureError):
         pump.dead_zone(rows_from(lambda phase: phase, phases), centre, 1.0)
 
 
-@pytest.mark.parametrize("where, gain", [(1.5, 1.0), (None, math.nan)])
+@pytest.mark.parametrize("where, gain", [(2.0, 1.0), (None, math.nan)])
 def test_dead_zone_rejects_nan(where, gain):
     rows = rows_from(lambda phase: phase, BENCH_PHASES)
     if where is not None:
@@ -208,11 +208,11 @@ class FakeBench:
         monkeypatch.setattr(pump, "deck", self.deck)
         monkeypatch.setattr(pump, "simulate", self.simulate)
 
-    def deck(self, title, netlist, ref_edges, fb_edges, stop, lock):
-        self.ref_edges, self.fb_edges, self.stop = list(ref_edges), list(fb_edges), stop
+    def deck(self, title, netlist, ref_edges, fb_edges, stop, lock, vctrl=pump.VMID):
+        self.ref_edges, self.fb_edges, self.stop, self.vctrl = list(ref_edges), list(fb_edges), stop, vctrl
         return title, ("@n.xpump.nsp1[ids]", "@n.xpump.nsn1[ids]")
 
-    def simulate(self, name, text):
+    def simulate(self, name, text, vctrl=pump.VMID):
         corners = []
         for ref, fb in zip(self.ref_edges, self.fb_edges):
             late = max(ref, fb)
@@ -238,7 +238,7 @@ class FakeBench:
         dn_ids = dn + 0.4e-6 + 0.01e-6 * time / NS
         if self.swap:
             up_ids, dn_ids = -dn_ids, -up_ids
-        return {"time": time, "v(vctrl)": np.full_like(time, pump.VCTRL_LOCK), "i(vout)": up - dn, "i(vpfd)": pfd,
+        return {"time": time, "v(vctrl)": np.full_like(time, self.vctrl), "i(vout)": up - dn, "i(vpfd)": pfd,
                 "@n.xpump.nsp1[ids]": up_ids, "@n.xpump.nsn1[ids]": dn_ids}
 
 
@@ -291,11 +291,11 @@ class FakeGuard:
         monkeypatch.setattr(pump, "deck", self.deck)
         monkeypatch.setattr(pump, "simulate", self.simulate)
 
-    def deck(self, title, netlist, ref_edges, fb_edges, stop, lock):
+    def deck(self, title, netlist, ref_edges, fb_edges, stop, lock, vctrl=pump.VMID):
         self.ref_edges, self.fb_edges, self.stop, self.lock = list(ref_edges), list(fb_edges), stop, lock
         return title, ("up", "dn")
 
-    def simulate(self, name, text):
+    def simulate(self, name, text, vctrl=pump.VMID):
         time = np.arange(0.0, self.stop, 1 * PS)
         dn = np.zeros_like(time)
         sink = np.zeros_like(time)
@@ -551,59 +551,136 @@ def test_simulate_without_operating_point_fails(monkeypatch, tmp_path):
 
 # FIGURES
 
-def fake_phase_run(locks, inphase):
-    def phase_run(name, netlist, phases):
-        rows = []
-        for phase in phases:
-            up, dn = inphase.get(name, (1.0, 1.0)) if phase == 0.0 else (1.0 + max(phase, 0.0), 1.0 + max(-phase, 0.0))
-            rows.append({"phase": phase, "up": up, "dn": dn, "net": phase - locks[name], "output": phase - locks[name],
-                         "pfd_power": 80e-6 if phase == 0.0 else math.nan})
-        return rows
-    return phase_run
+def line_rows(phases, lock, inphase=(1.0, 1.0), dead=0.0):
+    # net charge on a line of unit gain through the lock point, flat within dead/2 of it
+    rows = []
+    for phase in phases:
+        offset = phase - lock
+        net = 0.0 if abs(offset) <= dead / 2 else offset - math.copysign(dead / 2, offset)
+        up, dn = inphase if phase == 0.0 else (1.0 + max(net, 0.0), 1.0 + max(-net, 0.0))
+        rows.append({"phase": phase, "up": up, "dn": dn, "net": net, "output": net,
+                     "pfd_power": 80e-6 if phase == 0.0 else math.nan})
+    return rows
 
 
-def run_main(monkeypatch, capsys, locks, inphase):
+def test_inphase_pulse_takes_the_longer_branch():
+    assert pump.inphase_pulse(line_rows([-2.0, 0.0, 2.0], 0.0, (1.3, 1.7))) == pytest.approx(1.7)
+    assert pump.inphase_pulse(line_rows([-2.0, 0.0, 2.0], 0.0, (1.7, 1.3))) == pytest.approx(1.7)
+
+
+def test_inphase_pulse_without_zero_point_fails():
+    with pytest.raises(MeasureError):
+        pump.inphase_pulse(line_rows([-2.0, 2.0], 0.0))
+
+
+class FakeRuns:
+    """Stands in for phase_run() with a line through a lock point that depends on the run and vctrl."""
+
+    def __init__(self, monkeypatch, locks, inphase=None, dead=None):
+        self.locks, self.inphase, self.dead = locks, inphase or {}, dead or {}
+        self.calls = []
+        monkeypatch.setattr(pump, "phase_run", self.phase_run)
+
+    def phase_run(self, name, netlist, phases, vctrl=pump.VMID):
+        run = name.split("_")[0]
+        self.calls.append((name, list(phases), vctrl))
+        lock = self.locks[run] if vctrl == pump.VMID else self.locks.get((run, vctrl), self.locks[run])
+        return line_rows(phases, lock, self.inphase.get(run, (1.0, 1.0)), self.dead.get(run, 0.0))
+
+
+def test_window_lock_three_points_around_centre(monkeypatch):
+    runs = FakeRuns(monkeypatch, {"seed2": 0.0, ("seed2", 0.45): 2.6})
+    assert pump.window_lock("seed2_450mv", Path("n.sp"), 1.4, 0.45) == pytest.approx(2.6, abs=1e-9)
+    assert runs.calls == [("seed2_450mv", [-3.0, 1.0, 5.0], 0.45)]
+
+
+def test_window_lock_widens_once(monkeypatch):
+    runs = FakeRuns(monkeypatch, {"seed2": 0.0, ("seed2", 0.2): -9.5})
+    assert pump.window_lock("seed2_200mv", Path("n.sp"), 0.2, 0.2) == pytest.approx(-9.5, abs=1e-9)
+    assert [call[1] for call in runs.calls] == [[-4.0, 0.0, 4.0], [-20.0, 20.0]]
+
+
+def test_window_lock_beyond_the_wide_points_fails(monkeypatch):
+    FakeRuns(monkeypatch, {"seed2": 0.0, ("seed2", 0.2): -35.0})
+    with pytest.raises(MeasureError):
+        pump.window_lock("seed2_200mv", Path("n.sp"), 0.0, 0.2)
+
+
+def run_main(monkeypatch, capsys, locks, inphase=None, dead=None):
     monkeypatch.setattr(pump, "setup", lambda: None)
     monkeypatch.setattr(pump, "NETLIST", Path("cells.sp"), raising=False)
     monkeypatch.setattr(pump, "mismatched_netlist", lambda seed: Path(f"netlist_seed{seed}.sp"))
-    monkeypatch.setattr(pump, "phase_run", fake_phase_run(locks, inphase))
+    runs = FakeRuns(monkeypatch, locks, inphase, dead)
     monkeypatch.setattr(pump, "guard_run", lambda: 538.0)
     pump.main()
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         name, _, value = line.partition(" = ")
         figures[name] = float(value)
-    return figures
+    return figures, runs
 
 
 SEED_NAMES = [f"seed{seed}" for seed in pump.SEEDS]
 
 
-@pytest.mark.parametrize("seed_locks, worst", [
-    ([-30.0, 12.5, 4.0, -1.0, 2.0], 30.0),
-    ([2.0, -1.0, 4.0, 12.5, 30.0], 30.0),
-    ([0.5, -0.5, 0.25, 0.75, -0.6], 0.9),
-])
-def test_figures_of_main(monkeypatch, capsys, seed_locks, worst):
-    locks = {"nominal": -0.9, **dict(zip(SEED_NAMES, seed_locks))}
-    inphase = {"nominal": (1.3, 1.7)}
-    figures = run_main(monkeypatch, capsys, locks, inphase)
+def test_figures_of_main(monkeypatch, capsys):
+    locks = {"nominal": 0.0, **{name: 0.0 for name in SEED_NAMES}}
+    figures, runs = run_main(monkeypatch, capsys, locks, {"nominal": (1.3, 1.7)})
 
     assert set(figures) == {"inphase_pulse_ps", "dead_zone_ps", "linearity_error_pct", "pfd_power_uw",
                             "phase_error_ps", "guard_cut_ps"}
-    assert figures["phase_error_ps"] == pytest.approx(worst, rel=1e-3)
     assert figures["inphase_pulse_ps"] == pytest.approx(1.7, rel=1e-3)
     assert figures["dead_zone_ps"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["linearity_error_pct"] == pytest.approx(30.0, rel=1e-3)  # 0.9 ps offset at 3 ps
+    assert figures["phase_error_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["linearity_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["pfd_power_uw"] == pytest.approx(80.0, rel=1e-3)
     assert figures["guard_cut_ps"] == pytest.approx(538.0, rel=1e-3)
 
+    # every run at the middle of the window and at both ends
+    for run in ["nominal"] + SEED_NAMES:
+        assert [call[2] for call in runs.calls if call[0].split("_")[0] == run] == [pump.VMID, *pump.WINDOW]
 
-@pytest.mark.parametrize("pulses", [(1.3, 1.7), (1.7, 1.3)])
-def test_inphase_pulse_takes_the_longer_branch(monkeypatch, capsys, pulses):
-    locks = {"nominal": 0.0, **{name: 0.0 for name in SEED_NAMES}}
-    figures = run_main(monkeypatch, capsys, locks, {"nominal": pulses})
-    assert figures["inphase_pulse_ps"] == pytest.approx(1.7, rel=1e-3)
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_main_takes_the_worst_run(monkeypatch, capsys, order):
+    names = ["nominal"] + SEED_NAMES
+    pulses = dict(zip(names[::order], [(0.2, 0.1), (0.4, 1.9), (0.3, 0.0), (0.5, 0.6), (0.0, 0.7), (1.1, 0.2)]))
+    dead = dict(zip(names[::order], [0.0, 0.5, 3.0, 1.0, 0.0, 0.25]))
+    locks = dict(zip(names[::order], [0.5, -3.0, 0.0, 4.0, -1.0, 2.0]))
+    figures, _ = run_main(monkeypatch, capsys, locks, pulses, dead)
+    worst = names[::order][2]
+    points = pump.NEAR_ZERO + pump.WIDE if worst == "nominal" else pump.SEED_POINTS
+    rows = line_rows(points, 0.0, dead=3.0)
+    assert figures["inphase_pulse_ps"] == pytest.approx(1.9, rel=1e-3)
+    assert figures["dead_zone_ps"] == pytest.approx(pump.dead_zone(rows, 0.0, pump.slope(rows, pump.GAIN_RANGE)), abs=0.02)
+    assert 4.0 < figures["dead_zone_ps"] < 7.0  # flat for 3 ps, so under half the line for about 6 ps
+    assert figures["phase_error_ps"] == pytest.approx(4.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("lock", [12.5, -12.5])
+def test_lock_point_far_from_zero_gets_more_points(monkeypatch, capsys, lock):
+    locks = {"nominal": 0.0, **{name: 0.0 for name in SEED_NAMES}, "seed3": lock}
+    figures, runs = run_main(monkeypatch, capsys, locks)
+    far = [call for call in runs.calls if call[0] == "seed3_far"]
+    side = math.copysign(1.0, lock)
+    assert far == [("seed3_far", [12.0 * side + 10.0 * side, 12.0 * side + 20.0 * side], pump.VMID)]
+    assert figures["phase_error_ps"] == pytest.approx(12.5, rel=1e-3)
+    assert figures["dead_zone_ps"] == pytest.approx(0.0, abs=0.02)
+
+
+@pytest.mark.parametrize("vctrl", pump.WINDOW)
+@pytest.mark.parametrize("lock", [-7.5, 7.5])
+def test_phase_error_at_a_window_end(monkeypatch, capsys, vctrl, lock):
+    locks = {"nominal": 0.5, **{name: -1.0 for name in SEED_NAMES}, ("seed4", vctrl): lock}
+    figures, _ = run_main(monkeypatch, capsys, locks)
+    assert figures["phase_error_ps"] == pytest.approx(7.5, rel=1e-3)
+
+
+def test_main_without_a_crossing_fails(monkeypatch, capsys):
+    locks = {"nominal": 0.0, **{name: 0.0 for name in SEED_NAMES}, "seed3": 300.0}
+    with pytest.raises(MeasureError):
+        run_main(monkeypatch, capsys, locks)
+    assert "=" not in capsys.readouterr().out
 
 
 def test_script_without_environment_fails():

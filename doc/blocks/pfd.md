@@ -25,18 +25,22 @@ We set both branches at tt so that the in-phase pulse just fails and about 1 ps 
 
 ## Measurement
 
-The pump bench (`benches/pump.py`) drives ref and fb from PWL sources through a 200 Ohm resistor and two inverters, with the pump, filter and bias block attached and vctrl starting at 0.325 V. It runs one reference cycle a phase point at 250 MHz after one locked cycle. Each branch's charge is taken from the channel current of the pump's output device, as explained in `pfd-charge-measurement.md`.
+The pump bench (`benches/pump.py`) drives ref and fb from PWL sources through a 200 Ohm resistor and two inverters, with the pump, filter and bias block attached. It runs one reference cycle a phase point at 250 MHz after one locked cycle. Each branch's charge is taken from the channel current of the pump's output device, as explained in `pfd-charge-measurement.md`.
 
-- `inphase_pulse_ps` is the larger branch charge at zero phase error over 40 uA.
-- `dead_zone_ps` is the total width of phase error around the lock point where the net charge has the wrong sign or stays below half of the line fitted through the origin over 20 to 200 ps. It is evaluated on a 0.01 ps grid through the measured points, which are 0.5 ps apart near zero.
-- `linearity_error_pct` is the largest error against that line from 3 to 200 ps of either sign.
-- `phase_error_ps` is the largest lock point (zero net charge) over the nominal run and five mismatch runs with fixed seeds 1 to 5 (`delvtrand` of 15 mV/sqrt(nfin) on every transistor of the detector, pump and bias).
+Every run is made with nominal devices and again with each of five fixed seeds (1 to 5, `delvtrand` of 15 mV/sqrt(nfin) on every transistor of the detector, pump and bias).
+
+- `inphase_pulse_ps` is the larger branch charge at zero phase error over 40 uA, the worst over nominal and the seeds.
+- `dead_zone_ps` is the total width of phase error within 10 ps of the lock point where the net charge has the wrong sign or stays below half of the line fitted through the origin over 10 to 15 ps, the worst over nominal and the seeds. It is evaluated on a 0.01 ps grid through the measured points, which are 0.5 ps (nominal) or 1 ps (seeds) apart near zero.
+- `linearity_error_pct` is the largest error from 3 to 200 ps of either sign against the line fitted over 20 to 200 ps, nominal devices.
+- `phase_error_ps` is the largest lock point (zero net charge) over nominal and the seeds, with vctrl held at 0.20, 0.325 and 0.45 V. The control voltage that holds 4.0 GHz lies inside that window at every corner, so the worst over the window bounds it. At the window ends three points 4 ps apart around the lock point at 0.325 V are run, widened once to 20 ps if they miss it.
 - `guard_cut_ps` is the time from `dn` rising, after a missing reference edge with `lock` high, to the pump output falling below 10% of 40 uA.
 - `pfd_power_uw` is the detector's supply power in a locked cycle.
 
 ## Results
 
 Schematic figures from the pump bench (`signoff sim signoff/pll.toml pump --corner C`). The ss row comes from the same design with a bench that had two fewer mismatch phase points (±40 ps) and took the first lock point instead of the largest, which does not change its figures because every ss run had a single lock point.
+
+These figures come from the earlier bench definition (in-phase pulse and dead zone on nominal devices, lock points at 0.325 V only). The present bench has not yet been run at every corner on this design.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
