@@ -33,10 +33,15 @@ OFFSET = 40e-12
 SETTLE_TIME = 500e-9
 LAST_CYCLES = 20
 TRANSISTOR_CYCLES = 10
+CORRECTION_FLOOR = OFFSET / 4
 SPLIT_MINUTES = 30
 STEP_TRANSISTOR = 1e-12
 STEP_SETTLE = 10e-12
 EDGE = 10e-12
+
+# LIMIT CYCLE
+SIDEBAND_START = 200e-9
+SIDEBAND_HIGH = 250e6
 
 # Started with both sides equal, the ring settles in its common-mode latch
 # state and never oscillates, so this node of its first stage starts 0.1 V off.
@@ -513,26 +518,42 @@ START_SETTLED = 0.5e-3
 SETTLE_DRY_TIME = 12e-9
 
 
+def start_settled(data, fb_edges):
+    # Pairing starts once the pump bias is within 1% of its final value and the
+    # start-up kick on vctrl (a few mV, from the ring starting) has decayed into C1.
+    time = data["time"]
+    bias = data["v(xpll.ibias_pump)"]
+    away = np.flatnonzero(np.abs(bias - bias[-1]) > 0.01 * abs(bias[-1]))
+    ready = time[away[-1]] if away.size else 0.0
+
+    # vctrl - vc1 is judged by its mean over each feedback period against the last
+    # one, because the divider puts a 250 MHz ripple of up to 0.5 mV peak to peak
+    # on it and leakage through R holds a steady offset (0.4 mV at ss).
+    across = data["v(xpll.vctrl)"] - data["v(xpll.vc1)"]
+    bounds = np.concatenate(([time[0]], fb_edges[(fb_edges > time[0]) & (fb_edges < time[-1])]))
+    if bounds.size < 3:
+        raise BenchError("the dry run has fewer than two whole feedback periods")
+    means = np.array([measure.charge(time, across, start, stop) / (stop - start)
+                      for start, stop in zip(bounds[:-1], bounds[1:])])
+    outside = np.flatnonzero(np.abs(means - means[-1]) > START_SETTLED)
+    if outside.size:
+        ready = max(ready, bounds[outside[-1] + 1])
+    if ready > DRY_TIME - 3 * T_REF:
+        raise BenchError(f"loop still settling at {ready * 1e9:.1f} ns of the dry run")
+    return ready
+
+
 def dry_run(name, band, start):
     cpu = simulate(name, loop_deck(name, band, start, None, reference_pulse(DRY_FIRST), DRY_TIME,
                                    STEP_TRANSISTOR))
     if not math.isfinite(cpu) or cpu <= 0:
         raise BenchError(f"no transient CPU time in {name}.log")
     data = waveform(name, DRY_TIME)
-    # Pairing starts once the pump bias is within 1% of its final value and the
-    # start-up kick on vctrl (a few mV, from the ring starting) has decayed into C1.
-    bias = data["v(xpll.ibias_pump)"]
-    away = np.abs(bias - bias[-1]) > 0.01 * abs(bias[-1])
-    # Judged against its own final value, since at ss leakage through R holds a steady 0.4 mV.
-    across = data["v(xpll.vctrl)"] - data["v(xpll.vc1)"]
-    away |= np.abs(across - across[-1]) > START_SETTLED
-    away = np.flatnonzero(away)
-    ready = data["time"][away[-1]] if away.size else 0.0
-    if ready > DRY_TIME - 3 * T_REF:
-        raise BenchError(f"loop still settling at {ready * 1e9:.1f} ns of the dry run")
+    fb_edges = rising(data, "v(fb)")
+    ready = start_settled(data, fb_edges)
     log(f"{name}: start-up settled at {ready * 1e9:.2f} ns")
     edges = {"delay": rising(data, "v(ref)")[0] - DRY_FIRST, "ready": ready,
-             "fb": rising(data, "v(fb)"),
+             "fb": fb_edges,
              "clk": rising(data, "v(xpll.clkp)"),
              "pclk": rising(data, "v(xpll.pclk)")}
     edges["frequency"] = measure.mean_frequency(edges["clk"], start=DRY_TIME - 2 * T_REF)
@@ -565,7 +586,22 @@ def settle_run(model, start):
     spur_start = ref_edges[-LAST_CYCLES] - T_REF / 2
     spur = measure.reference_spur_from_ripple(data["time"], data["v(vctrl)"], F_REF, model["gain"],
                                               spur_start, LAST_CYCLES)
-    return worst.magnitude * 1e12, spur
+    result = {"lock_error": worst.magnitude, "spur": spur, "ref_edges": ref_edges, "errors": errors}
+    # The behavioural ring's output is an event node that wrdata cannot write, so the
+    # output phase is read from pclk, which follows it by a fixed delay at half its rate.
+    result.update(limit_cycle(ref_edges, fb_edges, rising(data, "v(pclk)"), "settle", multiple=2))
+    return result
+
+
+def limit_cycle(ref_edges, fb_edges, output_edges, run, multiple=1):
+    pp = measure.phase_error_pp(ref_edges, fb_edges, LAST_CYCLES)
+    stop = ref_edges[-1]
+    # The window resolves from 2/span up (6.7 MHz for 300 ns), above the 1 MHz asked for.
+    sideband = measure.phase_sideband(output_edges, SIDEBAND_START, stop, None, SIDEBAND_HIGH, multiple)
+    NOTES.append(f"{run}: largest output sideband {sideband.level_dbc:.1f} dBc at {sideband.frequency / 1e6:.1f} MHz "
+                 f"({sideband.deviation * 1e3:.2f} mrad peak), searched from {sideband.low / 1e6:.1f} to "
+                 f"{SIDEBAND_HIGH / 1e6:.0f} MHz over {SIDEBAND_START * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    return {"pp": pp, "sideband": sideband}
 
 
 def pump_start(periodic):
@@ -591,13 +627,25 @@ def step_run(band, start, dry):
     moved = vc1[np.searchsorted(data["time"], ref_edges[-1])] - vc1[np.searchsorted(data["time"], ref_edges[0])]
     log(f"step: vc1 moved {moved * 1e3:.3f} mV")
     NOTES.append(f"step: vc1 moved {moved * 1e3:.3f} mV over the ten cycles")
-    drift = TRANSISTOR_CYCLES * T_REF * (F_OUT / dry["frequency"] - 1) * 1e12
-    log(f"step: open-loop drift over ten cycles, projected from the dry run, {drift:.1f} ps")
-    NOTES.append(f"step: open-loop drift over the ten cycles projected from the dry run {drift:.1f} ps")
+    drift = TRANSISTOR_CYCLES * T_REF * (F_OUT / dry["frequency"] - 1)
+    own = errors[-1] - errors[0] - drift
+    log(f"step: open-loop drift over ten cycles, projected from the dry run, {drift * 1e12:.1f} ps, "
+        f"correction beyond it {own * 1e12:.1f} ps")
+    NOTES.append(f"step: open-loop drift over the ten cycles projected from the dry run {drift * 1e12:.1f} ps, "
+                 f"correction beyond that drift {own * 1e12:.1f} ps")
     NOTES.append("step: phase errors " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps")
-    # a lagging feedback (positive error) must pull the error down and vctrl up
-    right_sign = correction * errors[0] < 0 and moved * errors[0] > 0
-    return counted, correction, right_sign
+    return {"counted": counted, "correction": correction, "drift": drift, "errors": errors,
+            "right_sign": correction_shown(errors[0], errors[-1], drift, moved)}
+
+
+def correction_shown(first, last, drift, moved):
+    # A lagging feedback (positive error) must pull the error down and vctrl up.
+    # The loop's own share, the change less the open-loop drift, must have that
+    # sign too and be larger than the drift and than a quarter of the offset,
+    # so that a drifting ring or a few ps of noise cannot pass for a correction.
+    own = last - first - drift
+    return bool((last - first) * first < 0 and moved * first > 0 and own * first < 0
+                and abs(own) > max(abs(drift), CORRECTION_FLOOR))
 
 
 def full_run(band, start, dry):
@@ -609,10 +657,25 @@ def full_run(band, start, dry):
     data = waveform("full", SETTLE_TIME)
     ref_edges = rising(data, "v(ref)")[early.size:]
     ref_edges = ref_edges[ref_edges < SETTLE_TIME - T_REF / 2]
-    worst = measure.worst_phase_error(ref_edges, rising(data, "v(fb)"), LAST_CYCLES)
-    spur = measure.reference_spur_from_edges(rising(data, "v(xpll.clkp)"), F_REF,
-                                             ref_edges[-LAST_CYCLES], LAST_CYCLES - 1)
-    return worst.magnitude * 1e12, spur
+    fb_edges = rising(data, "v(fb)")
+    clk_edges = rising(data, "v(xpll.clkp)")
+    worst = measure.worst_phase_error(ref_edges, fb_edges, LAST_CYCLES)
+    spur = measure.reference_spur_from_edges(clk_edges, F_REF, ref_edges[-LAST_CYCLES], LAST_CYCLES - 1)
+    result = {"lock_error": worst.magnitude, "spur": spur, "ref_edges": ref_edges,
+              "errors": measure.phase_errors(ref_edges, fb_edges)}
+    result.update(limit_cycle(ref_edges, fb_edges, clk_edges, "full"))
+    return result
+
+
+# MODEL AGREEMENT
+
+def model_error(responses):
+    # responses: run -> (transistor phase errors, model phase errors, step), one a reference cycle
+    if not responses:
+        raise BenchError("no run to compare the model with")
+    errors = {run: measure.response_error_pct(measured, modelled, step)
+              for run, (measured, modelled, step) in responses.items()}
+    return measure.worst_of(errors), errors
 
 
 # FIGURES
@@ -639,9 +702,10 @@ def main():
     split = full_minutes > SPLIT_MINUTES and "--full" not in sys.argv[1:]
 
     if not split:
-        lock_error, spur = full_run(band, start, dry)
-        figure("lock_error_ps", lock_error, "full")
-        figure("spur_dbc", spur, "full")
+        full = full_run(band, start, dry)
+        figure("lock_error_ps", full["lock_error"] * 1e12, "full")
+        figure("spur_dbc", full["spur"], "full")
+        limit_figures(figure, full, "full")
         write_report(figures, band, vlock, gain, split)
         return 0
 
@@ -661,20 +725,28 @@ def main():
     pclk_delay, fb_delay = divider_delays(dry["clk"], dry["pclk"], dry["fb"])
     model = {"table": table, "vlock": vlock, "gain": gain, "cin": RING_INPUT,
              "pclk_delay": max(pclk_delay - EDGE / 2, 1e-13), "fb_delay": max(fb_delay, 1e-13)}
-    settle_error, spur = settle_run(model, settle_start)
-    counted, correction, right_sign = step_run(band, start, trimmed)
+    settle = settle_run(model, settle_start)
+    step = step_run(band, start, trimmed)
 
-    figure("settle_lock_error_ps", settle_error, "settle")
-    figure("tr_count_ok", 1 if counted else 0, "step")
-    figure("tr_correction_ps", correction, "step")
-    figure("spur_dbc", spur, "settle")
-    ok = counted and right_sign
+    figure("settle_lock_error_ps", settle["lock_error"] * 1e12, "settle")
+    figure("tr_count_ok", 1 if step["counted"] else 0, "step")
+    figure("tr_correction_ps", step["correction"], "step")
+    figure("tr_drift_ps", step["drift"] * 1e12, "step")
+    figure("spur_dbc", settle["spur"], "settle")
+    limit_figures(figure, settle, "settle")
+    ok = step["counted"] and step["right_sign"]
     if ok:
-        figure("lock_error_ps", settle_error, "settle")
+        figure("lock_error_ps", settle["lock_error"] * 1e12, "settle")
     write_report(figures, band, vlock, gain, split)
     if not ok:
         raise BenchError("the ten transistor cycles do not show the right count and correction")
     return 0
+
+
+def limit_figures(figure, result, run):
+    figure("lock_pp_ps", result["pp"] * 1e12, run)
+    figure("sideband_dbc", result["sideband"].level_dbc, run)
+    figure("sideband_mhz", result["sideband"].frequency / 1e6, run)
 
 
 RUNS = {

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import subprocess
@@ -124,18 +125,27 @@ def settle_errors(count, last):
     return errors
 
 
-def settle_scenario(last, ripple=0.0, ripple_before=0.0):
+def output_edges(fb, wobble=0.0, frequency=55e6):
+    # 16 ring edges a feedback period, time-modulated by wobble (s peak) at frequency
+    spacing = np.diff(fb) / loop.DIVIDE
+    clk = (fb[:-1, None] + (np.arange(loop.DIVIDE) + 0.3) * spacing[:, None]).ravel()
+    return clk + wobble * np.sin(2 * math.pi * frequency * clk)
+
+
+def settle_scenario(last, ripple=0.0, ripple_before=0.0, wobble=0.0):
     def settle(fake, stop):
         ref = fake.ref_edges[fake.ref_edges < stop]
         kept = kept_reference(fake)
         errors = settle_errors(kept.size, last)
         fb = np.concatenate((kept + errors, ref[kept.size:] + 0.5 * PS))
+        fake.clk = output_edges(fb, wobble)
+        fake.pclk = fake.clk[::2]
         window = kept[-loop.LAST_CYCLES] - loop.T_REF / 2
 
         def vctrl(time):
             amplitude = np.where(time < window, ripple_before, ripple)
             return VLOCK + amplitude * np.sin(2 * math.pi * loop.F_REF * (time - window))
-        return sample(stop, {"v(ref)": ref, "v(fb)": fb}, grid_step=10 * PS if ripple else None,
+        return sample(stop, {"v(ref)": ref, "v(fb)": fb, "v(pclk)": fake.pclk}, grid_step=10 * PS if ripple else None,
                       analog={"v(vctrl)": vctrl, "v(vc1)": lambda time: np.full_like(time, VLOCK)})
     return settle
 
@@ -154,9 +164,9 @@ def run_settle(monkeypatch, tmp_path, settle):
     ({-12: 4.5, -3: -3.5}, 4.5),
 ])
 def test_settle_lock_error_over_last_cycles(monkeypatch, tmp_path, last, worst):
-    fake, (error, _) = run_settle(monkeypatch, tmp_path, settle_scenario(last, ripple=1e-4))
+    fake, result = run_settle(monkeypatch, tmp_path, settle_scenario(last, ripple=1e-4))
     assert fake.runs == ["settle_dry", "settle"]
-    assert error == pytest.approx(worst, abs=0.01)
+    assert result["lock_error"] == pytest.approx(worst * PS, abs=0.01 * PS)
 
 
 def test_settle_reference_steps_100ps_ahead(monkeypatch, tmp_path):
@@ -169,10 +179,40 @@ def test_settle_reference_steps_100ps_ahead(monkeypatch, tmp_path):
 def test_settle_spur_from_ripple_over_last_cycles(monkeypatch, tmp_path):
     # 0.1 mV at 250 MHz through 6 GHz/V gives beta = 2.4e-3, so -58.4 dBc
     ripple = 1e-4
-    _, (_, spur) = run_settle(monkeypatch, tmp_path, settle_scenario({}, ripple=ripple, ripple_before=10 * ripple))
+    _, result = run_settle(monkeypatch, tmp_path, settle_scenario({}, ripple=ripple, ripple_before=10 * ripple))
     expected = 20 * math.log10(GAIN * ripple / loop.F_REF / 2)
     assert expected == pytest.approx(-58.42, abs=0.01)
-    assert spur == pytest.approx(expected, abs=0.05)
+    assert result["spur"] == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("last, spread", [
+    ({-20: 4.0, -8: -3.0}, 7.0),
+    ({-20: -3.0, -8: 4.0}, 7.0),
+    ({-21: 20.0, -1: 2.5}, 2.0),
+])
+def test_settle_peak_to_peak_over_last_cycles(monkeypatch, tmp_path, last, spread):
+    # the cycles not given sit at 0.5 ps
+    _, result = run_settle(monkeypatch, tmp_path, settle_scenario(last))
+    assert result["pp"] == pytest.approx(spread * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("wobble, level", [(0.5 * PS, -44.04), (1.0 * PS, -38.02)])
+def test_settle_sideband_from_output_edges(monkeypatch, tmp_path, wobble, level):
+    # the decay of the 100 ps step leaves a few tenths of a ps in the window
+    _, result = run_settle(monkeypatch, tmp_path, settle_scenario({}, wobble=wobble))
+    assert result["sideband"].level_dbc == pytest.approx(level, abs=0.3)
+    assert result["sideband"].frequency == pytest.approx(55e6, abs=0.5e6)
+
+
+def test_settle_without_output_edges_fails(monkeypatch, tmp_path):
+    scenario = settle_scenario({})
+
+    def settle(fake, stop):
+        data = scenario(fake, stop)
+        data["v(pclk)"] = np.zeros_like(data["time"])
+        return data
+    with pytest.raises(MeasureError):
+        run_settle(monkeypatch, tmp_path, settle)
 
 
 def test_settle_missing_feedback_edge_fails(monkeypatch, tmp_path):
@@ -246,16 +286,19 @@ def test_full_lock_error_and_spur(monkeypatch, tmp_path, last, worst):
     # 0.2 ps at a 250 ps period is beta = 5.03e-3, so -52.0 dBc
     wobble = 0.2 * PS
     fake = FakeLoop(monkeypatch, tmp_path, {"full": full_scenario(last, wobble)})
-    error, spur = loop.full_run(3, {}, FULL_DRY)
+    result = loop.full_run(3, {}, FULL_DRY)
     expected = 20 * math.log10(2 * math.pi * wobble / (loop.T_REF / loop.DIVIDE) / 2)
     assert fake.ref_edges[0] == pytest.approx(DRY_FB[0] - 100 * PS, abs=1e-15)
-    assert error == pytest.approx(worst, abs=0.01)
-    assert spur == pytest.approx(expected, abs=0.1)
+    assert result["lock_error"] == pytest.approx(worst * PS, abs=0.01 * PS)
+    assert result["spur"] == pytest.approx(expected, abs=0.1)
+    # the 250 MHz wobble is also the largest sideband up to 250 MHz
+    assert result["sideband"].level_dbc == pytest.approx(expected, abs=0.1)
+    assert result["sideband"].frequency == pytest.approx(loop.F_REF, abs=0.5e6)
 
 
 def test_full_spur_window_is_last_19_cycles(monkeypatch, tmp_path):
     fake = FakeLoop(monkeypatch, tmp_path, {"full": full_scenario({}, 0.2 * PS, final=4.0)})
-    _, spur = loop.full_run(3, {}, FULL_DRY)
+    spur = loop.full_run(3, {}, FULL_DRY)["spur"]
     kept = kept_reference(fake)
     expected = measure.reference_spur_from_edges(fake.clk, loop.F_REF, kept[-20], 19)
     shorter = measure.reference_spur_from_edges(fake.clk, loop.F_REF, kept[-20], 18)
@@ -328,16 +371,16 @@ def test_step_reference_placed_40ps_ahead(monkeypatch, tmp_path):
     (-40.0, -52.0, 0.0, False),
 ])
 def test_step_correction_sign(monkeypatch, tmp_path, first, last, slope, right):
-    _, (counted, correction, right_sign) = run_step(monkeypatch, tmp_path, step_scenario(first, last, slope))
-    assert counted
-    assert correction == pytest.approx(last - first, abs=0.05)
-    assert right_sign == right
+    _, step = run_step(monkeypatch, tmp_path, step_scenario(first, last, slope))
+    assert step["counted"]
+    assert step["correction"] == pytest.approx(last - first, abs=0.05)
+    assert step["right_sign"] == right
 
 
 @pytest.mark.parametrize("first, last, slope", [(40.0, 52.0, 1e5), (-40.0, -52.0, -1e5)])
 def test_step_growing_error_fails_whatever_vc1_does(monkeypatch, tmp_path, first, last, slope):
-    _, (_, _, right_sign) = run_step(monkeypatch, tmp_path, step_scenario(first, last, slope))
-    assert not right_sign
+    _, step = run_step(monkeypatch, tmp_path, step_scenario(first, last, slope))
+    assert not step["right_sign"]
 
 
 @pytest.mark.parametrize("counts, expected", [
@@ -347,8 +390,8 @@ def test_step_growing_error_fails_whatever_vc1_does(monkeypatch, tmp_path, first
     ([16] * 4 + [15, 17] + [16] * 4, False),
 ])
 def test_step_count(monkeypatch, tmp_path, counts, expected):
-    _, (counted, _, _) = run_step(monkeypatch, tmp_path, step_scenario(40.0, 28.0, 1e5, counts=counts))
-    assert counted == expected
+    _, step = run_step(monkeypatch, tmp_path, step_scenario(40.0, 28.0, 1e5, counts=counts))
+    assert step["counted"] == expected
 
 
 def test_step_missing_feedback_edge_fails(monkeypatch, tmp_path):
@@ -360,6 +403,101 @@ def test_step_truncated_run_fails(monkeypatch, tmp_path):
     scenario = step_scenario(40.0, 28.0, 1e5)
     with pytest.raises(BenchError):
         run_step(monkeypatch, tmp_path, lambda fake, stop: scenario(fake, stop - 2 * NS))
+
+
+def drifting_dry(drift):
+    # open-loop drift (ps) over the ten cycles from the dry run's frequency
+    frequency = loop.F_OUT / (1 + drift * PS / (loop.TRANSISTOR_CYCLES * loop.T_REF))
+    return dict(STEP_DRY, frequency=frequency)
+
+
+@pytest.mark.parametrize("drift, first, last, right", [
+    (-12.0, 40.0, 28.0, False),  # the drift alone, no correction
+    (-12.0, 40.0, 5.0, True),
+    (12.0, -40.0, -28.0, False),
+    (12.0, -40.0, -5.0, True),
+    (20.0, 40.0, 30.0, True),  # corrects against a drift of 20 ps
+    (-25.0, 40.0, 5.0, False),  # 10 ps of its own share is not beyond 25 ps of drift
+    (0.0, 40.0, 33.0, False),  # 7 ps is under the floor
+])
+def test_step_correction_beyond_drift(monkeypatch, tmp_path, drift, first, last, right):
+    fake = FakeLoop(monkeypatch, tmp_path, {"step": step_scenario(first, last, 1e5 if first > 0 else -1e5)})
+    step = loop.step_run(3, {}, drifting_dry(drift))
+    assert step["correction"] == pytest.approx(last - first, abs=0.05)
+    assert step["drift"] == pytest.approx(drift * PS, abs=1e-15)
+    assert step["right_sign"] == right
+    assert any(f"projected from the dry run {drift:.1f} ps" in note for note in loop.NOTES)
+
+
+@pytest.mark.parametrize("first, last, drift, moved, right", [
+    (40.0, 10.0, 5.0, 1e-4, True),
+    (40.0, 10.0, -5.0, 1e-4, True),
+    (-40.0, -10.0, 5.0, -1e-4, True),
+    (-40.0, -10.0, -5.0, -1e-4, True),
+    (40.0, 10.0, -25.0, 1e-4, False),
+    (-40.0, -10.0, 25.0, -1e-4, False),
+    (40.0, 10.0, 5.0, -1e-4, False),
+    (-40.0, -10.0, 5.0, 1e-4, False),
+    (40.0, 45.0, 20.0, 1e-4, False),
+])
+def test_correction_shown(first, last, drift, moved, right):
+    assert loop.correction_shown(first * PS, last * PS, drift * PS, moved) == right
+
+
+# DRY RUN START
+
+def dry_waveform(across, bias=None, stop=loop.DRY_TIME):
+    time = np.arange(0.0, stop + 1 * PS, 10 * PS)
+    vc1 = np.full_like(time, 0.3)
+    return {"time": time, "v(xpll.vc1)": vc1, "v(xpll.vctrl)": vc1 + across(time),
+            "v(xpll.ibias_pump)": np.full_like(time, 0.5) if bias is None else bias(time)}
+
+
+DRY_EDGES = 0.32 * NS + loop.T_REF * np.arange(8)
+
+
+def ripple(time, amplitude=0.4e-3):
+    return amplitude * np.sin(2 * math.pi * loop.F_REF * time + 1.0)
+
+
+def test_start_ripple_on_a_steady_offset_is_settled():
+    # 0.8 mV peak to peak at 250 MHz never comes within 0.5 mV of its last sample
+    data = dry_waveform(lambda time: -0.4e-3 + ripple(time))
+    assert loop.start_settled(data, DRY_EDGES) <= DRY_EDGES[0]
+
+
+def test_start_waits_for_the_kick_to_decay():
+    # period means of a 5 mV kick decaying with 5 ns, against the last whole period
+    tau = 5 * NS
+    data = dry_waveform(lambda time: -5e-3 * np.exp(-time / tau) - 0.4e-3 + ripple(time))
+    bounds = np.concatenate(([0.0], DRY_EDGES))
+    means = -5e-3 * tau * (np.exp(-bounds[:-1] / tau) - np.exp(-bounds[1:] / tau)) / np.diff(bounds)
+    last_away = np.flatnonzero(np.abs(means - means[-1]) > loop.START_SETTLED)[-1]
+    assert bounds[last_away + 1] == pytest.approx(12.32 * NS, abs=1e-15)
+    assert loop.start_settled(data, DRY_EDGES) == pytest.approx(bounds[last_away + 1], abs=1e-15)
+
+
+def test_start_still_moving_fails():
+    data = dry_waveform(lambda time: -5e-3 * np.exp(-time / (12 * NS)) + ripple(time))
+    with pytest.raises(BenchError):
+        loop.start_settled(data, DRY_EDGES)
+
+
+@pytest.mark.parametrize("settles, ready", [(6 * NS, 6 * NS), (24 * NS, None)])
+def test_start_waits_for_the_pump_bias(settles, ready):
+    data = dry_waveform(lambda time: -0.4e-3 + ripple(time),
+                        bias=lambda time: np.where(time < settles, 0.45, 0.5))
+    if ready is None:
+        with pytest.raises(BenchError):
+            loop.start_settled(data, DRY_EDGES)
+    else:
+        assert loop.start_settled(data, DRY_EDGES) == pytest.approx(ready, abs=20 * PS)
+
+
+def test_start_without_two_feedback_periods_fails():
+    data = dry_waveform(lambda time: -0.4e-3 + ripple(time))
+    with pytest.raises(BenchError):
+        loop.start_settled(data, DRY_EDGES[:1])
 
 
 # COUNT CHECK
@@ -638,15 +776,19 @@ def run_main(monkeypatch, tmp_path, capsys, cpu, step=(True, -12.0, True), argv=
 
     def full_run(band, start, dry):
         calls.append(("full", None))
-        return 2.5, -61.0
+        return {"lock_error": 2.5 * PS, "spur": -61.0, "pp": 3.0 * PS,
+                "sideband": measure.Sideband(-41.0, 55e6, 0.018, 6.7e6)}
 
     def settle_run(model, start):
         calls.append(("settle", model["vlock"]))
-        return 1.5, -55.0
+        return {"lock_error": 1.5 * PS, "spur": -55.0, "pp": 4.0 * PS,
+                "sideband": measure.Sideband(-38.0, 60e6, 0.025, 6.7e6)}
 
     def step_run(band, start, dry):
         calls.append(("step", start["xpll.vctrl"]))
-        return step
+        counted, correction, right_sign = step
+        return {"counted": counted, "correction": correction, "right_sign": right_sign, "drift": -2.0 * PS,
+                "errors": np.array([40.0, 40.0 + correction]) * PS}
 
     monkeypatch.setattr(loop, "dry_run", dry_run)
     monkeypatch.setattr(loop, "full_run", full_run)
@@ -718,3 +860,270 @@ def test_script_without_environment_fails():
     run = subprocess.run([sys.executable, str(BENCH)], env=environment, capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert "=" not in run.stdout
+
+
+# PHASE ERROR SPREAD AND SIDEBANDS
+
+OUTPUT_PERIOD = loop.T_REF / loop.DIVIDE
+
+
+def modulated_edges(tones, count=1200, start=1 * NS, ramp=0.0):
+    # output edges with time modulation (amplitude s, frequency Hz) and a small frequency error
+    ideal = start + OUTPUT_PERIOD * np.arange(count)
+    edges = ideal + ramp * np.arange(count)
+    for index, (amplitude, frequency) in enumerate(tones):
+        edges = edges + amplitude * np.sin(2 * math.pi * frequency * ideal + 0.4 + index)
+    return edges
+
+
+def sideband_of(amplitude):
+    return 20 * math.log10(2 * math.pi * amplitude / OUTPUT_PERIOD / 2)
+
+
+def test_sideband_known_level():
+    # 0.5 ps on a 250 ps period is beta = 12.57 mrad, so -44.04 dBc
+    result = measure.phase_sideband(modulated_edges([(0.5 * PS, 55e6)], ramp=3e-15), 0, 1, 10e6, 250e6)
+    assert sideband_of(0.5 * PS) == pytest.approx(-44.04, abs=0.01)
+    assert result.level_dbc == pytest.approx(-44.04, abs=0.05)
+    assert result.frequency == pytest.approx(55e6, abs=0.5e6)
+    assert result.deviation == pytest.approx(2 * math.pi * 0.5 * PS / OUTPUT_PERIOD, rel=0.01)
+
+
+def test_sideband_twice_the_amplitude_reads_6db_higher():
+    single = measure.phase_sideband(modulated_edges([(0.5 * PS, 37e6)]), 0, 1, 10e6, 250e6)
+    double = measure.phase_sideband(modulated_edges([(1.0 * PS, 37e6)]), 0, 1, 10e6, 250e6)
+    assert double.level_dbc - single.level_dbc == pytest.approx(6.02, abs=0.05)
+
+
+@pytest.mark.parametrize("frequency", [10e6, 123.4e6, 250e6])
+def test_sideband_across_the_band(frequency):
+    result = measure.phase_sideband(modulated_edges([(0.5 * PS, frequency)]), 0, 1, 10e6, 250e6)
+    assert result.level_dbc == pytest.approx(sideband_of(0.5 * PS), abs=0.1)
+
+
+@pytest.mark.parametrize("tones, larger", [
+    ([(0.8 * PS, 55e6), (0.2 * PS, 180e6)], 55e6),
+    ([(0.2 * PS, 55e6), (0.8 * PS, 180e6)], 180e6),
+])
+def test_sideband_picks_the_larger_tone(tones, larger):
+    result = measure.phase_sideband(modulated_edges(tones), 0, 1, 10e6, 250e6)
+    assert result.frequency == pytest.approx(larger, abs=0.5e6)
+    assert result.level_dbc == pytest.approx(sideband_of(0.8 * PS), abs=0.1)
+
+
+def test_sideband_outside_the_band_is_left_out():
+    edges = modulated_edges([(2.0 * PS, 400e6), (0.2 * PS, 55e6)])
+    result = measure.phase_sideband(edges, 0, 1, 10e6, 250e6)
+    assert result.level_dbc == pytest.approx(sideband_of(0.2 * PS), abs=0.3)
+
+
+def test_sideband_window_from_start_to_stop():
+    quiet = modulated_edges([(0.05 * PS, 55e6)], count=2400)
+    loud = modulated_edges([(1.0 * PS, 55e6)], count=2400)
+    edges = np.where(np.arange(2400) < 1200, loud, quiet)
+    result = measure.phase_sideband(edges, quiet[1300], quiet[-1], 10e6, 250e6)
+    assert result.level_dbc == pytest.approx(sideband_of(0.05 * PS), abs=0.1)
+
+
+def test_sideband_searches_from_what_the_window_resolves():
+    edges = modulated_edges([(0.5 * PS, 8e6)])
+    result = measure.phase_sideband(edges, 0, 1, None, 250e6)
+    assert result.low == pytest.approx(2 / (edges[-1] - edges[0]))
+    assert result.frequency == pytest.approx(8e6, abs=0.5e6)
+    assert result.level_dbc == pytest.approx(sideband_of(0.5 * PS), abs=0.3)
+
+
+def test_sideband_low_limit_beyond_the_window_fails():
+    # 300 ns resolves from 6.7 MHz
+    with pytest.raises(MeasureError):
+        measure.phase_sideband(modulated_edges([(0.5 * PS, 55e6)]), 0, 1, 1e6, 250e6)
+
+
+def test_sideband_of_a_divided_clock():
+    # pclk edges at half the rate carry half the phase in their own radians
+    edges = modulated_edges([(0.5 * PS, 55e6)], count=2400)
+    direct = measure.phase_sideband(edges, 0, 1, 10e6, 250e6)
+    divided = measure.phase_sideband(edges[::2], 0, 1, 10e6, 250e6, multiple=2)
+    halved = measure.phase_sideband(edges[::2], 0, 1, 10e6, 250e6)
+    assert divided.level_dbc == pytest.approx(direct.level_dbc, abs=0.05)
+    assert divided.level_dbc - halved.level_dbc == pytest.approx(6.02, abs=0.05)
+
+
+@pytest.mark.parametrize("multiple", [0, 1.5, True])
+def test_sideband_bad_multiple_fails(multiple):
+    with pytest.raises(MeasureError):
+        measure.phase_sideband(modulated_edges([(0.5 * PS, 55e6)]), 0, 1, 10e6, 250e6, multiple)
+
+
+@pytest.mark.parametrize("damage", ["missing", "extra", "falling", "nan", "order", "short", "empty"])
+def test_sideband_garbled_edges_fail(damage):
+    edges = modulated_edges([(0.5 * PS, 55e6)])
+    if damage == "missing":
+        edges = np.delete(edges, 600)
+    elif damage == "extra":
+        edges = np.sort(np.append(edges, edges[600] + OUTPUT_PERIOD / 2))
+    elif damage == "falling":
+        edges = np.sort(np.concatenate((edges, edges[600:] + 0.45 * OUTPUT_PERIOD)))
+    elif damage == "nan":
+        edges[300] = math.nan
+    elif damage == "order":
+        edges[[300, 301]] = edges[[301, 300]]
+    elif damage == "short":
+        edges = edges[:10]
+    else:
+        edges = np.array([])
+    with pytest.raises(MeasureError):
+        measure.phase_sideband(edges, 0, 1, 10e6, 250e6)
+
+
+@pytest.mark.parametrize("low, high", [(250e6, 10e6), (10e6, 3e9), (0.0, 250e6), (math.nan, 250e6)])
+def test_sideband_bad_band_fails(low, high):
+    with pytest.raises(MeasureError):
+        measure.phase_sideband(modulated_edges([(0.5 * PS, 55e6)]), 0, 1, low, high)
+
+
+@pytest.mark.parametrize("errors, spread", [
+    ([3.0, -4.0, 1.0, 2.0], 7.0),
+    ([-4.0, 3.0, 1.0, 2.0], 7.0),
+    ([1.0, 2.0, 2.5, 1.5], 1.5),
+])
+def test_phase_error_pp_over_last_cycles(errors, spread):
+    reference = 1 * NS + loop.T_REF * np.arange(8)
+    offsets = np.array([40.0, -30.0, 20.0, 10.0] + errors) * PS
+    assert measure.phase_error_pp(reference, reference + offsets, 4) == pytest.approx(spread * PS, abs=1e-15)
+
+
+def test_phase_error_pp_missing_feedback_fails():
+    reference = 1 * NS + loop.T_REF * np.arange(8)
+    with pytest.raises(MeasureError):
+        measure.phase_error_pp(reference, np.delete(reference + 2 * PS, 6), 4)
+
+
+@pytest.mark.parametrize("cycles", [1, 9, 2.0])
+def test_phase_error_pp_bad_cycles_fails(cycles):
+    reference = 1 * NS + loop.T_REF * np.arange(8)
+    with pytest.raises(MeasureError):
+        measure.phase_error_pp(reference, reference, cycles)
+
+
+# MODEL AGAINST TRANSISTORS
+
+@pytest.mark.parametrize("measured, model, error", [
+    ([40.0, 20.0, 5.0], [40.0, 24.0, 4.0], 10.0),
+    ([40.0, 24.0, 4.0], [40.0, 20.0, 5.0], 10.0),
+    ([40.0, 20.0, -5.0], [40.0, 20.0, 3.0], 20.0),
+])
+def test_response_error_pct(measured, model, error):
+    result = measure.response_error_pct(np.array(measured) * PS, np.array(model) * PS, 40 * PS)
+    assert result == pytest.approx(error, abs=1e-9)
+    assert measure.response_error_pct(np.array(measured) * PS, np.array(model) * PS, -40 * PS) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("measured, model, step", [
+    ([40.0, 20.0], [40.0, 20.0, 5.0], 40.0),
+    ([40.0], [40.0], 40.0),
+    ([40.0, math.nan], [40.0, 20.0], 40.0),
+    ([40.0, 20.0], [40.0, 20.0], 0.0),
+    ([40.0, 20.0], [40.0, 20.0], math.inf),
+    ([[40.0, 20.0]], [[40.0, 20.0]], 40.0),
+])
+def test_response_error_garbled_fails(measured, model, step):
+    with pytest.raises(MeasureError):
+        measure.response_error_pct(np.array(measured) * PS, np.array(model) * PS, step * PS)
+
+
+@pytest.mark.parametrize("step_model, settle_model, worst, run", [
+    ([40.0, 24.0, 4.0], [100.0, 60.0, 20.0], 10.0, "step"),  # 4 ps of 40 against 5 ps of 100
+    ([40.0, 21.0, 5.0], [100.0, 60.0, 35.0], 10.0, "settle"),
+])
+def test_model_error_takes_the_larger_run(step_model, settle_model, worst, run):
+    responses = {"step": (np.array([40.0, 20.0, 5.0]) * PS, np.array(step_model) * PS, 40 * PS),
+                 "settle": (np.array([100.0, 60.0, 25.0]) * PS, np.array(settle_model) * PS, 100 * PS)}
+    larger, errors = loop.model_error(responses)
+    assert larger.key == run
+    assert larger.value == pytest.approx(worst)
+    assert set(errors) == {"step", "settle"}
+
+
+@pytest.mark.parametrize("responses", [
+    {},
+    {"step": (np.array([40.0, 20.0]) * PS, np.array([40.0]) * PS, 40 * PS)},
+    {"step": (np.array([40.0, math.nan]) * PS, np.array([40.0, 20.0]) * PS, 40 * PS)},
+    {"step": (np.array([40.0, 20.0]) * PS, np.array([40.0, 20.0]) * PS, 0.0)},
+])
+def test_model_error_garbled_fails(responses):
+    with pytest.raises((BenchError, MeasureError)):
+        loop.model_error(responses)
+
+
+# LOCK PLOT AND ITS ROW GATE
+
+PLOT = Path(loop.ROOT / "tools/plot_lock.py")
+VERDICTS = """loop tt: lock_error_ps = 9.1
+row lock_typical, met on the schematic: 9.1 ps (at most 80) at tt
+row reference_spur, met on the schematic: -58 dBc (at most -35) at tt
+row model_agreement, not measured: 1 of 1 runs gave no value: at tt, no model_error_pct
+row lock_wander, missed on the schematic: 16 ps (at most 5) at tt
+Not a sign-off.
+"""
+PENDING = """pll:spec:model_agreement        the model is not built
+pll:spec:lock_wa*               limit cycle
+logic                           not built
+"""
+
+
+def plot_module():
+    spec = importlib.util.spec_from_file_location("plot_lock", PLOT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("pending, unmet", [
+    (PENDING, []),
+    ("pll:spec:model_agreement  the model is not built\n", ["lock_wander"]),
+    ("", ["model_agreement", "lock_wander"]),
+    ("pll:spec:lock_typical  wrong row\n", ["model_agreement", "lock_wander"]),
+])
+def test_plot_gate_rows(pending, unmet):
+    assert plot_module().unmet_rows(VERDICTS, pending) == unmet
+
+
+def test_plot_gate_catches_a_failed_loop():
+    verdicts = VERDICTS.replace("row lock_typical, met on the schematic: 9.1 ps",
+                                "row lock_typical, not measured: 1 of 1 runs gave no value")
+    assert plot_module().unmet_rows(verdicts, PENDING) == ["lock_typical"]
+
+
+@pytest.mark.parametrize("verdicts", ["", "SIGNOFF ERROR: cannot read signoff/pll.toml\n", "row lock_typical met\n"])
+def test_plot_gate_without_verdicts_fails(verdicts):
+    with pytest.raises(MeasureError):
+        plot_module().unmet_rows(verdicts, PENDING)
+
+
+def settle_file(path):
+    kept = 10 * NS + loop.T_REF * np.arange(30)
+    fb = kept + 20 * PS * np.exp(-np.arange(30) / 5.0)
+    data = sample(140 * NS, {"v(ref)": kept, "v(fb)": fb},
+                  analog={"v(vctrl)": lambda time: np.full_like(time, 0.33),
+                          "v(vc1)": lambda time: np.full_like(time, 0.33)})
+    write_wrdata(path, ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)"], data)
+
+
+@pytest.mark.parametrize("pending, code", [(PENDING, 0), ("logic  not built\n", 1)])
+def test_plot_draws_then_judges(tmp_path, pending, code):
+    settle_file(tmp_path / "settle.txt")
+    (tmp_path / "verdicts.log").write_text(VERDICTS)
+    (tmp_path / "pending").write_text(pending)
+    run = subprocess.run([sys.executable, str(PLOT), str(tmp_path / "settle.txt"), str(tmp_path / "lock.png"),
+                          "--rows", str(tmp_path / "verdicts.log"), "--pending", str(tmp_path / "pending")],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == code, run.stderr
+    assert (tmp_path / "lock.png").stat().st_size > 1000
+
+
+def test_plot_without_verdict_file_fails(tmp_path):
+    settle_file(tmp_path / "settle.txt")
+    run = subprocess.run([sys.executable, str(PLOT), str(tmp_path / "settle.txt"), str(tmp_path / "lock.png"),
+                          "--rows", str(tmp_path / "missing.log")], capture_output=True, text=True, timeout=120)
+    assert run.returncode != 0

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import fnmatch
+import re
 import sys
 from pathlib import Path
 
@@ -13,12 +15,28 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 
+ROW = re.compile(r"^row (\w+), ([^:]+):", re.MULTILINE)
+
+
+def unmet_rows(verdicts, pending, config="pll"):
+    # rows that signoff sim did not find met and that have no pending line
+    rows = ROW.findall(verdicts)
+    if not rows:
+        raise measure.MeasureError("no row verdict in the signoff sim output")
+    keys = [line.split()[0] for line in pending.splitlines() if line.strip() and not line.startswith("#")]
+    return [name for name, status in rows if not status.startswith("met")
+            and not any(fnmatch.fnmatchcase(f"{config}:spec:{name}", key) for key in keys)]
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plot the lock transient of the loop bench settling run.")
     parser.add_argument("run", type=Path, help="settle.txt written by benches/loop.py")
     parser.add_argument("output", type=Path, help="PNG to write")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--title", default="settling run, tt")
+    parser.add_argument("--rows", type=Path, help="signoff sim output of the loop bench; fail on a row that is "
+                                                  "neither met nor pending")
+    parser.add_argument("--pending", type=Path, default=ROOT / "signoff/pending")
     arguments = parser.parse_args()
 
     data = measure.read_wrdata(arguments.run)
@@ -43,6 +61,18 @@ def main():
     figure.tight_layout()
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.output)
+
+    # The plot is drawn first, so that a failed row can be looked at.
+    if arguments.rows:
+        try:
+            verdicts = arguments.rows.read_text()
+            pending = arguments.pending.read_text()
+        except OSError as error:
+            raise measure.MeasureError(str(error)) from None
+        unmet = unmet_rows(verdicts, pending)
+        if unmet:
+            print("plot_lock: rows neither met nor pending: " + " ".join(unmet), file=sys.stderr)
+            return 1
     return 0
 
 
