@@ -28,29 +28,9 @@ Chold hold_node 0 {19.4p*cap_scale}
 
 .control
 run
-
-* FINAL VALUES
-let last = length(time) - 1
-let ipump_end = i(Vsense_pump)[last]
-let iring_end = i(Vsense_ring)[last]
-let vmid_end = v(vmid)[last]
-
-* LAST SAMPLE OUTSIDE 5 PERCENT
-* A dead reference gives no meaningful band, so it is reported as never settling.
-let settle_ns = 1000
-if (ipump_end > 1u) & (iring_end > 1u)
-  let pump_out = abs(i(Vsense_pump) / ipump_end - 1) gt 0.05
-  let ring_out = abs(i(Vsense_ring) / iring_end - 1) gt 0.05
-  let outside = pump_out | ring_out
-  let settle_ns = vecmax(time * outside) * 1e9
-end
-
-let ipump_ua = ipump_end * 1e6
-let iring_ua = iring_end * 1e6
-echo "start_ns = $&settle_ns"
-echo "ipump_ua = $&ipump_ua"
-echo "iring_ua = $&iring_ua"
-echo "vmid_v = $&vmid_end"
+set wr_singlescale
+set wr_vecnames
+wrdata bias_waves.txt i(Vsense_pump) i(Vsense_ring) v(vmid) v(vdd)
 .endc
 
 .end

@@ -46,6 +46,31 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata gate_waves.txt v(clkp) v(clkout) v(out_en) v(vdd_gate) i(Vgate_supply)
+
+* SAMPLING EDGE
+* The first synchroniser flop samples out_en on the rising edge of fck. Its phase and the delay
+* from request to out_en are taken from the run above, at this corner.
+let half = v(vdd)[0] / 2
+meas tran clock_first when v(clkp)=$&half rise=10
+meas tran clock_last when v(clkp)=$&half rise=30
+meas tran sample_edge when v(xgate.fck)=$&half rise=1 td=2n
+meas tran enable_drop when v(out_en)=$&half fall=1
+let period = (clock_last - clock_first) / 20
+let request_delay = enable_drop - 5n - 5p
+
+* FINE SWEEP
+* The request period is 8 clock periods and 1 ps, so 40 enables and 40 disables step in 1 ps from
+* 24 ps before the sampling edge to 15 ps after it. The window reaches further before the edge
+* because the flop's setup time moves its decision earlier than the fck edge.
+let first = sample_edge - 24p - 5p - request_delay
+let first = 5n + (first - 5n) - period * floor((first - 5n) / period)
+let width = 4 * period - 10p
+let repeat = 8 * period + 1p
+let stop = first + 40 * repeat + 1n
+let supply = v(vdd)[0]
+alter @Vrequest[pulse] = [ 0 $&supply $&first 10p 10p $&width $&repeat ]
+tran 0.5p $&stop 0 1p
+wrdata gate_fine.txt v(clkp) v(clkout) v(out_en) v(vdd_gate) i(Vgate_supply)
 .endc
 
 .end

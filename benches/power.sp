@@ -63,25 +63,13 @@ Cfb fb 0 0.5f
 .options reltol=1e-3
 .tran 1p 40.5n 0 1p
 
+* The post script takes the mean power over the last 8 reference cycles. It prints no power
+* unless clkp and clkout both run at 4.75 GHz within 1% over that window.
 .control
 run
-
-* MEAN POWER OVER THE LAST 8 REFERENCE CYCLES
-* Indices below count the 1 ps steps of the linearized vectors.
-linearize v(vdd_pll) i(Vpll) v(xpll.clkp)
-let supply_power = -v(vdd_pll) * i(Vpll)
-let window = supply_power[8500, 40500]
-let power_mw = mean(window) * 1e3
-
-* OUTPUT FREQUENCY OVER THE SAME WINDOW
-let high = v(xpll.clkp) gt (v(vdd_pll) / 2)
-let later = high[8501, 40500]
-let earlier = high[8500, 40499]
-let rises = later gt earlier
-let fout_ghz = mean(rises) * length(rises) / 32
-
-echo "power_mw = $&power_mw"
-echo "fout_ghz = $&fout_ghz"
+set wr_singlescale
+set wr_vecnames
+wrdata power_waves.txt v(vdd_pll) i(Vpll) v(xpll.clkp) v(clkout)
 .endc
 
 .end

@@ -99,25 +99,27 @@ set mismatch_pct = "$&mismatch_max"
 
 * TRI-STATE LEAKAGE
 * Operating points found from scratch in tri-state often fail, so at every vctrl the sweep solves
-* the enabled pump first and then drops pump_en. Only the points with pump_en low are kept.
+* the enabled pump first and then drops pump_en. The post script keeps the points with pump_en
+* low and fails where one is missing.
 set en_step = "-$vfull"
+set wr_singlescale
+set wr_vecnames
 alter Vdn dc=0
 dc Ven $vfull 0 $en_step Vc 0.45 0.2 -0.0625
-let leak = vecmax(abs(i(Vc))*(v(pump_en) lt 0.05*$vfull))
-set leak_none = "$&leak"
+let point = vector(length(v(vctrl)))
+setscale point
+wrdata pump_leak_none.txt v(vctrl) i(Vc) v(pump_en) v(vdd)
 alter Vup dc=$vfull
 dc Ven $vfull 0 $en_step Vc 0.45 0.2 -0.0625
-let leak = vecmax(abs(i(Vc))*(v(pump_en) lt 0.05*$vfull))
-set leak_up = "$&leak"
+let point = vector(length(v(vctrl)))
+setscale point
+wrdata pump_leak_up.txt v(vctrl) i(Vc) v(pump_en) v(vdd)
 alter Vup dc=0
 alter Vdn dc=$vfull
 dc Ven $vfull 0 $en_step Vc 0.45 0.2 -0.0625
-let leak = vecmax(abs(i(Vc))*(v(pump_en) lt 0.05*$vfull))
-set leak_dn = "$&leak"
-echo leaks none up dn $leak_none $leak_up $leak_dn
-compose leaks values $leak_none $leak_up $leak_dn
-let leak_max = 1e6*vecmax(leaks)
-set leak_ua = "$&leak_max"
+let point = vector(length(v(vctrl)))
+setscale point
+wrdata pump_leak_dn.txt v(vctrl) i(Vc) v(pump_en) v(vdd)
 
 * HOLD RESISTANCE
 * The vc1 switch current is the current in R1, and the vctrl switch takes the rest of Vc's current.
@@ -159,7 +161,6 @@ echo up_ua_max = $up_ua_max
 echo dn_ua_min = $dn_ua_min
 echo dn_ua_max = $dn_ua_max
 echo mismatch_pct = $mismatch_pct
-echo leak_ua = $leak_ua
 echo hold_kohm = $hold_kohm
 echo guard_cut_ps = $guard_cut
 .endc

@@ -65,3 +65,92 @@ def test_missing_and_garbled_files_fail(tmp_path, monkeypatch):
     assert gate_pulse.main() == 1
     (tmp_path / "gate_waves.txt").write_text("time v(clkp)\n1e-12 abc\n")
     assert gate_pulse.main() == 1
+
+
+def with_partial_runt(peak, low=True):
+    """gated_clock with a triangular excursion of 40 ps that reaches peak (a fraction of the supply)
+    from the low rail in a low phase, or falls by 1 - peak from the high rail in a high phase."""
+    time, clock, output, enable, supply = gated_clock()
+    start = int(np.flatnonzero((output > 0.35) & (np.arange(output.size) > 20000))[0])
+    centre = start + (150 if low else 50)
+    shape = 1 - np.abs(np.arange(-20, 21)) / 20
+    if low:
+        output[centre - 20:centre + 21] = 0.7 * peak * shape
+    else:
+        output[centre - 20:centre + 21] = 0.7 * (1 - (1 - peak) * shape)
+    return time, clock, output, enable, supply
+
+
+@pytest.mark.parametrize("peak", [0.3, 0.6])
+def test_runt_from_low_counts_as_zero_width(peak):
+    _, shortest, _ = gate_pulse.pulse_widths(*with_partial_runt(peak))
+    assert shortest == 0.0
+
+
+@pytest.mark.parametrize("peak", [0.7, 0.4])
+def test_dip_from_high_counts_as_zero_width(peak):
+    _, shortest, _ = gate_pulse.pulse_widths(*with_partial_runt(peak, low=False))
+    assert shortest == 0.0
+
+
+def test_excursion_inside_the_rail_bands_is_no_runt():
+    time, clock, output, enable, supply = with_partial_runt(0.15)
+    assert gate_pulse.runts(time, output, supply).size == 0
+    _, shortest, _ = gate_pulse.pulse_widths(time, clock, output, enable, supply)
+    assert shortest / 200e-12 == pytest.approx(0.5, abs=0.01)
+
+
+def test_runt_time_is_reported():
+    time, _, output, _, supply = with_partial_runt(0.3)
+    found = gate_pulse.runts(time, output, supply)
+    assert found.size == 1
+    start = int(np.flatnonzero((output > 0.35) & (time > 20e-9))[0])
+    assert found[0] == pytest.approx(time[start + 150], abs=20 * PS)
+
+
+def fine_sweep(step, events=32, sample=120, aim=120):
+    """Clock of 200 ps and requests every 8 periods plus step, from 16 ps before aim ps of a period.
+    The gate takes out_en at sample ps of each period and opens or closes on the next clock falling
+    edge."""
+    period = 200
+    span = 2000 + events * (8 * period + step) + 2000
+    ticks = np.arange(span)
+    clock = np.where(ticks % period < 100, 0.7, 0.0)
+    enable = np.full(span, 0.7)
+    for event in range(events):
+        drop = 1000 + event * (8 * period + step) + aim - 16
+        enable[drop:drop + 4 * period] = 0.0
+    sampled = np.zeros(span, dtype=bool)
+    for moment in range(sample, span, period):
+        sampled[moment:] = enable[moment] > 0.35
+    gated = np.zeros(span, dtype=bool)
+    for fall in range(100, span, period):
+        gated[fall:fall + period] = sampled[fall]
+    output = clock * gated
+    return ticks * PS, clock, output, enable, np.full(span, 0.7)
+
+
+def test_fine_sweep_across_the_sampling_edge_passes():
+    time, clock, output, enable, supply = fine_sweep(1)
+    gate_pulse.straddles(time, output, enable, supply, 200 * PS)
+
+
+def test_fine_sweep_that_misses_the_sampling_edge_fails():
+    time, clock, output, enable, supply = fine_sweep(1, sample=60, aim=120)
+    with pytest.raises(MeasureError):
+        gate_pulse.straddles(time, output, enable, supply, 200 * PS)
+
+
+def test_missing_fine_sweep_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time, clock, output, enable, supply = gated_clock()
+    lines = ["time v(clkp) v(clkout) v(out_en) v(vdd_gate) i(Vgate_supply)"]
+    lines += [f"{t:.6e} {c:.4f} {o:.4f} {e:.4f} {s:.4f} -1e-5" for t, c, o, e, s in zip(time, clock, output, enable, supply)]
+    (tmp_path / "gate_waves.txt").write_text("\n".join(lines) + "\n")
+    assert gate_pulse.main() == 1
+
+
+def test_output_of_runts_alone_gives_zero():
+    time, clock, output, enable, supply = gated_clock()
+    _, shortest, _ = gate_pulse.pulse_widths(time, clock, 0.4 * output, enable, supply)
+    assert shortest == 0.0
