@@ -1,0 +1,868 @@
+#!/usr/bin/env python3
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+
+# INTEGRATION
+F_LOW = 10e3
+F_HIGH = 125e6
+OFFSETS = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 83)
+
+# ISF RUN
+KICKS = 30
+KICK_SPACING = 8  # ring periods from one kick to the next
+KICK_SETTLE = 3  # periods left out after a kick while the amplitude recovers
+KICK_CHARGE = 50e-18  # C, a few percent of the node's charge swing
+KICK_WIDTH = 2e-12
+KICK_EDGE = 0.5e-12
+WARM_UP = 3e-9
+MAX_STEP = 1e-12
+START_KICK = 0.1  # V on the first stage node, the loop bench's start
+STEP_CURRENT = 2e-6  # A drawn from the starving node to measure the frequency per current
+LARGEST_GAP = 2 * math.pi / 6  # widest stretch of the cycle left without a kick
+
+# NOISE RUNS
+PHASES = 16  # pinned operating points across one cycle
+NOISE_SWEEP = "dec 10 1e3 1e11"
+
+# Edge noise of the divider and of the detector is taken from one kit inverter
+# (2 fins rvt, fanout of one) times the gate count of each path.
+DIVIDER_GATES = 6  # 2/3 cell flop and TSPC counter flop from clkp to fb
+DETECTOR_GATES = 10  # TSPC stage, modified inverter and buffer on each input
+ON_TIME = 2e-12  # s a cycle with both pump branches on, the in-phase limit
+
+# The tri-stated pump has nodes that only off devices reach, and its operating point ends in
+# NaN at ff (-40 C) with the 10 GOhm shunt of the pump bench. 1 GOhm adds 0.35 nA at vctrl.
+PUMP_AIDS = ("rshunt=1e10", "itl1=500 rshunt=1e9", "itl1=500 rshunt=1e9 vntol=1e-5")
+
+RING_PORTS = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "ibias": "ibias_ring", "band0": "band0",
+              "band1": "band1", "band2": "band2", "band3": "band3", "clkp": "clkp", "clkn": "clkn"}
+BIAS_PORTS = {"vdd": "vdd", "vss": "0", "ibias_pump": "ibias_pump", "ibias_ring": "ibias_ring", "vmid": "vmid"}
+PUMP_PORTS = {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+              "pump_en": "pump_en", "hold": "hold", "lock": "lock", "pclk": "pclk", "ref": "ref",
+              "ibias": "ibias_pump", "vmid": "vmid", "vctrl": "vctrl", "vc1": "vc1"}
+STAGE_NODE = re.compile(r"^s\d+[pn]$")
+
+SOURCES = ("ring_stages", "ring_tail", "bias", "pump", "resistor", "detector", "divider")
+COLOURS = {"ring_stages": "tab:blue", "ring_tail": "tab:cyan", "bias": "tab:olive", "pump": "tab:red",
+           "resistor": "tab:green", "detector": "tab:orange", "divider": "tab:purple", "total": "black"}
+
+
+class JitterError(Exception):
+    pass
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# NETLIST
+
+def subcircuit(netlist, name):
+    """Ports and device lines of one subcircuit of the netlist."""
+    ports, lines, inside = None, [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            ports, inside = [word.lower() for word in words[2:]], True
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            break
+        if inside:
+            lines.append(words)
+    if ports is None:
+        raise JitterError(f"no subcircuit {name} in {netlist}")
+    return ports, lines
+
+
+def instance(label, name, ports, connections):
+    missing = [port for port in ports if port not in connections]
+    if missing:
+        raise JitterError(f"subcircuit {name} has ports the bench does not drive: {missing}")
+    return f"{label} " + " ".join(connections[port] for port in ports) + f" {name}"
+
+
+def ring_structure(netlist):
+    ports, lines = subcircuit(netlist, "ring")
+    stage_nodes, stage_devices, sources = set(), set(), {}
+    transistors = [words for words in lines if words[0][0] in "Nn" and len(words) >= 6]
+    for words in transistors:
+        for node in (words[1], words[3]):
+            if STAGE_NODE.match(node.lower()):
+                stage_nodes.add(node.lower())
+    for words in transistors:
+        drain, source, model = words[1].lower(), words[3].lower(), words[5].lower()
+        if drain in stage_nodes or source in stage_nodes:
+            stage_devices.add(words[0].lower())
+            if model.startswith("nmos") and drain in stage_nodes and source not in ("vss", "0"):
+                sources[source] = sources.get(source, 0) + 1
+    if len(stage_nodes) < 4 or not sources:
+        raise JitterError(f"ring has no stage nodes named like s1p or no shared NMOS source: {sorted(stage_nodes)}")
+    # the shared NMOS source of the stages is the starving node
+    starving = max(sources, key=sources.get)
+    return {"ports": ports, "stage_nodes": sorted(stage_nodes), "stage_devices": stage_devices,
+            "starving": starving}
+
+
+# NGSPICE
+
+def header_temperature(header):
+    found = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise JitterError(f"{header} sets no .temp")
+    return float(found[-1])
+
+
+def spiceinit(work):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise JitterError(f"missing {osdi}")
+    (work / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+
+
+def simulate(work, name, lines):
+    deck = work / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    logfile = work / f"{name}.log"
+    started = time.process_time()
+    with open(logfile, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+    children = os.times()
+    text = logfile.read_text(errors="replace")
+    if result.returncode != 0:
+        raise JitterError(f"ngspice exited with {result.returncode} on {deck}")
+    for marker in ("Timestep too small", "timestep too small", "simulation(s) aborted", "Error:", "ERROR",
+                   "IC on non-existent node"):
+        if marker in text:
+            raise JitterError(f"{logfile} reports '{marker}'")
+    if "jitter_run_end" not in text:
+        raise JitterError(f"{logfile} does not reach the end of the run")
+    log(f"{name}: cpu {children.children_user + children.children_system:.1f} s so far")
+    del started
+    return text
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file, keyed by name. Complex values come back complex."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise JitterError(f"cannot read {path}: {error}") from None
+    lines = text.splitlines()
+    fields, index = {}, 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, _, value = lines[index].partition(":")
+        fields[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        complex_values = "complex" in fields["Flags"]
+    except (KeyError, ValueError):
+        raise JitterError(f"{path} is not an ngspice ASCII raw file") from None
+    if count < 1 or points < 1 or index + count + 1 >= len(lines):
+        raise JitterError(f"{path} holds no vectors")
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        words = line.split()
+        if len(words) < 2:
+            raise JitterError(f"{path}: garbled variable line {line!r}")
+        names.append(words[1].lower())
+    body = lines[index + 1 + count:]
+    if not body or not body[0].startswith("Values:"):
+        raise JitterError(f"{path}: no Values section")
+    tokens = " ".join(body[1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise JitterError(f"{path}: {len(tokens)} numbers where {points * (count + 1)} were expected")
+    try:
+        table = [[complex(*map(float, token.split(","))) if complex_values else float(token)
+                  for token in tokens[row * (count + 1) + 1:(row + 1) * (count + 1)]] for row in range(points)]
+    except (ValueError, TypeError):
+        raise JitterError(f"{path}: a value is not a number") from None
+    data = np.array(table)
+    if not np.all(np.isfinite(data)):
+        raise JitterError(f"{path}: NaN or infinite value")
+    result = {}
+    for column, name in enumerate(names):
+        result.setdefault(name, data[:, column])
+    return result
+
+
+def base_lines(title, header, netlist, vdd):
+    return [title, f'.include "{header}"', f'.include "{netlist}"', f"Vdd vdd 0 {vdd}"]
+
+
+def band_lines(band):
+    return [f"Rband{bit} {'vdd' if (band >> bit) & 1 else '0'} band{bit} 1k" for bit in range(4)]
+
+
+def ring_bench(netlist, structure, band, vctrl, ac=False):
+    bias_ports, _ = subcircuit(netlist, "bias")
+    return band_lines(band) + [
+        f"Vctrl vctrl 0 {vctrl:.6f}" + (" ac 1" if ac else ""),
+        instance("Xbias", "bias", bias_ports, BIAS_PORTS),
+        # stands in for the pump's reference diode on the other bias output
+        "Npumpbias ibias_pump ibias_pump 0 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-7 pdej=5.4e-7",
+        instance("Xring", "ring", structure["ports"], RING_PORTS),
+        # prescaler and synchroniser inputs on each output
+        "Cloadp clkp 0 4f",
+        "Cloadn clkn 0 4f",
+        "Nploadp loadp clkp vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+        "Nnloadp loadp clkp 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+        "Nploadn loadn clkn vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+        "Nnloadn loadn clkn 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7"]
+
+
+def control(commands):
+    return [".control", "set filetype=ascii", "set noaskquit"] + commands + ["echo jitter_run_end", ".endc", ".end"]
+
+
+# RING TRANSIENT
+
+def ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, stop, kicks=(), extra=()):
+    """Free-running ring from its operating point, with charge kicks into the first stage node."""
+    first = structure["stage_nodes"][0]
+    lines = base_lines(f"jitter {name} operating point", header, netlist, vdd)
+    lines += ring_bench(netlist, structure, band, vctrl)
+    lines += control(["op", f"write {name}_op.raw all"])
+    simulate(work, f"{name}_op", lines)
+    values = read_raw(work / f"{name}_op.raw")
+
+    # Stage nodes and the floating band plates start at zero as in the loop bench,
+    # the rest from the operating point, and one stage node 0.1 V off to start.
+    swinging = re.compile(r"^xring\.(s\d+[pn]\w*|b[pn])$|^(clkp|clkn|loadp|loadn)$")
+    start = {node[2:-1]: value[0] for node, value in values.items()
+             if node.startswith("v(") and "#" not in node and not swinging.match(node[2:-1]) and node != "v(vdd)"}
+    start[f"xring.{first}"] = START_KICK
+    lines = base_lines(f"jitter {name}", header, netlist, vdd)
+    lines += ring_bench(netlist, structure, band, vctrl)
+    lines += list(extra)
+    lines += [".options method=trap"]
+    if len(kicks):
+        points = ["0 0"]
+        for moment in kicks:
+            begin = moment - KICK_WIDTH / 2
+            height = KICK_CHARGE / (KICK_WIDTH - KICK_EDGE)
+            points += [f"{begin:.6e} 0", f"{begin + KICK_EDGE:.6e} {height:.6e}",
+                       f"{begin + KICK_WIDTH - KICK_EDGE:.6e} {height:.6e}", f"{begin + KICK_WIDTH:.6e} 0"]
+        lines.append(f"Ikick 0 xring.{first} pwl({' '.join(points)})")
+    lines.append(f".ic v(vdd)={vdd} " + " ".join(f"v({node})={value:.6e}" for node, value in start.items()))
+    vectors = ["v(clkp)"] + [f"v(xring.{node})" for node in structure["stage_nodes"]]
+    vectors.append(f"v(xring.{structure['starving']})")
+    lines += control(["set wr_vecnames", "set wr_singlescale", "set numdgt=15",
+                      "save " + " ".join(vectors),
+                      f"tran {MAX_STEP / 2:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic",
+                      f"wrdata {name}.txt " + " ".join(vectors)])
+    simulate(work, name, lines)
+    data = measure.read_wrdata(work / f"{name}.txt")
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise JitterError(f"{name} stopped at {data['time'][-1]:.4e} s")
+    return data
+
+
+def rising_edges(data, vector, level):
+    swing = np.ptp(data[vector][data["time"] > WARM_UP / 2])
+    if swing < 0.2 * np.max(np.abs(data[vector])):
+        raise JitterError(f"{vector} does not swing, the ring is not oscillating")
+    return measure.crossings(data["time"], data[vector], level, "rising", hysteresis=swing / 5)
+
+
+def ring_frequency(work, name, header, netlist, vdd, structure, band, vctrl, stop=4e-9):
+    data = ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, stop)
+    edges = rising_edges(data, "v(clkp)", vdd / 2)
+    return measure.mean_frequency(edges, start=stop / 2)
+
+
+# IMPULSE SENSITIVITY
+
+def isf_from_edges(edges, reference_edges, kicks, charge, spacing=KICK_SPACING, settle=KICK_SETTLE):
+    """Phase of each kick in the cycle (rad, from the node's rising crossing) and the
+    phase shift it caused over its charge (rad/C, advance positive).
+
+    edges are output edges, reference_edges the rising crossings of the kicked node.
+    Around each kick the output edges before it (after the previous kick settled) and
+    after it (once settled) are fitted with one quadratic drift and a step.
+    """
+    edges = np.asarray(edges, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if edges.size < 8 or reference_edges.size < 3 or kicks.size < 1 or charge == 0:
+        raise JitterError("too few edges or kicks for the impulse sensitivity")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(kicks) <= 0):
+        raise JitterError("edges and kicks must be increasing")
+    period = float(np.median(np.diff(edges)))
+    phases, sensitivities = [], []
+    for index, kick in enumerate(kicks):
+        before = kicks[index - 1] + settle * period if index else kick - (spacing - settle) * period
+        after = kicks[index + 1] if index + 1 < kicks.size else kick + spacing * period
+        pre = np.flatnonzero((edges > before) & (edges < kick))
+        post = np.flatnonzero((edges > kick + settle * period) & (edges < after))
+        if pre.size < 3 or post.size < 3:
+            raise JitterError(f"kick at {kick * 1e9:.3f} ns has {pre.size} edges before and {post.size} after")
+        chosen = np.concatenate((pre, post))
+        count = chosen - chosen[0]
+        model = np.column_stack((np.ones(chosen.size), count, count ** 2, (chosen >= post[0]).astype(float)))
+        solution, *_ = np.linalg.lstsq(model, edges[chosen], rcond=None)
+        step = solution[3]
+        last = np.searchsorted(reference_edges, kick) - 1
+        if last < 1:
+            raise JitterError(f"no rising crossing of the kicked node before the kick at {kick * 1e9:.3f} ns")
+        local = reference_edges[last] - reference_edges[last - 1]
+        phases.append(2 * math.pi * (((kick - reference_edges[last]) / local) % 1.0))
+        sensitivities.append(-2 * math.pi * step / period / charge)
+    order = np.argsort(phases)
+    phases = np.asarray(phases)[order]
+    sensitivities = np.asarray(sensitivities)[order]
+    gaps = np.diff(np.concatenate((phases, [phases[0] + 2 * math.pi])))
+    return phases, sensitivities, float(gaps.max())
+
+
+def periodic_interp(phase, known_phase, known_values):
+    known_phase = np.asarray(known_phase)
+    known_values = np.asarray(known_values)
+    return np.interp(np.asarray(phase) % (2 * math.pi), np.concatenate((known_phase - 2 * math.pi, known_phase,
+                                                                          known_phase + 2 * math.pi)),
+                     np.concatenate((known_values, known_values, known_values)))
+
+
+# DEVICE NOISE
+
+def noise_spectra(raw, output="onoise_"):
+    """Per-device output noise (total and flicker, A/sqrt(Hz) for a 1 Ohm sense) and the frequency grid."""
+    if "frequency" not in raw or "onoise_spectrum" not in raw:
+        raise JitterError("noise file holds no frequency or onoise_spectrum vector")
+    frequency = np.real(raw["frequency"])
+    devices = {}
+    for name, values in raw.items():
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        device = name[len("onoise_"):]
+        if device.endswith("_1overf"):
+            devices.setdefault(device[:-len("_1overf")], {})["flicker"] = np.abs(np.real(values))
+        elif "_" not in device.split(".")[-1]:
+            devices.setdefault(device, {})["total"] = np.abs(np.real(values))
+    spectra = {}
+    for device, parts in devices.items():
+        if "total" not in parts:
+            continue
+        flicker = parts.get("flicker", np.zeros_like(frequency))
+        spectra[device.removeprefix("n.").removeprefix("r.")] = (parts["total"] ** 2, np.minimum(flicker ** 2,
+                                                                                                  parts["total"] ** 2))
+    if not spectra:
+        raise JitterError("noise file holds no per-device spectra")
+    total = np.real(raw["onoise_spectrum"]) ** 2
+    summed = sum(part[0] for part in spectra.values())
+    if np.any(np.abs(summed - total) > 0.02 * total + 1e-40):
+        raise JitterError("per-device noise does not add up to the total spectrum")
+    return frequency, spectra
+
+
+def log_interp(frequency, values, at):
+    values = np.maximum(np.asarray(values, dtype=float), 1e-60)
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(values)))
+
+
+def pinned_noise(work, name, header, netlist, vdd, structure, band, vctrl, pins, sense):
+    lines = base_lines(f"jitter {name}", header, netlist, vdd)
+    lines += ring_bench(netlist, structure, band, vctrl, ac=True)
+    for node, value in pins.items():
+        if node == sense:
+            lines += [f"Vpin_{node} pin_{node} 0 {value:.6f}", f"Vsense xring.{node} pin_{node} 0"]
+        else:
+            lines.append(f"Vpin_{node} xring.{node} 0 {value:.6f}")
+    lines += ["Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
+    lines += control([f"noise v(sense) Vctrl {NOISE_SWEEP} 1", "setplot noise1", f"write {name}.raw all"])
+    simulate(work, name, lines)
+    frequency, spectra = noise_spectra(read_raw(work / f"{name}.raw"))
+    # band drivers, loads and the sense are bench parts
+    return frequency, {device: parts for device, parts in spectra.items() if device.startswith(("xring.", "xbias."))}
+
+
+def starving_gain(work, header, netlist, vdd, structure, band, vctrl, pins):
+    """Current into the pinned starving node per volt of vctrl (A/V)."""
+    step = 5e-3
+    lines = base_lines("jitter starving gain", header, netlist, vdd)
+    lines += ring_bench(netlist, structure, band, vctrl)
+    lines += [f"Vpin_{node} xring.{node} 0 {value:.6f}" for node, value in pins.items()]
+    lines += control([f"dc Vctrl {vctrl - step:.6f} {vctrl + step:.6f} {step:.6f}",
+                      f"write starving_gain.raw i(vpin_{structure['starving']})"])
+    simulate(work, "starving_gain", lines)
+    raw = read_raw(work / "starving_gain.raw")
+    current = np.real(next(values for name, values in raw.items() if name.startswith("i(")))
+    if current.size != 3:
+        raise JitterError("starving gain sweep did not give three points")
+    gain = (current[2] - current[0]) / (2 * step)
+    if gain == 0:
+        raise JitterError("vctrl does not move the current of the starving node")
+    return abs(gain)
+
+
+def node_capacitance(work, header, netlist, vdd, structure, band, vctrl, pins, node, frequency):
+    lines = base_lines("jitter node capacitance", header, netlist, vdd)
+    lines += ring_bench(netlist, structure, band, vctrl)
+    lines += [f"Vpin_{other} xring.{other} 0 {value:.6f}" for other, value in pins.items() if other != node]
+    lines += [f"Iprobe 0 xring.{node} dc 0 ac 1"]
+    lines += control([f"ac lin 1 {frequency:.6e} {frequency:.6e}", f"write node_capacitance.raw v(xring.{node})"])
+    simulate(work, "node_capacitance", lines)
+    raw = read_raw(work / "node_capacitance.raw")
+    voltage = next(values for name, values in raw.items() if name.startswith("v("))
+    return float(np.imag(1 / voltage[0]) / (2 * math.pi * frequency))
+
+
+# PHASE NOISE OF THE FREE RUNNING RING
+
+def ring_stage_noise(offsets, carrier, isf_phase, isf, noise_phase, frequency, spectra, nodes):
+    """Free-running phase noise S_phi (rad^2/Hz, single sided) of the stage devices.
+
+    isf is the phase shift over charge (rad/C) at isf_phase. spectra maps each device
+    to a list over noise_phase of (total, flicker) current spectra (A^2/Hz) on
+    frequency. White noise is taken at the carrier and weighted by the square of the
+    sensitivity over the cycle; flicker of each device is weighted by the cycle mean
+    of the sensitivity times its noise amplitude. nodes equal stage nodes add up.
+    """
+    sensitivity = periodic_interp(noise_phase, isf_phase, isf)
+    white = 0.0
+    flicker = np.zeros_like(offsets)
+    for parts in spectra.values():
+        total = np.array([log_interp(frequency, part[0], carrier) for part in parts])
+        low = np.array([log_interp(frequency, part[1], carrier) for part in parts])
+        white += np.mean(sensitivity ** 2 * np.maximum(total - low, 0.0))
+        amplitude = np.array([np.sqrt(log_interp(frequency, part[1], offsets)) for part in parts])
+        flicker += np.mean(sensitivity[:, None] * amplitude, axis=0) ** 2
+    return nodes * (white + flicker) / (2 * math.pi * offsets) ** 2
+
+
+# LOOP
+
+def loop_gain(offsets, loop):
+    s = 2j * math.pi * np.asarray(offsets, dtype=float)
+    c1, c2, r = loop["c1"], loop["c2"], loop["r"]
+    series = c1 * c2 / (c1 + c2)
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
+    oscillator = 2 * math.pi * loop["kvco"] / s
+    gain = loop["icp"] / (2 * math.pi) * impedance * oscillator / loop["n"] * np.exp(-s * loop["delay"])
+    return gain, impedance, oscillator
+
+
+def shaping(offsets, loop):
+    """Power transfers to the output phase: of the free-running ring (high pass), of
+    a phase at the detector input (rad, low pass with N squared), of a pump current
+    (A) and of a series voltage in the filter resistor (V)."""
+    gain, impedance, oscillator = loop_gain(offsets, loop)
+    s = 2j * math.pi * np.asarray(offsets, dtype=float)
+    c1, c2, r = loop["c1"], loop["c2"], loop["r"]
+    closed = 1 / (1 + gain)
+    divider = c1 / (c1 + c2) / (1 + s * r * c1 * c2 / (c1 + c2))
+    return {"ring": np.abs(closed) ** 2,
+            "input": loop["n"] ** 2 * np.abs(gain * closed) ** 2,
+            "current": np.abs(impedance * oscillator * closed) ** 2,
+            "resistor": np.abs(divider * oscillator * closed) ** 2}
+
+
+def crossover(loop, low=1e4, high=1e9):
+    offsets = np.logspace(math.log10(low), math.log10(high), 4000)
+    magnitude = np.abs(loop_gain(offsets, loop)[0])
+    above = np.flatnonzero(magnitude < 1)
+    if not above.size or above[0] == 0:
+        raise JitterError("loop gain does not cross unity inside the search range")
+    index = above[0]
+    return float(np.exp(np.interp(0.0, [-math.log(magnitude[index - 1]), -math.log(magnitude[index])],
+                                  [math.log(offsets[index - 1]), math.log(offsets[index])])))
+
+
+# INTEGRATION
+
+def integrate(offsets, density, low=F_LOW, high=F_HIGH):
+    """Integral of a spectral density over [low, high], exact for a power law between points."""
+    offsets = np.asarray(offsets, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if offsets.size < 2 or offsets.shape != density.shape or np.any(np.diff(offsets) <= 0):
+        raise JitterError("offsets must increase and match the density")
+    if np.any(~np.isfinite(density)) or np.any(density < 0):
+        raise JitterError("density must be finite and not negative")
+    if low < offsets[0] * (1 - 1e-9) or high > offsets[-1] * (1 + 1e-9) or high <= low:
+        raise JitterError(f"integration band {low:g} to {high:g} Hz is outside the offsets")
+    grid = np.unique(np.clip(np.concatenate(([low, high], offsets)), low, high))
+    values = np.maximum(log_interp(offsets, density, grid), 1e-300)
+    total = 0.0
+    for f1, f2, v1, v2 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        slope = math.log(v2 / v1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += v1 * f1 * math.log(f2 / f1)
+        else:
+            total += v1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return total
+
+
+def jitter_from_dbc(offsets, phase_noise_dbc, carrier, low=F_LOW, high=F_HIGH):
+    """rms jitter (s) of a single-sideband phase noise L (dBc/Hz), S_phi = 2 L."""
+    density = 2 * 10 ** (np.asarray(phase_noise_dbc, dtype=float) / 10)
+    return math.sqrt(integrate(offsets, density, low, high)) / (2 * math.pi * carrier)
+
+
+# EDGE NOISE OF A KIT GATE
+
+def gate_edge_jitter(work, header, vdd):
+    """rms time noise (s) added by one 2-fin rvt inverter edge with a fanout of one,
+    (S_i/2) t_d / I^2 from the drain noise at mid swing, the gate delay and the current."""
+    inverter = ("N{p}{tag} {out} {inp} vdd vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 "
+                "pdej=2.16e-7\nN{n}{tag} {out} {inp} 0 0 nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 "
+                "psej=2.16e-7 pdej=2.16e-7\nCw{tag} {out} 0 0.15f")
+    chain = [inverter.format(p="p", n="n", tag=index, inp=f"c{index}", out=f"c{index + 1}") for index in range(4)]
+    lines = [f"jitter gate delay", f'.include "{header}"', f"Vdd vdd 0 {vdd}",
+             f"Vin in 0 pwl(0 0 20p 0 30p {vdd} 120p {vdd} 130p 0)", "Rin in c0 200"] + chain
+    lines += [".options method=trap"]
+    lines += control(["set wr_vecnames", "set wr_singlescale", "save v(c1) v(c2)",
+                      "tran 0.1p 250p 0 0.2p", "wrdata gate_delay.txt v(c1) v(c2)"])
+    simulate(work, "gate_delay", lines)
+    data = measure.read_wrdata(work / "gate_delay.txt")
+    delays = []
+    for edge in ("falling", "rising"):
+        first = measure.crossings(data["time"], data["v(c1)"], vdd / 2, edge)
+        other = "rising" if edge == "falling" else "falling"
+        second = measure.crossings(data["time"], data["v(c2)"], vdd / 2, other)
+        if first.size < 1 or second.size < 1:
+            raise JitterError("gate delay run shows no edge")
+        delays.append(float(second[0] - first[0]))
+
+    variances = []
+    for level, delay in zip((vdd, 0.0), delays):
+        lines = [f"jitter gate noise", f'.include "{header}"', f"Vdd vdd 0 {vdd}",
+                 f"Vin c0 0 {level} ac 1", inverter.format(p="p", n="n", tag=0, inp="c0", out="c1"),
+                 f"Vpin pin 0 {vdd / 2}", "Vsense c1 pin 0", "Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
+        lines += control(["op", "write gate_op.raw i(vsense)",
+                          "noise v(sense) Vin lin 1 1e9 1e9", "setplot noise1", "write gate_noise.raw onoise_spectrum"])
+        simulate(work, "gate_noise", lines)
+        current = abs(float(np.real(read_raw(work / "gate_op.raw")["i(vsense)"][0])))
+        density = float(np.real(read_raw(work / "gate_noise.raw")["onoise_spectrum"][0])) ** 2
+        if current <= 0 or density <= 0:
+            raise JitterError("gate noise run gives no current or no noise")
+        variances.append(density / 2 * delay / current ** 2)
+    return math.sqrt(np.mean(variances)), delays
+
+
+# PUMP NOISE
+
+def pump_noise(work, header, netlist, vdd, loop, on):
+    name = "pump_on" if on else "pump_off"
+    pump_ports, _ = subcircuit(netlist, "pump")
+    bias_ports, _ = subcircuit(netlist, "bias")
+    # lock low keeps the guard cleared, as in the pump DC bench
+    levels = {"up": on, "upb": not on, "dn": on, "dnb": not on, "pump_en": True, "hold": False, "lock": False,
+              "pclk": False, "ref": False}
+    lines = base_lines(f"jitter {name}", header, netlist, vdd)
+    lines += [f"V{net} {net} 0 {vdd if high else 0}" for net, high in levels.items()]
+    lines += [instance("Xbias", "bias", bias_ports, BIAS_PORTS),
+              "Nringbias ibias_ring ibias_ring 0 0 nmos_rvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 "
+              "pdej=2.16e-7",
+              instance("Xpump", "pump", pump_ports, PUMP_PORTS),
+              f"Vpin pin 0 {loop['vctrl']:.6f} ac 1", "Vsense vctrl pin 0", f"Vc1 vc1 0 {loop['vctrl']:.6f}",
+              "Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
+    commands = control(["op", f"write {name}_op.raw i(vsense)",
+                        f"noise v(sense) Vpin {NOISE_SWEEP} 1", "setplot noise1", f"write {name}.raw all"])
+    for aid in PUMP_AIDS:
+        try:
+            simulate(work, name, lines + [f".options {aid}"] + commands)
+            current = float(np.real(read_raw(work / f"{name}_op.raw")["i(vsense)"][0]))
+            frequency, spectra = noise_spectra(read_raw(work / f"{name}.raw"))
+        except JitterError as error:
+            log(f"{name}: no usable operating point with {aid} ({error})")
+            continue
+        spectra = {device: parts for device, parts in spectra.items() if device.startswith(("xpump.", "xbias."))}
+        return frequency, spectra, current, aid
+    raise JitterError(f"{name}: no operating point with any of {PUMP_AIDS}")
+
+
+# ESTIMATE
+
+def estimate(work, header, netlist, vdd, loop):
+    """Random-jitter estimate of the locked loop at one corner.
+
+    work is the run folder, header and netlist the corner's $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST, vdd the supply (V). loop holds icp (A), kvco (Hz/V), r (Ohm),
+    c1 (F), c2 (F), n, f_ref (Hz), delay (s, sampling delay), band, vctrl (V) and
+    dead_zone (s). Returns a dict with rj_ps (integrated 10 kHz to 125 MHz at
+    n * f_ref), sources_ps (rms of each source, ps), offsets (Hz), phase_noise
+    (dBc/Hz by source, with "total"), and the figures behind them. Raises
+    JitterError when a run or a result cannot be used.
+    """
+    work = Path(work).resolve()
+    header = Path(header).resolve()
+    netlist = Path(netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise JitterError(f"missing file {path}")
+    required = ("icp", "kvco", "r", "c1", "c2", "n", "f_ref", "delay", "band", "vctrl", "dead_zone")
+    missing = [key for key in required if key not in loop]
+    if missing:
+        raise JitterError(f"loop figures missing: {missing}")
+    for key in required:
+        value = float(loop[key])
+        if not math.isfinite(value) or (value <= 0 and key not in ("dead_zone", "band")) or value < 0:
+            raise JitterError(f"loop figure {key} = {loop[key]} is not usable")
+    work.mkdir(parents=True, exist_ok=True)
+    spiceinit(work)
+    band, vctrl = int(loop["band"]), float(loop["vctrl"])
+    carrier = loop["n"] * loop["f_ref"]
+    period = 1 / carrier
+    temperature = header_temperature(header)
+    structure = ring_structure(netlist)
+    first = structure["stage_nodes"][0]
+    notes = []
+
+    # impulse sensitivity of the first stage node
+    # Offsets by the golden ratio scatter the kicks over the cycle. A steady phase step a kick
+    # would let the ring's slow drift sweep them all into one part of the cycle (seen at ss).
+    offsets = (np.arange(KICKS) * (math.sqrt(5) - 1) / 2) % 1.0
+    kicks = WARM_UP + KICK_SPACING * period + (np.arange(KICKS) * KICK_SPACING + offsets) * period
+    stop = kicks[-1] + (KICK_SPACING + 1) * period
+    data = ring_transient(work, "isf", header, netlist, vdd, structure, band, vctrl, stop, kicks)
+    edges = rising_edges(data, "v(clkp)", vdd / 2)
+    node = data[f"v(xring.{first})"]
+    steady = (data["time"] > WARM_UP) & (data["time"] < kicks[0] - period)
+    low, high = float(node[steady].min()), float(node[steady].max())
+    reference = rising_edges(data, f"v(xring.{first})", (low + high) / 2)
+    isf_phase, isf, gap = isf_from_edges(edges, reference, kicks, KICK_CHARGE)
+    if gap > LARGEST_GAP:
+        raise JitterError(f"kicks leave {math.degrees(gap):.0f} degrees of the cycle unsampled")
+    frequency_ring = measure.mean_frequency(edges, start=WARM_UP, stop=kicks[0])
+    notes.append(f"isf: ring at {frequency_ring / 1e9:.4f} GHz before the kicks, band {band}, vctrl {vctrl:.4f} V, "
+                 f"{KICKS} kicks of {KICK_CHARGE * 1e18:.0f} aC into {first}")
+
+    # pinned operating points across one cycle
+    cycle_start = reference[np.searchsorted(reference, kicks[0]) - 2]
+    cycle = reference[np.searchsorted(reference, kicks[0]) - 1] - cycle_start
+    noise_phase = 2 * math.pi * np.arange(PHASES) / PHASES
+    pinned = structure["stage_nodes"] + [structure["starving"]]
+    pin_sets = []
+    for phase in noise_phase:
+        moment = cycle_start + phase / (2 * math.pi) * cycle
+        pin_sets.append({name: float(np.interp(moment, data["time"], data[f"v(xring.{name})"])) for name in pinned})
+
+    stage_spectra = {}
+    for index, pins in enumerate(pin_sets):
+        frequency, spectra = pinned_noise(work, f"noise_{index:02d}", header, netlist, vdd, structure, band, vctrl,
+                                          pins, first)
+        for device, parts in spectra.items():
+            stage_spectra.setdefault(device, [None] * PHASES)[index] = parts
+    zero = (np.zeros_like(frequency), np.zeros_like(frequency))
+    stage_spectra = {device: [part if part is not None else zero for part in parts]
+                     for device, parts in stage_spectra.items()}
+    nodes = len(structure["stage_nodes"])
+    capacitance = node_capacitance(work, header, netlist, vdd, structure, band, vctrl, pin_sets[PHASES // 4], first,
+                                   carrier)
+    charge_swing = capacitance * (high - low)
+    s_stages = ring_stage_noise(OFFSETS, carrier, isf_phase, isf, noise_phase, frequency, stage_spectra, nodes)
+
+    # starving node: tail, control pair and bias
+    middle = {name: float(np.mean([pins[name] for pins in pin_sets])) for name in pinned}
+    tail_frequency, tail_spectra = pinned_noise(work, "noise_tail", header, netlist, vdd, structure, band, vctrl,
+                                                middle, structure["starving"])
+    # Frequency per current of the starving node, from a second run of the same start with a
+    # small current drawn from it. Timed over the same window, the start-up drift cancels.
+    stepped = ring_transient(work, "starving_step", header, netlist, vdd, structure, band, vctrl, kicks[0],
+                             extra=[f"Istep xring.{structure['starving']} 0 {STEP_CURRENT:.3e}"])
+    frequency_stepped = measure.mean_frequency(rising_edges(stepped, "v(clkp)", vdd / 2), start=WARM_UP,
+                                               stop=kicks[0])
+    sensitivity = abs(frequency_stepped - frequency_ring) / STEP_CURRENT
+    if not 1e-4 < abs(frequency_stepped / frequency_ring - 1) < 0.2:
+        raise JitterError(f"{STEP_CURRENT * 1e6:.1f} uA from the starving node moves the ring from "
+                          f"{frequency_ring / 1e9:.4f} to {frequency_stepped / 1e9:.4f} GHz")
+    gain = starving_gain(work, header, netlist, vdd, structure, band, vctrl, middle)
+    notes.append(f"starving node: {sensitivity / 1e12:.2f} MHz/uA measured, kvco over the pinned gain gives "
+                 f"{loop['kvco'] / gain / 1e12:.2f} MHz/uA")
+    stage_devices = {f"xring.{device}" for device in structure["stage_devices"]}
+    tail_current = {"ring_tail": np.zeros_like(OFFSETS), "bias": np.zeros_like(OFFSETS)}
+    for device, parts in tail_spectra.items():
+        if device in stage_devices:
+            continue
+        if device.startswith("xring."):
+            tail_current["ring_tail"] += log_interp(tail_frequency, parts[0], OFFSETS)
+        elif device.startswith("xbias."):
+            tail_current["bias"] += log_interp(tail_frequency, parts[0], OFFSETS)
+    free = {"ring_stages": s_stages}
+    for key, current in tail_current.items():
+        free[key] = sensitivity ** 2 * current / OFFSETS ** 2
+
+    # pump, tri-state and on, weighted by the on-time
+    duty = ON_TIME * loop["f_ref"]
+    pump_current = np.zeros_like(OFFSETS)
+    pump_bias = np.zeros_like(OFFSETS)
+    for on, weight in ((False, 1 - duty), (True, duty)):
+        pump_frequency, spectra, dc, aid = pump_noise(work, header, netlist, vdd, loop, on)
+        notes.append(f"pump {'on' if on else 'tri-state'}: {dc * 1e6:.3f} uA into vctrl, operating point with {aid}")
+        for device, parts in spectra.items():
+            target = pump_bias if device.startswith("xbias.") else pump_current
+            target += weight * log_interp(pump_frequency, parts[0], OFFSETS)
+
+    # edge noise of the divider and the detector
+    gate_sigma, delays = gate_edge_jitter(work, header, vdd)
+    notes.append(f"gate: {gate_sigma * 1e15:.2f} fs rms an edge, delays {delays[0] * 1e12:.2f} and "
+                 f"{delays[1] * 1e12:.2f} ps")
+
+    transfer = shaping(OFFSETS, loop)
+    edge_density = lambda gates: (2 * math.pi * loop["f_ref"]) ** 2 * 2 * gates * gate_sigma ** 2 / loop["f_ref"]
+    resistor_density = 4 * BOLTZMANN * (temperature + 273.15) * loop["r"]
+    output = {"ring_stages": free["ring_stages"] * transfer["ring"],
+              "ring_tail": free["ring_tail"] * transfer["ring"],
+              "bias": free["bias"] * transfer["ring"] + pump_bias * transfer["current"],
+              "pump": pump_current * transfer["current"],
+              "resistor": resistor_density * transfer["resistor"],
+              "detector": edge_density(DETECTOR_GATES) * transfer["input"],
+              "divider": edge_density(DIVIDER_GATES) * transfer["input"]}
+
+    to_ps = 1e12 / (2 * math.pi * carrier)
+    sources = {key: math.sqrt(integrate(OFFSETS, density)) * to_ps for key, density in output.items()}
+    sources["dead_zone"] = loop["dead_zone"] / math.sqrt(12) * 1e12
+    total = sum(output.values())
+    rj = math.sqrt(integrate(OFFSETS, total) * to_ps ** 2 + sources["dead_zone"] ** 2)
+    free_total = sum(free.values())
+    phase_noise = {key: 10 * np.log10(density / 2) for key, density in output.items()}
+    phase_noise["total"] = 10 * np.log10(total / 2)
+    return {"rj_ps": rj, "sources_ps": sources, "offsets": OFFSETS.copy(), "phase_noise": phase_noise,
+            "free_running_dbc": 10 * np.log10(free_total / 2),
+            "carrier_hz": carrier, "ring_hz": frequency_ring, "crossover_hz": crossover(loop),
+            "isf": {"phase": isf_phase, "rad_per_coulomb": isf, "node": first, "capacitance_f": capacitance,
+                    "swing_v": high - low, "gamma_rms": float(np.sqrt(np.mean(periodic_interp(
+                        np.linspace(0, 2 * math.pi, 256, endpoint=False), isf_phase, isf) ** 2)) * charge_swing),
+                    "gamma_dc": float(np.mean(periodic_interp(np.linspace(0, 2 * math.pi, 256, endpoint=False),
+                                                              isf_phase, isf)) * charge_swing)},
+            "starving_gain_a_per_v": gain, "gate_sigma_s": gate_sigma, "duty": duty,
+            "temperature_c": temperature, "notes": notes}
+
+
+# PLOT
+
+def plot(result, path):
+    """Phase noise by source and the total, from the dict that estimate returns."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    offsets = np.asarray(result["offsets"])
+    curves = result["phase_noise"]
+    if "total" not in curves:
+        raise JitterError("result holds no total phase noise")
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    for key in list(SOURCES) + ["total"]:
+        if key in curves:
+            axes.semilogx(offsets, curves[key], label=key.replace("_", " "), color=COLOURS[key],
+                          linewidth=2.0 if key == "total" else 1.2)
+    axes.set_xlabel("offset from 4.0 GHz carrier (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_xlim(offsets[0], offsets[-1])
+    floor = max(min(np.min(curves[key]) for key in curves), np.max(curves["total"]) - 80)
+    axes.set_ylim(floor, np.max(curves["total"]) + 10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.set_title(f"Phase noise estimate at {result['carrier_hz'] / 1e9:.1f} GHz, rj {result['rj_ps']:.2f} ps rms "
+                   "(10 kHz to 125 MHz)", fontsize=10)
+    axes.text(0.99, 0.98, f"dead-zone wander {result['sources_ps']['dead_zone']:.2f} ps rms is in rj, not drawn",
+              transform=axes.transAxes, ha="right", va="top", fontsize=7)
+    axes.legend(fontsize=8, loc="lower left", ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+# COMMAND BENCH
+# Run alone by signoff while the model bench is being built. The ring's band, the
+# control voltage for 4.0 GHz and its gain there are measured; the rest of the loop
+# comes from the plan with the corner's passive scales.
+
+PLAN = {"icp": 40e-6, "r": 5.2e3, "c1": 19.4e-12, "c2": 0.779e-12, "n": 16, "f_ref": 250e6, "delay": 2e-9,
+        "dead_zone": 3e-12}
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise JitterError(f"environment variable {name} is not set")
+    return value
+
+
+def measured_ring(work, header, netlist, vdd, target):
+    structure = ring_structure(netlist)
+    middle = 0.4643 * vdd
+    cache = {}
+
+    def frequency(band, vctrl):
+        key = (band, round(vctrl, 6))
+        if key not in cache:
+            cache[key] = ring_frequency(work, f"fit_b{band}_{int(round(vctrl * 1e5))}", header, netlist, vdd,
+                                        structure, band, vctrl)
+            log(f"fit: band {band} at {vctrl:.4f} V runs at {cache[key] / 1e9:.4f} GHz")
+        return cache[key]
+
+    low, high = 0, 15
+    while high - low > 1:
+        middle_band = (low + high) // 2
+        if frequency(middle_band, middle) >= target:
+            low = middle_band
+        else:
+            high = middle_band
+    band = min((low, high), key=lambda code: abs(math.log(frequency(code, middle) / target)))
+    step = 0.03
+    slope = (frequency(band, middle + step) - frequency(band, middle - step)) / (2 * step)
+    vctrl = middle + (target - frequency(band, middle)) / slope
+    vctrl += (target - frequency(band, vctrl)) / slope
+    return band, vctrl, slope
+
+
+def main():
+    work = Path(setting("SIGNOFF_DIR")).resolve()
+    header = Path(setting("SIGNOFF_HEADER")).resolve()
+    netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
+    vdd = float(setting("SIGNOFF_VDD"))
+    work.mkdir(parents=True, exist_ok=True)
+    spiceinit(work)
+    res_scale = float(setting("SIGNOFF_RES_SCALE"))
+    cap_scale = float(setting("SIGNOFF_CAP_SCALE"))
+    loop = dict(PLAN, r=PLAN["r"] * res_scale, c1=PLAN["c1"] * cap_scale, c2=PLAN["c2"] * cap_scale)
+    band, vctrl, kvco = measured_ring(work, header, netlist, vdd, loop["n"] * loop["f_ref"])
+    loop.update(band=band, vctrl=vctrl, kvco=kvco)
+    log(f"loop: band {band}, vctrl {vctrl:.4f} V and kvco {kvco / 1e9:.3f} GHz/V measured on the ring; "
+        f"icp, R, C1, C2, N, delay and dead zone from the plan")
+    result = estimate(work, header, netlist, vdd, loop)
+    for note in result["notes"]:
+        log(note)
+    log(f"crossover {result['crossover_hz'] / 1e6:.2f} MHz")
+    for key, value in result["sources_ps"].items():
+        log(f"source {key}: {value:.4f} ps")
+    log("isf: " + " ".join(f"{key} {value:.4g}" for key, value in result["isf"].items()
+                            if not isinstance(value, (np.ndarray, str))))
+    with open(work / "phase_noise.csv", "w") as handle:
+        keys = list(result["phase_noise"])
+        handle.write("offset_hz," + ",".join(keys) + "\n")
+        for index, offset in enumerate(result["offsets"]):
+            handle.write(f"{offset:.6e}," + ",".join(f"{result['phase_noise'][key][index]:.3f}" for key in keys) + "\n")
+    summary = {"loop": loop, "rj_ps": result["rj_ps"], "sources_ps": result["sources_ps"],
+               "crossover_hz": result["crossover_hz"], "ring_hz": result["ring_hz"], "notes": result["notes"],
+               "isf": {key: value for key, value in result["isf"].items() if not isinstance(value, np.ndarray)}}
+    (work / "jitter_result.json").write_text(json.dumps(summary, indent=1) + "\n")
+    plot(result, work / "phase_noise.png")
+    print(f"rj_est_ps = {result['rj_ps']:.4f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (JitterError, MeasureError) as error:
+        log(f"jitter bench failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,1049 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model"
+MODEL_SOURCES = ["model_params.sv", "model_bias.sv", "model_detector_pump.sv", "model_filter.sv", "model_ring.sv",
+                 "model_prescaler.sv", "model_counters.sv", "model_gate.sv", "pll_model.sv"]
+LOGIC = ROOT / "rtl"
+
+# LOOP SETTING
+F_REF = 250e6
+T_REF = 1 / F_REF
+DIVIDES = range(10, 20)
+LOCK_DIVIDE = 16
+SAMPLING_DELAY = T_REF / 2
+EDGE = 10e-12
+
+# RING RUNS
+RING_POINTS = (0.2, 0.2625, 0.325, 0.3875, 0.45)
+RING_FIRST_STOP = 2.0e-9
+RING_START = 0.3e-9  # from the kick to the first full swing
+RING_SKIP = 2  # periods left out while the swing settles
+RING_PERIODS = 2  # periods timed
+RING_MARGIN = 0.85  # next band's lowest frequency against this band's
+RING_STEP = 3e-12
+KICK_AT = 20e-12
+
+# DETECTOR AND PUMP RUN
+# One reference cycle a phase point (ps, fb lag). Wide points are grouped by sign, so that the slow
+# recovery of one branch after a wide pulse never lands under a wide pulse of the other.
+NEAR_ZERO = [0.0, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 3.0, -3.0, 5.0, -5.0, 10.0, -10.0]
+WIDE = [20.0, 50.0, 100.0, 200.0, 300.0, -20.0, -50.0, -100.0, -200.0, -300.0]
+SETUP_CYCLES = 1
+GUARD_CYCLES = 2
+FIRST_EDGE = 1e-9
+T_PCLK = 0.5e-9
+PUMP_NEAR_STEP = 2e-12
+PUMP_WIDE_STEP = 5e-12
+BRANCH_FIT = (20.0, 300.0)  # ps, range of the straight-line fit of each branch
+DEAD_ZONE_SPAN = 20.0
+DEAD_ZONE_GRID = 0.01
+
+# DC, DIVIDER AND BIAS RUNS
+LEAK_POINTS = (0.2, 0.325, 0.45)
+HOLD_OFFSET = 0.01
+DIVIDER_PROGRAM = 5
+DIVIDER_SWALLOW = 1
+DIVIDER_CLOCK = 4e9
+DIVIDER_STOP = 12e-9
+DIVIDER_SKIP = 4.5e-9
+DIVIDER_STEP = 3e-12
+BIAS_STOP = 400e-9
+
+# MODEL RUNS
+SETTLE_TOLERANCE = 10e-12
+SETTLE_CYCLES = 20
+COLD_START_END = 6e-6
+LOR_STOP = 4.5e-6
+LOR_AFTER = 2e-6
+LOR_MARGIN = 0.3e-6
+LOCKED_WINDOW = 200e-9
+STEP_SETTLE_CYCLES = 40
+
+BLOCKS = ("pfd", "pump", "filter", "ring", "prescaler", "counters", "bias", "gate")
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# NGSPICE
+
+def spiceinit(work):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("environment variable PDK_ROOT is not set")
+    (Path(work) / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def simulate(work, name, lines):
+    """Run one deck in work and return its log text; any sign of a failed or cut-short run raises."""
+    deck = Path(work) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    logfile = Path(work) / f"{name}.log"
+    with open(logfile, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+    text = logfile.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {logfile}")
+    for marker in ("imestep too small", "aborted", "Error:", "ERROR", "could not be simulated"):
+        if marker in text:
+            raise BenchError(f"{logfile} reports '{marker}'")
+    if f"{name}_run_end" not in text:
+        raise BenchError(f"{logfile} does not reach the end of the run")
+    return text
+
+
+def head(title, header, netlist):
+    return [title,
+            f'.include "{header}"',
+            f'.include "{netlist}"',
+            ".options method=trap",
+            "",
+            "* DRIVERS",
+            ".subckt driver vdd vss in out",
+            "Nn1 mid in vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7",
+            "Np1 mid in vdd vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7",
+            "Nn2 out mid vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+            "Np2 out mid vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+            "Cwmid mid vss {0.15f*wire_scale}",
+            "Cwout out vss {0.15f*wire_scale}",
+            ".ends driver",
+            ""]
+
+
+# the pump's bias input as a load on the bias block, when the pump is left out
+PUMP_BIAS_LOAD = [
+    "Nrn1 ibias_pump ibias_pump rn1 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
+    "Nrn2 rn1 ibias_pump rn2 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
+    "Nrn3 rn2 ibias_pump rn3 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
+    "Nrn4 rn3 ibias_pump 0 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07"]
+RING_BIAS_LOAD = [
+    "Nringbias ibias_ring ibias_ring 0 0 nmos_rvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7"]
+
+
+def level(name, high):
+    return [f"R{name} {'vdd' if high else '0'} {name} 1k"]
+
+
+def subcircuit(netlist, name):
+    """Ports and element lines of one subcircuit of the netlist."""
+    inside = False
+    ports, body = None, []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside, ports = True, [word.lower() for word in words[2:]]
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            return ports, body
+        if inside:
+            body.append(words)
+    raise BenchError(f"no subcircuit {name} in {netlist}")
+
+
+def wrdata(work, name):
+    return measure.read_wrdata(Path(work) / f"{name}.txt")
+
+
+def rising(time, values, vdd):
+    return measure.crossings(time, values, vdd / 2, "rising", hysteresis=vdd / 5)
+
+
+def falling(time, values, vdd):
+    return measure.crossings(time, values, vdd / 2, "falling", hysteresis=vdd / 5)
+
+
+# FILTER
+
+def filter_values(work, header, netlist):
+    ports, body = subcircuit(netlist, "filter")
+    if ports[:3] != ["vctrl", "vc1", "vss"]:
+        raise BenchError(f"filter ports are {ports}, not vctrl vc1 vss")
+    elements = []
+    for words in body:
+        kind = words[0][0].lower()
+        if kind not in "rc" or len(words) < 4:
+            raise BenchError(f"filter holds an element the model has no place for: {' '.join(words)}")
+        elements.append((kind, words[0].lower(), {words[1].lower(), words[2].lower()}))
+    lines = [f"filter values", f'.include "{header}"', f'.include "{netlist}"',
+             "Xfilter vctrl vc1 0 filter", "Vvctrl vctrl 0 0.3", ".control", "op"]
+    for kind, name, _ in elements:
+        quantity = "resistance" if kind == "r" else "capacitance"
+        lines.append(f"echo filter_value {name} $&@{kind}.xfilter.{name}[{quantity}]")
+    lines += ["echo filter_run_end", ".endc", ".end"]
+    text = simulate(work, "filter", lines)
+    values = dict(re.findall(r"^filter_value (\S+) ([-+0-9.eE]+)$", text, re.MULTILINE))
+
+    conductance, c1, c2 = 0.0, 0.0, 0.0
+    for kind, name, nodes in elements:
+        if name not in values:
+            raise BenchError(f"no value printed for filter element {name}")
+        value = float(values[name])
+        if value <= 0:
+            raise BenchError(f"filter element {name} has value {value}")
+        if kind == "r" and nodes == {"vctrl", "vc1"}:
+            conductance += 1 / value
+        elif kind == "c" and nodes == {"vc1", "vss"}:
+            c1 += value
+        elif kind == "c" and nodes == {"vctrl", "vss"}:
+            c2 += value
+        else:
+            raise BenchError(f"filter element {name} between {sorted(nodes)} has no place in the model")
+    if conductance == 0 or c1 == 0 or c2 == 0:
+        raise BenchError("filter lacks R, C1 or C2")
+    return {"filter_r": 1 / conductance, "filter_c1": c1, "filter_c2": c2}
+
+
+# PUMP LEAKAGE, HOLD SWITCHES AND VMID
+
+def pump_dc(work, header, netlist, vdd, filter_r):
+    lines = head("pump dc", header, netlist)
+    lines += [".options rshunt=1e9",
+              "Vdd vdd 0 {vdd}",
+              "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+              "Ven pump_en_s 0 {vdd}", "Rpump_en pump_en_s pump_en 1k",
+              "Vhold hold_s 0 0", "Rhold hold_s hold 1k"]
+    lines += level("lock", 0) + level("pclk", 0) + level("ref", 0)
+    lines += ["Vc vctrl 0 0.325",
+              "Xpump vdd 0 up upb dn dnb pump_en hold lock pclk ref ibias_pump vmid vctrl vc1 pump",
+              "Xfilter vctrl vc1 0 filter",
+              "Xbias vdd 0 ibias_pump ibias_ring vmid bias"]
+    lines += RING_BIAS_LOAD
+    # Tri-stated operating points found from scratch can fail, so each sweep solves the enabled
+    # pump first and then drops pump_en, as the pump's own DC bench does.
+    points = " ".join(f"{point}" for point in LEAK_POINTS)
+    lines += [".control", "set noaskquit", "op", "let vfull = v(vdd)", "let vmid_op = v(vmid)",
+              "echo pump_dc vmid $&vmid_op"]
+    for state, up, dn in (("none", 0, 0), ("up", 1, 0), ("down", 0, 1)):
+        lines += [f"alter Vup dc={up * vdd}", f"alter Vupb dc={(1 - up) * vdd}",
+                  f"alter Vdn dc={dn * vdd}", f"alter Vdnb dc={(1 - dn) * vdd}"]
+        for point in LEAK_POINTS:
+            lines += [f"alter Vc dc={point}",
+                      f"dc Ven {vdd} 0 {-vdd}",
+                      "let leak = i(Vc)[1]", "let enable = v(pump_en)[1]",
+                      f"echo pump_dc leak {state} {point} $&leak $&enable"]
+    # hold switches, with the pump off
+    lines += ["alter Vup dc=0", f"alter Vupb dc={vdd}", "alter Vdn dc=0", f"alter Vdnb dc={vdd}",
+              f"alter Vhold dc={vdd}"]
+    for index, offset in enumerate((-HOLD_OFFSET, HOLD_OFFSET)):
+        lines += [f"alter Vc dc={{{0.325 + offset}}}",
+                  f"dc Ven {vdd} 0 {-vdd}",
+                  "let hold_v = v(vctrl)[1]", "let hold_c = v(vc1)[1]", "let hold_i = i(Vc)[1]",
+                  "let hold_m = v(vmid)[1]",
+                  f"echo pump_dc hold {index} $&hold_v $&hold_c $&hold_i $&hold_m"]
+    lines += ["echo pump_dc_run_end", ".endc", ".end"]
+    text = simulate(work, "pump_dc", lines)
+
+    leaks = {}
+    for state, point, current, enable in re.findall(
+            r"^pump_dc leak (\w+) ([0-9.]+) ([-+0-9.eE]+) ([-+0-9.eE]+)$", text, re.MULTILINE):
+        if float(enable) > 0.05 * vdd:
+            raise BenchError(f"pump_en is at {enable} V in the tri-state point")
+        leaks[state, float(point)] = float(current)
+    result = {}
+    for index, point in enumerate(LEAK_POINTS):
+        result[f"leak_vctrl_{index}"] = point
+        for state in ("none", "up", "down"):
+            if (state, point) not in leaks:
+                raise BenchError(f"no tri-state leakage for {state} at {point} V in pump_dc.log")
+            result[f"leak_{state}_{index}"] = leaks[state, point]
+
+    holds = re.findall(r"^pump_dc hold (\d) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+)$",
+                       text, re.MULTILINE)
+    if len(holds) != 2:
+        raise BenchError("hold switch points missing from pump_dc.log")
+    result.update(hold_network(*[[float(x) for x in row[1:]] for row in holds], filter_r))
+    vmid = re.findall(r"^pump_dc vmid ([-+0-9.eE]+)$", text, re.MULTILINE)
+    if not vmid:
+        raise BenchError("no vmid in pump_dc.log")
+    result["bias_vmid"] = float(vmid[0])
+    return result
+
+
+def hold_network(first, second, filter_r):
+    """Hold switches as the model's delta: vctrl to vmid, vc1 to vmid and vctrl to vc1 (Ohm).
+
+    first and second hold vctrl, vc1, the current into the vctrl source and the vmid node at two
+    forced vctrl values. The two switches meet at vmid, which the bias buffer holds through its
+    own output resistance, so the three form a star that is turned into a delta.
+    """
+    steps = []
+    for vctrl, vc1, source, vmid in (first, second):
+        through_r = (vctrl - vc1) / filter_r
+        # the source feeds R1 and the vctrl switch, and R1 feeds the vc1 switch
+        steps.append((vctrl - vmid, vc1 - vmid, vmid, -source - through_r, through_r))
+    (a0, b0, m0, ia0, ib0), (a1, b1, m1, ia1, ib1) = steps
+    if ia1 == ia0 or ib1 == ib0 or ia1 + ib1 == ia0 + ib0:
+        raise MeasureError("hold switch currents do not change with vctrl")
+    switch = (a1 - a0) / (ia1 - ia0)
+    switch1 = (b1 - b0) / (ib1 - ib0)
+    buffer = (m1 - m0) / (ia1 + ib1 - ia0 - ib0)
+    for name, value in (("vctrl switch", switch), ("vc1 switch", switch1), ("vmid buffer", buffer)):
+        if not 0 < value < 1e6:
+            raise MeasureError(f"{name} resistance {value:.4g} Ohm is not that of a closed switch or a buffer")
+    total = switch * switch1 + switch1 * buffer + buffer * switch
+    return {"hold_r_vctrl": total / switch1, "hold_r_vc1": total / switch, "hold_r_across": total / buffer}
+
+
+# BIAS START
+
+def bias_start(work, header, netlist, vdd):
+    lines = [f"bias start", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap",
+             "Vsupply vdd 0 pwl(0 0 10n {vdd})",
+             "Xbias vdd 0 ibias_pump ibias_ring vmid bias",
+             "Vsense_pump ibias_pump pump_diode 0",
+             "Vsense_ring ibias_ring ring_diode 0",
+             "Npump_diode pump_diode pump_diode 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+             "Nring_diode ring_diode ring_diode 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+             "Rhold vmid hold_node 1k",
+             "Chold hold_node 0 {19.4p*cap_scale}",
+             ".control", "set wr_vecnames", "set wr_singlescale",
+             f"tran 20p {BIAS_STOP:.4e} 0 100p",
+             "wrdata bias.txt i(Vsense_pump) i(Vsense_ring) v(vmid)",
+             "echo bias_run_end", ".endc", ".end"]
+    simulate(work, "bias", lines)
+    data = wrdata(work, "bias")
+    time = data["time"]
+    if time[-1] < BIAS_STOP * (1 - 1e-6):
+        raise BenchError("bias run stopped early")
+    outside = np.zeros(time.size, dtype=bool)
+    for name in ("i(vsense_pump)", "i(vsense_ring)"):
+        key = next((key for key in data if key.lower() == name), None)
+        if key is None:
+            raise BenchError(f"no {name} in bias.txt")
+        final = data[key][-1]
+        if final < 1e-6:
+            raise BenchError(f"{name} ends at {final:.3g} A, the bias did not start")
+        outside |= np.abs(data[key] / final - 1) > 0.05
+    last = np.flatnonzero(outside)
+    start = time[last[-1] + 1] if last.size else 0.0
+    if start > BIAS_STOP / 2:
+        raise BenchError(f"bias currents settle only at {start * 1e9:.1f} ns")
+    return {"bias_start": float(start)}
+
+
+# DIVIDER DELAYS
+
+def divider_delays(work, header, netlist, vdd):
+    half = 1 / DIVIDER_CLOCK / 2
+    width = half - EDGE
+    lines = head("divider delays", header, netlist)
+    lines += [".options rshunt=1e9",
+              "Vdd vdd 0 {vdd}",
+              # the divider's own supply is ramped, since its dynamic nodes have no operating point
+              "Vdiv vdiv 0 pwl(0 0 100p {vdd})",
+              f"Vclkp clkp_s 0 pulse(0 {{vdd}} 0.3n {EDGE:.3e} {EDGE:.3e} {width:.4e} {2 * half:.4e})",
+              f"Vclkn clkn_s 0 pulse({{vdd}} 0 0.3n {EDGE:.3e} {EDGE:.3e} {width:.4e} {2 * half:.4e})",
+              "Rclkp clkp_s clkp_r 200", "Rclkn clkn_s clkn_r 200",
+              "Xclkp vdd 0 clkp_r clkp driver", "Xclkn vdd 0 clkn_r clkn driver"]
+    for bit in range(4):
+        lines += level(f"p{bit}", (DIVIDER_PROGRAM >> bit) & 1)
+    lines += level("s", DIVIDER_SWALLOW)
+    lines += ["Xprescaler vdiv 0 clkp clkn mc pclk prescaler",
+              "Xcounters vdiv 0 pclk p0 p1 p2 p3 s mc fb counters",
+              "Cfb fb 0 1f",
+              "Cwpclk pclk 0 {0.15f*wire_scale}", "Cwmc mc 0 {0.15f*wire_scale}",
+              ".control", "set wr_vecnames", "set wr_singlescale",
+              f"tran 1p {DIVIDER_STOP:.4e} 0 {DIVIDER_STEP:.1e}",
+              "wrdata divider.txt v(clkp) v(pclk) v(fb)",
+              "echo divider_run_end", ".endc", ".end"]
+    simulate(work, "divider", lines)
+    data = wrdata(work, "divider")
+    clk = rising(data["time"], data["v(clkp)"], vdd)
+    pclk = rising(data["time"], data["v(pclk)"], vdd)
+    fb = rising(data["time"], data["v(fb)"], vdd)
+    fb = fb[fb > DIVIDER_SKIP]
+    if fb.size < 3:
+        raise BenchError(f"only {fb.size} feedback edges after {DIVIDER_SKIP * 1e9:.0f} ns in the divider run")
+    divide = 2 * DIVIDER_PROGRAM + DIVIDER_SWALLOW
+    counts = [int(np.count_nonzero((clk >= a) & (clk < b))) for a, b in zip(fb[:-1], fb[1:])]
+    if any(count != divide for count in counts):
+        raise BenchError(f"divider counts {counts} clock periods a feedback period, not {divide}")
+
+    def lag(later, earlier):
+        index = np.searchsorted(earlier, later) - 1
+        keep = index >= 0
+        return float(np.median(later[keep] - earlier[index[keep]]))
+
+    pclk = pclk[pclk > DIVIDER_SKIP]
+    return {"prescaler_delay": lag(pclk, clk), "counters_delay": lag(fb, pclk)}
+
+
+# DETECTOR AND PUMP: NET CHARGE AND GUARD
+
+def pwl(edges, stop, vdd):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        for moment, value in ((edge, 0.0), (edge + EDGE, vdd), (edge + T_REF / 2, vdd),
+                              (edge + T_REF / 2 + EDGE, 0.0)):
+            if points[-1][0] < moment < stop:
+                points.append((moment, value))
+    points.append((stop, points[-1][1]))
+    return " ".join(f"{moment:.6e} {value:.4g}" for moment, value in points)
+
+
+def pump_deck(name, header, netlist, vdd, phases, step, guard):
+    """Deck with one reference cycle a phase point after SETUP_CYCLES locked ones; with guard,
+    lock then rises and GUARD_CYCLES locked cycles end in a reference edge that never comes."""
+    phases = [0.0] * SETUP_CYCLES + list(phases)
+    tail = [0.0] * (GUARD_CYCLES + 1) if guard else []
+    ref_edges = [FIRST_EDGE + k * T_REF for k in range(len(phases) + len(tail))]
+    fb_edges = [edge + phase * 1e-12 for edge, phase in zip(ref_edges, phases + tail)]
+    missing = ref_edges[-1] if guard else None
+    if guard:
+        ref_edges = ref_edges[:-1]
+        stop = missing + T_REF / 2
+        lock_on = ref_edges[len(phases)] - T_REF / 2
+    else:
+        stop = ref_edges[-1] + T_REF
+        lock_on = 2 * stop
+
+    lines = head(f"detector and pump {name}", header, netlist)
+    lines += [".options itl1=500",
+              "Vdd vdd 0 {vdd}",
+              f"Vref ref_s 0 pwl({pwl(ref_edges, stop, vdd)})",
+              f"Vfb fb_s 0 pwl({pwl(fb_edges, stop, vdd)})",
+              f"Vpclk pclk_s 0 pulse(0 {{vdd}} {FIRST_EDGE - T_PCLK:.6e} {EDGE:.3e} {EDGE:.3e} "
+              f"{T_PCLK / 2 - EDGE:.6e} {T_PCLK:.6e})",
+              "Rref ref_s ref_r 200", "Rfb fb_s fb_r 200", "Rpclk pclk_s pclk_r 200",
+              "Xref vdd 0 ref_r ref driver", "Xfb vdd 0 fb_r fb driver", "Xpclk vdd 0 pclk_r pclk driver",
+              # lock rises after the sweep, arming the in-lock guard for the missing edge
+              f"Vlock lock_s 0 pwl(0 0 {lock_on:.6e} 0 {lock_on + EDGE:.6e} {{vdd}})",
+              "Rlock lock_s lock 1k"]
+    lines += level("pump_en", 1) + level("hold", 0)
+    lines += ["Xpfd vdd 0 ref fb up upb dn dnb pfd",
+              "Xpump vdd 0 up upb dn dnb pump_en hold lock pclk ref ibias_pump vmid pump_out vc1 pump",
+              "Vout pump_out vctrl 0",
+              "Xfilter vctrl vc1 0 filter",
+              "Xbias vdd 0 ibias_pump ibias_ring vmid bias"]
+    lines += RING_BIAS_LOAD
+    lines += [f"Cw{net} {net} 0 {{0.15f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "vctrl", "vc1")]
+    lines += [".ic v(vctrl)=0.325 v(vc1)=0.325",
+              ".control", "set wr_vecnames", "set wr_singlescale",
+              f"tran 1p {stop:.6e} 0 {step:.3e}",
+              f"wrdata {name}.txt v(dn) v(pclk) i(vout)",
+              f"echo {name}_run_end", ".endc", ".end"]
+    return lines, ref_edges, phases, missing
+
+
+def pump_charge(work, header, netlist, vdd):
+    # Near zero the detector's threshold decides whether a pulse gets through, which wants a fine
+    # step. The wide points and the guard run apart with a coarser one.
+    rows = []
+    guard = None
+    for name, phases, step, with_guard in (("pump_near", NEAR_ZERO, PUMP_NEAR_STEP, False),
+                                           ("pump_wide", WIDE, PUMP_WIDE_STEP, True)):
+        lines, ref_edges, all_phases, missing = pump_deck(name, header, netlist, vdd, phases, step, with_guard)
+        simulate(work, name, lines)
+        data = wrdata(work, name)
+        time, current = data["time"], data["i(vout)"]
+        for index in range(SETUP_CYCLES, SETUP_CYCLES + len(phases)):
+            edge = ref_edges[index]
+            rows.append((all_phases[index] * 1e-12,
+                         measure.charge(time, current, edge - T_REF / 4, edge + 3 * T_REF / 4)))
+        if with_guard:
+            guard = (time, data["v(dn)"], data["v(pclk)"], current, missing)
+
+    phase = np.array([row[0] for row in rows])
+    charge = np.array([row[1] for row in rows])
+    order = np.argsort(phase)
+    phase, charge = phase[order], charge[order]
+    if np.any(np.diff(phase) == 0):
+        raise BenchError("a phase point is repeated")
+    for error, value in zip(phase, charge):
+        log(f"pump: {error * 1e12:7.1f} ps  net charge {value * 1e15:8.4f} fC")
+
+    up_current, _ = branch_fit(phase, charge, 1)
+    down_current, _ = branch_fit(phase, charge, -1)
+    delay = guard_delay(*guard, up_current, vdd)
+
+    result = {"pump_up_current": up_current, "pump_down_current": down_current, "pump_points": len(phase),
+              "guard_delay": delay}
+    for index, (error, value) in enumerate(zip(phase, charge)):
+        result[f"pump_phase_{index}"] = float(error)
+        result[f"pump_charge_{index}"] = float(value)
+    return result
+
+
+def branch_fit(phase, charge, sign):
+    """Branch current (A) and fixed charge (C) from a straight-line fit of the net charge of one sign of error."""
+    phase = np.asarray(phase, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    chosen = (sign * phase * 1e12 >= BRANCH_FIT[0]) & (sign * phase * 1e12 <= BRANCH_FIT[1])
+    if np.count_nonzero(chosen) < 3:
+        raise MeasureError(f"fewer than 3 phase points of sign {sign} between {BRANCH_FIT} ps")
+    slope, intercept = np.polyfit(phase[chosen], charge[chosen], 1)
+    if slope <= 0:
+        raise MeasureError(f"net charge falls with phase error on the {'up' if sign > 0 else 'down'} side")
+    return float(slope), float(intercept)
+
+
+def guard_delay(time, dn, pclk, current, missing, up_current, vdd):
+    """Time from the falling pclk edge that samples a down pulse with no reference edge to the pump cut."""
+    on = rising(time, dn, vdd)
+    on = on[on > missing - T_REF / 4]
+    if on.size == 0:
+        raise MeasureError("dn never turns on after the missing reference edge")
+    sink = -np.asarray(current)
+    full = np.flatnonzero((time > on[0]) & (sink > 0.5 * up_current))
+    if full.size == 0:
+        raise MeasureError("the pump never sinks half its current after dn turns on")
+    cut = np.flatnonzero((time > time[full[0]]) & (sink < 0.1 * up_current))
+    if cut.size == 0:
+        raise MeasureError("the pump current is never cut after the missing reference edge")
+    samples = falling(time, pclk, vdd)
+    samples = samples[(samples > on[0]) & (samples < time[cut[0]])]
+    if samples.size == 0:
+        raise MeasureError("no falling pclk edge between dn turning on and the cut")
+    return float(time[cut[0]] - samples[-1])
+
+
+def dead_zone(phase, charge, up_current, down_current):
+    """Width (s) around the lock point where the net charge has the wrong sign or stays under half
+    the branch current times the error."""
+    phase = np.asarray(phase, dtype=float) * 1e12
+    charge = np.asarray(charge, dtype=float)
+    order = np.argsort(phase)
+    phase, charge = phase[order], charge[order]
+    crossing = [low + (high - low) * (-a) / (b - a)
+                for low, high, a, b in zip(phase, phase[1:], charge, charge[1:]) if a < 0 <= b]
+    if not crossing:
+        raise MeasureError("net charge does not cross from down to up")
+    centre = min(crossing, key=abs)
+    if phase[0] > centre - DEAD_ZONE_SPAN or phase[-1] < centre + DEAD_ZONE_SPAN:
+        raise MeasureError("phase points do not cover the dead-zone span")
+    grid = np.arange(centre - DEAD_ZONE_SPAN, centre + DEAD_ZONE_SPAN + DEAD_ZONE_GRID / 2, DEAD_ZONE_GRID)
+    offset = grid - centre
+    gain = np.where(offset > 0, up_current, down_current) * 1e-12
+    follows = np.interp(grid, phase, charge) * np.sign(offset) >= 0.5 * gain * np.abs(offset)
+    return float(np.count_nonzero(~follows & (offset != 0)) * DEAD_ZONE_GRID) * 1e-12
+
+
+# RING
+
+def ring_kick_node(netlist):
+    # The ring does not leave its balanced state in simulation by itself, so one stage node
+    # gets a short charge kick after the operating point. The frequency is read long after it.
+    ports, body = subcircuit(netlist, "ring")
+    nodes = {word.lower() for words in body for word in words[1:5]}
+    for name in ("s1p", "s1n"):
+        if name in nodes:
+            return name
+    stage = sorted(node for node in nodes if re.fullmatch(r"s\d+[pn]", node))
+    return stage[0] if stage else None
+
+
+def ring_deck(name, header, netlist, band, kick, stop):
+    lines = head(f"ring band {band}", header, netlist)
+    lines += ["Vdd vdd 0 {vdd}",
+              "Xbias vdd 0 ibias_pump ibias_ring vmid bias",
+              f"Vctrl vctrl 0 {RING_POINTS[0]}"]
+    lines += PUMP_BIAS_LOAD
+    for bit in range(4):
+        lines += level(f"band{bit}", (band >> bit) & 1)
+    lines += ["Xring vdd 0 vctrl ibias_ring band0 band1 band2 band3 clkp clkn ring",
+              # prescaler and synchroniser inputs on each output, as in the ring's own bench
+              "Clp clkp 0 4f", "Cln clkn 0 4f",
+              "Nplp lp clkp vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+              "Nnlp lp clkp 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+              "Npln ln clkn vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+              "Nnln ln clkn 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+              "Cwlp lp 0 {0.15f*wire_scale}", "Cwln ln 0 {0.15f*wire_scale}"]
+    if kick:
+        lines.append(f"Ikick 0 xring.{kick} pulse(0 100u {KICK_AT:.3e} 5p 5p 20p 1)")
+    lines += [".control", "set wr_vecnames", "set wr_singlescale"]
+    for index, point in enumerate(RING_POINTS):
+        lines += [f"alter Vctrl dc={point}",
+                  f"tran 1p {stop:.4e} 0 {RING_STEP:.3e}",
+                  f"wrdata {name}_{index}.txt v(clkp)",
+                  "destroy all"]
+    lines += [f"echo {name}_run_end", ".endc", ".end"]
+    return lines
+
+
+def ring_frequency(work, name, vdd):
+    data = measure.read_wrdata(Path(work) / f"{name}.txt")
+    edges = rising(data["time"], data["v(clkp)"], vdd)[RING_SKIP:]
+    if edges.size < RING_PERIODS + 1:
+        return None
+    return measure.mean_frequency(edges)
+
+
+def ring_table(work, header, netlist, vdd):
+    kick = ring_kick_node(netlist)
+    result = {"ring_points": len(RING_POINTS)}
+    for index, point in enumerate(RING_POINTS):
+        result[f"ring_vctrl_{index}"] = point
+    stop = RING_FIRST_STOP
+    for band in range(16):
+        name = f"ring{band}"
+        simulate(work, name, ring_deck(name, header, netlist, band, kick, stop))
+        frequencies = [ring_frequency(work, f"{name}_{index}", vdd) for index in range(len(RING_POINTS))]
+        if any(value is None for value in frequencies):
+            # slower than expected: the whole band again over twice the time
+            stop *= 2
+            simulate(work, name, ring_deck(name, header, netlist, band, kick, stop))
+            frequencies = [ring_frequency(work, f"{name}_{index}", vdd) for index in range(len(RING_POINTS))]
+        if any(value is None for value in frequencies):
+            raise BenchError(f"ring band {band} does not oscillate at every control voltage")
+        if np.any(np.diff(frequencies) <= 0):
+            raise BenchError(f"ring band {band} frequency does not rise with vctrl: {frequencies}")
+        log(f"ring band {band:2d}: " + " ".join(f"{value / 1e9:.4f}" for value in frequencies) + " GHz")
+        for index, value in enumerate(frequencies):
+            result[f"ring_f_{band}_{index}"] = value
+        # the bands slow down with the code, so the next one is timed from this one's slowest point
+        stop = KICK_AT + RING_START + (RING_SKIP + RING_PERIODS + 0.5) / (RING_MARGIN * frequencies[0])
+    return result
+
+
+# PARAMETER FILE
+
+def write_params(path, params, corner):
+    lines = [f"# generated by benches/model.py (characterise) from the transistor blocks at corner {corner}; "
+             "do not edit"]
+    for name, value in params.items():
+        if isinstance(value, (int, np.integer)) and not isinstance(value, bool):
+            lines.append(f"{name} {int(value)}")
+        else:
+            value = float(value)
+            if not math.isfinite(value):
+                raise BenchError(f"parameter {name} is not finite")
+            lines.append(f"{name} {value:.9e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """Parameters of a model file as a dict; a garbled, repeated or missing entry raises."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    params = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise MeasureError(f"{path}:{number}: expected 'name value', got {line!r}")
+        name, value = words
+        if name in params:
+            raise MeasureError(f"{path}:{number}: {name} given twice")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {value!r} is not a number") from None
+        if not math.isfinite(params[name]):
+            raise MeasureError(f"{path}:{number}: {name} is not finite")
+    required = ["filter_r", "filter_c1", "filter_c2", "hold_r_vctrl", "hold_r_vc1", "hold_r_across", "bias_vmid", "bias_start",
+                "pump_up_current", "pump_down_current", "pump_points", "guard_delay", "prescaler_delay",
+                "counters_delay", "ring_points"]
+    missing = [name for name in required if name not in params]
+    if not missing:
+        missing += [f"ring_vctrl_{k}" for k in range(int(params["ring_points"])) if f"ring_vctrl_{k}" not in params]
+        missing += [f"ring_f_{b}_{k}" for b in range(16) for k in range(int(params["ring_points"]))
+                    if f"ring_f_{b}_{k}" not in params]
+        missing += [f"pump_{kind}_{k}" for kind in ("phase", "charge") for k in range(int(params["pump_points"]))
+                    if f"pump_{kind}_{k}" not in params]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}")
+    return params
+
+
+def characterise(work, header, netlist, vdd, corner):
+    """Run the block simulations at this corner through the given header and netlist,
+    and write the model's parameter file model_params.txt in work; returns its path.
+
+    work is a run folder, header and netlist are the corner's $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST, vdd the supply (V) and corner its name (for the file's first line).
+    Raises BenchError or MeasureError when a run fails or a result cannot be used.
+    """
+    work = Path(work).resolve()
+    header = Path(header).resolve()
+    netlist = Path(netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"missing file {path}")
+    work.mkdir(parents=True, exist_ok=True)
+    spiceinit(work)
+    vdd = float(vdd)
+
+    params = filter_values(work, header, netlist)
+    params.update(pump_dc(work, header, netlist, vdd, params["filter_r"]))
+    params.update(bias_start(work, header, netlist, vdd))
+    params.update(divider_delays(work, header, netlist, vdd))
+    params.update(pump_charge(work, header, netlist, vdd))
+    params.update(ring_table(work, header, netlist, vdd))
+    path = work / "model_params.txt"
+    write_params(path, params, corner)
+    read_params(path)
+    return path
+
+
+# MODEL RUNS
+
+def compile_model(work, top, with_logic):
+    sources = [MODEL / name for name in MODEL_SOURCES] + [MODEL / f"{top}.sv"]
+    if with_logic:
+        logic = sorted(LOGIC.glob("*.sv"))
+        if not (LOGIC / "pll_logic.sv").is_file():
+            raise BenchError(f"the control logic {LOGIC / 'pll_logic.sv'} is missing")
+        sources = sources[:-1] + logic + sources[-1:]
+    for source in sources:
+        if not source.is_file():
+            raise BenchError(f"missing model source {source}")
+    image = Path(work) / f"{top}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", top] + [str(s) for s in sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on {top}:\n{result.stdout}{result.stderr}")
+    return image
+
+
+def run_model(work, image, name, params, arguments):
+    logfile = Path(work) / f"{name}.events"
+    if logfile.exists():
+        logfile.unlink()
+    command = ["vvp", "-n", str(image), f"+params={Path(params).resolve()}", f"+log={logfile}"] + arguments
+    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (Path(work) / f"{name}.vvp.log").write_text(" ".join(command) + "\n" + output)
+    if result.returncode != 0 or "FATAL" in output or "ERROR" in output or "$finish called" not in output:
+        raise BenchError(f"model run {name} failed, see {name}.vvp.log:\n{output[-2000:]}")
+    return read_events(logfile)
+
+
+def read_events(path):
+    """Events written by the model testbenches: edge times (s) by kind, and level changes as (time, value)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    edges = {}
+    levels = {}
+    end = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        try:
+            if len(words) == 2:
+                moment = float(words[1]) * 1e-12
+                if words[0] == "end":
+                    end = moment
+                else:
+                    edges.setdefault(words[0], []).append(moment)
+            elif len(words) == 3:
+                levels.setdefault(words[0], []).append((float(words[1]) * 1e-12, int(words[2])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable event {line!r}") from None
+    if end is None:
+        raise MeasureError(f"{path} has no end marker, so the run did not finish")
+    return {"edges": {kind: np.array(times) for kind, times in edges.items()}, "levels": levels, "end": end}
+
+
+def edges_of(events, kind, minimum=2):
+    times = events["edges"].get(kind)
+    if times is None or times.size < minimum:
+        raise MeasureError(f"fewer than {minimum} '{kind}' edges in the model run")
+    return times
+
+
+def last_level(events, kind, before=None):
+    changes = [change for change in events["levels"].get(kind, []) if before is None or change[0] <= before]
+    if not changes:
+        raise MeasureError(f"no '{kind}' level in the model run")
+    return changes[-1]
+
+
+def paired_errors(reference, feedback):
+    """Phase error of every reference edge that has its feedback edge within half a period."""
+    reference = reference[(reference > feedback[0] - T_REF / 2) & (reference < feedback[-1] - T_REF / 2)]
+    return reference, measure.phase_errors(reference, feedback)
+
+
+def lock_time(events):
+    """Time from power-on to lock asserted for good with the phase error settled (s)."""
+    rises = [moment for moment, value in events["levels"].get("lock", []) if value == 1]
+    if not rises:
+        raise MeasureError("lock is never asserted")
+    final, value = last_level(events, "lock")
+    if value != 1:
+        raise MeasureError(f"lock falls at {final * 1e6:.3f} us and stays low")
+    asserted = final
+    reference = edges_of(events, "ref")
+    feedback = edges_of(events, "fb")
+    after = reference[reference >= asserted - 40 * T_REF]
+    times, errors = paired_errors(after, feedback)
+    settled = measure.settled_time(times, errors, SETTLE_TOLERANCE, SETTLE_CYCLES)
+    return max(asserted, settled)
+
+
+def lor_figures(events):
+    """Feedback cycles from the last reference edge to the flag, and the largest output drift (%)
+    over every output period from that edge to LOR_AFTER after the flag."""
+    stop = edges_of(events, "stop", 1)[0]
+    last = max(edges_of(events, "ref", 1)[-1], edges_of(events, "ref_fall", 1)[-1])
+    if abs(last - stop) > 1e-15:
+        raise MeasureError(f"reference stop marker at {stop:.6g} s is not its last edge at {last:.6g} s")
+    flags = [moment for moment, value in events["levels"].get("lor", []) if value == 1 and moment > last]
+    if not flags:
+        raise MeasureError("no loss-of-reference flag after the reference stops")
+    flag = flags[0]
+    locks = [moment for moment, value in events["levels"].get("lock", []) if moment <= last]
+    if not locks or last_level(events, "lock", last)[1] != 1:
+        raise MeasureError("the loop is not locked when the reference stops")
+
+    feedback = edges_of(events, "fb")
+    locked_fb = feedback[(feedback >= last - LOCKED_WINDOW) & (feedback <= last)]
+    clock = edges_of(events, "clk")
+    locked_clock = clock[(clock >= last - LOCKED_WINDOW) & (clock <= last)]
+    if locked_fb.size < 10 or locked_clock.size < 100:
+        raise MeasureError("too few locked edges before the reference stops")
+    fb_period = (locked_fb[-1] - locked_fb[0]) / (locked_fb.size - 1)
+    frequency = measure.mean_frequency(locked_clock)
+    if events["end"] < flag + LOR_AFTER:
+        raise MeasureError("the run ends before the hold window does")
+    drift = measure.output_drift(clock, frequency, last, flag + LOR_AFTER)
+    return (flag - last) / fb_period, drift, frequency
+
+
+def worst_loss_of_reference(cases):
+    """Slowest flag (cycles) and largest drift (signed %) over (name, cycles, drift) cases, keyed by name."""
+    if not cases:
+        raise MeasureError("no loss-of-reference case")
+    slowest = max(cases, key=lambda case: case[1])
+    farthest = measure.worst_of({name: drift.value for name, _, drift in cases})
+    return measure.Worst(slowest[0], float(slowest[1])), farthest
+
+
+# LINEAR LOOP
+
+def crossing(params, band, target):
+    """Control voltage at which band reaches target (Hz), and the ring gain there (Hz/V), or None
+    when the band cannot reach it inside the table's window."""
+    points = np.array([params[f"ring_vctrl_{k}"] for k in range(int(params["ring_points"]))])
+    frequencies = np.array([params[f"ring_f_{band}_{k}"] for k in range(points.size)])
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError(f"ring band {band} does not rise with vctrl")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        return None
+    voltage = float(np.interp(target, frequencies, points))
+    slope = np.gradient(frequencies, points)
+    return voltage, float(np.interp(voltage, points, slope))
+
+
+def loop_current(params):
+    return (params["pump_up_current"] + params["pump_down_current"]) / 2
+
+
+def margin_table(params):
+    """Crossover (Hz) and phase margin (degrees) for every band and N whose target lies in the band."""
+    rows = []
+    for divide in DIVIDES:
+        target = divide * F_REF
+        for band in range(16):
+            found = crossing(params, band, target)
+            if found is None:
+                continue
+            voltage, gain = found
+            crossover, margin = measure.crossover_margin(loop_current(params), gain, params["filter_r"],
+                                                         params["filter_c1"], params["filter_c2"], divide,
+                                                         SAMPLING_DELAY)
+            rows.append({"divide": divide, "band": band, "vctrl": voltage, "kvco": gain,
+                         "crossover": crossover, "margin": margin})
+    missing = [divide for divide in DIVIDES if not any(row["divide"] == divide for row in rows)]
+    if missing:
+        raise MeasureError(f"no band reaches N = {missing} times the reference inside the control window")
+    return rows
+
+
+def write_margin_table(path, rows, corner):
+    lines = [f"Linearised loop at corner {corner}: every band whose tuning curve reaches N x 250 MHz inside the "
+             f"control window, ring gain at that crossing, {SAMPLING_DELAY * 1e9:.1f} ns sampling delay",
+             "",
+             "   N  band  vctrl_V  kvco_GHz_per_V  crossover_MHz  margin_deg"]
+    for row in rows:
+        lines.append(f"{row['divide']:4d}  {row['band']:4d}  {row['vctrl']:7.4f}  {row['kvco'] / 1e9:14.3f}  "
+                     f"{row['crossover'] / 1e6:13.3f}  {row['margin']:10.2f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def step_band(params):
+    """Band and control voltage that hold 4.0 GHz nearest the middle of the window."""
+    target = LOCK_DIVIDE * F_REF
+    centre = params["bias_vmid"]
+    found = [(band, crossing(params, band, target)) for band in range(16)]
+    found = [(band, value) for band, value in found if value is not None]
+    if not found:
+        raise MeasureError("no band reaches 4.0 GHz inside the control window")
+    band, (voltage, _) = min(found, key=lambda item: abs(item[1][0] - centre))
+    return band, voltage
+
+
+def phase_step(params, work, step_ps, cycles, start="lock"):
+    """Run the model from lock with a reference phase step and return the phase error (ps) of
+    every reference cycle from the first stepped edge on, feedback minus reference (positive when
+    feedback lags, so a step of the reference ahead by step_ps starts near +step_ps).
+
+    params is a parameter file written by characterise, work a run folder. The loop runs at
+    N = 16 in the band whose crossing of 4.0 GHz lies nearest vmid, with vctrl and vc1 preset
+    there, the pump enabled, lock high and the reference aligned to the first feedback edges.
+    """
+    if start != "lock":
+        raise BenchError(f"phase_step starts only from lock, not {start!r}")
+    step_ps = measure._number("step_ps", step_ps)
+    cycles = measure._count("cycles", cycles, 1)
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    values = read_params(params)
+    band, voltage = step_band(values)
+    image = compile_model(work, "tb_step", with_logic=False)
+    common = [f"+band={band}", f"+divide={LOCK_DIVIDE}", f"+vctrl0={voltage:.9f}", f"+vc10={voltage:.9f}"]
+
+    # a short run without reference finds where the feedback edges fall
+    probe = run_model(work, image, "step_probe", params,
+                      common + ["+step=0", "+step_time=1e9", "+stop=60", "+first=1e9"])
+    feedback = edges_of(probe, "fb", 3)
+    # Just after a feedback edge, so that the first reference edge clears the detector of the
+    # earlier feedback edges with the pump still off.
+    first = feedback[2] + 0.5e-12
+    step_time = first + STEP_SETTLE_CYCLES * T_REF - T_REF / 2
+    stop = step_time + (cycles + 1) * T_REF
+    events = run_model(work, image, "step", params,
+                       common + [f"+step={step_ps}", f"+step_time={step_time * 1e9:.6f}",
+                                 f"+stop={stop * 1e9:.6f}", f"+first={first * 1e9:.6f}"])
+    reference = edges_of(events, "ref")
+    stepped = reference[reference > step_time][:cycles]
+    if stepped.size < cycles:
+        raise MeasureError(f"the step run holds {stepped.size} of {cycles} reference cycles after the step")
+    errors = measure.phase_errors(stepped, edges_of(events, "fb"))
+    return [float(error * 1e12) for error in errors]
+
+
+# BENCH
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"environment variable {name} is not set")
+    return value
+
+
+def cold_start(work, image, params):
+    events = run_model(work, image, "cold_start", params,
+                       [f"+divide={LOCK_DIVIDE}", "+stop=0", f"+end={COLD_START_END * 1e9:.3f}"])
+    band = last_level(events, "band")[1]
+    return lock_time(events), band
+
+
+def loss_of_reference(work, image, params, divide, stop_level):
+    name = f"lor_n{divide}_{'high' if stop_level else 'low'}"
+    end = LOR_STOP + LOR_AFTER + LOR_MARGIN
+    events = run_model(work, image, name, params,
+                       [f"+divide={divide}", f"+stop={LOR_STOP * 1e9:.3f}", f"+stop_level={stop_level}",
+                        f"+end={end * 1e9:.3f}", f"+clk_from={(LOR_STOP - LOCKED_WINDOW - T_REF) * 1e9:.3f}"])
+    cycles, drift, frequency = lor_figures(events)
+    log(f"{name}: flag after {cycles:.3f} feedback cycles, locked at {frequency / 1e9:.5f} GHz, "
+        f"drift {drift.value:+.3f}% at {drift.key * 1e9:.2f} ns")
+    return name, cycles, drift
+
+
+def jitter_figures(work, header, netlist, vdd, params, band):
+    """Random-jitter estimate at 4.0 GHz from the jitter budget, fed with the loop as measured."""
+    import jitter
+    found = crossing(params, band, LOCK_DIVIDE * F_REF)
+    if found is None:
+        raise MeasureError(f"band {band} does not reach 4.0 GHz inside the control window")
+    voltage, gain = found
+    phases = [params[f"pump_phase_{k}"] for k in range(int(params["pump_points"]))]
+    charges = [params[f"pump_charge_{k}"] for k in range(int(params["pump_points"]))]
+    loop = {"icp": loop_current(params), "kvco": gain, "r": params["filter_r"], "c1": params["filter_c1"],
+            "c2": params["filter_c2"], "n": LOCK_DIVIDE, "f_ref": F_REF, "delay": SAMPLING_DELAY,
+            "band": band, "vctrl": voltage,
+            "dead_zone": dead_zone(phases, charges, params["pump_up_current"], params["pump_down_current"])}
+    log("jitter loop: " + ", ".join(f"{key} {value:.4g}" for key, value in loop.items()))
+    result = jitter.estimate(Path(work) / "jitter", header, netlist, vdd, loop)
+    jitter.plot(result, Path(work) / "phase_noise.png")
+    return result
+
+
+def main():
+    header = Path(setting("SIGNOFF_HEADER")).resolve()
+    netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
+    work = Path(setting("SIGNOFF_DIR")).resolve()
+    vdd = float(setting("SIGNOFF_VDD"))
+    corner = setting("SIGNOFF_CORNER")
+    work.mkdir(parents=True, exist_ok=True)
+    failures = []
+
+    def figure(name, value):
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # characterisation and the linear loop
+    params_path = characterise(work, header, netlist, vdd, corner)
+    params = read_params(params_path)
+    rows = margin_table(params)
+    write_margin_table(work / "margins.txt", rows, corner)
+    worst = min(rows, key=lambda row: row["margin"])
+    log(f"smallest phase margin {worst['margin']:.2f} deg at N = {worst['divide']}, band {worst['band']}")
+
+    # cold start with the logic
+    image = compile_model(work, "tb_logic", with_logic=True)
+    lock_seconds, band = cold_start(work, image, params_path)
+    figure("lock_time_us", lock_seconds * 1e6)
+    locked = [row for row in rows if row["divide"] == LOCK_DIVIDE and row["band"] == band]
+    if not locked:
+        raise MeasureError(f"the cold start ends in band {band}, which does not reach 4.0 GHz in the window")
+    figure("crossover_mhz", locked[0]["crossover"] / 1e6)
+    figure("phase_margin_deg", worst["margin"])
+
+    # loss of reference, worst of N = 10 and 16 with the reference stopped low and high
+    cases = [loss_of_reference(work, image, params_path, divide, level) for divide in (10, 16) for level in (0, 1)]
+    slowest, farthest = worst_loss_of_reference(cases)
+    log(f"slowest flag {slowest.key}, largest drift {farthest.key}")
+    figure("lor_cycles", slowest.value)
+    figure("lor_drift_pct", farthest.magnitude)
+
+    # random jitter estimate
+    try:
+        result = jitter_figures(work, header, netlist, vdd, params, band)
+        figure("rj_ps", float(result["rj_ps"]))
+    except Exception as error:  # the other figures stand, but the bench fails
+        log(f"jitter estimate failed: {type(error).__name__}: {error}")
+        failures.append("jitter")
+
+    if failures:
+        raise BenchError("failed: " + ", ".join(failures))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, OSError) as error:
+        log(f"model bench failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,342 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+SMALL = ROOT / "tests/cases/model_params_small.txt"
+NEEDS_ICARUS = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+
+
+# LINEAR LOOP
+
+def type_two(divide=1, delay=0.0):
+    # Without C2 the loop gain is K (1 + s R C1) / (s^2 C1) with K = icp kvco / N, so with
+    # K = wc^2 C1 / sqrt(2) and wc R C1 = 1 it crosses at wc with 45 degrees.
+    r, c1 = 5e3, 20e-12
+    wc = 1 / (r * c1)
+    icp = wc ** 2 * c1 / math.sqrt(2) * divide
+    return measure.crossover_margin(icp, 1.0, r, c1, 1e-21, divide, delay), wc / (2 * math.pi)
+
+
+def test_crossover_and_margin_of_a_known_loop():
+    (crossover, margin), expected = type_two()
+    assert crossover == pytest.approx(expected, rel=1e-6)
+    assert margin == pytest.approx(45.0, abs=1e-4)
+
+
+def test_sampling_delay_costs_its_phase_at_crossover():
+    (crossover, margin), expected = type_two(divide=16, delay=2e-9)
+    assert crossover == pytest.approx(expected, rel=1e-6)
+    assert margin == pytest.approx(45.0 - math.degrees(2 * math.pi * expected * 2e-9), abs=1e-4)
+
+
+def test_doubled_current_moves_crossover():
+    r, c1, c2 = 5.2e3, 19.4e-12, 0.78e-12
+    low = measure.crossover_margin(40e-6, 4e9, r, c1, c2, 16, 2e-9)
+    high = measure.crossover_margin(80e-6, 4e9, r, c1, c2, 16, 2e-9)
+    # above the zero the gain falls as 1/f, so twice the current nearly doubles the crossover
+    assert 1.8 < high[0] / low[0] < 2.05
+    assert 7e6 < low[0] < 9e6
+
+
+def test_loop_figures_reject_bad_input():
+    with pytest.raises(MeasureError):
+        measure.crossover_margin(-40e-6, 4e9, 5.2e3, 19.4e-12, 0.78e-12, 16, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.crossover_margin(40e-6, 4e9, 5.2e3, 19.4e-12, 0.78e-12, 16, -1e-9)
+    with pytest.raises(MeasureError):
+        measure.crossover_margin(40e-6, float("nan"), 5.2e3, 19.4e-12, 0.78e-12, 16, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.crossover_margin(40e-6, 4e9, 5.2e3, 19.4e-12, 0.78e-12, 16, 2e-9, low=1e9, high=1e10)
+
+
+def test_margin_table_covers_every_divide():
+    params = model.read_params(SMALL)
+    rows = model.margin_table(params)
+    assert {row["divide"] for row in rows} == set(model.DIVIDES)
+    for row in rows:
+        assert row["kvco"] > 0
+        # the table's bands are linear, so the gain is half the band's middle frequency per 0.125 V
+        middle = params[f"ring_f_{row['band']}_1"]
+        assert row["kvco"] == pytest.approx(middle * 0.25 / 0.125, rel=1e-5)
+
+
+def test_crossing_inside_and_outside_a_band():
+    params = model.read_params(SMALL)
+    middle = params["ring_f_3_1"]
+    voltage, gain = model.crossing(params, 3, middle * 1.125)
+    assert voltage == pytest.approx(0.3875)
+    assert gain == pytest.approx(middle * 0.25 / 0.125)
+    assert model.crossing(params, 3, middle * 1.3) is None
+    assert model.crossing(params, 3, middle * 0.7) is None
+
+
+# DRIFT FROM EVERY OUTPUT PERIOD
+
+def clock(frequency, count, start=0.0):
+    return start + np.arange(count) / frequency
+
+
+def test_drift_takes_every_period():
+    edges = clock(4e9, 200)
+    # one period 5% long, which an average over a 16-period feedback cycle would show as 0.3%
+    edges[101:] += 0.05 / 4e9
+    worst = measure.output_drift(edges, 4e9, edges[0], edges[-1])
+    assert worst.value == pytest.approx(100 * (1 / 1.05 - 1), rel=1e-6)
+    assert worst.key == pytest.approx(edges[100])
+
+
+def test_drift_picks_the_larger_of_unequal_deviations_in_both_orders():
+    for first, second, expected in ((0.97, 1.04, 100 * (1 / 1.04 - 1)), (1.04, 0.97, 100 * (1 / 1.04 - 1)),
+                                    (0.96, 1.03, 100 * (1 / 0.96 - 1)), (1.03, 0.96, 100 * (1 / 0.96 - 1))):
+        periods = np.full(100, 0.25e-9)
+        periods[20] *= first
+        periods[70] *= second
+        edges = np.concatenate(([0.0], np.cumsum(periods)))
+        assert measure.output_drift(edges, 4e9, 0, edges[-1]).value == pytest.approx(expected, rel=1e-6)
+
+
+def test_drift_window_leaves_out_periods_outside_it():
+    edges = clock(4e9, 100)
+    edges[11:] += 0.1 / 4e9
+    assert abs(measure.output_drift(edges, 4e9, edges[20], edges[-1]).value) < 1e-6
+
+
+def test_drift_rejects_bad_input():
+    edges = clock(4e9, 10)
+    with pytest.raises(MeasureError):
+        measure.output_drift(edges, 0, edges[0], edges[-1])
+    with pytest.raises(MeasureError):
+        measure.output_drift(edges[::-1], 4e9, edges[0], edges[-1])
+    with pytest.raises(MeasureError):
+        measure.output_drift(edges, 4e9, edges[3], edges[3] + 1e-12)
+
+
+# SETTLING AND LOCK TIME
+
+def test_settled_time_finds_the_first_lasting_run():
+    times = np.arange(60) * 4e-9
+    errors = np.full(60, 50e-12)
+    errors[10:15] = 1e-12  # too short a run
+    errors[25:] = 5e-12
+    assert measure.settled_time(times, errors, 10e-12, 20) == pytest.approx(times[25])
+
+
+def test_settled_time_counts_both_signs():
+    times = np.arange(40) * 4e-9
+    errors = np.where(np.arange(40) % 2, 9e-12, -9e-12)
+    errors[:5] = -11e-12
+    assert measure.settled_time(times, errors, 10e-12, 20) == pytest.approx(times[5])
+
+
+def test_settled_time_raises_when_never_settled():
+    times = np.arange(30) * 4e-9
+    with pytest.raises(MeasureError):
+        measure.settled_time(times, np.full(30, 11e-12), 10e-12, 20)
+    with pytest.raises(MeasureError):
+        measure.settled_time(times, np.full(29, 1e-12), 10e-12, 20)
+
+
+def write_events(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return model.read_events(path)
+
+
+def locked_events(tmp_path, lock_at, settle_at, cycles=400):
+    lines = ["band 2000.0 8", "lock 2000.0 0", f"lock {lock_at * 1e12:.3f} 1"]
+    for k in range(cycles):
+        reference = (2 + 4 * k) * 1e3
+        error = 80.0 if reference < settle_at * 1e12 else 3.0
+        lines += [f"ref {reference:.3f}", f"fb {reference + error:.3f}"]
+    lines.append(f"end {(2 + 4 * cycles) * 1e3:.3f}")
+    return write_events(tmp_path / "events.txt", lines)
+
+
+def test_lock_time_is_the_later_of_lock_and_settling(tmp_path):
+    assert model.lock_time(locked_events(tmp_path, 1.0e-6, 1.2e-6)) == pytest.approx(1.202e-6)
+    assert model.lock_time(locked_events(tmp_path, 1.3e-6, 1.2e-6)) == pytest.approx(1.3e-6)
+
+
+def test_lock_time_fails_without_lock(tmp_path):
+    events = write_events(tmp_path / "events.txt", ["lock 2000.0 0", "ref 2000.0", "fb 2000.0", "end 9000.0"])
+    with pytest.raises(MeasureError):
+        model.lock_time(events)
+
+
+def test_events_reader_rejects_garbled_and_unfinished_files(tmp_path):
+    with pytest.raises(MeasureError):
+        write_events(tmp_path / "a.txt", ["ref 1.0", "fb x"])
+    with pytest.raises(MeasureError):
+        write_events(tmp_path / "b.txt", ["ref 1.0", "fb 2.0"])
+    with pytest.raises(MeasureError):
+        model.read_events(tmp_path / "missing.txt")
+
+
+# LOSS OF REFERENCE
+
+def lor_events(tmp_path, dip):
+    # locked at 4 GHz and N = 16, the reference stops low near 3 us, flag 10 ns later
+    lines = ["lock 100.0 1"]
+    moment = 2e3
+    while moment <= 3000e3:
+        lines += [f"ref {moment:.3f}", f"ref_fall {moment + 2e3:.3f}", f"fb {moment + 1.0:.3f}"]
+        moment += 4e3
+    stop = moment - 4e3 + 2e3
+    lines.append(f"stop {stop:.3f}")
+    flag = stop + 10e3
+    lines.append(f"lor {flag:.3f} 1")
+    edge, period = 2800e3, 250.0
+    while edge < flag + 2.2e6:
+        lines.append(f"clk {edge:.3f}")
+        stretch = 1 + dip if stop + 2e3 < edge < stop + 2.4e3 else 1.0
+        edge += period * stretch
+    lines.append(f"end {edge:.3f}")
+    return write_events(tmp_path / "lor.txt", lines)
+
+
+def test_lor_figures_count_cycles_and_take_every_period(tmp_path):
+    cycles, drift, frequency = model.lor_figures(lor_events(tmp_path, 0.06))
+    assert cycles == pytest.approx(2.5, rel=1e-6)
+    assert frequency == pytest.approx(4e9, rel=1e-6)
+    assert drift.value == pytest.approx(100 * (1 / 1.06 - 1), rel=1e-4)
+
+
+def test_lor_figures_fail_without_flag(tmp_path):
+    events = lor_events(tmp_path, 0.0)
+    events["levels"]["lor"] = []
+    with pytest.raises(MeasureError):
+        model.lor_figures(events)
+
+
+def test_worst_loss_of_reference_in_both_orders():
+    a = ("lor_n10_low", 2.6, measure.Worst(1e-6, -3.0))
+    b = ("lor_n16_high", 3.1, measure.Worst(2e-6, 4.5))
+    for cases in ([a, b], [b, a]):
+        slowest, farthest = model.worst_loss_of_reference(cases)
+        assert slowest == ("lor_n16_high", 3.1)
+        assert farthest.key == "lor_n16_high" and farthest.value == 4.5
+    c = ("lor_n16_low", 2.9, measure.Worst(3e-6, -4.9))
+    for cases in ([b, c], [c, b]):
+        slowest, farthest = model.worst_loss_of_reference(cases)
+        assert slowest.key == "lor_n16_high"
+        assert farthest.key == "lor_n16_low" and farthest.value == -4.9
+    with pytest.raises(MeasureError):
+        model.worst_loss_of_reference([])
+
+
+# PARAMETER FILE
+
+def test_parameter_file_reads_back(tmp_path):
+    params = model.read_params(SMALL)
+    assert params["filter_r"] == 5000
+    assert params["ring_f_15_2"] == pytest.approx(6.0e9 * 0.93 ** 15 * 1.25, rel=1e-6)
+    path = tmp_path / "copy.txt"
+    model.write_params(path, {key: value for key, value in params.items()}, "tt")
+    assert path.read_text().startswith("# generated by benches/model.py")
+    assert model.read_params(path) == pytest.approx(params)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("filter_r 5000", "filter_r 5k"),
+    lambda text: text.replace("filter_r 5000", "filter_r"),
+    lambda text: text.replace("filter_r 5000", "filter_r nan"),
+    lambda text: text + "filter_r 5000\n",
+    lambda text: text.replace("ring_f_7_1", "ring_g_7_1"),
+    lambda text: text.replace("pump_charge_4", "pump_charges_4"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("guard_delay")),
+])
+def test_parameter_file_rejects_garbled_or_missing_entries(tmp_path, change):
+    path = tmp_path / "params.txt"
+    path.write_text(change(SMALL.read_text()))
+    with pytest.raises(MeasureError):
+        model.read_params(path)
+
+
+def test_parameter_file_missing():
+    with pytest.raises(MeasureError):
+        model.read_params(ROOT / "tests/cases/no_such_params.txt")
+
+
+# CHARACTERISATION ARITHMETIC
+
+def test_branch_fit_separates_current_and_fixed_charge():
+    phase = np.array([-300, -200, -100, -50, -20, 20, 50, 100, 200, 300]) * 1e-12
+    charge = np.where(phase > 0, 38e-6 * phase + 2e-15, 42e-6 * phase - 0.5e-15)
+    assert model.branch_fit(phase, charge, 1) == pytest.approx((38e-6, 2e-15), rel=1e-6)
+    assert model.branch_fit(phase, charge, -1) == pytest.approx((42e-6, -0.5e-15), rel=1e-6)
+    with pytest.raises(MeasureError):
+        model.branch_fit(phase, -charge, 1)
+
+
+def test_dead_zone_of_a_known_curve():
+    phase = np.array([-30, -20, -10, -3, -2, -1, 0, 1, 2, 3, 10, 20, 30]) * 1e-12
+    # nothing delivered within 2 ps, linear beyond
+    charge = np.where(np.abs(phase) <= 2e-12, 0.0, 40e-6 * phase)
+    width = model.dead_zone(phase, charge, 40e-6, 40e-6)
+    # between 2 and 3 ps the interpolated charge reaches half the line at 2.4 ps
+    assert width == pytest.approx(4.8e-12, abs=0.02e-12)
+    with pytest.raises(MeasureError):
+        model.dead_zone(phase[3:-3], charge[3:-3], 40e-6, 40e-6)
+
+
+def test_hold_network_turns_a_star_into_a_delta():
+    # switches of 600 and 900 Ohm meeting at vmid, which the buffer holds through 300 Ohm
+    switch, switch1, buffer, r = 600.0, 900.0, 300.0, 5200.0
+
+    def point(vctrl):
+        # solve the star with R from vctrl to vc1 and vmid ideal at 0.325 V
+        g = np.array([[1 / r + 1 / switch1, -1 / switch1], [-1 / switch1, 1 / switch + 1 / switch1 + 1 / buffer]])
+        rhs = np.array([vctrl / r, vctrl / switch + 0.325 / buffer])
+        vc1, vmid = np.linalg.solve(g, rhs)
+        source = -((vctrl - vmid) / switch + (vctrl - vc1) / r)
+        return vctrl, vc1, source, vmid
+
+    delta = model.hold_network(point(0.315), point(0.335), r)
+    total = switch * switch1 + switch1 * buffer + buffer * switch
+    assert delta["hold_r_vctrl"] == pytest.approx(total / switch1)
+    assert delta["hold_r_vc1"] == pytest.approx(total / switch)
+    assert delta["hold_r_across"] == pytest.approx(total / buffer)
+    with pytest.raises(MeasureError):
+        model.hold_network(point(0.315), point(0.315), r)
+
+
+# MODEL RUNS
+
+@NEEDS_ICARUS
+def test_phase_step_starts_at_the_step_and_settles(tmp_path):
+    errors = model.phase_step(SMALL, tmp_path, 100.0, 60)
+    assert len(errors) == 60
+    assert errors[0] == pytest.approx(100.0, abs=2.0)
+    assert max(abs(error) for error in errors[-10:]) < 10.0
+    # a lagging feedback is pulled in, so the error falls first
+    assert errors[3] < errors[0]
+
+
+@NEEDS_ICARUS
+def test_phase_step_of_the_other_sign(tmp_path):
+    errors = model.phase_step(SMALL, tmp_path, -60.0, 20)
+    assert errors[0] == pytest.approx(-60.0, abs=2.0)
+    assert errors[3] > errors[0]
+
+
+@NEEDS_ICARUS
+def test_model_stops_on_a_missing_parameter(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("\n".join(line for line in SMALL.read_text().splitlines() if not line.startswith("filter_c1")))
+    image = model.compile_model(tmp_path, "tb_step", with_logic=False)
+    arguments = ["+band=3", "+divide=16", "+step=0", "+step_time=100", "+stop=50", "+first=10"]
+    with pytest.raises(model.BenchError, match="filter_c1"):
+        model.run_model(tmp_path, image, "missing", params, arguments)
+    with pytest.raises(model.BenchError):
+        model.run_model(tmp_path, image, "no_file", tmp_path / "none.txt", arguments)
+    assert model.run_model(tmp_path, image, "complete", SMALL, arguments)["end"] == pytest.approx(50e-9)
