@@ -1,0 +1,508 @@
+// Self-checking testbench of the PLL logic with the loop closed around the model.
+`timescale 1ns / 1ps
+
+module pll_logic_tb;
+
+  // LIMITS
+  localparam real REF_PERIOD     = 4.0;      // ns
+  localparam real LOCK_LIMIT     = 3000.0;   // ns from reset release, a write or the reference's return
+  localparam real STAY_TIME      = 2000.0;   // ns that lock must hold once reached
+  localparam real COUNT_TIME     = 1000.0;   // ns of clkout edges counted in lock
+  localparam int  COUNT_SLACK    = 2;        // clkout edges
+  localparam real LOR_CYCLES     = 4.0;      // feedback cycles from the last reference edge to the flag
+  localparam real STOP_TIME      = 3000.0;   // ns that the reference stays stopped
+  localparam real GATE_CYCLES    = 3.0;      // reference cycles from a write to a closed gate
+  localparam real SLIP           = 0.025;    // lasting frequency error
+  localparam real SLIP_TOLERANCE = 0.002;
+  localparam real SLIP_DROP      = 1500.0;   // ns from the error to the loss of lock
+  localparam real SEARCH_LIMIT   = 3000.0;   // ns from a write to the end of a search
+  localparam real STEP_CYCLES    = 40.0;     // reference cycles of one search step
+  localparam real MAX_TIME       = 60000.0;  // ns, simulated time-out of a case
+
+  // CLOCKS, DUT AND MODEL
+  logic       ref_clk = 1'b0;
+  real        ref_period = REF_PERIOD;
+  logic       ref_stop = 1'b0;
+  logic       ref_stop_level = 1'b0;
+  logic       rst_n;
+  logic       reg_wr = 1'b0;
+  logic [1:0] reg_addr = 2'd0;
+  logic [7:0] reg_wdata = 8'd0;
+
+  wire [7:0] reg_rdata;
+  wire [3:0] band, p;
+  wire       hold, pump_en, lock, out_en, s, lor, cal_fail;
+  wire       fb_model, clkout;
+
+  // FEEDBACK INTO THE LOGIC
+  logic slip_on = 1'b0;
+  logic slip_clk = 1'b0;
+  real  slip_period = REF_PERIOD;
+  wire  fb_clk = slip_on ? slip_clk : fb_model;
+
+  always @(posedge slip_on)
+    while (slip_on) #(slip_period / 2.0) slip_clk = ~slip_clk;
+
+  pll_logic dut (
+    .ref_clk(ref_clk), .fb_clk(fb_clk), .rst_n(rst_n),
+    .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .band(band), .hold(hold), .pump_en(pump_en), .lock(lock), .out_en(out_en),
+    .p(p), .s(s), .lor(lor), .cal_fail(cal_fail)
+  );
+
+  pll_model model (
+    .ref_clk(ref_clk), .band(band), .hold(hold), .pump_en(pump_en), .lock(lock), .out_en(out_en),
+    .p(p), .s(s), .fb_clk(fb_model), .clkout(clkout)
+  );
+
+  // A stop waits for the reference to reach the stop level, so a stop low follows a falling edge.
+  always begin
+    if (ref_stop && ref_clk == ref_stop_level) @(negedge ref_stop);
+    #(ref_period / 2.0) ref_clk = ~ref_clk;
+  end
+
+  // RESULTS
+  string test_case = "";
+  int    failures = 0;
+  int    checks = 0;
+
+  task automatic check(input bit ok, input string name);
+    checks++;
+    if (ok) $display("check %s: ok", name);
+    else begin
+      failures++;
+      $display("check %s: FAIL", name);
+    end
+  endtask
+
+  // EDGE RECORD
+  realtime ref_edge_time = 0, fb_rise_time = 0, fb_period = 0;
+  realtime lor_rise_time = 0, lor_fall_time = 0, hold_rise_time = 0, out_en_fall_time = 0;
+  realtime cal_fail_rise_time = 0, band_change_time = 0;
+  int      fb_rises = 0, clkout_rises = 0, lock_falls = 0, band_changes = 0;
+  int      lor_rises = 0, lor_falls = 0, lor_rise_fb_count = 0, pump_rises_in_lor = 0;
+  logic [3:0] band_previous = 4'd8;
+
+  always @(ref_clk) ref_edge_time = $realtime;
+
+  always @(posedge fb_clk) begin
+    fb_period    = $realtime - fb_rise_time;
+    fb_rise_time = $realtime;
+    fb_rises++;
+  end
+
+  always @(posedge clkout) clkout_rises++;
+  always @(negedge lock) lock_falls++;
+  always @(posedge hold) hold_rise_time = $realtime;
+  always @(negedge out_en) out_en_fall_time = $realtime;
+  always @(posedge cal_fail) cal_fail_rise_time = $realtime;
+
+  // Longest unbroken time of each code on the band output.
+  realtime band_stint [16];
+
+  always @(band) begin
+    if ($realtime - band_change_time > band_stint[band_previous])
+      band_stint[band_previous] = $realtime - band_change_time;
+    band_previous    = band;
+    band_change_time = $realtime;
+    band_changes++;
+  end
+
+  always @(posedge lor) begin
+    lor_rise_time     = $realtime;
+    lor_rise_fb_count = fb_rises;
+    lor_rises++;
+  end
+
+  always @(negedge lor) begin
+    lor_fall_time = $realtime;
+    lor_falls++;
+  end
+
+  always @(posedge pump_en) if (lor) pump_rises_in_lor++;
+
+  // DIVIDER MONITOR
+  // The counters may only take a value that the divider register has held, and only right after an
+  // fb rising edge.
+  bit allowed [32];
+  int divider_off_edge = 0, divider_unwritten = 0;
+  bit monitor_on = 1'b0;
+
+  initial allowed[{1'b0, 4'd8}] = 1'b1;
+
+  always @(p or s) if (monitor_on) begin
+    if ($realtime != fb_rise_time) divider_off_edge++;
+    if (!allowed[{s, p}]) divider_unwritten++;
+  end
+
+  // UNKNOWN OUTPUTS
+  // A reduction stands in for $isunknown, which Icarus gets wrong on a concatenation.
+  wire [22:0] outputs = {reg_rdata, band, hold, pump_en, lock, out_en, p, s, lor, cal_fail};
+  int unknown_samples = 0;
+
+  always @(posedge ref_clk or posedge fb_clk) if (monitor_on)
+    if (^outputs === 1'bx) begin
+      if (unknown_samples == 0) $display("unknown output at %.3f ns: %b", $realtime, outputs);
+      unknown_samples++;
+    end
+
+  // HELPERS
+  function automatic real stint_before(input logic [3:0] code, input realtime moment);
+    real current;
+    current = band == code && moment > band_change_time ? moment - band_change_time : 0;
+    return current > band_stint[code] ? current : band_stint[code];
+  endfunction
+
+  // The reset falls after time 0, so that every flop sees its edge.
+  task automatic reset_release(input real at_ns);
+    #(1);
+    rst_n = 1'b0;
+    #(at_ns);
+    rst_n = 1'b1;
+    monitor_on = 1'b1;
+  endtask
+
+  task automatic write_reg(input logic [1:0] addr, input logic [7:0] data);
+    @(negedge ref_clk);
+    reg_wr    = 1'b1;
+    reg_addr  = addr;
+    reg_wdata = data;
+    if (addr == 2'd1) allowed[{data[4], data[3:0] < 4'd5 ? 4'd5 : data[3:0] > 4'd9 ? 4'd9 : data[3:0]}] = 1'b1;
+    @(negedge ref_clk);
+    reg_wr = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [1:0] addr, output logic [7:0] data);
+    @(negedge ref_clk);
+    reg_addr = addr;
+    @(negedge ref_clk);
+    data = reg_rdata;
+  endtask
+
+  task automatic set_divider(input int n);
+    write_reg(2'd1, {3'b0, 1'(n % 2), 4'(n / 2)});
+  endtask
+
+  typedef enum int {LOCK, LOR, CAL_FAIL, OUT_EN} watched_t;
+
+  function automatic logic watched(input watched_t which);
+    case (which)
+      LOCK:     return lock;
+      LOR:      return lor;
+      CAL_FAIL: return cal_fail;
+      default:  return out_en;
+    endcase
+  endfunction
+
+  task automatic wait_level(input watched_t which, input logic level, input real limit_ns, output bit reached);
+    realtime start = $realtime;
+    while (watched(which) !== level && $realtime - start < limit_ns) #1;
+    reached = watched(which) === level;
+  endtask
+
+  // LOCK AND OUTPUT FREQUENCY
+  task automatic expect_lock(input int n, input string label, input realtime since, output bit ok);
+    bit      reached;
+    int      falls, edges;
+    logic [7:0] status;
+    realtime waited;
+
+    waited = $realtime - since;
+    wait_level(LOCK, 1'b1, LOCK_LIMIT - waited, reached);
+    check(reached, $sformatf("%s: lock within %.0f ns", label, LOCK_LIMIT));
+    $display("lock_ns %s = %.1f", label, $realtime - since);
+    ok = reached;
+    if (!reached) return;
+
+    falls = lock_falls;
+    #(STAY_TIME - COUNT_TIME);
+    edges = clkout_rises;
+    #(COUNT_TIME);
+    edges = clkout_rises - edges;
+    check(lock_falls == falls && lock === 1'b1, $sformatf("%s: lock holds for %.0f ns", label, STAY_TIME));
+    check(edges >= n * 250 - COUNT_SLACK && edges <= n * 250 + COUNT_SLACK,
+          $sformatf("%s: %0d clkout edges in %.0f ns, expected %0d", label, edges, COUNT_TIME, n * 250));
+    $display("f_out_ghz %s = %.4f", label, model.f_out / 1e9);
+    check(p == 4'(n / 2) && s == 1'(n % 2), $sformatf("%s: counters hold P = %0d, S = %0d", label, n / 2, n % 2));
+    check(out_en && !hold && pump_en && !cal_fail && !lor, $sformatf("%s: gate open, pump on, no flags", label));
+    read_reg(2'd2, status);
+    check(status == {band, 4'b0001}, $sformatf("%s: status reads lock and band %0d", label, band));
+    ok = lock_falls == falls;
+  endtask
+
+  task automatic expect_gate_closed(input string label, input realtime since);
+    bit reached;
+    wait_level(OUT_EN, 1'b0, GATE_CYCLES * ref_period, reached);
+    check(reached && hold && !pump_en, $sformatf("%s: gate closed, hold on and pump off within %.0f cycles", label, GATE_CYCLES));
+  endtask
+
+  task automatic common_checks(input bit reference_runs);
+    check(divider_off_edge == 0, "counters change only right after an fb rising edge");
+    check(divider_unwritten == 0, "counters take only values the divider register held");
+    check(unknown_samples == 0, "no unknown output after reset");
+    check(pump_rises_in_lor == 0, "pump never enabled while the loss-of-reference flag is set");
+    if (reference_runs)
+      check(lor_rises == 0, "no loss-of-reference flag while the reference runs");
+  endtask
+
+  // CASES
+  realtime release_time;
+
+  task automatic case_lock();
+    bit      ok;
+    int      sizes [2] = '{10, 19};
+    realtime written;
+
+    reset_release(20);
+    release_time = $realtime;
+    expect_lock(16, "N = 16 from power-up", release_time, ok);
+    foreach (sizes[i]) begin
+      set_divider(sizes[i]);
+      written = $realtime;
+      expect_gate_closed($sformatf("N = %0d written", sizes[i]), written);
+      expect_lock(sizes[i], $sformatf("N = %0d after a write", sizes[i]), written, ok);
+    end
+    common_checks(1'b1);
+  endtask
+
+  task automatic case_dead_reference();
+    bit      ok, reached;
+    int      first_rises;
+    realtime returned;
+
+    ref_stop_level = 1'b0;
+    ref_stop       = 1'b1;
+    reset_release(20);
+    release_time = $realtime;
+    first_rises  = fb_rises;
+    #(400);
+    check(lor === 1'b1 && lor_rises == 1, "dead reference: flag set and held");
+    check(lor_rise_fb_count - first_rises <= 8,
+          $sformatf("dead reference: flag %0d fb edges after reset release, at most 8", lor_rise_fb_count - first_rises));
+    check(!pump_en && !lock && hold && !out_en && !cal_fail && band == 4'd8,
+          "dead reference: pump off, no lock, hold on, gate closed, band at its reset code");
+
+    ref_stop = 1'b0;
+    returned = $realtime;
+    wait_level(LOR, 1'b0, LOCK_LIMIT, reached);
+    check(reached && lor_fall_time - returned >= 2.0 * ref_period,
+          "reference starts: flag held until acknowledged, then cleared");
+    expect_lock(16, "N = 16 after the reference starts", returned, ok);
+    common_checks(1'b0);
+  endtask
+
+  task automatic case_stop(input logic level);
+    bit      ok, reached;
+    string   label;
+    int      changes, rises, falls;
+    realtime locked_period, last_edge, returned;
+    logic [3:0] band_before;
+
+    label = level ? "reference stopped high" : "reference stopped low";
+    reset_release(20);
+    release_time = $realtime;
+    expect_lock(16, "N = 16 before the stop", release_time, ok);
+
+    locked_period = fb_period;
+    band_before   = band;
+    changes       = band_changes;
+    rises         = lor_rises;
+    falls         = lor_falls;
+    ref_stop_level = level;
+    ref_stop       = 1'b1;
+    #(STOP_TIME);
+    last_edge = ref_edge_time;
+    check(lor === 1'b1 && lor_rises == rises + 1 && lor_falls == falls, $sformatf("%s: flag set and held", label));
+    $display("lor_cycles %s = %.2f", label, (lor_rise_time - last_edge) / locked_period);
+    check(lor_rise_time > last_edge && (lor_rise_time - last_edge) / locked_period <= LOR_CYCLES,
+          $sformatf("%s: flag within %.0f fb cycles of the last reference edge", label, LOR_CYCLES));
+    check(!pump_en && !lock, $sformatf("%s: pump off and lock low", label));
+    check(band_changes == changes && band == band_before, $sformatf("%s: band frozen", label));
+    check(out_en && !hold, $sformatf("%s: gate open and hold off through the stop", label));
+
+    ref_stop = 1'b0;
+    returned = $realtime;
+    wait_level(LOR, 1'b0, LOCK_LIMIT, reached);
+    check(reached, $sformatf("%s: flag cleared after the reference returns", label));
+    check(hold_rise_time > returned && hold_rise_time <= lor_fall_time && out_en_fall_time > returned,
+          $sformatf("%s: flag latched until the sequencer restarts from hold with the gate closed", label));
+    expect_lock(16, $sformatf("N = 16 after the %s returns", label), returned, ok);
+    common_checks(1'b0);
+  endtask
+
+  task automatic case_cal_fail(input bit too_slow);
+    bit      reached;
+    string   label;
+    int      changes;
+    logic [3:0] code;
+    logic [7:0] status;
+    realtime written;
+
+    label     = too_slow ? "target above band 0" : "target below band 15";
+    code      = too_slow ? 4'd0 : 4'd15;
+    ref_period = too_slow ? 2.0 : 8.0;
+    reset_release(20);
+    release_time = $realtime;
+    repeat (4) @(posedge ref_clk);
+    for (int i = 0; i < 16; i++) band_stint[i] = 0;
+    set_divider(too_slow ? 19 : 10);
+    written = $realtime;
+
+    wait_level(CAL_FAIL, 1'b1, SEARCH_LIMIT, reached);
+    check(reached, $sformatf("%s: cal_fail set", label));
+    check(band == code, $sformatf("%s: search ends on code %0d (got %0d)", label, code, band));
+    check(stint_before(code, cal_fail_rise_time) >= STEP_CYCLES * ref_period,
+          $sformatf("%s: code %0d measured for a whole step before cal_fail", label, code));
+    check(cal_fail_rise_time - written >= 5.0 * STEP_CYCLES * ref_period,
+          $sformatf("%s: cal_fail only after five search steps", label));
+    changes = band_changes;
+    #(2000);
+    read_reg(2'd2, status);
+    check(cal_fail && status[2] && band_changes == changes && hold && !pump_en && !lock && !out_en,
+          $sformatf("%s: stays failed in hold with the pump off and the gate closed", label));
+    common_checks(1'b1);
+  endtask
+
+  task automatic case_write_locked();
+    bit      ok;
+    int      changes;
+    realtime written;
+    logic [7:0] status;
+
+    reset_release(20);
+    release_time = $realtime;
+    expect_lock(16, "N = 16 before the writes", release_time, ok);
+
+    // Two writes a cycle apart, so that the first may be in flight to the counters.
+    written = $realtime;
+    write_reg(2'd1, 8'h09);
+    write_reg(2'd1, 8'h15);
+    check(out_en_fall_time > written && out_en_fall_time - written <= GATE_CYCLES * ref_period + ref_period,
+          "divider written while locked: gate closed within 3 cycles of the write");
+    check(hold_rise_time > written && hold && !pump_en, "divider written while locked: restart from hold");
+    expect_lock(11, "N = 11 after two writes while locked", written, ok);
+
+    read_reg(2'd2, status);
+    changes = band_changes;
+    written = $realtime;
+    write_reg(2'd3, {3'b0, 1'b1, status[7:4]});
+    expect_gate_closed("band override written while locked", written);
+    expect_lock(11, "N = 11 with the band override", written, ok);
+    check(band_changes == changes && band == status[7:4], "band override: band held at the override code, no search");
+    written = $realtime;
+    write_reg(2'd3, 8'h00);
+    expect_gate_closed("band override cleared", written);
+    expect_lock(11, "N = 11 with the override cleared", written, ok);
+
+    // Control register: the gate request alone, then start low and high again.
+    write_reg(2'd0, 8'h01);
+    #(GATE_CYCLES * ref_period);
+    check(!out_en && lock && pump_en && !hold, "gate request cleared while locked: gate closed, loop still locked");
+    write_reg(2'd0, 8'h03);
+    #(GATE_CYCLES * ref_period);
+    check(out_en && lock, "gate request set again: gate open");
+    write_reg(2'd0, 8'h02);
+    #(GATE_CYCLES * ref_period);
+    check(hold && !pump_en && !lock && !out_en, "start cleared: hold on, pump off, gate closed");
+    #(LOCK_LIMIT);
+    check(hold && !pump_en && !lock && !out_en, "start cleared: sequencer stays in hold");
+    written = $realtime;
+    write_reg(2'd0, 8'h03);
+    expect_lock(11, "N = 11 after start is set again", written, ok);
+
+    // P below its range is clamped to 5.
+    written = $realtime;
+    write_reg(2'd1, 8'h03);
+    expect_gate_closed("P written below its range", written);
+    read_reg(2'd1, status);
+    check(status == 8'h05, $sformatf("P written as 3 reads back as 5 (got %0d)", status));
+    expect_lock(10, "N = 10 after P was clamped", written, ok);
+    common_checks(1'b1);
+  endtask
+
+  // A band that cannot reach leaves the divider output off target for good. The logic's feedback
+  // input is switched to such a clock at an fb rising edge, while the model stays locked.
+  task automatic start_slip(input real error, input string label, output bit ok);
+    int      rises;
+    realtime start;
+    real     measured;
+
+    slip_period = ref_period / (1.0 + error);
+    @(posedge fb_model);
+    slip_clk = 1'b1;
+    slip_on  = 1'b1;
+
+    rises = fb_rises;
+    start = $realtime;
+    #(200);
+    @(posedge fb_clk);
+    measured = (fb_rises - rises) * ref_period / ($realtime - start) - 1.0;
+    $display("slip %s = %.4f", label, measured);
+    ok = measured > error - SLIP_TOLERANCE && measured < error + SLIP_TOLERANCE;
+    check(ok, $sformatf("%s: feedback runs %.1f%% off", label, 100.0 * error));
+  endtask
+
+  task automatic stop_slip();
+    @(posedge fb_model);
+    slip_on = 1'b0;
+  endtask
+
+  task automatic case_slip();
+    bit      ok, dropped;
+    real     errors [2] = '{-SLIP, SLIP};
+    string   label;
+    realtime applied, released;
+
+    reset_release(20);
+    release_time = $realtime;
+    expect_lock(16, "N = 16 before the slip", release_time, ok);
+    foreach (errors[i]) begin
+      label = errors[i] < 0 ? "lasting slow error" : "lasting fast error";
+      applied = $realtime;
+      start_slip(errors[i], label, ok);
+      wait_level(LOCK, 1'b0, SLIP_DROP - ($realtime - applied), dropped);
+      $display("slip_drop_ns %s = %.1f", label, $realtime - applied);
+      check(dropped, $sformatf("%s: lock drops within %.0f ns", label, SLIP_DROP));
+      stop_slip();
+      released = $realtime;
+      check(hold && !out_en, $sformatf("%s: restart from hold with the gate closed", label));
+      expect_lock(16, $sformatf("N = 16 after the %s", label), released, ok);
+    end
+    common_checks(1'b1);
+  endtask
+
+  // RUN
+  initial begin
+    #(MAX_TIME);
+    $display("error: simulated time-out at %.0f ns in case %s", $realtime, test_case);
+    $finish;
+  end
+
+  initial begin
+    if (!$value$plusargs("case=%s", test_case)) begin
+      $display("error: no +case given");
+      $finish;
+    end
+    $display("case %s", test_case);
+    if ($test$plusargs("vcd")) begin
+      $dumpfile("pll_logic_tb.vcd");
+      $dumpvars(0, pll_logic_tb);
+    end
+    if      (test_case == "lock")           case_lock();
+    else if (test_case == "dead_reference") case_dead_reference();
+    else if (test_case == "stop_low")       case_stop(1'b0);
+    else if (test_case == "stop_high")      case_stop(1'b1);
+    else if (test_case == "cal_fail_high")  case_cal_fail(1'b1);
+    else if (test_case == "cal_fail_low")   case_cal_fail(1'b0);
+    else if (test_case == "write_locked")   case_write_locked();
+    else if (test_case == "slip")           case_slip();
+    else begin
+      $display("error: unknown case %s", test_case);
+      $finish;
+    end
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,162 @@
+# Control logic
+
+## Design
+
+The logic (`rtl/`, top `pll_logic`) is synthesisable SystemVerilog, one module a file. It runs on the 250 MHz reference, with a few parts clocked by the feedback divider output `fb_clk`. It starts the loop from power-on without a register write, searches the band with the control voltage held at vmid, detects lock and its loss, and flags a lost reference.
+
+| Module | Clock | Function |
+|---|---|---|
+| `pll_logic` | both | top level, gates `pump_en` and `lock` with the loss-of-reference flag |
+| `pll_reset_sync` | either | reset released on the clock, one for each domain |
+| `pll_sync` | either | two-flop synchroniser |
+| `pll_regs` | ref | register block, registered read data |
+| `pll_sequencer` | ref | start-up sequencer, drives `hold`, `pump_en`, `lock` and `out_en` |
+| `pll_band_search` | ref | band search, drives `band` and `cal_fail` |
+| `pll_lock_detect` | ref | lock and loss of lock from feedback counts |
+| `pll_fb_counter` | fb, ref falling | free-running Gray count of fb edges, read on the reference's falling edge |
+| `pll_lor_detect` | fb, ref falling | loss-of-reference detector |
+| `pll_divider_load` | ref, fb | carries P and S to the counters through a synchronised toggle |
+
+Feedback edges are never sampled by the reference clock. In lock, fb and ref rise together, so a sampled fb would be constant. Every count of fb edges comes from the Gray counter in the fb domain, read through two flops on the reference's falling edge, half a period away from the fb edges. A count over a window is the difference of two readings.
+
+### Ports
+
+| Signal | Direction | Domain | Function |
+|---|---|---|---|
+| ref_clk | in | | 250 MHz reference |
+| fb_clk | in | | feedback divider output, rising edge at terminal count |
+| rst_n | in | async | power-on reset, asserted low |
+| reg_wr, reg_addr[1:0], reg_wdata[7:0] | in | ref | register write |
+| reg_rdata[7:0] | out | ref | register at `reg_addr`, one cycle after the address |
+| band[3:0] | out | ref | ring band code, 0 is the fastest |
+| hold | out | ref | holds vctrl and vc1 at vmid |
+| pump_en | out | ref, fb | pump enable, low while `lor` is set |
+| lock | out | ref, fb | lock, low while `lor` is set |
+| out_en | out | ref | output gate request |
+| p[3:0], s | out | fb | program and swallow counter settings, N = 2P + S |
+| lor | out | fb | loss of reference, latched |
+| cal_fail | out | ref | band search could not reach the target |
+
+### Registers
+
+| Address | Name | Bits | Access | Reset | Function |
+|---|---|---|---|---|---|
+| 0 | control | 0 start | read, write | 1 | low holds the sequencer in hold with the pump off |
+| | | 1 out_en | read, write | 1 | output gate request, effective in lock |
+| 1 | divider | 3:0 P | read, write | 8 | clamped to 5 to 9 on write |
+| | | 4 S | read, write | 0 | |
+| 2 | status | 0 lock | read | 0 | |
+| | | 1 lor | read | 0 | synchronised to the reference |
+| | | 2 cal_fail | read | 0 | |
+| | | 7:4 band | read | 8 | |
+| 3 | band override | 3:0 code | read, write | 0 | |
+| | | 4 enable | read, write | 0 | skips the search and uses the code |
+
+A write of the divider or the band override restarts the sequence from hold, even when the value is unchanged. Writes in the first two reference cycles after the reset is released are lost, because the reference domain is still in reset.
+
+## Start-up sequence
+
+The sequencer starts from the power-on reset with `hold` asserted and the pump tri-stated. Times are in reference cycles of 4 ns, counted from the release of the reference domain's reset, which comes two cycles after `rst_n` rises.
+
+| Cycles | State | hold | pump_en | lock | out_en | Events |
+|---|---|---|---|---|---|---|
+| 0 to 63 | bias | 1 | 0 | 0 | 0 | bias settles; the state also waits for P and S to reach the counters |
+| 64 to 265 | search | 1 | 0 | 0 | 0 | one launch cycle, five steps of 40 cycles, one cycle to leave |
+| 266 to lock | acquire | 0 | 1 | 0 | 0 | windows of 32 cycles; lock after four exact windows in a row |
+| from 395 | locked | 0 | 1 | 1 | `out_en` bit | the earliest lock, with the first window exact |
+
+With a loop that settles within the first window, the sequence takes 1.586 us from the release of `rst_n` (lock case at tt, below), against the 2.2 us of the plan's budget. A write of P, S or the band override, a loss of lock, or `start` going high sends the sequencer back to bias. The outputs change on the clock edge that enters the new state, so the gate closes and the pump is tri-stated one cycle after the write strobe. A search that ends in `cal_fail` leaves the sequencer in hold with the pump off until the next write.
+
+Lock needs the feedback count to equal 32 in four windows in a row. Once locked, lock is lost when one window is off by 2 or more, or when the difference between feedback and reference counts summed since lock reaches 2. The sum catches a lasting error of a few percent, which moves no single window by 2 (2.5% gives 31 or 32 counts a window).
+
+## Band search
+
+Every step sets a code, lets the ring settle for 8 cycles, and counts fb edges over the next 32 cycles. The target is 32 counts. Higher codes are slower, so a count at or above 32 keeps the bit just tried.
+
+| Step | Code tried | Cycles of the step | Decision |
+|---|---|---|---|
+| 0 | 8 | 0 to 7 settle, 7 to 39 count | count ≥ 32 keeps bit 3 |
+| 1 | bit 2 added | same | keeps bit 2 |
+| 2 | bit 1 added | same | keeps bit 1 |
+| 3 | bit 0 added | same | |
+| 4 | neighbour of step 3's code: one up if its count was at or above 32, else one down | same | |
+
+The code whose count was nearest 32 over the five steps wins, and the earlier step wins a tie. Step 4 measures code 0 when every earlier trial counted low, so a band 0 result always comes from a count. `cal_fail` is set only when code 0 or 15 wins with a count more than 4 away from 32, which is beyond what the control window can pull (about ±12.5% of the vmid frequency). With the override enabled, the search is replaced by one cycle that loads the override code.
+
+## Loss of reference
+
+The detector runs on fb with its own reset, released by two fb edges. Every falling edge of the reference copies the fb domain's 3-bit Gray phase count into an echo register. An fb edge that finds the echo behind the phase has seen no falling edge since the fb edge before it. The flag is set on the third such edge in a row. It is latched until the sequencer, clocked again by the returned reference, acknowledges it.
+
+The echo is compared with the phase without a synchroniser, because one more stage would move the flag a feedback cycle later. In lock the echo changes half a period away from the fb rising edge, and only the flag and one flop of the missed-edge shift register sample the compare. A toggle, which the echo replaces, shows nothing when two falling edges fall within one slow fb period during the search.
+
+Times are in fb cycles of 4 ns in lock, counted from the last falling edge of the reference.
+
+| Time | Reference stopped low | Reference stopped high |
+|---|---|---|
+| 0 | last falling edge | last falling edge |
+| 0.5 | fb edge, edge seen | last rising edge, then fb edge, edge seen |
+| 1.5, 2.5 | fb edges, missed | fb edges, missed |
+| 3.5 | third miss: `lor` set, `pump_en` and `lock` low | same, 3.0 cycles after the last rising edge |
+
+While the flag is set the band, `hold` and `out_en` stay as they were, so the ring runs on from the held control voltage. When the reference returns, the sequencer acknowledges the flag and restarts.
+
+| Reference cycles after the first edge | Event |
+|---|---|
+| 1 to 2 | flag passes the reference-domain synchroniser |
+| 2 | sequencer acknowledges: `hold` high, `out_en` low |
+| 2 plus 2 fb edges | flag cleared in the fb domain |
+| about 6 | cleared flag seen by the sequencer, which enters bias |
+| about 6 plus the sequence | lock again |
+
+## Divider setting
+
+A register write changes P and S in the reference domain. When no transfer is in flight and the staged value differs, the logic copies P and S into a staging register and toggles a request. The fb domain synchronises the request with two flops and loads `p` and `s` from the staging register on the next fb rising edge, which is the counters' terminal count. The staging register cannot change until the fb domain has answered, so the counters never see half of a write. The bias state waits until the counters hold the register values.
+
+## Verification
+
+The bench `logic` (`benches/logic.py`) compiles the RTL, the testbench `tests/logic/pll_logic_tb.sv` and the model `model/pll_model.sv` in Icarus Verilog 13, and runs one simulation a case with the model's parameter file of a corner. It prints `failures`, the number of failed checks over every case, and `reset_unknowns` from the reset testbench. A compile error, a missing file, a simulated time-out at 60 us, or a log that does not give its counts fails the bench with a non-zero exit.
+
+| Case | Corners | Checks |
+|---|---|---|
+| lock | tt, ss, ff | lock from power-up at N = 16, then after writes of N = 10 and 19, each within 3 us; lock held for 2 us; clkout edges in 1 us within 2 of N × 250; counters, gate, pump, flags and status register |
+| dead_reference | tt | reference low from power-up: flag within 8 fb edges of reset release, pump off, no lock, hold on, gate closed; flag held until acknowledged when the reference starts; lock |
+| stop_low, stop_high | tt | flag within 4 locked fb cycles of the last reference edge, pump off and lock low, band frozen, gate open through the stop; after the return the flag stays set until `hold` rises, gate closed; lock again |
+| cal_fail_high | tt | 500 MHz reference with N = 19: code 0 measured for a whole step, `cal_fail` after five steps, stays in hold |
+| cal_fail_low | tt | 125 MHz reference with N = 10: the same with code 15 |
+| write_locked | tt | two divider writes a cycle apart while locked: gate closed within 3 cycles, restart from hold, lock at N = 11; band override set and cleared while locked: restart (without a search when set), lock; gate request cleared and set without losing lock; start cleared holds the sequencer in hold for 3 us, set again locks; P written as 3 reads back as 5 and locks at N = 10 |
+| slip | tt | fb into the logic switched to a clock 2.5% slow, then 2.5% fast, while the model stays locked: lock drops within 1.5 us, restart from hold, lock again |
+
+Every case also checks that `p` and `s` change only at an fb rising edge and only to a value the divider register held, that no output is unknown after reset, and that the pump is never enabled while `lor` is set. The cases without a stop check that `lor` never rises.
+
+The reset testbench (`tests/logic/pll_logic_reset_tb.sv`) holds `rst_n` low with every other input unknown for 50 ns, then toggling at random (seed 7) for 100 ns, and releases it in three scenarios: both clocks running, feedback stopped, and reference stopped. It samples every output each 0.5 ns from the assertion of the reset to 3.4 us after the release, and counts the samples with an unknown bit.
+
+## Results
+
+The bench does not pass yet. In `signoff sim signoff/pll.toml logic` on the working tree, the model's parameter file of tt was present and those of ss and ff were not, so the bench stopped with a missing file and printed no figures. Both rows (`logic_bench`, `logic_reset`) are therefore unmeasured, and the lock case at ss and ff has not been run against the model.
+
+The tt cases inside that run all completed before the stop. Their figures are below, from the case logs of that run.
+
+| Case at tt | Failed checks | Figures |
+|---|---|---|
+| lock | 0 of 25 | lock 1.586 us from power-up at N = 16, 1.711 us after N = 10 is written, 1.583 us after N = 19 |
+| dead_reference | 0 of 14 | lock 1.623 us after the reference starts |
+| stop_low | 0 of 23 | flag 3.53 locked fb cycles after the last reference edge, lock 1.615 us after the return |
+| stop_high | 0 of 23 | flag 3.03 cycles, lock 1.613 us after the return |
+| cal_fail_high | 0 of 10 | search ends on code 0 with `cal_fail` |
+| cal_fail_low | 0 of 10 | search ends on code 15 with `cal_fail` |
+| write_locked | 0 of 52 | lock 1.599 us after the two writes, 0.919 us with the override |
+| slip | 0 of 29 | feedback 2.49% slow and 2.51% fast, lock dropped 299 ns after each |
+
+The reset testbench, run on its own in Icarus 13 outside signoff, gave `reset_unknowns = 0` in all three scenarios. With the planted fault `logic_lor_late_flag` applied to a copy of `rtl/`, the stop cases at tt gave 4.53 and 4.03 cycles and each counted one failed check.
+
+The band search reaches lock in the first acquisition window in every case above, so these lock times are the sequence itself (bias, five steps and four windows) with no acquisition transient. The lock case at the other corners will show whether that holds.
+
+## Synthesis and lint
+
+`yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"` (Yosys 0.69, TMPDIR=/tmp) reads the RTL with no error or warning and infers no latch (`select -assert-none t:$dlatch t:$_DLATCH*` passes). The generic netlist has 734 cells, of which 166 are flip-flops. `verilator --lint-only -Wall rtl/*.sv --top-module pll_logic` (Verilator 5.046) is clean. The only waiver is on the unused write-data bits 7:5 in `pll_regs`.
+
+## Open points
+
+- The compare of the echo in the loss-of-reference detector is an asynchronous path into two flops, which the flow must treat as a false path.
+- A feedback more than three times the reference (a count above 96 in a search step) looks like a lost reference. At 250 MHz the fastest band gives at most 2.3 times at N = 10.
+- The negative-edge synchronisers and the positive-edge reads leave half a reference period (2 ns) for the Gray-to-binary conversion.
