@@ -11,9 +11,12 @@ build:
 	@echo "build: sources are SPICE netlists and Python benches, nothing to compile"
 
 # MAIN JOB
+# signoff sim fails on every row not yet met, pending or not, so its verdicts are kept and
+# plot_lock.py fails only on a row that is neither met nor in signoff/pending.
 lock:
-	$(SIM) loop --corner tt --out build/sim/loop
-	python3 tools/plot_lock.py build/sim/loop/spec/loop/tt/settle.txt doc/img/lock_tt.png
+	@mkdir -p build/sim
+	$(SIM) loop --corner tt --out build/sim/loop 2>&1 | tee build/sim/loop.log
+	python3 tools/plot_lock.py build/sim/loop/spec/loop/tt/settle.txt doc/img/lock_tt.png --rows build/sim/loop.log
 
 # TESTS
 test: build unit signoff
@@ -43,6 +46,16 @@ crossings:
 loop-full: lock
 	SIGNOFF_HEADER=build/sim/loop/spec/loop/tt/header.spice SIGNOFF_NETLIST=build/sim/loop/spec/loop/tt/cells.spice \
 	SIGNOFF_DIR=build/sim/loop_full SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt python3 benches/loop.py --full
+
+# MODEL PARAMETERS
+# The model bench at each corner, whose characterisation writes the committed parameter files.
+# A row that fails there does not stop the copy, since signoff run judges the rows.
+.PHONY: model-params
+model-params:
+	for corner in tt ss ff; do \
+	  rm -rf build/sim/model-$$corner; \
+	  $(SIM) model --corner $$corner --out build/sim/model-$$corner; \
+	  cp build/sim/model-$$corner/spec/model/$$corner/model_params.txt model/params/$$corner.txt || exit 1; done
 
 wires:
 	for bench in ring divider bias pump gate; do \

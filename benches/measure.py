@@ -426,3 +426,423 @@ def reference_spur_from_ripple(time, vctrl, reference_frequency, oscillator_gain
     amplitude = 2 / (cycles * period) * math.hypot(cosine, sine)
     beta = abs(oscillator_gain) * amplitude / reference_frequency
     return _spur_dbc(beta)
+
+
+# BLOCK BENCHES
+
+def settle_time(time, currents, tolerance=0.05, floor=1e-6):
+    """Latest time at which any current enters for good the band of tolerance about its own
+    last value, keyed by the name of that current.
+
+    A current that ends below floor is a dead reference, and one that still moves by more than a
+    fifth of tolerance over the last tenth of the run has no final value. Both raise.
+    """
+    time = _increasing("time", time)
+    tolerance = _number("tolerance", tolerance, positive=True)
+    floor = _number("floor", floor, positive=True)
+    if not isinstance(currents, Mapping) or not currents:
+        raise MeasureError("settle_time needs a mapping of at least one current")
+
+    entered = {}
+    for name, values in currents.items():
+        time, values = _waveform(time, values)
+        final = values[-1]
+        if abs(final) < floor:
+            raise MeasureError(f"{name} ends at {final:.4g} A, under {floor:.4g} A, so the reference is dead")
+        error = values / final - 1
+        tail = time >= time[-1] - (time[-1] - time[0]) / 10
+        if np.max(np.abs(error[tail])) > tolerance / 5:
+            raise MeasureError(f"{name} still moves by more than {100 * tolerance / 5:.3g}% over the last tenth of the run")
+
+        outside = np.flatnonzero(np.abs(error) > tolerance)
+        if outside.size == 0:
+            entered[name] = float(time[0])
+            continue
+
+        # edge of the band between the last sample outside and the next
+        last = int(outside[-1])
+        edge = math.copysign(tolerance, error[last])
+        fraction = (edge - error[last]) / (error[last + 1] - error[last])
+        entered[name] = float(time[last] + fraction * (time[last + 1] - time[last]))
+    return worst_of(entered)
+
+
+def mean_power(time, voltage, current, start, stop):
+    """Mean power delivered by a supply from start to stop (W for V and A).
+
+    current is the ngspice branch current of the source, which flows into its positive terminal, so
+    a source that delivers power has a negative current.
+    """
+    time, voltage = _waveform(time, voltage)
+    _, current = _waveform(time, current)
+    span_time, power = _span(time, -voltage * current, start, stop)
+    mean = _integral(span_time, power) / (span_time[-1] - span_time[0])
+    if mean <= 0:
+        raise MeasureError(f"the supply absorbs {-mean:.4g} W on average, so its current has the wrong sign")
+    return mean
+
+
+class Clock(NamedTuple):
+    frequency: float  # Hz, mean from first to last edge
+    edges: int
+    longest: float  # s, longest interval from start through the edges to stop
+
+
+def steady_clock(edges, start, stop, frequency, tolerance):
+    """Edges between start and stop, checked to run at frequency within tolerance (a fraction)
+    with no interval, the ends of the span included, longer than one and a half periods."""
+    edges = _increasing("edges", edges, minimum=1)
+    frequency = _number("frequency", frequency, positive=True)
+    tolerance = _number("tolerance", tolerance, positive=True)
+    selected = _within(edges, start, stop)
+    if selected.size < 2:
+        raise MeasureError(f"{selected.size} clock edges between {start:.6g} and {stop:.6g} s, so the clock is stopped")
+
+    gaps = np.diff(np.concatenate(([start], selected, [stop])))
+    longest = worst_of(gaps)
+    if longest.value > 1.5 / frequency:
+        raise MeasureError(f"the clock stops for {longest.value:.4g} s, over 1.5 periods at {frequency:.6g} Hz")
+
+    mean = (selected.size - 1) / (selected[-1] - selected[0])
+    if abs(mean / frequency - 1) > tolerance:
+        raise MeasureError(f"the clock runs at {mean:.6g} Hz, more than {100 * tolerance:.3g}% from {frequency:.6g} Hz")
+    return Clock(float(mean), int(selected.size), float(longest.value))
+
+
+def tristate_leakage(sweeps, supply, vctrl_points, off_fraction=0.05, match=1e-6):
+    """Largest current into vctrl with the pump tri-stated, keyed by (state, vctrl).
+
+    sweeps maps each input state to (vctrl, current, enable) arrays of one DC sweep. Every voltage
+    of vctrl_points must have exactly one point with enable under off_fraction of supply, because a
+    point that was never measured tri-stated is not a zero.
+    """
+    supply = _number("supply", supply, positive=True)
+    points = _vector("vctrl_points", vctrl_points)
+    if points.size == 0:
+        raise MeasureError("vctrl_points is empty")
+    if not isinstance(sweeps, Mapping) or not sweeps:
+        raise MeasureError("tristate_leakage needs a mapping of at least one sweep")
+
+    leaks = {}
+    for state, sweep in sweeps.items():
+        if not isinstance(sweep, (list, tuple)) or len(sweep) != 3:
+            raise MeasureError(f"sweep {state!r} needs vctrl, current and enable")
+        vctrl, current, enable = (_vector(f"{state} {name}", values) for name, values in zip(("vctrl", "current", "enable"), sweep))
+        if not vctrl.size == current.size == enable.size:
+            raise MeasureError(f"sweep {state!r} has vectors of different lengths")
+        off = enable < off_fraction * supply
+        for point in points:
+            found = np.flatnonzero(off & (np.abs(vctrl - point) <= match))
+            if found.size != 1:
+                raise MeasureError(f"sweep {state!r} has {found.size} tri-state points at vctrl {point:.4g} V, exactly one needed")
+            leaks[(state, float(point))] = float(current[found[0]])
+    worst = worst_of(leaks)
+    return Worst(worst.key, worst.magnitude)
+
+
+# LOOP
+#
+# The output's phase is read from its rising edges against an ideal clock, the
+# least-squares line through the edge times, so neither a phase offset nor a
+# small frequency error reads as modulation. The phase deviation of each edge,
+# windowed by Hann, is taken at every frequency of a grid a sixteenth of a bin
+# apart, which keeps the scalloping loss of an off-bin tone under 0.01 dB. A
+# peak phase deviation beta gives narrowband-FM sidebands 20*log10(beta/2)
+# below the carrier, as for the reference spur above. The Hann main lobe is two
+# bins wide, so a window of span T resolves sidebands from 2/T up. A lower
+# limit under that raises, and no limit (None) searches from 2/T.
+
+class Sideband(NamedTuple):
+    level_dbc: float
+    frequency: float  # Hz
+    deviation: float  # peak phase deviation, rad
+    low: float  # lowest frequency searched, Hz
+
+
+SIDEBAND_GRID = 16
+
+
+def phase_error_pp(reference_edges, feedback_edges, cycles):
+    """Peak-to-peak phase error (s) over the last cycles reference edges."""
+    reference = _increasing("reference_edges", reference_edges)
+    feedback = _increasing("feedback_edges", feedback_edges, minimum=1)
+    cycles = _count("cycles", cycles, 2)
+    if reference.size < cycles:
+        raise MeasureError(f"need {cycles} reference edges, got {reference.size}")
+    _, errors = _phase_errors(reference, feedback, reference.size - cycles)
+    return float(np.max(errors) - np.min(errors))
+
+
+def phase_sideband(edges, start, stop, low, high, multiple=1):
+    """Largest sideband of a clock's phase modulation between low and high (Hz), from its rising edges in start to stop.
+
+    With multiple, the edges are those of a clock divided down from the one
+    whose sideband is wanted, and its phase deviation is that many times theirs.
+    """
+    edges = _increasing("edges", edges)
+    multiple = _count("multiple", multiple, 1)
+    selected = _within(edges, start, stop)
+    if selected.size < 16:
+        raise MeasureError(f"need at least 16 edges between {start} and {stop}, found {selected.size}")
+
+    # one clock, no missing or extra edge
+    intervals = np.diff(selected)
+    mean_period = float(np.mean(intervals))
+    spread = float(np.max(np.abs(intervals - mean_period))) / mean_period
+    if spread > 0.25:
+        raise MeasureError(f"edge spacing strays {100 * spread:.0f}% from the mean period, so the edges are not one clock")
+    span = selected[-1] - selected[0]
+    low = 2 / span if low is None else _number("low", low, positive=True)
+    high = _number("high", high, positive=True)
+    if high <= low:
+        raise MeasureError(f"high ({high:.6g} Hz) must be above low ({low:.6g} Hz)")
+    if low < 2 / span:
+        raise MeasureError(f"a window of {span * 1e9:.4g} ns resolves sidebands from {2e-6 / span:.4g} MHz, "
+                           f"not from {low * 1e-6:.4g} MHz")
+    if high > 0.5 / mean_period:
+        raise MeasureError(f"high ({high:.6g} Hz) lies above the edges' Nyquist rate")
+
+    # phase against the ideal clock
+    index = np.arange(selected.size)
+    slope, intercept = np.polyfit(index, selected - selected[0], 1)
+    deviation = 2 * math.pi * multiple * (selected - selected[0] - intercept - slope * index) / slope
+
+    # windowed spectrum on a fine grid
+    window = 0.5 - 0.5 * np.cos(2 * math.pi * index / (selected.size - 1))
+    grid = np.arange(low, high + 1 / (SIDEBAND_GRID * span), 1 / (SIDEBAND_GRID * span))
+    grid = grid[grid <= high]
+    moments = selected - selected[0]
+    amplitude = np.empty(grid.size)
+    for block in range(0, grid.size, 256):
+        frequencies = grid[block:block + 256]
+        turns = np.exp(-2j * math.pi * np.outer(frequencies, moments))
+        amplitude[block:block + 256] = 2 * np.abs(turns @ (window * deviation)) / np.sum(window)
+    peak = int(np.argmax(amplitude))
+    return Sideband(_spur_dbc(float(amplitude[peak])), float(grid[peak]), float(amplitude[peak]), low)
+
+
+def response_error_pct(measured, model, step):
+    """Largest difference of two phase-step responses, cycle by cycle, in percent of the step."""
+    measured = _vector("measured", measured)
+    model = _vector("model", model)
+    step = _number("step", step)
+    if step == 0:
+        raise MeasureError("step must not be zero")
+    if measured.size < 2 or measured.size != model.size:
+        raise MeasureError(f"responses need the same length of at least 2, got {measured.size} and {model.size}")
+    return float(100 * np.max(np.abs(model - measured)) / abs(step))
+
+
+# MODEL
+#
+# Figures of the real-number model runs: output frequency drift taken from every
+# output period, the time from which a phase error stays settled, and the
+# crossover and phase margin of the linearised loop.
+
+def output_drift(edges, locked_frequency, start, stop):
+    """Largest deviation (%) from locked_frequency of any period whose both edges lie in [start, stop].
+
+    Keyed by the time of the period's first edge. Every period counts on its own,
+    so a short dip is never averaged away.
+    """
+    edges = _increasing("edges", edges)
+    locked_frequency = _number("locked_frequency", locked_frequency, positive=True)
+    selected = _within(edges, start, stop)
+    if selected.size < 2:
+        raise MeasureError(f"need at least 2 edges between {start} and {stop}, found {selected.size}")
+    deviation = 100.0 * (1.0 / np.diff(selected) / locked_frequency - 1.0)
+    worst = worst_of(deviation)
+    return Worst(float(selected[worst.key]), worst.value)
+
+
+def settled_time(times, errors, tolerance, cycles):
+    """Time of the first entry from which cycles consecutive errors lie within tolerance in magnitude."""
+    times = _increasing("times", times, minimum=1)
+    errors = _vector("errors", errors)
+    if errors.size != times.size:
+        raise MeasureError(f"{times.size} times but {errors.size} errors")
+    tolerance = _number("tolerance", tolerance, positive=True)
+    cycles = _count("cycles", cycles, 1)
+    inside = np.abs(errors) <= tolerance
+    run = 0
+    for index, ok in enumerate(inside):
+        run = run + 1 if ok else 0
+        if run == cycles:
+            return float(times[index - cycles + 1])
+    raise MeasureError(f"the error never stays within {tolerance:g} for {cycles} cycles")
+
+
+def open_loop_gain(frequency, icp, kvco, r, c1, c2, divide, delay):
+    """Open-loop gain of the charge-pump loop at frequency (Hz): icp (A), kvco (Hz/V), the filter
+    R from vctrl to vc1 with C1 on vc1 and C2 on vctrl, the divide ratio and a sampling delay (s)."""
+    frequency = np.asarray(frequency, dtype=float)
+    for name, value in (("icp", icp), ("kvco", kvco), ("r", r), ("c1", c1), ("c2", c2), ("divide", divide)):
+        _number(name, value, positive=True)
+    if _number("delay", delay) < 0:
+        raise MeasureError("delay must not be negative")
+    s = 2j * math.pi * frequency
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    return icp / (2 * math.pi) * impedance * (2 * math.pi * kvco / s) / divide * np.exp(-s * delay)
+
+
+def crossover_margin(icp, kvco, r, c1, c2, divide, delay, low=1e3, high=1e10):
+    """Unity-gain frequency (Hz) and phase margin (degrees) of open_loop_gain, found by bisection on a log scale."""
+    def magnitude(frequency):
+        return abs(complex(open_loop_gain(frequency, icp, kvco, r, c1, c2, divide, delay)))
+
+    low = _number("low", low, positive=True)
+    high = _number("high", high, positive=True)
+    if not magnitude(low) > 1 > magnitude(high):
+        raise MeasureError("loop gain does not fall through unity between the search limits")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    crossover = math.sqrt(low * high)
+    phase = math.degrees(np.angle(open_loop_gain(crossover, icp, kvco, r, c1, c2, divide, delay)))
+    # the open-loop phase starts at -180 degrees, so the margin is the phase above it
+    margin = (phase % 360.0) - 180.0
+    return crossover, margin
+
+
+# RING
+#
+# A tuning point is (code, vctrl, frequency). Bands are ordered by their centre frequency
+# before neighbours are compared, so the overlap holds whichever way the code moves the
+# frequency. The overlap of two bands is the part of the window range they share, over the
+# bottom of the faster band, and it is negative where they leave a gap.
+
+class Band(NamedTuple):
+    code: int
+    low: float  # lowest frequency over the window
+    high: float  # highest frequency over the window
+
+
+def ring_bands(points, window):
+    """Frequency span of every band over the control window (low, high), keyed by code.
+
+    Every band must have a point at each end of the window and no point outside it.
+    """
+    low, high = (_number("window end", value) for value in window)
+    if high <= low:
+        raise MeasureError(f"window must rise, got {low} to {high} V")
+    if not points:
+        raise MeasureError("no tuning points")
+
+    grouped = {}
+    for point in points:
+        if len(point) != 3:
+            raise MeasureError(f"tuning point {point!r} is not (code, vctrl, frequency)")
+        code, vctrl, frequency = point
+        code = _count("code", code, 0)
+        vctrl = _number(f"vctrl of code {code}", vctrl)
+        frequency = _number(f"frequency of code {code} at {vctrl} V", frequency, positive=True)
+        if not low - 1e-9 <= vctrl <= high + 1e-9:
+            raise MeasureError(f"code {code} has a point at {vctrl} V, outside {low} to {high} V")
+        grouped.setdefault(code, []).append((vctrl, frequency))
+
+    bands = {}
+    for code, pairs in grouped.items():
+        voltages = [vctrl for vctrl, _ in pairs]
+        if min(voltages) > low + 1e-9 or max(voltages) < high - 1e-9:
+            raise MeasureError(f"code {code} is not measured at both ends of the window")
+        frequencies = [frequency for _, frequency in pairs]
+        bands[code] = Band(code, min(frequencies), max(frequencies))
+    return bands
+
+
+def ring_range(bands, codes):
+    """Lowest and highest frequency over every band. Each of codes must be present."""
+    missing = sorted(set(codes) - set(bands))
+    if missing:
+        raise MeasureError(f"no measured point for codes {missing}")
+    return min(band.low for band in bands.values()), max(band.high for band in bands.values())
+
+
+def band_overlap(slower, faster):
+    """Shared part of two bands over the bottom of the faster one, in percent."""
+    bottom = max(slower.low, faster.low)
+    top = min(slower.high, faster.high)
+    return 100 * (top - bottom) / bottom
+
+
+def smallest_overlap(bands):
+    """Smallest overlap of bands adjacent in frequency, as a Worst keyed by the two codes."""
+    if len(bands) < 2:
+        raise MeasureError("at least two bands are needed for an overlap")
+    ordered = sorted(bands.values(), key=lambda band: math.sqrt(band.low * band.high))
+    overlaps = {(slower.code, faster.code): band_overlap(slower, faster)
+                for slower, faster in zip(ordered, ordered[1:])}
+    key = min(overlaps, key=overlaps.get)
+    return Worst(key, overlaps[key])
+
+
+def frequency_at(points, code, vctrl, match=1e-6):
+    """Frequency measured for code at exactly vctrl (within match)."""
+    found = [frequency for point_code, point_vctrl, frequency in points
+             if point_code == code and abs(point_vctrl - vctrl) <= match]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} points for code {code} at {vctrl} V, exactly one needed")
+    return _number(f"frequency of code {code}", found[0], positive=True)
+
+
+class Gain(NamedTuple):
+    code: int
+    vctrl: float  # V where the band reaches the target
+    gain: float  # frequency units per volt, slope of the segment holding the target
+
+
+def gain_at(points, target, centre, minimum_points=3):
+    """Oscillator gain where the output reaches target.
+
+    Of the bands measured at minimum_points or more voltages whose curve crosses target, the one
+    that crosses nearest centre is taken. The gain is the slope of the segment between the two
+    measured points on either side of the crossing.
+    """
+    target = _number("target", target, positive=True)
+    centre = _number("centre", centre)
+    curves = {}
+    for code, vctrl, frequency in points:
+        curves.setdefault(int(code), []).append((_number("vctrl", vctrl), _number("frequency", frequency, positive=True)))
+
+    crossings_found = []
+    for code, curve in curves.items():
+        curve.sort()
+        if len(curve) < minimum_points:
+            continue
+        if any(b[0] - a[0] <= 0 for a, b in zip(curve, curve[1:])):
+            raise MeasureError(f"code {code} has two points at one voltage")
+        for (v1, f1), (v2, f2) in zip(curve, curve[1:]):
+            if (f1 - target) * (f2 - target) <= 0 and f1 != f2:
+                vctrl = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+                crossings_found.append(Gain(code, vctrl, (f2 - f1) / (v2 - v1)))
+                break
+    if not crossings_found:
+        raise MeasureError(f"no finely measured band reaches {target}")
+    return min(crossings_found, key=lambda gain: (abs(gain.vctrl - centre), gain.code))
+
+
+def start_time(edges, stop, tolerance=0.1, periods=4):
+    """First rising edge from which the clock runs steadily to the end of the run, or None.
+
+    Steady means every later period lies within tolerance of the median of the last periods
+    and the last edge is within two periods of stop. A run with fewer than periods + 1
+    edges never started.
+    """
+    edges = _vector("edges", edges)
+    stop = _number("stop", stop)
+    if edges.size and np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not strictly increasing")
+    if edges.size < periods + 1:
+        return None
+    intervals = np.diff(edges)
+    final = float(np.median(intervals[-periods:]))
+    if stop - edges[-1] > 2 * final:
+        return None
+    off = np.flatnonzero(np.abs(intervals / final - 1) > tolerance)
+    first = 0 if off.size == 0 else int(off[-1]) + 1
+    if edges.size - first < periods + 1:
+        return None
+    return float(edges[first])
