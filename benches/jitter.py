@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +21,7 @@ F_HIGH = 125e6
 OFFSETS = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 83)
 
 # ISF RUN
-KICKS = 30
+KICKS = 40
 KICK_SPACING = 8  # ring periods from one kick to the next
 KICK_SETTLE = 3  # periods left out after a kick while the amplitude recovers
 KICK_CHARGE = 50e-18  # C, a few percent of the node's charge swing
@@ -37,6 +36,14 @@ LARGEST_GAP = 2 * math.pi / 6  # widest stretch of the cycle left without a kick
 # NOISE RUNS
 PHASES = 16  # pinned operating points across one cycle
 NOISE_SWEEP = "dec 10 1e3 1e11"
+
+# A few pinned phases of the cycle end in NaN at the default iteration limit (tt, phases 12 to 14
+# of 16), and itl1=500 alone once converged to a start-up aid node at -30 kV. 1 TOhm to ground
+# adds 1e-12 S to a node, far below any device's conductance.
+PIN_AIDS = ("", "rshunt=1e12", "itl1=500 rshunt=1e12", "rshunt=1e10")
+# The free ring's operating point fails at ff (-40 C) without a shunt, as in the model bench.
+RING_AIDS = ("", "rshunt=1e10", "rshunt=1e9")
+OP_MARGIN = 0.1  # V outside the rails that an operating point may reach
 
 # Edge noise of the divider and of the detector is taken from one kit inverter
 # (2 fins rvt, fanout of one) times the gate count of each path.
@@ -139,7 +146,6 @@ def simulate(work, name, lines):
     deck = work / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     logfile = work / f"{name}.log"
-    started = time.process_time()
     with open(logfile, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
     children = os.times()
@@ -153,8 +159,22 @@ def simulate(work, name, lines):
     if "jitter_run_end" not in text:
         raise JitterError(f"{logfile} does not reach the end of the run")
     log(f"{name}: cpu {children.children_user + children.children_system:.1f} s so far")
-    del started
     return text
+
+
+def simulate_aided(work, name, lines, commands, vdd, aids, point=None):
+    """Runs the deck with each of aids in turn until it ends cleanly, with the operating
+    point written to point (if given) inside the rails. Returns the aid that served."""
+    for aid in aids:
+        try:
+            simulate(work, name, lines + ([f".options {aid}"] if aid else []) + commands)
+            if point:
+                check_operating_point(read_raw(work / point), vdd)
+        except JitterError as error:
+            log(f"{name}: failed with options '{aid}' ({error})")
+            continue
+        return aid
+    raise JitterError(f"{name}: no operating point with any of {aids}")
 
 
 def read_raw(path):
@@ -240,8 +260,8 @@ def ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, sto
     first = structure["stage_nodes"][0]
     lines = base_lines(f"jitter {name} operating point", header, netlist, vdd)
     lines += ring_bench(netlist, structure, band, vctrl)
-    lines += control(["op", f"write {name}_op.raw all"])
-    simulate(work, f"{name}_op", lines)
+    aid = simulate_aided(work, f"{name}_op", lines, control(["op", f"write {name}_op.raw all"]), vdd, RING_AIDS,
+                         f"{name}_op.raw")
     values = read_raw(work / f"{name}_op.raw")
 
     # Stage nodes and the floating band plates start at zero as in the loop bench,
@@ -253,7 +273,7 @@ def ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, sto
     lines = base_lines(f"jitter {name}", header, netlist, vdd)
     lines += ring_bench(netlist, structure, band, vctrl)
     lines += list(extra)
-    lines += [".options method=trap"]
+    lines += [".options method=trap"] + ([f".options {aid}"] if aid else [])
     if len(kicks):
         points = ["0 0"]
         for moment in kicks:
@@ -373,6 +393,16 @@ def noise_spectra(raw, output="onoise_"):
     return frequency, spectra
 
 
+def check_operating_point(raw, vdd):
+    voltages = {name: float(np.real(values[0])) for name, values in raw.items() if name.startswith("v(")}
+    if not voltages:
+        raise JitterError("operating point holds no node voltages")
+    stray = {name: value for name, value in voltages.items() if not -OP_MARGIN <= value <= vdd + OP_MARGIN}
+    if stray:
+        name = max(stray, key=lambda key: abs(stray[key]))
+        raise JitterError(f"operating point has {len(stray)} nodes outside the rails, {name} at {stray[name]:.4g} V")
+
+
 def log_interp(frequency, values, at):
     values = np.maximum(np.asarray(values, dtype=float), 1e-60)
     return np.exp(np.interp(np.log(at), np.log(frequency), np.log(values)))
@@ -387,8 +417,9 @@ def pinned_noise(work, name, header, netlist, vdd, structure, band, vctrl, pins,
         else:
             lines.append(f"Vpin_{node} xring.{node} 0 {value:.6f}")
     lines += ["Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
-    lines += control([f"noise v(sense) Vctrl {NOISE_SWEEP} 1", "setplot noise1", f"write {name}.raw all"])
-    simulate(work, name, lines)
+    commands = control(["op", f"write {name}_op.raw all", f"noise v(sense) Vctrl {NOISE_SWEEP} 1",
+                        "setplot noise1", f"write {name}.raw all"])
+    simulate_aided(work, name, lines, commands, vdd, PIN_AIDS, f"{name}_op.raw")
     frequency, spectra = noise_spectra(read_raw(work / f"{name}.raw"))
     # band drivers, loads and the sense are bench parts
     return frequency, {device: parts for device, parts in spectra.items() if device.startswith(("xring.", "xbias."))}
@@ -400,9 +431,9 @@ def starving_gain(work, header, netlist, vdd, structure, band, vctrl, pins):
     lines = base_lines("jitter starving gain", header, netlist, vdd)
     lines += ring_bench(netlist, structure, band, vctrl)
     lines += [f"Vpin_{node} xring.{node} 0 {value:.6f}" for node, value in pins.items()]
-    lines += control([f"dc Vctrl {vctrl - step:.6f} {vctrl + step:.6f} {step:.6f}",
-                      f"write starving_gain.raw i(vpin_{structure['starving']})"])
-    simulate(work, "starving_gain", lines)
+    commands = control([f"dc Vctrl {vctrl - step:.6f} {vctrl + step:.6f} {step:.6f}",
+                        f"write starving_gain.raw i(vpin_{structure['starving']})"])
+    simulate_aided(work, "starving_gain", lines, commands, vdd, PIN_AIDS)
     raw = read_raw(work / "starving_gain.raw")
     current = np.real(next(values for name, values in raw.items() if name.startswith("i(")))
     if current.size != 3:
@@ -418,8 +449,9 @@ def node_capacitance(work, header, netlist, vdd, structure, band, vctrl, pins, n
     lines += ring_bench(netlist, structure, band, vctrl)
     lines += [f"Vpin_{other} xring.{other} 0 {value:.6f}" for other, value in pins.items() if other != node]
     lines += [f"Iprobe 0 xring.{node} dc 0 ac 1"]
-    lines += control([f"ac lin 1 {frequency:.6e} {frequency:.6e}", f"write node_capacitance.raw v(xring.{node})"])
-    simulate(work, "node_capacitance", lines)
+    commands = control(["op", "write node_capacitance_op.raw all", f"ac lin 1 {frequency:.6e} {frequency:.6e}",
+                        f"write node_capacitance.raw v(xring.{node})"])
+    simulate_aided(work, "node_capacitance", lines, commands, vdd, PIN_AIDS, "node_capacitance_op.raw")
     raw = read_raw(work / "node_capacitance.raw")
     voltage = next(values for name, values in raw.items() if name.startswith("v("))
     return float(np.imag(1 / voltage[0]) / (2 * math.pi * frequency))
@@ -574,12 +606,14 @@ def pump_noise(work, header, netlist, vdd, loop, on):
               instance("Xpump", "pump", pump_ports, PUMP_PORTS),
               f"Vpin pin 0 {loop['vctrl']:.6f} ac 1", "Vsense vctrl pin 0", f"Vc1 vc1 0 {loop['vctrl']:.6f}",
               "Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
-    commands = control(["op", f"write {name}_op.raw i(vsense)",
+    commands = control(["op", f"write {name}_op.raw all",
                         f"noise v(sense) Vpin {NOISE_SWEEP} 1", "setplot noise1", f"write {name}.raw all"])
     for aid in PUMP_AIDS:
         try:
             simulate(work, name, lines + [f".options {aid}"] + commands)
-            current = float(np.real(read_raw(work / f"{name}_op.raw")["i(vsense)"][0]))
+            point = read_raw(work / f"{name}_op.raw")
+            check_operating_point(point, vdd)
+            current = float(np.real(point["i(vsense)"][0]))
             frequency, spectra = noise_spectra(read_raw(work / f"{name}.raw"))
         except JitterError as error:
             log(f"{name}: no usable operating point with {aid} ({error})")
@@ -591,46 +625,51 @@ def pump_noise(work, header, netlist, vdd, loop, on):
 
 # ESTIMATE
 
-def estimate(work, header, netlist, vdd, loop):
-    """Random-jitter estimate of the locked loop at one corner.
+LOOP_KEYS = ("icp", "kvco", "r", "c1", "c2", "n", "f_ref", "delay", "band", "vctrl", "dead_zone")
 
-    work is the run folder, header and netlist the corner's $SIGNOFF_HEADER and
-    $SIGNOFF_NETLIST, vdd the supply (V). loop holds icp (A), kvco (Hz/V), r (Ohm),
-    c1 (F), c2 (F), n, f_ref (Hz), delay (s, sampling delay), band, vctrl (V) and
-    dead_zone (s). Returns a dict with rj_ps (integrated 10 kHz to 125 MHz at
-    n * f_ref), sources_ps (rms of each source, ps), offsets (Hz), phase_noise
-    (dBc/Hz by source, with "total"), and the figures behind them. Raises
-    JitterError when a run or a result cannot be used.
-    """
+
+def check_loop(loop):
+    missing = [key for key in LOOP_KEYS if key not in loop]
+    if missing:
+        raise JitterError(f"loop figures missing: {missing}")
+    for key in LOOP_KEYS:
+        value = float(loop[key])
+        if not math.isfinite(value) or value < 0 or (value == 0 and key not in ("dead_zone", "band")):
+            raise JitterError(f"loop figure {key} = {loop[key]} is not usable")
+
+
+def measure_sources(work, header, netlist, vdd, loop):
+    """Simulated sensitivities and device noise of the ring, its starving node, the pump
+    and a kit gate, at the band and vctrl of the loop. Spectra are one-sided (A^2/Hz)."""
     work = Path(work).resolve()
     header = Path(header).resolve()
     netlist = Path(netlist).resolve()
     for path in (header, netlist):
         if not path.is_file():
             raise JitterError(f"missing file {path}")
-    required = ("icp", "kvco", "r", "c1", "c2", "n", "f_ref", "delay", "band", "vctrl", "dead_zone")
-    missing = [key for key in required if key not in loop]
-    if missing:
-        raise JitterError(f"loop figures missing: {missing}")
-    for key in required:
-        value = float(loop[key])
-        if not math.isfinite(value) or (value <= 0 and key not in ("dead_zone", "band")) or value < 0:
-            raise JitterError(f"loop figure {key} = {loop[key]} is not usable")
+    check_loop(loop)
     work.mkdir(parents=True, exist_ok=True)
     spiceinit(work)
     band, vctrl = int(loop["band"]), float(loop["vctrl"])
     carrier = loop["n"] * loop["f_ref"]
-    period = 1 / carrier
     temperature = header_temperature(header)
     structure = ring_structure(netlist)
     first = structure["stage_nodes"][0]
-    notes = []
+    notes = ["reference taken as clean"]
+
+    # free-running period
+    # Kicks are placed in periods of the ring itself. Placed in carrier periods, a ring 0.6%
+    # off the carrier swept 30 kicks into three clusters and left 77 degrees unsampled.
+    settled = WARM_UP + KICK_SPACING / carrier
+    free_run = ring_transient(work, "free", header, netlist, vdd, structure, band, vctrl, settled)
+    ring_hz = measure.mean_frequency(rising_edges(free_run, "v(clkp)", vdd / 2), start=WARM_UP, stop=settled)
+    period = 1 / ring_hz
 
     # impulse sensitivity of the first stage node
     # Offsets by the golden ratio scatter the kicks over the cycle. A steady phase step a kick
     # would let the ring's slow drift sweep them all into one part of the cycle (seen at ss).
     offsets = (np.arange(KICKS) * (math.sqrt(5) - 1) / 2) % 1.0
-    kicks = WARM_UP + KICK_SPACING * period + (np.arange(KICKS) * KICK_SPACING + offsets) * period
+    kicks = settled + (np.arange(KICKS) * KICK_SPACING + offsets) * period
     stop = kicks[-1] + (KICK_SPACING + 1) * period
     data = ring_transient(work, "isf", header, netlist, vdd, structure, band, vctrl, stop, kicks)
     edges = rising_edges(data, "v(clkp)", vdd / 2)
@@ -641,9 +680,8 @@ def estimate(work, header, netlist, vdd, loop):
     isf_phase, isf, gap = isf_from_edges(edges, reference, kicks, KICK_CHARGE)
     if gap > LARGEST_GAP:
         raise JitterError(f"kicks leave {math.degrees(gap):.0f} degrees of the cycle unsampled")
-    frequency_ring = measure.mean_frequency(edges, start=WARM_UP, stop=kicks[0])
-    notes.append(f"isf: ring at {frequency_ring / 1e9:.4f} GHz before the kicks, band {band}, vctrl {vctrl:.4f} V, "
-                 f"{KICKS} kicks of {KICK_CHARGE * 1e18:.0f} aC into {first}")
+    notes.append(f"isf: ring at {ring_hz / 1e9:.4f} GHz, band {band}, vctrl {vctrl:.4f} V, "
+                 f"{KICKS} kicks of {KICK_CHARGE * 1e18:.0f} aC into {first}, widest gap {math.degrees(gap):.0f} deg")
 
     # pinned operating points across one cycle
     cycle_start = reference[np.searchsorted(reference, kicks[0]) - 2]
@@ -664,61 +702,90 @@ def estimate(work, header, netlist, vdd, loop):
     zero = (np.zeros_like(frequency), np.zeros_like(frequency))
     stage_spectra = {device: [part if part is not None else zero for part in parts]
                      for device, parts in stage_spectra.items()}
-    nodes = len(structure["stage_nodes"])
     capacitance = node_capacitance(work, header, netlist, vdd, structure, band, vctrl, pin_sets[PHASES // 4], first,
                                    carrier)
-    charge_swing = capacitance * (high - low)
-    s_stages = ring_stage_noise(OFFSETS, carrier, isf_phase, isf, noise_phase, frequency, stage_spectra, nodes)
 
     # starving node: tail, control pair and bias
     middle = {name: float(np.mean([pins[name] for pins in pin_sets])) for name in pinned}
     tail_frequency, tail_spectra = pinned_noise(work, "noise_tail", header, netlist, vdd, structure, band, vctrl,
                                                 middle, structure["starving"])
-    # Frequency per current of the starving node, from a second run of the same start with a
-    # small current drawn from it. Timed over the same window, the start-up drift cancels.
-    stepped = ring_transient(work, "starving_step", header, netlist, vdd, structure, band, vctrl, kicks[0],
+    # Frequency per current of the starving node, from a second run of the same start and
+    # length as the free run with a small current drawn from it, so the start-up drift cancels.
+    stepped = ring_transient(work, "starving_step", header, netlist, vdd, structure, band, vctrl, settled,
                              extra=[f"Istep xring.{structure['starving']} 0 {STEP_CURRENT:.3e}"])
-    frequency_stepped = measure.mean_frequency(rising_edges(stepped, "v(clkp)", vdd / 2), start=WARM_UP,
-                                               stop=kicks[0])
-    sensitivity = abs(frequency_stepped - frequency_ring) / STEP_CURRENT
-    if not 1e-4 < abs(frequency_stepped / frequency_ring - 1) < 0.2:
+    stepped_hz = measure.mean_frequency(rising_edges(stepped, "v(clkp)", vdd / 2), start=WARM_UP, stop=settled)
+    if not 1e-4 < abs(stepped_hz / ring_hz - 1) < 0.2:
         raise JitterError(f"{STEP_CURRENT * 1e6:.1f} uA from the starving node moves the ring from "
-                          f"{frequency_ring / 1e9:.4f} to {frequency_stepped / 1e9:.4f} GHz")
+                          f"{ring_hz / 1e9:.4f} to {stepped_hz / 1e9:.4f} GHz")
+    sensitivity = abs(stepped_hz - ring_hz) / STEP_CURRENT
     gain = starving_gain(work, header, netlist, vdd, structure, band, vctrl, middle)
     notes.append(f"starving node: {sensitivity / 1e12:.2f} MHz/uA measured, kvco over the pinned gain gives "
                  f"{loop['kvco'] / gain / 1e12:.2f} MHz/uA")
     stage_devices = {f"xring.{device}" for device in structure["stage_devices"]}
-    tail_current = {"ring_tail": np.zeros_like(OFFSETS), "bias": np.zeros_like(OFFSETS)}
+    tail = {"ring_tail": np.zeros_like(tail_frequency), "bias": np.zeros_like(tail_frequency)}
     for device, parts in tail_spectra.items():
         if device in stage_devices:
             continue
-        if device.startswith("xring."):
-            tail_current["ring_tail"] += log_interp(tail_frequency, parts[0], OFFSETS)
-        elif device.startswith("xbias."):
-            tail_current["bias"] += log_interp(tail_frequency, parts[0], OFFSETS)
-    free = {"ring_stages": s_stages}
-    for key, current in tail_current.items():
-        free[key] = sensitivity ** 2 * current / OFFSETS ** 2
+        tail["ring_tail" if device.startswith("xring.") else "bias"] += parts[0]
 
     # pump, tri-state and on, weighted by the on-time
     duty = ON_TIME * loop["f_ref"]
-    pump_current = np.zeros_like(OFFSETS)
-    pump_bias = np.zeros_like(OFFSETS)
+    pump = {}
     for on, weight in ((False, 1 - duty), (True, duty)):
         pump_frequency, spectra, dc, aid = pump_noise(work, header, netlist, vdd, loop, on)
         notes.append(f"pump {'on' if on else 'tri-state'}: {dc * 1e6:.3f} uA into vctrl, operating point with {aid}")
         for device, parts in spectra.items():
-            target = pump_bias if device.startswith("xbias.") else pump_current
-            target += weight * log_interp(pump_frequency, parts[0], OFFSETS)
+            group = "bias" if device.startswith("xbias.") else "pump"
+            pump[group] = pump.get(group, 0.0) + weight * log_interp(pump_frequency, parts[0], OFFSETS)
 
     # edge noise of the divider and the detector
     gate_sigma, delays = gate_edge_jitter(work, header, vdd)
     notes.append(f"gate: {gate_sigma * 1e15:.2f} fs rms an edge, delays {delays[0] * 1e12:.2f} and "
                  f"{delays[1] * 1e12:.2f} ps")
 
-    transfer = shaping(OFFSETS, loop)
-    edge_density = lambda gates: (2 * math.pi * loop["f_ref"]) ** 2 * 2 * gates * gate_sigma ** 2 / loop["f_ref"]
-    resistor_density = 4 * BOLTZMANN * (temperature + 273.15) * loop["r"]
+    return {"carrier_hz": carrier, "ring_hz": ring_hz, "temperature_c": temperature, "notes": notes,
+            "isf": {"phase": isf_phase, "rad_per_coulomb": isf, "node": first, "gap": gap,
+                    "capacitance_f": capacitance, "swing_v": high - low},
+            "stage": {"phase": noise_phase, "frequency": frequency, "spectra": stage_spectra,
+                      "nodes": len(structure["stage_nodes"])},
+            "tail": {"frequency": tail_frequency, "current": tail, "hz_per_a": sensitivity,
+                     "pinned_gain_a_per_v": gain},
+            "pump": {"offsets": OFFSETS.copy(), "current": pump.get("pump", np.zeros_like(OFFSETS)),
+                     "bias": pump.get("bias", np.zeros_like(OFFSETS)), "duty": duty},
+            "gate_sigma_s": gate_sigma}
+
+
+def normalised_isf(isf_phase, isf, charge_swing, points=256):
+    """Hajimiri's Gamma rms and cycle mean, the sensitivity (rad/C) times q_max = C_node * Vswing."""
+    phase = np.linspace(0, 2 * math.pi, points, endpoint=False)
+    values = periodic_interp(phase, isf_phase, isf) * charge_swing
+    return float(np.sqrt(np.mean(values ** 2))), float(np.mean(values))
+
+
+def budget(sources, loop, offsets=OFFSETS):
+    """Output phase noise S_phi (rad^2/Hz, one-sided) of every source through the loop, the
+    rms jitter of each over the integration band and the total, from measure_sources."""
+    check_loop(loop)
+    offsets = np.asarray(offsets, dtype=float)
+    carrier = sources["carrier_hz"]
+    isf = sources["isf"]
+    stage = sources["stage"]
+    tail = sources["tail"]
+    pump = sources["pump"]
+
+    free = {"ring_stages": ring_stage_noise(offsets, carrier, isf["phase"], isf["rad_per_coulomb"], stage["phase"],
+                                            stage["frequency"], stage["spectra"], stage["nodes"])}
+    for key, current in tail["current"].items():
+        free[key] = tail["hz_per_a"] ** 2 * log_interp(tail["frequency"], current, offsets) / offsets ** 2
+    pump_current = log_interp(pump["offsets"], pump["current"], offsets)
+    pump_bias = log_interp(pump["offsets"], pump["bias"], offsets)
+
+    # A gate's edge noise is white and sampled once a reference cycle, so its one-sided
+    # density is 2 sigma^2 / f_ref in time and (2 pi f_ref)^2 times that in phase.
+    transfer = shaping(offsets, loop)
+    edge_density = lambda gates: (2 * math.pi * loop["f_ref"]) ** 2 * 2 * gates * sources["gate_sigma_s"] ** 2 \
+        / loop["f_ref"]
+    resistor_density = 4 * BOLTZMANN * (sources["temperature_c"] + 273.15) * loop["r"]
     output = {"ring_stages": free["ring_stages"] * transfer["ring"],
               "ring_tail": free["ring_tail"] * transfer["ring"],
               "bias": free["bias"] * transfer["ring"] + pump_bias * transfer["current"],
@@ -728,54 +795,113 @@ def estimate(work, header, netlist, vdd, loop):
               "divider": edge_density(DIVIDER_GATES) * transfer["input"]}
 
     to_ps = 1e12 / (2 * math.pi * carrier)
-    sources = {key: math.sqrt(integrate(OFFSETS, density)) * to_ps for key, density in output.items()}
-    sources["dead_zone"] = loop["dead_zone"] / math.sqrt(12) * 1e12
+    jitters = {key: math.sqrt(integrate(offsets, density)) * to_ps for key, density in output.items()}
+    jitters["dead_zone"] = loop["dead_zone"] / math.sqrt(12) * 1e12
     total = sum(output.values())
-    rj = math.sqrt(integrate(OFFSETS, total) * to_ps ** 2 + sources["dead_zone"] ** 2)
+    rj = math.sqrt(integrate(offsets, total) * to_ps ** 2 + jitters["dead_zone"] ** 2)
     free_total = sum(free.values())
-    phase_noise = {key: 10 * np.log10(density / 2) for key, density in output.items()}
+    phase_noise = {key: 10 * np.log10(np.maximum(density, 1e-300) / 2) for key, density in output.items()}
     phase_noise["total"] = 10 * np.log10(total / 2)
-    return {"rj_ps": rj, "sources_ps": sources, "offsets": OFFSETS.copy(), "phase_noise": phase_noise,
-            "free_running_dbc": 10 * np.log10(free_total / 2),
-            "carrier_hz": carrier, "ring_hz": frequency_ring, "crossover_hz": crossover(loop),
-            "isf": {"phase": isf_phase, "rad_per_coulomb": isf, "node": first, "capacitance_f": capacitance,
-                    "swing_v": high - low, "gamma_rms": float(np.sqrt(np.mean(periodic_interp(
-                        np.linspace(0, 2 * math.pi, 256, endpoint=False), isf_phase, isf) ** 2)) * charge_swing),
-                    "gamma_dc": float(np.mean(periodic_interp(np.linspace(0, 2 * math.pi, 256, endpoint=False),
-                                                              isf_phase, isf)) * charge_swing)},
-            "starving_gain_a_per_v": gain, "gate_sigma_s": gate_sigma, "duty": duty,
-            "temperature_c": temperature, "notes": notes}
+    gamma_rms, gamma_dc = normalised_isf(isf["phase"], isf["rad_per_coulomb"], isf["capacitance_f"] * isf["swing_v"])
+    return {"rj_ps": rj, "sources_ps": jitters, "shares": {key: (value / rj) ** 2 for key, value in jitters.items()},
+            "offsets": offsets.copy(), "phase_noise": phase_noise,
+            "free_running_dbc": {key: 10 * np.log10(np.maximum(density, 1e-300) / 2) for key, density in free.items()}
+            | {"total": 10 * np.log10(free_total / 2)},
+            "free_running_1mhz_dbc": float(10 * np.log10(log_interp(offsets, free_total, 1e6) / 2)),
+            "carrier_hz": carrier, "ring_hz": sources["ring_hz"], "crossover_hz": crossover(loop),
+            "isf": {"node": isf["node"], "capacitance_f": isf["capacitance_f"], "swing_v": isf["swing_v"],
+                    "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "gap_deg": math.degrees(isf["gap"])},
+            "starving_hz_per_a": tail["hz_per_a"], "gate_sigma_s": sources["gate_sigma_s"], "duty": pump["duty"],
+            "temperature_c": sources["temperature_c"], "notes": list(sources["notes"])}
+
+
+def estimate(work, header, netlist, vdd, loop):
+    """Random-jitter estimate of the locked loop at one corner.
+
+    work is the run folder, header and netlist the corner's $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST, vdd the supply (V). loop holds icp (A), kvco (Hz/V), r (Ohm),
+    c1 (F), c2 (F), n, f_ref (Hz), delay (s, sampling delay), band, vctrl (V) and
+    dead_zone (s). The reference is taken as clean. Raises JitterError when a run or
+    a result cannot be used.
+    """
+    result = budget(measure_sources(work, header, netlist, vdd, loop), loop)
+    for note in result["notes"]:
+        log(f"jitter: {note}")
+    isf = result["isf"]
+    log(f"jitter: C_node {isf['capacitance_f'] * 1e15:.3f} fF, swing {isf['swing_v']:.4f} V, "
+        f"gamma rms {isf['gamma_rms']:.4f}, gamma dc {isf['gamma_dc']:.4f}, "
+        f"free-running {result['free_running_1mhz_dbc']:.2f} dBc/Hz at 1 MHz")
+    for key, value in sorted(result["sources_ps"].items(), key=lambda item: -item[1]):
+        log(f"jitter: {key} {value:.3f} ps, {100 * result['shares'][key]:.2f}% of the variance")
+    log(f"jitter: rj estimate {result['rj_ps']:.3f} ps at {result['carrier_hz'] / 1e9:.2f} GHz, "
+        f"crossover {result['crossover_hz'] / 1e6:.2f} MHz")
+    write_result(work, result, loop)
+    return result
+
+
+def write_result(work, result, loop):
+    """phase_noise.csv (L in dBc/Hz by source) and jitter_result.json in the run folder."""
+    work = Path(work)
+    with open(work / "phase_noise.csv", "w") as handle:
+        keys = list(result["phase_noise"])
+        handle.write("offset_hz," + ",".join(keys) + "\n")
+        for index, offset in enumerate(result["offsets"]):
+            handle.write(f"{offset:.6e}," + ",".join(f"{result['phase_noise'][key][index]:.3f}" for key in keys) + "\n")
+    summary = {"loop": {key: float(value) for key, value in loop.items()}, "rj_ps": result["rj_ps"],
+               "sources_ps": result["sources_ps"], "shares": result["shares"],
+               "free_running_1mhz_dbc": result["free_running_1mhz_dbc"], "crossover_hz": result["crossover_hz"],
+               "ring_hz": result["ring_hz"], "starving_hz_per_a": result["starving_hz_per_a"],
+               "gate_sigma_s": result["gate_sigma_s"], "isf": result["isf"], "notes": result["notes"]}
+    (work / "jitter_result.json").write_text(json.dumps(summary, indent=1) + "\n")
 
 
 # PLOT
 
-def plot(result, path):
-    """Phase noise by source and the total, from the dict that estimate returns."""
+def percent(share):
+    return "<0.1%" if share < 1e-3 else f"{100 * share:.1f}%"
+
+
+def plot(result, path, run=None):
+    """Phase noise by source and the total, from the dict that estimate returns. run names
+    the run folder in the caption, by default the folder that the picture is written to."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    path = Path(path)
+    if run is None:
+        folder = path.resolve().parent
+        run = str(folder.relative_to(Path.cwd())) if folder.is_relative_to(Path.cwd()) else str(folder)
     offsets = np.asarray(result["offsets"])
     curves = result["phase_noise"]
     if "total" not in curves:
         raise JitterError("result holds no total phase noise")
-    figure, axes = plt.subplots(figsize=(6.4, 4.2))
-    for key in list(SOURCES) + ["total"]:
-        if key in curves:
-            axes.semilogx(offsets, curves[key], label=key.replace("_", " "), color=COLOURS[key],
-                          linewidth=2.0 if key == "total" else 1.2)
-    axes.set_xlabel("offset from 4.0 GHz carrier (Hz)")
+    figure, axes = plt.subplots(figsize=(7.0, 4.8))
+    order = sorted((key for key in SOURCES if key in curves), key=lambda key: -result["sources_ps"][key])
+    for key in order + ["total"]:
+        if key == "total":
+            label = f"total, {result['rj_ps']:.2f} ps"
+        else:
+            label = f"{key.replace('_', ' ')}, {result['sources_ps'][key]:.2f} ps ({percent(result['shares'][key])})"
+        axes.semilogx(offsets, curves[key], label=label, color=COLOURS[key], linewidth=2.0 if key == "total" else 1.2)
+    free = result.get("free_running_dbc", {}).get("total")
+    if free is not None:
+        axes.semilogx(offsets, free, label="free-running ring and bias", color="grey", linestyle="--",
+                      linewidth=1.0)
+    axes.set_xlabel("offset from the 4.0 GHz carrier (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
     axes.set_xlim(offsets[0], offsets[-1])
     floor = max(min(np.min(curves[key]) for key in curves), np.max(curves["total"]) - 80)
-    axes.set_ylim(floor, np.max(curves["total"]) + 10)
+    axes.set_ylim(floor, np.max(curves["total"]) + 15)
     axes.grid(True, which="both", alpha=0.3)
-    axes.set_title(f"Phase noise estimate at {result['carrier_hz'] / 1e9:.1f} GHz, rj {result['rj_ps']:.2f} ps rms "
-                   "(10 kHz to 125 MHz)", fontsize=10)
-    axes.text(0.99, 0.98, f"dead-zone wander {result['sources_ps']['dead_zone']:.2f} ps rms is in rj, not drawn",
-              transform=axes.transAxes, ha="right", va="top", fontsize=7)
-    axes.legend(fontsize=8, loc="lower left", ncol=2)
-    figure.tight_layout()
+    axes.set_title(f"Phase noise estimate at {result['carrier_hz'] / 1e9:.1f} GHz: rj {result['rj_ps']:.2f} ps rms, "
+                   "10 kHz to 125 MHz", fontsize=10)
+    caption = (f"Estimate from schematic (transistor blocks) sensitivities and .noise, and the loop budget. "
+               f"Reference taken as clean.\nDead-zone wander {result['sources_ps']['dead_zone']:.2f} ps "
+               f"({percent(result['shares']['dead_zone'])}) is in rj, not drawn. Run {run}.")
+    figure.text(0.01, 0.01, caption, fontsize=6.5, ha="left", va="bottom")
+    axes.legend(fontsize=7, loc="lower left", ncol=2)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(path, dpi=110)
     plt.close(figure)
 
@@ -839,22 +965,6 @@ def main():
     log(f"loop: band {band}, vctrl {vctrl:.4f} V and kvco {kvco / 1e9:.3f} GHz/V measured on the ring; "
         f"icp, R, C1, C2, N, delay and dead zone from the plan")
     result = estimate(work, header, netlist, vdd, loop)
-    for note in result["notes"]:
-        log(note)
-    log(f"crossover {result['crossover_hz'] / 1e6:.2f} MHz")
-    for key, value in result["sources_ps"].items():
-        log(f"source {key}: {value:.4f} ps")
-    log("isf: " + " ".join(f"{key} {value:.4g}" for key, value in result["isf"].items()
-                            if not isinstance(value, (np.ndarray, str))))
-    with open(work / "phase_noise.csv", "w") as handle:
-        keys = list(result["phase_noise"])
-        handle.write("offset_hz," + ",".join(keys) + "\n")
-        for index, offset in enumerate(result["offsets"]):
-            handle.write(f"{offset:.6e}," + ",".join(f"{result['phase_noise'][key][index]:.3f}" for key in keys) + "\n")
-    summary = {"loop": loop, "rj_ps": result["rj_ps"], "sources_ps": result["sources_ps"],
-               "crossover_hz": result["crossover_hz"], "ring_hz": result["ring_hz"], "notes": result["notes"],
-               "isf": {key: value for key, value in result["isf"].items() if not isinstance(value, np.ndarray)}}
-    (work / "jitter_result.json").write_text(json.dumps(summary, indent=1) + "\n")
     plot(result, work / "phase_noise.png")
     print(f"rj_est_ps = {result['rj_ps']:.4f}", flush=True)
     return 0

@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -126,6 +127,23 @@ def test_isf_sign_of_a_delay():
     assert np.allclose(found, -1e14, rtol=0.01)
 
 
+def test_rising_edges_of_a_clock():
+    time = np.arange(0, 4e-9, 1e-12)
+    clock = 0.35 - 0.35 * np.cos(2 * math.pi * 4e9 * time)
+    edges = jitter.rising_edges({"time": time, "v(clkp)": clock}, "v(clkp)", 0.35)
+    # the clock starts at its minimum and crosses mid-swing a quarter period later
+    assert edges[0] == pytest.approx(62.5e-12, abs=0.2e-12)
+    assert np.median(np.diff(edges)) == pytest.approx(250e-12, abs=0.1e-12)
+    with pytest.raises(JitterError):
+        jitter.rising_edges({"time": time, "v(clkp)": 0.35 + 1e-3 * clock}, "v(clkp)", 0.35)
+
+
+def test_isf_needs_increasing_kicks():
+    edges = np.arange(80) * 250e-12
+    with pytest.raises(JitterError):
+        jitter.isf_from_edges(edges, edges, [4e-9, 2e-9], 50e-18)
+
+
 def test_isf_needs_edges():
     with pytest.raises(JitterError):
         jitter.isf_from_edges(np.arange(5) * 250e-12, np.arange(5) * 250e-12, [0.5e-9], 50e-18)
@@ -162,6 +180,8 @@ def test_noise_file_reads():
     assert total[0] == pytest.approx(9e-22)
     assert flicker[0] == pytest.approx(4e-22)
     assert spectra["xring.np1a"][0][2] == pytest.approx(2.5e-25)
+    # parts such as _id and _thermal are not devices of their own
+    assert set(spectra) == {"xring.nn1a", "xring.np1a", "xring.rleak", "nnload"}
 
 
 @pytest.mark.parametrize("name", ["jitter_noise_truncated.raw", "jitter_noise_garbled.raw", "no_such_file.raw"])
@@ -173,6 +193,45 @@ def test_bad_noise_file_fails(name):
 def test_noise_that_does_not_add_up_fails():
     with pytest.raises(JitterError):
         jitter.noise_spectra(jitter.read_raw(CASES / "jitter_noise_unbalanced.raw"))
+
+
+def test_noise_file_without_total_fails(tmp_path):
+    text = (CASES / "jitter_noise_good.raw").read_text()
+    names = text.replace("onoise_spectrum", "onoise_other")
+    (tmp_path / "no_total.raw").write_text(names)
+    with pytest.raises(JitterError):
+        jitter.noise_spectra(jitter.read_raw(tmp_path / "no_total.raw"))
+
+
+@pytest.mark.parametrize("voltage, good", [(0.35, True), (0.79, True), (0.81, False), (-0.11, False),
+                                            (-3e4, False)])
+def test_operating_point_inside_the_rails(voltage, good):
+    point = {"v(vdd)": np.array([0.7]), "v(xring.held2)": np.array([voltage]), "i(vsense)": np.array([1e3])}
+    if good:
+        jitter.check_operating_point(point, 0.7)
+    else:
+        with pytest.raises(JitterError):
+            jitter.check_operating_point(point, 0.7)
+    with pytest.raises(JitterError):
+        jitter.check_operating_point({"i(vsense)": np.array([1e-6])}, 0.7)
+
+
+def test_complex_raw_reads(tmp_path):
+    (tmp_path / "ac.raw").write_text("\n".join([
+        "Title: ac", "Plotname: AC Analysis", "Flags: complex", "No. Variables: 2", "No. Points: 2", "Variables:",
+        "\t0\tfrequency\tfrequency", "\t1\tv(out)\tvoltage", "Values:",
+        " 0\t1.0e+06,0.0e+00", "\t2.5e-01,-1.0e+00", " 1\t2.0e+06,0.0e+00", "\t5.0e-01,3.0e+00", ""]))
+    raw = jitter.read_raw(tmp_path / "ac.raw")
+    assert raw["v(out)"][0] == pytest.approx(0.25 - 1j)
+    assert raw["v(out)"][1] == pytest.approx(0.5 + 3j)
+    assert np.real(raw["frequency"][1]) == pytest.approx(2e6)
+
+
+def test_raw_without_values_fails(tmp_path):
+    (tmp_path / "empty.raw").write_text("Title: x\nFlags: real\nNo. Variables: 1\nNo. Points: 1\nVariables:\n"
+                                       "\t0\ttime\ttime\nBinary:\n")
+    with pytest.raises(JitterError):
+        jitter.read_raw(tmp_path / "empty.raw")
 
 
 # NETLIST
@@ -197,3 +256,213 @@ def test_ring_structure(tmp_path):
     assert "nfix" not in structure["stage_devices"] and "nn1" in structure["stage_devices"]
     with pytest.raises(JitterError):
         jitter.subcircuit(netlist, "pump")
+
+
+def test_starving_node_is_the_most_shared_source(tmp_path):
+    # vbot feeds four stage NMOS and vaux two, then the other way round
+    for many, few in (("vbot", "vaux"), ("vaux", "vbot")):
+        netlist = tmp_path / f"{many}.spice"
+        lines = [".subckt ring vdd vss vctrl ibias band0 band1 band2 band3 clkp clkn"]
+        for index, node in enumerate(("s1n", "s1p", "s2n", "s2p", "s3n", "s3p")):
+            source = many if index < 4 else few
+            lines.append(f"Nn{index} {node} in{index} {source} vss nmos_slvt l=42n nfin=2")
+        lines.append(".ends ring")
+        netlist.write_text("\n".join(lines) + "\n")
+        assert jitter.ring_structure(netlist)["starving"] == many
+
+
+def test_ring_without_stage_nodes_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring vdd vss a b\nNn1 a b vbot vss nmos_rvt l=21n nfin=2\n.ends ring\n")
+    with pytest.raises(JitterError):
+        jitter.ring_structure(netlist)
+
+
+def test_header_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 25\n.param vdd=0.665\n.TEMP -40\n")
+    assert jitter.header_temperature(header) == -40.0
+    header.write_text("* ss\n.param vdd=0.665\n")
+    with pytest.raises(JitterError):
+        jitter.header_temperature(header)
+
+
+# SMALL HELPERS
+
+def test_periodic_interp_wraps():
+    known = np.array([0.5, 3.0, 5.5])
+    values = np.array([1.0, 2.0, 4.0])
+    # halfway from 5.5 to 0.5 + 2 pi
+    middle = (5.5 + 0.5 + 2 * math.pi) / 2
+    assert jitter.periodic_interp(middle, known, values) == pytest.approx(2.5)
+    assert jitter.periodic_interp(middle - 2 * math.pi, known, values) == pytest.approx(2.5)
+
+
+def test_log_interp_is_exact_for_a_power_law():
+    frequency = np.array([1e3, 1e5, 1e7])
+    assert jitter.log_interp(frequency, 1e-20 * 1e3 / frequency, 3e4) == pytest.approx(1e-20 / 30, rel=1e-12)
+
+
+def test_isf_normalisation():
+    phase = np.linspace(0, 2 * math.pi, 64, endpoint=False)
+    charge_swing = 10e-15 * 0.45
+    rms, mean = jitter.normalised_isf(phase, 2e14 * np.sin(phase) - 5e13, charge_swing)
+    assert rms == pytest.approx(math.sqrt((2e14) ** 2 / 2 + (5e13) ** 2) * charge_swing, rel=1e-3)
+    assert mean == pytest.approx(-5e13 * charge_swing, rel=1e-6)
+
+
+@pytest.mark.parametrize("shift", [0.0, 4.5])
+def test_isf_widest_gap_either_side(shift):
+    # kicks at 0.2, 1.0, 1.4 and 2.0 rad leave the widest gap across the wrap, and a shift
+    # of 4.5 rad puts it inside the sorted phases
+    period = 250e-12
+    wanted = (np.array([0.2, 1.0, 1.4, 2.0]) + shift) % (2 * math.pi)
+    edges = np.arange(60) * period
+    kicks = np.array([(8 * (index + 1) + phase / (2 * math.pi)) * period for index, phase in enumerate(wanted)])
+    phases, _, gap = jitter.isf_from_edges(edges, edges, kicks, 50e-18, spacing=8, settle=2)
+    assert np.allclose(phases, np.sort(wanted), atol=1e-6)
+    assert gap == pytest.approx(2 * math.pi - 1.8, abs=1e-6)
+
+
+def test_loop_figures_checked():
+    loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=0.0)
+    jitter.check_loop(loop)
+    with pytest.raises(JitterError):
+        jitter.check_loop({key: value for key, value in loop.items() if key != "icp"})
+    with pytest.raises(JitterError):
+        jitter.check_loop(dict(loop, r=-5.2e3))
+    with pytest.raises(JitterError):
+        jitter.check_loop(dict(loop, kvco=float("nan")))
+
+
+def test_crossover_is_unity_gain():
+    found = jitter.crossover(PLAN)
+    assert abs(jitter.loop_gain(np.array([found]), PLAN)[0][0]) == pytest.approx(1.0, rel=1e-3)
+    with pytest.raises(JitterError):
+        jitter.crossover(dict(PLAN, icp=1e-12))
+
+
+# BUDGET
+
+def synthetic_sources(isf=1e14, white=1e-23, tail=1e-22, nodes=8):
+    frequency = np.logspace(3, 11, 17)
+    phase = np.linspace(0, 2 * math.pi, 8, endpoint=False)
+    quiet = np.full(frequency.shape, 1e-60)
+    return {"carrier_hz": CARRIER, "ring_hz": CARRIER, "temperature_c": 25.0, "notes": [],
+            "isf": {"phase": phase, "rad_per_coulomb": np.full(8, isf), "node": "s1n", "gap": math.pi / 4,
+                    "capacitance_f": 10e-15, "swing_v": 0.45},
+            "stage": {"phase": phase, "frequency": frequency, "nodes": nodes,
+                      "spectra": {"xring.n1": [(np.full(frequency.shape, white), quiet)] * 8}},
+            "tail": {"frequency": frequency, "current": {"ring_tail": np.full(frequency.shape, tail), "bias": quiet},
+                     "hz_per_a": 1e12, "pinned_gain_a_per_v": 1e-3},
+            "pump": {"offsets": jitter.OFFSETS.copy(), "current": np.full(jitter.OFFSETS.shape, 1e-60),
+                     "bias": np.full(jitter.OFFSETS.shape, 1e-60), "duty": 5e-4},
+            "gate_sigma_s": 1e-18}
+
+
+def test_budget_free_running_levels():
+    loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=3e-12)
+    result = jitter.budget(synthetic_sources(), loop)
+    # 8 nodes of 1e14 rad/C and 1e-23 A^2/Hz: S_phi = 8e5 / (2 pi 1 MHz)^2, L half of that
+    stages = 10 * math.log10(8 * 1e28 * 1e-23 / (2 * math.pi * 1e6) ** 2 / 2)
+    at = np.flatnonzero(np.isclose(result["offsets"], 1e6, rtol=0.2))[0]
+    offset = result["offsets"][at]
+    assert result["free_running_dbc"]["ring_stages"][at] == pytest.approx(stages - 20 * math.log10(offset / 1e6),
+                                                                          abs=0.01)
+    # 1 MHz/uA and 1e-22 A^2/Hz give 100 Hz^2/Hz of frequency noise, so S_phi = 1e-10 at 1 MHz
+    assert result["free_running_dbc"]["ring_tail"][at] == pytest.approx(
+        10 * math.log10(1e-10 / 2) - 20 * math.log10(offset / 1e6), abs=0.01)
+    total = 10 * math.log10(10 ** (stages / 10) + 1e-10 / 2)
+    assert result["free_running_1mhz_dbc"] == pytest.approx(total, abs=0.01)
+    assert result["sources_ps"]["dead_zone"] == pytest.approx(3 / math.sqrt(12), rel=1e-9)
+
+
+def test_budget_sums_its_sources():
+    loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=3e-12)
+    result = jitter.budget(synthetic_sources(), loop)
+    sources = result["sources_ps"]
+    assert result["rj_ps"] == pytest.approx(math.sqrt(sum(value ** 2 for value in sources.values())), rel=1e-3)
+    assert sum(result["shares"].values()) == pytest.approx(1.0, rel=2e-3)
+    # each drawn curve integrates to its own figure
+    for key in ("ring_stages", "ring_tail", "resistor"):
+        drawn = jitter.jitter_from_dbc(result["offsets"], result["phase_noise"][key], CARRIER) * 1e12
+        assert drawn == pytest.approx(sources[key], rel=1e-9)
+
+
+def test_budget_ring_noise_scales_with_its_density():
+    loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=0.0)
+    low = jitter.budget(synthetic_sources(white=1e-23), loop)["sources_ps"]["ring_stages"]
+    high = jitter.budget(synthetic_sources(white=4e-23), loop)["sources_ps"]["ring_stages"]
+    assert high / low == pytest.approx(2.0, rel=1e-6)
+
+
+def test_budget_resistor_against_the_plan():
+    # 4kTR of 5.2 kOhm at 25 C through the loop of the plan is a fraction of a picosecond
+    loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=0.0)
+    resistor = jitter.budget(synthetic_sources(), loop)["sources_ps"]["resistor"]
+    offsets = jitter.OFFSETS
+    density = 4 * jitter.BOLTZMANN * 298.15 * PLAN["r"] * jitter.shaping(offsets, loop)["resistor"]
+    assert resistor == pytest.approx(math.sqrt(jitter.integrate(offsets, density)) * 1e12 / (2 * math.pi * CARRIER))
+    assert 0.05 < resistor < 1.0
+
+
+# BAND CHOICE
+
+@pytest.mark.parametrize("target, expected", [(4.0e9, 3), (4.35e9, 2)])
+def test_band_nearest_the_target(monkeypatch, tmp_path, target, expected):
+    # band k runs at 5 GHz * 0.92^k at the middle of the window, 4 GHz/V around it
+    def frequency(work, name, header, netlist, vdd, structure, band, vctrl, stop=4e-9):
+        return 5e9 * 0.92 ** band + 4e9 * (vctrl - 0.4643 * vdd)
+
+    monkeypatch.setattr(jitter, "ring_structure", lambda netlist: {})
+    monkeypatch.setattr(jitter, "ring_frequency", frequency)
+    band, vctrl, gain = jitter.measured_ring(tmp_path, "header", "netlist", 0.7, target)
+    assert band == expected
+    assert frequency(None, "", "", "", 0.7, {}, band, vctrl) == pytest.approx(target, rel=1e-9)
+    assert gain == pytest.approx(4e9, rel=1e-9)
+
+
+# PLOT
+
+def test_plot_writes_a_picture(tmp_path):
+    loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=3e-12)
+    result = jitter.budget(synthetic_sources(), loop)
+    jitter.plot(result, tmp_path / "phase_noise.png")
+    assert (tmp_path / "phase_noise.png").read_bytes()[:4] == b"\x89PNG"
+    del result["phase_noise"]["total"]
+    with pytest.raises(JitterError):
+        jitter.plot(result, tmp_path / "broken.png")
+
+
+def test_result_files(tmp_path):
+    loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=3e-12)
+    result = jitter.budget(synthetic_sources(), loop)
+    jitter.write_result(tmp_path, result, loop)
+    summary = json.loads((tmp_path / "jitter_result.json").read_text())
+    assert summary["rj_ps"] == pytest.approx(result["rj_ps"])
+    rows = (tmp_path / "phase_noise.csv").read_text().splitlines()
+    assert rows[0].split(",")[0] == "offset_hz" and "total" in rows[0].split(",")
+    assert len(rows) == jitter.OFFSETS.size + 1
+
+
+def test_estimate_without_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    with pytest.raises(JitterError):
+        jitter.estimate(tmp_path / "run", header, tmp_path / "cells.spice", 0.7,
+                        dict(PLAN, band=3, vctrl=0.32, dead_zone=0.0))
+
+
+def test_aids_tried_in_turn(monkeypatch, tmp_path):
+    decks = []
+
+    def simulate(work, name, lines):
+        decks.append(lines)
+        if ".options rshunt=1e10" not in lines:
+            raise JitterError("timestep too small")
+
+    monkeypatch.setattr(jitter, "simulate", simulate)
+    assert jitter.simulate_aided(tmp_path, "deck", ["* deck"], [".end"], 0.7, ("", "rshunt=1e10")) == "rshunt=1e10"
+    assert decks == [["* deck", ".end"], ["* deck", ".options rshunt=1e10", ".end"]]
+    with pytest.raises(JitterError):
+        jitter.simulate_aided(tmp_path, "deck", ["* deck"], [".end"], 0.7, ("", "itl1=500"))
