@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model as real_model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,9 +44,9 @@ EDGE = 10e-12
 SIDEBAND_START = 200e-9
 SIDEBAND_HIGH = 250e6
 
-# Started with both sides equal, the ring settles in its common-mode latch
-# state and never oscillates, so this node of its first stage starts 0.1 V off.
-RING_KICK = "s1p"
+# MODEL AGREEMENT
+PARAMS_DIR = ROOT / "model/params"
+AGREEMENT_CYCLES = 26  # the first 100 ns of a settling run
 
 
 class BenchError(Exception):
@@ -230,8 +231,11 @@ def simulate(name, lines):
 
 # Decks that hold the detector and the pump at full supply can miss their first
 # operating point with every node NaN, and converge with one of these aids. The
-# last one loosens reltol for the whole run (needed at ff), and the report says so.
-CONVERGENCE_AIDS = ("", "itl1=500", "itl1=500 vntol=1e-5", "itl1=500 gmin=1e-15", "itl1=500 reltol=1e-3")
+# last two loosen reltol or put 10 GOhm from every node to ground (the loop's start
+# at ff needs the shunt, which leaves vc1 within 1 uV of vctrl), and the report
+# names the aid. Only operating points take an aid, never a transient.
+CONVERGENCE_AIDS = ("", "itl1=500", "itl1=500 vntol=1e-5", "itl1=500 gmin=1e-15", "itl1=500 reltol=1e-3",
+                    "itl1=500 rshunt=1e10")
 
 
 def simulate_converged(name, lines):
@@ -305,7 +309,6 @@ def fit_point(band, point):
     name = f"fit_band{band}_{int(round(point * 1e4))}"
     values = solve(f"{name}_op", fit_circuit(f"loop bench ring fit {name} operating point", band, point, True))
     start = {node: value for node, value in values.items() if not SWINGING.match(node) and node != "vdd"}
-    start[f"xring.{RING_KICK}"] = 0.1
     lines = fit_circuit(f"loop bench ring fit {name}", band, point, False)
     lines += [f".ic v({node})={value:.6e}" for node, value in start.items()]
     lines += control(FIT_TIME, STEP_TRANSISTOR, f"{name}.txt", ["v(clkp)"], uic=True)
@@ -446,7 +449,6 @@ def operating_point(band, vlock):
     for node in ("xpll.vctrl", "xpll.ibias_pump", "xpll.xbias.nbias", "ref"):
         if node not in start:
             raise BenchError(f"operating point has no value for {node}")
-    start[f"xpll.xring.{RING_KICK}"] = 0.1
     start["xpll.vc1"] = vlock
     return start
 
@@ -678,6 +680,56 @@ def model_error(responses):
     return measure.worst_of(errors), errors
 
 
+def model_params():
+    path = PARAMS_DIR / f"{CORNER}.txt"
+    if not path.is_file():
+        raise BenchError(f"no model parameter file {path} for corner {CORNER}, so model_error_pct is not measured")
+    return path
+
+
+def model_response(params, run, step, cycles):
+    try:
+        errors = real_model.phase_step(params, WORK / f"model_{run}", step * 1e12, cycles)
+    except real_model.BenchError as error:
+        raise BenchError(f"model phase step for the {run} run failed: {error}") from None
+    return np.asarray(errors, dtype=float) * 1e-12
+
+
+def agreement(transistor):
+    # transistor: run -> (phase errors from the first stepped edge on, cycles compared)
+    # The model is stepped by the first phase error the transistor run measured, not by
+    # the nominal offset, so that a misplaced reference edge does not read as disagreement.
+    params = model_params()
+    values = real_model.read_params(params)
+    band, voltage = real_model.step_band(values)
+    shown = params.relative_to(ROOT) if params.is_relative_to(ROOT) else params
+    responses = {}
+    for run, (measured, cycles) in transistor.items():
+        measured = np.asarray(measured, dtype=float)
+        if measured.ndim != 1 or measured.size < cycles:
+            raise BenchError(f"the {run} run has {measured.size} phase errors, {cycles} are compared with the model")
+        measured = measured[:cycles]
+        if not np.all(np.isfinite(measured)):
+            raise BenchError(f"the {run} run has a phase error that is not finite")
+        step = float(measured[0])
+        responses[run] = (measured, model_response(params, run, step, cycles), step)
+    worst, errors = model_error(responses)
+
+    lines = [f"Model against transistors at corner {CORNER}, model parameters {shown}, "
+             f"model band {band} at vctrl {voltage:.4f} V", ""]
+    for run, (measured, modelled, step) in responses.items():
+        lines += [f"{run}: step {step * 1e12:.2f} ps, {len(measured)} reference cycles, "
+                  f"largest difference {errors[run]:.2f}% of the step",
+                  "cycle  transistor_ps  model_ps  difference_pct"]
+        lines += [f"{cycle:5d}  {one * 1e12:13.2f}  {other * 1e12:8.2f}  {100 * (other - one) / abs(step):14.2f}"
+                  for cycle, (one, other) in enumerate(zip(measured, modelled))]
+        lines.append("")
+        NOTES.append(f"model against {run}: {errors[run]:.2f}% of the {step * 1e12:.1f} ps step over "
+                     f"{len(measured)} reference cycles (model band {band}, {shown})")
+    (WORK / "model_agreement.txt").write_text("\n".join(lines))
+    return worst, errors
+
+
 # FIGURES
 
 def main():
@@ -706,7 +758,10 @@ def main():
         figure("lock_error_ps", full["lock_error"] * 1e12, "full")
         figure("spur_dbc", full["spur"], "full")
         limit_figures(figure, full, "full")
+        agreed = agreement_figures(figure, {"full": (full["errors"], AGREEMENT_CYCLES)})
         write_report(figures, band, vlock, gain, split)
+        if not agreed:
+            raise BenchError("model_error_pct is not measured")
         return 0
 
     # The whole loop runs 0.1 to 0.2% off the ring fit at the same vctrl, partly
@@ -737,9 +792,16 @@ def main():
     ok = step["counted"] and step["right_sign"]
     if ok:
         figure("lock_error_ps", settle["lock_error"] * 1e12, "settle")
+    agreed = agreement_figures(figure, {"step": (step["errors"], TRANSISTOR_CYCLES + 1),
+                                        "settle": (settle["errors"], AGREEMENT_CYCLES)})
     write_report(figures, band, vlock, gain, split)
+    failed = []
     if not ok:
-        raise BenchError("the ten transistor cycles do not show the right count and correction")
+        failed.append("the ten transistor cycles do not show the right count and correction")
+    if not agreed:
+        failed.append("model_error_pct is not measured")
+    if failed:
+        raise BenchError(", and ".join(failed))
     return 0
 
 
@@ -749,12 +811,27 @@ def limit_figures(figure, result, run):
     figure("sideband_mhz", result["sideband"].frequency / 1e6, run)
 
 
+def agreement_figures(figure, transistor):
+    # A missing parameter file or a failed model run leaves the figure unprinted and fails the bench.
+    try:
+        worst, errors = agreement(transistor)
+    except (BenchError, MeasureError, OSError) as error:
+        log(f"model agreement not measured: {error}")
+        NOTES.append(f"model agreement not measured: {error}")
+        return False
+    for run, value in errors.items():
+        figure(f"model_error_{run}_pct", value, run)
+    figure("model_error_pct", worst.magnitude, worst.key)
+    return True
+
+
 RUNS = {
     "fit": "transistor ring, bias, prescaler and gate, vctrl from a source (fit_band*)",
     "dry": "all eight blocks on transistors, pump disabled, open loop (dry, and dry_trim at the trimmed preset)",
     "settle": "transistor detector, pump, filter and bias with ring_model and divider_model, 500 ns from a 100 ps step",
     "step": "all eight blocks on transistors, ten reference cycles from 40 ps off lock",
     "full": "all eight blocks on transistors, 500 ns from a 100 ps step",
+    "model": "real-number model (tb_step in Icarus) with the corner's model/params file, the same step from lock",
 }
 
 
@@ -765,6 +842,8 @@ def write_report(figures, band, vlock, gain, split):
              "figure                   value         run"]
     lines += [f"{name:24s} {value:<12.5g}  {run}" for name, value, run in figures]
     used = sorted({run for _, _, run in figures} | {"fit"})
+    if any(name.startswith("model_error") for name, _, _ in figures):
+        used.append("model")
     lines += ["", "runs"] + [f"{run:8s} {RUNS[run]}" for run in used]
     lines += ["", "notes"] + NOTES
     lines += [f"{name}: operating point found with {aid}" for name, aid in AIDS_USED.items()]

@@ -17,6 +17,7 @@ PS = 1e-12
 NS = 1e-9
 VDD = 0.7
 BENCH = Path(loop.__file__).resolve()
+SMALL_PARAMS = loop.ROOT / "tests/cases/model_params_small.txt"
 
 
 # WAVEFORM BUILDERS
@@ -600,10 +601,10 @@ def test_fit_point_measures_after_settling(monkeypatch, tmp_path):
     assert loop.fit_point(6, 0.325) == pytest.approx(4.0e9, rel=1e-6)
     assert fake.runs == ["fit_band6_3250_op", "fit_band6_3250"]
 
-    # swinging nodes start from zero except the kick on the first stage
+    # every swinging node starts from zero, and the ring's start-up aid splits it
     starts = [line for line in fake.decks["fit_band6_3250"] if line.startswith(".ic")]
     assert ".ic v(vctrl)=3.250000e-01" in starts
-    assert ".ic v(xring.s1p)=1.000000e-01" in starts
+    assert not any("xring.s1p" in line for line in starts)
     assert not any("v(clkp)" in line for line in starts)
 
 
@@ -755,8 +756,36 @@ def test_dry_run_without_cpu_time_fails(monkeypatch, tmp_path):
 
 # FIGURES AND DECISIONS OF MAIN
 
-def run_main(monkeypatch, tmp_path, capsys, cpu, step=(True, -12.0, True), argv=()):
+def model_decay(step, cycles):
+    # the fake model's answer to a step (s), one value a reference cycle
+    return step * 0.5 ** np.arange(cycles)
+
+
+def bumped(step, cycles, bump):
+    # a transistor response that strays from the fake model by bump (ps) at the third cycle
+    errors = model_decay(step, cycles)
+    errors[2] += bump * PS
+    return errors
+
+
+def run_main(monkeypatch, tmp_path, capsys, cpu, step=(True, -12.0, True), argv=(), bumps=(6.0, 5.0, 5.0),
+             params="small", steps=None):
     calls = []
+    steps = [] if steps is None else steps
+    folder = tmp_path / "params"
+    folder.mkdir()
+    if params == "small":
+        (folder / "tt.txt").write_text(SMALL_PARAMS.read_text())
+    elif params is not None:
+        (folder / "tt.txt").write_text(params)
+    monkeypatch.setattr(loop, "PARAMS_DIR", folder)
+
+    def phase_step(params, work, step_ps, cycles, start="lock"):
+        steps.append((Path(work).name, step_ps, cycles))
+        return list(model_decay(step_ps, cycles))
+
+    monkeypatch.setattr(loop.real_model, "phase_step", phase_step)
+    step_bump, settle_bump, full_bump = bumps
     monkeypatch.setattr(loop, "setup", lambda: None)
     monkeypatch.setattr(loop, "DRY_TIME", 24e-9)  # the CPU figures below are per 24 ns
     monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
@@ -777,18 +806,18 @@ def run_main(monkeypatch, tmp_path, capsys, cpu, step=(True, -12.0, True), argv=
     def full_run(band, start, dry):
         calls.append(("full", None))
         return {"lock_error": 2.5 * PS, "spur": -61.0, "pp": 3.0 * PS,
-                "sideband": measure.Sideband(-41.0, 55e6, 0.018, 6.7e6)}
+                "sideband": measure.Sideband(-41.0, 55e6, 0.018, 6.7e6), "errors": bumped(100 * PS, 125, full_bump)}
 
     def settle_run(model, start):
         calls.append(("settle", model["vlock"]))
         return {"lock_error": 1.5 * PS, "spur": -55.0, "pp": 4.0 * PS,
-                "sideband": measure.Sideband(-38.0, 60e6, 0.025, 6.7e6)}
+                "sideband": measure.Sideband(-38.0, 60e6, 0.025, 6.7e6), "errors": bumped(100 * PS, 125, settle_bump)}
 
     def step_run(band, start, dry):
         calls.append(("step", start["xpll.vctrl"]))
         counted, correction, right_sign = step
         return {"counted": counted, "correction": correction, "right_sign": right_sign, "drift": -2.0 * PS,
-                "errors": np.array([40.0, 40.0 + correction]) * PS}
+                "errors": bumped(40 * PS, 11, step_bump)}
 
     monkeypatch.setattr(loop, "dry_run", dry_run)
     monkeypatch.setattr(loop, "full_run", full_run)
@@ -853,6 +882,94 @@ def test_no_lock_error_when_step_fails(monkeypatch, tmp_path, capsys, step):
     assert isinstance(error, BenchError)
     assert "lock_error_ps" not in figures
     assert figures["tr_count_ok"] == (1 if step[0] else 0)
+
+
+# MODEL AGREEMENT IN MAIN
+
+@pytest.mark.parametrize("bumps, worst, run", [
+    ((6.0, 5.0, 0.0), 15.0, "step"),  # 6 ps of 40 against 5 ps of 100
+    ((2.0, 20.0, 0.0), 20.0, "settle"),  # 2 ps of 40 against 20 ps of 100
+])
+def test_split_run_model_agreement(monkeypatch, tmp_path, capsys, bumps, worst, run):
+    steps = []
+    figures, _, error = run_main(monkeypatch, tmp_path, capsys, 96.0, bumps=bumps, steps=steps)
+    assert error is None
+    assert figures["model_error_pct"] == pytest.approx(worst)
+    assert figures["model_error_step_pct"] == pytest.approx(100 * bumps[0] / 40)
+    assert figures["model_error_settle_pct"] == pytest.approx(100 * bumps[1] / 100)
+    # the model takes the step each transistor run saw, over ten cycles and over 100 ns
+    assert sorted(steps) == [("model_settle", pytest.approx(100.0), 26), ("model_step", pytest.approx(40.0), 11)]
+    report = (tmp_path / "loop_report.txt").read_text()
+    assert f"model_error_pct          {worst:<12.5g}  {run}" in report
+    assert "model    real-number model" in report
+    table = (tmp_path / "model_agreement.txt").read_text()
+    assert "step: step 40.00 ps, 11 reference cycles" in table
+    assert "settle: step 100.00 ps, 26 reference cycles" in table
+
+
+def test_full_run_model_agreement(monkeypatch, tmp_path, capsys):
+    steps = []
+    figures, _, error = run_main(monkeypatch, tmp_path, capsys, 28.8, bumps=(0.0, 0.0, 7.0), steps=steps)
+    assert error is None
+    assert figures["model_error_pct"] == pytest.approx(7.0)
+    assert steps == [("model_full", pytest.approx(100.0), 26)]
+
+
+@pytest.mark.parametrize("params", [None, "filter_r 5.2e3\nfilter_c1 nonsense\n", ""])
+@pytest.mark.parametrize("cpu", [28.8, 96.0])
+def test_model_agreement_without_usable_params_fails(monkeypatch, tmp_path, capsys, params, cpu):
+    figures, _, error = run_main(monkeypatch, tmp_path, capsys, cpu, params=params)
+    assert isinstance(error, BenchError)
+    assert "model_error_pct" in str(error)
+    assert not any(name.startswith("model_error") for name in figures)
+    assert figures["lock_error_ps"] > 0
+    assert "model agreement not measured" in (tmp_path / "loop_report.txt").read_text()
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "flat"])
+def test_model_agreement_garbled_response_fails(monkeypatch, tmp_path, damage):
+    monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
+    monkeypatch.setattr(loop, "CORNER", "tt", raising=False)
+    monkeypatch.setattr(loop, "NOTES", [])
+    monkeypatch.setattr(loop, "PARAMS_DIR", SMALL_PARAMS.parent)
+    monkeypatch.setattr(loop, "model_params", lambda: SMALL_PARAMS)
+    monkeypatch.setattr(loop.real_model, "phase_step",
+                        lambda params, work, step_ps, cycles: list(model_decay(step_ps, cycles)))
+    measured = model_decay(40 * PS, 11)
+    if damage == "short":
+        measured = measured[:5]
+    elif damage == "nan":
+        measured[4] = math.nan
+    else:
+        measured = measured.reshape(1, -1)
+    with pytest.raises((BenchError, MeasureError)):
+        loop.agreement({"step": (measured, 11)})
+
+
+def test_model_agreement_against_the_model_itself(monkeypatch, tmp_path):
+    # Icarus runs the real-number model: its own response with 4 ps added at one cycle must read 10%.
+    monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
+    monkeypatch.setattr(loop, "CORNER", "tt", raising=False)
+    monkeypatch.setattr(loop, "NOTES", [])
+    monkeypatch.setattr(loop, "model_params", lambda: SMALL_PARAMS)
+    own = np.array(loop.real_model.phase_step(SMALL_PARAMS, tmp_path / "own", 40.0, 11)) * PS
+    assert own[0] == pytest.approx(40 * PS, abs=2 * PS)
+    measured = own.copy()
+    measured[3] += 4 * PS
+    worst, errors = loop.agreement({"step": (measured, 11)})
+    assert worst.key == "step"
+    assert worst.value == pytest.approx(100 * 4 / (own[0] / PS), abs=0.3)
+    measured[3] -= 8 * PS
+    assert loop.agreement({"step": (measured, 11)})[0].value == pytest.approx(100 * 4 / (own[0] / PS), abs=0.3)
+
+
+def test_model_params_of_the_corner(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "PARAMS_DIR", tmp_path)
+    monkeypatch.setattr(loop, "CORNER", "ff", raising=False)
+    with pytest.raises(BenchError, match="ff.txt"):
+        loop.model_params()
+    (tmp_path / "ff.txt").write_text("x 1\n")
+    assert loop.model_params() == tmp_path / "ff.txt"
 
 
 def test_script_without_environment_fails():

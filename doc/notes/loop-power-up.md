@@ -16,9 +16,26 @@ The divider has dynamic nodes with no unique DC solution. The pump bias and the 
 
 ## Fix
 
-- Every run first solves the operating point of the parts that have one at full supply: the bias and the ring with vctrl from a source for the fit, and the detector, pump, filter, ring and bias for the loop. These decks use the same convergence aids as the pump bench (`itl1=500`, then `vntol=1e-5`). At ff only a looser `reltol=1e-3` converges, which is acceptable for a starting point and is written in the bench report.
+- Every run first solves the operating point of the parts that have one at full supply: the bias and the ring with vctrl from a source for the fit, and the detector, pump, filter, ring and bias for the loop. These decks use the same convergence aids as the pump bench (`itl1=500`, then `vntol=1e-5`). At ff a looser `reltol=1e-3` was needed at first. With the ring's start-up aid in place, the loop's operating point at ff converged with none of those, nor with gear or more gmin and source steps. Removing either the ring or the pump from the deck let it converge, and so did `rshunt=1e10` (10 GOhm from every node to ground), which is now the last aid. It leaves vc1 within 1 uV of vctrl. With the ring's stack detector, the ring fit's operating point at ff in bands 0 and 15 needs it as well. These aids serve only the starting point, and the bench report names the one used.
 - The transient starts from those node voltages with `uic` at full supply. The ring's stage, band-switch and buffer nodes and the divider and gate nodes start at zero, which charges the band capacitors as a supply ramp does.
-- One node of the ring's first stage (`s1p`) starts at 0.1 V to break the symmetry. The bench fails if that node is not found.
+- The ring's stage nodes all start at zero, where both outputs of every stage sit low together. The ring's start-up aid splits the stages from there, so no node is kicked off balance. The bench fails if the ring does not oscillate in a fit point or if the dry run shows no regular feedback.
 - The ring's start kicks vctrl down by a few millivolts, and this decays through R into C1 within about 10 ns. Reference pairing starts only after vctrl is within 0.5 mV of vc1 in the dry run.
 
 The settling run first kept its own operating point, since it holds no divider or transistor ring. At ff that deck (detector, pump, filter and bias) converged with none of the aids, so it now starts from the loop's operating point with `uic` as well, with vctrl and vc1 at the behavioural ring's locking value.
+
+## Start without a kick
+
+Until the ring had its start-up aid, one node of its first stage (`s1p`) started at 0.1 V to break the symmetry. With the aid in the ring, we ran the fit and the dry run without that kick. The runs marked "stack detector" used the ring whose aid detects each latch state with a four-high NMOS stack on two alternate stages, and the others the ring with the earlier two-PMOS detector.
+
+| Run | Corner | Result |
+|---|---|---|
+| ring fit, bands 0, 4 and 15 at 0.20 and 0.45 V | ss, ff | first clkp edge after 0.06 to 0.29 ns in every case |
+| ring fit, band 3 at 0.340 V | tt | first clkp edge at 0.10 ns |
+| whole loop dry run, band 3 at 0.340 V | tt | first clkp edge at 0.10 ns, start-up settled at 12.1 ns |
+| whole loop bench | tt | every fit point oscillates, dry runs settled at 12.2 ns (loop/tt2) |
+| whole loop bench | ff | every fit point oscillates, dry runs settled at 7.6 and 7.7 ns (loop/ff2) |
+| ring fit, band 3 at 0.3333 V, stack detector | tt | oscillates at 3.971 GHz |
+| whole loop dry run, band 3 at 0.3333 V, stack detector | tt | first clkp edge at 0.10 ns, start-up settled at 12.3 ns |
+| ring fit, band 6 at 0.3344 V, stack detector | ff | oscillates at 3.963 GHz |
+
+The kicked dry run at tt settled at 12.2 ns as well (loop/tt1). The kick was removed from the fit and loop decks.
