@@ -12,16 +12,17 @@ power at 4.75 GHz with the loop near lock
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
 
 * OPERATING POINT
-* N = 19 (P = 9, S = 1). A ring run at tt with bias, prescaler and gate attached gave 4.740 GHz
-* at vctrl 0.335 V and 4.758 GHz at 0.337 V in band 1, so vctrl and vc1 start at 0.336 V.
+* N = 19 (P = 9, S = 1). Band 1 ran at 4.66 GHz over the window with vctrl and vc1 starting at
+* 0.282 V in this deck, and its gain there is 5.6 GHz/V in the ring bench, so they start at 0.299 V.
 .param ref_period=4n edge=10p
-* The reference edges line up with the first feedback edge of the same run (4.59 ns at tt),
-* so the detector starts near zero phase error.
+* The reference edges were lined up with the first feedback edge (4.59 ns at tt) of an earlier
+* start that held a ring stage off balance at full supply. They have not been moved for the
+* supply ramp.
 .param ref_delay=0.57n
 
 * SUPPLIES
 * The PLL has its own source so that the reference driver stays out of the figure.
-Vpll vdd_pll 0 {vdd}
+Vpll vdd_pll 0 pwl(0 0 1n {vdd})
 Vdrive vdd 0 {vdd}
 
 * REFERENCE
@@ -53,9 +54,11 @@ Cclkout clkout 0 20f
 Cfb fb 0 0.5f
 
 * START
-* One ring stage is held unequal during the operating point. At its balanced point the ring gives
-* the flip-flops no definite clock level, and the operating point does not converge.
-.ic v(xpll.vctrl)=0.336 v(xpll.vc1)=0.336 v(xpll.xring.s1p)=0.7 v(xpll.xring.s1n)=0.3
+* The PLL supply rises from zero in 1 ns, so the ring starts by itself with no stage held off
+* balance. Held at the ring's balanced point or in its latch state at full supply, the operating
+* point of the whole PLL does not converge. The ring's vref starts at its final 0.325 V, because
+* its divider and 200 fF settle in about 11 ns and would speed the ring up by 15% meanwhile.
+.ic v(xpll.vctrl)=0.299 v(xpll.vc1)=0.299 v(xpll.xring.vref)=0.325
 
 .options method=trap
 * The operating point of the whole PLL does not converge at reltol 1e-4, so this deck runs at

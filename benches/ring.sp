@@ -83,6 +83,13 @@ set wr_singlescale
 set wr_vecnames
 
 * TUNING
+* Every tuning run starts from latch state 1 with 1 mV between the sides. From the balanced
+* operating point the ring starts only on numerical noise, which took over 1.5 ns at ss and
+* -40 C in band 15 and left too few steady periods.
+alterparam preset = 1
+alterparam offset = 0.001
+alterparam stage1 = 1
+alterparam stage3 = 1
 foreach b3 0 1
  foreach b2 0 1
   foreach b1 0 1
@@ -119,8 +126,6 @@ end
 * START FROM EITHER LATCH STATE
 * State 1 has stages 1 and 3 high, state 2 stages 2 and 4.
 alterparam vset = 0.325
-alterparam preset = 1
-alterparam offset = 0.001
 foreach code 0 15
  let bit = $code/15
  alterparam bit0 = $&bit

@@ -12,7 +12,7 @@ from measure import (MeasureError, crossings, frequency_at, gain_at, mean_freque
 WINDOW = (0.2, 0.45)
 VMID = 0.325
 TARGET_GHZ = 4.0
-SETTLE = 1e-9  # tuning runs start from the balanced operating point
+SETTLE = 1e-9  # tuning runs start from latch state 1
 RAMP_END = 2e-9  # end of the supply ramp in the ramp cases
 NEVER_NS = 1000.0  # printed for a case that never starts, so the row fails
 STEADY = 0.05  # largest spread of the periods of a tuning point

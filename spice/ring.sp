@@ -68,20 +68,27 @@ Npx4p s4p s4n vdd vdd pmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.
 Nnx4p s4p s4n vbot vss nmos_slvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 
 * START-UP AID
-* A ring of four inverting stages also holds still with both sides of each stage equal, stages
-* 1 and 3 at one rail and 2 and 4 at the other. The detector of a stage whose two outputs sit
-* low together charges held1 or held2 through 200 kOhm, and the aid then adds a cross-coupled
-* pull-down to the other stage, which splits its two sides. While the ring runs the outputs are
-* low together only for a few picoseconds each edge, so held1 and held2 stay near ground.
-Npdet1a low1x s1p vdd vdd pmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Npdet1b held1 s1n low1x vdd pmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Rdet1 held1 vss {200k*res_scale}
-Npdet2a low2x s2p vdd vdd pmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Npdet2b held2 s2n low2x vdd pmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Rdet2 held2 vss {200k*res_scale}
-Naid1a s1p held2 aid1x vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+* The common mode of the four stages is a latch. Each four-high stack conducts fully only in
+* the latch state that holds its two alternate stages high, because while the ring runs one
+* output of the later stage is low whenever the earlier stage crosses. The aid pulls the way the
+* cross-coupled pair already pulls, so it can never stop a running ring.
+Ndet1a sense1 s1p stack1a vss nmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ rvt, 2x length: the off gate sits at vbot, not ground
+Ndet1b stack1a s1n stack1b vss nmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Ndet1c stack1b s3p stack1c vss nmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Ndet1d stack1c s3n vss vss nmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Rdet1 vdd sense1 {200k*res_scale} $ the stack sinks several uA when latched, far above its leak
+Npheld1 held1 sense1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ minimum inverter, threshold near mid-supply
+Nnheld1 held1 sense1 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Ndet2a sense2 s2p stack2a vss nmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Ndet2b stack2a s2n stack2b vss nmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Ndet2c stack2b s4p stack2c vss nmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Ndet2d stack2c s4n vss vss nmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Rdet2 vdd sense2 {200k*res_scale}
+Npheld2 held2 sense2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Nnheld2 held2 sense2 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Naid1a s1p held1 aid1x vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7 $ 4 fins beat the 8-fin stage PMOS, whose gate rests near vbot
 Naid1b aid1x s1n vss vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
-Naid2a s2p held1 aid2x vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Naid2a s2p held2 aid2x vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Naid2b aid2x s2n vss vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 * dummies give s1n and s2n the aid's load on s1p and s2p
 Ndum1 s1n vss vss vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
@@ -211,8 +218,14 @@ Cwvref vref vss {0.15f*wire_scale}
 Cwpref pref vss {0.15f*wire_scale}
 Cwheld1 held1 vss {0.15f*wire_scale}
 Cwheld2 held2 vss {0.15f*wire_scale}
-Cwlow1x low1x vss {0.15f*wire_scale}
-Cwlow2x low2x vss {0.15f*wire_scale}
+Cwsense1 sense1 vss {0.15f*wire_scale}
+Cwsense2 sense2 vss {0.15f*wire_scale}
+Cwstack1a stack1a vss {0.15f*wire_scale}
+Cwstack1b stack1b vss {0.15f*wire_scale}
+Cwstack1c stack1c vss {0.15f*wire_scale}
+Cwstack2a stack2a vss {0.15f*wire_scale}
+Cwstack2b stack2b vss {0.15f*wire_scale}
+Cwstack2c stack2c vss {0.15f*wire_scale}
 Cwaid1x aid1x vss {0.15f*wire_scale}
 Cwaid2x aid2x vss {0.15f*wire_scale}
 Cwbp bp vss {0.15f*wire_scale}

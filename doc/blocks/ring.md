@@ -2,62 +2,80 @@
 
 ## Design
 
-The ring (`spice/ring.sp`) has four pseudo-differential stages. Each stage is two slvt inverters of 6 fins and a cross-coupled slvt pair of 2 fins that holds the two outputs complementary. The inputs of stage 1 are crossed, so the even ring oscillates differentially. Every stage device uses l = 42n, since flicker noise sets the ring's phase noise and the stages are fast enough at that length.
+The ring (`spice/ring.sp`) has four pseudo-differential stages. Each stage is two slvt inverters (8-fin PMOS, 6-fin NMOS) and a cross-coupled slvt pair of 2 fins that holds the two outputs complementary. The inputs of stages 2 to 4 are crossed and those of stage 1 are not, so the ring has one differential inversion and oscillates differentially. Every stage device uses l = 42n, since flicker noise sets the ring's phase noise and the stages are fast enough at that length.
 
-The NMOS sources of all stages share the node vbot, which is the starving point. Nfix sinks 120 uA from vbot (12x ibias). A differential pair compares vctrl with vref (a divider at 0.325 V for vdd = 0.7 V) and steers an 80 uA tail. The reference-side current is mirrored by a PMOS pair back into vbot. The ring therefore draws a 40 uA floor plus the part of the tail taken by the vctrl side, and higher vctrl gives higher frequency. A 1.2 kOhm resistor between the two halves of the tail spreads the steering over the window. vbot sits between about 0.2 V and 0.37 V, so the ring is starved more than lightly. That was needed to keep the band span at or above 25% at ss (see `ring-tuning-spread.md`).
+The NMOS sources of all stages share the node vbot, which is the starving point. A 4-fin slvt floor device on the gate of the ring's rvt diode sinks about 60 uA, which changes little with temperature (see `ring-range-temperature.md`). A differential pair of 64-fin slvt devices compares vctrl with vref (a divider at 0.325 V for vdd = 0.7 V) and steers two 40 uA tails that are joined by 1.8 kOhm of degeneration. The reference side is returned into vbot by an lvt PMOS mirror, so the ring draws the floor plus the vctrl side of the tails, and higher vctrl gives higher frequency (see `ring-gain.md`).
 
-Each of the eight stage outputs carries a binary bank of 0.55, 1.1, 2.2 and 4.4 fF (scaled by `cap_scale`). Each capacitor is switched at its bottom plate by an rvt NMOS of 1, 2, 4 or 8 fins with its gate on the band bit. Code 0 switches nothing in and is the fastest band. The bottom plates have 10 MOhm leaks to vss for the operating point (see `ring-band-bank.md`).
+Each of the eight stage outputs carries a binary bank of 0.748, 1.496, 2.992 and 5.984 fF (scaled by `cap_scale`). Each capacitor is switched at its bottom plate by an rvt NMOS of 1, 2, 4 or 8 fins with its gate on the band bit, and each bottom plate has a 10 MOhm leak to vss (see `ring-band-bank.md`). Code 0 switches nothing in and is the fastest band.
 
 The stage-4 outputs drive two skewed inverters, a small cross-coupled pair and a final inverter of 4 fins on each side, giving full-swing clkp and clkn (see `ring-buffer-swing.md`).
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 0.7 V nominal |
-| vctrl | input | control voltage, window 0.20 to 0.45 V, about 1.5 fF |
-| ibias | input | 10 uA sourced by the bias block into the diode Nbias (about 0.45 V at tt) |
+| vctrl | input | control voltage, window 0.20 to 0.45 V |
+| ibias | input | 10 uA sourced by the bias block into the diode Nbias |
 | band0..band3 | input | full-swing band code, high switches a capacitor in |
 | clkp, clkn | output | complementary full-swing clock |
 
-The vctrl input capacitance was measured at tt with band 3 by ramping vctrl 50 mV in 2 ns while the ring runs. It is 1.45 fF at 0.20 V, 1.31 fF at 0.30 V and 1.04 fF at 0.40 V. It is counted in the filter's C2 of 0.78 pF, where it is 0.2%.
+## Start-up
+
+The common mode of the four stages is a latch, so the ring can also rest with stages 1 and 3 high and stages 2 and 4 low, or the reverse. In that state no stage has gain and a small offset decays. The start-up aid takes the ring out of either state by itself (see `ring-start.md`).
+
+- A four-high stack of 1-fin rvt NMOS on s1p, s1n, s3p and s3n pulls sense1 down against 200 kOhm in latch state 1. A stack on s2p, s2n, s4p and s4n does the same for sense2 in latch state 2.
+- A minimum inverter on each of sense1 and sense2 drives the aid gate held1 or held2 to the rail.
+- The aid of stage 1 is a 4-fin slvt NMOS stack from s1p to vss, gated by held1 and s1n. The aid of stage 2 is the same on s2p, gated by held2 and s2n. Dummies give s1n and s2n the same load.
+
+While the ring runs, stage 3 lags stage 1 by a quarter period, so one output of the later stage is low whenever the earlier stage crosses, and the stacks barely conduct. The aid pulls only in the direction of the stage's own cross-coupled pair, so it cannot stop a running ring. The power deck no longer holds a stage node off balance to start the ring.
 
 ## Bench
 
-`benches/ring.sp` drives vctrl through 1 kOhm with 0.78 pF (`cap_scale`) to ground and the band bits through 2-fin inverters. Each output carries 4 fF and a 4-fin inverter. A resistor from vdd stands in for the bias block. For each code at vctrl 0.20 and 0.45 V, and codes 0 and 15 also at 0.325 V, one transient of 5.5 ns is run. The frequency is taken from clkp's rising crossings of vdd/2 over three periods after 2 ns. The ring starts on numerical noise alone, which takes up to 1.5 ns at band 15 (ss, 0.20 V). Any point without a steady oscillation makes the deck exit with status 1 and print no figures. The deck also writes `ring_tuning.csv`, which `tools/plot_tuning.py` turns into `doc/img/tuning_tt.png`. A corner takes about 4 minutes on one thread.
+`benches/ring.sp` feeds the ring from the bias block, drives vctrl through 1 kOhm with 0.78 pF (`cap_scale`) to ground and the band bits through 2-fin inverters. Each output carries 4 fF and a 4-fin inverter. Codes 0 to 7 are run at five points over the window and codes 8 to 15 at its ends, with code 15 also at vmid. Every tuning run starts from latch state 1 with 1 mV between the sides (see `ring-cold-tuning.md`). The start cases are both latch states in bands 0 and 15 with 1 mV between the sides, and a 2 ns supply ramp from zero in bands 0 and 15 with each n side 1 mV above its p side.
 
-`overlap_pct` is the smallest of 100·(f_hi(k+1) − f_lo(k))/f_lo(k) over adjacent codes, which is negative where bands leave a gap. `kvco_ghz_per_v` is the mean slope over the window of the band whose centre is nearest 4.0 GHz.
+`benches/ring_tuning.py` takes each frequency from clkp's rising crossings of vdd/2 after 1 ns and fails unless the periods agree within 5%. It prints these figures:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| `fmin_ghz` | lowest frequency over every band and the window | range_low, range_low_temp |
+| `fmax_ghz` | highest frequency over every band and the window | range_high, range_high_temp |
+| `overlap_pct` | smallest of 100·(f_hi(k+1) − f_lo(k))/f_lo(k) over adjacent codes | band_overlap, band_overlap_temp |
+| `f0_vmid_ghz`, `f15_vmid_ghz` | codes 0 and 15 at vmid | |
+| `kvco_ghz_v` | gain where the band that holds 4.0 GHz crosses it, nearest vmid | |
+| `kvco_vctrl_v` | control voltage of that crossing | |
+| `start_ns` | slowest start over the six start cases, 1000 if one never starts | ring_start |
+| `aid_run_mv` | highest aid gate voltage over the tuning runs after 1 ns | |
+
+A start is the first rising edge from which the clock runs steadily to the end of the run, counted from the release of the latch or the end of the ramp. A corner with its two temperature ends takes about 8 minutes on three threads.
 
 ## Results
 
-All figures are from the schematic, bench `ring` run by `signoff sim` at each corner.
+All figures are from the schematic, bench `ring` run by `signoff sim signoff/pll.toml ring --corner C` with the run folders `build/work/ring-start/a1-tt`, `a1-ss` and `a1-ff`. Each corner is also run at -40 C and 125 C for the temperature rows.
 
-| Figure | tt | ss | ff | ss, -40 C | ff, 0.665 V, 125 C | Limit |
-|---|---|---|---|---|---|---|
-| fmin_ghz | 1.596 | 1.226 | 1.987 | 1.336 | 2.123 | at most 2.5 |
-| fmax_ghz | 6.201 | 4.952 | 7.241 | 5.782 | 6.496 | at least 4.75 |
-| overlap_pct | 26.1 | 12.1 | 42.6 | 15.5 | 25.0 | at least 3 |
-| f0_vmid_ghz | 5.311 | 4.468 | 5.801 | 5.122 | 5.740 | |
-| f15_vmid_ghz | 1.924 | 1.405 | 2.485 | 1.558 | 2.560 | |
-| kvco_ghz_per_v | 5.50 | 3.73 | 7.03 | 4.37 | 5.02 | |
-| band of kvco | 3 | 1 | 6 | 2 | 5 | |
+| Figure | Unit | Limit | tt | tt, -40 C | tt, 125 C | ss | ss, -40 C | ff | ff, 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| fmin_ghz | GHz | at most 2.5 | 1.519 | 1.458 | 1.612 | 1.115 | 1.042 | 2.136 | 2.384 |
+| fmax_ghz | GHz | at least 4.75 | 6.139 | 6.148 | 6.015 | 4.922 | 5.101 | 7.387 | 7.238 |
+| overlap_pct | % | at least 3 | 13.3 | 15.8 | 8.0 | 4.0 | 9.0 | 20.3 | 11.1 |
+| f0_vmid_ghz | GHz | | 5.454 | 5.400 | 5.482 | 4.524 | 4.594 | 6.375 | 6.569 |
+| f15_vmid_ghz | GHz | | 1.731 | 1.684 | 1.785 | 1.229 | 1.197 | 2.451 | 2.638 |
+| kvco_ghz_v | GHz/V | | 4.76 | 5.63 | 3.57 | 3.20 | 4.92 | 6.22 | 3.67 |
+| start_ns | ns | at most 5 | 0.76 | 0.76 | 0.76 | 1.10 | 1.17 | 0.54 | 0.55 |
+| aid_run_mv | mV | | 5.0 | 4.7 | 27.8 | 5.6 | 4.7 | 20.2 | 123 |
 
-The tightest margins are fmax at ss (4%) and fmin at the fast, hot, low-supply crossing (15%). The band span over the window is 26 to 28% at ss, 39 to 43% at tt and 54 to 59% at ff, and it is nearly the same for every band at one corner, so Kvco/f is nearly constant across bands. The tuning curves at tt are in `doc/img/tuning_tt.png`.
+The ss corner is at 125 C and the ff corner at -40 C, so those columns stand for both. The start cases were also run once in scratch decks of the same circuit at two crossings, where the slowest start was 0.57 ns at ff, 0.665 V and 125 C and 1.03 ns at ss, 0.735 V and -40 C. The tightest margins are the overlap at ss (4.0% against 3%) and fmax at ss (4%). The slowest start at every corner is latch state 2 in band 15. The aid gate rises at ff and 125 C to 123 mV in short pulses at the crossings of vctrl = 0.20 V runs, with a mean below 20 mV. It then pulls the way the cross-coupled pair pulls, and the periods stay within the 5% check.
 
-At tt, 4.0 GHz is reached in band 3 at vctrl = 0.320 V, and 4.75 GHz in band 1 at 0.314 V. The frequency of the 4.0 GHz band of each corner against vctrl is given below. These points come from a scratch sweep of the same circuit, drivers and loads as the bench (four periods after 1.2 ns).
+The power deck, which starts the whole PLL from a supply ramp without a kick, ran at 4.752 GHz and gave 0.395 mW at tt (run `build/work/ring-start/power-tt6`).
 
-| Corner, band | 0.200 V | 0.275 V | 0.325 V | 0.375 V | 0.450 V |
+The band that holds 4.0 GHz is code 3 at tt, code 1 at ss and code 6 at ff, and its frequency against vctrl is given below (GHz, from the same runs).
+
+| Corner, band | 0.200 V | 0.2625 V | 0.325 V | 0.3875 V | 0.450 V |
 |---|---|---|---|---|---|
-| tt, 3 | 3.372 | 3.684 | 4.035 | 4.387 | 4.746 |
-| ss, 1 | 3.501 | 3.761 | 3.982 | 4.201 | 4.432 |
-| ss, 3 | 2.806 | 3.017 | 3.209 | 3.387 | 3.584 |
-| ff, 6 | 3.068 | 3.340 | 3.814 | 4.326 | 4.825 |
-| ff, 3 | 3.785 | 4.113 | 4.685 | 5.299 | 5.895 |
-
-Frequencies are in GHz. The local gain at vmid of the 4.0 GHz band is 7.0 GHz/V at tt, 4.4 GHz/V at ss and 9.9 GHz/V at ff, against the 4 GHz/V that the loop filter was sized for. The loop must be checked with these values.
-
-At 4.75 GHz (tt, band 1, 0.314 V) the bench supply draws 0.24 mA (0.17 mW), load inverters and bias resistor included, well inside the 2.0 mW budget.
+| tt, 3 | 3.450 | 3.627 | 3.917 | 4.215 | 4.439 |
+| ss, 1 | 3.589 | 3.743 | 3.944 | 4.145 | 4.307 |
+| ss at -40 C, 1 | 3.455 | 3.620 | 3.949 | 4.256 | 4.400 |
+| ff, 6 | 3.426 | 3.565 | 3.917 | 4.306 | 4.585 |
 
 ## Open points
 
-- Kvco at tt is 1.4 to 1.8 times the planned 4 GHz/V. Lowering it further cuts the band span at ss below 25%.
-- The ring has no start-up kick. From its balanced operating point it needs up to 1.5 ns to start in the bench, and a loop deck must allow for that.
+- The gain at the 4.0 GHz band spreads from 3.2 GHz/V at ss to 6.2 GHz/V at ff, around the 4 GHz/V that the filter was sized for.
 - Only the schematic has been simulated. Wire loads are the 0.15 fF estimate on every local net.
