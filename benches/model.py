@@ -35,19 +35,24 @@ RING_PERIODS = 2  # periods timed
 RING_MARGIN = 0.85  # next band's lowest frequency against this band's
 RING_STEP = 3e-12
 KICK_AT = 20e-12
+RING_AIDS = ("rshunt=1e10", "", "rshunt=1e9")  # tried in turn on a failed operating point
 
 # DETECTOR AND PUMP RUN
 # One reference cycle a phase point (ps, fb lag). Wide points are grouped by sign, so that the slow
 # recovery of one branch after a wide pulse never lands under a wide pulse of the other.
 NEAR_ZERO = [0.0, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 3.0, -3.0, 5.0, -5.0, 10.0, -10.0]
 WIDE = [20.0, 50.0, 100.0, 200.0, 300.0, -20.0, -50.0, -100.0, -200.0, -300.0]
-SETUP_CYCLES = 1
+SETUP_CYCLES = 4  # zero-error cycles first, since the pump takes a few cycles to leave its operating point
 GUARD_CYCLES = 2
 FIRST_EDGE = 1e-9
 T_PCLK = 0.5e-9
 PUMP_NEAR_STEP = 2e-12
 PUMP_WIDE_STEP = 5e-12
 BRANCH_FIT = (20.0, 300.0)  # ps, range of the straight-line fit of each branch
+# At ff (-40 C) the nodes that only off devices reach have no operating point of their own. A shunt on
+# every node gives them one. 10 GOhm draws about 30 pA at vctrl, and 1 GOhm, tried when that fails,
+# about 0.3 nA, which is near 1 aC over a cycle. A looser vntol also starts but moves the charge.
+PUMP_AIDS = ("rshunt=1e10", "rshunt=1e9", "klu rshunt=1e9")
 DEAD_ZONE_SPAN = 20.0
 DEAD_ZONE_GRID = 0.01
 
@@ -65,6 +70,7 @@ BIAS_STOP = 400e-9
 # MODEL RUNS
 SETTLE_TOLERANCE = 10e-12
 SETTLE_CYCLES = 20
+STATIC_ERROR_LIMIT = 80e-12  # the specification's static phase error
 COLD_START_END = 6e-6
 LOR_STOP = 4.5e-6
 LOR_AFTER = 2e-6
@@ -109,6 +115,16 @@ def simulate(work, name, lines):
     if f"{name}_run_end" not in text:
         raise BenchError(f"{logfile} does not reach the end of the run")
     return text
+
+
+def simulate_with_aids(work, name, deck, aids):
+    """Run deck(option) for each option set in aids until one run completes; returns its log text."""
+    for option in aids:
+        try:
+            return simulate(work, name, deck(option))
+        except BenchError as error:
+            log(f"{name} with options {option!r} failed: {error}")
+    raise BenchError(f"{name}: no complete run with any of the options {aids}")
 
 
 def head(title, header, netlist):
@@ -402,7 +418,7 @@ def pwl(edges, stop, vdd):
     return " ".join(f"{moment:.6e} {value:.4g}" for moment, value in points)
 
 
-def pump_deck(name, header, netlist, vdd, phases, step, guard):
+def pump_deck(name, header, netlist, vdd, phases, step, guard, aids=PUMP_AIDS[0]):
     """Deck with one reference cycle a phase point after SETUP_CYCLES locked ones; with guard,
     lock then rises and GUARD_CYCLES locked cycles end in a reference edge that never comes."""
     phases = [0.0] * SETUP_CYCLES + list(phases)
@@ -419,7 +435,7 @@ def pump_deck(name, header, netlist, vdd, phases, step, guard):
         lock_on = 2 * stop
 
     lines = head(f"detector and pump {name}", header, netlist)
-    lines += [".options itl1=500",
+    lines += [f".options itl1=500 {aids}",
               "Vdd vdd 0 {vdd}",
               f"Vref ref_s 0 pwl({pwl(ref_edges, stop, vdd)})",
               f"Vfb fb_s 0 pwl({pwl(fb_edges, stop, vdd)})",
@@ -453,8 +469,11 @@ def pump_charge(work, header, netlist, vdd):
     guard = None
     for name, phases, step, with_guard in (("pump_near", NEAR_ZERO, PUMP_NEAR_STEP, False),
                                            ("pump_wide", WIDE, PUMP_WIDE_STEP, True)):
-        lines, ref_edges, all_phases, missing = pump_deck(name, header, netlist, vdd, phases, step, with_guard)
-        simulate(work, name, lines)
+        def deck(aids):
+            return pump_deck(name, header, netlist, vdd, phases, step, with_guard, aids)[0]
+
+        simulate_with_aids(work, name, deck, PUMP_AIDS)
+        _, ref_edges, all_phases, missing = pump_deck(name, header, netlist, vdd, phases, step, with_guard)
         data = wrdata(work, name)
         time, current = data["time"], data["i(vout)"]
         for index in range(SETUP_CYCLES, SETUP_CYCLES + len(phases)):
@@ -553,8 +572,10 @@ def ring_kick_node(netlist):
     return stage[0] if stage else None
 
 
-def ring_deck(name, header, netlist, band, kick, stop):
+def ring_deck(name, header, netlist, band, kick, stop, aids=""):
     lines = head(f"ring band {band}", header, netlist)
+    if aids:
+        lines.append(f".options {aids}")
     lines += ["Vdd vdd 0 {vdd}",
               "Xbias vdd 0 ibias_pump ibias_ring vmid bias",
               f"Vctrl vctrl 0 {RING_POINTS[0]}"]
@@ -597,12 +618,13 @@ def ring_table(work, header, netlist, vdd):
     stop = RING_FIRST_STOP
     for band in range(16):
         name = f"ring{band}"
-        simulate(work, name, ring_deck(name, header, netlist, band, kick, stop))
+        simulate_with_aids(work, name, lambda aids: ring_deck(name, header, netlist, band, kick, stop, aids), RING_AIDS)
         frequencies = [ring_frequency(work, f"{name}_{index}", vdd) for index in range(len(RING_POINTS))]
         if any(value is None for value in frequencies):
             # slower than expected: the whole band again over twice the time
             stop *= 2
-            simulate(work, name, ring_deck(name, header, netlist, band, kick, stop))
+            simulate_with_aids(work, name, lambda aids: ring_deck(name, header, netlist, band, kick, stop, aids),
+                               RING_AIDS)
             frequencies = [ring_frequency(work, f"{name}_{index}", vdd) for index in range(len(RING_POINTS))]
         if any(value is None for value in frequencies):
             raise BenchError(f"ring band {band} does not oscillate at every control voltage")
@@ -784,7 +806,12 @@ def paired_errors(reference, feedback):
 
 
 def lock_time(events):
-    """Time from power-on to lock asserted for good with the phase error settled (s)."""
+    """Time from power-on to lock asserted for good with the phase error settled (s).
+
+    The error settles about the static phase error, the mean of the last SETTLE_CYCLES errors of
+    the run, since the detector and pump may hold the loop a few ps off zero. That offset must lie
+    within STATIC_ERROR_LIMIT and the last errors within SETTLE_TOLERANCE of it.
+    """
     rises = [moment for moment, value in events["levels"].get("lock", []) if value == 1]
     if not rises:
         raise MeasureError("lock is never asserted")
@@ -796,7 +823,15 @@ def lock_time(events):
     feedback = edges_of(events, "fb")
     after = reference[reference >= asserted - 40 * T_REF]
     times, errors = paired_errors(after, feedback)
-    settled = measure.settled_time(times, errors, SETTLE_TOLERANCE, SETTLE_CYCLES)
+    if errors.size < SETTLE_CYCLES:
+        raise MeasureError(f"only {errors.size} reference cycles after lock")
+    tail = errors[-SETTLE_CYCLES:]
+    offset = float(np.mean(tail))
+    if abs(offset) > STATIC_ERROR_LIMIT:
+        raise MeasureError(f"the loop ends {offset * 1e12:.1f} ps off, beyond {STATIC_ERROR_LIMIT * 1e12:.0f} ps")
+    if np.any(np.abs(tail - offset) > SETTLE_TOLERANCE):
+        raise MeasureError("the phase error still moves at the end of the run")
+    settled = measure.settled_time(times, errors - offset, SETTLE_TOLERANCE, SETTLE_CYCLES)
     return max(asserted, settled)
 
 
@@ -996,7 +1031,6 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
     corner = setting("SIGNOFF_CORNER")
     work.mkdir(parents=True, exist_ok=True)
-    failures = []
 
     def figure(name, value):
         if not math.isfinite(value):
@@ -1029,15 +1063,13 @@ def main():
     figure("lor_drift_pct", farthest.magnitude)
 
     # random jitter estimate
+    # A failed estimate leaves rj_ps unprinted, so that its row fails as not measured. Exiting
+    # non-zero would discard the figures above as well.
     try:
         result = jitter_figures(work, header, netlist, vdd, params, band)
         figure("rj_ps", float(result["rj_ps"]))
-    except Exception as error:  # the other figures stand, but the bench fails
-        log(f"jitter estimate failed: {type(error).__name__}: {error}")
-        failures.append("jitter")
-
-    if failures:
-        raise BenchError("failed: " + ", ".join(failures))
+    except Exception as error:
+        log(f"jitter estimate failed, rj_ps not printed: {type(error).__name__}: {error}")
     return 0
 
 

@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -14,7 +13,6 @@ import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 SMALL = ROOT / "tests/cases/model_params_small.txt"
-NEEDS_ICARUS = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 
 
 # LINEAR LOOP
@@ -152,11 +150,11 @@ def write_events(path, lines):
     return model.read_events(path)
 
 
-def locked_events(tmp_path, lock_at, settle_at, cycles=400):
+def locked_events(tmp_path, lock_at, settle_at, cycles=400, offset=3.0, wander=0.0):
     lines = ["band 2000.0 8", "lock 2000.0 0", f"lock {lock_at * 1e12:.3f} 1"]
     for k in range(cycles):
         reference = (2 + 4 * k) * 1e3
-        error = 80.0 if reference < settle_at * 1e12 else 3.0
+        error = offset + 77.0 if reference < settle_at * 1e12 else offset + wander * (-1) ** k
         lines += [f"ref {reference:.3f}", f"fb {reference + error:.3f}"]
     lines.append(f"end {(2 + 4 * cycles) * 1e3:.3f}")
     return write_events(tmp_path / "events.txt", lines)
@@ -165,6 +163,19 @@ def locked_events(tmp_path, lock_at, settle_at, cycles=400):
 def test_lock_time_is_the_later_of_lock_and_settling(tmp_path):
     assert model.lock_time(locked_events(tmp_path, 1.0e-6, 1.2e-6)) == pytest.approx(1.202e-6)
     assert model.lock_time(locked_events(tmp_path, 1.3e-6, 1.2e-6)) == pytest.approx(1.3e-6)
+
+
+def test_lock_time_settles_about_a_static_offset(tmp_path):
+    for offset in (20.0, -20.0):
+        events = locked_events(tmp_path, 1.0e-6, 1.2e-6, offset=offset)
+        assert model.lock_time(events) == pytest.approx(1.202e-6)
+
+
+def test_lock_time_fails_on_a_large_offset_or_a_moving_end(tmp_path):
+    with pytest.raises(MeasureError, match="off"):
+        model.lock_time(locked_events(tmp_path, 1.0e-6, 1.2e-6, offset=85.0))
+    with pytest.raises(MeasureError, match="still moves"):
+        model.lock_time(locked_events(tmp_path, 1.0e-6, 1.2e-6, wander=12.0))
 
 
 def test_lock_time_fails_without_lock(tmp_path):
@@ -312,7 +323,6 @@ def test_hold_network_turns_a_star_into_a_delta():
 
 # MODEL RUNS
 
-@NEEDS_ICARUS
 def test_phase_step_starts_at_the_step_and_settles(tmp_path):
     errors = model.phase_step(SMALL, tmp_path, 100.0, 60)
     assert len(errors) == 60
@@ -322,14 +332,12 @@ def test_phase_step_starts_at_the_step_and_settles(tmp_path):
     assert errors[3] < errors[0]
 
 
-@NEEDS_ICARUS
 def test_phase_step_of_the_other_sign(tmp_path):
     errors = model.phase_step(SMALL, tmp_path, -60.0, 20)
     assert errors[0] == pytest.approx(-60.0, abs=2.0)
     assert errors[3] > errors[0]
 
 
-@NEEDS_ICARUS
 def test_model_stops_on_a_missing_parameter(tmp_path):
     params = tmp_path / "params.txt"
     params.write_text("\n".join(line for line in SMALL.read_text().splitlines() if not line.startswith("filter_c1")))
@@ -340,3 +348,28 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
     with pytest.raises(model.BenchError):
         model.run_model(tmp_path, image, "no_file", tmp_path / "none.txt", arguments)
     assert model.run_model(tmp_path, image, "complete", SMALL, arguments)["end"] == pytest.approx(50e-9)
+
+
+# CONVERGENCE RETRIES
+
+def test_retries_take_the_first_option_set_that_runs(monkeypatch, tmp_path):
+    tried = []
+
+    def simulate(work, name, lines):
+        tried.append(lines[0])
+        if lines[0] != "b":
+            raise model.BenchError("timestep too small")
+        return "log"
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    assert model.simulate_with_aids(tmp_path, "deck", lambda option: [option], ("a", "b", "c")) == "log"
+    assert tried == ["a", "b"]
+
+
+def test_retries_fail_when_no_option_set_runs(monkeypatch, tmp_path):
+    def simulate(work, name, lines):
+        raise model.BenchError("timestep too small")
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    with pytest.raises(model.BenchError, match="no complete run"):
+        model.simulate_with_aids(tmp_path, "deck", lambda option: [option], ("a", "b"))

@@ -132,24 +132,26 @@ The reset testbench (`tests/logic/pll_logic_reset_tb.sv`) holds `rst_n` low with
 
 ## Results
 
-The bench does not pass yet. In `signoff sim signoff/pll.toml logic` on the working tree, the model's parameter file of tt was present and those of ss and ff were not, so the bench stopped with a missing file and printed no figures. Both rows (`logic_bench`, `logic_reset`) are therefore unmeasured, and the lock case at ss and ff has not been run against the model.
+`signoff sim signoff/pll.toml logic --corner tt` with the model's parameter files of tt, ss and ff printed `failures = 0` and `reset_unknowns = 0`, so both rows (`logic_bench`, `logic_reset`) are met. The figures below are from the case logs of that run.
 
-The tt cases inside that run all completed before the stop. Their figures are below, from the case logs of that run.
-
-| Case at tt | Failed checks | Figures |
+| Case | Failed checks | Figures |
 |---|---|---|
-| lock | 0 of 25 | lock 1.586 us from power-up at N = 16, 1.711 us after N = 10 is written, 1.583 us after N = 19 |
+| lock at tt | 0 of 25 | lock 1.586 us from power-up at N = 16, 1.711 us after N = 10 is written, 1.583 us after N = 19 |
+| lock at ss | 0 of 25 | 1.586, 1.711 and 1.583 us |
+| lock at ff | 0 of 25 | 1.586, 1.583 and 1.583 us |
 | dead_reference | 0 of 14 | lock 1.623 us after the reference starts |
-| stop_low | 0 of 23 | flag 3.53 locked fb cycles after the last reference edge, lock 1.615 us after the return |
-| stop_high | 0 of 23 | flag 3.03 cycles, lock 1.613 us after the return |
+| stop_low | 0 of 23 | flag 3.52 locked fb cycles after the last reference edge, lock 1.739 us after the return |
+| stop_high | 0 of 23 | flag 3.02 cycles, lock 1.613 us after the return |
 | cal_fail_high | 0 of 10 | search ends on code 0 with `cal_fail` |
 | cal_fail_low | 0 of 10 | search ends on code 15 with `cal_fail` |
 | write_locked | 0 of 52 | lock 1.599 us after the two writes, 0.919 us with the override |
 | slip | 0 of 29 | feedback 2.49% slow and 2.51% fast, lock dropped 299 ns after each |
 
-The reset testbench, run on its own in Icarus 13 outside signoff, gave `reset_unknowns = 0` in all three scenarios. With the planted fault `logic_lor_late_flag` applied to a copy of `rtl/`, the stop cases at tt gave 4.53 and 4.03 cycles and each counted one failed check.
+The reset testbench gave no unknown sample in any of its three scenarios.
 
-The band search reaches lock in the first acquisition window in every case above, so these lock times are the sequence itself (bias, five steps and four windows) with no acquisition transient. The lock case at the other corners will show whether that holds.
+With the planted fault `logic_lor_late_flag` applied to a copy of the project, the same bench gave flags after 4.52 (stopped low) and 4.02 (stopped high) cycles, each stop case counted one failed check, and the bench printed `failures = 2`, so `logic_bench` is missed.
+
+The band search reaches lock in the first acquisition window in every case above, so these lock times are the sequence itself (bias, five steps and four windows) with no acquisition transient.
 
 ## Synthesis and lint
 

@@ -30,22 +30,46 @@ The model is a set of SystemVerilog modules under `model/`, one a block, joined 
 | `pump_*`, `guard_delay` | detector, pump, filter and bias, one reference cycle a phase point from -300 to +300 ps, net charge over the whole cycle; then a missing reference edge with lock high |
 | `ring_*` | ring and bias at 0.20 to 0.45 V in every band, two periods timed after two |
 
-The tri-state leakage is taken with 1 GOhm node shunts, which the operating points need, so it is an upper bound. The ring gets one charge kick on its first stage node, because the ring does not leave its balanced state in simulation.
+The tri-state leakage is taken with 1 GOhm node shunts, which the operating points need, so it is an upper bound. The detector-pump and ring decks run with 10 GOhm shunts, and a deck that still finds no operating point is repeated with the next option set of its list, which the log names (`doc/notes/model-ff-operating-point.md`). Each detector-pump deck starts with four zero-error cycles, because the first cycles after the operating point do not give a settled pump's charge. The ring gets one charge kick on its first stage node, because the ring does not leave its balanced state in simulation.
 
 ## Results
 
-Model bench (`signoff sim signoff/pll.toml model`), schematic blocks. Runs in `build/work/model/model-tt` and `model-ss`.
+Model bench (`signoff sim signoff/pll.toml model --corner CORNER`), schematic blocks, one run a corner. The parameter files in `model/params/` are those of these runs, and they must be made again with `make model-params` after any change to a block, since the model and the logic bench read nothing else.
 
 | Figure | Unit | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| Lock from cold start at 4.0 GHz | us | ≤ 3 | 1.594 | 1.594 | not run |
-| Loss-of-reference flag | cycles | ≤ 4 | 3.55 | 3.53 | not run |
-| Output drift after the reference stops | % | ≤ 5 | 3.90 | 1.87 | not run |
-| Smallest phase margin, every band and N | deg | ≥ 55 | 55.9 | 60.2 | not run |
-| Crossover at N = 16 | MHz | 7.2 to 8.8 | 11.9 | | |
-| Random jitter (estimate) | ps | ≤ 5 | 18.0 | not run | not run |
+| Lock from cold start at 4.0 GHz | us | ≤ 3 | 1.594 | 1.722 | 1.594 |
+| Loss-of-reference flag | cycles | ≤ 4 | 3.53 | 3.52 | 3.54 |
+| Output drift after the reference stops | % | ≤ 5 | 2.61 | 1.47 | 3.96 |
+| Smallest phase margin, every band and N | deg | ≥ 55 | 61.3 | 62.8 | 56.9 |
+| Crossover at N = 16 | MHz | 7.2 to 8.8 at tt | 8.22 | 6.00 | 10.51 |
+| Random jitter (estimate) | ps | ≤ 5 | 14.1 | 11.1 | not measured |
 
-Settled means a phase error within 10 ps for 20 consecutive reference cycles; the lock time is the later of lock asserted for good and the start of that run. The drift is taken from every output period from the last reference edge to 2 us after the flag, against the mean frequency over the 200 ns before the stop, worst of N = 10 and 16 with the reference stopped low and high. The ss figures of the loss-of-reference and cold-start runs come from the model runs repeated on the ss parameter file after the testbench reset fix (`doc/notes/model-reset-edge.md`); the margin table at each corner is `margins.txt` in the run folder.
+At ff the jitter estimate stopped in its own operating point (`free_op`), so the bench printed no `rj_ps` and the row is unmeasured there. The other figures of a run stand when the estimate fails.
+
+Settled means a phase error within 10 ps of the static phase error for 20 consecutive reference cycles, where the static phase error is the mean of the last 20 cycles of the run and must lie within 80 ps. The lock time is the later of lock asserted for good and the start of that run. The cold starts rest at -1.0 ps (tt), -1.5 ps (ss) and +3.5 ps (ff). An earlier ff parameter file held the loop 20 ps behind the reference (`doc/notes/model-static-offset.md`). The drift is taken from every output period from the last reference edge to 2 us after the flag, against the mean frequency over the 200 ns before the stop, worst of N = 10 and 16 with the reference stopped low and high. In every case the largest drift comes within 7 ns of the last reference edge, from the down pulse that the in-lock guard cuts, and the leakage adds little over the 2 us. The margin table at each corner is `margins.txt` in the run folder.
+
+The crossover at N = 16 scales with the loop current, the ring gain and R at each corner:
+
+| Corner | Band | Ring gain (GHz/V) | Loop current (uA) | R (kOhm) | Crossover (MHz) |
+|---|---|---|---|---|---|
+| tt | 3 | 4.51 | 36.7 | 5.20 | 8.22 |
+| ss | 1 | 3.03 | 33.4 | 6.24 | 6.00 |
+| ff | 6 | 5.78 | 45.1 | 4.16 | 10.51 |
+
+The loop current is the mean of the two branch slopes of the measured net charge, not the DC current of the pump. At ff the up slope is 51.7 uA against about 41 uA DC, because the up branch gives no charge on a 20 ps error and 6.7 fC on a 100 ps one, against 4 fC for its width. An 8 MHz crossover at tt needs 35.7 uA (2.8% less), and the spread over corners is set mainly by the ring gain.
+
+## Faults
+
+`tests/faults/filter_c2_decade.patch` types C2 of the filter a decade low, and the `lor_hold` row must fail with it. Applied to a copy of the project, the model bench gave these drifts:
+
+| Corner | Clean (%) | With the fault (%) |
+|---|---|---|
+| tt | 2.61 | 11.37 |
+| ss | 1.47 | 7.80 |
+| ff | 3.96 | 13.26 |
+
+The other rows of the bench stayed met with the fault (lock 1.594 to 1.722 us, flag 3.52 to 3.54 cycles, smallest phase margin 61.8 deg or more).
 
 ## Limits
 
