@@ -3,37 +3,30 @@
 * CURRENT REFERENCE
 * ibias takes 10 uA sourced by the bias block. It is the gate of every NMOS current source.
 * Each reference stack carries always-on copies of its branch's two series switches.
-Nrn1 ibias ibias rn1 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
-Nrn2 rn1 ibias rn2 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
-Nrn3 rn2 ibias rn3 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
-Nrn4 rn3 ibias rn4 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
-Nrn5 rn4 vdd rn5 vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
-Nrn6 rn5 vdd vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nrn1 ibias ibias rn1 vss nmos_rvt l=42n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Nrn2 rn1 ibias rn2 vss nmos_rvt l=42n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Nrn3 rn2 vdd rn3 vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nrn4 rn3 vdd vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
 * keeps the gates still while the branch switches move the sources
 Cbn ibias vss {0.5p*cap_scale}
 
 * PMOS GATE LEG
 * 10 uA copied from ibias into a diode-connected PMOS stack
-Nfn1 vbp ibias fn1 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
-Nfn2 fn1 ibias fn2 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
-Nfn3 fn2 ibias fn3 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
-Nfn4 fn3 ibias fn4 vss nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
-Nfn5 fn4 vdd fn5 vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
-Nfn6 fn5 vdd vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
-Nrp1 vbp vbp rp1 vdd pmos_rvt l=21n nfin=10 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
-Nrp2 rp1 vbp rp2 vdd pmos_rvt l=21n nfin=10 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
-Nrp3 rp2 vbp rp3 vdd pmos_rvt l=21n nfin=10 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
-Nrp4 rp3 vbp rp4 vdd pmos_rvt l=21n nfin=10 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
-Nrp5 rp4 vss rp5 vdd pmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
-Nrp6 rp5 vss vdd vdd pmos_rvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
+Nfn1 vbp ibias fn1 vss nmos_rvt l=42n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Nfn2 fn1 ibias fn2 vss nmos_rvt l=42n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Nfn3 fn2 vdd fn3 vss nmos_lvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nfn4 fn3 vdd vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nrp1 vbp vbp rp1 vdd pmos_rvt l=42n nfin=10 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
+Nrp2 rp1 vbp rp2 vdd pmos_rvt l=42n nfin=10 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
+Nrp3 rp2 vss rp3 vdd pmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
+Nrp4 rp3 vss vdd vdd pmos_rvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
 Cbp vbp vdd {0.5p*cap_scale}
 
 * DOWN BRANCH
-* Four stacked devices act as one long channel, so the current moves only a few percent over the window.
-Nsn1 vctrl ibias sn1 vss nmos_rvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
-Nsn2 sn1 ibias sn2 vss nmos_rvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
-Nsn3 sn2 ibias sn3 vss nmos_rvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
-Nsn4 sn3 ibias ns vss nmos_rvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
+* Two stacked 42 nm devices keep the current within a few percent over the window. Four of 21 nm
+* matched as well but left three internal nodes that recharged from vctrl for ns after each pulse.
+Nsn1 vctrl ibias sn1 vss nmos_rvt l=42n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
+Nsn2 sn1 ibias ns vss nmos_rvt l=42n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
 * signal and enable switches drop about 13 mV each at 40 uA
 Nwn ns dn ne vss nmos_lvt l=21n nfin=16 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
 Nen ne en_n vss vss nmos_rvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
@@ -42,14 +35,13 @@ Ckn ns dnb {2f*cap_scale}
 
 * UP BRANCH
 * 39 fins against 10 in the reference, slightly over 4:1, centers the up current between 0.665 V and 0.7 V.
-Nsp1 vctrl vbp sp1 vdd pmos_rvt l=21n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.212e-06 pdej=4.212e-06
-Nsp2 sp1 vbp sp2 vdd pmos_rvt l=21n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.212e-06 pdej=4.212e-06
-Nsp3 sp2 vbp sp3 vdd pmos_rvt l=21n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.212e-06 pdej=4.212e-06
-Nsp4 sp3 vbp ps vdd pmos_rvt l=21n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.212e-06 pdej=4.212e-06
+Nsp1 vctrl vbp sp1 vdd pmos_rvt l=42n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.212e-06 pdej=4.212e-06
+Nsp2 sp1 vbp ps vdd pmos_rvt l=42n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.212e-06 pdej=4.212e-06
 * about 9 mV each, since the up branch has the least headroom at the top of the window
 Nwp ps upb pe vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=3.456e-06 pdej=3.456e-06
 Nep pe en_pb vdd vdd pmos_rvt l=21n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=4.32e-06 pdej=4.32e-06
-Ckp ps up {3f*cap_scale}
+* up switches after upb, so the kick lands once the switch is open and pulls ps towards its off level
+Ckp ps up {6f*cap_scale}
 
 * HOLD SWITCHES
 * Low-threshold devices, because each gate has only about 0.34 V of drive at vmid with a 0.665 V supply
@@ -139,28 +131,18 @@ Nsl10 sf clkb sa vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16
 Cwrn1 rn1 vss {0.15f*wire_scale}
 Cwrn2 rn2 vss {0.15f*wire_scale}
 Cwrn3 rn3 vss {0.15f*wire_scale}
-Cwrn4 rn4 vss {0.15f*wire_scale}
-Cwrn5 rn5 vss {0.15f*wire_scale}
 Cwvbp vbp vss {0.15f*wire_scale}
 Cwfn1 fn1 vss {0.15f*wire_scale}
 Cwfn2 fn2 vss {0.15f*wire_scale}
 Cwfn3 fn3 vss {0.15f*wire_scale}
-Cwfn4 fn4 vss {0.15f*wire_scale}
-Cwfn5 fn5 vss {0.15f*wire_scale}
 Cwrp1 rp1 vss {0.15f*wire_scale}
 Cwrp2 rp2 vss {0.15f*wire_scale}
 Cwrp3 rp3 vss {0.15f*wire_scale}
-Cwrp4 rp4 vss {0.15f*wire_scale}
-Cwrp5 rp5 vss {0.15f*wire_scale}
 Cwsn1 sn1 vss {0.15f*wire_scale}
-Cwsn2 sn2 vss {0.15f*wire_scale}
-Cwsn3 sn3 vss {0.15f*wire_scale}
 Cwns ns vss {0.15f*wire_scale}
 Cwne ne vss {0.15f*wire_scale}
 Cwen_n en_n vss {0.15f*wire_scale}
 Cwsp1 sp1 vss {0.15f*wire_scale}
-Cwsp2 sp2 vss {0.15f*wire_scale}
-Cwsp3 sp3 vss {0.15f*wire_scale}
 Cwps ps vss {0.15f*wire_scale}
 Cwpe pe vss {0.15f*wire_scale}
 Cwen_pb en_pb vss {0.15f*wire_scale}

@@ -1,6 +1,6 @@
 # Variable pulse-height phase-frequency detector
 
-The detector is the precharged detector of Park, Lee and Yu ("Phase Frequency Detector and Charge Pump for Low Jitter PLL Applications", section 2.1.3), cut down for a 0.7 V FinFET supply. Each input clocks a precharged stage, and a NOR of the two core outputs resets both. Each core output then drives a modified inverter whose pull-up is two series PMOS, a two-NMOS voltage-divider stack from that inverter's output to vss gated by the branch's own input, and a five-stage buffer that gives the pump full-swing `up`/`upb` and `dn`/`dnb`.
+The detector is the precharged detector of Park, Lee and Yu ("Phase Frequency Detector and Charge Pump for Low Jitter PLL Applications", section 2.1.3), cut down for a 0.7 V FinFET supply. Each input clocks a precharged stage, and a NOR of the two core outputs resets both. Each core output then drives a modified inverter whose pull-up is two series PMOS, a two-NMOS voltage-divider stack from that inverter's output to vss gated by the branch's own input, and a buffer chain that gives the pump full-swing `up`/`upb` and `dn`/`dnb`. The dn chain has five stages. The up chain has six, so that `upb` drives the pump's up switch and `up` switches one stage later, which the pump's up kick capacitor needs.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -21,11 +21,19 @@ The stage acts as a pulse-width threshold. A branch delivers charge only when it
 - below it, the in-phase pulse reaches the pump every cycle;
 - far above it, small phase errors reach neither branch and the loop has a dead zone.
 
-We set both branches at tt so that the in-phase pulse just fails and about 1 ps of phase error gets through. A whole fin moves the threshold by several ps, so the last step uses channel length (21.5 nm on the up pull-up, 23 nm on the dn divider). The dn side is the weaker one because its core pulse is about 3 ps wider, since the NOR's series PMOS are not symmetric.
+We set both branches so that the in-phase pulse just fails at tt, ss and ff and 0.5 to 3 ps of phase error gets through. Every channel is 21 nm, a whole multiple of the gate pitch, so the threshold is placed with fins and flavours:
+
+| Device | Up side | Down side |
+|---|---|---|
+| series pull-up (lvt) | 4 and 6 fins | 3 and 3 fins |
+| divider stack (one fin each) | lvt over rvt | rvt and rvt |
+| first buffer inverter | lvt pull-up and pull-down | sram pull-up, lvt pull-down |
+
+The lvt device in the up divider narrows the up threshold's spread over corners, and the sram pull-up lowers the dn trip point by less than a fin would. The dn side is the weaker one because its core pulse is about 3 ps wider, since the NOR's series PMOS are not symmetric. The attempts that led here are in Detector threshold under mismatch.
 
 ## Measurement
 
-The pump bench (`benches/pump.py`) drives ref and fb from PWL sources through a 200 Ohm resistor and two inverters, with the pump, filter and bias block attached. It runs one reference cycle a phase point at 250 MHz after one locked cycle. Each branch's charge is taken from the channel current of the pump's output device, as explained in `pfd-charge-measurement.md`.
+The pump bench (`benches/pump.py`) drives ref and fb from PWL sources through a 200 Ohm resistor and two inverters, with the pump, filter and bias block attached. It runs one reference cycle a phase point at 250 MHz after one locked cycle. Each branch's charge is taken from the channel current of the pump's output device, as explained in Measuring the detector-pump charge.
 
 Every run is made with nominal devices and again with each of five fixed seeds (1 to 5, `delvtrand` of 15 mV/sqrt(nfin) on every transistor of the detector, pump and bias).
 
@@ -38,23 +46,39 @@ Every run is made with nominal devices and again with each of five fixed seeds (
 
 ## Results
 
-Schematic figures from the pump bench (`signoff sim signoff/pll.toml pump --corner C`). The ss row comes from the same design with a bench that had two fewer mismatch phase points (±40 ps) and took the first lock point instead of the largest, which does not change its figures because every ss run had a single lock point.
-
-These figures come from the earlier bench definition (in-phase pulse and dead zone on nominal devices, lock points at 0.325 V only). The present bench has not yet been run at every corner on this design.
+Schematic figures from the pump bench (`signoff sim signoff/pll.toml pump --corner C`, run folders `build/work/pump2/pump_tt`, `pump_ss` and `pump_ff`). Each row is the worst over nominal devices and the five seeds, as the bench prints it.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
-| inphase_pulse_ps | 0.24 | 0.87 | 0.05 | at most 2 |
-| dead_zone_ps | 0.47 | 0 | 3.6 | at most 3 |
-| phase_error_ps | 5.0 | 4.7 | 10.3 | at most 80 |
-| linearity_error_pct | 860 | 758 | 338 | at most 20 (stretch) |
-| guard_cut_ps | 437 | 484 | 401 | |
-| pfd_power_uw | 2.0 | 1.8 | 2.2 | about 100 |
+| inphase_pulse_ps | 20.9 | 27.7 | 17.3 | at most 2 |
+| dead_zone_ps | 2.09 | 3.05 | 8.07 | at most 3 |
+| phase_error_ps | 5.14 | 5.03 | 16.1 | at most 80 |
+| linearity_error_pct | 563 | 981 | 388 | at most 20 (stretch) |
+| guard_cut_ps | 382 | 422 | 355 | at most 1000 |
+| pfd_power_uw | 2.03 | 1.73 | 2.12 | about 100 |
+
+The same runs with nominal devices alone:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| in-phase on-time | 0.89 ps | 0.16 ps | 0.06 ps |
+| dead zone | 0 ps | 0.04 ps | 2.07 ps |
+| largest lock point over 0.20 to 0.45 V | 0.88 ps | 0.03 ps | 5.64 ps |
+
+Every nominal figure is within its limit. Over the seeds, the in-phase on-time is missed at every corner and the dead zone at ss and ff:
+
+| Seed | tt in-phase, dead zone | ss in-phase, dead zone | ff in-phase, dead zone |
+|---|---|---|---|
+| 1 | 19.7, 0 ps | 27.7, 0 ps | 15.0, 1.66 ps |
+| 2 | 20.9, 0 ps | 26.4, 0.65 ps | 17.3, 8.07 ps |
+| 3 | 19.7, 0 ps | 25.8, 0 ps | 16.0, 3.38 ps |
+| 4 | 0, 2.09 ps | 0, 3.05 ps | 0, 3.38 ps |
+| 5 | 13.0, 0 ps | 9.5, 0 ps | 10.5, 4.95 ps |
 
 The detector draws only 2 uW in lock because its outputs do not switch at zero phase error.
 
 ## Known limits
 
-- The threshold is set by a fight between two device types, so it drifts against the reset pulse over corners and mismatch. At ff the up branch does not fire below 3 to 5 ps of phase error, which gives the 3.6 ps dead zone, and in three of the five seeds not below 10 ps, which sets the 10.3 ps static phase error. With mismatch at tt the dn branch fires at zero phase error in three of the five seeds (14 to 34 ps), so the lock point moves by 2 to 5 ps and the pump then fires in both branches every cycle. The static phase error stays far inside its limit, but the in-phase suppression holds at nominal devices only.
-- The pump delivers about 55 ps (up) and 15 to 20 ps (down) more than the pulse width for any pulse that reaches its switch, so the net charge jumps when a branch fires. The linearity row cannot be met by the detector alone.
-- Without the divider stacks the same detector and pump give an in-phase on-time of 70 ps (up) and 36 ps (dn) per cycle at tt, against 0.08 ps and 0.24 ps with them (scratch run of the pump bench with the stacks removed).
+- The threshold is set by a fight between two device types, so it drifts against the reset pulse over corners and mismatch. With nominal devices the up branch fires from 0.5 ps at tt and from 3 ps at ff, which gives the 2.07 ps dead zone at ff. Under the specification's mismatch one branch fires in phase in four of the five seeds (9 to 28 ps), so the in-phase suppression holds at nominal devices only. The static phase error stays far inside its limit.
+- A branch that fires delivers a step of 11 to 19 ps (charge over 40 uA at tt) before its charge follows the phase error, because a pulse that clears the threshold leaves the buffer chain several ps wide. The pump of two 42 nm devices no longer adds a fixed charge of its own, so this step is the detector's, and the linearity row cannot be met by this detector.
+- Without the divider stacks the same detector and pump gave an in-phase on-time of 70 ps (up) and 36 ps (dn) per cycle at tt, against 0.08 ps and 0.24 ps with them (scratch run of the pump bench with the stacks removed, pump of four 21 nm devices).

@@ -2,17 +2,17 @@
 
 ## Design
 
-The pump (`spice/pump.sp`) is a switched-source pump. Each current source is a stack of four rvt devices sharing one gate, which behaves like a single long channel and keeps the branch current within a few percent over the control window. A cascode does not fit at 0.665 V. The signal switch (gate `dn`, or `upb` on the up side) sits at the source of the stack, and an enable switch in series with it sits at the supply rail. Both enable switches open when `pump_en` is low or when the in-lock guard fires.
+The pump (`spice/pump.sp`) is a switched-source pump. Each current source is a stack of two 42 nm rvt devices sharing one gate, which behaves like a single long channel and keeps the branch current within a few percent over the control window. A cascode does not fit at 0.665 V. The signal switch (gate `dn`, or `upb` on the up side) sits at the source of the stack, and an enable switch in series with it sits at the supply rail. Both enable switches open when `pump_en` is low or when the in-lock guard fires.
 
-The bias block sources 10 µA into `ibias`, which is the drain and gate of a diode-connected NMOS stack. This stack and the NMOS leg that feeds the PMOS diode stack carry always-on copies of the two series switches of their branch, so the mirrors see the same source drop as the outputs. The down stack is 4:1 against the reference. The up stack is 39:10, slightly over 4:1, which centers the up current for supplies from 0.665 V to 0.7 V. Both gate nodes carry 0.5 pF to hold them still while the switches move the sources. A 2 fF capacitor from `dnb` to the down source node, and a 3 fF one from `up` to the up source node, kick that node towards its off level as the switch opens (see the charge per pulse below).
+The bias block sources 10 µA into `ibias`, which is the drain and gate of a diode-connected NMOS stack. This stack and the NMOS leg that feeds the PMOS diode stack carry always-on copies of the two series switches of their branch, so the mirrors see the same source drop as the outputs. The down stack is 4:1 against the reference. The up stack is 39:10, slightly over 4:1, which centers the up current for supplies from 0.665 V to 0.7 V. Both gate nodes carry 0.5 pF to hold them still while the switches move the sources. A 2 fF capacitor from `dnb` to the down source node, and a 6 fF one from `up` to the up source node, kick that node towards its off level as the switch opens. The detector's up chain has a sixth stage so that `up` switches after `upb` (see the charge per pulse below).
 
 The hold switches are transmission gates (slvt NMOS of 12 fins, lvt PMOS of 16 fins) from `vctrl` and from `vc1` to `vmid`. Low-threshold devices are needed because each gate sees only about 0.34 V of drive at vmid with a 0.665 V supply.
 
-The filter (`spice/filter.sp`) is R1 = 5.2 kΩ from `vctrl` to `vc1`, C1 = 19.4 pF on `vc1` and C2 = 0.76 pF on `vctrl`, all scaled by the corner parameters. C2 assumes that the ring adds 0.02 pF at `vctrl` for 0.78 pF in all. The pump itself adds about 5.5 fF at `vctrl` (tt, schematic, scratch transient).
+The filter (`spice/filter.sp`) is R1 = 5.2 kΩ from `vctrl` to `vc1`, C1 = 19.4 pF on `vc1` and C2 = 0.76 pF on `vctrl`, all scaled by the corner parameters. C2 assumes that the ring adds 0.02 pF at `vctrl` for 0.78 pF in all. The pump itself added about 5.5 fF at `vctrl` with four 21 nm devices a stack (tt, schematic, scratch transient), and this was not remeasured for two 42 nm devices.
 
 | Port | Direction | Notes |
 |---|---|---|
-| up, upb | in | `upb` drives the up signal switch, `up` the guard sense and the kick capacitor |
+| up, upb | in | `upb` drives the up signal switch, `up` (one stage later) the guard sense and the kick capacitor |
 | dn, dnb | in | `dn` drives the down signal switch and the guard sense, `dnb` the kick capacitor |
 | pump_en | in | low tri-states both branches |
 | hold | in | high connects `vctrl` and `vc1` to `vmid` |
@@ -39,50 +39,46 @@ A scratch transient at 2.375 GHz (N = 19, the shortest half period) with 150 ps 
 
 ## Results
 
-Figures from `signoff sim signoff/pll.toml pump_dc` on the schematic, one run per corner. Currents are taken over vctrl from 0.20 to 0.45 V in 12.5 mV steps.
+Figures from `signoff sim signoff/pll.toml pump_dc` on the schematic, one run per corner (run folders `build/work/pump2/dc_var_tt`, `dc_var_ss` and `dc_var_ff`). Currents are taken over vctrl from 0.20 to 0.45 V in 12.5 mV steps.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
-| up_ua_min | 40.51 | 37.14 | 40.74 | 36 to 44 µA |
-| up_ua_max | 41.94 | 40.28 | 42.28 | 36 to 44 µA |
-| dn_ua_min | 39.20 | 37.09 | 39.71 | 36 to 44 µA |
-| dn_ua_max | 40.99 | 40.93 | 40.98 | 36 to 44 µA |
-| mismatch_pct | 6.75 | 9.70 | 6.27 | at most 10 |
-| leak_ua | 0.0146 | 0.0216 | 0.0107 | at most 0.1 |
+| up_ua_min | 41.03 | 38.58 | 41.51 | 36 to 44 µA |
+| up_ua_max | 42.36 | 41.65 | 42.57 | 36 to 44 µA |
+| dn_ua_min | 39.29 | 37.88 | 39.69 | 36 to 44 µA |
+| dn_ua_max | 41.22 | 41.15 | 41.21 | 36 to 44 µA |
+| mismatch_pct | 7.54 | 9.48 | 7.00 | at most 10 |
+| leak_ua | 0.0097 | 0.0238 | 0.0073 | at most 0.1 |
 | hold_kohm | 0.530 | 0.767 | 0.394 | at most 1 |
-| guard_cut_ps | 492 | 560 | 443 | at most 1000 at tt |
+| guard_cut_ps | 436 | 493 | 396 | at most 1000 |
 
-The crossings were run the same way (`--corner ss --at temp=-40` and `--corner ff --at vdd=0.665 --at temp=125`):
+The crossings were run the same way (`--corner ss --at temp=-40` and `--corner ff --at vdd=0.665 --at temp=125`, run folders `build/work/pump2/dc_var_ss_cold` and `dc_var_ff_hot`):
 
 | Figure | ss at -40 °C | ff at 0.665 V, 125 °C |
 |---|---|---|
-| up_ua_min, up_ua_max | 39.47, 40.90 | 39.64, 41.90 |
-| dn_ua_min, dn_ua_max | 39.42, 41.04 | 38.53, 40.88 |
-| mismatch_pct | 3.89 | 8.39 |
-| leak_ua | 0.0143 | 0.0349 |
+| up_ua_min, up_ua_max | 40.38, 41.82 | 40.19, 42.34 |
+| dn_ua_min, dn_ua_max | 39.46, 41.27 | 38.80, 41.11 |
+| mismatch_pct | 5.79 | 8.71 |
+| leak_ua | 0.0096 | 0.0372 |
 | hold_kohm | 0.740 | 0.470 |
-| guard_cut_ps | 496 | 506 |
+| guard_cut_ps | 445 | 443 |
 
-`leak_ua` is an upper bound. The bench runs with a 1 GΩ shunt on every node (see pump-bench-convergence.md), which draws current through the floating nodes of the pump. With 10 GΩ shunts the bench converged only at tt, on an earlier sizing with the same device flavours, and gave 1.6 nA there, so most of the printed leakage comes from the shunts.
+`leak_ua` is an upper bound. The bench runs with a 1 GΩ shunt on every node (see Pump DC bench convergence), which draws current through the floating nodes of the pump. With 10 GΩ shunts the bench converged only at tt, on an earlier sizing with the same device flavours, and gave 1.6 nA there, so most of the printed leakage comes from the shunts.
+
+The ss mismatch (9.48%) is the closest margin. The pump of four 21 nm devices gave 6.75% at tt and 9.70% at ss.
 
 ## Charge per pulse
 
-The switched-source pump does not stop at once. When a switch opens, the stack keeps drawing a decaying current from `vctrl` while its source node recharges. Without the kick capacitors each pulse longer than about 50 ps delivered some 0.8 fC more than its width times the branch current (about 20 ps at 40 µA). With them the down branch is within about 0.1 fC of the ideal charge at vmid. The up branch still gives 0.3 to 0.5 fC extra at vmid and 1.2 to 1.6 fC at 0.45 V, and very short up pulses deliver less than their width because the stack turns on late. Scratch transients at tt, pulse widths at 50% of the driver output, ideal charge 0.8, 2.4 and 6.4 fC:
+The switched-source pump does not stop at once. When a switch opens, the stack keeps drawing a decaying current from `vctrl` while its source node recharges. Two measures keep this tail short:
 
-| vctrl | Branch | 20 ps | 60 ps | 160 ps |
-|---|---|---|---|---|
-| 0.20 V | down | 0.91 fC | 2.50 fC | 6.39 fC |
-| 0.20 V | up | 0.09 fC | 2.37 fC | 6.69 fC |
-| 0.325 V | down | 0.72 fC | 2.46 fC | 6.44 fC |
-| 0.325 V | up | 0.40 fC | 2.75 fC | 6.90 fC |
-| 0.45 V | down | 0.49 fC | 2.27 fC | 6.29 fC |
-| 0.45 V | up | 2.05 fC | 4.05 fC | 7.96 fC |
+- Each stack has one internal node instead of three, so little charge is left to recharge from `vctrl` after the switch opens.
+- Each kick capacitor is driven by a signal that switches after the branch's switch, so it pulls the source node towards its off level once the switch is open. On the down side this is `dnb`, and on the up side `up`, which the detector produces one stage after `upb`.
 
-This bears on the detector-pump bench (linearity for small phase errors) and on the ripple in lock. Fewer or narrower stack devices shorten the tail but cost matching over the window, and two stacked devices gave 9 to 12% mismatch at tt.
+With the pump alone at tt and vctrl at 0.325 V (scratch transients, single pulses from a five-inverter driver), the prompt charge was within 0.3 ps (down) and 3.5 ps (up) of 0.965 times the switch gate width for widths of 14 to 112 ps, and the tail over the rest of the 4 ns cycle was 2 to 3 ps (down) and 2 to 7 ps (up), all as time at 40 µA. With four 21 nm devices and the up kick on the early signal the excess was about 35 ps (up) and 10 ps (down). The detector still adds a step where each branch starts to fire (see Variable pulse-height phase-frequency detector).
 
 ## Input loads
 
-Charge drawn by a full-swing edge divided by the supply, at tt with the pump enabled (scratch transient):
+Charge drawn by a full-swing edge divided by the supply, at tt with the pump enabled (scratch transient). These were measured with the earlier pump, whose `up` pin carried a 3 fF kick capacitor. The pin now carries 6 fF, so its load is about 3 fF larger, and the other pins are unchanged.
 
 | Pin | Load | Connected to |
 |---|---|---|

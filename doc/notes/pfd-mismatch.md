@@ -8,7 +8,7 @@ A margin of three sigma needs the in-phase excess (reset pulse against threshold
 
 ## What was tried
 
-We tried to decide in-phase suppression with short delays instead. The second divider device was gated by the other branch's state (an inverter of its core node), so a branch's level node is clamped as soon as the other input has arrived and its passed pulse is the lead alone. All runs are scratch runs of the pump bench at tt on the schematic, nominal devices, with the two-by-42 nm pump of `pump-fixed-charge.md`. Charges are on-time at 40 uA.
+We tried to decide in-phase suppression with short delays instead. The second divider device was gated by the other branch's state (an inverter of its core node), so a branch's level node is clamped as soon as the other input has arrived and its passed pulse is the lead alone. All runs are scratch runs of the pump bench at tt on the schematic, nominal devices, with the pump of two 42 nm devices (see Fixed charge per pump pulse). Charges are on-time at 40 uA.
 
 | Attempt | Change | At 10 ps error | At 30 ps error | Result |
 |---|---|---|---|---|
@@ -20,6 +20,34 @@ We tried to decide in-phase suppression with short delays instead. The second di
 
 In every attempt the clamp either came too late, so the whole reset pulse passed once a branch fired, or too early, so small errors passed nothing. The core node falls in about 20 ps at 0.7 V, and both the level node and the state signal wait on it.
 
+## Drawable threshold
+
+Every channel is now 21 nm, and the threshold is placed with fins, flavours and the first buffer inverter. We re-centred both branches with the pump of two 42 nm devices and the six-stage up chain (see Fixed charge per pump pulse). Scratch runs of the pump bench, nominal devices, points 0 to ±3 ps. The table gives the smallest phase error at which each branch delivers more than about 5 ps of charge.
+
+| Attempt | Up side | Down side | Up fires from (tt, ss, ff) | Down fires from (tt, ss, ff) |
+|---|---|---|---|---|
+| 1 | old trims (21.5 nm pull-up) | old trims (23 nm divider) | in phase, in phase, 1 ps | 1, 2, 1 ps |
+| 2 | three-lvt divider | three-lvt divider | in phase (tt, ss), 0.5 ps (ff) | in phase (tt, ff), 1 ps (ss) |
+| 3 | lvt and lvt divider | rvt and rvt divider | 3, over 3, over 3 ps | 2, 3, 2 ps |
+| 4 | lvt and rvt divider | pull-up 3 and 4 fins | 2, 2, over 3 ps | in phase at every corner |
+| 5 | lvt and lvt, pull-up 4 and 4 | rvt and sram divider | over 3 ps | in phase (tt, ss), 0.5 ps (ff) |
+| 6 | lvt and rvt, pull-up 4 and 6 | rvt and rvt, sram pull-up in the first buffer | 0.5, 1, 3 ps | 0.5, 1, 0.5 ps |
+| 7 | pull-up 5 and 5 | slvt pull-down in the first buffer | in phase (tt, ss), 0.5 ps (ff) | in phase at every corner |
+| 8 | pull-up 5 and 6 | rvt and sram, lvt first buffer | in phase (tt, ss), no operating point at ff | in phase (tt), 0.5 ps (ss) |
+| 9 | rvt and rvt, pull-up 4 and 4, sram first buffer | as 6 | in phase (tt, ss), 0.5 ps (ff) | 1, 2, 1 ps |
+| 10 | rvt and rvt, pull-up 3 and 3, sram first buffer | as 6 | over 3 ps | 2, 3, 2 ps |
+| 11 | as 6 with an rvt first-buffer pull-up | as 6 | in phase (tt, ss), 1 ps (ff) | 0.5, 1, 0.5 ps |
+
+Attempt 6 is the detector now. A lower threshold in the divider (lvt over rvt) narrows the up branch's spread over corners from about 3 ps to about 1 ps, and an sram pull-up in the down branch's first buffer lowers its trip point by less than a fin would. The up threshold still moves by about 2.5 ps between tt and ff, because one fin in the pull-up shifts it by 1 to 2 ps at tt and by up to 2.5 ps at ff. The branches also pull on each other through the reset NOR, so a change on one side moved the other by up to 1.5 ps (attempt 10).
+
 ## Status
 
-Not solved. `spice/pfd.sp` is unchanged, the in-phase row holds at nominal devices only, and the 21.5 nm and 23 nm channels remain. The pump bench now judges the in-phase pulse and the dead zone on nominal devices and five seeds, so it reports this failure instead of hiding it.
+The lengths are fixed and the detector is re-centred for nominal devices at tt, ss and ff. The mismatch failure is not solved. Pump bench on the schematic, run folders `build/work/pump2/pump_tt`, `pump_ss` and `pump_ff`:
+
+| Corner | Nominal in-phase, dead zone | Worst over the seeds, in-phase and dead zone |
+|---|---|---|
+| tt | 0.89, 0 ps | 20.9 ps (seed 2), 2.09 ps (seed 4) |
+| ss | 0.16, 0.04 ps | 27.7 ps (seed 1), 3.05 ps (seed 4) |
+| ff | 0.06, 2.07 ps | 17.3 ps (seed 2), 8.07 ps (seed 2) |
+
+One branch fires in phase in four of the five seeds at every corner, so the inphase_pulse row is missed at tt, ss and ff, and the dead_zone row is missed at ss and ff. The static phase error stays at 16 ps or less.

@@ -24,6 +24,29 @@ All charges are given as time at 40 uA.
 - Clamps gated by a one-shot with the gate on `vbp`: the clamp drain couples into the bias node and the charge became non-monotonic in the width. Rejected.
 - Two stacked devices of 42 nm in place of four of 21 nm, with the up kick driven by a signal that switches after `upb` (6 fF): the prompt charge was within +0.3 ps (down) and +3.5 ps (up) of 0.965 times the gate width from 14 to 112 ps, and the tail over the rest of the cycle fell to 2 to 3 ps (down) and 2 to 7 ps (up). DC currents (pump DC deck with this pump): mismatch 8.4% at tt, 9.5% at ss, 7.0% at ff, tri-stated leakage 24 nA at ss.
 
-## Status
+## Fix
 
-The last variant needs the detector to produce `upb` before `up` (a sixth buffer stage on the up side), and it has not been run in the detector-pump bench or the loop, so `spice/pump.sp` is unchanged. The fixed charge stays, and the stretch row pump_linearity stays missed.
+The last variant is now the pump. Both output stacks and the three reference stacks are two 42 nm devices each, with the same fins as before. The detector's up chain has a sixth stage, so `upb` drives the up switch and `up`, one stage later, drives the 6 fF kick capacitor and the guard sense. The down kick (2 fF from `dnb`) is unchanged.
+
+The pump DC bench keeps every row with this pump (schematic, `signoff sim signoff/pll.toml pump_dc`, run folders `build/work/pump2/dc_var_tt`, `dc_var_ss` and `dc_var_ff`):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| mismatch_pct | 7.54 | 9.48 | 7.00 | at most 10 |
+| leak_ua | 0.0097 | 0.0238 | 0.0073 | at most 0.1 |
+| hold_kohm | 0.530 | 0.767 | 0.394 | at most 1 |
+| guard_cut_ps | 436 | 493 | 396 | at most 1000 |
+
+With the old detector trims the sixth stage made the up branch fire in phase at tt (19.7 ps) and ss (34.9 ps), because the fourth up stage no longer drives the pin loads and passes narrower runts. The detector was therefore re-centred together with this pump (see Detector threshold under mismatch, section Drawable threshold). The detector-pump bench then gives these figures (schematic, run folders `build/work/pump2/pump_tt`, `pump_ss` and `pump_ff`, worst over nominal devices and five seeds):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| phase_error_ps | 5.14 | 5.03 | 16.1 | at most 80 |
+| guard_cut_ps | 382 | 422 | 355 | at most 1000 |
+| linearity_error_pct | 563 | 981 | 388 | at most 20 (stretch) |
+
+With the four-stack pump the linearity error was 860, 758 and 338% (earlier bench definition).
+
+## What is left
+
+The pump no longer adds a fixed charge, but the detector does. A branch whose core pulse just clears the divider threshold leaves the buffer chain as a full-swing pulse several ps wide, because the chain needs a minimum width to regenerate. In the detector-pump bench at tt (nominal devices, run folder `build/work/pump2/pump_tt`) the up branch delivers 13.6 ps at 0.5 ps of error and 21.1 ps at 3 ps, and the down branch 11.5 ps at -0.5 ps and 18.9 ps at -3 ps (charge over 40 uA). The net charge therefore still jumps by 11 to 19 ps where each branch starts to fire, and the stretch row pump_linearity stays missed. Removing this step needs a detector whose passed pulse grows from zero, which the pulse-height threshold of this detector does not give.
