@@ -3,21 +3,61 @@
 * BIAS MIRROR
 * ibias is 10 uA at 25 C sourced by the bias block into the diode Nbias.
 Nbias ibias ibias vss vss nmos_rvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+
+* BIAS FILTER
+* The mirror gates sit on nbf behind 4 MOhm and 2 pF (20 kHz), which keeps the bias block's
+* noise out of vbot above the loop bandwidth. Put no switch in series with Cfilt or the gates,
+* since its channel noise would reach vbot unfiltered.
+Rfilt ibias nbf {4meg*res_scale}
+Cfilt nbf vss {2p*cap_scale}
+
+* MIRROR OUTPUTS
 * The sink returns the whole tail into vbot, less the reference side that Npret hands back,
 * so vbot carries the floor plus the vctrl side of the pair.
-Nsink vbot ibias vss vss nmos_rvt l=42n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
+Nsink vbot nbf vss vss nmos_rvt l=42n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
 * Keep the floor slvt. From the rvt diode's gate voltage it sinks about 60 uA whose change with
 * temperature is small, where an rvt mirror would follow the bias block's PTAT current.
-Nfloor vbot ibias vss vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Nfloor vbot nbf vss vss nmos_slvt l=42n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 * two 40 uA tails
-Ntailc tailc ibias vss vss nmos_rvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
-Ntailr tailr ibias vss vss nmos_rvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Ntailc tailc nbf vss vss nmos_rvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Ntailr tailr nbf vss vss nmos_rvt l=42n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+
+* FILTER PRECHARGE
+* Until fast falls, a 160-fin replica of Nbias at about 5 uA a fin holds ibias and charges Cfilt
+* through the bypass, so the ring starts within a few ns of the supply. The replica current
+* follows the supply and the corner, so the bypass stays closed until slow falls and Nbias alone
+* trims nbf meanwhile.
+Nrepsup repsup fastb vdd vdd pmos_slvt l=21n nfin=64 asej=93.44e-15 adej=93.44e-15 psej=69.12e-7 pdej=69.12e-7
+Rrep repsup rep {233*res_scale}
+Nrep rep rep vss vss nmos_rvt l=42n nfin=160 asej=233.6e-15 adej=233.6e-15 psej=172.8e-7 pdej=172.8e-7 $ same device as Nbias; Rrep sets 5 uA a fin at tt
+Nrepn rep fast ibias vss nmos_slvt l=21n nfin=48 asej=70.08e-15 adej=70.08e-15 psej=51.84e-7 pdej=51.84e-7
+Nrepp rep fastb ibias vdd pmos_slvt l=21n nfin=48 asej=70.08e-15 adej=70.08e-15 psej=51.84e-7 pdej=51.84e-7
+Nbypn ibias slow nbf vss nmos_slvt l=21n nfin=48 asej=70.08e-15 adej=70.08e-15 psej=51.84e-7 pdej=51.84e-7
+Nbypp ibias slowb nbf vdd pmos_slvt l=21n nfin=48 asej=70.08e-15 adej=70.08e-15 psej=51.84e-7 pdej=51.84e-7 $ both ends sit at the diode voltage when open, so nothing leaks into nbf
+
+* START TIMERS
+* Both timer nodes rise from zero with the supply. fast falls after about 25 ns at tt and slow
+* after about 150 ns. Keep slow below 180 ns at tt, because the bias must be settled before the
+* band search starts 256 ns after the supply, and the passives may be 44% slower.
+Rfast vdd tfast {360k*res_scale}
+Cfast tfast vss {100f*cap_scale}
+Npfast fast tfast vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Nnfast fast tfast vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Npfastb fastb fast vdd vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Nnfastb fastb fast vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Rslow vdd tslow {2.2meg*res_scale}
+Cslow tslow vss {100f*cap_scale}
+Npslow slow tslow vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Nnslow slow tslow vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Npslowb slowb slow vdd vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
+Nnslowb slowb slow vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
 
 * CONTROL PAIR
 * vref sits at the middle of the window (0.325 V at 0.7 V). Rdeg spreads the steering over
-* the window and sets the gain.
-Rref1 vdd vref {120k*res_scale}
-Rref2 vref vss {104k*res_scale}
+* the window and sets the gain. The divider draws 31 uA, because at 3 uA its thermal noise on
+* vref gave 2.9 ps of output jitter.
+Rref1 vdd vref {12k*res_scale}
+Rref2 vref vss {10.4k*res_scale}
 Cref vref vss {200f*cap_scale}
 Nctl vdd vctrl tailc vss nmos_slvt l=42n nfin=64 asej=93.44e-15 adej=93.44e-15 psej=69.12e-7 pdej=69.12e-7
 Nref pref vref tailr vss nmos_slvt l=42n nfin=64 asej=93.44e-15 adej=93.44e-15 psej=69.12e-7 pdej=69.12e-7
@@ -212,6 +252,15 @@ Nncn clkn bp vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32
 
 * WIRE LOADS
 Cwvbot vbot vss {0.15f*wire_scale}
+Cwnbf nbf vss {0.15f*wire_scale}
+Cwrepsup repsup vss {0.15f*wire_scale}
+Cwrep rep vss {0.15f*wire_scale}
+Cwtfast tfast vss {0.15f*wire_scale}
+Cwfast fast vss {0.15f*wire_scale}
+Cwfastb fastb vss {0.15f*wire_scale}
+Cwtslow tslow vss {0.15f*wire_scale}
+Cwslow slow vss {0.15f*wire_scale}
+Cwslowb slowb vss {0.15f*wire_scale}
 Cwtailc tailc vss {0.15f*wire_scale}
 Cwtailr tailr vss {0.15f*wire_scale}
 Cwvref vref vss {0.15f*wire_scale}

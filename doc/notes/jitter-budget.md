@@ -1,6 +1,6 @@
 # Jitter budget: meeting 5 ps
 
-The estimate at tt is 14.1 ps rms against the specification's 5 ps, so the integrated phase noise must fall by a factor of 8.0. These are design options from the budget of run `build/work/jitter/tt1`. None of them has been simulated, and the circuits are unchanged.
+The estimate at tt is 14.1 ps rms against the specification's 5 ps, so the integrated phase noise must fall by a factor of 8.0. These are design options from the budget of run `build/work/jitter/tt1`. The filtering option has since been built into the ring, as recorded below.
 
 ## Where the noise comes from
 
@@ -37,3 +37,14 @@ The bias core would run at 150 µA a branch, which its 6.7 kΩ degeneration and 
 The reference chain's noise reaches vbot through the ring's mirror gate (`ibias`), which has no filter. An RC between the diode `Nbias` and the gates of `Nsink`, `Nfloor` and the tails, with its corner at 160 kHz, would leave about 0.5 ps of the 13.0 ps, from the same spectra. A corner at 1 MHz leaves 2.6 ps. Raising `Cref` from 200 fF to 2 pF moves the vref pole from about 14 MHz to 1.4 MHz and leaves about 0.9 ps of the 2.9 ps. Together these give about 4.8 ps with no added power. Widening the ring core by 1.5 times as well (0.1 mW more) would bring it to about 4.0 ps.
 
 A 160 kHz corner has a 1 µs time constant, so the bias would take several microseconds to settle. That breaks the 0.26 µs bias step of the cold-start budget unless the resistor is shorted while `hold` is asserted. The filter capacitor costs area, of the order of a few picofarads.
+
+## Attempts
+
+The filter was built into the ring as described in the engineering note "Ring bias filter". The 160 kHz corner proposed above was not low enough once the filter resistor's own noise was counted, so the pole is at 20 kHz (4 MOhm, 2 pF). In place of the larger `Cref`, which would have left vref 10% low when the band search starts, the vref divider draws ten times the current.
+
+| # | Change | rj at tt (ps) | Result |
+|---|---|---|---|
+| 1 | Filter with a switched start mirror in the ring | not estimated | Rejected in scratch runs: the drain switches cost 4.6% of the frequency at ss, and the precharge was too slow. |
+| 2 | Filter with replica precharge and bypass, vref divider at 31 uA | 4.85 | Meets 5 ps at tt. The reference chain now gives 0.49 ps, the vref divider 1.18 ps and the ring's own mirrors and pair 2.57 ps. |
+
+The ring core was not widened. With the stages at 3.83 ps and the ring's mirrors at 2.57 ps, a core 1.5 times wider (about 0.1 mW) would bring the total to about 4.0 ps if more margin is needed, and ss and ff have not been estimated with the filter.
