@@ -588,7 +588,9 @@ def settle_run(model, start):
     spur_start = ref_edges[-LAST_CYCLES] - T_REF / 2
     spur = measure.reference_spur_from_ripple(data["time"], data["v(vctrl)"], F_REF, model["gain"],
                                               spur_start, LAST_CYCLES)
-    result = {"lock_error": worst.magnitude, "spur": spur, "ref_edges": ref_edges, "errors": errors}
+    # the pump is enabled from the start of the run
+    result = {"lock_error": worst.magnitude, "spur": spur, "ref_edges": ref_edges, "errors": errors,
+              "enable_lead": float(ref_edges[0])}
     # The behavioural ring's output is an event node that wrdata cannot write, so the
     # output phase is read from pclk, which follows it by a fixed delay at half its rate.
     result.update(limit_cycle(ref_edges, fb_edges, rising(data, "v(pclk)"), "settle", multiple=2))
@@ -616,7 +618,8 @@ def step_run(band, start, dry):
     early, periodic = reference_schedule(dry["fb"], OFFSET, TRANSISTOR_CYCLES + 1, dry["delay"], dry["ready"])
     stop = periodic[-1] + T_REF / 2
     source = reference_pwl(np.concatenate((early, periodic)), dry["delay"])
-    simulate("step", loop_deck("step", band, start, pump_start(periodic), source, stop, STEP_TRANSISTOR))
+    pump_on = pump_start(periodic)
+    simulate("step", loop_deck("step", band, start, pump_on, source, stop, STEP_TRANSISTOR))
     data = waveform("step", stop)
     ref_edges = rising(data, "v(ref)")[early.size:]
     fb_edges = rising(data, "v(fb)")
@@ -637,6 +640,7 @@ def step_run(band, start, dry):
                  f"correction beyond that drift {own * 1e12:.1f} ps")
     NOTES.append("step: phase errors " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps")
     return {"counted": counted, "correction": correction, "drift": drift, "errors": errors,
+            "enable_lead": float(ref_edges[0] - pump_on),
             "right_sign": correction_shown(errors[0], errors[-1], drift, moved)}
 
 
@@ -654,8 +658,8 @@ def full_run(band, start, dry):
     cycles = int(SETTLE_TIME / T_REF) + 1
     early, periodic = reference_schedule(dry["fb"], PHASE_STEP, cycles, dry["delay"], dry["ready"])
     source = reference_pwl(np.concatenate((early, periodic)), dry["delay"])
-    simulate("full", loop_deck("full", band, start, pump_start(periodic), source, SETTLE_TIME,
-                                STEP_TRANSISTOR))
+    pump_on = pump_start(periodic)
+    simulate("full", loop_deck("full", band, start, pump_on, source, SETTLE_TIME, STEP_TRANSISTOR))
     data = waveform("full", SETTLE_TIME)
     ref_edges = rising(data, "v(ref)")[early.size:]
     ref_edges = ref_edges[ref_edges < SETTLE_TIME - T_REF / 2]
@@ -664,7 +668,7 @@ def full_run(band, start, dry):
     worst = measure.worst_phase_error(ref_edges, fb_edges, LAST_CYCLES)
     spur = measure.reference_spur_from_edges(clk_edges, F_REF, ref_edges[-LAST_CYCLES], LAST_CYCLES - 1)
     result = {"lock_error": worst.magnitude, "spur": spur, "ref_edges": ref_edges,
-              "errors": measure.phase_errors(ref_edges, fb_edges)}
+              "errors": measure.phase_errors(ref_edges, fb_edges), "enable_lead": float(ref_edges[0] - pump_on)}
     result.update(limit_cycle(ref_edges, fb_edges, clk_edges, "full"))
     return result
 
@@ -687,24 +691,27 @@ def model_params():
     return path
 
 
-def model_response(params, run, step, cycles):
+def model_response(params, run, step, cycles, enable_lead):
     try:
-        errors = real_model.phase_step(params, WORK / f"model_{run}", step * 1e12, cycles)
+        errors = real_model.phase_step(params, WORK / f"model_{run}", step * 1e12, cycles, enable_lead=enable_lead)
     except real_model.BenchError as error:
         raise BenchError(f"model phase step for the {run} run failed: {error}") from None
     return np.asarray(errors, dtype=float) * 1e-12
 
 
 def agreement(transistor):
-    # transistor: run -> (phase errors from the first stepped edge on, cycles compared)
+    # transistor: run -> (phase errors from the first stepped edge on, cycles compared,
+    # time from pump_en rising to the first stepped edge)
     # The model is stepped by the first phase error the transistor run measured, not by
     # the nominal offset, so that a misplaced reference edge does not read as disagreement.
+    # Its pump is enabled as long before the step as the transistor pump was, because the
+    # first pulses after pump_en rises lack charge.
     params = model_params()
     values = real_model.read_params(params)
     band, voltage = real_model.step_band(values)
     shown = params.relative_to(ROOT) if params.is_relative_to(ROOT) else params
     responses = {}
-    for run, (measured, cycles) in transistor.items():
+    for run, (measured, cycles, enable_lead) in transistor.items():
         measured = np.asarray(measured, dtype=float)
         if measured.ndim != 1 or measured.size < cycles:
             raise BenchError(f"the {run} run has {measured.size} phase errors, {cycles} are compared with the model")
@@ -712,7 +719,7 @@ def agreement(transistor):
         if not np.all(np.isfinite(measured)):
             raise BenchError(f"the {run} run has a phase error that is not finite")
         step = float(measured[0])
-        responses[run] = (measured, model_response(params, run, step, cycles), step)
+        responses[run] = (measured, model_response(params, run, step, cycles, enable_lead), step)
     worst, errors = model_error(responses)
 
     lines = [f"Model against transistors at corner {CORNER}, model parameters {shown}, "
@@ -758,7 +765,7 @@ def main():
         figure("lock_error_ps", full["lock_error"] * 1e12, "full")
         figure("spur_dbc", full["spur"], "full")
         limit_figures(figure, full, "full")
-        agreed = agreement_figures(figure, {"full": (full["errors"], AGREEMENT_CYCLES)})
+        agreed = agreement_figures(figure, {"full": (full["errors"], AGREEMENT_CYCLES, full["enable_lead"])})
         write_report(figures, band, vlock, gain, split)
         if not agreed:
             raise BenchError("model_error_pct is not measured")
@@ -792,8 +799,8 @@ def main():
     ok = step["counted"] and step["right_sign"]
     if ok:
         figure("lock_error_ps", settle["lock_error"] * 1e12, "settle")
-    agreed = agreement_figures(figure, {"step": (step["errors"], TRANSISTOR_CYCLES + 1),
-                                        "settle": (settle["errors"], AGREEMENT_CYCLES)})
+    agreed = agreement_figures(figure, {"step": (step["errors"], TRANSISTOR_CYCLES + 1, step["enable_lead"]),
+                                        "settle": (settle["errors"], AGREEMENT_CYCLES, settle["enable_lead"])})
     write_report(figures, band, vlock, gain, split)
     failed = []
     if not ok:

@@ -41,8 +41,19 @@ RING_AIDS = ("rshunt=1e10", "", "rshunt=1e9")  # tried in turn on a failed opera
 # One reference cycle a phase point (ps, fb lag). Wide points are grouped by sign, so that the slow
 # recovery of one branch after a wide pulse never lands under a wide pulse of the other.
 NEAR_ZERO = [0.0, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 3.0, -3.0, 5.0, -5.0, 10.0, -10.0]
-WIDE = [20.0, 50.0, 100.0, 200.0, 300.0, -20.0, -50.0, -100.0, -200.0, -300.0]
+WIDE = [300.0, 200.0, 100.0, 50.0, 20.0, -300.0, -200.0, -100.0, -50.0, -20.0]
+PRIME = [200.0, -200.0, 0.0, 0.0]  # both branches out of idle before the table
 SETUP_CYCLES = 4  # zero-error cycles first, since the pump takes a few cycles to leave its operating point
+TRAIN = 2  # cycles a phase point, the last one measured
+# The first pulse after idle charges the branch's stack nodes before any current reaches vctrl.
+# Each branch gets two decks with no edges during setup: one enabled from the operating point, with
+# three pulses, a gap and one more pulse, and one enabled only ENABLE_LEAD before two pulses.
+IDLE_ERROR = 200.0  # ps, wide enough that the first pulse fills the deficit
+IDLE_PULSES = 3
+IDLE_GAP = 16  # cycles with no edges before the last pulse
+IDLE_AFTER = 2
+ENABLE_LEAD = T_REF / 2
+TAIL_FLOOR = 0.01  # of the steady charge
 GUARD_CYCLES = 2
 FIRST_EDGE = 1e-9
 T_PCLK = 0.5e-9
@@ -77,6 +88,7 @@ LOR_AFTER = 2e-6
 LOR_MARGIN = 0.3e-6
 LOCKED_WINDOW = 200e-9
 STEP_SETTLE_CYCLES = 40
+DISABLED_CYCLES = 3  # reference cycles before the step with the pump held off, beyond the enable lead
 
 BLOCKS = ("pfd", "pump", "filter", "ring", "prescaler", "counters", "bias", "gate")
 
@@ -418,13 +430,14 @@ def pwl(edges, stop, vdd):
     return " ".join(f"{moment:.6e} {value:.4g}" for moment, value in points)
 
 
-def pump_deck(name, header, netlist, vdd, phases, step, guard, aids=PUMP_AIDS[0]):
-    """Deck with one reference cycle a phase point after SETUP_CYCLES locked ones; with guard,
-    lock then rises and GUARD_CYCLES locked cycles end in a reference edge that never comes."""
-    phases = [0.0] * SETUP_CYCLES + list(phases)
+def pump_deck(name, header, netlist, vdd, phases, step, guard, aids=PUMP_AIDS[0], setup=0.0, enable=None):
+    """Deck with one reference cycle a phase point after SETUP_CYCLES cycles at phase setup; with guard,
+    lock then rises and GUARD_CYCLES locked cycles end in a reference edge that never comes.
+    A phase of None is a cycle with neither edge, and enable (s) is when pump_en rises, or None for always."""
+    phases = [setup] * SETUP_CYCLES + list(phases)
     tail = [0.0] * (GUARD_CYCLES + 1) if guard else []
     ref_edges = [FIRST_EDGE + k * T_REF for k in range(len(phases) + len(tail))]
-    fb_edges = [edge + phase * 1e-12 for edge, phase in zip(ref_edges, phases + tail)]
+    fb_edges = [edge + phase * 1e-12 for edge, phase in zip(ref_edges, phases + tail) if phase is not None]
     missing = ref_edges[-1] if guard else None
     if guard:
         ref_edges = ref_edges[:-1]
@@ -435,9 +448,10 @@ def pump_deck(name, header, netlist, vdd, phases, step, guard, aids=PUMP_AIDS[0]
         lock_on = 2 * stop
 
     lines = head(f"detector and pump {name}", header, netlist)
+    driven = [edge for edge, phase in zip(ref_edges, phases + tail) if phase is not None]
     lines += [f".options itl1=500 {aids}",
               "Vdd vdd 0 {vdd}",
-              f"Vref ref_s 0 pwl({pwl(ref_edges, stop, vdd)})",
+              f"Vref ref_s 0 pwl({pwl(driven, stop, vdd)})",
               f"Vfb fb_s 0 pwl({pwl(fb_edges, stop, vdd)})",
               f"Vpclk pclk_s 0 pulse(0 {{vdd}} {FIRST_EDGE - T_PCLK:.6e} {EDGE:.3e} {EDGE:.3e} "
               f"{T_PCLK / 2 - EDGE:.6e} {T_PCLK:.6e})",
@@ -446,7 +460,12 @@ def pump_deck(name, header, netlist, vdd, phases, step, guard, aids=PUMP_AIDS[0]
               # lock rises after the sweep, arming the in-lock guard for the missing edge
               f"Vlock lock_s 0 pwl(0 0 {lock_on:.6e} 0 {lock_on + EDGE:.6e} {{vdd}})",
               "Rlock lock_s lock 1k"]
-    lines += level("pump_en", 1) + level("hold", 0)
+    if enable is None:
+        lines += level("pump_en", 1)
+    else:
+        lines += [f"Vpump_en pump_en_s 0 pwl(0 0 {enable:.6e} 0 {enable + EDGE:.6e} {{vdd}})",
+                  "Rpump_en pump_en_s pump_en 1k"]
+    lines += level("hold", 0)
     lines += ["Xpfd vdd 0 ref fb up upb dn dnb pfd",
               "Xpump vdd 0 up upb dn dnb pump_en hold lock pclk ref ibias_pump vmid pump_out vc1 pump",
               "Vout pump_out vctrl 0",
@@ -465,10 +484,14 @@ def pump_deck(name, header, netlist, vdd, phases, step, guard, aids=PUMP_AIDS[0]
 def pump_charge(work, header, netlist, vdd):
     # Near zero the detector's threshold decides whether a pulse gets through, which wants a fine
     # step. The wide points and the guard run apart with a coarser one.
+    # Every point is repeated and measured on its last cycle, so that the table holds the charge
+    # of a pump in a steady train. What the first pulse after idle lacks is measured apart.
     rows = []
     guard = None
-    for name, phases, step, with_guard in (("pump_near", NEAR_ZERO, PUMP_NEAR_STEP, False),
+    for name, points, step, with_guard in (("pump_near", NEAR_ZERO, PUMP_NEAR_STEP, False),
                                            ("pump_wide", WIDE, PUMP_WIDE_STEP, True)):
+        phases = PRIME + [point for point in points for _ in range(TRAIN)]
+
         def deck(aids):
             return pump_deck(name, header, netlist, vdd, phases, step, with_guard, aids)[0]
 
@@ -476,7 +499,8 @@ def pump_charge(work, header, netlist, vdd):
         _, ref_edges, all_phases, missing = pump_deck(name, header, netlist, vdd, phases, step, with_guard)
         data = wrdata(work, name)
         time, current = data["time"], data["i(vout)"]
-        for index in range(SETUP_CYCLES, SETUP_CYCLES + len(phases)):
+        first = SETUP_CYCLES + len(PRIME)
+        for index in range(first + TRAIN - 1, SETUP_CYCLES + len(phases), TRAIN):
             edge = ref_edges[index]
             rows.append((all_phases[index] * 1e-12,
                          measure.charge(time, current, edge - T_REF / 4, edge + 3 * T_REF / 4)))
@@ -498,10 +522,97 @@ def pump_charge(work, header, netlist, vdd):
 
     result = {"pump_up_current": up_current, "pump_down_current": down_current, "pump_points": len(phase),
               "guard_delay": delay}
+    result["pump_tail_start"] = 3 * T_REF / 4  # end of the window that counts a pulse's charge
+    for branch, sign in (("up", 1), ("down", -1)):
+        pulse = sign * IDLE_ERROR
+        # The cycles before the first pulse give the baseline of an idle pump, which is leakage
+        # (0.44 fC a cycle at ss) and is taken off the tail.
+        train = pump_train(work, header, netlist, vdd, f"pump_idle_{branch}",
+                           [pulse] * IDLE_PULSES + [None] * IDLE_GAP + [pulse] + [None] * IDLE_AFTER, None)
+        baseline = float(np.mean(train[:SETUP_CYCLES]))
+        train = train[SETUP_CYCLES:]
+        idle = [sign * train[k] for k in list(range(IDLE_PULSES)) + [IDLE_PULSES + IDLE_GAP]]
+        after = [value - baseline for value in train[IDLE_PULSES + IDLE_GAP + 1:IDLE_PULSES + IDLE_GAP + 3]]
+        tail, tail_time = pump_tail(*after, T_REF, TAIL_FLOOR * idle[IDLE_PULSES - 1])
+        result[f"pump_tail_{branch}"] = tail
+        result[f"pump_tail_counted_{branch}"] = after[0] if tail else 0.0
+        result[f"pump_tail_time_{branch}"] = tail_time
+        enabled = pump_train(work, header, netlist, vdd, f"pump_enable_{branch}",
+                             [pulse] * 2 + [None] * IDLE_AFTER,
+                             FIRST_EDGE + SETUP_CYCLES * T_REF - ENABLE_LEAD)[SETUP_CYCLES:]
+        log(f"pump {branch} from idle: " + " ".join(f"{value * 1e15:.3f}" for value in idle) + " fC, just enabled: "
+            f"{sign * enabled[0] * 1e15:.3f} fC")
+        deficit, recovery = idle_deficit(idle, (IDLE_GAP + 1) * T_REF)
+        result[f"pump_deficit_{branch}"] = deficit
+        result[f"pump_recovery_{branch}"] = recovery
+        result[f"pump_deficit_off_{branch}"] = enable_deficit(idle[IDLE_PULSES - 1] - sign * enabled[0],
+                                                              deficit, recovery, ENABLE_LEAD)
     for index, (error, value) in enumerate(zip(phase, charge)):
         result[f"pump_phase_{index}"] = float(error)
         result[f"pump_charge_{index}"] = float(value)
     return result
+
+
+def pump_train(work, header, netlist, vdd, name, phases, enable):
+    """Net charge (C) of every cycle, the setup cycles with no edges first, then those of phases."""
+    def deck(aids):
+        return pump_deck(name, header, netlist, vdd, phases, PUMP_WIDE_STEP, False, aids, setup=None,
+                         enable=enable)[0]
+
+    simulate_with_aids(work, name, deck, PUMP_AIDS)
+    _, ref_edges, _, _ = pump_deck(name, header, netlist, vdd, phases, PUMP_WIDE_STEP, False, setup=None,
+                                   enable=enable)
+    data = wrdata(work, name)
+    return [measure.charge(data["time"], data["i(vout)"], edge - T_REF / 4, edge + 3 * T_REF / 4)
+            for edge in ref_edges]
+
+
+def pump_tail(first, second, period, floor):
+    """Charge (C) a pulse delivers after its own cycle, and its time constant (s), from the net charge
+    of the two cycles after it (C) with no edges, as an exponential across both. A tail whose first
+    cycle stays within floor (C) is left out, with the period standing in for its time constant."""
+    first = measure._number("first", first)
+    second = measure._number("second", second)
+    if abs(first) <= abs(measure._number("floor", floor)):
+        return 0.0, float(period)
+    if second / first <= 0 or abs(second) >= abs(first):
+        raise MeasureError(f"tail of {first:.3g} C then {second:.3g} C does not decay")
+    ratio = second / first
+    return float(first / (1 - ratio)), float(-period / math.log(ratio))
+
+
+def enable_deficit(lacking, deficit, recovery, lead):
+    """Deficit (C) of a disabled branch, from what its first pulse lacks (C) lead (s) after pump_en rises.
+    While enabled and idle the deficit moves toward deficit (C) with the time constant recovery (s)."""
+    lacking = measure._number("lacking", lacking)
+    return float(deficit + (lacking - deficit) * math.exp(lead / recovery))
+
+
+def idle_deficit(charges, gap):
+    """Deficit (C) of a branch's first pulse after idle and its recovery time constant (s).
+
+    charges holds the magnitudes of the net charge of a train of equal pulses that starts from
+    idle, the last one after gap (s) without edges. The last pulse of the train stands for the
+    steady charge, and the deficit that the gap brings back is taken as D (1 - exp(-gap / tau)).
+    A negative deficit is a surplus, which the down branch shows.
+    """
+    charges = [measure._number("charge", value) for value in charges]
+    if len(charges) < 3:
+        raise MeasureError("the idle train needs at least two pulses and the one after the gap")
+    *train, after = charges
+    steady = train[-1]
+    if steady <= 0:
+        raise MeasureError(f"the idle train ends with a charge of {steady:.3g} C, not one of its own sign")
+    if train[0] < 0.05 * steady:
+        raise MeasureError("the first pulse after idle gives almost nothing, so its deficit is not resolved")
+    deficit = steady - train[0]
+    # Below 2% the deficit is left out, and the gap stands in for a time constant that no longer matters.
+    if abs(deficit) <= 0.02 * steady:
+        return 0.0, float(gap)
+    # A gap that brings back all or none of the deficit gives only a bound on the time constant,
+    # so the share is clipped to 2 to 98%, which is gap/3.9 at the fast end and 50 gaps at the slow end.
+    returned = min(max((steady - after) / deficit, 0.02), 0.98)
+    return float(deficit), float(-gap / math.log(1 - returned))
 
 
 def branch_fit(phase, charge, sign):
@@ -678,7 +789,10 @@ def read_params(path):
         if not math.isfinite(params[name]):
             raise MeasureError(f"{path}:{number}: {name} is not finite")
     required = ["filter_r", "filter_c1", "filter_c2", "hold_r_vctrl", "hold_r_vc1", "hold_r_across", "bias_vmid", "bias_start",
-                "pump_up_current", "pump_down_current", "pump_points", "guard_delay", "prescaler_delay",
+                "pump_up_current", "pump_down_current", "pump_points", "guard_delay", "pump_deficit_up",
+                "pump_deficit_down", "pump_deficit_off_up", "pump_deficit_off_down", "pump_recovery_up",
+                "pump_recovery_down", "pump_tail_up", "pump_tail_down", "pump_tail_counted_up", "pump_tail_counted_down", "pump_tail_time_up", "pump_tail_time_down",
+                "pump_tail_start", "prescaler_delay",
                 "counters_delay", "ring_points"]
     missing = [name for name in required if name not in params]
     if not missing:
@@ -937,7 +1051,7 @@ def step_band(params):
     return band, voltage
 
 
-def phase_step(params, work, step_ps, cycles, start="lock"):
+def phase_step(params, work, step_ps, cycles, start="lock", enable_lead=None):
     """Run the model from lock with a reference phase step and return the phase error (ps) of
     every reference cycle from the first stepped edge on, feedback minus reference (positive when
     feedback lags, so a step of the reference ahead by step_ps starts near +step_ps).
@@ -945,6 +1059,8 @@ def phase_step(params, work, step_ps, cycles, start="lock"):
     params is a parameter file written by characterise, work a run folder. The loop runs at
     N = 16 in the band whose crossing of 4.0 GHz lies nearest vmid, with vctrl and vc1 preset
     there, the pump enabled, lock high and the reference aligned to the first feedback edges.
+    With enable_lead (s) the pump is enabled only that long before the first stepped edge, as in a
+    transistor run that starts from an operating point with the pump disabled.
     """
     if start != "lock":
         raise BenchError(f"phase_step starts only from lock, not {start!r}")
@@ -963,12 +1079,24 @@ def phase_step(params, work, step_ps, cycles, start="lock"):
     feedback = edges_of(probe, "fb", 3)
     # Just after a feedback edge, so that the first reference edge clears the detector of the
     # earlier feedback edges with the pump still off.
+    # A pump enabled just before the step leaves nothing to settle, and the few cycles keep the
+    # tri-state leakage, an upper bound, from walking the phase before the step.
     first = feedback[2] + 0.5e-12
-    step_time = first + STEP_SETTLE_CYCLES * T_REF - T_REF / 2
+    before = STEP_SETTLE_CYCLES
+    if enable_lead is not None:
+        enable_lead = measure._number("enable_lead", enable_lead)
+        if not 0 <= enable_lead < STEP_SETTLE_CYCLES * T_REF:
+            raise BenchError(f"enable_lead of {enable_lead * 1e9:.3f} ns is outside 0 to "
+                             f"{STEP_SETTLE_CYCLES * T_REF * 1e9:.0f} ns")
+        before = DISABLED_CYCLES + math.ceil(enable_lead / T_REF)
+    step_time = first + before * T_REF - T_REF / 2
     stop = step_time + (cycles + 1) * T_REF
-    events = run_model(work, image, "step", params,
-                       common + [f"+step={step_ps}", f"+step_time={step_time * 1e9:.6f}",
-                                 f"+stop={stop * 1e9:.6f}", f"+first={first * 1e9:.6f}"])
+    arguments = [f"+step={step_ps}", f"+step_time={step_time * 1e9:.6f}", f"+stop={stop * 1e9:.6f}",
+                 f"+first={first * 1e9:.6f}"]
+    if enable_lead is not None:
+        stepped = step_time + T_REF / 2 - step_ps * 1e-12
+        arguments.append(f"+enable={(stepped - enable_lead) * 1e9:.6f}")
+    events = run_model(work, image, "step", params, common + arguments)
     reference = edges_of(events, "ref")
     stepped = reference[reference > step_time][:cycles]
     if stepped.size < cycles:

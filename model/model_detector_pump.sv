@@ -26,6 +26,17 @@ module model_detector_pump (
   real leak_vctrl [LEAK_POINTS];        // V
   real leak [3][LEAK_POINTS];           // A into vctrl, tri-stated, with no branch, up or down asked for
   real guard_delay;                     // s, pclk falling edge to the pump cut
+  real deficit_full [2];                // C a branch's first pulse after a long idle time lacks, up and down
+  real deficit_off [2];                 // C the same while the pump is disabled
+  real recovery [2];                    // s, time constant of the deficit's return
+  real deficit [2];                     // C, at the branch's last pulse
+  real pulse_end [2];                   // s
+  real tail_full [2];                   // C a pulse delivers after its own cycle, up and down
+  real tail_counted [2];                // C of that in the next cycle, which the table counts
+  real tail_time [2];                   // s
+  real tail_start;                      // s, reference edge to the start of the tail
+  real tail_left [2] = '{0.0, 0.0};     // C
+  real tail = 0.0;                      // A
 
   // NET CHARGE
   // The branches carry the linear part of the measured curve while they are on. What the curve
@@ -66,14 +77,84 @@ module model_detector_pump (
       else current = leak_at(NONE, vctrl);
     end else
       current = (up ? up_current : 0.0) - (down ? down_current : 0.0) + correction;
+    if (ready) current = current + tail;
   endtask
 
+  // IDLE DEFICIT
+  // A branch's stack nodes drain while it is idle, and a pulse refills them before any charge
+  // reaches vctrl. The deficit returns toward its full value with the measured time constant, and
+  // it starts from the disabled value when pump_en rises. A negative deficit is a surplus.
+  function automatic real deficit_now(input int branch, input real t);
+    return deficit_full[branch] - (deficit_full[branch] - deficit[branch])
+                                  * $exp(-(t - pulse_end[branch]) / recovery[branch]);
+  endfunction
+
+  function automatic real delivered(input real charge_in);
+    int branch;
+    real owed, taken;
+    if (!pump_en || kill || !ready || charge_in == 0.0) return charge_in;
+    branch = (charge_in > 0.0) ? 0 : 1;
+    owed = deficit_now(branch, now());
+    taken = (owed < $abs(charge_in)) ? owed : $abs(charge_in);   // a surplus (owed < 0) comes out whole
+    deficit[branch] = owed - taken;
+    pulse_end[branch] = now();
+    return (charge_in > 0.0) ? charge_in - taken : charge_in + taken;
+  endfunction
+
+  // TAIL
+  // The stack nodes recharge through the stack for several cycles after a pulse. The table, taken
+  // on the second of two equal pulses, counts the first cycle of the earlier pulse's tail, so that
+  // much is held back and the whole tail is released from the end of the pulse's own cycle.
+  function automatic real tail_scale(input real charge_in, input int branch);
+    real scale;
+    scale = (tail_counted[branch] == 0.0) ? 0.0 : $abs(charge_in) / $abs(tail_counted[branch]);
+    return (scale < 1.0) ? scale : 1.0;
+  endfunction
+
+  task automatic hold_tail(input int branch, input real share, input real wait_for);
+    fork
+      begin
+        #(wait_for * 1.0e9);
+        tail_left[branch] = tail_left[branch] + share;
+      end
+    join_none
+  endtask
+
+  localparam real TAIL_TICK = 0.5e-9;   // s
+
+  real next_tail, piece;
+
+  initial forever begin
+    #(TAIL_TICK * 1.0e9);
+    next_tail = 0.0;
+    for (int branch = 0; branch < 2; branch++)
+      if (tail_left[branch] != 0.0) begin
+        piece = tail_left[branch] * (1.0 - $exp(-TAIL_TICK / tail_time[branch]));
+        if ($abs(tail_left[branch]) < 1.0e-20) piece = tail_left[branch];
+        tail_left[branch] = tail_left[branch] - piece;
+        next_tail = next_tail + piece / TAIL_TICK;
+      end
+    if (next_tail != tail) begin
+      tail = next_tail;
+      drive();
+    end
+  end
+
   task automatic reset_branches();
-    real error;
+    real error, charge_out, share, scale;
+    int branch;
     error = down_since - up_since;
     up = 1'b0;
     down = 1'b0;
-    extra = measured(error) - linear(error);
+    charge_out = delivered(measured(error));
+    share = 0.0;
+    if (pump_en && !kill && ready && charge_out != 0.0) begin
+      branch = (charge_out > 0.0) ? 0 : 1;
+      scale = tail_scale(charge_out, branch);
+      share = scale * tail_counted[branch];
+      hold_tail(branch, scale * tail_full[branch], up_since + tail_start - now());
+    end
+    extra = charge_out - share - linear(error);
     if (extra != 0.0) -> correct;
   endtask
 
@@ -95,6 +176,25 @@ module model_detector_pump (
       leak[DOWN][k] = model_params::get($sformatf("leak_down_%0d", k));
     end
     guard_delay = model_params::get("guard_delay");
+    deficit_full[0] = model_params::get("pump_deficit_up");
+    deficit_full[1] = model_params::get("pump_deficit_down");
+    deficit_off[0] = model_params::get("pump_deficit_off_up");
+    deficit_off[1] = model_params::get("pump_deficit_off_down");
+    tail_full[0] = model_params::get("pump_tail_up");
+    tail_full[1] = model_params::get("pump_tail_down");
+    tail_counted[0] = model_params::get("pump_tail_counted_up");
+    tail_counted[1] = model_params::get("pump_tail_counted_down");
+    tail_time[0] = model_params::get("pump_tail_time_up");
+    tail_time[1] = model_params::get("pump_tail_time_down");
+    tail_start = model_params::get("pump_tail_start");
+    recovery[0] = model_params::get("pump_recovery_up");
+    recovery[1] = model_params::get("pump_recovery_down");
+    for (int branch = 0; branch < 2; branch++) begin
+      if (recovery[branch] <= 0.0 || tail_time[branch] <= 0.0)
+        $fatal(1, "model: pump_recovery_* and pump_tail_time_* must be positive");
+      deficit[branch] = deficit_off[branch];
+      pulse_end[branch] = 0.0;
+    end
     if (up_current <= 0.0 || down_current <= 0.0) $fatal(1, "model: pump currents must be positive");
     drive();
   end
@@ -139,6 +239,16 @@ module model_detector_pump (
     drive();
   end
 
-  always @(pump_en or ready) drive();
+  logic enabled = 1'b0;
+
+  always @(pump_en or ready) begin
+    if (!(pump_en && ready) || !enabled)
+      for (int branch = 0; branch < 2; branch++) begin
+        deficit[branch] = deficit_off[branch];
+        pulse_end[branch] = now();
+      end
+    enabled = pump_en && ready;
+    drive();
+  end
 
 endmodule

@@ -12,7 +12,7 @@ module tb_step;
   logic       s;
   logic       fb_clk, clkout;
 
-  real    step, step_time, stop_time, first;
+  real    step, step_time, stop_time, first, enable_time;
   integer code, divide, log;
   string  path;
 
@@ -29,6 +29,7 @@ module tb_step;
     if (!$value$plusargs("step_time=%f", step_time)) $fatal(1, "tb_step: no +step_time (ns)");
     if (!$value$plusargs("stop=%f", stop_time)) $fatal(1, "tb_step: no +stop (ns)");
     if (!$value$plusargs("first=%f", first)) $fatal(1, "tb_step: no +first (ns)");
+    if (!$value$plusargs("enable=%f", enable_time)) enable_time = first + PERIOD / 4;
     if (!$value$plusargs("log=%s", path)) $fatal(1, "tb_step: no +log");
     band = code[3:0];
     p = divide / 2;
@@ -43,10 +44,10 @@ module tb_step;
   end
 
   // PUMP
-  // Enabled a quarter period after the first reference edge, which clears what the feedback
-  // edges before it left in the detector.
+  // Enabled at +enable, by default a quarter period after the first reference edge, which clears
+  // what the feedback edges before it left in the detector.
   task automatic enable();
-    #(first + PERIOD / 4) pump_en = 1'b1;
+    #(enable_time) pump_en = 1'b1;
   endtask
 
   // REFERENCE

@@ -780,8 +780,8 @@ def run_main(monkeypatch, tmp_path, capsys, cpu, step=(True, -12.0, True), argv=
         (folder / "tt.txt").write_text(params)
     monkeypatch.setattr(loop, "PARAMS_DIR", folder)
 
-    def phase_step(params, work, step_ps, cycles, start="lock"):
-        steps.append((Path(work).name, step_ps, cycles))
+    def phase_step(params, work, step_ps, cycles, start="lock", enable_lead=None):
+        steps.append((Path(work).name, step_ps, cycles, enable_lead))
         return list(model_decay(step_ps, cycles))
 
     monkeypatch.setattr(loop.real_model, "phase_step", phase_step)
@@ -806,18 +806,20 @@ def run_main(monkeypatch, tmp_path, capsys, cpu, step=(True, -12.0, True), argv=
     def full_run(band, start, dry):
         calls.append(("full", None))
         return {"lock_error": 2.5 * PS, "spur": -61.0, "pp": 3.0 * PS,
-                "sideband": measure.Sideband(-41.0, 55e6, 0.018, 6.7e6), "errors": bumped(100 * PS, 125, full_bump)}
+                "sideband": measure.Sideband(-41.0, 55e6, 0.018, 6.7e6), "errors": bumped(100 * PS, 125, full_bump),
+                "enable_lead": 2.5 * NS}
 
     def settle_run(model, start):
         calls.append(("settle", model["vlock"]))
         return {"lock_error": 1.5 * PS, "spur": -55.0, "pp": 4.0 * PS,
-                "sideband": measure.Sideband(-38.0, 60e6, 0.025, 6.7e6), "errors": bumped(100 * PS, 125, settle_bump)}
+                "sideband": measure.Sideband(-38.0, 60e6, 0.025, 6.7e6), "errors": bumped(100 * PS, 125, settle_bump),
+                "enable_lead": 1.5 * NS}
 
     def step_run(band, start, dry):
         calls.append(("step", start["xpll.vctrl"]))
         counted, correction, right_sign = step
         return {"counted": counted, "correction": correction, "right_sign": right_sign, "drift": -2.0 * PS,
-                "errors": bumped(40 * PS, 11, step_bump)}
+                "errors": bumped(40 * PS, 11, step_bump), "enable_lead": 2.0 * NS}
 
     monkeypatch.setattr(loop, "dry_run", dry_run)
     monkeypatch.setattr(loop, "full_run", full_run)
@@ -897,8 +899,9 @@ def test_split_run_model_agreement(monkeypatch, tmp_path, capsys, bumps, worst, 
     assert figures["model_error_pct"] == pytest.approx(worst)
     assert figures["model_error_step_pct"] == pytest.approx(100 * bumps[0] / 40)
     assert figures["model_error_settle_pct"] == pytest.approx(100 * bumps[1] / 100)
-    # the model takes the step each transistor run saw, over ten cycles and over 100 ns
-    assert sorted(steps) == [("model_settle", pytest.approx(100.0), 26), ("model_step", pytest.approx(40.0), 11)]
+    # the model takes the step and the pump enable each transistor run saw, over ten cycles and over 100 ns
+    assert sorted(steps) == [("model_settle", pytest.approx(100.0), 26, pytest.approx(1.5 * NS)),
+                             ("model_step", pytest.approx(40.0), 11, pytest.approx(2.0 * NS))]
     report = (tmp_path / "loop_report.txt").read_text()
     assert f"model_error_pct          {worst:<12.5g}  {run}" in report
     assert "model    real-number model" in report
@@ -912,7 +915,7 @@ def test_full_run_model_agreement(monkeypatch, tmp_path, capsys):
     figures, _, error = run_main(monkeypatch, tmp_path, capsys, 28.8, bumps=(0.0, 0.0, 7.0), steps=steps)
     assert error is None
     assert figures["model_error_pct"] == pytest.approx(7.0)
-    assert steps == [("model_full", pytest.approx(100.0), 26)]
+    assert steps == [("model_full", pytest.approx(100.0), 26, pytest.approx(2.5 * NS))]
 
 
 @pytest.mark.parametrize("params", [None, "filter_r 5.2e3\nfilter_c1 nonsense\n", ""])
@@ -934,7 +937,7 @@ def test_model_agreement_garbled_response_fails(monkeypatch, tmp_path, damage):
     monkeypatch.setattr(loop, "PARAMS_DIR", SMALL_PARAMS.parent)
     monkeypatch.setattr(loop, "model_params", lambda: SMALL_PARAMS)
     monkeypatch.setattr(loop.real_model, "phase_step",
-                        lambda params, work, step_ps, cycles: list(model_decay(step_ps, cycles)))
+                        lambda params, work, step_ps, cycles, enable_lead=None: list(model_decay(step_ps, cycles)))
     measured = model_decay(40 * PS, 11)
     if damage == "short":
         measured = measured[:5]
@@ -943,7 +946,7 @@ def test_model_agreement_garbled_response_fails(monkeypatch, tmp_path, damage):
     else:
         measured = measured.reshape(1, -1)
     with pytest.raises((BenchError, MeasureError)):
-        loop.agreement({"step": (measured, 11)})
+        loop.agreement({"step": (measured, 11, None)})
 
 
 def test_model_agreement_against_the_model_itself(monkeypatch, tmp_path):
@@ -956,11 +959,11 @@ def test_model_agreement_against_the_model_itself(monkeypatch, tmp_path):
     assert own[0] == pytest.approx(40 * PS, abs=2 * PS)
     measured = own.copy()
     measured[3] += 4 * PS
-    worst, errors = loop.agreement({"step": (measured, 11)})
+    worst, errors = loop.agreement({"step": (measured, 11, None)})
     assert worst.key == "step"
     assert worst.value == pytest.approx(100 * 4 / (own[0] / PS), abs=0.3)
     measured[3] -= 8 * PS
-    assert loop.agreement({"step": (measured, 11)})[0].value == pytest.approx(100 * 4 / (own[0] / PS), abs=0.3)
+    assert loop.agreement({"step": (measured, 11, None)})[0].value == pytest.approx(100 * 4 / (own[0] / PS), abs=0.3)
 
 
 def test_model_params_of_the_corner(monkeypatch, tmp_path):

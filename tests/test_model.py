@@ -300,6 +300,62 @@ def test_dead_zone_of_a_known_curve():
         model.dead_zone(phase[3:-3], charge[3:-3], 40e-6, 40e-6)
 
 
+def test_idle_deficit_and_its_recovery():
+    # 5 fC lacking from idle, and a 68 ns gap that brings back 1 - exp(-68/100) of it
+    steady, deficit, recovery, gap = 10e-15, 5e-15, 100e-9, 68e-9
+    after = steady - deficit * (1 - math.exp(-gap / recovery))
+    found = model.idle_deficit([steady - deficit, steady, steady, after], gap)
+    assert found == pytest.approx((deficit, recovery), rel=1e-9)
+    # a surplus has the other sign and the same time constant
+    after = steady + deficit * (1 - math.exp(-gap / recovery))
+    assert model.idle_deficit([steady + deficit, steady, steady, after], gap) == pytest.approx((-deficit, recovery))
+
+
+def test_idle_deficit_below_two_percent_is_left_out():
+    assert model.idle_deficit([9.9e-15, 10e-15, 10e-15, 9.95e-15], 68e-9) == (0.0, 68e-9)
+
+
+def test_idle_deficit_gives_a_bound_when_the_gap_brings_back_all_or_none():
+    assert model.idle_deficit([5e-15, 10e-15, 10e-15, 4.9e-15], 68e-9)[1] == pytest.approx(68e-9 / -math.log(0.02))
+    assert model.idle_deficit([5e-15, 10e-15, 10e-15, 10e-15], 68e-9)[1] == pytest.approx(68e-9 / -math.log(0.98))
+
+
+@pytest.mark.parametrize("charges", [
+    [0.1e-15, 10e-15, 10e-15, 9e-15],     # first pulse gives almost nothing
+    [5e-15, 10e-15, -1e-15, 9e-15],       # the train ends with the wrong sign
+    [5e-15, 9e-15],                       # no pulse after the gap
+    [5e-15, 10e-15, float("nan"), 9e-15],
+])
+def test_idle_deficit_rejects_what_it_cannot_time(charges):
+    with pytest.raises(MeasureError):
+        model.idle_deficit(charges, 68e-9)
+
+
+def test_tail_of_a_known_decay():
+    # 1.2 fC left after the pulse's own cycle, falling with 5 ns
+    period, tail, time = 4e-9, 1.2e-15, 5e-9
+    first = tail * (1 - math.exp(-period / time))
+    second = first * math.exp(-period / time)
+    assert model.pump_tail(first, second, period, 0.01e-15) == pytest.approx((tail, time))
+    assert model.pump_tail(-first, -second, period, 0.01e-15) == pytest.approx((-tail, time))
+    # within the floor there is no tail
+    assert model.pump_tail(first, second, period, 2 * first) == (0.0, period)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-15, 0.6e-15), (0.3e-15, -0.1e-15), (0.3e-15, 0.3e-15),
+                                           (0.3e-15, math.nan)])
+def test_tail_that_does_not_decay_fails(first, second):
+    with pytest.raises(MeasureError):
+        model.pump_tail(first, second, 4e-9, 0.01e-15)
+
+
+def test_enable_deficit_undoes_the_recovery_over_the_lead():
+    # disabled at 8 fC, moving toward 2 fC with 40 ns, seen 2 ns after pump_en rises
+    seen = 2e-15 + (8e-15 - 2e-15) * math.exp(-2e-9 / 40e-9)
+    assert model.enable_deficit(seen, 2e-15, 40e-9, 2e-9) == pytest.approx(8e-15)
+    assert model.enable_deficit(2e-15, 2e-15, 40e-9, 2e-9) == pytest.approx(2e-15)
+
+
 def test_hold_network_turns_a_star_into_a_delta():
     # switches of 600 and 900 Ohm meeting at vmid, which the buffer holds through 300 Ohm
     switch, switch1, buffer, r = 600.0, 900.0, 300.0, 5200.0
@@ -336,6 +392,36 @@ def test_phase_step_of_the_other_sign(tmp_path):
     errors = model.phase_step(SMALL, tmp_path, -60.0, 20)
     assert errors[0] == pytest.approx(-60.0, abs=2.0)
     assert errors[3] > errors[0]
+
+
+def test_first_pulse_after_enable_lacks_its_deficit(tmp_path):
+    # A deficit as large as the first pulse's charge holds the loop for one reference cycle.
+    params = tmp_path / "params.txt"
+    text = SMALL.read_text().replace("pump_deficit_off_up 0", "pump_deficit_off_up 1e-13")
+    params.write_text(text.replace("pump_deficit_up 0", "pump_deficit_up 1e-13"))
+    plain = model.phase_step(SMALL, tmp_path / "plain", 60.0, 6, enable_lead=2e-9)
+    lagging = model.phase_step(params, tmp_path / "lagging", 60.0, 6, enable_lead=2e-9)
+    assert lagging[0] == pytest.approx(plain[0], abs=0.5)
+    assert plain[1] < plain[0] - 1.0
+    # the stack takes the whole of every pulse up to 100 fC, so nothing moves
+    assert lagging[1] == pytest.approx(lagging[0], abs=0.5)
+    assert lagging[5] == pytest.approx(lagging[0], abs=0.5)
+
+
+def test_tail_delays_part_of_the_correction(tmp_path):
+    # Half of a 60 ps pulse's 2.4 fC held back as a 20 ns tail leaves the first correction smaller.
+    params = tmp_path / "params.txt"
+    text = SMALL.read_text().replace("pump_tail_up 0", "pump_tail_up 1.2e-15")
+    text = text.replace("pump_tail_counted_up 0", "pump_tail_counted_up 1.2e-15")
+    params.write_text(text.replace("pump_tail_time_up 5e-09", "pump_tail_time_up 2e-08"))
+    plain = model.phase_step(SMALL, tmp_path / "plain", 60.0, 4, enable_lead=2e-9)
+    held = model.phase_step(params, tmp_path / "held", 60.0, 4, enable_lead=2e-9)
+    assert plain[0] - plain[1] > held[0] - held[1] + 1.0
+
+
+def test_phase_step_rejects_an_enable_outside_the_run(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.phase_step(SMALL, tmp_path, 60.0, 6, enable_lead=1e-6)
 
 
 def test_model_stops_on_a_missing_parameter(tmp_path):

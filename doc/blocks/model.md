@@ -4,7 +4,7 @@ The model is a set of SystemVerilog modules under `model/`, one a block, joined 
 
 | Module | What it models |
 |---|---|
-| `model_detector_pump` | tri-state detector, branch currents from the measured net charge, in-lock guard, tri-state leakage |
+| `model_detector_pump` | tri-state detector, branch currents from the measured net charge, charge lacking after idle, tail, in-lock guard, tri-state leakage |
 | `model_filter` | R, C1 and C2 solved exactly between input changes, and the hold switches to vmid |
 | `model_ring` | frequency against vctrl for each of the 16 bands, phase integrated from the filter's trajectory |
 | `model_prescaler`, `model_counters` | 2/3 prescaler and counters with N = 2P + S, P and S taken at terminal count, measured delays |
@@ -14,6 +14,8 @@ The model is a set of SystemVerilog modules under `model/`, one a block, joined 
 ## Design
 
 - The detector sets up on a reference edge and down on a feedback edge and resets when both are set. While a branch is on, the pump carries the branch current from a straight-line fit of the measured net charge (20 to 300 ps of either sign). At reset the charge the measured curve holds beyond that line (dead zone, fixed charge) follows as a pulse at branch current, so the net charge of a cycle equals the measured curve for errors up to 300 ps.
+- A branch's first pulse after idle charges the stack's internal nodes before current reaches vctrl. Each branch carries a deficit (C) that is taken from the charge of its next pulse before any is delivered. Between pulses the deficit moves back toward its idle value with the measured time constant, and it is set to its disabled value while `pump_en` is low. A negative deficit is a surplus, which the down branch shows at tt.
+- The stack goes on recharging through the stack for several cycles after a pulse, so some of its charge reaches vctrl later. The table is taken on the second of two equal pulses and counts the first cycle of that tail, so the model holds back that much from the pulse and releases the whole fitted tail from 3 ns after the reference edge, decaying with its measured time constant. A pulse whose charge is below the counted part gets a proportionally smaller tail.
 - With lock high, a branch still on at a falling pclk edge tri-states the pump after the measured guard delay, until the next reference edge. Tri-stated, the pump sources the measured leakage for the branch that is asked for.
 - The filter's vctrl is a sum of a ramp and two exponentials between input changes, so the ring integrates its phase from the exact integral of vctrl. The ring's frequency is piecewise linear in vctrl through the table and extended with the end slopes.
 
@@ -27,10 +29,12 @@ The model is a set of SystemVerilog modules under `model/`, one a block, joined 
 | `leak_*`, `hold_r_*`, `bias_vmid` | DC points of pump, filter and bias; the hold switches and the vmid buffer as a delta |
 | `bias_start` | bias block after a 10 ns supply ramp, currents within 5% |
 | `prescaler_delay`, `counters_delay` | prescaler and counters at N = 11 from a 4 GHz clock, counts checked |
-| `pump_*`, `guard_delay` | detector, pump, filter and bias, one reference cycle a phase point from -300 to +300 ps, net charge over the whole cycle; then a missing reference edge with lock high |
+| `pump_*`, `guard_delay` | detector, pump, filter and bias, two reference cycles a phase point from -300 to +300 ps after a 200 ps pulse of each sign, net charge over the whole second cycle; then a missing reference edge with lock high |
+| `pump_deficit_*`, `pump_recovery_*`, `pump_tail_*` | the same blocks with no edges from the operating point, three 200 ps pulses of one sign, 16 cycles without edges and one more pulse |
+| `pump_deficit_off_*` | the same with `pump_en` low at the operating point and raised 2 ns before two 200 ps pulses |
 | `ring_*` | ring and bias at 0.20 to 0.45 V in every band, two periods timed after two |
 
-The tri-state leakage is taken with 1 GOhm node shunts, which the operating points need, so it is an upper bound. The detector-pump and ring decks run with 10 GOhm shunts, and a deck that still finds no operating point is repeated with the next option set of its list, which the log names (`doc/notes/model-ff-operating-point.md`). Each detector-pump deck starts with four zero-error cycles, because the first cycles after the operating point do not give a settled pump's charge. The ring gets one charge kick on its first stage node, because the ring does not leave its balanced state in simulation.
+The tri-state leakage is taken with 1 GOhm node shunts, which the operating points need, so it is an upper bound. The detector-pump and ring decks run with 10 GOhm shunts, and a deck that still finds no operating point is repeated with the next option set of its list, which the log names (`doc/notes/model-ff-operating-point.md`). The table decks start with four zero-error cycles, because the first cycles after the operating point do not give a settled pump's charge, and the idle decks start with four cycles without edges. The ring gets one charge kick on its first stage node, because the ring does not leave its balanced state in simulation.
 
 ## Results
 
@@ -38,30 +42,30 @@ Model bench (`signoff sim signoff/pll.toml model --corner CORNER`), schematic bl
 
 | Figure | Unit | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| Lock from cold start at 4.0 GHz | us | ≤ 3 | 1.594 | 1.722 | 1.594 |
-| Loss-of-reference flag | cycles | ≤ 4 | 3.53 | 3.52 | 3.54 |
-| Output drift after the reference stops | % | ≤ 5 | 2.61 | 1.47 | 3.96 |
-| Smallest phase margin, every band and N | deg | ≥ 55 | 61.3 | 62.8 | 56.9 |
-| Crossover at N = 16 | MHz | 7.2 to 8.8 at tt | 8.22 | 6.00 | 10.51 |
-| Random jitter (estimate) | ps | ≤ 5 | 14.1 | 11.1 | not measured |
+| Lock from cold start at 4.0 GHz | us | ≤ 3 | 1.722 | 1.594 | not run |
+| Loss-of-reference flag | cycles | ≤ 4 | 3.53 | 3.52 | not run |
+| Output drift after the reference stops | % | ≤ 5 | 2.55 | 1.32 | not run |
+| Smallest phase margin, every band and N | deg | ≥ 55 | 61.1 | 62.0 | not run |
+| Crossover at N = 16 | MHz | 7.2 to 8.8 at tt | 8.37 | 6.52 | not run |
+| Random jitter (estimate) | ps | ≤ 5 | 4.76 | 5.33 | not run |
 
-At ff the jitter estimate stopped in its own operating point (`free_op`), so the bench printed no `rj_ps` and the row is unmeasured there. The other figures of a run stand when the estimate fails.
+These runs used the detector and pump with two-device stacks and the ring of the working tree at the time (the ring schematic had changes not yet committed), so the files must be made again once the ring is final. The ff run was stopped in its ring decks, which needed their second and third option sets with that ring, so `model/params/ff.txt` is still the earlier file. It lacks the idle-deficit and tail parameters, and the model stops on it until it is made again.
 
-Settled means a phase error within 10 ps of the static phase error for 20 consecutive reference cycles, where the static phase error is the mean of the last 20 cycles of the run and must lie within 80 ps. The lock time is the later of lock asserted for good and the start of that run. The cold starts rest at -1.0 ps (tt), -1.5 ps (ss) and +3.5 ps (ff). An earlier ff parameter file held the loop 20 ps behind the reference (`doc/notes/model-static-offset.md`). The drift is taken from every output period from the last reference edge to 2 us after the flag, against the mean frequency over the 200 ns before the stop, worst of N = 10 and 16 with the reference stopped low and high. In every case the largest drift comes within 7 ns of the last reference edge, from the down pulse that the in-lock guard cuts, and the leakage adds little over the 2 us. The margin table at each corner is `margins.txt` in the run folder.
+Settled means a phase error within 10 ps of the static phase error for 20 consecutive reference cycles, where the static phase error is the mean of the last 20 cycles of the run and must lie within 80 ps. The lock time is the later of lock asserted for good and the start of that run. The cold starts rest at -0.9 ps (tt) and -0.6 ps (ss). An earlier ff parameter file held the loop 20 ps behind the reference (`doc/notes/model-static-offset.md`). The drift is taken from every output period from the last reference edge to 2 us after the flag, against the mean frequency over the 200 ns before the stop, worst of N = 10 and 16 with the reference stopped low and high. In every case the largest drift comes within 7 ns of the last reference edge, from the down pulse that the in-lock guard cuts, and the leakage adds little over the 2 us. The margin table at each corner is `margins.txt` in the run folder.
 
 The crossover at N = 16 scales with the loop current, the ring gain and R at each corner:
 
 | Corner | Band | Ring gain (GHz/V) | Loop current (uA) | R (kOhm) | Crossover (MHz) |
 |---|---|---|---|---|---|
-| tt | 3 | 4.51 | 36.7 | 5.20 | 8.22 |
-| ss | 1 | 3.03 | 33.4 | 6.24 | 6.00 |
-| ff | 6 | 5.78 | 45.1 | 4.16 | 10.51 |
+| tt | 3 | 4.49 | 37.6 | 5.20 | 8.37 |
+| ss | 1 | 3.03 | 36.5 | 6.24 | 6.52 |
+| ff | not run | not run | not run | 4.16 | not run |
 
-The loop current is the mean of the two branch slopes of the measured net charge, not the DC current of the pump. At ff the up slope is 51.7 uA against about 41 uA DC, because the up branch gives no charge on a 20 ps error and 6.7 fC on a 100 ps one, against 4 fC for its width. An 8 MHz crossover at tt needs 35.7 uA (2.8% less), and the spread over corners is set mainly by the ring gain.
+The loop current is the mean of the two branch slopes of the measured net charge, not the DC current of the pump. The spread over corners is set mainly by the ring gain.
 
 ## Faults
 
-`tests/faults/filter_c2_decade.patch` types C2 of the filter a decade low, and the `lor_hold` row must fail with it. Applied to a copy of the project, the model bench gave these drifts:
+`tests/faults/filter_c2_decade.patch` types C2 of the filter a decade low, and the `lor_hold` row must fail with it. Applied to a copy of the project with the earlier parameter files (pump of four-device stacks, no idle deficit or tail), the model bench gave these drifts:
 
 | Corner | Clean (%) | With the fault (%) |
 |---|---|---|
@@ -75,4 +79,6 @@ The other rows of the bench stayed met with the fault (lock 1.594 to 1.722 us, f
 
 - The pump's compliance is not modelled, so vctrl can leave the supply range during acquisition.
 - The ring's frequency does not depend on the supply, and its table holds 0.20 to 0.45 V only.
-- Net charge is measured on a cycle with its neighbours at other phase errors, so a slow recovery after a wide pulse is shared between points.
+- The deficit is measured at 200 ps. It is taken as a fixed charge, which holds within 0.4 fC from 30 to 200 ps at tt.
+- The tail is fitted to the first two cycles after a pulse. The later cycles decay more slowly (0.19, 0.14 and 0.11 fC at tt after 0.60 and 0.30 fC), so the model releases 1.15 fC of the 1.9 fC that reaches vctrl over 16 cycles after a 200 ps up pulse at tt.
+- Whether a near-zero error gives a pump pulse is not modelled. Its table charge is taken from the deficit and gives a tail like any other.

@@ -5,11 +5,11 @@ The loop bench compares the real-number model with the transistors on the same p
 - the ten transistor cycles from 40 ps off lock (`step`, eleven phase errors from the first paired edge);
 - the first 100 ns of the settling run from a 100 ps step (`settle`, 26 phase errors).
 
-For each run the model testbench `tb_step` runs in Icarus from lock with the committed parameter file of the bench's corner (`model/params/CORNER.txt`). It is stepped by the first phase error that the transistor run measured, not by the nominal offset, so a misplaced reference edge does not count as disagreement. The largest cycle-by-cycle difference in percent of the step is printed for each run (`model_error_step_pct`, `model_error_settle_pct`), and the larger of the two is `model_error_pct`. The whole transistor run (`--full`) is compared over its first 100 ns in the same way. The run folder holds both responses cycle by cycle in `model_agreement.txt`. A missing or unreadable parameter file, or a failed model run, leaves the figure unprinted and fails the bench.
+For each run the model testbench `tb_step` runs in Icarus with the committed parameter file of the bench's corner (`model/params/CORNER.txt`). It is stepped by the first phase error that the transistor run measured, not by the nominal offset, so a misplaced reference edge does not count as disagreement. Its pump is enabled as long before the first stepped edge as the transistor pump was (2.0 ns in `step`, 1.65 ns in `settle`), because the first pulses after `pump_en` rises lack charge. The model's reference then starts three cycles plus the enable lead, rounded up to whole cycles, before the step rather than 40, since there is no lock to settle into, and the tri-state leakage (an upper bound) would otherwise walk the phase by about 15 ps before the step. The largest cycle-by-cycle difference in percent of the step is printed for each run (`model_error_step_pct`, `model_error_settle_pct`), and the larger of the two is `model_error_pct`. The whole transistor run (`--full`) is compared over its first 100 ns in the same way. The run folder holds both responses cycle by cycle in `model_agreement.txt`. A missing or unreadable parameter file, or a failed model run, leaves the figure unprinted and fails the bench.
 
 ## What failed
 
-The tt runs with the comparison missed the specification's 20% by far. Run loop/tt1 used the committed tt parameter file, and run loop/tt2 a tt parameter file regenerated since, whose band 3 holds 4.0 GHz at 0.3446 V with 4.51 GHz/V.
+The runs with the comparison missed the specification's 20% by far.
 
 | Run folder | Run | Step | Difference | Worst cycle (transistor against model) |
 |---|---|---|---|---|
@@ -20,22 +20,52 @@ The tt runs with the comparison missed the specification's 20% by far. Run loop/
 | loop/ff2 | step | 40.0 ps | 97.7% | 5 (-17.8 ps against 21.3 ps) |
 | loop/ff2 | settle | 100.0 ps | 38.6% | 1 (107.4 ps against 68.8 ps) |
 
-In every tt run the transistor loop corrects a cycle later than the model, and it then undershoots further (-16.3 ps against -9.1 ps in the step run of loop/tt2). At ff the model (parameter file `model/params/ff.txt`, band 6 at 0.3393 V) starts 3.5 ps above the step from its own static error and then falls by only 2 to 6 ps a cycle for nine cycles, while the transistor loop crosses zero at the fourth cycle. That slow model response at ff is not explained here.
+Run loop/tt1 used an older tt parameter file whose ring gain at 4.0 GHz was 1.4 times that of the loop bench fit. The parameter files used by loop/tt2 and loop/ff2 give 4.51 GHz/V (band 3) and 5.78 GHz/V (band 6), close to the fit. In every run the transistor loop corrects a cycle later than the model. At ff the model also fell by only 2 to 6 ps a cycle for nine cycles, while the transistor loop crossed zero at the fourth cycle.
 
-## Cause
+## Causes
 
-We found two causes. Neither is in the comparison itself.
+We found three causes.
 
-- The committed tt parameter file puts 4.0 GHz in band 3 at 0.343 V with a gain of 6.62 GHz/V. The loop bench fit of the same band gives 0.3335 V and 4.67 GHz/V, so the model loop has 1.4 times the loop gain. At 0.325 V the model table gives 3.874 GHz and the fit 3.958 GHz. The model's ring deck times two periods within the first 2 ns after a kick from the balanced operating point, with capacitors standing in for the prescaler. The loop bench fit times the ring from 1.5 to 4 ns after a start from zero, with the prescaler and gate on transistors.
-- In both transistor runs the first up pulse delivers almost no charge. In the first paired cycle of `step` (31.4 ps error) vctrl - vc1 stays below 0.2 mV, and in the next cycle it reaches 3 mV. The settling run shows the same (0.1 mV, then 7 mV). This is the pump's first pulse after a long idle time, described in the note on the pump start in the loop bench transistor runs (section "First pulse after a long idle time"). The transistor response therefore lags by one reference cycle. The model's detector and pump take their charge from a table of phase error and have no memory of the idle time.
+- **Slow model decay at ff.** The detector-pump table at ff held -0.07 fC at +20 ps, between 2.3 fC at +10 ps and 1.6 fC at +50 ps. The +20 ps point was the first up pulse of its deck after the zero-error setup cycles, and at ff those cycles leave the up stack idle, so the pulse mostly charged the stack. The model loop therefore saw almost no up charge between about 15 and 30 ps and crept down through that range.
+- **Charge lacking after idle.** The first pulse of a branch after it has been idle or disabled charges the stack's internal nodes (`ps`, `sp1` to `sp3`) before current reaches vctrl. Measured on the blocks (tables below), this lacks 1.2 to 1.8 fC at tt and about 5 fC at ff for the up branch. The down branch gives a small surplus at tt and lacks 0.4 fC at ff. The model had no such state.
+- **Start of the transistor runs.** The transistor runs start with `uic` from an operating point solved with the pump disabled. At the first time point of the tt settling run, `ps` was at 0.084 V and `sp1` at 0.011 V, although the operating point gives 0.339 V and 0.335 V. These nodes are held only by device capacitance, and they lose their `.ic` values at the first step of a `uic` start. We did not trace why. The first up pulse then has to charge the whole stack from near 0 V. The same truncated deck (14 ns) started from an operating point with the `.ic` values as constraints (`rshunt=1e10`, no `uic`) gave the stack nodes their operating point, and the first 100 ps pulse delivered 5.64 fC instead of 2.09 fC. The detector-pump deck just after `pump_en` rises gives 5.75 fC for the same pulse.
 
-With the fitted ring written into a scratch copy of the committed tt parameter file, the model gave 45.3% (`step`) and 41.7% (`settle`) against loop/tt1. Comparing that model with the transistor response one cycle later gave 27.3% and 14.3%. The regenerated parameter file gives 21.2% and 14.8% on the same shifted comparison against loop/tt1, so the first-pulse lag is the larger part of what remains, and the deeper undershoot of the transistor loop the rest.
+First-pulse charge of the up branch, detector, pump, filter and bias as in the loop bench netlists of loop/tt2 and loop/ff2:
+
+| Corner | Pulse | First after enable (fC) | Steady (fC) | Loop run, first (fC) | Loop run, second (fC) |
+|---|---|---|---|---|---|
+| tt | 30 ps | 2.63 | 4.43 | -0.06 (31.4 ps) | 3.66 (29.8 ps) |
+| tt | 100 ps | 5.75 | 7.21 | 2.09 | 7.28 (104 ps) |
+| ff | 200 ps | 5.50 | 10.51 | 0.87 (100 ps) | 6.97 (107 ps) |
+
+The loop run charges are the change of C1 vc1 + C2 vctrl over each reference cycle.
 
 ## Fix
 
-The bench is left as it is, since both causes lie outside it and the row must not be judged on a shifted or corrected response.
+- The detector-pump table is measured on a steady train. Each point is repeated and measured on its second cycle, both branches get a 200 ps pulse before the table, and the wide points run from the widest down, so that no point is the first pulse of an idle branch. At ff the +20 ps point is now 3.51 fC and the curve rises monotonically from +1 ps on.
+- The model's detector and pump carry one deficit for each branch, measured on the blocks as the real-number model's block description gives under Parameters. It is taken from the charge of a pulse before any reaches vctrl, relaxes toward its idle value between pulses, and starts from the disabled value when `pump_en` rises.
+- The model holds back the part of a pulse's charge that the stack delivers in later cycles and releases it with the measured time constant (see the attempts below).
+- The comparison enables the model's pump when the transistor run enables its pump.
 
-- The model's ring characterisation must time the ring where the loop runs it, so that its gain at 4.0 GHz agrees with the loop bench fit. The regenerated tt file (4.51 GHz/V against 4.67 GHz/V) comes close.
-- Either the model's detector and pump must carry the charge deficit of the first pulse after idle, or the pump must deliver its full charge from the first pulse (its source node starts at 0.16 V at the operating point against about 0.45 V between later pulses).
+The start of the transistor runs lies in the loop bench, outside the model, and is left as it is. Until the transistor runs start with their stack nodes at the operating point, their first up pulse lacks several fC more than the pump does after a real idle period, and the row `model_agreement` is judged on that.
 
-Until then the row `model_agreement` is missed at tt and ff. ss has not been run with the comparison.
+## Attempts
+
+Each attempt was run with the model alone against the responses saved in loop/tt2 and loop/ff2, using parameter files made in scratch folders: the detector-pump characterisation of `benches/model.py` on the netlists of those runs (the pump and detector before the two-device stacks), and the other parameters of the committed files. The settling runs without `uic` are scratch copies of the loop/tt2 and loop/ff2 settling decks, cut to 110 ns and started from an operating point with the `.ic` values as constraints (`rshunt=1e10`). Their steps are 91.1 ps (tt) and 87.9 ps (ff).
+
+| Attempt | tt step | tt settle | ff step | ff settle | tt settle, no `uic` | ff settle, no `uic` | Outcome |
+|---|---|---|---|---|---|---|---|
+| Committed files, pump enabled 40 cycles before the step | 56.4% | 41.3% | 97.7% | 38.6% | not run | not run | starting point |
+| Steady-train table and deficits, reference 40 cycles before the step | 50.4% | 22.5% | not run | not run | not run | not run | the tri-state leakage walked the model's phase by 15.8 ps before the step |
+| Reference three cycles before the step, pump enabled as in the transistor run | 57.2% | 32.7% | 26.0% | 17.5% | 19.3% | 6.2% | the slow ff decay is gone, the first cycles agree with the runs without `uic` |
+| Tail fitted to two cycles, held back whole | 40.9% | 24.8% | 28.5% | 12.0% | 20.1% | 7.4% | the model now corrects too late in cycles 1 to 3 |
+| Tail held back by its first cycle, released whole | 37.5% | 29.6% | 22.3% | 14.8% | 10.7% | 5.9% | kept |
+| The same with the idle baseline taken off the tail (final code) | 37.0% | 29.5% | 20.2% | 14.5% | 10.8% | 5.2% | expected figures |
+
+The tail is the charge that reaches vctrl in the cycles after a pulse while the stack recharges (0.60, 0.30 and 0.19 fC in the three cycles after a 200 ps up pulse at tt, about the same after 30 and 100 ps pulses). The table, taken on the second of two equal pulses, already counts the first of those cycles, so only that much is held back, and the fitted tail (1.15 fC at tt) is released over the following cycles. With the final code the transistor settling run without `uic` at tt still undershoots further than the model (-30.5 ps against -20.7 ps at cycle 5), and the ff run agrees within 5.2% of the step in every cycle.
+
+Against the saved responses the final model reads 37.0% at tt and 20.2% at ff, because the saved runs carry the start described above. The ten-cycle transistor run was not repeated without `uic`, and ss has no transistor run with the comparison.
+
+## Parameter files
+
+The tt and ss parameter files were made again with this characterisation on the detector drawn at 21 nm and the pump of two 42 nm devices a stack, which the saved transistor runs predate, so the figures above are for the earlier pump. With the new pump the up branch lacks 0.20 fC after idle at tt (1.23 fC before) and 1.91 fC at ff (5.24 fC before), and at ss neither branch lacks more than 2%. The ff file is still the earlier one and the new model does not read it, because the ff run stopped in its ring decks. The loop bench must be run again at every corner, once the ff file is made again, for the row to be judged on the new pump.
