@@ -231,11 +231,11 @@ def simulate(name, lines):
 
 # Decks that hold the detector and the pump at full supply can miss their first
 # operating point with every node NaN, and converge with one of these aids. The
-# last two loosen reltol or put 10 GOhm from every node to ground (the loop's start
-# at ff needs the shunt, which leaves vc1 within 1 uV of vctrl), and the report
+# last three loosen reltol or put 10 or 1 GOhm from every node to ground (the loop's
+# start at ff needs a shunt, 1 GOhm since the ring's bias filter), and the report
 # names the aid. Only operating points take an aid, never a transient.
 CONVERGENCE_AIDS = ("", "itl1=500", "itl1=500 vntol=1e-5", "itl1=500 gmin=1e-15", "itl1=500 reltol=1e-3",
-                    "itl1=500 rshunt=1e10")
+                    "itl1=500 rshunt=1e10", "itl1=500 rshunt=1e9")
 
 
 def simulate_converged(name, lines):
