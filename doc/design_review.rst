@@ -155,7 +155,11 @@ states at three corners.
        peak every 4.5 reference cycles, because each firing of a branch delivers a fixed extra charge
        (about 55 ps of up current, 15 to 20 ps of down) and smaller errors deliver none.
      - severe
-     - FIXSTATUS_15
+     - The pump's current stacks are two 42 nm devices, and the up kick capacitor is driven from
+       ``up``, which now switches after ``upb`` through a sixth detector buffer stage, so the kick
+       takes charge off the switch instead of adding it. At tt the hunt fell to 3.96 ps peak to peak
+       and the largest sideband to -40.8 dBc. A branch that just fires still gives 11 to 19 ps of
+       charge from the detector's buffer chain, so ``pump_linearity`` stays missed.
      - Loop bench ``lock_pp_ps`` and ``sideband_dbc`` at every corner (project rows ``lock_wander`` and
        ``lock_sideband``); stretch row ``pump_linearity``.
    * - 16
@@ -163,14 +167,18 @@ states at three corners.
        to 3, tt), and the branch thresholds were trimmed with 21.5 nm and 23 nm channels, which a
        fixed-pitch gate cannot draw.
      - serious
-     - FIXSTATUS_16
+     - Every detector channel is now 21 nm, and the thresholds are set by fins and flavours. Nominal
+       devices meet both rows at every corner. Under mismatch one branch still fires in phase for 9
+       to 28 ps in four of the five seeds, so both rows stay pending, with sixteen attempts recorded.
      - Pump bench in-phase on-time and dead zone, worst over nominal devices and five seeds (rows
        ``inphase_pulse`` and ``dead_zone``).
    * - 17
      - The loop crossed near 8, 13 and 19 MHz at ss, tt and ff, because the ring gain at the 4.0 GHz
        band was 4.1, 6.8 and 10.6 GHz/V against the 4 GHz/V of the filter's sizing.
      - serious
-     - FIXSTATUS_17
+     - The ring was rebuilt with degenerated tails, which gives 3.2, 4.8 and 6.2 GHz/V at ss, tt and
+       ff. The model's crossover is 8.37 MHz at tt and 6.52 MHz at ss. A uniform pump current cannot
+       narrow the spread over corners, which follows the ring gain (pending ``crossover-spread``).
      - Model bench crossover and phase margin over every band and N (project row ``crossover``, 7.2 to
        8.8 MHz at tt; stretch row ``phase_margin``).
    * - 18
