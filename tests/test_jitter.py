@@ -1,14 +1,13 @@
 import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 import jitter
+import jitter_noise_cases
 from jitter import JitterError
 
-CASES = Path(__file__).resolve().parent / "cases"
 CARRIER = 4.0e9
 PLAN = {"icp": 40e-6, "kvco": 4e9, "r": 5.2e3, "c1": 19.4e-12, "c2": 0.78e-12, "n": 16, "f_ref": 250e6,
         "delay": 2e-9}
@@ -173,8 +172,13 @@ def test_white_and_flicker_weighting():
 
 # NOISE FILES
 
-def test_noise_file_reads():
-    frequency, spectra = jitter.noise_spectra(jitter.read_raw(CASES / "jitter_noise_good.raw"))
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    return jitter_noise_cases.write_cases(tmp_path_factory.mktemp("noise"))
+
+
+def test_noise_file_reads(cases):
+    frequency, spectra = jitter.noise_spectra(jitter.read_raw(cases / "jitter_noise_good.raw"))
     assert list(frequency) == [1e3, 1e6, 1e9]
     total, flicker = spectra["xring.nn1a"]
     assert total[0] == pytest.approx(9e-22)
@@ -185,18 +189,18 @@ def test_noise_file_reads():
 
 
 @pytest.mark.parametrize("name", ["jitter_noise_truncated.raw", "jitter_noise_garbled.raw", "no_such_file.raw"])
-def test_bad_noise_file_fails(name):
+def test_bad_noise_file_fails(cases, name):
     with pytest.raises(JitterError):
-        jitter.noise_spectra(jitter.read_raw(CASES / name))
+        jitter.noise_spectra(jitter.read_raw(cases / name))
 
 
-def test_noise_that_does_not_add_up_fails():
+def test_noise_that_does_not_add_up_fails(cases):
     with pytest.raises(JitterError):
-        jitter.noise_spectra(jitter.read_raw(CASES / "jitter_noise_unbalanced.raw"))
+        jitter.noise_spectra(jitter.read_raw(cases / "jitter_noise_unbalanced.raw"))
 
 
-def test_noise_file_without_total_fails(tmp_path):
-    text = (CASES / "jitter_noise_good.raw").read_text()
+def test_noise_file_without_total_fails(cases, tmp_path):
+    text = (cases / "jitter_noise_good.raw").read_text()
     names = text.replace("onoise_spectrum", "onoise_other")
     (tmp_path / "no_total.raw").write_text(names)
     with pytest.raises(JitterError):

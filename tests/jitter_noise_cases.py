@@ -2,10 +2,9 @@ from pathlib import Path
 
 import numpy as np
 
-# Writes the jitter_noise_*.raw cases in the layout of an ngspice-45 ASCII noise raw with one
-# summary point a decade: per-device amplitudes (A/sqrt(Hz) for the 1 Ohm sense), each with its
-# parts, BSIM-CMG's doubled _id column (the first one zero) and onoise_spectrum last.
-# Run from tests/cases.
+# Noise raw files in the layout of an ngspice-45 ASCII noise raw with one summary point a decade:
+# per-device amplitudes (A/sqrt(Hz) for the 1 Ohm sense), each with its parts, BSIM-CMG's doubled
+# _id column (the first one zero) and onoise_spectrum last. The tests write them at run time.
 FREQUENCY = np.array([1e3, 1e6, 1e9])
 
 # total and flicker densities in A^2/Hz
@@ -49,16 +48,19 @@ def raw_text(names, values, title):
     return "\n".join(lines) + "\n"
 
 
-names, values = columns()
-good = raw_text(names, values, "jitter noise good")
-Path("jitter_noise_good.raw").write_text(good)
+def write_cases(folder):
+    folder = Path(folder)
+    names, values = columns()
+    good = raw_text(names, values, "jitter noise good")
+    (folder / "jitter_noise_good.raw").write_text(good)
 
-# last point cut short
-Path("jitter_noise_truncated.raw").write_text("\n".join(good.splitlines()[:-6]) + "\n")
+    # last point cut short
+    (folder / "jitter_noise_truncated.raw").write_text("\n".join(good.splitlines()[:-6]) + "\n")
 
-# one amplitude overwritten by a stray word
-Path("jitter_noise_garbled.raw").write_text(good.replace(f"\t{values[3][1]:.15e}", "\tsingular", 1))
+    # one amplitude overwritten by a stray word
+    (folder / "jitter_noise_garbled.raw").write_text(good.replace(f"\t{values[3][1]:.15e}", "\tsingular", 1))
 
-# per-device noise adds up to twice the total spectrum
-names, values = columns(spectrum_scale=1 / np.sqrt(2))
-Path("jitter_noise_unbalanced.raw").write_text(raw_text(names, values, "jitter noise unbalanced"))
+    # per-device noise adds up to twice the total spectrum
+    names, values = columns(spectrum_scale=1 / np.sqrt(2))
+    (folder / "jitter_noise_unbalanced.raw").write_text(raw_text(names, values, "jitter noise unbalanced"))
+    return folder

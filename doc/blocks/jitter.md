@@ -30,7 +30,7 @@ ngspice's `.noise` densities are one-sided. A 10 MΩ band-plate leak reads 1.3e-
 
 ## Results at tt
 
-All figures are from the schematic (transistor blocks) through this budget, run folder `build/work/jitter/tt1` (bench `model`, `signoff sim` at tt). The loop is band 3 at vctrl = 0.3446 V, Kvco = 4.51 GHz/V, Icp = 36.4 µA and the filter of the plan, with a crossover of 8.15 MHz. The pump bench measured no dead zone in this run.
+All figures are from the schematic (transistor blocks) through this budget, run folder `jitter/tt1` (bench `model`, `signoff sim` at tt). The loop is band 3 at vctrl = 0.3446 V, Kvco = 4.51 GHz/V, Icp = 36.4 µA and the filter of the plan, with a crossover of 8.15 MHz. The pump bench measured no dead zone in this run.
 
 | Source | rms jitter (ps) | Share of variance | Free-running L at 1 MHz (dBc/Hz) |
 |---|---|---|---|
@@ -66,9 +66,9 @@ The same bench at ss and ff gives a lower figure, so tt is the worst of the thre
 
 | Corner | rj (ps) | bias | ring tail | ring stages | dead zone | resistor | Crossover (MHz) | Run folder |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0.70 V, 25 C | 14.12 | 12.49 | 5.29 | 3.84 | 0.00 | 0.76 | 8.15 | `build/work/jitter/tt1` |
-| ss, 0.665 V, 125 C | 11.07 | 8.68 | 5.00 | 4.64 | 0.00 | 0.74 | 6.00 | `build/work/jitter/ss1` |
-| ff, 0.735 V, -40 C | 13.48 | 12.07 | 4.78 | 3.16 | 1.62 | 0.70 | 10.51 | `build/work/jitter/ff2` |
+| tt, 0.70 V, 25 C | 14.12 | 12.49 | 5.29 | 3.84 | 0.00 | 0.76 | 8.15 | `jitter/tt1` |
+| ss, 0.665 V, 125 C | 11.07 | 8.68 | 5.00 | 4.64 | 0.00 | 0.74 | 6.00 | `jitter/ss1` |
+| ff, 0.735 V, -40 C | 13.48 | 12.07 | 4.78 | 3.16 | 1.62 | 0.70 | 10.51 | `jitter/ff2` |
 
 At ss the ring alone runs at 4.078 GHz at the vctrl that the model's fit gives for 4.0 GHz, so the estimate there is taken 2% above the carrier. The crossings of the specification's ranges and the doubled wire loads have not been estimated.
 

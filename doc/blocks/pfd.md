@@ -46,7 +46,7 @@ Every run is made with nominal devices and again with each of five fixed seeds (
 
 ## Results
 
-Schematic figures from the pump bench (`signoff sim signoff/pll.toml pump --corner C`, run folders `build/work/pump2/pump_tt`, `pump_ss` and `pump_ff`). Each row is the worst over nominal devices and the five seeds, as the bench prints it.
+Schematic figures from the pump bench (`signoff sim signoff/pll.toml pump --corner C`, run folders `pump2/pump_tt`, `pump_ss` and `pump_ff`). Each row is the worst over nominal devices and the five seeds, as the bench prints it.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|

@@ -39,7 +39,7 @@ A scratch transient at 2.375 GHz (N = 19, the shortest half period) with 150 ps 
 
 ## Results
 
-Figures from `signoff sim signoff/pll.toml pump_dc` on the schematic, one run per corner (run folders `build/work/pump2/dc_var_tt`, `dc_var_ss` and `dc_var_ff`). Currents are taken over vctrl from 0.20 to 0.45 V in 12.5 mV steps.
+Figures from `signoff sim signoff/pll.toml pump_dc` on the schematic, one run per corner (run folders `pump2/dc_var_tt`, `dc_var_ss` and `dc_var_ff`). Currents are taken over vctrl from 0.20 to 0.45 V in 12.5 mV steps.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ Figures from `signoff sim signoff/pll.toml pump_dc` on the schematic, one run pe
 | hold_kohm | 0.530 | 0.767 | 0.394 | at most 1 |
 | guard_cut_ps | 436 | 493 | 396 | at most 1000 |
 
-The crossings were run the same way (`--corner ss --at temp=-40` and `--corner ff --at vdd=0.665 --at temp=125`, run folders `build/work/pump2/dc_var_ss_cold` and `dc_var_ff_hot`):
+The crossings were run the same way (`--corner ss --at temp=-40` and `--corner ff --at vdd=0.665 --at temp=125`, run folders `pump2/dc_var_ss_cold` and `dc_var_ff_hot`):
 
 | Figure | ss at -40 °C | ff at 0.665 V, 125 °C |
 |---|---|---|

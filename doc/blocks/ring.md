@@ -53,7 +53,7 @@ A start is the first rising edge from which the clock runs steadily to the end o
 
 ## Results
 
-All figures are from the schematic, bench `ring` run by `signoff sim signoff/pll.toml ring --corner C` with the bias filter in place, run folders `build/work/ringbias/a1-ring-tt`, `a1-ring-ss`, `a1-ring-ff` and `a1-ring-ff125` (see the engineering note "Ring bias filter"). Each corner is also run at -40 C and 125 C for the temperature rows. The ss and ff runs were stopped before their repeat of the corner's own temperature, and their figures come from the bench's post script on the finished runs.
+All figures are from the schematic, bench `ring` run by `signoff sim signoff/pll.toml ring --corner C` with the bias filter in place, run folders `ringbias/a1-ring-tt`, `a1-ring-ss`, `a1-ring-ff` and `a1-ring-ff125` (see the engineering note "Ring bias filter"). Each corner is also run at -40 C and 125 C for the temperature rows. The ss and ff runs were stopped before their repeat of the corner's own temperature, and their figures come from the bench's post script on the finished runs.
 
 | Figure | Unit | Limit | tt | tt, -40 C | tt, 125 C | ss | ss, -40 C | ff | ff, 125 C |
 |---|---|---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ All figures are from the schematic, bench `ring` run by `signoff sim signoff/pll
 
 The ss corner is at 125 C and the ff corner at -40 C, so those columns stand for both. The tightest margins are still the overlap at ss (4.1% against 3%) and fmax at ss (3.5%). The slowest start at every corner is now the supply ramp, which waits for the bias precharge. Without the filter the latch cases were slowest (0.54 to 1.17 ns), and the crossings of an earlier run (0.57 ns at ff, 0.665 V and 125 C, 1.03 ns at ss, 0.735 V and -40 C) have not been repeated with the filter. The aid gate rises at ff and 125 C in short pulses at the crossings of vctrl = 0.20 V runs, with a mean below 20 mV. It then pulls the way the cross-coupled pair pulls, and the periods stay within the 5% check.
 
-The power deck, which starts the whole PLL from a supply ramp without a kick, ran at 4.752 GHz and gave 0.395 mW at tt before the bias filter was added (run `build/work/ring-start/power-tt6`). It has not been rerun with the filter, whose precharge replica draws about 0.6 mA for the first 25 ns of that deck.
+The power deck, which starts the whole PLL from a supply ramp without a kick, ran at 4.752 GHz and gave 0.395 mW at tt before the bias filter was added (run `ring-start/power-tt6`). It has not been rerun with the filter, whose precharge replica draws about 0.6 mA for the first 25 ns of that deck.
 
 The band that holds 4.0 GHz is code 3 at tt, code 1 at ss and code 6 at ff, and its frequency against vctrl is given below (GHz, from the runs before the bias filter, which moved the ranges by less than 0.5%).
 

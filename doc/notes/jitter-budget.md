@@ -1,6 +1,6 @@
 # Jitter budget: meeting 5 ps
 
-The estimate at tt is 14.1 ps rms against the specification's 5 ps, so the integrated phase noise must fall by a factor of 8.0. These are design options from the budget of run `build/work/jitter/tt1`. The filtering option has since been built into the ring, as recorded below.
+The estimate at tt is 14.1 ps rms against the specification's 5 ps, so the integrated phase noise must fall by a factor of 8.0. These are design options from the budget of run `jitter/tt1`. The filtering option has since been built into the ring, as recorded below.
 
 ## Where the noise comes from
 

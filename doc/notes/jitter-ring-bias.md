@@ -35,7 +35,7 @@ The power deck starts from a 1 ns supply ramp and runs 40.5 ns, so it sees the p
 
 ## Results
 
-The estimate runs the project's budget (`benches/jitter.py`, function `estimate`) on the schematic at tt with the loop that the model bench measured in run `build/work/jitter/tt1` (band 3, vctrl 0.3446 V, Kvco 4.51 GHz/V, Icp 36.4 uA). The model bench itself did not reach the estimate in run `build/work/ringbias/a1-model-tt`, because its model parameter file lacked `pump_tail_up` at that time. The estimate's run folder is `build/work/ringbias/a1-jitter-tt`.
+The estimate runs the project's budget (`benches/jitter.py`, function `estimate`) on the schematic at tt with the loop that the model bench measured in run `jitter/tt1` (band 3, vctrl 0.3446 V, Kvco 4.51 GHz/V, Icp 36.4 uA). The model bench itself did not reach the estimate in run `ringbias/a1-model-tt`, because its model parameter file lacked `pump_tail_up` at that time. The estimate's run folder is `ringbias/a1-jitter-tt`.
 
 | Source | Before (ps) | After (ps) |
 |---|---|---|
@@ -57,11 +57,11 @@ Ring bench figures with the filter (schematic, bench `ring`):
 | overlap_pct | at least 3 | 13.4 | 15.8 | 8.1 | 4.1 | 9.1 | 20.4 | 11.2 |
 | start_ns | at most 5 | 1.61 | 1.61 | 1.50 | 2.85 | 2.96 | 0.77 | 0.73 |
 
-The ss corner is at 125 C and the ff corner at -40 C, so those columns stand for both. The run folders are `build/work/ringbias/a1-ring-tt`, `a1-ring-ss`, `a1-ring-ff` and `a1-ring-ff125`. The ss and ff runs were stopped before their repeat of the corner's own temperature, and their figures are the bench's post script on the finished runs (`spec/ring/ss`, `spec/ring/ss_temp_-40` and `spec/ring/ff_temp_-40`).
+The ss corner is at 125 C and the ff corner at -40 C, so those columns stand for both. The run folders are `ringbias/a1-ring-tt`, `a1-ring-ss`, `a1-ring-ff` and `a1-ring-ff125`. The ss and ff runs were stopped before their repeat of the corner's own temperature, and their figures are the bench's post script on the finished runs (`spec/ring/ss`, `spec/ring/ss_temp_-40` and `spec/ring/ff_temp_-40`).
 
 Every ring row is met. The ranges moved by less than 0.5% against the ring without the filter. The slowest start is now the supply ramp (2.96 ns at ss and -40 C against 1.17 ns before), which waits for the replica to charge `Cfilt`, and the latch cases start as before because they begin from an operating point.
 
-The settling was run in scratch decks of the ring and the bias block from a 2 ns supply ramp (band 0, vctrl 0.325 V, `build/work/ringbias/scratch`). At tt the replica leaves nbf within 0.4 mV of its final value 6 ns after the supply, and the sink current stays within 1% from then on (runs `j_tt` and `i_tt`). At ss the replica leaves nbf 36 mV low, and the sink current comes within 1% of its final 114.9 uA about 120 ns after the supply, with the frequency within 1% at 100 ns (run `k_ss`). Opening the bypass then moves nbf by 0.3 mV at ss (0.6% of the current) and 0.1 mV at tt. Both are inside the 256 ns that the cold start gives the bias. ff was not run for settling, where the replica starts 25 mV high and the diode discharges the excess faster than it charges a deficit.
+The settling was run in scratch decks of the ring and the bias block from a 2 ns supply ramp (band 0, vctrl 0.325 V, `ringbias/scratch`). At tt the replica leaves nbf within 0.4 mV of its final value 6 ns after the supply, and the sink current stays within 1% from then on (runs `j_tt` and `i_tt`). At ss the replica leaves nbf 36 mV low, and the sink current comes within 1% of its final 114.9 uA about 120 ns after the supply, with the frequency within 1% at 100 ns (run `k_ss`). Opening the bypass then moves nbf by 0.3 mV at ss (0.6% of the current) and 0.1 mV at tt. Both are inside the 256 ns that the cold start gives the bias. ff was not run for settling, where the replica starts 25 mV high and the diode discharges the excess faster than it charges a deficit.
 
 With no shunt the leakage into nbf holds it 0.18 mV below ibias at tt (0.4% of the ring current). It grows with temperature and is part of every operating point, so it moves the measured ranges and not the settling.
 

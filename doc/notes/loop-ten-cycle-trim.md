@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the two-device pump and the ring's bias filter, the loop bench stops at ff after its ten transistor cycles. The phase errors from the 40 ps offset were 40.5, 21.3, -3.1, -18.9, -25.6, -27.5, -26.5, -23.7, -19.9, -15.5 and -10.9 ps, 16 ring periods in every feedback period, and vc1 moved by -0.57 mV. The settling run at the same corner gave 2.34 ps of lock error, -117.9 dBc of spur, 1.03 ps peak to peak and a largest sideband of -45.0 dBc (schematic, work-tree run `build/work/lead/loop-ff2`, bench `loop` at ff on the committed circuits).
+With the two-device pump and the ring's bias filter, the loop bench stops at ff after its ten transistor cycles. The phase errors from the 40 ps offset were 40.5, 21.3, -3.1, -18.9, -25.6, -27.5, -26.5, -23.7, -19.9, -15.5 and -10.9 ps, 16 ring periods in every feedback period, and vc1 moved by -0.57 mV. The settling run at the same corner gave 2.34 ps of lock error, -117.9 dBc of spur, 1.03 ps peak to peak and a largest sideband of -45.0 dBc (schematic, work-tree run `loop-ff2`, bench `loop` at ff on the committed circuits).
 
 ## Cause
 

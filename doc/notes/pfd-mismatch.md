@@ -8,7 +8,7 @@ A margin of three sigma needs the in-phase excess (reset pulse against threshold
 
 ## What was tried
 
-We tried to decide in-phase suppression with short delays instead. The second divider device was gated by the other branch's state (an inverter of its core node), so a branch's level node is clamped as soon as the other input has arrived and its passed pulse is the lead alone. All runs are scratch runs of the pump bench at tt on the schematic, nominal devices, with the pump of two 42 nm devices (see Fixed charge per pump pulse). Charges are on-time at 40 uA.
+We tried to decide in-phase suppression with short delays instead. The second divider device was gated by the other branch's state (an inverter of its core node), so a branch's level node is clamped as soon as the other input has arrived and its passed pulse is only the phase difference. All runs are scratch runs of the pump bench at tt on the schematic, nominal devices, with the pump of two 42 nm devices (see Fixed charge per pump pulse). Charges are on-time at 40 uA.
 
 | Attempt | Change | At 10 ps error | At 30 ps error | Result |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Attempt 6 is the detector now. A lower threshold in the divider (lvt over rvt) n
 
 ## Status
 
-The lengths are fixed and the detector is re-centred for nominal devices at tt, ss and ff. The mismatch failure is not solved. Pump bench on the schematic, run folders `build/work/pump2/pump_tt`, `pump_ss` and `pump_ff`:
+The lengths are fixed and the detector is re-centred for nominal devices at tt, ss and ff. The mismatch failure is not solved. Pump bench on the schematic, run folders `pump2/pump_tt`, `pump_ss` and `pump_ff`:
 
 | Corner | Nominal in-phase, dead zone | Worst over the seeds, in-phase and dead zone |
 |---|---|---|

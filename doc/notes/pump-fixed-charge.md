@@ -28,7 +28,7 @@ All charges are given as time at 40 uA.
 
 The last variant is now the pump. Both output stacks and the three reference stacks are two 42 nm devices each, with the same fins as before. The detector's up chain has a sixth stage, so `upb` drives the up switch and `up`, one stage later, drives the 6 fF kick capacitor and the guard sense. The down kick (2 fF from `dnb`) is unchanged.
 
-The pump DC bench keeps every row with this pump (schematic, `signoff sim signoff/pll.toml pump_dc`, run folders `build/work/pump2/dc_var_tt`, `dc_var_ss` and `dc_var_ff`):
+The pump DC bench keeps every row with this pump (schematic, `signoff sim signoff/pll.toml pump_dc`, run folders `pump2/dc_var_tt`, `dc_var_ss` and `dc_var_ff`):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ The pump DC bench keeps every row with this pump (schematic, `signoff sim signof
 | hold_kohm | 0.530 | 0.767 | 0.394 | at most 1 |
 | guard_cut_ps | 436 | 493 | 396 | at most 1000 |
 
-With the old detector trims the sixth stage made the up branch fire in phase at tt (19.7 ps) and ss (34.9 ps), because the fourth up stage no longer drives the pin loads and passes narrower runts. The detector was therefore re-centred together with this pump (see Detector threshold under mismatch, section Drawable threshold). The detector-pump bench then gives these figures (schematic, run folders `build/work/pump2/pump_tt`, `pump_ss` and `pump_ff`, worst over nominal devices and five seeds):
+With the old detector trims the sixth stage made the up branch fire in phase at tt (19.7 ps) and ss (34.9 ps), because the fourth up stage no longer drives the pin loads and passes narrower runts. The detector was therefore re-centred together with this pump (see Detector threshold under mismatch, section Drawable threshold). The detector-pump bench then gives these figures (schematic, run folders `pump2/pump_tt`, `pump_ss` and `pump_ff`, worst over nominal devices and five seeds):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -49,4 +49,4 @@ With the four-stack pump the linearity error was 860, 758 and 338% (earlier benc
 
 ## What is left
 
-The pump no longer adds a fixed charge, but the detector does. A branch whose core pulse just clears the divider threshold leaves the buffer chain as a full-swing pulse several ps wide, because the chain needs a minimum width to regenerate. In the detector-pump bench at tt (nominal devices, run folder `build/work/pump2/pump_tt`) the up branch delivers 13.6 ps at 0.5 ps of error and 21.1 ps at 3 ps, and the down branch 11.5 ps at -0.5 ps and 18.9 ps at -3 ps (charge over 40 uA). The net charge therefore still jumps by 11 to 19 ps where each branch starts to fire, and the stretch row pump_linearity stays missed. Removing this step needs a detector whose passed pulse grows from zero, which the pulse-height threshold of this detector does not give.
+The pump no longer adds a fixed charge, but the detector does. A branch whose core pulse just clears the divider threshold leaves the buffer chain as a full-swing pulse several ps wide, because the chain needs a minimum width to regenerate. In the detector-pump bench at tt (nominal devices, run folder `pump2/pump_tt`) the up branch delivers 13.6 ps at 0.5 ps of error and 21.1 ps at 3 ps, and the down branch 11.5 ps at -0.5 ps and 18.9 ps at -3 ps (charge over 40 uA). The net charge therefore still jumps by 11 to 19 ps where each branch starts to fire, and the stretch row pump_linearity stays missed. Removing this step needs a detector whose passed pulse grows from zero, which the pulse-height threshold of this detector does not give.
