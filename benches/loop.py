@@ -36,6 +36,8 @@ LAST_CYCLES = 20
 TRANSISTOR_CYCLES = 10
 CORRECTION_FLOOR = OFFSET / 4
 SPLIT_MINUTES = 30
+TRIM_TOLERANCE = 1e-4  # 4 ps of open-loop drift over the ten cycles
+TRIM_STEPS = 2
 STEP_TRANSISTOR = 1e-12
 STEP_SETTLE = 10e-12
 EDGE = 10e-12
@@ -608,6 +610,14 @@ def limit_cycle(ref_edges, fb_edges, output_edges, run, multiple=1):
     return {"pp": pp, "sideband": sideband}
 
 
+def secant_step(first, second, target):
+    # control voltage where the line through two (vctrl, frequency) points reaches target
+    (v1, f1), (v2, f2) = first, second
+    if f2 == f1 or not all(math.isfinite(x) for x in (v1, f1, v2, f2)):
+        raise BenchError(f"no secant through {first} and {second}")
+    return v2 - (f2 - target) * (v2 - v1) / (f2 - f1)
+
+
 def pump_start(periodic):
     # the pump is enabled half a reference period ahead of the first paired edge,
     # after the power-up and the start-up edges
@@ -779,10 +789,21 @@ def main():
     trim = vlock - (dry["frequency"] - F_OUT) / gain
     NOTES.append(f"dry: {dry['frequency'] / 1e9:.5f} GHz at vctrl {vlock:.5f} V, "
                  f"transistor runs preset to {trim:.5f} V")
-    # the trim is about a millivolt, so the rest of the starting point stands
+    # the trim is a few millivolts, so the rest of the starting point stands
     start = dict(start, **{"xpll.vctrl": trim, "xpll.vc1": trim})
     _, trimmed = dry_run("dry_trim", band, start)
     NOTES.append(f"dry_trim: {trimmed['frequency'] / 1e9:.5f} GHz")
+    # At ff the whole loop ran 2.6% below the fit, and one step along the fitted gain left
+    # 0.27% (-109 ps over the ten cycles), so further secant steps use the dry runs alone.
+    points = [(vlock, dry["frequency"]), (trim, trimmed["frequency"])]
+    for extra in range(1, TRIM_STEPS + 1):
+        if abs(points[-1][1] / F_OUT - 1) <= TRIM_TOLERANCE:
+            break
+        trim = secant_step(points[-2], points[-1], F_OUT)
+        start = dict(start, **{"xpll.vctrl": trim, "xpll.vc1": trim})
+        _, trimmed = dry_run(f"dry_trim{extra + 1}", band, start)
+        points.append((trim, trimmed["frequency"]))
+        NOTES.append(f"dry_trim{extra + 1}: {trimmed['frequency'] / 1e9:.5f} GHz at {trim:.5f} V")
 
     pclk_delay, fb_delay = divider_delays(dry["clk"], dry["pclk"], dry["fb"])
     model = {"table": table, "vlock": vlock, "gain": gain, "cin": RING_INPUT,

@@ -769,8 +769,8 @@ def bumped(step, cycles, bump):
 
 
 def run_main(monkeypatch, tmp_path, capsys, cpu, step=(True, -12.0, True), argv=(), bumps=(6.0, 5.0, 5.0),
-             params="small", steps=None):
-    calls = []
+             params="small", steps=None, dry_curve=lambda vctrl: 0.0, calls=None):
+    calls = [] if calls is None else calls
     steps = [] if steps is None else steps
     folder = tmp_path / "params"
     folder.mkdir()
@@ -800,8 +800,9 @@ def run_main(monkeypatch, tmp_path, capsys, cpu, step=(True, -12.0, True), argv=
 
     def dry_run(name, band, start):
         calls.append((name, start["xpll.vctrl"]))
+        # the whole loop runs 0.075% above the fit, with the fit's gain
         return cpu, {"fb": clk[::16], "clk": clk, "pclk": clk[::2], "delay": REF_DELAY, "ready": 0.0,
-                     "frequency": 4.003e9}
+                     "frequency": 4.003e9 + GAIN * (start["xpll.vctrl"] - VLOCK) + dry_curve(start["xpll.vctrl"])}
 
     def full_run(band, start, dry):
         calls.append(("full", None))
@@ -1247,3 +1248,29 @@ def test_plot_without_verdict_file_fails(tmp_path):
     run = subprocess.run([sys.executable, str(PLOT), str(tmp_path / "settle.txt"), str(tmp_path / "lock.png"),
                           "--rows", str(tmp_path / "missing.log")], capture_output=True, text=True, timeout=120)
     assert run.returncode != 0
+
+
+def test_secant_step_known_answer():
+    # f = 4e9 + 5e9 (v - 0.34): 4.0 GHz at 0.34 V, from either order of the points
+    first, second = (0.33, 3.95e9), (0.36, 4.10e9)
+    assert loop.secant_step(first, second, 4.0e9) == pytest.approx(0.34)
+    assert loop.secant_step(second, first, 4.0e9) == pytest.approx(0.34)
+
+
+@pytest.mark.parametrize("points", [((0.33, 4.0e9), (0.36, 4.0e9)), ((0.33, float("nan")), (0.36, 4.1e9))])
+def test_secant_step_without_slope_fails(points):
+    with pytest.raises(loop.BenchError):
+        loop.secant_step(*points, 4.0e9)
+
+
+def test_trim_takes_secant_steps_until_within_tolerance(monkeypatch, tmp_path, capsys):
+    # a bend of 2e12 Hz/V^2 leaves the first trim 0.5 MHz off, beyond 1e-4 of 4.0 GHz
+    def bend(vctrl):
+        return 2e12 * (vctrl - VLOCK) ** 2
+
+    calls = []
+    run_main(monkeypatch, tmp_path, capsys, 96.0, dry_curve=bend, calls=calls)
+    names = [name for name, _ in calls if str(name).startswith("dry")]
+    assert names == ["dry", "dry_trim", "dry_trim2"]
+    trim = [value for name, value in calls if name == "dry_trim2"][0]
+    assert abs((4.003e9 + GAIN * (trim - VLOCK) + bend(trim)) / 4.0e9 - 1) <= loop.TRIM_TOLERANCE
