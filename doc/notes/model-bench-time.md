@@ -1,0 +1,9 @@
+# Model bench: time at ff
+
+## What failed
+
+With the characterisation's retries at ff (pump decks with 1 GOhm shunts, ring decks with other options), the model bench at ff needed 16 minutes before the jitter estimate, and its 20-minute time-out stopped it before `rj_ps` was printed.
+
+## Fix
+
+The bench's time-out is 45 minutes. This is the bench's own allowance for run time, not a limit of the specification. The next step is to give each deck the option that serves it from the first try, as the jitter estimate's pinned runs now do, which also removes the tries that void a corner.
