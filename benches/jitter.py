@@ -39,12 +39,10 @@ NOISE_SWEEP = "dec 10 1e3 1e11"
 
 # A few pinned phases of the cycle end in NaN at the default iteration limit (tt, phases 12 to 14
 # of 16), and itl1=500 alone once converged to a start-up aid node at -30 kV. 1 TOhm to ground
-# adds 1e-12 S to a node, far below any device's conductance. The shunt is there from the first
-# try, because a try that stops on an ngspice error voids the whole corner of the model bench
-# even when the next try converges (noise_10 and noise_14 at ff).
-PIN_AIDS = ("rshunt=1e12", "itl1=500 rshunt=1e12", "rshunt=1e10")
+# adds 1e-12 S to a node, far below any device's conductance.
+PIN_AIDS = ("", "rshunt=1e12", "itl1=500 rshunt=1e12", "rshunt=1e10")
 # The free ring's operating point fails at ff (-40 C) without a shunt, as in the model bench.
-RING_AIDS = ("rshunt=1e10", "rshunt=1e9")
+RING_AIDS = ("", "rshunt=1e10", "rshunt=1e9")
 OP_MARGIN = 0.1  # V outside the rails that an operating point may reach
 
 # Edge noise of the divider and of the detector is taken from one kit inverter
