@@ -10,4 +10,4 @@ The ring's bias filter puts 4 MOhm and 2 pF on a node that the pinned operating 
 
 ## Fix
 
-Not made yet. The pinned runs should start with the shunt (1 TOhm adds about 1.6e-32 A²/Hz, far below any device's noise), so that no run stops on an ngspice error, and the model bench must then be rerun at every corner.
+Not made yet. Giving the pinned runs their 1 TOhm shunt from the first try was tried (work-tree runs `review/model`, tt and ff): noise_07 at ff and noise_10 at tt then stopped on "Timestep too small" with the shunt and converged only on a later try, so tt was voided as well, and the order was put back. Which pinned phase fails depends on the options, so the fix must make the pinned `.noise` deck itself converge (its start from the transient's node voltages), not reorder the retries. Until then the model rows at ff stay pending.

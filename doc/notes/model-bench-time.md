@@ -6,4 +6,4 @@ With the characterisation's retries at ff (pump decks with 1 GOhm shunts, ring d
 
 ## Fix
 
-The bench's time-out is 45 minutes. This is the bench's own allowance for run time, not a limit of the specification. The next step is to give each deck the option that serves it from the first try, as the jitter estimate's pinned runs now do, which also removes the tries that void a corner.
+The bench's time-out is 45 minutes. This is the bench's own allowance for run time, not a limit of the specification. Decks that converge at the first try would also shorten it.
