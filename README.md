@@ -104,8 +104,8 @@ signoff leaves out of `values.csv` every row with a corner whose run it voided, 
   its mean over the last eight reference cycles includes the ring's start-up replica for the first
   16 ns of that window.
 - The in-phase pulse and dead zone meet their limits on nominal devices at every corner (0.89 ps and
-  0 ps at tt) and miss them under mismatch, where one branch fires in phase in four of the five
-  seeds.
+  0 ps at tt in the work-tree pump bench run `pump2/pump_tt` on the same detector and pump) and miss
+  them under mismatch, where one branch fires in phase in four of the five seeds.
 
 The lock transient is the tt settling run of a work-tree `signoff sim` of the loop bench on the
 circuits of commit 79ffc63 with the two-device pump (schematic, behavioural ring and divider fitted at
