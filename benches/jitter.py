@@ -37,12 +37,16 @@ LARGEST_GAP = 2 * math.pi / 6  # widest stretch of the cycle left without a kick
 PHASES = 16  # pinned operating points across one cycle
 NOISE_SWEEP = "dec 10 1e3 1e11"
 
-# A few pinned phases of the cycle end in NaN at the default iteration limit (tt, phases 12 to 14
-# of 16), and itl1=500 alone once converged to a start-up aid node at -30 kV. 1 TOhm to ground
-# adds 1e-12 S to a node, far below any device's conductance.
-PIN_AIDS = ("", "rshunt=1e12", "itl1=500 rshunt=1e12", "rshunt=1e10")
-# The free ring's operating point fails at ff (-40 C) without a shunt, as in the model bench.
-RING_AIDS = ("", "rshunt=1e10", "rshunt=1e9")
+# Pinned operating points end in NaN at some phases with no shunt or with 1 TOhm, and which
+# phases fail moves with the options. 10 GOhm to ground on every node (1e-10 S, 70 pA at the
+# supply, far below any device's conductance) with Newton started from the free run at the same
+# phase converged first time at 48 phases a corner at tt, ss and ff; the shunt alone missed 1 and
+# the start alone 3 of those 144. signoff voids a run on any ngspice error, retries included, so
+# the first try must serve; the later ones only tell a failure apart.
+PIN_AIDS = ("rshunt=1e10", "itl1=500 rshunt=1e10", "rshunt=1e9")
+# The free ring's operating point fails at ff (-40 C) without a shunt, as in the model bench,
+# so the shunt comes first there too.
+RING_AIDS = ("rshunt=1e10", "", "rshunt=1e9")
 OP_MARGIN = 0.1  # V outside the rails that an operating point may reach
 
 # Edge noise of the divider and of the detector is taken from one kit inverter
@@ -255,8 +259,10 @@ def control(commands):
 
 # RING TRANSIENT
 
-def ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, stop, kicks=(), extra=()):
-    """Free-running ring from its operating point, with charge kicks into the first stage node."""
+def ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, stop, kicks=(), extra=(),
+                   every_node=False):
+    """Free-running ring from its operating point, with charge kicks into the first stage node.
+    every_node also saves every node of the ring and the bias, for the pinned runs' start."""
     first = structure["stage_nodes"][0]
     lines = base_lines(f"jitter {name} operating point", header, netlist, vdd)
     lines += ring_bench(netlist, structure, band, vctrl)
@@ -285,6 +291,10 @@ def ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, sto
     lines.append(f".ic v(vdd)={vdd} " + " ".join(f"v({node})={value:.6e}" for node, value in start.items()))
     vectors = ["v(clkp)"] + [f"v(xring.{node})" for node in structure["stage_nodes"]]
     vectors.append(f"v(xring.{structure['starving']})")
+    if every_node:
+        # every node but the two sources; the devices' own inner nodes (#) follow from these
+        vectors += sorted(node for node in values if node.startswith("v(") and "#" not in node
+                          and node not in vectors and node not in ("v(vdd)", "v(vctrl)"))
     lines += control(["set wr_vecnames", "set wr_singlescale", "set numdgt=15",
                       "save " + " ".join(vectors),
                       f"tran {MAX_STEP / 2:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic",
@@ -301,6 +311,31 @@ def rising_edges(data, vector, level):
     if swing < 0.2 * np.max(np.abs(data[vector])):
         raise JitterError(f"{vector} does not swing, the ring is not oscillating")
     return measure.crossings(data["time"], data[vector], level, "rising", hysteresis=swing / 5)
+
+
+def cycle_states(data, node, phases, pinned):
+    """Every saved node but the pinned ones at each phase of the last whole cycle of data,
+    the phase counted from the rising crossing of node, as a start for the pinned runs."""
+    vector = f"v(xring.{node})"
+    steady = data["time"] > WARM_UP
+    level = (float(data[vector][steady].min()) + float(data[vector][steady].max())) / 2
+    edges = rising_edges(data, vector, level)
+    edges = edges[edges > WARM_UP]
+    if edges.size < 2:
+        raise JitterError(f"{vector} has no whole cycle after the warm-up")
+    start, length = edges[-2], edges[-1] - edges[-2]
+    held = {f"xring.{name}" for name in pinned}
+    nodes = [name for name in data if name.startswith("v(") and name[2:-1] not in held]
+    if not any(name.startswith(("v(xring.", "v(xbias.")) for name in nodes):
+        raise JitterError("the free run saved no free node of the ring or the bias")
+    return [{name[2:-1]: float(np.interp(start + phase / (2 * math.pi) * length, data["time"], data[name]))
+             for name in nodes} for phase in phases]
+
+
+def nodeset_lines(start, per_line=8):
+    """A .nodeset for every node of start; Newton begins there and then lets the nodes go."""
+    items = [f"v({node})={value:.6f}" for node, value in sorted(start.items())]
+    return [".nodeset " + " ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
 
 
 def ring_frequency(work, name, header, netlist, vdd, structure, band, vctrl, stop=4e-9):
@@ -408,9 +443,10 @@ def log_interp(frequency, values, at):
     return np.exp(np.interp(np.log(at), np.log(frequency), np.log(values)))
 
 
-def pinned_noise(work, name, header, netlist, vdd, structure, band, vctrl, pins, sense):
+def pinned_noise(work, name, header, netlist, vdd, structure, band, vctrl, pins, sense, start):
     lines = base_lines(f"jitter {name}", header, netlist, vdd)
     lines += ring_bench(netlist, structure, band, vctrl, ac=True)
+    lines += nodeset_lines(start)
     for node, value in pins.items():
         if node == sense:
             lines += [f"Vpin_{node} pin_{node} 0 {value:.6f}", f"Vsense xring.{node} pin_{node} 0"]
@@ -425,11 +461,12 @@ def pinned_noise(work, name, header, netlist, vdd, structure, band, vctrl, pins,
     return frequency, {device: parts for device, parts in spectra.items() if device.startswith(("xring.", "xbias."))}
 
 
-def starving_gain(work, header, netlist, vdd, structure, band, vctrl, pins):
+def starving_gain(work, header, netlist, vdd, structure, band, vctrl, pins, start):
     """Current into the pinned starving node per volt of vctrl (A/V)."""
     step = 5e-3
     lines = base_lines("jitter starving gain", header, netlist, vdd)
     lines += ring_bench(netlist, structure, band, vctrl)
+    lines += nodeset_lines(start)
     lines += [f"Vpin_{node} xring.{node} 0 {value:.6f}" for node, value in pins.items()]
     commands = control([f"dc Vctrl {vctrl - step:.6f} {vctrl + step:.6f} {step:.6f}",
                         f"write starving_gain.raw i(vpin_{structure['starving']})"])
@@ -444,9 +481,10 @@ def starving_gain(work, header, netlist, vdd, structure, band, vctrl, pins):
     return abs(gain)
 
 
-def node_capacitance(work, header, netlist, vdd, structure, band, vctrl, pins, node, frequency):
+def node_capacitance(work, header, netlist, vdd, structure, band, vctrl, pins, node, frequency, start):
     lines = base_lines("jitter node capacitance", header, netlist, vdd)
     lines += ring_bench(netlist, structure, band, vctrl)
+    lines += nodeset_lines(dict(start, **{f"xring.{node}": pins[node]}))
     lines += [f"Vpin_{other} xring.{other} 0 {value:.6f}" for other, value in pins.items() if other != node]
     lines += [f"Iprobe 0 xring.{node} dc 0 ac 1"]
     commands = control(["op", "write node_capacitance_op.raw all", f"ac lin 1 {frequency:.6e} {frequency:.6e}",
@@ -661,7 +699,7 @@ def measure_sources(work, header, netlist, vdd, loop):
     # Kicks are placed in periods of the ring itself. Placed in carrier periods, a ring 0.6%
     # off the carrier swept 30 kicks into three clusters and left 77 degrees unsampled.
     settled = WARM_UP + KICK_SPACING / carrier
-    free_run = ring_transient(work, "free", header, netlist, vdd, structure, band, vctrl, settled)
+    free_run = ring_transient(work, "free", header, netlist, vdd, structure, band, vctrl, settled, every_node=True)
     ring_hz = measure.mean_frequency(rising_edges(free_run, "v(clkp)", vdd / 2), start=WARM_UP, stop=settled)
     period = 1 / ring_hz
 
@@ -693,22 +731,28 @@ def measure_sources(work, header, netlist, vdd, loop):
         moment = cycle_start + phase / (2 * math.pi) * cycle
         pin_sets.append({name: float(np.interp(moment, data["time"], data[f"v(xring.{name})"])) for name in pinned})
 
+    # Each pinned run starts Newton from the free run's nodes at the same phase of its last cycle:
+    # from the simulator's own start, phases 10 and 14 at ff (-40 C) ended in NaN, and with the
+    # ring and bias nodes alone phase 8 at tt still did; the outputs and vmid are needed too.
+    starts = cycle_states(free_run, first, noise_phase, pinned)
+
     stage_spectra = {}
     for index, pins in enumerate(pin_sets):
         frequency, spectra = pinned_noise(work, f"noise_{index:02d}", header, netlist, vdd, structure, band, vctrl,
-                                          pins, first)
+                                          pins, first, starts[index])
         for device, parts in spectra.items():
             stage_spectra.setdefault(device, [None] * PHASES)[index] = parts
     zero = (np.zeros_like(frequency), np.zeros_like(frequency))
     stage_spectra = {device: [part if part is not None else zero for part in parts]
                      for device, parts in stage_spectra.items()}
     capacitance = node_capacitance(work, header, netlist, vdd, structure, band, vctrl, pin_sets[PHASES // 4], first,
-                                   carrier)
+                                   carrier, starts[PHASES // 4])
 
     # starving node: tail, control pair and bias
     middle = {name: float(np.mean([pins[name] for pins in pin_sets])) for name in pinned}
+    middle_start = {node: float(np.mean([state[node] for state in starts])) for node in starts[0]}
     tail_frequency, tail_spectra = pinned_noise(work, "noise_tail", header, netlist, vdd, structure, band, vctrl,
-                                                middle, structure["starving"])
+                                                middle, structure["starving"], middle_start)
     # Frequency per current of the starving node, from a second run of the same start and
     # length as the free run with a small current drawn from it, so the start-up drift cancels.
     stepped = ring_transient(work, "starving_step", header, netlist, vdd, structure, band, vctrl, settled,
@@ -718,7 +762,7 @@ def measure_sources(work, header, netlist, vdd, loop):
         raise JitterError(f"{STEP_CURRENT * 1e6:.1f} uA from the starving node moves the ring from "
                           f"{ring_hz / 1e9:.4f} to {stepped_hz / 1e9:.4f} GHz")
     sensitivity = abs(stepped_hz - ring_hz) / STEP_CURRENT
-    gain = starving_gain(work, header, netlist, vdd, structure, band, vctrl, middle)
+    gain = starving_gain(work, header, netlist, vdd, structure, band, vctrl, middle, middle_start)
     notes.append(f"starving node: {sensitivity / 1e12:.2f} MHz/uA measured, kvco over the pinned gain gives "
                  f"{loop['kvco'] / gain / 1e12:.2f} MHz/uA")
     stage_devices = {f"xring.{device}" for device in structure["stage_devices"]}

@@ -35,7 +35,10 @@ RING_PERIODS = 2  # periods timed
 RING_MARGIN = 0.85  # next band's lowest frequency against this band's
 RING_STEP = 3e-12
 KICK_AT = 20e-12
-RING_AIDS = ("rshunt=1e10", "", "rshunt=1e9")  # tried in turn on a failed operating point
+# tried in turn on a failed operating point. At ff (-40 C) 13 of the 16 bands failed with 10 GOhm
+# to ground and with none, and served with 1 GOhm (0.7 nA at the supply against about 100 uA in the
+# ring), which served first time at ff in every band and at tt and ss in bands 0, 3, 6, 9, 12 and 15.
+RING_AIDS = ("rshunt=1e9", "rshunt=1e10", "")
 
 # DETECTOR AND PUMP RUN
 # One reference cycle a phase point (ps, fb lag). Wide points are grouped by sign, so that the slow

@@ -137,6 +137,43 @@ def test_rising_edges_of_a_clock():
         jitter.rising_edges({"time": time, "v(clkp)": 0.35 + 1e-3 * clock}, "v(clkp)", 0.35)
 
 
+def cycle_record(stop=5e-9):
+    time = np.arange(0, stop, 0.1e-12)
+    angle = 2 * math.pi * 4e9 * time
+    return {"time": time, "v(xring.s1n)": 0.35 - 0.35 * np.cos(angle), "v(xring.other)": 0.35 + 0.35 * np.sin(angle),
+            "v(xbias.flat)": np.full(time.shape, 0.42), "v(clkp)": 0.35 - 0.35 * np.cos(angle)}
+
+
+def test_cycle_states_at_known_phases():
+    states = jitter.cycle_states(cycle_record(), "s1n", [0.0, math.pi / 2, math.pi], ["s1n"])
+    # phase zero is the rising mid-swing crossing of s1n, where the other node peaks
+    assert [sorted(state) for state in states] == [["clkp", "xbias.flat", "xring.other"]] * 3
+    assert [state["xring.other"] for state in states] == pytest.approx([0.70, 0.35, 0.0], abs=2e-3)
+    assert all(state["xbias.flat"] == pytest.approx(0.42) for state in states)
+
+
+def test_cycle_states_need_a_swing_and_free_nodes():
+    record = cycle_record()
+    with pytest.raises(JitterError):
+        jitter.cycle_states(dict(record, **{"v(xring.s1n)": np.full(record["time"].shape, 0.3)}), "s1n", [0.0],
+                            ["s1n"])
+    with pytest.raises(JitterError):
+        jitter.cycle_states({key: record[key] for key in ("time", "v(xring.s1n)", "v(clkp)")}, "s1n", [0.0],
+                            ["s1n"])
+    with pytest.raises(JitterError):
+        # one cycle after the warm-up is not a whole cycle between two rising crossings
+        jitter.cycle_states(cycle_record(3.1e-9), "s1n", [0.0], ["s1n"])
+
+
+def test_nodeset_lines():
+    start = {f"xring.n{index:02d}": index / 100 for index in range(10)}
+    lines = jitter.nodeset_lines(start)
+    assert len(lines) == 2
+    assert lines[0].startswith(".nodeset v(xring.n00)=0.000000 v(xring.n01)=0.010000")
+    assert lines[1] == ".nodeset v(xring.n08)=0.080000 v(xring.n09)=0.090000"
+    assert jitter.nodeset_lines({}) == []
+
+
 def test_isf_needs_increasing_kicks():
     edges = np.arange(80) * 250e-12
     with pytest.raises(JitterError):

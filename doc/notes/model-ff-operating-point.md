@@ -20,3 +20,7 @@ At ff and -40 C the leakage of off devices nearly vanishes, so the nodes that on
 ## Start of the pump decks
 
 The same runs showed that the first cycles after the operating point do not give the charge of a settled pump. At ff the zero-error cycles gave -0.26, -0.19, -0.11, -0.08 and -0.07 fC in turn, and at tt the 20 ps point moved from 2.54 to 3.48 fC when only the shunt changed. Each deck now starts with four zero-error cycles instead of one before the first measured point.
+
+## First try of the ring decks
+
+In the clean-clone run of commit 44f701a, 13 of the 16 ring decks at ff failed with the 10 GOhm shunt and then with none, and ran with 1 GOhm on the third try (bands 0, 2 to 7, 9 and 11 to 15); at tt and ss every ring deck ran first time. The same decks with `rshunt=1e9` from the first try (work-tree run `model/ring-first-try`, the decks of that run with only the option changed) ran first time in all 16 bands at ff and in bands 0, 3, 6, 9, 12 and 15 at tt and ss, so the ring decks now try 1 GOhm first, then 10 GOhm, then none. The 1 GOhm shunt draws 0.7 nA at the supply against about 100 uA in the ring.
