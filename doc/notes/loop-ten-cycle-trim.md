@@ -10,4 +10,4 @@ The check takes the open-loop drift over the ten cycles from the trimmed dry run
 
 ## Fix
 
-Not made yet. Either the trim must bring the ring within about 0.05% of 4.0 GHz, so that the drift stays below the 10 ps floor, or the ten transistor cycles must start from the trimmed control voltage found for the run itself. The rows stay on the pending list until then.
+The trim no longer takes one step along the fitted gain alone. After that step the bench takes up to two secant steps through its own dry runs (`dry_trim2`, `dry_trim3`) until the ring is within 0.01% of 4.0 GHz, and the ten transistor cycles start from the last of them. At ff the dry runs gave 3.89771, 4.01091, 4.00055 and 3.99998 GHz (work-tree run `review/loop-ff`, bench `loop` at ff on the committed circuits), so the drift projected over the ten cycles fell from -108.8 ps to 0.2 ps. The phase errors went 40.5, 32.6, 17.2, 3.4, -6.2, -7.1, -3.6, 0.7, 0.6, -1.3 and -3.4 ps, a correction of -44.1 ps beyond the drift, and vc1 rose by 0.274 mV. The same run measured 2.34 ps of lock error, -117.9 dBc of spur, 1.03 ps peak to peak and -45.0 dBc of sideband at ff, and 27.7% of model error on the ten cycles (9.7% on the settling run), which stays on the pending list under `model_agreement`.
