@@ -10,9 +10,10 @@ ring bench
 
 * SUPPLY AND BIAS
 * The supply ramps from supply_start times vdd to vdd, so supply_start = 1 gives a flat supply.
-* Each node gets 10 GOhm to ground, without which the operating point with the bias block
-* fails at ff.
-.option rshunt=1e10
+* Each node gets 1 GOhm to ground (0.7 nA at most), without which the operating point with
+* the bias block fails at ff. 10 GOhm missed bands 13 to 15 at 0.2 V at tt and -40 C once the
+* ring core was widened.
+.option rshunt=1e9
 Vsup vdd 0 pwl(0 {vdd*supply_start} {ramp} {vdd})
 Xbias vdd 0 ibias_pump ibias vmid bias
 Npump ibias_pump ibias_pump 0 0 nmos_rvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7

@@ -81,3 +81,59 @@ The filter and timers add 2.2 pF, all scaled by `cap_scale`.
 |---|---|---|---|---|
 | 1 | RC filter on the mirror gates with a duplicate start mirror on the unfiltered diode, switched over by series switches in the drains of the filtered mirror | not run | not run | A 16-fin drain switch dropped 61 mV at ss and 125 C and the ring ran 4.6% slower, which would take fmax at ss below 4.75 GHz. A 40 uA replica charged `Cfilt` too slowly, and its off switch leaked 1.9 mV off nbf at ss. |
 | 2 | RC filter with no switch in the mirror, replica and bypass on ibias, two timers, vref divider at 31 uA | 4.85 ps | see the table above | Met at tt. |
+
+## Ring core widened
+
+The ring core is 1.5 times wider. Every fin of the stage inverters, the cross-coupled pairs, `Nsink`, `Nfloor`, `Ntailc` and `Ntailr`, the control pair `Nctl`/`Nref` and its return mirror `Npref`/`Npret` is scaled by 1.5, and so are the band capacitors, `Cdec` and the start-up aid with its dummies. `Nbias` keeps its 2 fins at 10 uA, so the mirror ratio carries the factor and the ring draws 1.5 times the current. `Rdeg` is reduced from 1.8 kOhm to 1.2 kOhm, because the pair's current and gm grew by 1.5 and the steering over the window must stay the same.
+
+With the current, the charge swing and the noise currents all 1.5 times larger, the stage and mirror noise at the output falls as 1/1.5 in power. The vref divider and the reference chain behind `Rfilt` are unchanged, and their share of the ring tail does not scale.
+
+### Tuning
+
+Scaled alone (first attempt below), the ring ran 5.6% fast in band 0 and 0.6% fast in band 15 at ss (model decks of run `wide-model-ss`). The fixed part of each stage node did not grow: the plate wiring of the band bank, the stage wiring, the detector gates and the buffer inputs. The step from band 0 to band 1 grew with it, and the band overlap between codes 0 and 1 fell from 4.9% to 3.1% in those decks. One tuning deck at ss and -40 C (code 2, 0.3875 V) also found no operating point.
+
+We restored the tuning with two changes:
+
+- The band switches are 2, 4, 8 and 16 fins, twice their earlier size, so that their drain capacitance makes up for the plate wiring when a bit is off.
+- The first buffer inverters (`Npbp`, `Nnbp`, `Npbn`, `Nnbn`) are 6 and 3 fins, so that s4 carries the same share of fixed load as the other stage nodes.
+
+In scratch decks at ss and 125 C, this leaves every measured band within 1.3% of the earlier ring, slow rather than fast.
+
+### Results
+
+Every figure is from the schematic, in work-tree runs of bench `model` and `ring`. The "before" column at ss is from run `base-model-ss` on the earlier ring (that run was stopped in its jitter stage, and its estimate was finished on the same loop and parameter file by the bench's own jitter function), at tt from run `base-model-tt`, and at ff from run `review/model-ff`. The earlier ring gave 5.50 ps at tt in `base-model-tt`, against 4.76 ps in the clean-clone run of 44f701a, which predates the model bench's ring decks trying the 1 GOhm shunt first. We did not trace that difference.
+
+| Figure | Limit | Before, tt / ss / ff | After, tt / ss / ff | Runs after |
+|---|---|---|---|---|
+| random jitter (ps, estimate) | at most 5 | 5.50 / 5.33 / 4.47 | 4.49 / 4.35 / 3.72 | `wideB-model-tt`, `-ss`, `-ff` |
+| ring stages (ps) | | 4.26 / 4.52 / | 3.41 / 3.68 / 2.82 | same |
+| ring tail (ps) | | 3.39 / 2.73 / | 2.81 / 2.20 / 2.31 | same |
+| phase margin (deg) | at least 55 | 61.1 / 61.6 / 54.5 | 61.0 / 61.9 / 53.5 | same |
+| crossover at N = 16 (MHz) | 7.2 to 8.8 at tt | 8.49 / 6.48 / | 8.57 / 6.05 / 8.66 | same |
+| lock time (us) | at most 3 | 1.594 / 1.722 / 1.722 | 1.594 / 1.722 / 1.594 | same |
+| loss-of-reference flag (cycles) | at most 4 | 3.53 / 3.52 / 3.53 | 3.53 / 3.52 / 3.53 | same |
+| drift after the reference stops (%) | at most 5 | 2.63 / 1.65 / 3.81 | 2.62 / 1.77 / 3.78 | same |
+
+The loop settles in band 2 at tt (0.298 V, 4.61 GHz/V), band 1 at ss (0.396 V, 2.80 GHz/V) and band 6 at ff (0.357 V, 5.51 GHz/V).
+
+Ring bench (`ring`), schematic:
+
+| Figure | Limit | tt | tt, -40 C | tt, 125 C | ss | ss, -40 C | ff | ff, 125 C |
+|---|---|---|---|---|---|---|---|---|
+| fmin_ghz | at most 2.5 | 1.519 | no value | 1.611 | 1.113 | 1.039 | 2.141 | 2.387 |
+| fmax_ghz | at least 4.75 | 6.080 | no value | 5.967 | 4.876 | 5.035 | 7.330 | 7.195 |
+| overlap_pct | at least 3 | 13.1 | no value | 7.9 | 3.37 | 8.45 | 20.5 | 11.3 |
+| start_ns | at most 5 | 1.57 | no value | 1.48 | 2.87 | 2.93 | 0.75 | 0.71 |
+
+The ss corner is at 125 C and the ff corner at -40 C. Against the ring with the filter, every range figure moved by less than 1% and the ss overlap fell from 4.1% to 3.37%. The run folders are `wideB-ring-tt`, `wideB-ring-ss` and `wideB-ring-ff`. At tt and -40 C, three tuning decks (codes 13, 14 and 15 at 0.2 V) found no operating point ("trouble with node xbias.nbias"), so the temperature rows have no value at tt. In scratch operating-point runs the same three decks converge without the buffer change, but that ring then fails one deck at ss and -40 C (code 6, 0.325 V), so the failures follow the solver's path rather than a fault of the bias.
+
+We then gave the ring bench a 1 GOhm shunt on every node instead of 10 GOhm (0.7 nA at most). In a scratch deck of code 13 and code 15 at 0.2 V at tt and -40 C, only that shunt converged, where `itl1`, `gmin` and gmin steps did not. In the ring bench runs `ringB-tt`, `ringB-ss` and `ringB-ff` every tuning deck of every temperature then found its operating point.
+
+The power deck gave no value at first. Band 1 ran at 4.69 GHz from the deck's starting point of 0.299 V, 1.3% below 4.75 GHz, and the window check rejected it. With vctrl and vc1 starting at 0.310 V, the deck measured 0.787 mW at tt (run `powerB-tt`), against 0.717 mW for the earlier ring.
+
+### Attempts
+
+| # | What was tried | rj at ss | Ring rows | Why it failed or passed |
+|---|---|---|---|---|
+| 3 | Ring core 1.5 times wider, `Rdeg` 1.2 kOhm | 4.54 ps | not finished | The fixed load did not grow, so band 0 ran 5.6% fast and the overlap of codes 0 and 1 fell to 3.1% in the model decks at ss. One deck at ss and -40 C found no operating point. |
+| 4 | As 3, with band switches doubled and the first buffer inverters 1.5 times | 4.35 ps | met at ss, tt and ff; tt at -40 C had no value until the ring bench's shunt was 1 GOhm | Meets 5 ps at every corner. Kept, with the ring bench's shunt at 1 GOhm and the power deck started at 0.310 V. |
