@@ -183,7 +183,6 @@ def loop_top(band, pump_on, start):
     lines += ["Xpll vdd 0 ref band0 band1 band2 band3 p0 p1 p2 p3 s hold pump_en lock out_en clkout fb pll",
               "Cclkout clkout 0 20f",
               "Cfblogic fb 0 0.5f"]
-    lines += [f".ic v({node})={value:.6e}" for node, value in start.items()]
     return lines
 
 
@@ -202,6 +201,44 @@ def control(stop, max_step, data, vectors, uic=False):
             "echo loop_bench_run_end",
             ".endc",
             ".end"]
+
+
+# HELD START
+# A uic start sets the nodes but not the charges of the kit's devices, which start as if every
+# terminal sat at 0 V, so a node that only device capacitance holds (the pump's stack nodes)
+# falls to near 0 V at the first step and the first up pulse goes into recharging it. The loop
+# decks therefore solve an operating point with every node held by .ic (the solved start of
+# the PLL's blocks, 0 V for the ring's stage nodes, the dividers, the gate and the control
+# inputs, as a uic start gives them) and release the holds when the transient starts.
+
+def deck_nodes(name, lines):
+    simulate(f"{name}_nodes", lines + [".control", "tran 1e-13 1e-13 0 1e-13 uic", "display",
+                                       "echo loop_bench_run_end", ".endc", ".end"])
+    text = (WORK / f"{name}_nodes.log").read_text(errors="replace")
+    nodes = re.findall(r"^\s+([^\s#:]+)\s*: voltage, real", text, re.MULTILINE)
+    if not nodes:
+        raise BenchError(f"no node list in {name}_nodes.log")
+    return nodes
+
+
+def driven_nodes(lines):
+    # nodes of the deck's own voltage sources, which a hold would short
+    driven = set()
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Vv":
+            driven.update(field.lower() for field in fields[1:3])
+    return driven - {"0"}
+
+
+def held_start(name, lines, start):
+    driven = driven_nodes(lines)
+    start = {node.lower(): value for node, value in start.items()}
+    holds = [(node, start.get(node, 0.0)) for node in deck_nodes(name, lines) if node not in driven]
+    missing = sorted(set(start) - {node for node, _ in holds})
+    if missing:
+        raise BenchError(f"{name}: start values for nodes the deck does not have: {', '.join(missing[:5])}")
+    return [f".ic v({node})={value:.6e}" for node, value in holds]
 
 
 # NGSPICE
@@ -231,13 +268,14 @@ def simulate(name, lines):
     return cpu
 
 
-# Decks that hold the detector and the pump at full supply can miss their first
-# operating point with every node NaN, and converge with one of these aids. The
-# last three loosen reltol or put 10 or 1 GOhm from every node to ground (the loop's
-# start at ff needs a shunt, 1 GOhm since the ring's bias filter), and the report
-# names the aid. Only operating points take an aid, never a transient.
-CONVERGENCE_AIDS = ("", "itl1=500", "itl1=500 vntol=1e-5", "itl1=500 gmin=1e-15", "itl1=500 reltol=1e-3",
-                    "itl1=500 rshunt=1e10", "itl1=500 rshunt=1e9")
+# Operating points of decks that hold the ring or the pump at full supply end with every node
+# NaN at tt and ff unless every node has a shunt to ground. 1 GOhm (0.7 nA at most, 1 mV on the
+# pump's stack nodes and 4 mV on the ring's vbot at ss against no shunt) served every fit point
+# and start at tt, ss and ff first time, where 10 GOhm missed the start at tt. The other aids
+# only tell a failure apart, and the report names any aid past the first. Only operating points
+# take an aid, never a transient.
+CONVERGENCE_AIDS = ("rshunt=1e9", "itl1=500 rshunt=1e9", "", "itl1=500", "itl1=500 vntol=1e-5",
+                    "itl1=500 reltol=1e-3", "itl1=500 rshunt=1e10")
 
 
 def simulate_converged(name, lines):
@@ -253,9 +291,9 @@ def simulate_converged(name, lines):
             log(f"{name}: no operating point with '{aid or 'no aid'}'")
             last = error
             continue
-        if aid:
-            log(f"{name}: operating point found with {aid}")
-            AIDS_USED[name] = aid
+        if aid != CONVERGENCE_AIDS[0]:
+            log(f"{name}: operating point found with '{aid or 'no aid'}'")
+            AIDS_USED[name] = aid or "no aid"
         return cpu
     raise last
 
@@ -275,6 +313,33 @@ def solve(name, lines):
     return values
 
 
+def solve_held(name, lines, holds):
+    # operating point with some nodes held by .ic, the first point of a short transient
+    simulate_converged(name, lines + holds + [".control", "set filetype=ascii", "tran 1e-13 1e-13 0 1e-13",
+                                              f"write {name}.raw", "echo loop_bench_run_end", ".endc", ".end"])
+    return first_point(WORK / f"{name}.raw")
+
+
+def first_point(path):
+    # node voltages at the first point of an ASCII raw file
+    if not path.is_file():
+        raise BenchError(f"no raw file {path.name}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = lines.index("Values:") + 1
+        first = [float(lines[values].split()[1])] + [float(lines[values + index]) for index in range(1, count)]
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"cannot read the first point of {path.name}") from None
+    nodes = {name[2:-1]: value for name, value in zip(names, first)
+             if name.startswith("v(") and name.endswith(")") and "#" not in name}
+    if not nodes:
+        raise BenchError(f"no node voltages in {path.name}")
+    return nodes
+
+
 def waveform(name, stop):
     data = measure.read_wrdata(WORK / f"{name}.txt")
     if data["time"][-1] < stop * (1 - 1e-6):
@@ -287,6 +352,22 @@ def rising(data, vector, start=None):
     if start is not None:
         edges = edges[edges >= start]
     return edges
+
+
+# Released from the held start, the transistor divider puts a runt on fb in the first 50 ps
+# (0.45 V for about 20 ps at tt, 0.43 V at ss), which the detector does not answer: its dn
+# first rises after the first whole feedback pulse. A feedback edge counts only if fb then
+# stays high for at least RUNT_WIDTH, far below the shortest feedback pulse (one pclk period).
+RUNT_WIDTH = 100e-12
+
+
+def feedback_edges(data):
+    rises = rising(data, "v(fb)")
+    falls = measure.crossings(data["time"], data["v(fb)"], VDD / 2, "falling", hysteresis=VDD / 5)
+    following = np.searchsorted(falls, rises)
+    width = np.array([falls[index] - edge if index < falls.size else math.inf
+                      for edge, index in zip(rises, following)])
+    return rises[width >= RUNT_WIDTH]
 
 
 # FIT OF THE TRANSISTOR RING
@@ -410,22 +491,32 @@ def loop_deck(name, band, start, pump_on, source, stop, max_step):
     lines = head(f"loop bench {name}")
     lines += source
     lines += loop_top(band, pump_on, start)
-    lines += control(stop, max_step, f"{name}.txt", LOOP_VECTORS, uic=True)
+    lines += held_start(name, lines, start)
+    lines += control(stop, max_step, f"{name}.txt", LOOP_VECTORS)
     return lines
 
 
 # STARTING POINT
 # The dynamic divider nodes have no unique operating point at full supply and
 # ngspice fails to find one. The detector, pump, filter, ring and bias are solved
-# at the preset vctrl without the divider and gate, and the transistor runs start
-# from that point with uic. The ring's stage and band-switch nodes start at zero
-# like the divider's: started from its balanced operating point, the floating
-# band-switch nodes hold the ring 0.8% slow for tens of nanoseconds.
+# at the preset vctrl without the divider and gate, and the transistor runs hold
+# that point while their own operating point is solved. The ring's stage and
+# band-switch nodes are held at zero like the divider's: started from its balanced
+# operating point, the floating band-switch nodes hold the ring 0.8% slow for tens
+# of nanoseconds.
 
 PLL_NETS = ("up", "upb", "dn", "dnb", "ibias_pump", "ibias_ring", "vmid", "vctrl", "vc1")
 PLL_BLOCKS = ("xpfd.", "xpump.", "xfilter.", "xbias.", "xring.")
 BENCH_NETS = ("ref", "refin", "xrefbuf.mid")
 SWINGING = re.compile(r"^(xring\.(s\d[pn](x\d)?|b[pn])|clkp|clkn)$")
+
+
+def detector_reset():
+    # The detector's precharged stages and reset gate have a DC solution half way up, which the
+    # free operating point at ff lands in (up and dn at the supply, reset at 0.38 V). Held in the
+    # reset state, the detector starts idle, as after any reference and feedback edge pair.
+    return [f".ic v(xpfd.pre_up)={VDD} v(xpfd.pre_dn)={VDD} v(xpfd.core_upb)={VDD} v(xpfd.core_dnb)={VDD} "
+            "v(xpfd.reset)=0"]
 
 
 def operating_point(band, vlock):
@@ -441,7 +532,11 @@ def operating_point(band, vlock):
               "Rpclk pclk 0 1k",
               f"Vctrl vctrl 0 {vlock:.6f}"]
     start = {}
-    for node, value in solve("start", lines).items():
+    # The held operating point alone misses at ff, so Newton starts from the free one.
+    free = solve("start_free", lines)
+    reset = " ".join(detector_reset())
+    lines += [f".nodeset v({node})={value:.6e}" for node, value in free.items() if f"v({node})=" not in reset]
+    for node, value in solve_held("start", lines, detector_reset()).items():
         if SWINGING.match(node):
             continue
         if node.startswith(PLL_BLOCKS) or node in PLL_NETS:
@@ -504,13 +599,12 @@ def settle_deck(name, model, start, pump_en, source, stop, max_step):
     lines += RING_BIAS_LOAD
     for net in ("up", "upb", "dn", "dnb", "vctrl", "vc1", "vmid", "ibias_pump", "ibias_ring", "pclk"):
         lines.append(f"Cw{net} {net} 0 {{0.15f*wire_scale}}")
-    # same starting point as the transistor runs, since at ff this deck has no operating point of its own
-    for node, value in start.items():
-        node = node.removeprefix("xpll.")
-        if not node.startswith("xring."):
-            lines.append(f".ic v({node})={value:.6e}")
-    lines.append(f".ic v(vctrl)={model['vlock']:.6f} v(vc1)={model['vlock']:.6f}")
-    lines += control(stop, max_step, f"{name}.txt", SETTLE_VECTORS, uic=True)
+    # Held at the transistor runs' starting point, since at ff this deck has no operating point
+    # of its own. The behavioural dividers and the control inputs are solved around it.
+    held = {node.removeprefix("xpll."): value for node, value in start.items()}
+    held.update(vctrl=model["vlock"], vc1=model["vlock"])
+    lines += [f".ic v({node})={value:.6e}" for node, value in held.items() if not node.startswith("xring.")]
+    lines += control(stop, max_step, f"{name}.txt", SETTLE_VECTORS)
     return lines
 
 
@@ -553,7 +647,7 @@ def dry_run(name, band, start):
     if not math.isfinite(cpu) or cpu <= 0:
         raise BenchError(f"no transient CPU time in {name}.log")
     data = waveform(name, DRY_TIME)
-    fb_edges = rising(data, "v(fb)")
+    fb_edges = feedback_edges(data)
     ready = start_settled(data, fb_edges)
     log(f"{name}: start-up settled at {ready * 1e9:.2f} ns")
     edges = {"delay": rising(data, "v(ref)")[0] - DRY_FIRST, "ready": ready,
@@ -570,7 +664,7 @@ def settle_run(model, start):
     dry = waveform("settle_dry", SETTLE_DRY_TIME)
     delay = rising(dry, "v(ref)")[0] - DRY_FIRST
     cycles = int(SETTLE_TIME / T_REF) + 1
-    early, periodic = reference_schedule(rising(dry, "v(fb)"), PHASE_STEP, cycles, delay)
+    early, periodic = reference_schedule(feedback_edges(dry), PHASE_STEP, cycles, delay)
     source = reference_pwl(np.concatenate((early, periodic)), delay)
     simulate("settle", settle_deck("settle", model, start, 1, source, SETTLE_TIME, STEP_SETTLE))
     data = waveform("settle", SETTLE_TIME)
@@ -578,7 +672,7 @@ def settle_run(model, start):
         raise BenchError(f"settling run starts at vctrl {data['v(vctrl)'][0]:.4f} V, not at the preset")
     ref_edges = rising(data, "v(ref)")[early.size:]
     ref_edges = ref_edges[ref_edges < SETTLE_TIME - T_REF / 2]
-    fb_edges = rising(data, "v(fb)")
+    fb_edges = feedback_edges(data)
     errors = measure.phase_errors(ref_edges, fb_edges)
     log(f"settle: {early.size} start-up reference edges, first phase error {errors[0] * 1e12:.1f} ps")
     NOTES.append(f"settle: first phase error {errors[0] * 1e12:.1f} ps, "
@@ -632,7 +726,7 @@ def step_run(band, start, dry):
     simulate("step", loop_deck("step", band, start, pump_on, source, stop, STEP_TRANSISTOR))
     data = waveform("step", stop)
     ref_edges = rising(data, "v(ref)")[early.size:]
-    fb_edges = rising(data, "v(fb)")
+    fb_edges = feedback_edges(data)
     errors = measure.phase_errors(ref_edges, fb_edges)
     log("step phase errors (ps): " + " ".join(f"{error * 1e12:.1f}" for error in errors))
     correction = (errors[-1] - errors[0]) * 1e12
@@ -673,7 +767,7 @@ def full_run(band, start, dry):
     data = waveform("full", SETTLE_TIME)
     ref_edges = rising(data, "v(ref)")[early.size:]
     ref_edges = ref_edges[ref_edges < SETTLE_TIME - T_REF / 2]
-    fb_edges = rising(data, "v(fb)")
+    fb_edges = feedback_edges(data)
     clk_edges = rising(data, "v(xpll.clkp)")
     worst = measure.worst_phase_error(ref_edges, fb_edges, LAST_CYCLES)
     spur = measure.reference_spur_from_edges(clk_edges, F_REF, ref_edges[-LAST_CYCLES], LAST_CYCLES - 1)

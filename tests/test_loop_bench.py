@@ -60,6 +60,18 @@ def write_wrdata(path, vectors, data):
     np.savetxt(path, np.column_stack(columns), fmt="%.15e", header=" ".join(["time"] + vectors), comments="")
 
 
+# the nodes a fake loop deck lists, in ngspice's display format
+DECK_NODES = ("vdd", "refsrc", "ref", "fb", "xpll.vctrl", "xpll.vc1", "xpll.xpump.ps", "xpll.xring.s1p",
+              "xpll.xcounters.a_long_node_name_past_the_column")
+
+
+def node_listing(nodes):
+    lines = [f"    {node:<20}: voltage, real, 24 long" for node in nodes]
+    lines += ["    n.xpll.xpump.nsp2#di: voltage, real, 24 long", "    vdd#branch          : current, real, 24 long",
+              "    time                : time, real, 24 long [default scale]", "loop_bench_run_end"]
+    return "\n".join(lines) + "\n"
+
+
 class FakeLoop:
     """Stands in for simulate(), writing the data file (or for an operating point the log) a scenario gives."""
 
@@ -85,6 +97,9 @@ class FakeLoop:
     def simulate(self, name, lines):
         self.runs.append(name)
         self.decks[name] = lines
+        if name.endswith("_nodes"):
+            (loop.WORK / f"{name}.log").write_text(node_listing(DECK_NODES))
+            return self.cpu
         if not any(line.startswith("tran ") for line in lines):
             (loop.WORK / f"{name}.log").write_text(self.scenarios[name](self, None))
             return self.cpu
@@ -721,9 +736,17 @@ def test_simulate_retries_operating_point(monkeypatch, tmp_path):
     lines = ["* loop bench dry", ".options method=trap", ".end"]
     assert loop.simulate_converged("dry", lines) == pytest.approx(86.4)
     assert [deck.splitlines()[1] for deck in ngspice.decks] == [
-        ".options method=trap", f".options method=trap {loop.CONVERGENCE_AIDS[1]}",
-        f".options method=trap {loop.CONVERGENCE_AIDS[2]}"]
-    assert loop.AIDS_USED == {"dry": loop.CONVERGENCE_AIDS[2]}
+        f".options method=trap {loop.CONVERGENCE_AIDS[0]}", f".options method=trap {loop.CONVERGENCE_AIDS[1]}",
+        ".options method=trap"]
+    assert loop.CONVERGENCE_AIDS[2] == ""
+    assert loop.AIDS_USED == {"dry": "no aid"}
+
+
+def test_first_aid_is_not_reported(monkeypatch, tmp_path):
+    ngspice = FakeNgspice(monkeypatch, tmp_path, [(GOOD_LOG, 0)])
+    loop.simulate_converged("dry", ["* loop bench dry", ".options method=trap", ".end"])
+    assert ngspice.decks[0].splitlines()[1] == ".options method=trap rshunt=1e9"
+    assert loop.AIDS_USED == {}
 
 
 def test_simulate_without_operating_point_fails(monkeypatch, tmp_path):
@@ -746,7 +769,7 @@ def test_solve_without_node_voltages_fails(monkeypatch, tmp_path):
 
 
 def test_dry_run_without_cpu_time_fails(monkeypatch, tmp_path):
-    FakeNgspice(monkeypatch, tmp_path, [("loop_bench_run_end\n", 0)])
+    FakeNgspice(monkeypatch, tmp_path, [(node_listing(DECK_NODES), 0), ("loop_bench_run_end\n", 0)])
     monkeypatch.setattr(loop, "VDD", VDD, raising=False)
     monkeypatch.setattr(loop, "HEADER", tmp_path / "header.sp", raising=False)
     monkeypatch.setattr(loop, "NETLIST", tmp_path / "cells.sp", raising=False)
@@ -1274,3 +1297,142 @@ def test_trim_takes_secant_steps_until_within_tolerance(monkeypatch, tmp_path, c
     assert names == ["dry", "dry_trim", "dry_trim2"]
     trim = [value for name, value in calls if name == "dry_trim2"][0]
     assert abs((4.003e9 + GAIN * (trim - VLOCK) + bend(trim)) / 4.0e9 - 1) <= loop.TRIM_TOLERANCE
+
+
+# HELD START
+
+def test_held_start_holds_every_node_and_skips_sources(monkeypatch, tmp_path):
+    fake = FakeLoop(monkeypatch, tmp_path, {})
+    lines = ["Vdd vdd 0 {vdd}", "Vrefsrc refsrc 0 pulse(0 {vdd} 1n 10p 10p 2n 4n)", "Rrefsrc refsrc refin 200"]
+    holds = loop.held_start("dry", lines, {"xpll.vctrl": 0.331, "xpll.xpump.ps": 0.339, "ref": 0.0})
+    assert fake.runs == ["dry_nodes"]
+    assert ".ic v(xpll.vctrl)=3.310000e-01" in holds
+    assert ".ic v(xpll.xpump.ps)=3.390000e-01" in holds
+    assert ".ic v(xpll.xring.s1p)=0.000000e+00" in holds
+    assert ".ic v(xpll.xcounters.a_long_node_name_past_the_column)=0.000000e+00" in holds
+    assert not any("vdd" in line or "refsrc" in line or "#" in line for line in holds)
+    assert len(holds) == len(DECK_NODES) - 2
+
+
+def test_held_start_with_a_node_the_deck_lacks_fails(monkeypatch, tmp_path):
+    FakeLoop(monkeypatch, tmp_path, {})
+    with pytest.raises(BenchError, match="xpll.xpump.sp9"):
+        loop.held_start("dry", ["Vdd vdd 0 {vdd}"], {"xpll.vctrl": 0.331, "xpll.xpump.sp9": 0.3})
+
+
+def test_deck_nodes_from_a_garbled_listing_fails(monkeypatch, tmp_path):
+    FakeNgspice(monkeypatch, tmp_path, [("    vctrl = 3.3e-01\nloop_bench_run_end\n", 0)])
+    with pytest.raises(BenchError, match="no node list"):
+        loop.deck_nodes("dry", ["* loop bench dry"])
+
+
+def test_loop_decks_start_from_a_held_operating_point(monkeypatch, tmp_path):
+    fake = FakeLoop(monkeypatch, tmp_path, {})
+    lines = loop.loop_deck("step", 3, {"xpll.vctrl": 0.331, "xpll.xpump.ps": 0.339}, 1e-9,
+                           loop.reference_pulse(loop.DRY_FIRST), 10e-9, loop.STEP_TRANSISTOR)
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert "uic" not in tran
+    assert ".ic v(xpll.xpump.ps)=3.390000e-01" in lines
+    assert ".ic v(vdd)=0.7" not in lines
+
+
+def test_settling_deck_holds_the_start_without_uic(monkeypatch, tmp_path):
+    FakeLoop(monkeypatch, tmp_path, {})
+    lines = loop.settle_deck("settle", MODEL, {"xpll.vctrl": 0.3, "xpll.xpump.ps": 0.339, "xpll.xring.vbot": 0.1},
+                             1, loop.reference_pulse(loop.DRY_FIRST), 10e-9, loop.STEP_SETTLE)
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert "uic" not in tran
+    assert ".ic v(xpump.ps)=3.390000e-01" in lines
+    assert f".ic v(vctrl)={VLOCK:.6e}" in lines
+    assert not any("xring" in line for line in lines if line.startswith(".ic"))
+
+
+def test_feedback_runt_from_the_held_start_is_dropped(monkeypatch):
+    monkeypatch.setattr(loop, "VDD", VDD, raising=False)
+    time = np.array([0, 9, 19, 28, 40, 222, 232, 900, 910, 4426, 4436]) * PS
+    fb = np.array([0, 0.35, 0.45, 0.2, 0, 0, VDD, VDD, 0, 0, VDD])
+    edges = loop.feedback_edges({"time": time, "v(fb)": fb})
+    assert edges * 1e12 == pytest.approx([227, 4431], abs=0.5)
+
+
+def test_feedback_pulse_just_wider_than_a_runt_is_kept(monkeypatch):
+    monkeypatch.setattr(loop, "VDD", VDD, raising=False)
+    time = np.array([0, 10, 20, 130, 140, 200]) * PS
+    fb = np.array([0, 0, VDD, VDD, 0, 0])
+    assert loop.feedback_edges({"time": time, "v(fb)": fb}) * 1e12 == pytest.approx([15], abs=0.5)
+
+
+# OPERATING POINT WITH THE DETECTOR HELD
+
+RAW = """Title: loop bench operating point
+Date: Wed Dec 23 01:30:14  2026
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vctrl)\tvoltage
+\t2\tv(xpump.ps)\tvoltage
+\t3\tv(n.xpump.nsp2#di)\tvoltage
+\t4\ti(vdd)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t3.408000000000000e-01
+\t1.447314042196689e-01
+\t1.447000000000000e-01
+\t-1.4e-02
+ 1\t1.000000000000000e-13
+\t3.500000000000000e-01
+\t2.000000000000000e-01
+\t2.000000000000000e-01
+\t-1.4e-02
+"""
+
+
+def test_first_point_reads_node_voltages_at_time_zero(tmp_path):
+    path = tmp_path / "start.raw"
+    path.write_text(RAW)
+    assert loop.first_point(path) == {"vctrl": pytest.approx(0.3408), "xpump.ps": pytest.approx(0.1447314)}
+
+
+@pytest.mark.parametrize("text", [RAW.replace("No. Variables: 5", "No. Variables: five"),
+                                  RAW.split("Values:")[0], RAW.replace("\t3.408000000000000e-01", "\tnan-ish"),
+                                  RAW.replace("v(vctrl)", "i(x)").replace("v(xpump.ps)", "i(y)")])
+def test_first_point_of_a_garbled_raw_file_fails(tmp_path, text):
+    path = tmp_path / "start.raw"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        loop.first_point(path)
+
+
+def test_first_point_without_a_raw_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="no raw file"):
+        loop.first_point(tmp_path / "start.raw")
+
+
+def test_operating_point_holds_the_detector_in_reset(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "VDD", VDD, raising=False)
+    monkeypatch.setattr(loop, "HEADER", tmp_path / "header.sp", raising=False)
+    monkeypatch.setattr(loop, "NETLIST", tmp_path / "cells.sp", raising=False)
+    seen = {}
+
+    def solve(name, lines):
+        return {"vctrl": 0.3408, "xpfd.reset": 0.38, "up": 0.7}
+    monkeypatch.setattr(loop, "solve", solve)
+
+    def solve_held(name, lines, holds):
+        seen["holds"] = holds
+        seen["lines"] = lines
+        return {"vctrl": 0.3408, "xbias.nbias": 0.25, "ibias_pump": 0.3, "ref": 0.0, "xpfd.reset": 0.0,
+                "xring.s1p": 0.35}
+    monkeypatch.setattr(loop, "solve_held", solve_held)
+    start = loop.operating_point(3, 0.3408)
+    held = " ".join(seen["holds"])
+    for node, value in (("xpfd.pre_up", VDD), ("xpfd.pre_dn", VDD), ("xpfd.core_upb", VDD),
+                        ("xpfd.core_dnb", VDD), ("xpfd.reset", 0)):
+        assert f"v({node})={value}" in held
+    assert start["xpll.xpfd.reset"] == 0.0 and start["xpll.vc1"] == 0.3408
+    assert ".nodeset v(up)=7.000000e-01" in seen["lines"]
+    assert not any(line.startswith(".nodeset v(xpfd.reset)") for line in seen["lines"])
+    assert "xpll.xring.s1p" not in start

@@ -69,3 +69,7 @@ Against the saved responses the final model reads 37.0% at tt and 20.2% at ff, b
 ## Parameter files
 
 The tt and ss parameter files were made again with this characterisation on the detector drawn at 21 nm and the pump of two 42 nm devices a stack, which the saved transistor runs predate, so the figures above are for the earlier pump. With the new pump the up branch lacks 0.20 fC after idle at tt (1.23 fC before) and 1.91 fC at ff (5.24 fC before), and at ss neither branch lacks more than 2%. The ff file is still the earlier one and the new model does not read it, because the ff run stopped in its ring decks. The loop bench must be run again at every corner, once the ff file is made again, for the row to be judged on the new pump.
+
+## Held start
+
+The transistor runs now start from a held operating point instead of `uic` (see Loop bench: held start instead of uic). The settling runs then agree with the model within 7 to 11% of the step at every corner, and the ten transistor cycles disagree by 48 to 64%, because they now correct faster than the model. This is the sixth attempt on the row.
