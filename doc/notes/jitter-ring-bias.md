@@ -127,7 +127,15 @@ Ring bench (`ring`), schematic:
 
 The ss corner is at 125 C and the ff corner at -40 C. Against the ring with the filter, every range figure moved by less than 1% and the ss overlap fell from 4.1% to 3.37%. The run folders are `wideB-ring-tt`, `wideB-ring-ss` and `wideB-ring-ff`. At tt and -40 C, three tuning decks (codes 13, 14 and 15 at 0.2 V) found no operating point ("trouble with node xbias.nbias"), so the temperature rows have no value at tt. In scratch operating-point runs the same three decks converge without the buffer change, but that ring then fails one deck at ss and -40 C (code 6, 0.325 V), so the failures follow the solver's path rather than a fault of the bias.
 
-We then gave the ring bench a 1 GOhm shunt on every node instead of 10 GOhm (0.7 nA at most). In a scratch deck of code 13 and code 15 at 0.2 V at tt and -40 C, only that shunt converged, where `itl1`, `gmin` and gmin steps did not. In the ring bench runs `ringB-tt`, `ringB-ss` and `ringB-ff` every tuning deck of every temperature then found its operating point.
+We then gave the ring bench a 1 GOhm shunt on every node instead of 10 GOhm (0.7 nA at most). In a scratch deck of code 13 and code 15 at 0.2 V at tt and -40 C, only that shunt converged, where `itl1`, `gmin` and gmin steps did not. In the ring bench runs `ringB-tt`, `ringB-ss` and `ringB-ff` every tuning deck at tt, ss and ff and at -40 C then found its operating point. Those runs were stopped before their 125 C repeats, and their figures were read with the bench's post script from the finished decks (at ss from the tuning decks alone, with the bench's own band functions, since the start cases had not run). The shunt holds the switched-off band plates nearer 0 V through the 3 to 4.5 ns runs, which loads the stages more, so the range moved down:
+
+| Figure | tt | ss | ss, -40 C | ff |
+|---|---|---|---|---|
+| fmin_ghz, 10 GOhm / 1 GOhm | 1.519 / 1.475 | 1.113 / 1.093 | 1.039 / 0.996 | 2.141 / 2.087 |
+| fmax_ghz, 10 GOhm / 1 GOhm | 6.080 / 5.963 | 4.876 / 4.829 | 5.035 / 4.870 | 7.330 / 7.181 |
+| overlap_pct, 10 GOhm / 1 GOhm | 13.1 / 13.9 | 3.37 / 3.97 | 8.45 / 9.04 | 20.5 / 20.8 |
+
+The 1 GOhm figures are the more pessimistic for the range, and the 4.75 GHz at ss keeps 1.7% of margin.
 
 The power deck gave no value at first. Band 1 ran at 4.69 GHz from the deck's starting point of 0.299 V, 1.3% below 4.75 GHz, and the window check rejected it. With vctrl and vc1 starting at 0.310 V, the deck measured 0.787 mW at tt (run `powerB-tt`), against 0.717 mW for the earlier ring.
 
