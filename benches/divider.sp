@@ -7,10 +7,10 @@ Divider bench: prescaler and counters on the ring at its top frequency, N = 10 t
 .include ../spice/counters.sp
 
 * SUPPLIES
-* The divider has its own supply, ramped from zero in every run, and every node gets 10 GOhm
-* to ground (70 pA at most). Without both, ngspice finds no operating point for the dynamic
-* counter nodes at reltol=1e-4.
-.option rshunt=1e10
+* The divider has its own supply, ramped from zero in every run, and every node gets 1 GOhm
+* to ground (0.7 nA at most). Without both, ngspice finds no operating point for the dynamic
+* counter nodes at reltol=1e-4. 10 GOhm missed N = 14 at ff once the ring core was widened.
+.option rshunt=1e9
 Vdd vdd 0 {vdd}
 Vdiv vdiv 0 pwl(0 0 100p {vdd})
 Vss vss 0 0

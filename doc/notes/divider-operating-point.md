@@ -15,3 +15,7 @@ A TSPC flop leaves nodes that only leakage defines while its clock is static, an
 - The divider bench also ramps the divider supply from 0 V over 100 ps in every run, so the flops power up into a state of their own choosing, as on silicon.
 
 In a scratch operating point of the final divider at full supply with pulse clocks, `rshunt=1e10` made ngspice converge at tt and ff but not at ss (125 C), and without it all three failed. Any deck that includes `counters` should therefore ramp the divider supply from zero and set the same option.
+
+## Widened ring
+
+Once the ring core was widened, the bench's operating point for N = 14 at ff ("trouble with node xbias.nbias") failed with the 10 GOhm shunt in the clean-clone run of d792dab, so `divider_counts` had no value at ff. With 1 GOhm on every node (0.7 nA at most) the same deck found every operating point at ff and counted N = 10 to 19 with no miscount at 7.25 GHz (scratch copy of that run's deck).
