@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from jitter import JitterError, nodeset_lines, read_raw  # noqa: E402
 import model as real_model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -324,16 +325,11 @@ def first_point(path):
     # node voltages at the first point of an ASCII raw file
     if not path.is_file():
         raise BenchError(f"no raw file {path.name}")
-    lines = path.read_text(errors="replace").splitlines()
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split()[1] for index in range(count)]
-        values = lines.index("Values:") + 1
-        first = [float(lines[values].split()[1])] + [float(lines[values + index]) for index in range(1, count)]
-    except (StopIteration, ValueError, IndexError):
-        raise BenchError(f"cannot read the first point of {path.name}") from None
-    nodes = {name[2:-1]: value for name, value in zip(names, first)
+        vectors = read_raw(path)
+    except JitterError as error:
+        raise BenchError(f"cannot read the first point of {path.name}: {error}") from None
+    nodes = {name[2:-1]: float(values[0]) for name, values in vectors.items()
              if name.startswith("v(") and name.endswith(")") and "#" not in name}
     if not nodes:
         raise BenchError(f"no node voltages in {path.name}")
@@ -511,12 +507,14 @@ BENCH_NETS = ("ref", "refin", "xrefbuf.mid")
 SWINGING = re.compile(r"^(xring\.(s\d[pn](x\d)?|b[pn])|clkp|clkn)$")
 
 
+# The detector's precharged stages and reset gate have a DC solution half way up, which the
+# free operating point at ff lands in (up and dn at the supply, reset at 0.38 V). Held in the
+# reset state, the detector starts idle, as after any reference and feedback edge pair.
+DETECTOR_RESET = {"xpfd.pre_up": 1, "xpfd.pre_dn": 1, "xpfd.core_upb": 1, "xpfd.core_dnb": 1, "xpfd.reset": 0}
+
+
 def detector_reset():
-    # The detector's precharged stages and reset gate have a DC solution half way up, which the
-    # free operating point at ff lands in (up and dn at the supply, reset at 0.38 V). Held in the
-    # reset state, the detector starts idle, as after any reference and feedback edge pair.
-    return [f".ic v(xpfd.pre_up)={VDD} v(xpfd.pre_dn)={VDD} v(xpfd.core_upb)={VDD} v(xpfd.core_dnb)={VDD} "
-            "v(xpfd.reset)=0"]
+    return [".ic " + " ".join(f"v({node})={level * VDD:g}" for node, level in DETECTOR_RESET.items())]
 
 
 def operating_point(band, vlock):
@@ -534,8 +532,7 @@ def operating_point(band, vlock):
     start = {}
     # The held operating point alone misses at ff, so Newton starts from the free one.
     free = solve("start_free", lines)
-    reset = " ".join(detector_reset())
-    lines += [f".nodeset v({node})={value:.6e}" for node, value in free.items() if f"v({node})=" not in reset]
+    lines += nodeset_lines({node: value for node, value in free.items() if node not in DETECTOR_RESET})
     for node, value in solve_held("start", lines, detector_reset()).items():
         if SWINGING.match(node):
             continue

@@ -1431,8 +1431,9 @@ def test_operating_point_holds_the_detector_in_reset(monkeypatch, tmp_path):
     held = " ".join(seen["holds"])
     for node, value in (("xpfd.pre_up", VDD), ("xpfd.pre_dn", VDD), ("xpfd.core_upb", VDD),
                         ("xpfd.core_dnb", VDD), ("xpfd.reset", 0)):
-        assert f"v({node})={value}" in held
+        assert f"v({node})={value * 1:g}" in held
     assert start["xpll.xpfd.reset"] == 0.0 and start["xpll.vc1"] == 0.3408
-    assert ".nodeset v(up)=7.000000e-01" in seen["lines"]
-    assert not any(line.startswith(".nodeset v(xpfd.reset)") for line in seen["lines"])
+    nodesets = " ".join(line for line in seen["lines"] if line.startswith(".nodeset"))
+    assert "v(up)=0.700000" in nodesets and "v(vctrl)=0.340800" in nodesets
+    assert "xpfd.reset" not in nodesets
     assert "xpll.xring.s1p" not in start
