@@ -130,8 +130,10 @@ sequences are in `doc/blocks/logic.md`.
 
 ## Key parameters
 
-Figures from the same run unless stated: ring gain from the ring bench at the band that holds
-4.0 GHz, pump current and filter values as the model bench fitted them at N = 16.
+Figures from the schematic, in the clean-clone CI run of commit d792dab, whose circuits the later
+commits keep: ring range and ring gain from the ring bench at the band that holds 4.0 GHz,
+crossover, pump current and filter values as the model bench fitted them at N = 16, and power from
+the power deck.
 
 | Parameter | Min | Typ | Max | Unit | Notes |
 |---|---|---|---|---|---|
