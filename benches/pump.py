@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,6 +49,10 @@ CONVERGENCE_AIDS = ("itl1=500 rshunt=1e10", "itl1=500 rshunt=1e10 vntol=1e-5", "
 # MISMATCH
 SEEDS = (1, 2, 3, 4, 5)
 SIGMA_ONE_FIN = 0.015  # V
+
+# The nominal devices and each seed are one chain of runs that needs nothing from another, so two
+# chains run at once, each ngspice on one thread; the figures do not depend on the order.
+PARALLEL_RUNS = 2
 
 # GUARD
 GUARD_CYCLES = 2  # locked cycles before the missing reference edge
@@ -400,6 +405,25 @@ def window_lock(name, netlist, centre, vctrl):
     return lock_point(rows)
 
 
+def device_set(name, netlist):
+    # In-phase pulse, dead zone and lock points of one set of devices.
+    rows = phase_run(name, netlist, NEAR_ZERO + WIDE if name == "nominal" else SEED_POINTS)
+    inphase = inphase_pulse(rows)
+    centre = lock_point(rows)
+
+    # A lock point far from zero needs points beyond the seed grid for the dead-zone span.
+    side = math.copysign(1.0, centre)
+    if max(side * row["phase"] for row in rows) < side * centre + DEAD_ZONE_SPAN:
+        far = [float(round(centre)) + side * step for step in (DEAD_ZONE_SPAN, 2 * DEAD_ZONE_SPAN)]
+        rows += phase_run(f"{name}_far", netlist, far)
+    zone = dead_zone(rows, centre, slope(rows, GAIN_RANGE))
+    locks = {f"{name} at {VMID:.3f} V": centre}
+    for vctrl in WINDOW:
+        locks[f"{name} at {vctrl:.3f} V"] = window_lock(f"{name}_{vctrl * 1000:.0f}mv", netlist, centre, vctrl)
+    log(f"{name}: in-phase {inphase:.3f} ps, dead zone {zone:.2f} ps, lock point {centre:.3f} ps")
+    return rows, inphase, zone, locks
+
+
 def main():
     setup()
     figures = {}
@@ -407,24 +431,13 @@ def main():
     runs.update({f"seed{seed}": mismatched_netlist(seed) for seed in SEEDS})
 
     # IN-PHASE PULSE, DEAD ZONE AND LOCK POINTS
-    inphase, zones, locks = {}, {}, {}
-    for name, netlist in runs.items():
-        rows = phase_run(name, netlist, NEAR_ZERO + WIDE if name == "nominal" else SEED_POINTS)
-        if name == "nominal":
-            nominal = rows
-        inphase[name] = inphase_pulse(rows)
-        centre = lock_point(rows)
-
-        # A lock point far from zero needs points beyond the seed grid for the dead-zone span.
-        side = math.copysign(1.0, centre)
-        if max(side * row["phase"] for row in rows) < side * centre + DEAD_ZONE_SPAN:
-            far = [float(round(centre)) + side * step for step in (DEAD_ZONE_SPAN, 2 * DEAD_ZONE_SPAN)]
-            rows += phase_run(f"{name}_far", netlist, far)
-        zones[name] = dead_zone(rows, centre, slope(rows, GAIN_RANGE))
-        locks[f"{name} at {VMID:.3f} V"] = centre
-        for vctrl in WINDOW:
-            locks[f"{name} at {vctrl:.3f} V"] = window_lock(f"{name}_{vctrl * 1000:.0f}mv", netlist, centre, vctrl)
-        log(f"{name}: in-phase {inphase[name]:.3f} ps, dead zone {zones[name]:.2f} ps, lock point {centre:.3f} ps")
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = {name: pool.submit(device_set, name, netlist) for name, netlist in runs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    nominal = results["nominal"][0]
+    inphase = {name: result[1] for name, result in results.items()}
+    zones = {name: result[2] for name, result in results.items()}
+    locks = {key: value for result in results.values() for key, value in result[3].items()}
     for key, value in locks.items():
         log(f"lock point {key}: {value:.3f} ps")
 
