@@ -209,8 +209,8 @@ def control(stop, max_step, data, vectors, uic=False):
 # terminal sat at 0 V, so a node that only device capacitance holds (the pump's stack nodes)
 # falls to near 0 V at the first step and the first up pulse goes into recharging it. The loop
 # decks therefore solve an operating point with every node held by .ic (the solved start of
-# the PLL's blocks, 0 V for the ring's stage nodes, the dividers, the gate and the control
-# inputs, as a uic start gives them) and release the holds when the transient starts.
+# the PLL's blocks, 0 V for the dividers, the gate and the control inputs, as a uic start
+# gives them) and release the holds when the transient starts.
 
 def deck_nodes(name, lines):
     simulate(f"{name}_nodes", lines + [".control", "tran 1e-13 1e-13 0 1e-13 uic", "display",
@@ -366,6 +366,20 @@ def feedback_edges(data):
     return rises[width >= RUNT_WIDTH]
 
 
+# RING START
+# The ring starts from its balanced operating point, band plates included, and a charge kick on
+# one stage node parts it, as in the model bench's ring table. Do not start its stage nodes at
+# 0 V: the release lifts the floating plates of the switched-off band capacitors to about 0.4 V,
+# they sink back through their 10 MOhm leaks with 10 to 100 ns time constants, and the ring
+# meanwhile runs up to 1.7% fast and slows by about 0.5 MHz every nanosecond.
+KICK_NODE = "xring.s1p"
+KICK_AT = 20e-12
+
+
+def ring_kick(prefix):
+    return [f"Ikick 0 {prefix}{KICK_NODE} pulse(0 100u {KICK_AT:.3e} 5p 5p 20p 1)"]
+
+
 # FIT OF THE TRANSISTOR RING
 
 def fit_circuit(title, band, point, solve):
@@ -387,10 +401,10 @@ def fit_circuit(title, band, point, solve):
 def fit_point(band, point):
     name = f"fit_band{band}_{int(round(point * 1e4))}"
     values = solve(f"{name}_op", fit_circuit(f"loop bench ring fit {name} operating point", band, point, True))
-    start = {node: value for node, value in values.items() if not SWINGING.match(node) and node != "vdd"}
-    lines = fit_circuit(f"loop bench ring fit {name}", band, point, False)
-    lines += [f".ic v({node})={value:.6e}" for node, value in start.items()]
-    lines += control(FIT_TIME, STEP_TRANSISTOR, f"{name}.txt", ["v(clkp)"], uic=True)
+    lines = fit_circuit(f"loop bench ring fit {name}", band, point, False) + ring_kick("")
+    driven = driven_nodes(lines)
+    lines += held_start(name, lines, {node: value for node, value in values.items() if node not in driven})
+    lines += control(FIT_TIME, STEP_TRANSISTOR, f"{name}.txt", ["v(clkp)"])
     simulate(name, lines)
     data = waveform(name, FIT_TIME)
     return measure.mean_frequency(rising(data, "v(clkp)", FIT_SETTLE))
@@ -487,6 +501,7 @@ def loop_deck(name, band, start, pump_on, source, stop, max_step):
     lines = head(f"loop bench {name}")
     lines += source
     lines += loop_top(band, pump_on, start)
+    lines += ring_kick("xpll.")
     lines += held_start(name, lines, start)
     lines += control(stop, max_step, f"{name}.txt", LOOP_VECTORS)
     return lines
@@ -496,15 +511,11 @@ def loop_deck(name, band, start, pump_on, source, stop, max_step):
 # The dynamic divider nodes have no unique operating point at full supply and
 # ngspice fails to find one. The detector, pump, filter, ring and bias are solved
 # at the preset vctrl without the divider and gate, and the transistor runs hold
-# that point while their own operating point is solved. The ring's stage and
-# band-switch nodes are held at zero like the divider's: started from its balanced
-# operating point, the floating band-switch nodes hold the ring 0.8% slow for tens
-# of nanoseconds.
+# that point while their own operating point is solved.
 
 PLL_NETS = ("up", "upb", "dn", "dnb", "ibias_pump", "ibias_ring", "vmid", "vctrl", "vc1")
 PLL_BLOCKS = ("xpfd.", "xpump.", "xfilter.", "xbias.", "xring.")
 BENCH_NETS = ("ref", "refin", "xrefbuf.mid")
-SWINGING = re.compile(r"^(xring\.(s\d[pn](x\d)?|b[pn])|clkp|clkn)$")
 
 
 # The detector's precharged stages and reset gate have a DC solution half way up, which the
@@ -534,8 +545,6 @@ def operating_point(band, vlock):
     free = solve("start_free", lines)
     lines += nodeset_lines({node: value for node, value in free.items() if node not in DETECTOR_RESET})
     for node, value in solve_held("start", lines, detector_reset()).items():
-        if SWINGING.match(node):
-            continue
         if node.startswith(PLL_BLOCKS) or node in PLL_NETS:
             start[f"xpll.{node}"] = value
         elif node in BENCH_NETS:

@@ -81,6 +81,7 @@ class FakeLoop:
         self.ref_edges = None
         self.runs = []
         self.decks = {}
+        self.nodes = DECK_NODES
         monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
         monkeypatch.setattr(loop, "VDD", VDD, raising=False)
         monkeypatch.setattr(loop, "HEADER", tmp_path / "header.sp", raising=False)
@@ -98,7 +99,7 @@ class FakeLoop:
         self.runs.append(name)
         self.decks[name] = lines
         if name.endswith("_nodes"):
-            (loop.WORK / f"{name}.log").write_text(node_listing(DECK_NODES))
+            (loop.WORK / f"{name}.log").write_text(node_listing(self.nodes))
             return self.cpu
         if not any(line.startswith("tran ") for line in lines):
             (loop.WORK / f"{name}.log").write_text(self.scenarios[name](self, None))
@@ -598,7 +599,9 @@ def fit_with(monkeypatch, frequency):
     return calls
 
 
-OP_LOG = "vctrl = 3.250000e-01\nibias_pump = 3.1e-01\nclkp = 3.5e-01\nxring.s1p = 3.5e-01\nloop_bench_run_end\n"
+OP_LOG = ("vctrl = 3.250000e-01\nibias_pump = 3.1e-01\nclkp = 3.5e-01\nxring.s1p = 3.5e-01\n"
+          "xring.s1px3 = 1.0e-09\nloop_bench_run_end\n")
+FIT_NODES = ("vdd", "vctrl", "ibias_pump", "clkp", "xring.s1p", "xring.s1px3", "xprescaler.m1")
 
 
 def ring_scenario(early, late):
@@ -613,19 +616,33 @@ def ring_scenario(early, late):
 def test_fit_point_measures_after_settling(monkeypatch, tmp_path):
     fake = FakeLoop(monkeypatch, tmp_path, {"fit_band6_3250_op": lambda fake, stop: OP_LOG,
                                             "fit_band6_3250": ring_scenario(3.0e9, 4.0e9)})
+    fake.nodes = FIT_NODES
     assert loop.fit_point(6, 0.325) == pytest.approx(4.0e9, rel=1e-6)
-    assert fake.runs == ["fit_band6_3250_op", "fit_band6_3250"]
+    assert fake.runs == ["fit_band6_3250_op", "fit_band6_3250_nodes", "fit_band6_3250"]
 
-    # every swinging node starts from zero, and the ring's start-up aid splits it
-    starts = [line for line in fake.decks["fit_band6_3250"] if line.startswith(".ic")]
-    assert ".ic v(vctrl)=3.250000e-01" in starts
-    assert not any("xring.s1p" in line for line in starts)
-    assert not any("v(clkp)" in line for line in starts)
+
+def test_fit_point_starts_the_ring_balanced_and_kicked(monkeypatch, tmp_path):
+    # A stage node held at 0 V lifts the band plates when released and the ring then runs
+    # fast for tens of nanoseconds, so the stage nodes and plates keep their solved values.
+    fake = FakeLoop(monkeypatch, tmp_path, {"fit_band6_3250_op": lambda fake, stop: OP_LOG,
+                                            "fit_band6_3250": ring_scenario(3.0e9, 4.0e9)})
+    fake.nodes = FIT_NODES
+    loop.fit_point(6, 0.325)
+    deck = fake.decks["fit_band6_3250"]
+    starts = [line for line in deck if line.startswith(".ic")]
+    assert ".ic v(xring.s1p)=3.500000e-01" in starts
+    assert ".ic v(xring.s1p)=0.000000e+00" not in starts
+    assert ".ic v(xring.s1px3)=1.000000e-09" in starts
+    assert ".ic v(xprescaler.m1)=0.000000e+00" in starts
+    assert not any("v(vctrl)" in line or "v(vdd)" in line for line in starts)
+    assert any(line.startswith("Ikick 0 xring.s1p pulse(0 100u") for line in deck)
+    assert "uic" not in next(line for line in deck if line.startswith("tran "))
 
 
 def test_fit_point_without_oscillation_fails(monkeypatch, tmp_path):
-    FakeLoop(monkeypatch, tmp_path, {"fit_band6_3250_op": lambda fake, stop: OP_LOG,
-                                     "fit_band6_3250": lambda fake, stop: sample(stop, {})})
+    fake = FakeLoop(monkeypatch, tmp_path, {"fit_band6_3250_op": lambda fake, stop: OP_LOG,
+                                            "fit_band6_3250": lambda fake, stop: sample(stop, {})})
+    fake.nodes = FIT_NODES
     with pytest.raises(MeasureError):
         loop.fit_point(6, 0.325)
 
@@ -1336,6 +1353,15 @@ def test_loop_decks_start_from_a_held_operating_point(monkeypatch, tmp_path):
     assert ".ic v(vdd)=0.7" not in lines
 
 
+def test_loop_decks_start_the_ring_balanced_and_kicked(monkeypatch, tmp_path):
+    fake = FakeLoop(monkeypatch, tmp_path, {})
+    lines = loop.loop_deck("step", 3, {"xpll.vctrl": 0.331, "xpll.xring.s1p": 0.461}, 1e-9,
+                           loop.reference_pulse(loop.DRY_FIRST), 10e-9, loop.STEP_TRANSISTOR)
+    assert ".ic v(xpll.xring.s1p)=4.610000e-01" in lines
+    assert ".ic v(xpll.xring.s1p)=0.000000e+00" not in lines
+    assert any(line.startswith("Ikick 0 xpll.xring.s1p pulse(0 100u") for line in lines)
+
+
 def test_settling_deck_holds_the_start_without_uic(monkeypatch, tmp_path):
     FakeLoop(monkeypatch, tmp_path, {})
     lines = loop.settle_deck("settle", MODEL, {"xpll.vctrl": 0.3, "xpll.xpump.ps": 0.339, "xpll.xring.vbot": 0.1},
@@ -1436,4 +1462,4 @@ def test_operating_point_holds_the_detector_in_reset(monkeypatch, tmp_path):
     nodesets = " ".join(line for line in seen["lines"] if line.startswith(".nodeset"))
     assert "v(up)=0.700000" in nodesets and "v(vctrl)=0.340800" in nodesets
     assert "xpfd.reset" not in nodesets
-    assert "xpll.xring.s1p" not in start
+    assert start["xpll.xring.s1p"] == 0.35
