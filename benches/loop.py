@@ -371,7 +371,7 @@ def feedback_edges(data):
 # one stage node parts it, as in the model bench's ring table. Do not start its stage nodes at
 # 0 V: the release lifts the floating plates of the switched-off band capacitors to about 0.4 V,
 # they sink back through their 10 MOhm leaks with 10 to 100 ns time constants, and the ring
-# meanwhile runs up to 1.7% fast and slows by about 0.5 MHz every nanosecond.
+# meanwhile runs about 1.5% fast and slows by about 0.5 MHz every nanosecond.
 KICK_NODE = "xring.s1p"
 KICK_AT = 20e-12
 

@@ -73,3 +73,53 @@ The tt and ss parameter files were made again with this characterisation on the 
 ## Held start
 
 The transistor runs now start from a held operating point instead of `uic` (see Loop bench: held start instead of uic). The settling runs then agree with the model within 7 to 11% of the step at every corner, and the ten transistor cycles disagree by 48 to 64%, because they now correct faster than the model. This is the sixth attempt on the row.
+
+## Ring start in the ten cycles
+
+With the held start the ten transistor cycles at tt went 34.1, 19.2, 2.0, -11.7 and -15.6 ps, against the model's 34.1, 26.6, 15.6, 4.8 and -4.6 ps (loop bench run `d0-tt` of the held start, schematic, 48.5%). We measured three candidates on the transistor blocks at tt.
+
+- **Dynamic ring gain.** A scratch deck held the ring (with bias, prescaler and gate) in band 2 at vctrl = 0.2910 V and stepped vctrl by 3 mV with a 10 ps edge. The four periods after the step ran at 0.38, 3.50, 4.70 and 5.02 GHz/V, and every later period at 5.1 GHz/V (5.12 GHz/V over 10 to 20 ns after the step), against 5.03 GHz/V in the model's table. The ring follows vctrl within half a nanosecond with no overshoot and no slow pole, so it has no fast path for the model to lack.
+- **Divider delay.** In every cycle of the ten-cycle run, fb rose 117.06 ps after the clkp edge that ended its count, within 0.01 ps.
+- **Ring start.** The loop decks started the ring with its stage nodes and band plates at 0 V. At release the stage nodes rise to about 0.46 V and lift the floating plates of the switched-off band capacitors with them. The plates then sink back through their 10 MOhm leaks with time constants of about 12 ns (bit 0) to over 100 ns (bit 3), and the ring slows as they do.
+
+Ring at vctrl = 0.2910 V in band 2 (scratch decks, schematic, tt), frequency over each window:
+
+| Window | Stage nodes and plates at 0 V | Balanced operating point, kick on `s1p` |
+|---|---|---|
+| 2 to 8 ns | 4.016 GHz | 3.959 GHz |
+| 8 to 16 ns | 4.011 GHz | 3.961 GHz |
+| 24 to 32 ns | 4.001 GHz | 3.962 GHz |
+| 40 to 48 ns | 3.994 GHz | 3.962 GHz |
+| 52 to 60 ns | 3.989 GHz | 3.963 GHz |
+| 112 to 120 ns | 3.975 GHz | not run |
+
+The plate behind the bit-3 capacitor of `s1p` still averaged 0.14 V at 120 ns from the zero start, against 0.02 to 0.04 V throughout the balanced start. The model's table gives 3.966 GHz at this point. The dry run trims the preset on its last two cycles (24 to 32 ns), so in the ten cycles (8 to 48 ns) the transistor ring ran about 10 MHz fast at the step and slowed by 0.55 MHz every nanosecond. Integrated against a ring at the table's 5.03 GHz/V on the run's own vctrl, it was 11.6, 20.4, 26.8, 30.8 and 32.4 ps ahead after cycles 1 to 5. The loop took that drift for correction.
+
+### Fix
+
+The ring fit and the loop decks now start the ring from its balanced operating point, band plates included, and part it with the model bench's kick (100 uA for 20 ps into `s1p`). The fit of band 2 at 0.325 V then reads 4.1379 GHz, against 4.1375 GHz in the model's table and 4.1694 GHz from the zero start (run `d1-tt`). Integrated in the same way, the ring of the ten cycles now stays within 4 ps of the static ring. The note on starting the transistor runs (Loop bench: starting the transistor runs) read the balanced start as slow because its fit came from the zero start.
+
+### Results
+
+Loop bench runs, schematic, with the committed parameter files:
+
+| Run | Change | Ten cycles | Settling run |
+|---|---|---|---|
+| `d0-tt` | held start, ring from 0 V | 48.5% | 7.06% |
+| `d1-tt` | ring from its balanced operating point | 39.3% | 6.57% |
+| `d1-ss` | ring from its balanced operating point | 37.8% | 7.94% |
+| `d1-ff` | ring from its balanced operating point | 17.2% | 11.3% |
+
+The runs before the fix read 51.3% and 63.6% on the ten cycles at ss and ff (`held-ss`, `held-ff`). At ff the row is now met, and every other loop row of `d1-ss` and `d1-ff` is met as well. This is the seventh attempt on the row.
+
+With the ring fixed, the transistor loop at tt now corrects more slowly than the model in its first cycles (34.3, 32.0, 22.2, 10.2 and -1.1 ps against 34.3, 26.8, 15.7, 4.9 and -4.5 ps) and undershoots further (-12.5 ps against 1.0 ps at cycle 6). Run `d1-tt` also read 5.45 ps on lock_wander at tt (4.58 ps in `d0-tt`), so that row, already pending at tt, moves the wrong way with the ring fit from the balanced start.
+
+### Remaining cause at tt
+
+The charge of each cycle (C1 vc1 + C2 vctrl over one reference period) shows that the first up pulse after `pump_en` rises delivers 1.02 fC at 34.3 ps, where the model's table gives 2.28 fC less an enable deficit of 0.41 fC. The next pulses agree with the table (2.24 fC at 32.0 ps, 1.89 fC at 22.2 ps). The settling run shows the same lack on its first pulse (3.27 fC at 99.9 ps against 4.83 fC), which is only 3% of its larger step. The held start of the loop at tt puts the up branch's stack nodes at `ps` = 0.4 mV, `sp1` = 0.12 V and `pe` = 0.17 V, because its operating point needs the 1 GOhm shunt. The detector and pump deck of the model bench, solved with its own first aid (10 GOhm), puts the disabled up branch at 0.296, 0.294 and 0.613 V, and its enable deficit is measured from there.
+
+We reran the step deck of `d1-tt` alone in a scratch folder with those three nodes held at the model bench's values and everything else unchanged. The first pulse then delivered 1.94 fC, and the ten cycles went 34.3, 28.3, 17.2, 5.4, -4.9, -8.4, -7.2, -4.3, -1.7, -3.9 and -5.4 ps against the model's 34.3, 26.8, 15.7, 4.9, -4.5, -2.1, 0.9, -3.9, -3.1, -0.7 and 0.7 ps, so 23.7% at cycle 6. The first five cycles then agree within 1.5 ps. What is left is the model's turn at cycles 5 to 7, where its first down pulses after the up train pull the phase back to 0.9 ps while the transistor loop goes on to -8.4 ps.
+
+The start of the pump's floating stack nodes is a choice of operating-point aid in the loop bench, and we have not changed it in this attempt. Before the row can be judged on the pump, the loop's start and the model bench's enable deficit must come from the same disabled state of the up branch. The down branch's first pulses after an up train need their own look in the model.
+
+At ss the start holds `ps` at 0.388 V, and yet every up pulse of the ten cycles delivers about 0.7 fC less than the table (2.11 fC at 33.4 ps against 2.80 fC, 1.75 fC at 17.0 ps against 2.3 fC). The loop runs there at vctrl = 0.378 V, while the table is taken at 0.325 V.
