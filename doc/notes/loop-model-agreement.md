@@ -112,13 +112,13 @@ Loop bench runs, schematic, with the committed parameter files:
 
 The runs before the fix read 51.3% and 63.6% on the ten cycles at ss and ff (`held-ss`, `held-ff`). At ff the row is now met, and every other loop row of `d1-ss` and `d1-ff` is met as well. This is the seventh attempt on the row.
 
-With the ring fixed, the transistor loop at tt now corrects more slowly than the model in its first cycles (34.3, 32.0, 22.2, 10.2 and -1.1 ps against 34.3, 26.8, 15.7, 4.9 and -4.5 ps) and undershoots further (-12.5 ps against 1.0 ps at cycle 6). Run `d1-tt` also read 5.45 ps on lock_wander at tt (4.58 ps in `d0-tt`), so that row, already pending at tt, moves the wrong way with the ring fit from the balanced start.
+With the ring fixed, the transistor loop at tt now corrects more slowly than the model in its first cycles (34.3, 32.0, 22.2, 10.2 and -1.1 ps against 34.3, 26.8, 15.7, 4.9 and -4.5 ps) and undershoots further (-12.5 ps against 0.95 ps at cycle 6). Run `d1-tt` also read 5.45 ps on lock_wander at tt (4.58 ps in `d0-tt`), so that row, already pending at tt, moves the wrong way with the ring fit from the balanced start.
 
 ### Remaining cause at tt
 
 The charge of each cycle (C1 vc1 + C2 vctrl over one reference period) shows that the first up pulse after `pump_en` rises delivers 1.02 fC at 34.3 ps, where the model's table gives 2.28 fC less an enable deficit of 0.41 fC. The next pulses agree with the table (2.24 fC at 32.0 ps, 1.89 fC at 22.2 ps). The settling run shows the same lack on its first pulse (3.27 fC at 99.9 ps against 4.83 fC), which is only 3% of its larger step. The held start of the loop at tt puts the up branch's stack nodes at `ps` = 0.4 mV, `sp1` = 0.12 V and `pe` = 0.17 V, because its operating point needs the 1 GOhm shunt. The detector and pump deck of the model bench, solved with its own first aid (10 GOhm), puts the disabled up branch at 0.296, 0.294 and 0.613 V, and its enable deficit is measured from there.
 
-We reran the step deck of `d1-tt` alone in a scratch folder with those three nodes held at the model bench's values and everything else unchanged. The first pulse then delivered 1.94 fC, and the ten cycles went 34.3, 28.3, 17.2, 5.4, -4.9, -8.4, -7.2, -4.3, -1.7, -3.9 and -5.4 ps against the model's 34.3, 26.8, 15.7, 4.9, -4.5, -2.1, 0.9, -3.9, -3.1, -0.7 and 0.7 ps, so 23.7% at cycle 6. The first five cycles then agree within 1.5 ps. What is left is the model's turn at cycles 5 to 7, where its first down pulses after the up train pull the phase back to 0.9 ps while the transistor loop goes on to -8.4 ps.
+We reran the step deck of `d1-tt` alone in a scratch folder with those three nodes held at the model bench's values and everything else unchanged. The first pulse then delivered 1.94 fC, and the ten cycles went 34.3, 28.3, 17.2, 5.4, -4.9, -8.4, -7.2, -4.3, -1.7, -3.9 and -5.4 ps against the model's 34.3, 26.8, 15.7, 4.9, -4.5, -2.1, 0.95, -3.9, -3.1, -0.7 and 0.7 ps, so 23.7% at cycle 6. The first five cycles then agree within 1.5 ps. What is left is the model's turn at cycles 5 to 7, where its first down pulses after the up train pull the phase back to 0.95 ps while the transistor loop goes on to -8.4 ps.
 
 The start of the pump's floating stack nodes is a choice of operating-point aid in the loop bench, and we have not changed it in this attempt. Before the row can be judged on the pump, the loop's start and the model bench's enable deficit must come from the same disabled state of the up branch. The down branch's first pulses after an up train need their own look in the model.
 
