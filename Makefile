@@ -36,14 +36,17 @@ corners:
 	for bench in ring divider bias pump pump_dc gate; do \
 	  $(SIM) $$bench --corner tt,ss,ff --out build/sim/corners-$$bench || exit 1; done
 
-# signoff takes --at res_scale only for a bench whose own deck reads it, so the passives
-# crossing runs on the command benches, which read the scales from the environment.
+# signoff takes --at res_scale and cap_scale only for a bench whose own deck names both, so the
+# passives crossing runs on the command benches, which read the scales from the environment.
+# A missed row makes signoff sim exit non-zero, so every run is made first and the target fails at the end.
 crossings:
-	for bench in ring divider bias pump pump_dc gate; do \
-	  $(SIM) $$bench --corner ss --at temp=-40 --out build/sim/cold-ss-$$bench || exit 1; \
-	  $(SIM) $$bench --corner ff --at vdd=0.665 --at temp=125 --out build/sim/hot-ff-$$bench || exit 1; done
-	for bench in pump model; do \
-	  $(SIM) $$bench --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/sim/passives-ss-$$bench || exit 1; done
+	status=0; \
+	for bench in ring divider bias pump pump_dc gate loop model; do \
+	  $(SIM) $$bench --corner ss --at temp=-40 --out build/sim/cold-ss-$$bench || status=1; \
+	  $(SIM) $$bench --corner ff --at vdd=0.665 --at temp=125 --out build/sim/hot-ff-$$bench || status=1; done; \
+	for bench in pump loop model; do \
+	  $(SIM) $$bench --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/sim/passives-ss-$$bench || status=1; done; \
+	exit $$status
 
 # The 500 ns closed loop on transistors alone, about 75 minutes; it reuses the header and cells of make lock.
 loop-full: lock

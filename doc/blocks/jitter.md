@@ -70,7 +70,7 @@ The same bench at ss and ff gives a lower figure, so tt is the worst of the thre
 | ss, 0.665 V, 125 C | 11.07 | 8.68 | 5.00 | 4.64 | 0.00 | 0.74 | 6.00 | `jitter/ss1` |
 | ff, 0.735 V, -40 C | 13.48 | 12.07 | 4.78 | 3.16 | 1.62 | 0.70 | 10.51 | `jitter/ff2` |
 
-At ss the ring alone runs at 4.078 GHz at the vctrl that the model's fit gives for 4.0 GHz, so the estimate there is taken 2% above the carrier. The crossings of the specification's ranges and the doubled wire loads have not been estimated.
+At ss the ring alone runs at 4.078 GHz at the vctrl that the model's fit gives for 4.0 GHz, so the estimate there is taken 2% above the carrier. At the crossings the model bench gave 3.37 ps at ff, 0.665 V and 125 C and 4.35 ps at ss with passives at 0.8 (runs `x-hot-ff-model` and `x-passives-ss-model` of 71c39b6). At ss and -40 C it printed 5.13 ps, but signoff voided that run because two of its decks were retried (see the engineering note "Benches at the crossings"). The doubled wire loads have not been estimated.
 
 ## Limits of the estimate
 

@@ -66,7 +66,7 @@ All figures are from the schematic, bench `ring` run by `signoff sim signoff/pll
 | start_ns | ns | at most 5 | 1.61 | 1.61 | 1.50 | 2.85 | 2.96 | 0.77 | 0.73 |
 | aid_run_mv | mV | | 5.0 | 4.7 | 28.4 | 5.6 | 4.7 | 20.8 | 126 |
 
-The ss corner is at 125 C and the ff corner at -40 C, so those columns stand for both. The tightest margins are still the overlap at ss (4.1% against 3%) and fmax at ss (3.5%). The slowest start at every corner is now the supply ramp, which waits for the bias precharge. Without the filter the latch cases were slowest (0.54 to 1.17 ns), and the crossings of an earlier run (0.57 ns at ff, 0.665 V and 125 C, 1.03 ns at ss, 0.735 V and -40 C) have not been repeated with the filter. The aid gate rises at ff and 125 C in short pulses at the crossings of vctrl = 0.20 V runs, with a mean below 20 mV. It then pulls the way the cross-coupled pair pulls, and the periods stay within the 5% check.
+The ss corner is at 125 C and the ff corner at -40 C, so those columns stand for both. The tightest margins are still the overlap at ss (4.1% against 3%) and fmax at ss (3.5%). The slowest start at every corner is now the supply ramp, which waits for the bias precharge. Without the filter the latch cases were slowest (0.54 to 1.17 ns). With the filter and the widened core the ring starts within 2.93 ns at ss and -40 C and within 0.89 ns at ff, 0.665 V and 125 C (runs `x-cold-ss-ring` and `x-hot-ff-ring` of 71c39b6, see the engineering note "Benches at the crossings"). The aid gate rises at ff and 125 C in short pulses at the crossings of vctrl = 0.20 V runs, with a mean below 20 mV. It then pulls the way the cross-coupled pair pulls, and the periods stay within the 5% check.
 
 The power deck, which starts the whole PLL from a supply ramp without a kick, ran at 4.752 GHz and gave 0.395 mW at tt before the bias filter was added (run `ring-start/power-tt6`). It has not been rerun with the filter, whose precharge replica draws about 0.6 mA for the first 25 ns of that deck.
 
