@@ -12,7 +12,7 @@ The start-up leg pulls `start` high through 500 kOhm while `nbias` is dead, and 
 | ibias_ring | out | 10 µA into the ring's diode |
 | vmid | out | 0.325 V at 0.70 V, drives the hold switches |
 
-The currents follow the resistor as a beta multiplier does, so they move with the passives as well as with the process. The crossings in `doc/notes/crossings.md` give the spread.
+The currents follow the resistor as a beta multiplier does, so they move with the passives as well as with the process. The note Benches at the crossings gives the spread.
 
 ## Bias bench
 

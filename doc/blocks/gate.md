@@ -33,7 +33,7 @@ The enable therefore changes only while `ck` is low, and `clkout` starts and sto
 
 ## Results
 
-Gate bench through `signoff sim`, schematic, 40 fine steps. The crossings are in `doc/notes/crossings.md`.
+Gate bench through `signoff sim`, schematic, 40 fine steps. The crossings are in the note Benches at the crossings.
 
 | Corner | min_pulse_pct | power_mw |
 |---|---|---|

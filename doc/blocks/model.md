@@ -38,28 +38,28 @@ The tri-state leakage is taken with 1 GOhm node shunts, which the operating poin
 
 ## Results
 
-Model bench (`signoff sim signoff/pll.toml model --corner CORNER`), schematic blocks, one run a corner. The parameter files in `model/params/` are those of these runs, and they must be made again with `make model-params` after any change to a block, since the model and the logic bench read nothing else.
+Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, schematic blocks, one run a corner. The parameter files in `model/params/` come from work-tree model bench runs on the same circuits (commit 5e977e5), and they must be made again with `make model-params` after any change to a block, since the model and the logic bench read nothing else.
 
 | Figure | Unit | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| Lock from cold start at 4.0 GHz | us | ≤ 3 | 1.722 | 1.594 | not run |
-| Loss-of-reference flag | cycles | ≤ 4 | 3.53 | 3.52 | not run |
-| Output drift after the reference stops | % | ≤ 5 | 2.55 | 1.32 | not run |
-| Smallest phase margin, every band and N | deg | ≥ 55 | 61.1 | 62.0 | not run |
-| Crossover at N = 16 | MHz | 7.2 to 8.8 at tt | 8.37 | 6.52 | not run |
-| Random jitter (estimate) | ps | ≤ 5 | 4.76 | 5.33 | not run |
+| Lock from cold start at 4.0 GHz | us | ≤ 3 | 1.594 | 1.722 | 1.594 |
+| Loss-of-reference flag | cycles | ≤ 4 | 3.53 | 3.52 | 3.53 |
+| Output drift after the reference stops | % | ≤ 5 | 2.62 | 1.77 | 3.78 |
+| Smallest phase margin, every band and N | deg | ≥ 55 | 61.0 | 61.9 | 53.5 (missed) |
+| Crossover at N = 16 | MHz | 7.2 to 8.8 at tt | 8.57 | 6.05 | 8.66 |
+| Random jitter (estimate) | ps | ≤ 5 | 4.49 | 4.35 | 3.72 |
 
-These runs used the detector and pump with two-device stacks and the ring of the working tree at the time (the ring schematic had changes not yet committed), so the files must be made again once the ring is final. The ff run was stopped in its ring decks, which needed their second and third option sets with that ring, so `model/params/ff.txt` is still the earlier file. It lacks the idle-deficit and tail parameters, and the model stops on it until it is made again.
+The ss and ff crossovers are from the work-tree model bench runs of the widened ring, since the spec run judges the crossover at tt alone.
 
-Settled means a phase error within 10 ps of the static phase error for 20 consecutive reference cycles, where the static phase error is the mean of the last 20 cycles of the run and must lie within 80 ps. The lock time is the later of lock asserted for good and the start of that run. The cold starts rest at -0.9 ps (tt) and -0.6 ps (ss). An earlier ff parameter file held the loop 20 ps behind the reference (`doc/notes/model-static-offset.md`). The drift is taken from every output period from the last reference edge to 2 us after the flag, against the mean frequency over the 200 ns before the stop, worst of N = 10 and 16 with the reference stopped low and high. In every case the largest drift comes within 7 ns of the last reference edge, from the down pulse that the in-lock guard cuts, and the leakage adds little over the 2 us. The margin table at each corner is `margins.txt` in the run folder.
+Settled means a phase error within 10 ps of the static phase error for 20 consecutive reference cycles, where the static phase error is the mean of the last 20 cycles of the run and must lie within 80 ps. The lock time is the later of lock asserted for good and the start of that run. The cold starts rest at -0.9 ps (tt) and -0.6 ps (ss). An earlier ff parameter file held the loop 20 ps behind the reference (see Model bench: lock time not found at ff). The drift is taken from every output period from the last reference edge to 2 us after the flag, against the mean frequency over the 200 ns before the stop, worst of N = 10 and 16 with the reference stopped low and high. In every case the largest drift comes within 7 ns of the last reference edge, from the down pulse that the in-lock guard cuts, and the leakage adds little over the 2 us. The margin table at each corner is `margins.txt` in the run folder.
 
-The crossover at N = 16 scales with the loop current, the ring gain and R at each corner:
+The crossover at N = 16 scales with the loop current, the ring gain and R at each corner (linearised loop on the committed parameter files):
 
 | Corner | Band | Ring gain (GHz/V) | Loop current (uA) | R (kOhm) | Crossover (MHz) |
 |---|---|---|---|---|---|
-| tt | 3 | 4.49 | 37.6 | 5.20 | 8.37 |
-| ss | 1 | 3.03 | 36.5 | 6.24 | 6.52 |
-| ff | not run | not run | not run | 4.16 | not run |
+| tt | 2 | 4.61 | 37.6 | 5.20 | 8.57 |
+| ss | 1 | 2.80 | 36.5 | 6.24 | 6.05 |
+| ff | 6 | 5.51 | 38.3 | 4.16 | 8.66 |
 
 The loop current is the mean of the two branch slopes of the measured net charge, not the DC current of the pump. The spread over corners is set mainly by the ring gain.
 
