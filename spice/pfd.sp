@@ -58,7 +58,7 @@ Nbuf_up4_p buffer_up4 buffer_up3b vdd vdd pmos_lvt l=21n nfin=6 asej=8.76e-15 ad
 Nbuf_up4_n buffer_up4 buffer_up3b vss vss nmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
 Nbuf_up5_p upb buffer_up4 vdd vdd pmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 32-fin pump switch
 Nbuf_up5_n upb buffer_up4 vss vss nmos_lvt l=21n nfin=8 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
-Nbuf_up6_p up upb vdd vdd pmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07 $ guard sense and 6 fF kick capacitor
+Nbuf_up6_p up upb vdd vdd pmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07 $ guard sense and 10 fF kick capacitor
 Nbuf_up6_n up upb vss vss nmos_lvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
 
 Nbuf_dn1_p buffer_dnb level_dn vdd vdd pmos_sram l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07

@@ -41,7 +41,7 @@ Nsp2 sp1 vbp ps vdd pmos_rvt l=42n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.
 Nwp ps upb pe vdd pmos_lvt l=21n nfin=32 asej=4.672e-14 adej=4.672e-14 psej=3.456e-06 pdej=3.456e-06
 Nep pe en_pb vdd vdd pmos_rvt l=21n nfin=40 asej=5.84e-14 adej=5.84e-14 psej=4.32e-06 pdej=4.32e-06
 * up switches after upb, so the kick lands once the switch is open and pulls ps towards its off level
-Ckp ps up {6f*cap_scale}
+Ckp ps up {10f*cap_scale} $ 10 fF, since up is a runt of about 0.4 V on a branch that just fires
 
 * HOLD SWITCHES
 * Low-threshold devices, because each gate has only about 0.34 V of drive at vmid with a 0.665 V supply
