@@ -34,7 +34,7 @@ Nen ne en_n vss vss nmos_rvt l=21n nfin=20 asej=2.92e-14 adej=2.92e-14 psej=2.16
 Ckn ns dnb {2f*cap_scale}
 
 * UP BRANCH
-* 39 fins against 10 in the reference, slightly over 4:1, centers the up current between 0.665 V and 0.7 V.
+* 39 fins against 10 in the reference, slightly under 4:1, centers the up current between 0.665 V and 0.7 V.
 Nsp1 vctrl vbp sp1 vdd pmos_rvt l=42n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.212e-06 pdej=4.212e-06
 Nsp2 sp1 vbp ps vdd pmos_rvt l=42n nfin=39 asej=5.694e-14 adej=5.694e-14 psej=4.212e-06 pdej=4.212e-06
 * about 9 mV each, since the up branch has the least headroom at the top of the window

@@ -4,7 +4,7 @@
 
 The pump (`spice/pump.sp`) is a switched-source pump. Each current source is a stack of two 42 nm rvt devices sharing one gate, which behaves like a single long channel and keeps the branch current within a few percent over the control window. A cascode does not fit at 0.665 V. The signal switch (gate `dn`, or `upb` on the up side) sits at the source of the stack, and an enable switch in series with it sits at the supply rail. Both enable switches open when `pump_en` is low or when the in-lock guard fires.
 
-The bias block sources 10 µA into `ibias`, which is the drain and gate of a diode-connected NMOS stack. This stack and the NMOS leg that feeds the PMOS diode stack carry always-on copies of the two series switches of their branch, so the mirrors see the same source drop as the outputs. The down stack is 4:1 against the reference. The up stack is 39:10, slightly over 4:1, which centers the up current for supplies from 0.665 V to 0.7 V. Both gate nodes carry 0.5 pF to hold them still while the switches move the sources. A 2 fF capacitor from `dnb` to the down source node, and a 10 fF one from `up` to the up source node, kick that node towards its off level as the switch opens. The up capacitor is the larger because `up` is only a runt of about 0.4 V when the branch just fires. The detector's up chain has a sixth stage so that `up` switches after `upb` (see the charge per pulse below).
+The bias block sources 10 µA into `ibias`, which is the drain and gate of a diode-connected NMOS stack. This stack and the NMOS leg that feeds the PMOS diode stack carry always-on copies of the two series switches of their branch, so the mirrors see the same source drop as the outputs. The down stack is 4:1 against the reference. The up stack is 39:10, slightly under 4:1, which centers the up current for supplies from 0.665 V to 0.7 V. Both gate nodes carry 0.5 pF to hold them still while the switches move the sources. A 2 fF capacitor from `dnb` to the down source node, and a 10 fF one from `up` to the up source node, kick that node towards its off level as the switch opens. The up capacitor is the larger because `up` is only a runt of about 0.4 V when the branch just fires. The detector's up chain has a sixth stage so that `up` switches after `upb` (see the charge per pulse below).
 
 The hold switches are transmission gates (slvt NMOS of 12 fins, lvt PMOS of 16 fins) from `vctrl` and from `vc1` to `vmid`. Low-threshold devices are needed because each gate sees only about 0.34 V of drive at vmid with a 0.665 V supply.
 

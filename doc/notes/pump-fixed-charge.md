@@ -49,4 +49,4 @@ With the four-stack pump the linearity error was 860, 758 and 338% (earlier benc
 
 ## What is left
 
-The pump no longer adds a fixed charge, but the detector does. A branch whose core pulse just clears the divider threshold leaves the buffer chain as a full-swing pulse several ps wide, because the chain needs a minimum width to regenerate. In the detector-pump bench at tt (nominal devices, run folder `pump2/pump_tt`) the up branch delivers 13.6 ps at 0.5 ps of error and 21.1 ps at 3 ps, and the down branch 11.5 ps at -0.5 ps and 18.9 ps at -3 ps (charge over 40 uA). The net charge therefore still jumps by 11 to 19 ps where each branch starts to fire, and the stretch row pump_linearity stays missed. Removing this step needs a detector whose passed pulse grows from zero, which the pulse-height threshold of this detector does not give.
+The pump no longer adds a fixed charge on a full-swing pulse, but the detector does. A runt up firing is the exception: `up` then reaches only 0.25 to 0.43 V, the kick capacitor cannot pull the up source node back, and its stored charge drains into vctrl after the pulse (see Loop bench: lock wander at tt with the widened ring). A branch whose core pulse just clears the divider threshold leaves the buffer chain as a full-swing pulse several ps wide, because the chain needs a minimum width to regenerate. In the detector-pump bench at tt (nominal devices, run folder `pump2/pump_tt`) the up branch delivers 13.6 ps at 0.5 ps of error and 21.1 ps at 3 ps, and the down branch 11.5 ps at -0.5 ps and 18.9 ps at -3 ps (charge over 40 uA). The net charge therefore still jumps by 11 to 19 ps where each branch starts to fire, and the stretch row pump_linearity stays missed. Removing this step needs a detector whose passed pulse grows from zero, which the pulse-height threshold of this detector does not give.
