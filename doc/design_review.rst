@@ -159,7 +159,10 @@ states at three corners.
        ``up``, which now switches after ``upb`` through a sixth detector buffer stage, so the kick
        takes charge off the switch instead of adding it. At tt the hunt fell to 3.96 ps peak to peak
        and the largest sideband to -40.8 dBc. A branch that just fires still gives 11 to 19 ps of
-       charge from the detector's buffer chain, so ``pump_linearity`` stays missed.
+       charge from the detector's buffer chain, so ``pump_linearity`` stays missed. With the ring
+       core widened the tt hunt grew again (5.37 ps in one run), because a runt up firing leaves the
+       up source node charged and it drains into vctrl after the pulse. The up kick capacitor is now
+       10 fF (3.40 ps at tt in a work-tree run).
      - Loop bench ``lock_pp_ps`` and ``sideband_dbc`` at every corner (project rows ``lock_wander`` and
        ``lock_sideband``); stretch row ``pump_linearity``.
    * - 16
