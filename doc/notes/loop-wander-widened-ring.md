@@ -59,3 +59,5 @@ The up kick capacitor `Ckp` is now 10 fF (attempt 2). The loop bench meets `lock
 The nominal up branch now delivers 9.2 ps at 0.5 ps of error, against 13.6 ps with 6 fF in run `pump2/pump_tt` (see Fixed charge per pump pulse). The dead zone at tt grew by 0.16 ps, in seed 4, and stays inside its row.
 
 The margin at tt is thinner than the figure suggests, since the scratch sizes around 10 fF read up to 4.3 ps. The fall after an up firing, which sets the figure, is still 3.2 ps on average and 3.3 ps at most in `a2-tt`, because the up branch still fires as a runt and its stack nodes still release most of its charge after the pulse. Removing that release needs an up kick from a full-swing signal, or a detector whose passed pulse grows from zero (see Fixed charge per pump pulse, section What is left).
+
+The loop bench's ring now starts from its balanced operating point (see Loop bench: model against the transistor loop, section Ring start in the ten cycles). With that start and the 10 fF capacitor together, work-tree runs c-loop-tt, c-loop-ss and c-loop-ff read 4.82 ps at tt, 2.29 ps at ss and 4.28 ps at ff, with the other loop rows met. The start moves the figure by as much as the capacitor does, so the row holds with little margin at tt and ff.
