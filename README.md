@@ -97,14 +97,15 @@ figures and reasons.
   its mean over the last eight reference cycles includes the ring's start-up replica for the first
   16 ns of that window.
 - The in-phase pulse and dead zone meet their limits on nominal devices at every corner (0.89 ps and
-  0 ps at tt in the work-tree pump bench run `pump2/pump_tt` on the same detector and pump) and miss
+  0 ps at tt on nominal devices in the pump bench of the clean-clone CI run of 8b59412) and miss
   them under mismatch, where one branch fires in phase in four of the five seeds.
 
-The lock transient is the tt settling run of the work-tree run `held-tt` of the loop bench on the
-circuits of commit 5e977e5 with the widened ring (schematic, behavioural ring and divider fitted at
-tt; 3.24 ps lock error, 4.79 ps peak to peak, -36.7 dBc largest sideband). The tuning curves come
-from the work-tree ring bench run `ringB-tt` on the same ring. The phase noise by source is the
-jitter estimate at tt of the work-tree model bench run `wideB-model-tt` on the same ring (4.49 ps).
+The lock transient is the tt settling run of the loop bench in the clean-clone CI run of commit
+8b59412 (schematic, behavioural ring and divider fitted at tt; 3.63 ps lock error, 4.82 ps peak to
+peak, -39.0 dBc largest sideband). The tuning curves come from the work-tree ring bench run
+`ringB-tt` on the ring of commit 5e977e5, which is still the ring. The phase noise by source is the
+jitter estimate at tt of the work-tree model bench run `wideB-model-tt` on that ring, with the
+earlier 6 fF up kick capacitor (4.49 ps; 4.46 ps in the CI run of 8b59412).
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
