@@ -373,11 +373,10 @@ def feedback_edges(data):
 # they sink back through their 10 MOhm leaks with 10 to 100 ns time constants, and the ring
 # meanwhile runs about 1.5% fast and slows by about 0.5 MHz every nanosecond.
 KICK_NODE = "xring.s1p"
-KICK_AT = 20e-12
 
 
 def ring_kick(prefix):
-    return [f"Ikick 0 {prefix}{KICK_NODE} pulse(0 100u {KICK_AT:.3e} 5p 5p 20p 1)"]
+    return [real_model.kick_source(f"{prefix}{KICK_NODE}")]
 
 
 # FIT OF THE TRANSISTOR RING

@@ -686,6 +686,10 @@ def ring_kick_node(netlist):
     return stage[0] if stage else None
 
 
+def kick_source(node):
+    return f"Ikick 0 {node} pulse(0 100u {KICK_AT:.3e} 5p 5p 20p 1)"
+
+
 def ring_deck(name, header, netlist, band, kick, stop, aids=""):
     lines = head(f"ring band {band}", header, netlist)
     if aids:
@@ -705,7 +709,7 @@ def ring_deck(name, header, netlist, band, kick, stop, aids=""):
               "Nnln ln clkn 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
               "Cwlp lp 0 {0.15f*wire_scale}", "Cwln ln 0 {0.15f*wire_scale}"]
     if kick:
-        lines.append(f"Ikick 0 xring.{kick} pulse(0 100u {KICK_AT:.3e} 5p 5p 20p 1)")
+        lines.append(kick_source(f"xring.{kick}"))
     lines += [".control", "set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(RING_POINTS):
         lines += [f"alter Vctrl dc={point}",
