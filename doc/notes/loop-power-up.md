@@ -39,3 +39,7 @@ Until the ring had its start-up aid, one node of its first stage (`s1p`) started
 | ring fit, band 6 at 0.3344 V, stack detector | ff | oscillates at 3.963 GHz |
 
 The kicked dry run at tt settled at 12.2 ns as well (loop/tt1). The kick was removed from the fit and loop decks.
+
+## Correction
+
+The 0.8% above was measured against a fit that started the ring's stage nodes at 0 V, and that fit was itself fast: the released stage nodes lift the floating plates of the switched-off band capacitors to about 0.4 V, and the ring runs about 1.5% fast while they sink back over tens of nanoseconds. The loop bench now starts the ring from its balanced operating point with a charge kick, in the fit and in the loop decks alike (see Loop bench: model against the transistor loop, section Ring start in the ten cycles). The jitter bench still starts the ring's stage nodes at 0 V, which is listed as pending.
