@@ -717,17 +717,31 @@ def secant_step(first, second, target):
     return v2 - (f2 - target) * (v2 - v1) / (f2 - f1)
 
 
+# The dry run's start-up can settle at once (at ss with passives at 0.8 the kick on vctrl - vc1
+# dies within the first feedback period), so the first paired edge is placed no earlier than
+# half a reference period after the earliest enable rather than the enable being clamped.
+PUMP_EARLIEST = 0.5e-9
+
+
+def paired_schedule(dry, offset, cycles):
+    ready = max(dry["ready"], PUMP_EARLIEST + T_REF / 2)
+    early, periodic = reference_schedule(dry["fb"], offset, cycles, dry["delay"], ready)
+    return early, periodic, pump_start(periodic)
+
+
 def pump_start(periodic):
     # the pump is enabled half a reference period ahead of the first paired edge,
     # after the power-up and the start-up edges
-    return max(periodic[0] - T_REF / 2, 0.5e-9)
+    moment = periodic[0] - T_REF / 2
+    if moment < PUMP_EARLIEST - 1e-15:  # rounding of the schedule's own sums
+        raise BenchError(f"pump enable at {moment * 1e9:.2f} ns comes before {PUMP_EARLIEST * 1e9:.1f} ns")
+    return moment
 
 
 def step_run(band, start, dry):
-    early, periodic = reference_schedule(dry["fb"], OFFSET, TRANSISTOR_CYCLES + 1, dry["delay"], dry["ready"])
+    early, periodic, pump_on = paired_schedule(dry, OFFSET, TRANSISTOR_CYCLES + 1)
     stop = periodic[-1] + T_REF / 2
     source = reference_pwl(np.concatenate((early, periodic)), dry["delay"])
-    pump_on = pump_start(periodic)
     simulate("step", loop_deck("step", band, start, pump_on, source, stop, STEP_TRANSISTOR))
     data = waveform("step", stop)
     ref_edges = rising(data, "v(ref)")[early.size:]
@@ -765,9 +779,8 @@ def correction_shown(first, last, drift, moved):
 
 def full_run(band, start, dry):
     cycles = int(SETTLE_TIME / T_REF) + 1
-    early, periodic = reference_schedule(dry["fb"], PHASE_STEP, cycles, dry["delay"], dry["ready"])
+    early, periodic, pump_on = paired_schedule(dry, PHASE_STEP, cycles)
     source = reference_pwl(np.concatenate((early, periodic)), dry["delay"])
-    pump_on = pump_start(periodic)
     simulate("full", loop_deck("full", band, start, pump_on, source, SETTLE_TIME, STEP_TRANSISTOR))
     data = waveform("full", SETTLE_TIME)
     ref_edges = rising(data, "v(ref)")[early.size:]

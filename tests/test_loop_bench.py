@@ -276,7 +276,7 @@ def test_settle_start_away_from_preset_fails(monkeypatch, tmp_path):
 
 # LOCK ERROR AND SPUR OF THE FULL TRANSISTOR RUN
 
-FULL_DRY = {"fb": DRY_FB, "delay": REF_DELAY, "ready": 0.0, "frequency": loop.F_OUT}
+FULL_DRY = {"fb": 1.3 * NS + loop.T_REF * np.arange(6), "delay": REF_DELAY, "ready": 0.0, "frequency": loop.F_OUT}
 
 
 def full_scenario(last, wobble, final=1.0):
@@ -305,7 +305,10 @@ def test_full_lock_error_and_spur(monkeypatch, tmp_path, last, worst):
     fake = FakeLoop(monkeypatch, tmp_path, {"full": full_scenario(last, wobble)})
     result = loop.full_run(3, {}, FULL_DRY)
     expected = 20 * math.log10(2 * math.pi * wobble / (loop.T_REF / loop.DIVIDE) / 2)
-    assert fake.ref_edges[0] == pytest.approx(DRY_FB[0] - 100 * PS, abs=1e-15)
+    # a start settled at once still leaves the pump half a period ahead of the first paired edge
+    assert fake.ref_edges[0] == pytest.approx(FULL_DRY["fb"][0], abs=1e-15)
+    assert fake.ref_edges[1] == pytest.approx(FULL_DRY["fb"][1] - 100 * PS, abs=1e-15)
+    assert result["enable_lead"] == pytest.approx(loop.T_REF / 2, abs=1 * PS)
     assert result["lock_error"] == pytest.approx(worst * PS, abs=0.01 * PS)
     assert result["spur"] == pytest.approx(expected, abs=0.1)
     # the 250 MHz wobble is also the largest sideband up to 250 MHz
@@ -373,6 +376,43 @@ def test_step_reference_placed_40ps_ahead(monkeypatch, tmp_path):
     np.testing.assert_allclose(fake.ref_edges[:2], STEP_DRY["fb"][:2], rtol=0, atol=1e-15)
     assert fake.ref_edges[2] == pytest.approx(STEP_DRY["fb"][2] - 40 * PS, abs=1e-15)
     assert fake.ref_edges.size == 2 + loop.TRANSISTOR_CYCLES + 1
+
+
+def pump_enable_moment(lines):
+    source = next(line for line in lines if line.startswith("Vpump_en "))
+    return float(source.split("pwl(")[1].split()[2])
+
+
+def test_step_start_settled_at_once(monkeypatch, tmp_path):
+    # With ready at 0 the edge at 0.3 ns is too early for an enable half a period ahead,
+    # so it is paired at zero offset and the step starts on the next one.
+    dry = dict(STEP_DRY, fb=0.3 * NS + loop.T_REF * np.arange(14), ready=0.0)
+    fake = FakeLoop(monkeypatch, tmp_path, {"step": step_scenario(40.0, 28.0, 1e5)})
+    step = loop.step_run(3, {}, dry)
+    assert fake.ref_edges[0] == pytest.approx(0.3 * NS, abs=1e-15)
+    assert fake.ref_edges[1] == pytest.approx(4.26 * NS, abs=1e-15)
+    assert fake.ref_edges.size == 1 + loop.TRANSISTOR_CYCLES + 1
+    assert pump_enable_moment(fake.decks["step"]) == pytest.approx(2.26 * NS, abs=1e-15)
+    assert step["enable_lead"] == pytest.approx(2.0 * NS, abs=1 * PS)
+    assert step["right_sign"]
+
+
+def test_step_ready_after_the_floor_keeps_its_own_edge(monkeypatch, tmp_path):
+    fake = FakeLoop(monkeypatch, tmp_path, {"step": step_scenario(40.0, 28.0, 1e5)})
+    step = loop.step_run(3, {}, STEP_DRY)
+    assert fake.ref_edges[2] == pytest.approx(9.26 * NS, abs=1e-15)
+    assert pump_enable_moment(fake.decks["step"]) == pytest.approx(7.26 * NS, abs=1e-15)
+    assert step["enable_lead"] == pytest.approx(2.0 * NS, abs=1 * PS)
+
+
+@pytest.mark.parametrize("first, expected", [(6.0, 4.0), (2.5, 0.5), (2.49, None), (0.26, None)])
+def test_pump_start(first, expected):
+    periodic = first * NS + loop.T_REF * np.arange(3)
+    if expected is None:
+        with pytest.raises(BenchError):
+            loop.pump_start(periodic)
+    else:
+        assert loop.pump_start(periodic) == pytest.approx(expected * NS, abs=1e-18)
 
 
 @pytest.mark.parametrize("first, last, slope, right", [
