@@ -717,9 +717,10 @@ def secant_step(first, second, target):
     return v2 - (f2 - target) * (v2 - v1) / (f2 - f1)
 
 
-# The dry run's start-up can settle at once (at ss with passives at 0.8 the kick on vctrl - vc1
-# dies within the first feedback period), so the first paired edge is placed no earlier than
-# half a reference period after the earliest enable rather than the enable being clamped.
+# The dry run's start-up can count as settled at once (at ss with passives at 0.8 the ring's kick on
+# vctrl - vc1 decays fast enough to keep every period's mean inside the band), so the first paired
+# edge is placed no earlier than half a reference period after the earliest enable, rather than
+# the enable being clamped past it.
 PUMP_EARLIEST = 0.5e-9
 
 
