@@ -52,11 +52,31 @@ Missed figures are in bold. A figure in parentheses was printed by the bench, bu
 
 The ring works at both crossings it was given. The tightest margin is fmax at ss and -40 °C (4.870 GHz, 2.5% above the limit), which CI already holds through range_high_temp, since the ss corner at -40 °C is this crossing. The slowest start is 2.93 ns at ss and -40 °C.
 
-## Loop at the crossings
+## Loop at the crossings on 71c39b6
 
 - At ss and -40 °C the settling run hunts. Its peak-to-peak phase error over the last 20 cycles is 5.09 ps against the 5 ps of lock_wander, and its largest sideband is -31.8 dBc at 48.7 MHz against the -35 dBc of lock_sideband. The model bench at this crossing gives a pump current of 23.8 µA and a crossover of 5.18 MHz (59.4 µA and 8.17 MHz at the hot crossing), since the pump current follows the bias current, which is lowest when cold.
 - model_agreement is missed at both crossings that gave figures, as it is at the three corners. The ten transistor cycles are the worse part (44.6% and 66.1%), while the settling runs agree within 16.8% and 11.1%. Note that the model is stepped with the corner's own parameter file (`model/params/ss.txt` or `ff.txt`), which was made at the corner's temperature and supply, not at the crossing.
 - At ss with passives at 0.8 the bench exits with status 1, so signoff gives every loop row "not measured". The dry run's start-up settles at 0 ns, so the step run's first reference edge comes 0.24 ns before the pump is enabled, and the model comparison refuses that enable lead. The ten transistor cycles count correctly and the phase error falls from 40.0 ps to -30.2 ps and back to 2.2 ps, but vc1 moves down by 0.42 mV over them, which the correction check reads as the wrong sign. The settling run's figures are in parentheses in the table.
+
+## Loop on the present circuits
+
+We reran the loop bench at the three crossings with the 10 fF up kick capacitor and the balanced ring start. The run at ss and -40 °C (`xl-cold`) is on cedfb76. The other two (`xl-hot`, `xl-passives`) are on 1febf4c, whose bench places the first stepped edge at least 2.5 ns into the run (see Loop bench: detector pairing at start-up, section Start settled within the first period). The last cold and hot dry runs settled at 4.61 and 4.57 ns, past that point, so their schedule is the same on either commit. Every figure is from the schematic, and every row was judged.
+
+| Figure | Row | Limit | ss, -40 °C | ff, 0.665 V, 125 °C | ss, passives 0.8 |
+|---|---|---|---|---|---|
+| `lock_error_ps` (settling run) | lock_corners | ≤ 80 ps | 3.05 | 2.93 | 3.15 |
+| `spur_dbc` (settling run) | reference_spur | ≤ -35 dBc | -66.3 | -56.2 | -59.8 |
+| `lock_pp_ps` (settling run) | lock_wander | ≤ 5 ps | 3.90 | 1.58 | 1.67 |
+| `sideband_dbc` at `sideband_mhz` | lock_sideband | ≤ -35 dBc | -36.5 at 50.4 MHz | -45.3 at 57.8 MHz | -52.9 at 99.8 MHz |
+| `model_error_pct` | model_agreement | ≤ 20% | **29.7** | **22.0** | **38.7** |
+| `model_error_step_pct`, `model_error_settle_pct` | | | 29.7, 14.3 | 22.0, 8.1 | 38.7, 25.5 |
+| `tr_count_ok`, `tr_correction_ps`, `tr_drift_ps` | | | 1, -41.0, -0.04 | 1, -40.2, 3.4 | 1, -50.4, -0.1 |
+| vc1 over the ten cycles | | | +0.20 mV | +0.50 mV | +1.09 mV |
+| preset band, vctrl, ring gain | | | 1, 0.377 V, 3.61 GHz/V | 6, 0.333 V, 3.37 GHz/V | 2, 0.280 V, 2.43 GHz/V |
+
+- At ss and -40 °C lock_wander and lock_sideband are now met (3.90 ps and -36.5 dBc, from 5.09 ps and -31.8 dBc on 71c39b6). The sideband is 1.5 dB inside its row, the thinnest loop margin at the crossings.
+- At ss with passives at 0.8 the bench now completes. The first stepped reference edge is at 4.61 ns and `pump_en` rises 2.0 ns before it, where the earlier run put the edge 0.24 ns before the enable.
+- model_agreement is missed at all three crossings. The settling run at the passives crossing disagrees by 25.5%, against 8 to 14% elsewhere. The model there is band 1 at 0.396 V from the parameter file of the ss corner, taken with passives at 1.2, while the transistor loop locks in band 2 at 0.280 V.
 
 ## Model at the crossings
 

@@ -26,9 +26,9 @@ At ss with passives at 0.8 (run `x-passives-ss-loop` on 71c39b6, schematic) the 
 
 ### Cause
 
-The pairing waits for the dry run's start-up, judged from the mean of vctrl - vc1 over each feedback period against the last one (0.5 mV). The ring's start pulls vctrl down against vc1, and the kick decays with R times the series C1 and C2, 3.9 ns at nominal passives and 2.5 ns at 0.8. At ss and -40 °C (run `xl-cold`, dry run `dry_trim2`) the period from 0.35 to 4.61 ns averages -0.72 mV against -0.08 mV in the last period, so pairing starts at 4.61 ns. At ss with passives at 0.8 (run `xl-passives`, dry run `dry_trim2`) the same period averages -0.23 mV against 0.12 mV, every period is inside the band and the start counts as settled at 0 ns.
+The pairing waits for the dry run's start-up, judged from the mean of vctrl - vc1 over each feedback period against the last one (0.5 mV). The ring's start pulls vctrl down against vc1 by 0.9 to 1.6 mV, and the kick decays with R times the series C1 and C2 (3.9 ns at nominal passives, 5.6 ns at 1.2 and 2.5 ns at 0.8). The mean over the first whole feedback period lies near the edge of the band at every crossing. In the dry runs of the present circuits (last dry run of each, schematic) it is 0.64 mV from the last period's mean at ss and -40 °C (`xl-cold`, passives at 1.2) and 0.73 mV at ff, 0.665 V and 125 °C (`xl-hot`), so pairing starts at 4.61 and 4.57 ns. At ss with passives at 0.8 (`xl-passives`) the faster decay leaves it 0.35 mV away, every period is inside the band and the start counts as settled at 0 ns.
 
-The first regular feedback edge then became the first stepped edge, below 1 ns. The pump's enable was placed half a reference period ahead of it but never before 0.5 ns, and that floor silently moved the enable past the edge. At nominal passives the start-up always ended after 2.5 ns, which hid the floor.
+The first regular feedback edge then became the first stepped edge, below 1 ns. The pump's enable was placed half a reference period ahead of it but never before 0.5 ns, and that floor silently moved the enable past the edge. At the other two crossings the start-up ends after 4.5 ns, and at tt after 4.4 ns (see Loop bench: held start instead of uic), which hid the floor.
 
 ### Fix
 
