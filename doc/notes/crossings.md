@@ -74,7 +74,7 @@ We reran the loop bench at the three crossings with the 10 fF up kick capacitor 
 | vc1 over the ten cycles | | | +0.20 mV | +0.50 mV | +1.09 mV |
 | preset band, vctrl, ring gain | | | 1, 0.377 V, 3.61 GHz/V | 6, 0.333 V, 3.37 GHz/V | 2, 0.280 V, 2.43 GHz/V |
 
-- At ss and -40 °C lock_wander and lock_sideband are now met (3.90 ps and -36.5 dBc, from 5.09 ps and -31.8 dBc on 71c39b6). The sideband is 1.5 dB inside its row, the thinnest loop margin at the crossings. Over the last 40 cycles of the settling run (`tools/hunt_charge.py` on `xl-cold`, with C1 and C2 at 1.2) the loop hunts in bursts of one or two up firings followed by two or three down firings, and the RMS change of the phase error is smallest after a lag of four cycles (1.19 ps against 1.41 ps after one). That near-periodic hunt at about a fifth of the reference rate is the sideband at 50.4 MHz.
+- At ss and -40 °C lock_wander and lock_sideband are now met (3.90 ps and -36.5 dBc, from 5.09 ps and -31.8 dBc on 71c39b6). The sideband is 1.5 dB inside its row, the thinnest loop margin at the crossings. Over the last 40 cycles of the settling run (`tools/hunt_charge.py` on `xl-cold`, with C1 and C2 at 1.2) the net charge of a cycle repeats one or two positive cycles followed by two or three negative ones, and the RMS change of the phase error is smallest after a lag of four cycles (1.19 ps against 1.41 ps after one). That near-periodic hunt at about a fifth of the reference rate is the sideband at 50.4 MHz.
 - At ss with passives at 0.8 the bench now completes. The first stepped reference edge is at 4.61 ns and `pump_en` rises 2.0 ns before it, where the earlier run put the edge 0.24 ns before the enable.
 - model_agreement is missed at all three crossings. The settling run at the passives crossing disagrees by 25.5%, against 8 to 14% elsewhere. The model there is band 1 at 0.396 V from the parameter file of the ss corner, taken with passives at 1.2, while the transistor loop locks in band 2 at 0.280 V.
 
