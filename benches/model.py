@@ -347,7 +347,7 @@ def bias_start(work, header, netlist, vdd):
              "Npump_diode pump_diode pump_diode 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
              "Nring_diode ring_diode ring_diode 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
              "Rhold vmid hold_node 1k",
-             "Chold hold_node 0 {19.4p*cap_scale}",
+             "Chold hold_node 0 {21.3p*cap_scale}",
              ".control", "set wr_vecnames", "set wr_singlescale",
              f"tran 20p {BIAS_STOP:.4e} 0 100p",
              "wrdata bias.txt i(Vsense_pump) i(Vsense_ring) v(vmid)",

@@ -22,7 +22,8 @@ First review
      - The filter did not follow its own formula (7 kOhm where 2 pi N fc / (Icp Kvco) gives 5.0 kOhm),
        so the loop crossed at 10.5 MHz with 53 degrees at ss.
      - serious
-     - R = 5.2 kOhm, C1 = 19.4 pF, C2 = 0.78 pF with the ring's input counted in C2.
+     - R = 5.2 kOhm, C1 = 21.3 pF, C2 = 0.78 pF with the ring's input counted in C2. C1 is 10% above
+       the plan's 19.4 pF, for the low ring gain at the bottom of the window at ff.
      - ``spice/filter.sp``; model bench, stretch row ``phase_margin`` over every band and N and project
        row ``crossover``.
    * - 2
@@ -64,7 +65,7 @@ First review
      - The hold reached C1 only through R, so the search probes read the ring up to 13% slow.
      - moderate
      - Hold on from reset, switches of at most 1 kOhm on vctrl and on C1, vmid able to charge C1.
-     - Project row ``hold_switch`` (pump DC bench), bias bench (vmid into 19.4 pF); the model's cold
+     - Project row ``hold_switch`` (pump DC bench), bias bench (vmid into 21.3 pF); the model's cold
        start with the band search (row ``lock_time``).
    * - 8
      - The loss-of-reference flag fired on a healthy reference during acquisition from above, and with

@@ -33,7 +33,7 @@ def main():
                                                  "the loop bench settling run.")
     parser.add_argument("run", type=Path, help="settle.txt written by benches/loop.py")
     parser.add_argument("--cycles", type=int, default=60, help="last reference cycles to list")
-    parser.add_argument("--c1", type=float, default=19.4e-12, help="F on vc1")
+    parser.add_argument("--c1", type=float, default=21.3e-12, help="F on vc1")
     parser.add_argument("--c2", type=float, default=0.78e-12, help="F on vctrl, with the ring input")
     parser.add_argument("--current", type=float, default=40e-6, help="pump current (A) that turns charge into time")
     parser.add_argument("--vdd", type=float, default=0.7)

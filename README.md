@@ -139,7 +139,8 @@ sequences are in `doc/blocks/logic.md`.
 Figures from the schematic: ring range and ring gain from the ring bench at the band that holds
 4.0 GHz (clean-clone CI run of commit d792dab, whose ring the later commits keep), crossover, pump
 current and filter values as the model bench fitted them at N = 16 (clean-clone CI run of commit
-8b59412), and power from the power deck (d792dab).
+8b59412, with crossover and C1 from the work-tree runs a1-model-ss, a1-model-tt and a1-model-ff of
+the 21.3 pF filter), and power from the power deck (d792dab).
 
 | Parameter | Min | Typ | Max | Unit | Notes |
 |---|---|---|---|---|---|
@@ -148,11 +149,11 @@ current and filter values as the model bench fitted them at N = 16 (clean-clone 
 | Reference | | 250 | | MHz | |
 | N | 10 | | 19 | | N = 2P + S |
 | Output frequency | 2.5 | | 4.75 | GHz | ring range 1.09 to 4.83 GHz at ss, 1.48 to 5.96 at tt, 2.09 to 7.18 at ff |
-| Loop crossover at N = 16 | 6.11 | 8.70 | 8.80 | MHz | ss, tt, ff |
+| Loop crossover at N = 16 | 6.12 | 8.70 | 8.78 | MHz | ss, tt, ff |
 | Pump current, fitted | 36.9 | 38.2 | 39.0 | µA | ss, tt, ff |
 | Ring gain at 4.0 GHz | 3.22 | 5.07 | 5.95 | GHz/V | ss, tt, ff |
 | R | 4.16 | 5.2 | 6.24 | kΩ | passives ±20% |
-| C1 | 15.5 | 19.4 | 23.3 | pF | passives ±20% |
+| C1 | 17.0 | 21.3 | 25.6 | pF | passives ±20% |
 | C2 | 0.62 | 0.78 | 0.93 | pF | with the ring's input |
 | Power at 4.75 GHz | | 0.79 | | mW | tt, whole PLL |
 

@@ -38,7 +38,7 @@ The tri-state leakage is taken with 1 GOhm node shunts, which the operating poin
 
 ## Results
 
-Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, schematic blocks, one run a corner. The parameter files in `model/params/` come from work-tree model bench runs on the same circuits (commit 5e977e5), and they must be made again with `make model-params` after any change to a block, since the model and the logic bench read nothing else.
+Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, schematic blocks, one run a corner. The parameter files in `model/params/` come from the work-tree model bench runs `a1-model-tt`, `a1-model-ss` and `a1-model-ff` of the 21.3 pF filter (Loop phase margin and crossover over corners), and they must be made again with `make model-params` after any change to a block, since the model and the logic bench read nothing else.
 
 | Figure | Unit | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
