@@ -64,6 +64,8 @@ Its model error (28.4%) was taken against the parameter files of the 19.4 pF fil
 
 C1 is now 21.3 pF (attempt 1). The margin rises at every corner and meets the stretch row at ff with 55.69 deg, and the crossover at tt stays at 8.70 MHz. C1 sets most of the IP's area, and the change adds 1.9 pF, about 10% of the filter's capacitance. The model parameter files in `model/params/` come from `a1-model-tt`, `a1-model-ss` and `a1-model-ff`. The bias start that they carry is the same with the bias deck's C1 load at 21.3 pF, which was checked at every corner.
 
+The model bench at ss with the passives at 0.8 (work-tree run `a1-passives-ss-model`) stopped in the characterisation, before the margin table, because a pump tail fitted over two idle cycles changes sign (-0.119 fC, then +0.016 fC). That crossing read 54.5 deg on the earlier circuits of the crossings runs and has no figure for the 21.3 pF filter yet.
+
 Attempt 2 gives more margin without area, but its model loop does not settle at ss, as above. R is also 1.2 times larger, and an up firing of fixed charge moves the phase in proportion to R (Loop bench: lock wander at tt with the widened ring), where `lock_wander` has at most 1.4 ps of room at tt. The attempt changes the pump's reference as well, which the detector-pump bench judges, so it was not taken to the loop bench. Attempt 3 buys 1.8 deg more at ff for another 2 pF, and it lengthens the lock at ss to 1.914 µs and the drift after a lost reference at ff to 4.10% (3.89% with attempt 1). Its cold start at tt settled in band 3 instead of band 2, so the `crossover` row read 7.88 MHz (8.71 MHz in band 2). Band 2 crosses 4.0 GHz 31 mV below vmid and band 3 48 mV above it, so at vmid the two miss the search's 32 counts by about 1.1 and 1.6. Why the larger C1 tips the choice was not checked.
 
 ## Crossover spread
