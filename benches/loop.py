@@ -552,6 +552,21 @@ def operating_point(band, vlock):
         if node not in start:
             raise BenchError(f"operating point has no value for {node}")
     start["xpll.vc1"] = vlock
+
+    # The shunt pulls the disabled pump's stack nodes toward ground (ps to 0.4 mV at tt), so the
+    # pump starts where it rests without one, as in the model bench's pump decks.
+    try:
+        rest = real_model.rest_state(WORK, HEADER, NETLIST, VDD, vlock, enabled=False, lock=True)
+    except (real_model.BenchError, MeasureError) as error:
+        raise BenchError(f"pump at rest: {error}") from None
+    missing = sorted(f"xpll.{node}" for node in rest if f"xpll.{node}" not in start)
+    if missing:
+        raise BenchError(f"pump at rest has nodes the loop's start lacks: {', '.join(missing[:5])}")
+    moved = {node: value - start[f"xpll.{node}"] for node, value in rest.items()}
+    largest = max(moved, key=lambda node: abs(moved[node]))
+    NOTES.append(f"start: pump nodes taken at rest without a shunt, largest move {largest} "
+                 f"{moved[largest] * 1e3:+.1f} mV (ps {rest.get('xpump.ps', math.nan):.4f} V)")
+    start.update({f"xpll.{node}": value for node, value in rest.items()})
     return start
 
 

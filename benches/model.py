@@ -433,10 +433,12 @@ def pwl(edges, stop, vdd):
     return " ".join(f"{moment:.6e} {value:.4g}" for moment, value in points)
 
 
-def pump_deck(name, header, netlist, vdd, phases, step, guard, aids=PUMP_AIDS[0], setup=0.0, enable=None):
+def pump_deck(name, header, netlist, vdd, phases, step, guard, aids=PUMP_AIDS[0], setup=0.0, enable=None,
+              vctrl=0.325, start=None):
     """Deck with one reference cycle a phase point after SETUP_CYCLES cycles at phase setup; with guard,
     lock then rises and GUARD_CYCLES locked cycles end in a reference edge that never comes.
-    A phase of None is a cycle with neither edge, and enable (s) is when pump_en rises, or None for always."""
+    A phase of None is a cycle with neither edge, and enable (s) is when pump_en rises, or None for always.
+    The filter starts at vctrl (V), and start holds the pump's own nodes at time zero (see rest_state)."""
     phases = [setup] * SETUP_CYCLES + list(phases)
     tail = [0.0] * (GUARD_CYCLES + 1) if guard else []
     ref_edges = [FIRST_EDGE + k * T_REF for k in range(len(phases) + len(tail))]
@@ -476,15 +478,108 @@ def pump_deck(name, header, netlist, vdd, phases, step, guard, aids=PUMP_AIDS[0]
               "Xbias vdd 0 ibias_pump ibias_ring vmid bias"]
     lines += RING_BIAS_LOAD
     lines += [f"Cw{net} {net} 0 {{0.15f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "vctrl", "vc1")]
-    lines += [".ic v(vctrl)=0.325 v(vc1)=0.325",
-              ".control", "set wr_vecnames", "set wr_singlescale",
+    lines.append(f".ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f}")
+    lines += [f".ic v({node})={value:.6e}" for node, value in sorted((start or {}).items())]
+    lines += [".control", "set wr_vecnames", "set wr_singlescale",
               f"tran 1p {stop:.6e} 0 {step:.3e}",
               f"wrdata {name}.txt v(dn) v(pclk) i(vout)",
               f"echo {name}_run_end", ".endc", ".end"]
     return lines, ref_edges, phases, missing
 
 
-def pump_charge(work, header, netlist, vdd):
+# PUMP AT REST
+# The stack nodes of a branch with its switch open (ps, sp1 and pe, and ns, sn1 and ne) are held by
+# leakage alone, and the node shunt that an operating point needs pulls them toward ground: ps
+# solves to 0.05 V with 1 GOhm at tt against 0.34 V with none, and to under 2 mV at ff even with
+# 10 GOhm. Decks that time a first pulse from rest therefore start the pump where it settles by
+# itself. The pump's nodes are solved again with no shunt, every other node held at the shunted
+# solution. Where Newton misses that point, a transient from the shunted point without any shunt
+# stands in for it (about 0.1 ms at tt), and it must have settled within REST_SETTLED.
+REST_TIME = 4e-3
+REST_SETTLED = 1e-3  # V, largest move of a pump node over the last tenth of the rest run
+
+
+def rest_deck(name, header, netlist, vdd, vctrl, enabled, lock):
+    lines = head(f"detector and pump at rest {name}", header, netlist)
+    lines += ["Vdd vdd 0 {vdd}",
+              "Rref 0 ref_r 200", "Rfb 0 fb_r 200", "Rpclk 0 pclk_r 200",
+              "Xref vdd 0 ref_r ref driver", "Xfb vdd 0 fb_r fb driver", "Xpclk vdd 0 pclk_r pclk driver"]
+    lines += level("lock", lock) + level("pump_en", enabled) + level("hold", 0)
+    lines += ["Xpfd vdd 0 ref fb up upb dn dnb pfd",
+              "Xpump vdd 0 up upb dn dnb pump_en hold lock pclk ref ibias_pump vmid vctrl vc1 pump",
+              "Xfilter vctrl vc1 0 filter",
+              "Xbias vdd 0 ibias_pump ibias_ring vmid bias",
+              f"Vc vctrl 0 {vctrl:.6f}"]
+    lines += RING_BIAS_LOAD
+    lines += [f"Cw{net} {net} 0 {{0.15f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "vctrl", "vc1")]
+    return lines
+
+
+def rest_state(work, header, netlist, vdd, vctrl, enabled, lock):
+    """Voltages (V) of the pump's own nodes (xpump.*) where the detector, pump, filter and bias come
+    to rest with no edges at vctrl (V), pump_en and lock as given, and no node shunt."""
+    name = f"pump_rest_{'on' if enabled else 'off'}{'_lock' if lock else ''}"
+    lines = rest_deck(name, header, netlist, vdd, vctrl, enabled, lock)
+
+    def solved(aids):
+        return lines + [f".options {aids}", ".control", "op", "print all", f"echo {name}_op_run_end",
+                        ".endc", ".end"]
+
+    text = simulate_with_aids(work, f"{name}_op", solved, PUMP_AIDS)
+    values = {node: float(value) for node, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)$", text, re.MULTILINE)}
+    pump = sorted(node for node in values if node.startswith("xpump."))
+    if not pump:
+        raise BenchError(f"no pump node voltages in {name}_op.log")
+    others = {node: value for node, value in values.items() if node not in pump and node not in ("vdd", "vctrl")}
+    saved = " ".join(f"v({node})" for node in pump)
+
+    held = lines + [f".ic v({node})={value:.6e}" for node, value in sorted(others.items())]
+    held += [f".nodeset v({node})={values[node]:.6e}" for node in pump]
+    held += [".control", "set wr_vecnames", "set wr_singlescale", "tran 1e-13 1e-13 0 1e-13",
+             f"wrdata {name}_held.txt {saved}", f"echo {name}_held_run_end", ".endc", ".end"]
+    try:
+        simulate(work, f"{name}_held", held)
+        data = wrdata(work, f"{name}_held")
+        return {node: float(data[f"v({node})"][0]) for node in pump}
+    except (BenchError, KeyError) as error:
+        log(f"{name}: pump nodes not solved without a shunt ({error}), so the pump rests in a transient")
+
+    free = lines + [f".ic v({node})={value:.6e}" for node, value in sorted(values.items())
+                    if node not in ("vdd", "vctrl")]
+    free += [".control", "set wr_vecnames", "set wr_singlescale",
+             f"tran {REST_TIME / 1000:.3e} {REST_TIME:.3e} 0 {REST_TIME / 200:.3e}",
+             f"wrdata {name}.txt {saved}", f"echo {name}_run_end", ".endc", ".end"]
+    simulate(work, name, free)
+    return settled_nodes(wrdata(work, name), REST_TIME, REST_SETTLED)
+
+
+def settled_nodes(data, stop, tolerance):
+    """Last value (V) of every node vector of a rest run, keyed by node name, once none of them moves
+    by more than tolerance (V) over the last tenth of the run that ends at stop (s)."""
+    time = np.asarray(data["time"], dtype=float)
+    if time.size < 2 or time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"rest run ends at {time[-1] if time.size else 0:.4g} s, before {stop:.4g} s")
+    late = time >= 0.9 * stop
+    result = {}
+    for key, values in data.items():
+        if key == "time":
+            continue
+        match = re.fullmatch(r"v\((.+)\)", key.lower())
+        if not match:
+            raise MeasureError(f"rest run vector {key} is not a node voltage")
+        values = np.asarray(values, dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"rest run node {match.group(1)} is not finite")
+        moved = float(np.ptp(values[late]))
+        if moved > tolerance:
+            raise MeasureError(f"node {match.group(1)} still moves by {moved * 1e3:.2f} mV at the end of the rest run")
+        result[match.group(1)] = float(values[-1])
+    if not result:
+        raise MeasureError("rest run holds no node voltage")
+    return result
+
+
+def pump_charge(work, header, netlist, vdd, vctrl):
     # Near zero the detector's threshold decides whether a pulse gets through, which wants a fine
     # step. The wide points and the guard run apart with a coarser one.
     # Every point is repeated and measured on its last cycle, so that the table holds the charge
@@ -496,10 +591,11 @@ def pump_charge(work, header, netlist, vdd):
         phases = PRIME + [point for point in points for _ in range(TRAIN)]
 
         def deck(aids):
-            return pump_deck(name, header, netlist, vdd, phases, step, with_guard, aids)[0]
+            return pump_deck(name, header, netlist, vdd, phases, step, with_guard, aids, vctrl=vctrl)[0]
 
         simulate_with_aids(work, name, deck, PUMP_AIDS)
-        _, ref_edges, all_phases, missing = pump_deck(name, header, netlist, vdd, phases, step, with_guard)
+        _, ref_edges, all_phases, missing = pump_deck(name, header, netlist, vdd, phases, step, with_guard,
+                                                      vctrl=vctrl)
         data = wrdata(work, name)
         time, current = data["time"], data["i(vout)"]
         first = SETUP_CYCLES + len(PRIME)
@@ -526,12 +622,16 @@ def pump_charge(work, header, netlist, vdd):
     result = {"pump_up_current": up_current, "pump_down_current": down_current, "pump_points": len(phase),
               "guard_delay": delay}
     result["pump_tail_start"] = 3 * T_REF / 4  # end of the window that counts a pulse's charge
+    result["pump_vctrl"] = vctrl
+    idle_start = rest_state(work, header, netlist, vdd, vctrl, enabled=True, lock=False)
+    off_start = rest_state(work, header, netlist, vdd, vctrl, enabled=False, lock=False)
     for branch, sign in (("up", 1), ("down", -1)):
         pulse = sign * IDLE_ERROR
         # The cycles before the first pulse give the baseline of an idle pump, which is leakage
         # (0.44 fC a cycle at ss) and is taken off the tail.
         train = pump_train(work, header, netlist, vdd, f"pump_idle_{branch}",
-                           [pulse] * IDLE_PULSES + [None] * IDLE_GAP + [pulse] + [None] * IDLE_AFTER, None)
+                           [pulse] * IDLE_PULSES + [None] * IDLE_GAP + [pulse] + [None] * IDLE_AFTER, None,
+                           vctrl, idle_start)
         baseline = float(np.mean(train[:SETUP_CYCLES]))
         train = train[SETUP_CYCLES:]
         idle = [sign * train[k] for k in list(range(IDLE_PULSES)) + [IDLE_PULSES + IDLE_GAP]]
@@ -542,7 +642,7 @@ def pump_charge(work, header, netlist, vdd):
         result[f"pump_tail_time_{branch}"] = tail_time
         enabled = pump_train(work, header, netlist, vdd, f"pump_enable_{branch}",
                              [pulse] * 2 + [None] * IDLE_AFTER,
-                             FIRST_EDGE + SETUP_CYCLES * T_REF - ENABLE_LEAD)[SETUP_CYCLES:]
+                             FIRST_EDGE + SETUP_CYCLES * T_REF - ENABLE_LEAD, vctrl, off_start)[SETUP_CYCLES:]
         log(f"pump {branch} from idle: " + " ".join(f"{value * 1e15:.3f}" for value in idle) + " fC, just enabled: "
             f"{sign * enabled[0] * 1e15:.3f} fC")
         deficit, recovery = idle_deficit(idle, (IDLE_GAP + 1) * T_REF)
@@ -556,15 +656,15 @@ def pump_charge(work, header, netlist, vdd):
     return result
 
 
-def pump_train(work, header, netlist, vdd, name, phases, enable):
+def pump_train(work, header, netlist, vdd, name, phases, enable, vctrl, start):
     """Net charge (C) of every cycle, the setup cycles with no edges first, then those of phases."""
     def deck(aids):
         return pump_deck(name, header, netlist, vdd, phases, PUMP_WIDE_STEP, False, aids, setup=None,
-                         enable=enable)[0]
+                         enable=enable, vctrl=vctrl, start=start)[0]
 
     simulate_with_aids(work, name, deck, PUMP_AIDS)
     _, ref_edges, _, _ = pump_deck(name, header, netlist, vdd, phases, PUMP_WIDE_STEP, False, setup=None,
-                                   enable=enable)
+                                   enable=enable, vctrl=vctrl, start=start)
     data = wrdata(work, name)
     return [measure.charge(data["time"], data["i(vout)"], edge - T_REF / 4, edge + 3 * T_REF / 4)
             for edge in ref_edges]
@@ -835,8 +935,9 @@ def characterise(work, header, netlist, vdd, corner):
     params.update(pump_dc(work, header, netlist, vdd, params["filter_r"]))
     params.update(bias_start(work, header, netlist, vdd))
     params.update(divider_delays(work, header, netlist, vdd))
-    params.update(pump_charge(work, header, netlist, vdd))
     params.update(ring_table(work, header, netlist, vdd))
+    # the pump is measured where the loop holds 4.0 GHz, since its charge moves with vctrl
+    params.update(pump_charge(work, header, netlist, vdd, step_band(params)[1]))
     path = work / "model_params.txt"
     write_params(path, params, corner)
     read_params(path)

@@ -98,6 +98,10 @@ module model_detector_pump (
     taken = (owed < $abs(charge_in)) ? owed : $abs(charge_in);   // a surplus (owed < 0) comes out whole
     deficit[branch] = owed - taken;
     pulse_end[branch] = now();
+    // The other branch was on until the reset as well, so its stack is that of a steady train,
+    // as in the table. The deficits are measured as net charge and already hold its share.
+    deficit[1 - branch] = 0.0;
+    pulse_end[1 - branch] = now();
     return (charge_in > 0.0) ? charge_in - taken : charge_in + taken;
   endfunction
 

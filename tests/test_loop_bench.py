@@ -1451,9 +1451,17 @@ def test_operating_point_holds_the_detector_in_reset(monkeypatch, tmp_path):
         seen["holds"] = holds
         seen["lines"] = lines
         return {"vctrl": 0.3408, "xbias.nbias": 0.25, "ibias_pump": 0.3, "ref": 0.0, "xpfd.reset": 0.0,
-                "xring.s1p": 0.35}
+                "xring.s1p": 0.35, "xpump.ps": 0.0004}
     monkeypatch.setattr(loop, "solve_held", solve_held)
+    monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
+    monkeypatch.setattr(loop, "NOTES", [])
+
+    def rest_state(work, header, netlist, vdd, vctrl, enabled, lock):
+        seen["rest"] = (vctrl, enabled, lock)
+        return {"xpump.ps": 0.3400}
+    monkeypatch.setattr(loop.real_model, "rest_state", rest_state)
     start = loop.operating_point(3, 0.3408)
+    assert start["xpll.xpump.ps"] == 0.3400 and seen["rest"] == (0.3408, False, True)
     held = " ".join(seen["holds"])
     for node, value in (("xpfd.pre_up", VDD), ("xpfd.pre_dn", VDD), ("xpfd.core_upb", VDD),
                         ("xpfd.core_dnb", VDD), ("xpfd.reset", 0)):
@@ -1463,3 +1471,16 @@ def test_operating_point_holds_the_detector_in_reset(monkeypatch, tmp_path):
     assert "v(up)=0.700000" in nodesets and "v(vctrl)=0.340800" in nodesets
     assert "xpfd.reset" not in nodesets
     assert start["xpll.xring.s1p"] == 0.35
+
+
+def test_operating_point_refuses_a_rest_state_with_unknown_nodes(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "VDD", VDD, raising=False)
+    monkeypatch.setattr(loop, "HEADER", tmp_path / "header.sp", raising=False)
+    monkeypatch.setattr(loop, "NETLIST", tmp_path / "cells.sp", raising=False)
+    monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
+    monkeypatch.setattr(loop, "solve", lambda name, lines: {"vctrl": 0.3408})
+    monkeypatch.setattr(loop, "solve_held", lambda name, lines, holds: {
+        "vctrl": 0.3408, "xbias.nbias": 0.25, "ibias_pump": 0.3, "ref": 0.0, "xpump.ps": 0.0004})
+    monkeypatch.setattr(loop.real_model, "rest_state", lambda *args, **kwargs: {"xpump.other": 0.3})
+    with pytest.raises(loop.BenchError, match="xpll.xpump.other"):
+        loop.operating_point(3, 0.3408)

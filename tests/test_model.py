@@ -459,3 +459,36 @@ def test_retries_fail_when_no_option_set_runs(monkeypatch, tmp_path):
     monkeypatch.setattr(model, "simulate", simulate)
     with pytest.raises(model.BenchError, match="no complete run"):
         model.simulate_with_aids(tmp_path, "deck", lambda option: [option], ("a", "b"))
+
+
+def test_settled_nodes_takes_the_last_point():
+    time = np.linspace(0, 1e-3, 101)
+    data = {"time": time, "v(xpump.ps)": 0.34 - 0.3 * np.exp(-time / 1e-5),
+            "v(xpump.pe)": np.full(time.size, 0.6366)}
+    nodes = model.settled_nodes(data, 1e-3, 1e-3)
+    assert nodes["xpump.ps"] == pytest.approx(0.34, abs=1e-9)
+    assert nodes["xpump.pe"] == pytest.approx(0.6366)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_settled_nodes_refuses_a_node_still_moving(order):
+    time = np.linspace(0, 1e-3, 101)
+    still = np.full(time.size, 0.30)
+    moving = 0.30 + 20.0 * time
+    vectors = [("v(xpump.ps)", still), ("v(xpump.sp1)", moving)]
+    if order:
+        vectors.reverse()
+    data = {"time": time, **dict(vectors)}
+    with pytest.raises(model.MeasureError, match="xpump.sp1"):
+        model.settled_nodes(data, 1e-3, 1e-3)
+
+
+@pytest.mark.parametrize("data", [
+    {"time": np.linspace(0, 0.5e-3, 11), "v(xpump.ps)": np.zeros(11)},
+    {"time": np.linspace(0, 1e-3, 11), "i(vc)": np.zeros(11)},
+    {"time": np.linspace(0, 1e-3, 11), "v(xpump.ps)": np.full(11, np.nan)},
+    {"time": np.linspace(0, 1e-3, 11)},
+])
+def test_settled_nodes_refuses_garbled_runs(data):
+    with pytest.raises(model.MeasureError):
+        model.settled_nodes(data, 1e-3, 1e-3)
