@@ -14,7 +14,7 @@ The model is a set of SystemVerilog modules under `model/`, one a block, joined 
 ## Design
 
 - The detector sets up on a reference edge and down on a feedback edge and resets when both are set. While a branch is on, the pump carries the branch current from a straight-line fit of the measured net charge (20 to 300 ps of either sign). At reset the charge the measured curve holds beyond that line (dead zone, fixed charge) follows as a pulse at branch current, so the net charge of a cycle equals the measured curve for errors up to 300 ps.
-- A branch's first pulse after idle charges the stack's internal nodes before current reaches vctrl. Each branch carries a deficit (C) that is taken from the charge of its next pulse before any is delivered. Between pulses the deficit moves back toward its idle value with the measured time constant, and it is set to its disabled value while `pump_en` is low. A negative deficit is a surplus, which the down branch shows at tt.
+- A branch's first pulse after idle charges the stack's internal nodes before current reaches vctrl. Each branch carries a deficit (C) that is taken from the charge of its next pulse before any is delivered. Between pulses the deficit moves back toward its idle value with the measured time constant, and it is set to its disabled value while `pump_en` is low. A negative deficit is a surplus, which the down branch shows at tt. Both branches are on until every reset, so a reset also leaves the branch that did not carry the net charge with no deficit. Its share of a first pulse is already in the measured deficits, which are net charges.
 - The stack goes on recharging through the stack for several cycles after a pulse, so some of its charge reaches vctrl later. The table is taken on the second of two equal pulses and counts the first cycle of that tail, so the model holds back that much from the pulse and releases the whole fitted tail from 3 ns after the reference edge, decaying with its measured time constant. A pulse whose charge is below the counted part gets a proportionally smaller tail.
 - With lock high, a branch still on at a falling pclk edge tri-states the pump after the measured guard delay, until the next reference edge. Tri-stated, the pump sources the measured leakage for the branch that is asked for.
 - The filter's vctrl is a sum of a ramp and two exponentials between input changes, so the ring integrates its phase from the exact integral of vctrl. The ring's frequency is piecewise linear in vctrl through the table and extended with the end slopes.
@@ -29,12 +29,12 @@ The model is a set of SystemVerilog modules under `model/`, one a block, joined 
 | `leak_*`, `hold_r_*`, `bias_vmid` | DC points of pump, filter and bias; the hold switches and the vmid buffer as a delta |
 | `bias_start` | bias block after a 10 ns supply ramp, currents within 5% |
 | `prescaler_delay`, `counters_delay` | prescaler and counters at N = 11 from a 4 GHz clock, counts checked |
-| `pump_*`, `guard_delay` | detector, pump, filter and bias, two reference cycles a phase point from -300 to +300 ps after a 200 ps pulse of each sign, net charge over the whole second cycle; then a missing reference edge with lock high |
-| `pump_deficit_*`, `pump_recovery_*`, `pump_tail_*` | the same blocks with no edges from the operating point, three 200 ps pulses of one sign, 16 cycles without edges and one more pulse |
-| `pump_deficit_off_*` | the same with `pump_en` low at the operating point and raised 2 ns before two 200 ps pulses |
+| `pump_*`, `guard_delay` | detector, pump, filter and bias at the vctrl where the ring table holds 4.0 GHz in the band nearest vmid (`pump_vctrl`), two reference cycles a phase point from -300 to +300 ps after a 200 ps pulse of each sign, net charge over the whole second cycle; then a missing reference edge with lock high |
+| `pump_deficit_*`, `pump_recovery_*`, `pump_tail_*` | the same blocks from the pump at rest, three 200 ps pulses of one sign, 16 cycles without edges and one more pulse |
+| `pump_deficit_off_*` | the same from the disabled pump at rest, with `pump_en` raised 2 ns before two 200 ps pulses |
 | `ring_*` | ring and bias at 0.20 to 0.45 V in every band, two periods timed after two |
 
-The tri-state leakage is taken with 1 GOhm node shunts, which the operating points need, so it is an upper bound. The detector-pump and ring decks run with 10 GOhm shunts, and a deck that still finds no operating point is repeated with the next option set of its list, which the log names (`doc/notes/model-ff-operating-point.md`). The table decks start with four zero-error cycles, because the first cycles after the operating point do not give a settled pump's charge, and the idle decks start with four cycles without edges. The ring gets one charge kick on its first stage node, because the ring does not leave its balanced state in simulation.
+The tri-state leakage is taken with 1 GOhm node shunts, which the operating points need, so it is an upper bound. The detector-pump and ring decks run with 10 GOhm shunts, and a deck that still finds no operating point is repeated with the next option set of its list, which the log names (`doc/notes/model-ff-operating-point.md`). The table decks start with four zero-error cycles, because the first cycles after the operating point do not give a settled pump's charge, and the idle decks start with four cycles without edges. The idle and enable decks hold the pump's own nodes at their start where the pump comes to rest without a shunt, since a shunt pulls the stack nodes of an open branch toward ground (see Loop bench: model against the transistor loop). Those nodes are solved a second time with no shunt and every other node held, or, where Newton misses that point, left to settle in a transient without a shunt. The ring gets one charge kick on its first stage node, because the ring does not leave its balanced state in simulation.
 
 ## Results
 
@@ -57,11 +57,11 @@ The crossover at N = 16 scales with the loop current, the ring gain and R at eac
 
 | Corner | Band | Ring gain (GHz/V) | Loop current (uA) | R (kOhm) | Crossover (MHz) |
 |---|---|---|---|---|---|
-| tt | 2 | 4.61 | 37.6 | 5.20 | 8.57 |
-| ss | 1 | 2.80 | 36.5 | 6.24 | 6.05 |
+| tt | 2 | 4.61 | 38.1 | 5.20 | 8.69 |
+| ss | 1 | 2.80 | 34.9 | 6.24 | 5.81 |
 | ff | 6 | 5.51 | 38.3 | 4.16 | 8.66 |
 
-The loop current is the mean of the two branch slopes of the measured net charge, not the DC current of the pump. The spread over corners is set mainly by the ring gain.
+The loop current is the mean of the two branch slopes of the measured net charge, not the DC current of the pump. The spread over corners is set mainly by the ring gain. The tt and ss rows are from the parameter files of the work-tree model bench runs `model-tt` and `model-ss` (schematic), which take the pump at the vctrl of the step band (0.2977 V and 0.3963 V) instead of 0.325 V. At ss the up slope falls from 38.2 to 33.6 µA there. The same runs gave a lock time of 1.594 and 1.722 us, a flag after 3.53 cycles, a drift of 2.65% and 1.90% and a smallest phase margin of 60.9 and 62.3 deg (tt, ss), and they were stopped before the jitter estimate.
 
 ## Faults
 

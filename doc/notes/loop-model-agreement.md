@@ -123,3 +123,48 @@ We reran the step deck of `d1-tt` alone in a scratch folder with those three nod
 The start of the pump's floating stack nodes is a choice of operating-point aid in the loop bench, and we have not changed it in this attempt. Before the row can be judged on the pump, the loop's start and the model bench's enable deficit must come from the same disabled state of the up branch. The down branch's first pulses after an up train need their own look in the model.
 
 At ss the start holds `ps` at 0.388 V, and yet every up pulse of the ten cycles delivers about 0.7 fC less than the table (2.11 fC at 33.4 ps against 2.80 fC, 1.75 fC at 17.0 ps against 2.3 fC). The loop runs there at vctrl = 0.378 V, while the table is taken at 0.325 V.
+
+## Pump at rest and the table at the loop's vctrl
+
+### Cause
+
+Three causes were left after the ring fix.
+
+- **Shunted start of the pump.** The stack nodes of a branch whose switch is open are held by leakage alone, and the node shunt that an operating point needs pulls them toward ground. The disabled detector and pump deck at tt with vctrl held at 0.33 V (scratch operating points, schematic) shows it:
+
+| Shunt | `ps` (V) | `sp1` (V) | `pe` (V) |
+|---|---|---|---|
+| 1 GOhm | 0.055 | 0.278 | 0.175 |
+| 10 GOhm | 0.329 | 0.328 | 0.614 |
+| none | 0.340 | 0.336 | 0.637 |
+
+Released from the 1 GOhm point with no shunt, a transient of the same deck reached the unshunted point within 0.1 ms and stayed there to 1 ms, so that point is where a disabled pump rests. At ss (125 °C) the shunt moves `ps` by less than 1 mV. At ff (-40 °C) even 10 GOhm leaves `ps` at 1.7 mV, no operating point converges without a shunt, and from the 1 GOhm point `ps` had risen only to 0.18 V after 1 ms of transient.
+- **Table at 0.325 V.** The up branch loses headroom at ss as vctrl rises. With the table taken where the model bench's ring holds 4.0 GHz at ss (0.396 V, band 1), the up slope fell from 38.2 to 33.6 µA and the +20 ps point from 2.99 to 1.84 fC (model bench run `model-ss`, schematic), which covers the 0.7 fC that every up pulse of the ten cycles lacked.
+- **Surplus kept through the up train.** The model took a branch's deficit only from the net charge of a cycle, so the down branch kept its disabled surplus (-0.72 fC at tt) through the whole up train and gave it out on the first net down pulse (cycle 5 or 6 of the ten). The detector turns both branches on until every reset, so the down stack is that of a steady train by then, as in the table.
+
+### Fix
+
+- The loop's start and the model bench's idle and enable decks hold the pump's own nodes where the pump rests without a shunt. Those nodes are solved a second time with no shunt, every other node held at the shunted solution and Newton starting from it. Where that misses (ff), a transient without a shunt from the shunted point stands in, and it must end with no pump node moving by more than 1 mV over its last tenth.
+- The pump's table, deficits and tail are taken at the vctrl where the model bench's own ring table holds 4.0 GHz in the band that the model's step run uses (`pump_vctrl`, 0.2977 V at tt and 0.3963 V at ss).
+- At every reset the model clears the deficit of the branch that did not carry the net charge. The measured deficits are net charges and already hold its share of a first pulse.
+
+### Results
+
+Loop bench runs `agree-tt` and `agree-ss` (schematic) with the parameter files of the model bench runs `model-tt` and `model-ss`:
+
+| Corner | Ten cycles | Settling run | Lock error | Peak to peak | Sideband | Spur |
+|---|---|---|---|---|---|---|
+| tt | 12.5% | 6.67% | 2.11 ps | 1.57 ps | -41.4 dBc | -81.2 dBc |
+| ss | 48.2% | 4.44% | 3.39 ps | 2.34 ps | -45.4 dBc | -66.1 dBc |
+
+The start from rest moved the pump nodes at tt (`ps` from 0.4 mV to 0.324 V) and by at most 3.6 mV at ss. At tt the first up pulse after `pump_en` now delivers 2.26 fC at 34.5 ps (1.02 fC before), and the next ones 2.13 and 1.64 fC.
+
+Each change was also taken alone with the model against the saved responses of these two runs:
+
+| Attempt | Model | tt ten cycles | tt settling | ss ten cycles | ss settling |
+|---|---|---|---|---|---|
+| 8 | transistor start from rest, earlier parameter files and model | 15.6% | 8.5% | 51.0% | 14.1% |
+| 9 | parameter files from the pump at rest at the loop's vctrl | 17.2% | 8.9% | 48.1% | 4.2% |
+| 10 | the other branch's deficit cleared at every reset (bench figures) | 12.5% | 6.7% | 48.2% | 4.4% |
+
+At tt the model's turn now follows the transistors (-5.7, -5.9 and -2.6 ps against -4.5, -7.3 and -5.5 ps at cycles 4 to 6), and the row is met. At ss the settling run, which shares the transistor pump but has the behavioural ring and dividers, agrees within 4.4% of its step, so the pump's charge is modelled well there. The ten transistor cycles at ss went 35.3, 36.1, 32.1, 25.7 and 18.1 ps against the model's 34.4, 26.9, 19.1, 11.6 and 3.8 ps, although the first up pulse delivered 2.46 fC (the change of C1 vc1 + C2 vctrl over the cycle) and the next ones 2.11 and 1.91 fC. Through R those pulses should move the phase by several ps within their own cycle, as they do at tt (34.5 to 27.6 ps), so at ss the transistor ring or divider answers a step of vctrl a cycle late. This lies outside the pump, and we have not yet found it. A scratch deck of the ring at ss (band 1, vctrl stepped by 3 mV from 0.3783 V) followed the step within about 1 ns, but its frequency still drifted by about 0.5 MHz a nanosecond, so the deck does not settle the question.
