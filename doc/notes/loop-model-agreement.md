@@ -167,4 +167,13 @@ Each change was also taken alone with the model against the saved responses of t
 | 9 | parameter files from the pump at rest at the loop's vctrl | 17.2% | 8.9% | 48.1% | 4.2% |
 | 10 | the other branch's deficit cleared at every reset (bench figures) | 12.5% | 6.7% | 48.2% | 4.4% |
 
-At tt the model's turn now follows the transistors (-5.7, -5.9 and -2.6 ps against -4.5, -7.3 and -5.5 ps at cycles 4 to 6), and the row is met. At ss the settling run, which shares the transistor pump but has the behavioural ring and dividers, agrees within 4.4% of its step, so the pump's charge is modelled well there. The ten transistor cycles at ss went 35.3, 36.1, 32.1, 25.7 and 18.1 ps against the model's 34.4, 26.9, 19.1, 11.6 and 3.8 ps, although the first up pulse delivered 2.46 fC (the change of C1 vc1 + C2 vctrl over the cycle) and the next ones 2.11 and 1.91 fC. Through R those pulses should move the phase by several ps within their own cycle, as they do at tt (34.5 to 27.6 ps), so at ss the transistor ring or divider answers a step of vctrl a cycle late. This lies outside the pump, and we have not yet found it. A scratch deck of the ring at ss (band 1, vctrl stepped by 3 mV from 0.3783 V) followed the step within about 1 ns, but its frequency still drifted by about 0.5 MHz a nanosecond, so the deck does not settle the question.
+At tt the model's turn now follows the transistors (-5.7, -5.9 and -2.6 ps against -4.5, -7.3 and -5.5 ps at cycles 4 to 6), and the row is met. At ss the settling run, which shares the transistor pump but has the behavioural ring and dividers, agrees within 4.4% of its step, so the pump's charge is modelled well there. The ten transistor cycles at ss went 35.3, 36.1, 32.1, 25.7 and 18.1 ps against the model's 34.4, 26.9, 19.1, 11.6 and 3.8 ps, although the first up pulse delivered 2.46 fC (the change of C1 vc1 + C2 vctrl over the cycle) and the next ones 2.11 and 1.91 fC.
+
+The cause is the transistor ring's own drift, not the pump. The dry runs trim the preset on their last two cycles (24 to 32 ns), but at ss the open-loop ring is still speeding up through the ten cycles. Frequency (GHz) of `clkp` over successive 4 ns windows of `dry_trim2` (pump disabled, same preset as the step run), by the start of each window:
+
+| Run | 0.5 ns | 4.5 ns | 8.5 ns | 12.5 ns | 16.5 ns | 20.5 ns | 24.5 ns |
+|---|---|---|---|---|---|---|---|
+| `agree-ss` | 3.9685 | 3.9863 | 3.9923 | 3.9955 | 3.9976 | 3.9990 | 4.0000 |
+| `agree-tt` | 3.9939 | 3.9956 | 3.9972 | 3.9983 | 3.9991 | 3.9997 | 4.0001 |
+
+Summed from the window of the first stepped cycle (8.64 ns), the ss ring falls behind a 4.0 GHz ring by 7.7, 12.2, 14.6 and 15.6 ps after cycles 1 to 4. The transistor run lags the model by 9.2, 12.9, 14.1 and 14.2 ps there, so the drift accounts for nearly all of it, and the loop then overshoots to -16.5 ps on the charge it built against the drift. At tt the same sum is 2.8 to 5.7 ps, and the transistor run lags the model by 1.2 to 1.8 ps. The open-loop drift that the bench projects from the end of the dry run (-0.3 ps at ss) misses this, because the ring has settled by then. Where the ring's slow start comes from, and how the ten cycles should be placed against it, belongs to the loop bench's start of the ring and is left for that work.
