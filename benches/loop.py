@@ -554,9 +554,11 @@ def operating_point(band, vlock):
     start["xpll.vc1"] = vlock
 
     # The shunt pulls the disabled pump's stack nodes toward ground (ps to 0.4 mV at tt), so the
-    # pump starts where it rests without one, as in the model bench's pump decks.
+    # pump starts where it rests without one, as in the model bench's pump decks. The rest is
+    # solved with lock low, as after a power-up, because with lock high the guard latch came out
+    # set or half way (kill at 0.70 V in one tt start). The stack nodes come out the same either way.
     try:
-        rest = real_model.rest_state(WORK, HEADER, NETLIST, VDD, vlock, enabled=False, lock=True)
+        rest = real_model.rest_state(WORK, HEADER, NETLIST, VDD, vlock, enabled=False, lock=False)
     except (real_model.BenchError, MeasureError) as error:
         raise BenchError(f"pump at rest: {error}") from None
     missing = sorted(f"xpll.{node}" for node in rest if f"xpll.{node}" not in start)

@@ -1461,7 +1461,7 @@ def test_operating_point_holds_the_detector_in_reset(monkeypatch, tmp_path):
         return {"xpump.ps": 0.3400}
     monkeypatch.setattr(loop.real_model, "rest_state", rest_state)
     start = loop.operating_point(3, 0.3408)
-    assert start["xpll.xpump.ps"] == 0.3400 and seen["rest"] == (0.3408, False, True)
+    assert start["xpll.xpump.ps"] == 0.3400 and seen["rest"] == (0.3408, False, False)
     held = " ".join(seen["holds"])
     for node, value in (("xpfd.pre_up", VDD), ("xpfd.pre_dn", VDD), ("xpfd.core_upb", VDD),
                         ("xpfd.core_dnb", VDD), ("xpfd.reset", 0)):

@@ -59,9 +59,9 @@ The crossover at N = 16 scales with the loop current, the ring gain and R at eac
 |---|---|---|---|---|---|
 | tt | 2 | 4.61 | 38.1 | 5.20 | 8.69 |
 | ss | 1 | 2.80 | 34.9 | 6.24 | 5.81 |
-| ff | 6 | 5.51 | 38.3 | 4.16 | 8.66 |
+| ff | 6 | 5.51 | 39.0 | 4.16 | 8.80 |
 
-The loop current is the mean of the two branch slopes of the measured net charge, not the DC current of the pump. The spread over corners is set mainly by the ring gain. The tt and ss rows are from the parameter files of the work-tree model bench runs `model-tt` and `model-ss` (schematic), which take the pump at the vctrl of the step band (0.2977 V and 0.3963 V) instead of 0.325 V. At ss the up slope falls from 38.2 to 33.6 µA there. The same runs gave a lock time of 1.594 and 1.722 us, a flag after 3.53 cycles, a drift of 2.65% and 1.90% and a smallest phase margin of 60.9 and 62.3 deg (tt, ss), and they were stopped before the jitter estimate.
+The loop current is the mean of the two branch slopes of the measured net charge, not the DC current of the pump. The spread over corners is set mainly by the ring gain. The rows are from the parameter files of the work-tree model bench runs `model-tt`, `model-ss` and `model-ff` (schematic), which take the pump at the vctrl of the step band (0.2977, 0.3963 and 0.3573 V) instead of 0.325 V. At ss the up slope falls from 38.2 to 33.6 µA there. The same runs gave a lock time of 1.594, 1.722 and 1.594 us, a flag after 3.53 to 3.54 cycles, a drift of 2.65%, 1.90% and 3.92% and a smallest phase margin of 60.9, 62.3 and 53.7 deg (tt, ss, ff), and they were stopped before the jitter estimate.
 
 ## Faults
 

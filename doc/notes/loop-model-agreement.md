@@ -145,19 +145,20 @@ Released from the 1 GOhm point with no shunt, a transient of the same deck reach
 ### Fix
 
 - The loop's start and the model bench's idle and enable decks hold the pump's own nodes where the pump rests without a shunt. Those nodes are solved a second time with no shunt, every other node held at the shunted solution and Newton starting from it. Where that misses (ff), a transient without a shunt from the shunted point stands in, and it must end with no pump node moving by more than 1 mV over its last tenth.
-- The pump's table, deficits and tail are taken at the vctrl where the model bench's own ring table holds 4.0 GHz in the band that the model's step run uses (`pump_vctrl`, 0.2977 V at tt and 0.3963 V at ss).
+- The pump's table, deficits and tail are taken at the vctrl where the model bench's own ring table holds 4.0 GHz in the band that the model's step run uses (`pump_vctrl`, 0.2977 V at tt, 0.3963 V at ss and 0.3573 V at ff).
 - At every reset the model clears the deficit of the branch that did not carry the net charge. The measured deficits are net charges and already hold its share of a first pulse.
 
 ### Results
 
-Loop bench runs `agree-tt` and `agree-ss` (schematic) with the parameter files of the model bench runs `model-tt` and `model-ss`:
+Loop bench runs `agree-tt`, `agree-ss` and `agree-ff` (schematic) with the parameter files of the model bench runs `model-tt`, `model-ss` and `model-ff`:
 
 | Corner | Ten cycles | Settling run | Lock error | Peak to peak | Sideband | Spur |
 |---|---|---|---|---|---|---|
 | tt | 12.5% | 6.67% | 2.11 ps | 1.57 ps | -41.4 dBc | -81.2 dBc |
 | ss | 48.2% | 4.44% | 3.39 ps | 2.34 ps | -45.4 dBc | -66.1 dBc |
+| ff | 15.7% | 10.6% | 2.58 ps | 2.05 ps | -43.7 dBc | -91.0 dBc |
 
-The start from rest moved the pump nodes at tt (`ps` from 0.4 mV to 0.324 V) and by at most 3.6 mV at ss. At tt the first up pulse after `pump_en` now delivers 2.26 fC at 34.5 ps (1.02 fC before), and the next ones 2.13 and 1.64 fC.
+The start from rest moved the pump's stack nodes at tt (`ps` from 0.4 mV to 0.324 V) and by at most 3.6 mV at ss. At ff, where the second solve misses and the 4 ms transient stands in, `pe` rose by 0.67 V and `ps` ended at 0.347 V. These runs solved the rest with lock high, as the loop decks hold it, and at tt the guard latch came out set (`kill` at 0.70 V) until the first reference edge cleared it. The bench now solves the rest with lock low, as after a power-up, which gives the same stack nodes within 0.1 mV and the latch cleared. The loop bench has not been run again with that change. At tt the first up pulse after `pump_en` now delivers 2.26 fC at 34.5 ps (1.02 fC before), and the next ones 2.13 and 1.64 fC.
 
 Each change was also taken alone with the model against the saved responses of these two runs:
 
