@@ -338,7 +338,7 @@ def hold_network(first, second, filter_r):
 
 # BIAS START
 
-def bias_start(work, header, netlist, vdd):
+def bias_start(work, header, netlist, vdd, filter_c1):
     lines = [f"bias start", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap",
              "Vsupply vdd 0 pwl(0 0 10n {vdd})",
              "Xbias vdd 0 ibias_pump ibias_ring vmid bias",
@@ -347,7 +347,7 @@ def bias_start(work, header, netlist, vdd):
              "Npump_diode pump_diode pump_diode 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
              "Nring_diode ring_diode ring_diode 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
              "Rhold vmid hold_node 1k",
-             "Chold hold_node 0 {21.3p*cap_scale}",
+             f"Chold hold_node 0 {filter_c1:.6e}",
              ".control", "set wr_vecnames", "set wr_singlescale",
              f"tran 20p {BIAS_STOP:.4e} 0 100p",
              "wrdata bias.txt i(Vsense_pump) i(Vsense_ring) v(vmid)",
@@ -943,7 +943,7 @@ def characterise(work, header, netlist, vdd, corner):
 
     params = filter_values(work, header, netlist)
     params.update(pump_dc(work, header, netlist, vdd, params["filter_r"]))
-    params.update(bias_start(work, header, netlist, vdd))
+    params.update(bias_start(work, header, netlist, vdd, params["filter_c1"]))
     params.update(divider_delays(work, header, netlist, vdd))
     params.update(ring_table(work, header, netlist, vdd))
     # the pump is measured where the loop holds 4.0 GHz, since its charge moves with vctrl
