@@ -158,7 +158,7 @@ Loop bench runs `agree-tt`, `agree-ss` and `agree-ff` (schematic) with the param
 | ss | 48.2% | 4.44% | 3.39 ps | 2.34 ps | -45.4 dBc | -66.1 dBc |
 | ff | 15.7% | 10.6% | 2.58 ps | 2.05 ps | -43.7 dBc | -91.0 dBc |
 
-The start from rest moved the pump's stack nodes at tt (`ps` from 0.4 mV to 0.324 V) and by at most 3.6 mV at ss. At ff, where the second solve misses and the 4 ms transient stands in, `pe` rose by 0.67 V and `ps` ended at 0.347 V. These runs solved the rest with lock high, as the loop decks hold it, and at tt the guard latch came out set (`kill` at 0.70 V) until the first reference edge cleared it. The bench now solves the rest with lock low, as after a power-up, which gives the same stack nodes within 0.1 mV and the latch cleared. The loop bench has not been run again with that change. At tt the first up pulse after `pump_en` now delivers 2.26 fC at 34.5 ps (1.02 fC before), and the next ones 2.13 and 1.64 fC.
+The start from rest moved the pump's stack nodes at tt (`ps` from 0.4 mV to 0.324 V) and by at most 3.6 mV at ss. At ff, where the second solve misses and the 4 ms transient stands in, `pe` rose by 0.67 V and `ps` ended at 0.347 V. These runs solved the rest with lock high, as the loop decks hold it, and at tt the guard latch came out set (`kill` at 0.70 V) until the first reference edge cleared it. The bench now solves the rest with lock low, as after a power-up, which gives the same stack nodes within 0.1 mV and the latch cleared. The clean-clone CI run of b25ca40, which has that change and the 21.3 pF C1 (Loop phase margin and crossover over corners), reads 18.0% at tt, 46.6% at ss and 15.5% at ff on the ten transistor cycles. At tt the first up pulse after `pump_en` now delivers 2.26 fC at 34.5 ps (1.02 fC before), and the next ones 2.13 and 1.64 fC.
 
 Each change was also taken alone with the model against the saved responses of these two runs:
 
