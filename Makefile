@@ -48,14 +48,17 @@ crossings:
 	  $(SIM) $$bench --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/sim/passives-ss-$$bench || status=1; done; \
 	exit $$status
 
-# The 500 ns closed loop on transistors alone, about 75 minutes; it reuses the header and cells of make lock.
+# The whole 500 ns closed loop on transistors at tt, with its own characterisation and model comparison;
+# it reuses the header and cells of make lock, whose split judges the rows in CI.
 loop-full: lock
+	rm -rf build/sim/loop_full
 	SIGNOFF_HEADER=build/sim/loop/spec/loop/tt/header.spice SIGNOFF_NETLIST=build/sim/loop/spec/loop/tt/cells.spice \
 	SIGNOFF_DIR=build/sim/loop_full SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt python3 benches/loop.py --full
 
 # MODEL PARAMETERS
-# The model bench at each corner, whose characterisation writes the committed parameter files.
-# A row that fails there does not stop the copy, since signoff run judges the rows.
+# The model bench at each corner, whose characterisation writes the parameter files that the logic
+# bench reads. No other bench judges a row from them. A row that fails there does not stop the copy,
+# since signoff run judges the rows.
 .PHONY: model-params
 model-params:
 	for corner in tt ss ff; do \

@@ -26,20 +26,19 @@ PROGRAM = 8
 SWALLOW = 0
 
 # RUNS
-V_TARGET = 0.325
-FIT_POINTS = (0.20, 0.2625, 0.325, 0.3875, 0.45)
-FIT_TIME = 4e-9
-FIT_SETTLE = 1.5e-9
 PHASE_STEP = 100e-12
 OFFSET = 40e-12
 SETTLE_TIME = 500e-9
 LAST_CYCLES = 20
 TRANSISTOR_CYCLES = 10
 CORRECTION_FLOOR = OFFSET / 4
-SPLIT_MINUTES = 30
 TRIM_TOLERANCE = 1e-4  # 4 ps of open-loop drift over the ten cycles
+TRIM_SPAN = 3e-3  # first dry runs this far either side of the table's preset, in frequency
 TRIM_STEPS = 2
-STEP_TRANSISTOR = 1e-12
+# Trapezoidal integration runs the ring slow by about 74 ppm at 1 ps and 295 ppm at 2 ps, the
+# same in every transistor deck of a run, so the trim takes it out. The dry run's feedback
+# edges moved by under 1 ps a reference cycle from 1 to 2 ps, at half the CPU time.
+STEP_TRANSISTOR = 2e-12
 STEP_SETTLE = 10e-12
 EDGE = 10e-12
 
@@ -48,9 +47,7 @@ SIDEBAND_START = 200e-9
 SIDEBAND_HIGH = 250e6
 
 # MODEL AGREEMENT
-PARAMS_DIR = ROOT / "model/params"
 AGREEMENT_CYCLES = 26  # the first 100 ns of a settling run
-
 
 class BenchError(Exception):
     pass
@@ -248,11 +245,11 @@ def simulate(name, lines):
     deck = WORK / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     logfile = WORK / f"{name}.log"
-    started = time.time()
-    with open(logfile, "w") as handle:
+    with real_model.SLOTS.hold(), open(logfile, "w") as handle:
+        started = time.time()
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, stdout=handle,
                                 stderr=subprocess.STDOUT)
-    wall = time.time() - started
+        wall = time.time() - started
     text = logfile.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {logfile}")
@@ -379,115 +376,64 @@ def ring_kick(prefix):
     return [real_model.kick_source(f"{prefix}{KICK_NODE}")]
 
 
-# FIT OF THE TRANSISTOR RING
+# MODEL PARAMETERS
+# Every parameter of the compared model is measured in this run by the model bench's own
+# characterisation, through this corner's header and netlist, in the folder model/ of the run.
+# The ring table also sets the loop's band and preset, and the pump is characterised at that
+# preset while the transistor runs go on.
 
-def fit_circuit(title, band, point, solve):
-    lines = head(title)
-    lines += controls(band, hold=0, pump_en=0, lock=0, out_en=1)
-    lines += ["Xbias vdd 0 ibias_pump ibias_ring vmid bias",
-              "Xring vdd 0 vctrl ibias_ring band0 band1 band2 band3 clkp clkn ring",
-              f"Vctrl vctrl 0 {point}"]
-    lines += PUMP_BIAS_LOAD
-    if not solve:
-        lines += ["Xprescaler vdd 0 clkp clkn mc pclk prescaler",
-                  "Xgate vdd 0 clkp clkn out_en clkout gate",
-                  "Cclkout clkout 0 20f",
-                  "Cpclk pclk 0 1f",
-                  "Rmc mc 0 1k"]
-    return lines
+def model_work():
+    return WORK / "model"
 
 
-def fit_point(band, point):
-    name = f"fit_band{band}_{int(round(point * 1e4))}"
-    values = solve(f"{name}_op", fit_circuit(f"loop bench ring fit {name} operating point", band, point, True))
-    lines = fit_circuit(f"loop bench ring fit {name}", band, point, False) + ring_kick("")
-    driven = driven_nodes(lines)
-    lines += held_start(name, lines, {node: value for node, value in values.items() if node not in driven})
-    lines += control(FIT_TIME, STEP_TRANSISTOR, f"{name}.txt", ["v(clkp)"])
-    simulate(name, lines)
-    data = waveform(name, FIT_TIME)
-    return measure.mean_frequency(rising(data, "v(clkp)", FIT_SETTLE))
+def characterise_blocks():
+    try:
+        return real_model.characterise_blocks(model_work(), HEADER, NETLIST, VDD)
+    except (real_model.BenchError, MeasureError) as error:
+        raise BenchError(f"characterisation of the blocks: {error}") from None
 
 
-FITTED = {}
+def characterise_pump(vctrl):
+    try:
+        return real_model.characterise_pump(model_work(), HEADER, NETLIST, VDD, vctrl)
+    except (real_model.BenchError, MeasureError) as error:
+        raise BenchError(f"characterisation of the detector and pump: {error}") from None
 
 
-def ring_frequencies(band, points):
-    result = []
-    for point in points:
-        if (band, point) not in FITTED:
-            FITTED[band, point] = fit_point(band, point)
-            log(f"band {band}: {point:.4f} V {FITTED[band, point] / 1e9:.4f} GHz")
-        result.append(FITTED[band, point])
-    return result
+def ring_preset(params):
+    # the model's own choice of band, so that both loops run in the same one
+    try:
+        band, vlock = real_model.step_band(params)
+        _, gain = real_model.crossing(params, band, F_OUT)
+    except MeasureError as error:
+        raise BenchError(f"ring table: {error}") from None
+    count = int(params["ring_points"])
+    table = [(params[f"ring_vctrl_{index}"], params[f"ring_f_{band}_{index}"]) for index in range(count)]
+    return band, vlock, gain, table
 
 
-def crossing_voltage(points, frequencies, target):
-    points = np.asarray(points)
-    frequencies = np.asarray(frequencies)
-    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(frequencies))):
-        raise BenchError("ring fit has a point without a finite frequency")
-    if np.any(np.diff(frequencies) <= 0):
-        raise BenchError("ring frequency does not rise with vctrl")
-    if target <= frequencies[0]:
-        slope = (frequencies[1] - frequencies[0]) / (points[1] - points[0])
-        return points[0] + (target - frequencies[0]) / slope
-    if target >= frequencies[-1]:
-        slope = (frequencies[-1] - frequencies[-2]) / (points[-1] - points[-2])
-        return points[-1] + (target - frequencies[-1]) / slope
-    return float(np.interp(target, frequencies, points))
+def save_model(params, band):
+    try:
+        path = real_model.save_params(WORK, params, CORNER)
+    except (real_model.BenchError, MeasureError) as error:
+        raise BenchError(f"model parameters: {error}") from None
+    lines = [f"model parameters measured at {CORNER} in this run ({path.name})",
+             f"filter R {params['filter_r'] / 1e3:.4g} kOhm, C1 {params['filter_c1'] * 1e12:.4g} pF, "
+             f"C2 {params['filter_c2'] * 1e12:.4g} pF",
+             f"pump up {params['pump_up_current'] * 1e6:.4g} uA, down {params['pump_down_current'] * 1e6:.4g} uA "
+             f"at vctrl {params['pump_vctrl']:.4f} V, deficits up {params['pump_deficit_up'] * 1e15:.3f} fC, "
+             f"down {params['pump_deficit_down'] * 1e15:.3f} fC",
+             f"divider delays {params['prescaler_delay'] * 1e12:.2f} ps and {params['counters_delay'] * 1e12:.2f} ps, "
+             f"vmid {params['bias_vmid']:.4f} V, bias start {params['bias_start'] * 1e9:.2f} ns",
+             f"ring band {band}: " + " ".join(f"{params[f'ring_f_{band}_{index}'] / 1e9:.4f}"
+                                              for index in range(int(params["ring_points"]))) + " GHz"]
+    for line in lines:
+        log(line)
+    PARAMETERS.extend(lines)
+    return path
 
 
-def fit_ring():
-    # search the band at the target voltage
-    low, high = 0, 15
-    if ring_frequencies(low, [V_TARGET])[0] < F_OUT:
-        high = low
-    elif ring_frequencies(high, [V_TARGET])[0] > F_OUT:
-        low = high
-    else:
-        while high - low > 1:
-            middle = (low + high) // 2
-            if ring_frequencies(middle, [V_TARGET])[0] >= F_OUT:
-                low = middle
-            else:
-                high = middle
-
-    # sweep the likelier neighbour, and the other one too if its estimate comes nearer
-    def crossing(band):
-        return crossing_voltage(FIT_POINTS, ring_frequencies(band, FIT_POINTS), F_OUT)
-
-    def estimate(band, swept):
-        # a ring's gain scales with its frequency
-        centre = ring_frequencies(band, [V_TARGET])[0]
-        slope = np.gradient(np.asarray(ring_frequencies(swept, FIT_POINTS)), np.asarray(FIT_POINTS))
-        gain = float(np.interp(V_TARGET, FIT_POINTS, slope)) * centre / FITTED[swept, V_TARGET]
-        return V_TARGET + (F_OUT - centre) / gain
-
-    candidates = sorted({low, high}, key=lambda code: abs(math.log(FITTED[code, V_TARGET] / F_OUT)))
-    band = candidates[0]
-    voltage = crossing(band)
-    if len(candidates) > 1:
-        other = candidates[1]
-        if abs(estimate(other, band) - V_TARGET) < abs(voltage - V_TARGET):
-            other_voltage = crossing(other)
-            if abs(other_voltage - V_TARGET) < abs(voltage - V_TARGET):
-                band, voltage = other, other_voltage
-
-    # one secant step at the crossing, since the sweep is coarse
-    points = list(FIT_POINTS)
-    frequencies = ring_frequencies(band, points)
-    slope = np.gradient(np.asarray(frequencies), np.asarray(points))
-    gain = float(np.interp(voltage, points, slope))
-    first = round(voltage, 5)
-    if min(abs(first - point) for point in points) < 1e-3:
-        first += 2e-3 if first < V_TARGET else -2e-3
-    frequency = ring_frequencies(band, [first])[0]
-    vlock = first + (F_OUT - frequency) / gain
-    table = sorted(zip(points + [first], frequencies + [frequency]))
-    if np.any(np.diff([f for _, f in table]) <= 0):
-        raise BenchError(f"ring frequency of band {band} does not rise with vctrl")
-    return band, table, vlock, gain
+PARAMETERS = []
 
 
 # WHOLE TRANSISTOR LOOP
@@ -581,14 +527,6 @@ def count_ok(clk_edges, fb_edges):
     return all(count == DIVIDE for count in counts)
 
 
-def divider_delays(clk_edges, pclk_edges, fb_edges):
-    def lag(later, earlier):
-        index = np.searchsorted(earlier, later) - 1
-        keep = index >= 0
-        return float(np.median(later[keep] - earlier[index[keep]]))
-    return lag(pclk_edges, clk_edges), lag(fb_edges, pclk_edges)
-
-
 # SETTLING RUN (BEHAVIOURAL RING AND DIVIDERS)
 
 SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)", "v(pclk)"]
@@ -604,7 +542,12 @@ PUMP_BIAS_LOAD = [
 RING_INPUT = 0.6e-15
 
 
+RING_MODEL_POINTS = 5  # the table of benches/models/ring_model.sp, as the model bench's ring table
+
+
 def settle_deck(name, model, start, pump_en, source, stop, max_step):
+    if len(model["table"]) != RING_MODEL_POINTS:
+        raise BenchError(f"the behavioural ring takes {RING_MODEL_POINTS} table points, not {len(model['table'])}")
     table = " ".join(f"v{index + 1}={point:.6f} f{index + 1}={frequency:.6e}"
                      for index, (point, frequency) in enumerate(model["table"]))
     lines = head(f"loop bench {name}", models=True)
@@ -664,10 +607,7 @@ def start_settled(data, fb_edges):
 
 
 def dry_run(name, band, start):
-    cpu = simulate(name, loop_deck(name, band, start, None, reference_pulse(DRY_FIRST), DRY_TIME,
-                                   STEP_TRANSISTOR))
-    if not math.isfinite(cpu) or cpu <= 0:
-        raise BenchError(f"no transient CPU time in {name}.log")
+    simulate(name, loop_deck(name, band, start, None, reference_pulse(DRY_FIRST), DRY_TIME, STEP_TRANSISTOR))
     data = waveform(name, DRY_TIME)
     fb_edges = feedback_edges(data)
     ready = start_settled(data, fb_edges)
@@ -677,7 +617,7 @@ def dry_run(name, band, start):
              "clk": rising(data, "v(xpll.clkp)"),
              "pclk": rising(data, "v(xpll.pclk)")}
     edges["frequency"] = measure.mean_frequency(edges["clk"], start=DRY_TIME - 2 * T_REF)
-    return cpu, edges
+    return edges
 
 
 def settle_run(model, start):
@@ -732,6 +672,57 @@ def secant_step(first, second, target):
     if f2 == f1 or not all(math.isfinite(x) for x in (v1, f1, v2, f2)):
         raise BenchError(f"no secant through {first} and {second}")
     return v2 - (f2 - target) * (v2 - v1) / (f2 - f1)
+
+
+def trim_voltage(points, target):
+    # Between the two nearest points that bracket the target, else along the secant of the two
+    # whose frequencies come nearest it.
+    points = sorted(points)
+    if any(second[1] <= first[1] for first, second in zip(points, points[1:])):
+        raise BenchError("dry runs do not rise in frequency with the preset: " +
+                         ", ".join(f"{vctrl:.5f} V {frequency / 1e9:.5f} GHz" for vctrl, frequency in points))
+    brackets = [(first, second) for first, second in zip(points, points[1:]) if first[1] <= target <= second[1]]
+    if brackets:
+        return secant_step(*brackets[0], target)
+    nearest = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    return secant_step(*sorted(nearest), target)
+
+
+def preset(start, vctrl):
+    # the trim is a few millivolts, so the rest of the starting point stands
+    return dict(start, **{"xpll.vctrl": vctrl, "xpll.vc1": vctrl})
+
+
+def first_dry_runs(band, vlock, gain, start):
+    # The whole loop runs 0.1 to 0.2% off the ring table at the same vctrl, partly from the filter
+    # and pump on vctrl that the table leaves out, and at ff it ran 2.6% off. That is several ps of
+    # drift a reference cycle, as large as the correction to be shown, so the ten cycles take their
+    # preset from dry runs: three side by side across the table's preset, then secant steps.
+    span = TRIM_SPAN * F_OUT / gain
+    names = ("dry_low", "dry", "dry_high")
+    voltages = (vlock - span, vlock, vlock + span)
+    runs = real_model.run_jobs([lambda name=name, vctrl=vctrl: dry_run(name, band, preset(start, vctrl))
+                                for name, vctrl in zip(names, voltages)])
+    return [(vctrl, dry, name) for vctrl, dry, name in zip(voltages, runs, names)]
+
+
+def trim(band, vlock, start, tried):
+    """Preset and dry run for the ten transistor cycles: the first within TRIM_TOLERANCE of 4.0 GHz,
+    or the nearest after TRIM_STEPS secant steps. tried holds (vctrl, dry run, name) of the first runs."""
+    tried = list(tried)
+    for step in range(TRIM_STEPS + 1):
+        vctrl, dry, name = min(tried, key=lambda run: abs(run[1]["frequency"] / F_OUT - 1))
+        if abs(dry["frequency"] / F_OUT - 1) <= TRIM_TOLERANCE or step == TRIM_STEPS:
+            break
+        vctrl = trim_voltage([(vctrl, dry["frequency"]) for vctrl, dry, _ in tried], F_OUT)
+        name = f"dry_trim{step + 1}"
+        tried.append((vctrl, dry_run(name, band, preset(start, vctrl)), name))
+    for point, run, label in sorted(tried, key=lambda run: run[0]):
+        NOTES.append(f"{label}: {run['frequency'] / 1e9:.5f} GHz at vctrl {point:.5f} V")
+    vctrl, dry, name = min(tried, key=lambda run: abs(run[1]["frequency"] / F_OUT - 1))
+    NOTES.append(f"ten transistor cycles preset to {vctrl:.5f} V from {name} (table preset {vlock:.5f} V)")
+    log(f"trim: {name} at {vctrl:.5f} V, {dry['frequency'] / 1e9:.5f} GHz")
+    return preset(start, vctrl), dry
 
 
 # The dry run's start-up can count as settled at once (at ss with passives at 0.8 the ring's kick on
@@ -809,7 +800,7 @@ def full_run(band, start, dry):
     spur = measure.reference_spur_from_edges(clk_edges, F_REF, ref_edges[-LAST_CYCLES], LAST_CYCLES - 1)
     result = {"lock_error": worst.magnitude, "spur": spur, "ref_edges": ref_edges,
               "errors": measure.phase_errors(ref_edges, fb_edges), "enable_lead": float(ref_edges[0] - pump_on)}
-    result.update(limit_cycle(ref_edges, fb_edges, clk_edges, "full"))
+    result.update(limit_cycle(ref_edges, fb_edges, clk_edges, "whole"))
     return result
 
 
@@ -824,32 +815,27 @@ def model_error(responses):
     return measure.worst_of(errors), errors
 
 
-def model_params():
-    path = PARAMS_DIR / f"{CORNER}.txt"
-    if not path.is_file():
-        raise BenchError(f"no model parameter file {path} for corner {CORNER}, so model_error_pct is not measured")
-    return path
-
-
-def model_response(params, run, step, cycles, enable_lead):
+def model_response(params, run, step, cycles, enable_lead, band):
     try:
-        errors = real_model.phase_step(params, WORK / f"model_{run}", step * 1e12, cycles, enable_lead=enable_lead)
+        errors = real_model.phase_step(params, WORK / f"model_{run}", step * 1e12, cycles, enable_lead=enable_lead,
+                                       band=band)
     except real_model.BenchError as error:
         raise BenchError(f"model phase step for the {run} run failed: {error}") from None
     return np.asarray(errors, dtype=float) * 1e-12
 
 
-def agreement(transistor):
+def agreement(params, band, transistor):
+    # params: the model parameter file of this run; band: the band of the transistor runs
     # transistor: run -> (phase errors from the first stepped edge on, cycles compared,
     # time from pump_en rising to the first stepped edge)
     # The model is stepped by the first phase error the transistor run measured, not by
     # the nominal offset, so that a misplaced reference edge does not read as disagreement.
     # Its pump is enabled as long before the step as the transistor pump was, because the
     # first pulses after pump_en rises lack charge.
-    params = model_params()
     values = real_model.read_params(params)
-    band, voltage = real_model.step_band(values)
-    shown = params.relative_to(ROOT) if params.is_relative_to(ROOT) else params
+    found = real_model.crossing(values, band, F_OUT)
+    if found is None:
+        raise BenchError(f"the model's band {band} does not reach 4.0 GHz inside the control window")
     responses = {}
     for run, (measured, cycles, enable_lead) in transistor.items():
         measured = np.asarray(measured, dtype=float)
@@ -859,20 +845,20 @@ def agreement(transistor):
         if not np.all(np.isfinite(measured)):
             raise BenchError(f"the {run} run has a phase error that is not finite")
         step = float(measured[0])
-        responses[run] = (measured, model_response(params, run, step, cycles, enable_lead), step)
+        responses[run] = (measured, model_response(params, run, step, cycles, enable_lead, band), step)
     worst, errors = model_error(responses)
 
-    lines = [f"Model against transistors at corner {CORNER}, model parameters {shown}, "
-             f"model band {band} at vctrl {voltage:.4f} V", ""]
+    lines = [f"Model against transistors at corner {CORNER}, model parameters measured in this run "
+             f"({Path(params).name}), model band {band} at vctrl {found[0]:.4f} V", ""]
     for run, (measured, modelled, step) in responses.items():
-        lines += [f"{run}: step {step * 1e12:.2f} ps, {len(measured)} reference cycles, "
+        lines += [f"{RUNS[run][0]} ({run}): step {step * 1e12:.2f} ps, {len(measured)} reference cycles, "
                   f"largest difference {errors[run]:.2f}% of the step",
                   "cycle  transistor_ps  model_ps  difference_pct"]
         lines += [f"{cycle:5d}  {one * 1e12:13.2f}  {other * 1e12:8.2f}  {100 * (other - one) / abs(step):14.2f}"
                   for cycle, (one, other) in enumerate(zip(measured, modelled))]
         lines.append("")
-        NOTES.append(f"model against {run}: {errors[run]:.2f}% of the {step * 1e12:.1f} ps step over "
-                     f"{len(measured)} reference cycles (model band {band}, {shown})")
+        NOTES.append(f"model against the {RUNS[run][0]}: {errors[run]:.2f}% of the {step * 1e12:.1f} ps step over "
+                     f"{len(measured)} reference cycles (model band {band}, parameters of this run)")
     (WORK / "model_agreement.txt").write_text("\n".join(lines))
     return worst, errors
 
@@ -881,81 +867,56 @@ def agreement(transistor):
 
 def main():
     setup()
+    whole = "--full" in sys.argv[1:]
     figures = []
+    real_model.THREAD.priority = 0
 
     def figure(name, value, run):
         figures.append((name, value, run))
         print(f"{name} = {value:.6g}", flush=True)
+        log(f"{name} from the {RUNS[run][0]}")
 
-    band, table, vlock, gain = fit_ring()
-    log(f"preset band {band}, vctrl {vlock:.4f} V, gain {gain / 1e9:.3f} GHz/V")
-
+    params = characterise_blocks()
+    band, vlock, gain, table = ring_preset(params)
+    log(f"preset band {band}, vctrl {vlock:.4f} V, gain {gain / 1e9:.3f} GHz/V from the ring table")
     start = operating_point(band, vlock)
-    settle_start = start
-    cpu, dry = dry_run("dry", band, start)
-    cpu_per_ns = cpu / (DRY_TIME * 1e9)
-    full_minutes = cpu_per_ns * SETTLE_TIME * 1e9 / 60
-    figure("cpu_s_per_ns", cpu_per_ns, "dry")
-    figure("full_run_min", full_minutes, "dry")
-    # --full runs the whole 500 ns on transistors whatever it costs
-    split = full_minutes > SPLIT_MINUTES and "--full" not in sys.argv[1:]
 
-    if not split:
+    # The pump's characterisation and the settling run fill the slots that the chain of
+    # transistor runs leaves free. They start after the first dry runs, which take every slot.
+    if whole:
+        pump = real_model.start_job(lambda: characterise_pump(vlock), level=1)
+        dry = dry_run("dry", band, start)
         full = full_run(band, start, dry)
-        figure("lock_error_ps", full["lock_error"] * 1e12, "full")
-        figure("spur_dbc", full["spur"], "full")
-        limit_figures(figure, full, "full")
-        agreed = agreement_figures(figure, {"full": (full["errors"], AGREEMENT_CYCLES, full["enable_lead"])})
-        write_report(figures, band, vlock, gain, split)
-        if not agreed:
-            raise BenchError("model_error_pct is not measured")
-        return 0
+        figure("lock_error_ps", full["lock_error"] * 1e12, "whole")
+        figure("spur_dbc", full["spur"], "whole")
+        limit_figures(figure, full, "whole")
+        transistor = {"whole": (full["errors"], AGREEMENT_CYCLES, full["enable_lead"])}
+        failed = []
+    else:
+        model = {"table": table, "vlock": vlock, "gain": gain, "cin": RING_INPUT,
+                 "pclk_delay": max(params["prescaler_delay"] - EDGE / 2, 1e-13),
+                 "fb_delay": max(params["counters_delay"], 1e-13)}
+        first = first_dry_runs(band, vlock, gain, start)
+        pump = real_model.start_job(lambda: characterise_pump(vlock), level=1)
+        settling = real_model.start_job(lambda: settle_run(model, start), level=1)
+        step_start, dry = trim(band, vlock, start, first)
+        step = step_run(band, step_start, dry)
+        settle = settling.result()
+        figure("settle_lock_error_ps", settle["lock_error"] * 1e12, "settle")
+        figure("tr_count_ok", 1 if step["counted"] else 0, "step")
+        figure("tr_correction_ps", step["correction"], "step")
+        figure("tr_drift_ps", step["drift"] * 1e12, "step")
+        figure("spur_dbc", settle["spur"], "settle")
+        limit_figures(figure, settle, "settle")
+        ok = step["counted"] and step["right_sign"]
+        if ok:
+            figure("lock_error_ps", settle["lock_error"] * 1e12, "settle")
+        transistor = {"step": (step["errors"], TRANSISTOR_CYCLES + 1, step["enable_lead"]),
+                      "settle": (settle["errors"], AGREEMENT_CYCLES, settle["enable_lead"])}
+        failed = [] if ok else ["the ten transistor cycles do not show the right count and correction"]
 
-    # The whole loop runs 0.1 to 0.2% off the ring fit at the same vctrl, partly
-    # from the filter and pump on vctrl that the fit leaves out. That is 5 to 8 ps
-    # of drift a reference cycle, as large as the correction to be shown, so the
-    # transistor runs take their preset from the dry run with one secant step,
-    # and a second dry run places the reference.
-    trim = vlock - (dry["frequency"] - F_OUT) / gain
-    NOTES.append(f"dry: {dry['frequency'] / 1e9:.5f} GHz at vctrl {vlock:.5f} V, "
-                 f"transistor runs preset to {trim:.5f} V")
-    # the trim is a few millivolts, so the rest of the starting point stands
-    start = dict(start, **{"xpll.vctrl": trim, "xpll.vc1": trim})
-    _, trimmed = dry_run("dry_trim", band, start)
-    NOTES.append(f"dry_trim: {trimmed['frequency'] / 1e9:.5f} GHz")
-    # At ff the whole loop ran 2.6% below the fit, and one step along the fitted gain left
-    # 0.27% (-109 ps over the ten cycles), so further secant steps use the dry runs alone.
-    points = [(vlock, dry["frequency"]), (trim, trimmed["frequency"])]
-    for extra in range(1, TRIM_STEPS + 1):
-        if abs(points[-1][1] / F_OUT - 1) <= TRIM_TOLERANCE:
-            break
-        trim = secant_step(points[-2], points[-1], F_OUT)
-        start = dict(start, **{"xpll.vctrl": trim, "xpll.vc1": trim})
-        _, trimmed = dry_run(f"dry_trim{extra + 1}", band, start)
-        points.append((trim, trimmed["frequency"]))
-        NOTES.append(f"dry_trim{extra + 1}: {trimmed['frequency'] / 1e9:.5f} GHz at {trim:.5f} V")
-
-    pclk_delay, fb_delay = divider_delays(dry["clk"], dry["pclk"], dry["fb"])
-    model = {"table": table, "vlock": vlock, "gain": gain, "cin": RING_INPUT,
-             "pclk_delay": max(pclk_delay - EDGE / 2, 1e-13), "fb_delay": max(fb_delay, 1e-13)}
-    settle = settle_run(model, settle_start)
-    step = step_run(band, start, trimmed)
-
-    figure("settle_lock_error_ps", settle["lock_error"] * 1e12, "settle")
-    figure("tr_count_ok", 1 if step["counted"] else 0, "step")
-    figure("tr_correction_ps", step["correction"], "step")
-    figure("tr_drift_ps", step["drift"] * 1e12, "step")
-    figure("spur_dbc", settle["spur"], "settle")
-    limit_figures(figure, settle, "settle")
-    ok = step["counted"] and step["right_sign"]
-    if ok:
-        figure("lock_error_ps", settle["lock_error"] * 1e12, "settle")
-    agreed = agreement_figures(figure, {"step": (step["errors"], TRANSISTOR_CYCLES + 1, step["enable_lead"]),
-                                        "settle": (settle["errors"], AGREEMENT_CYCLES, settle["enable_lead"])})
-    write_report(figures, band, vlock, gain, split)
-    failed = []
-    if not ok:
-        failed.append("the ten transistor cycles do not show the right count and correction")
+    agreed = agreement_figures(figure, params, pump, band, transistor)
+    write_report(figures, band, vlock, gain, whole)
     if not agreed:
         failed.append("model_error_pct is not measured")
     if failed:
@@ -969,10 +930,12 @@ def limit_figures(figure, result, run):
     figure("sideband_mhz", result["sideband"].frequency / 1e6, run)
 
 
-def agreement_figures(figure, transistor):
-    # A missing parameter file or a failed model run leaves the figure unprinted and fails the bench.
+def agreement_figures(figure, params, pump, band, transistor):
+    # A failed characterisation or model run leaves the figure unprinted and fails the bench.
     try:
-        worst, errors = agreement(transistor)
+        params = dict(params, **pump.result())
+        path = save_model(params, band)
+        worst, errors = agreement(path, band, transistor)
     except (BenchError, MeasureError, OSError) as error:
         log(f"model agreement not measured: {error}")
         NOTES.append(f"model agreement not measured: {error}")
@@ -984,30 +947,40 @@ def agreement_figures(figure, transistor):
 
 
 RUNS = {
-    "fit": "transistor ring, bias, prescaler and gate, vctrl from a source (fit_band*)",
-    "dry": "all eight blocks on transistors, pump disabled, open loop (dry, and dry_trim at the trimmed preset)",
-    "settle": "transistor detector, pump, filter and bias with ring_model and divider_model, 500 ns from a 100 ps step",
-    "step": "all eight blocks on transistors, ten reference cycles from 40 ps off lock",
-    "full": "all eight blocks on transistors, 500 ns from a 100 ps step",
-    "model": "real-number model (tb_step in Icarus) with the corner's model/params file, the same step from lock",
+    "settle": ("settling run", "transistor detector, pump, filter and bias with ring_model and divider_model on the "
+               "model's ring table and divider delays, 500 ns from a 100 ps step"),
+    "step": ("ten transistor cycles", "all eight blocks on transistors, ten reference cycles from 40 ps off lock"),
+    "whole": ("whole run on transistors", "all eight blocks on transistors, 500 ns from a 100 ps step"),
 }
+OTHER_RUNS = [
+    ("model", "model bench characterisation of every block in model/, and the real-number model (tb_step in "
+              "Icarus) on that parameter file in the transistor runs' band, the same step from lock"),
+    ("dry", "all eight blocks on transistors, pump disabled, open loop (dry_low, dry and dry_high side by side "
+            "across the table's preset, dry_trim* by secant)"),
+]
 
 
-def write_report(figures, band, vlock, gain, split):
+def write_report(figures, band, vlock, gain, whole):
     lines = [f"Loop bench at corner {CORNER}, schematic netlists",
-             f"preset band {band}, vctrl {vlock:.4f} V, ring gain {gain / 1e9:.3f} GHz/V at 4.0 GHz",
-             f"split into settling and transistor runs: {'yes' if split else 'no'}", "",
+             f"preset band {band}, vctrl {vlock:.4f} V, ring gain {gain / 1e9:.3f} GHz/V at 4.0 GHz (model ring table)",
+             "runs: " + ("whole 500 ns on transistors (--full)" if whole else
+                         "settling run and ten transistor cycles"), "",
              "figure                   value         run"]
-    lines += [f"{name:24s} {value:<12.5g}  {run}" for name, value, run in figures]
-    used = sorted({run for _, _, run in figures} | {"fit"})
-    if any(name.startswith("model_error") for name, _, _ in figures):
-        used.append("model")
-    lines += ["", "runs"] + [f"{run:8s} {RUNS[run]}" for run in used]
+    lines += [f"{name:24s} {value:<12.5g}  {RUNS[run][0]}" for name, value, run in figures]
+    used = [run for run in RUNS if any(run == key for _, _, key in figures)]
+    lines += ["", "runs"] + [f"{RUNS[run][0]}: {RUNS[run][1]}" for run in used]
+    lines += [f"{name}: {text}" for name, text in OTHER_RUNS]
+    lines += ["", "model parameters"] + PARAMETERS
     lines += ["", "notes"] + NOTES
     lines += [f"{name}: operating point found with {aid}" for name, aid in AIDS_USED.items()]
-    lines += ["", "wall time per ngspice run (s)"] + [f"{name:20s} {wall:.1f}" for name, wall in TIMES.items()]
-    lines.append(f"total {sum(TIMES.values()) / 60:.1f} min")
+    lines += ["", "wall time of each ngspice run (s), at most three at a time"]
+    lines += [f"{name:20s} {wall:.1f}" for name, wall in TIMES.items()]
+    lines += [f"model/{name:14s} {wall:.1f}" for name, wall in real_model.TIMES.items()]
+    lines.append(f"bench wall time {(time.time() - BEGUN) / 60:.1f} min")
     (WORK / "loop_report.txt").write_text("\n".join(lines) + "\n")
+
+
+BEGUN = time.time()
 
 
 if __name__ == "__main__":

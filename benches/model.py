@@ -1,9 +1,15 @@
 #!/usr/bin/env python3
+import heapq
+import itertools
 import math
 import os
 import re
 import subprocess
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +39,7 @@ RING_START = 0.3e-9  # from the kick to the first full swing
 RING_SKIP = 2  # periods left out while the swing settles
 RING_PERIODS = 2  # periods timed
 RING_MARGIN = 0.85  # next band's lowest frequency against this band's
+RING_CHAINS = 3  # bands run side by side, each chain taking every third code
 RING_STEP = 3e-12
 KICK_AT = 20e-12
 # tried in turn on a failed operating point. At ff (-40 C) 13 of the 16 bands failed with 10 GOhm
@@ -104,6 +111,79 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
+# NGSPICE POOL
+# Independent ngspice runs of one bench go side by side, one thread each. Every run takes a slot
+# first, so a bench never holds more than WORKERS runs at once however its jobs nest, and a
+# waiting run of a lower priority number goes ahead of the others (the loop bench's chain of
+# transistor runs ahead of the characterisation that fills the idle slots).
+WORKERS = 3
+
+
+class Slots:
+    def __init__(self, count):
+        self.free = count
+        self.waiting = []
+        self.tickets = itertools.count()
+        self.condition = threading.Condition()
+
+    @contextmanager
+    def hold(self):
+        with self.condition:
+            ticket = (priority(), next(self.tickets))
+            heapq.heappush(self.waiting, ticket)
+            while self.free == 0 or self.waiting[0] != ticket:
+                self.condition.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+
+SLOTS = Slots(WORKERS)
+THREAD = threading.local()
+TIMES = {}  # wall time (s) of each ngspice run by deck name
+
+
+def priority():
+    return getattr(THREAD, "priority", 1)
+
+
+def prioritised(job, level):
+    def run():
+        THREAD.priority = level
+        return job()
+    return run
+
+
+def run_jobs(jobs, level=None):
+    """Run the callables side by side and return their results in the order given. Every job is
+    waited for, and the first error in that order is raised."""
+    level = priority() if level is None else level
+    if not jobs:
+        return []
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(prioritised(job, level)) for job in jobs]
+        errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
+
+
+def start_job(job, level=None):
+    """Start one callable in the background; its result() waits for it and raises what it raised."""
+    level = priority() if level is None else level
+    pool = ThreadPoolExecutor(max_workers=1)
+    future = pool.submit(prioritised(job, level))
+    pool.shutdown(wait=False)
+    return future
+
+
 # NGSPICE
 
 def spiceinit(work):
@@ -119,8 +199,10 @@ def simulate(work, name, lines):
     deck = Path(work) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     logfile = Path(work) / f"{name}.log"
-    with open(logfile, "w") as handle:
+    with SLOTS.hold(), open(logfile, "w") as handle:
+        started = time.time()
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+        TIMES[name] = time.time() - started
     text = logfile.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {logfile}")
@@ -589,32 +671,54 @@ def settled_nodes(data, stop, tolerance):
     return result
 
 
+def pump_table(work, header, netlist, vdd, vctrl, name, points, step, with_guard):
+    """(phase error, net charge) of every point of one table deck, and the guard run's vectors."""
+    phases = PRIME + [point for point in points for _ in range(TRAIN)]
+
+    def deck(aids):
+        return pump_deck(name, header, netlist, vdd, phases, step, with_guard, aids, vctrl=vctrl)[0]
+
+    simulate_with_aids(work, name, deck, PUMP_AIDS)
+    _, ref_edges, all_phases, missing = pump_deck(name, header, netlist, vdd, phases, step, with_guard, vctrl=vctrl)
+    data = wrdata(work, name)
+    time, current = data["time"], data["i(vout)"]
+    first = SETUP_CYCLES + len(PRIME)
+    rows = [(all_phases[index] * 1e-12, measure.charge(time, current, ref_edges[index] - T_REF / 4,
+                                                        ref_edges[index] + 3 * T_REF / 4))
+            for index in range(first + TRAIN - 1, SETUP_CYCLES + len(phases), TRAIN)]
+    guard = (time, data["v(dn)"], data["v(pclk)"], current, missing) if with_guard else None
+    return rows, guard
+
+
+def pump_trains(work, header, netlist, vdd, vctrl, enabled):
+    """Net charge of every cycle of each branch's train: from the enabled pump at rest, three pulses,
+    a gap and one more (idle); or from the disabled pump at rest, enabled ENABLE_LEAD before two pulses."""
+    start = rest_state(work, header, netlist, vdd, vctrl, enabled=enabled, lock=False)
+
+    def train(branch, sign):
+        pulse = sign * IDLE_ERROR
+        if enabled:
+            return pump_train(work, header, netlist, vdd, f"pump_idle_{branch}",
+                              [pulse] * IDLE_PULSES + [None] * IDLE_GAP + [pulse] + [None] * IDLE_AFTER, None,
+                              vctrl, start)
+        return pump_train(work, header, netlist, vdd, f"pump_enable_{branch}", [pulse] * 2 + [None] * IDLE_AFTER,
+                          FIRST_EDGE + SETUP_CYCLES * T_REF - ENABLE_LEAD, vctrl, start)
+
+    up, down = run_jobs([lambda: train("up", 1), lambda: train("down", -1)])
+    return {"up": up, "down": down}
+
+
 def pump_charge(work, header, netlist, vdd, vctrl):
     # Near zero the detector's threshold decides whether a pulse gets through, which wants a fine
     # step. The wide points and the guard run apart with a coarser one.
     # Every point is repeated and measured on its last cycle, so that the table holds the charge
     # of a pump in a steady train. What the first pulse after idle lacks is measured apart.
-    rows = []
-    guard = None
-    for name, points, step, with_guard in (("pump_near", NEAR_ZERO, PUMP_NEAR_STEP, False),
-                                           ("pump_wide", WIDE, PUMP_WIDE_STEP, True)):
-        phases = PRIME + [point for point in points for _ in range(TRAIN)]
-
-        def deck(aids):
-            return pump_deck(name, header, netlist, vdd, phases, step, with_guard, aids, vctrl=vctrl)[0]
-
-        simulate_with_aids(work, name, deck, PUMP_AIDS)
-        _, ref_edges, all_phases, missing = pump_deck(name, header, netlist, vdd, phases, step, with_guard,
-                                                      vctrl=vctrl)
-        data = wrdata(work, name)
-        time, current = data["time"], data["i(vout)"]
-        first = SETUP_CYCLES + len(PRIME)
-        for index in range(first + TRAIN - 1, SETUP_CYCLES + len(phases), TRAIN):
-            edge = ref_edges[index]
-            rows.append((all_phases[index] * 1e-12,
-                         measure.charge(time, current, edge - T_REF / 4, edge + 3 * T_REF / 4)))
-        if with_guard:
-            guard = (time, data["v(dn)"], data["v(pclk)"], current, missing)
+    (near, _), (wide, guard), idle_trains, enable_trains = run_jobs([
+        lambda: pump_table(work, header, netlist, vdd, vctrl, "pump_near", NEAR_ZERO, PUMP_NEAR_STEP, False),
+        lambda: pump_table(work, header, netlist, vdd, vctrl, "pump_wide", WIDE, PUMP_WIDE_STEP, True),
+        lambda: pump_trains(work, header, netlist, vdd, vctrl, enabled=True),
+        lambda: pump_trains(work, header, netlist, vdd, vctrl, enabled=False)])
+    rows = near + wide
 
     phase = np.array([row[0] for row in rows])
     charge = np.array([row[1] for row in rows])
@@ -633,15 +737,10 @@ def pump_charge(work, header, netlist, vdd, vctrl):
               "guard_delay": delay}
     result["pump_tail_start"] = 3 * T_REF / 4  # end of the window that counts a pulse's charge
     result["pump_vctrl"] = vctrl
-    idle_start = rest_state(work, header, netlist, vdd, vctrl, enabled=True, lock=False)
-    off_start = rest_state(work, header, netlist, vdd, vctrl, enabled=False, lock=False)
     for branch, sign in (("up", 1), ("down", -1)):
-        pulse = sign * IDLE_ERROR
         # The cycles before the first pulse give the baseline of an idle pump, which is leakage
         # (0.44 fC a cycle at ss) and is taken off the tail.
-        train = pump_train(work, header, netlist, vdd, f"pump_idle_{branch}",
-                           [pulse] * IDLE_PULSES + [None] * IDLE_GAP + [pulse] + [None] * IDLE_AFTER, None,
-                           vctrl, idle_start)
+        train = idle_trains[branch]
         baseline = float(np.mean(train[:SETUP_CYCLES]))
         train = train[SETUP_CYCLES:]
         idle = [sign * train[k] for k in list(range(IDLE_PULSES)) + [IDLE_PULSES + IDLE_GAP]]
@@ -650,9 +749,7 @@ def pump_charge(work, header, netlist, vdd, vctrl):
         result[f"pump_tail_{branch}"] = tail
         result[f"pump_tail_counted_{branch}"] = after[0] if tail else 0.0
         result[f"pump_tail_time_{branch}"] = tail_time
-        enabled = pump_train(work, header, netlist, vdd, f"pump_enable_{branch}",
-                             [pulse] * 2 + [None] * IDLE_AFTER,
-                             FIRST_EDGE + SETUP_CYCLES * T_REF - ENABLE_LEAD, vctrl, off_start)[SETUP_CYCLES:]
+        enabled = enable_trains[branch][SETUP_CYCLES:]
         log(f"pump {branch} from idle: " + " ".join(f"{value * 1e15:.3f}" for value in idle) + " fC, just enabled: "
             f"{sign * enabled[0] * 1e15:.3f} fC")
         deficit, recovery = idle_deficit(idle, (IDLE_GAP + 1) * T_REF)
@@ -838,31 +935,46 @@ def ring_frequency(work, name, vdd):
     return measure.mean_frequency(edges)
 
 
+def ring_band(work, header, netlist, vdd, kick, band, stop):
+    name = f"ring{band}"
+    simulate_with_aids(work, name, lambda aids: ring_deck(name, header, netlist, band, kick, stop, aids), RING_AIDS)
+    frequencies = [ring_frequency(work, f"{name}_{index}", vdd) for index in range(len(RING_POINTS))]
+    if any(value is None for value in frequencies):
+        # slower than expected: the whole band again over twice the time
+        stop *= 2
+        simulate_with_aids(work, name, lambda aids: ring_deck(name, header, netlist, band, kick, stop, aids),
+                           RING_AIDS)
+        frequencies = [ring_frequency(work, f"{name}_{index}", vdd) for index in range(len(RING_POINTS))]
+    if any(value is None for value in frequencies):
+        raise BenchError(f"ring band {band} does not oscillate at every control voltage")
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError(f"ring band {band} frequency does not rise with vctrl: {frequencies}")
+    return frequencies
+
+
+def ring_chain(work, header, netlist, vdd, kick, bands):
+    # The bands slow down with the code, so each is timed from the slowest point of the band
+    # RING_CHAINS codes before it. Its frequencies are read from the same edges whatever the stop.
+    result = {}
+    stop = RING_FIRST_STOP / RING_MARGIN ** bands[0]
+    for band in bands:
+        result[band] = ring_band(work, header, netlist, vdd, kick, band, stop)
+        stop = KICK_AT + RING_START + (RING_SKIP + RING_PERIODS + 0.5) / (RING_MARGIN ** RING_CHAINS * result[band][0])
+    return result
+
+
 def ring_table(work, header, netlist, vdd):
     kick = ring_kick_node(netlist)
     result = {"ring_points": len(RING_POINTS)}
     for index, point in enumerate(RING_POINTS):
         result[f"ring_vctrl_{index}"] = point
-    stop = RING_FIRST_STOP
+    chains = run_jobs([lambda first=first: ring_chain(work, header, netlist, vdd, kick, list(range(first, 16, RING_CHAINS)))
+                       for first in range(RING_CHAINS)])
+    bands = {band: frequencies for chain in chains for band, frequencies in chain.items()}
     for band in range(16):
-        name = f"ring{band}"
-        simulate_with_aids(work, name, lambda aids: ring_deck(name, header, netlist, band, kick, stop, aids), RING_AIDS)
-        frequencies = [ring_frequency(work, f"{name}_{index}", vdd) for index in range(len(RING_POINTS))]
-        if any(value is None for value in frequencies):
-            # slower than expected: the whole band again over twice the time
-            stop *= 2
-            simulate_with_aids(work, name, lambda aids: ring_deck(name, header, netlist, band, kick, stop, aids),
-                               RING_AIDS)
-            frequencies = [ring_frequency(work, f"{name}_{index}", vdd) for index in range(len(RING_POINTS))]
-        if any(value is None for value in frequencies):
-            raise BenchError(f"ring band {band} does not oscillate at every control voltage")
-        if np.any(np.diff(frequencies) <= 0):
-            raise BenchError(f"ring band {band} frequency does not rise with vctrl: {frequencies}")
-        log(f"ring band {band:2d}: " + " ".join(f"{value / 1e9:.4f}" for value in frequencies) + " GHz")
-        for index, value in enumerate(frequencies):
+        log(f"ring band {band:2d}: " + " ".join(f"{value / 1e9:.4f}" for value in bands[band]) + " GHz")
+        for index, value in enumerate(bands[band]):
             result[f"ring_f_{band}_{index}"] = value
-        # the bands slow down with the code, so the next one is timed from this one's slowest point
-        stop = KICK_AT + RING_START + (RING_SKIP + RING_PERIODS + 0.5) / (RING_MARGIN * frequencies[0])
     return result
 
 
@@ -923,14 +1035,9 @@ def read_params(path):
     return params
 
 
-def characterise(work, header, netlist, vdd, corner):
-    """Run the block simulations at this corner through the given header and netlist,
-    and write the model's parameter file model_params.txt in work; returns its path.
-
-    work is a run folder, header and netlist are the corner's $SIGNOFF_HEADER and
-    $SIGNOFF_NETLIST, vdd the supply (V) and corner its name (for the file's first line).
-    Raises BenchError or MeasureError when a run fails or a result cannot be used.
-    """
+def characterise_blocks(work, header, netlist, vdd):
+    """Filter, DC points, bias start, divider delays and the ring table: every parameter but the pump's
+    charge, in work through the given header and netlist."""
     work = Path(work).resolve()
     header = Path(header).resolve()
     netlist = Path(netlist).resolve()
@@ -942,16 +1049,38 @@ def characterise(work, header, netlist, vdd, corner):
     vdd = float(vdd)
 
     params = filter_values(work, header, netlist)
-    params.update(pump_dc(work, header, netlist, vdd, params["filter_r"]))
-    params.update(bias_start(work, header, netlist, vdd, params["filter_c1"]))
-    params.update(divider_delays(work, header, netlist, vdd))
-    params.update(ring_table(work, header, netlist, vdd))
-    # the pump is measured where the loop holds 4.0 GHz, since its charge moves with vctrl
-    params.update(pump_charge(work, header, netlist, vdd, step_band(params)[1]))
-    path = work / "model_params.txt"
+    for part in run_jobs([lambda: pump_dc(work, header, netlist, vdd, params["filter_r"]),
+                          lambda: bias_start(work, header, netlist, vdd, params["filter_c1"]),
+                          lambda: divider_delays(work, header, netlist, vdd),
+                          lambda: ring_table(work, header, netlist, vdd)]):
+        params.update(part)
+    return params
+
+
+def characterise_pump(work, header, netlist, vdd, vctrl):
+    """The detector and pump's charge table, deficits, tails and guard at vctrl (V)."""
+    return pump_charge(Path(work).resolve(), Path(header).resolve(), Path(netlist).resolve(), float(vdd), vctrl)
+
+
+def save_params(work, params, corner):
+    path = Path(work) / "model_params.txt"
     write_params(path, params, corner)
     read_params(path)
     return path
+
+
+def characterise(work, header, netlist, vdd, corner):
+    """Run the block simulations at this corner through the given header and netlist,
+    and write the model's parameter file model_params.txt in work; returns its path.
+
+    work is a run folder, header and netlist are the corner's $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST, vdd the supply (V) and corner its name (for the file's first line).
+    Raises BenchError or MeasureError when a run fails or a result cannot be used.
+    """
+    params = characterise_blocks(work, header, netlist, vdd)
+    # the pump is measured where the loop holds 4.0 GHz, since its charge moves with vctrl
+    params.update(characterise_pump(work, header, netlist, vdd, step_band(params)[1]))
+    return save_params(Path(work).resolve(), params, corner)
 
 
 # MODEL RUNS
@@ -1169,7 +1298,7 @@ def step_band(params):
     return band, voltage
 
 
-def phase_step(params, work, step_ps, cycles, start="lock", enable_lead=None):
+def phase_step(params, work, step_ps, cycles, start="lock", enable_lead=None, band=None):
     """Run the model from lock with a reference phase step and return the phase error (ps) of
     every reference cycle from the first stepped edge on, feedback minus reference (positive when
     feedback lags, so a step of the reference ahead by step_ps starts near +step_ps).
@@ -1178,7 +1307,8 @@ def phase_step(params, work, step_ps, cycles, start="lock", enable_lead=None):
     N = 16 in the band whose crossing of 4.0 GHz lies nearest vmid, with vctrl and vc1 preset
     there, the pump enabled, lock high and the reference aligned to the first feedback edges.
     With enable_lead (s) the pump is enabled only that long before the first stepped edge, as in a
-    transistor run that starts from an operating point with the pump disabled.
+    transistor run that starts from an operating point with the pump disabled. With band the loop
+    runs in that band instead, at its crossing of 4.0 GHz.
     """
     if start != "lock":
         raise BenchError(f"phase_step starts only from lock, not {start!r}")
@@ -1187,7 +1317,13 @@ def phase_step(params, work, step_ps, cycles, start="lock", enable_lead=None):
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     values = read_params(params)
-    band, voltage = step_band(values)
+    if band is None:
+        band, voltage = step_band(values)
+    else:
+        found = crossing(values, band, LOCK_DIVIDE * F_REF)
+        if found is None:
+            raise MeasureError(f"band {band} does not reach 4.0 GHz inside the control window")
+        voltage = found[0]
     image = compile_model(work, "tb_step", with_logic=False)
     common = [f"+band={band}", f"+divide={LOCK_DIVIDE}", f"+vctrl0={voltage:.9f}", f"+vc10={voltage:.9f}"]
 
@@ -1270,6 +1406,14 @@ def jitter_figures(work, header, netlist, vdd, params, band):
     return result
 
 
+def write_times(path, times, total):
+    lines = ["wall time of each ngspice run of the characterisation (s), at most "
+             f"{WORKERS} at a time"] + [f"{name:24s} {wall:.1f}" for name, wall in times.items()]
+    lines.append(f"characterisation wall time {total / 60:.1f} min")
+    Path(path).write_text("\n".join(lines) + "\n")
+    log(lines[-1])
+
+
 def main():
     header = Path(setting("SIGNOFF_HEADER")).resolve()
     netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
@@ -1284,7 +1428,9 @@ def main():
         print(f"{name} = {value:.6g}", flush=True)
 
     # characterisation and the linear loop
+    begun = time.time()
     params_path = characterise(work, header, netlist, vdd, corner)
+    write_times(work / "run_times.txt", TIMES, time.time() - begun)
     params = read_params(params_path)
     rows = margin_table(params)
     write_margin_table(work / "margins.txt", rows, corner)

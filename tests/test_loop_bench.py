@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -117,7 +118,8 @@ class FakeLoop:
 
 VLOCK = 0.331
 GAIN = 6.0e9
-MODEL = {"table": [(0.2, 3.2e9), (0.45, 4.7e9)], "vlock": VLOCK, "gain": GAIN, "cin": 0.6e-15,
+MODEL = {"table": [(0.2, 3.2e9), (0.2625, 3.575e9), (0.325, 3.95e9), (0.3875, 4.325e9), (0.45, 4.7e9)],
+         "vlock": VLOCK, "gain": GAIN, "cin": 0.6e-15,
          "pclk_delay": 20 * PS, "fb_delay": 30 * PS}
 REF_DELAY = 15 * PS
 DRY_FB = 1.3 * NS + loop.T_REF * np.arange(3)
@@ -594,16 +596,7 @@ def test_count_without_clock_fails():
     assert not loop.count_ok(np.array([]), 1 * NS + loop.T_REF * np.arange(4))
 
 
-# DIVIDER DELAYS AND REFERENCE SCHEDULE
-
-def test_divider_delays():
-    clk = 1 * NS + np.arange(200) * 250 * PS
-    pclk = clk[::2] + 30 * PS
-    fb = pclk[::8] + 45 * PS
-    pclk_delay, fb_delay = loop.divider_delays(clk, pclk, fb)
-    assert pclk_delay == pytest.approx(30 * PS, abs=1e-16)
-    assert fb_delay == pytest.approx(45 * PS, abs=1e-16)
-
+# REFERENCE SCHEDULE
 
 def test_schedule_without_regular_feedback_fails():
     fb = 1 * NS + np.cumsum([4, 3, 5, 4.5, 3.5]) * NS
@@ -617,130 +610,55 @@ def test_schedule_with_feedback_too_early_fails():
         loop.reference_schedule(fb, 40 * PS, 11, REF_DELAY, ready=2 * NS)
 
 
-# RING FIT AND PRESET
+# PRESET FROM THE MODEL'S RING TABLE
 
-def linear_rings(crossing_of_band6, gain=GAIN):
-    # band b reaches 4.0 GHz at crossing_of_band6 + 30 mV per band step
-    def frequency(band, point):
-        crossing = crossing_of_band6 + 0.03 * (band - 6)
-        return loop.F_OUT + gain * (point - crossing)
-    return frequency
+def small_params():
+    return loop.real_model.read_params(SMALL_PARAMS)
 
 
-def fit_with(monkeypatch, frequency):
-    calls = []
-
-    def fit_point(band, point):
-        calls.append((band, point))
-        return frequency(band, point)
-    monkeypatch.setattr(loop, "FITTED", {})
-    monkeypatch.setattr(loop, "fit_point", fit_point)
-    monkeypatch.setattr(loop, "log", lambda text: None)
-    return calls
-
-
-OP_LOG = ("vctrl = 3.250000e-01\nibias_pump = 3.1e-01\nclkp = 3.5e-01\nxring.s1p = 3.5e-01\n"
-          "xring.s1px3 = 1.0e-09\nloop_bench_run_end\n")
-FIT_NODES = ("vdd", "vctrl", "ibias_pump", "clkp", "xring.s1p", "xring.s1px3", "xprescaler.m1")
-
-
-def ring_scenario(early, late):
-    # clkp at early (Hz) up to the settling time of the fit, late after it
-    def ring(fake, stop):
-        before = np.arange(0.2 * NS, loop.FIT_SETTLE, 1 / early)
-        after = before[-1] + np.arange(1, int((stop - before[-1]) * late)) / late
-        return sample(stop, {"v(clkp)": np.concatenate((before, after))})
-    return ring
-
-
-def test_fit_point_measures_after_settling(monkeypatch, tmp_path):
-    fake = FakeLoop(monkeypatch, tmp_path, {"fit_band6_3250_op": lambda fake, stop: OP_LOG,
-                                            "fit_band6_3250": ring_scenario(3.0e9, 4.0e9)})
-    fake.nodes = FIT_NODES
-    assert loop.fit_point(6, 0.325) == pytest.approx(4.0e9, rel=1e-6)
-    assert fake.runs == ["fit_band6_3250_op", "fit_band6_3250_nodes", "fit_band6_3250"]
-
-
-def test_fit_point_starts_the_ring_balanced_and_kicked(monkeypatch, tmp_path):
-    # A stage node held at 0 V lifts the band plates when released and the ring then runs
-    # fast for tens of nanoseconds, so the stage nodes and plates keep their solved values.
-    fake = FakeLoop(monkeypatch, tmp_path, {"fit_band6_3250_op": lambda fake, stop: OP_LOG,
-                                            "fit_band6_3250": ring_scenario(3.0e9, 4.0e9)})
-    fake.nodes = FIT_NODES
-    loop.fit_point(6, 0.325)
-    deck = fake.decks["fit_band6_3250"]
-    starts = [line for line in deck if line.startswith(".ic")]
-    assert ".ic v(xring.s1p)=3.500000e-01" in starts
-    assert ".ic v(xring.s1p)=0.000000e+00" not in starts
-    assert ".ic v(xring.s1px3)=1.000000e-09" in starts
-    assert ".ic v(xprescaler.m1)=0.000000e+00" in starts
-    assert not any("v(vctrl)" in line or "v(vdd)" in line for line in starts)
-    assert any(line.startswith("Ikick 0 xring.s1p pulse(0 100u") for line in deck)
-    assert "uic" not in next(line for line in deck if line.startswith("tran "))
-
-
-def test_fit_point_without_oscillation_fails(monkeypatch, tmp_path):
-    fake = FakeLoop(monkeypatch, tmp_path, {"fit_band6_3250_op": lambda fake, stop: OP_LOG,
-                                            "fit_band6_3250": lambda fake, stop: sample(stop, {})})
-    fake.nodes = FIT_NODES
-    with pytest.raises(MeasureError):
-        loop.fit_point(6, 0.325)
-
-
-@pytest.mark.parametrize("crossing", [0.331, 0.319])
-def test_fit_known_crossing(monkeypatch, crossing):
-    fit_with(monkeypatch, linear_rings(crossing))
-    band, table, vlock, gain = loop.fit_ring()
+def test_preset_takes_the_model_band_and_its_crossing():
+    # the small file's band 6 reaches 4.0 GHz at 0.3402 V, the crossing nearest vmid (0.325 V)
+    params = small_params()
+    band, vlock, gain, table = loop.ring_preset(params)
     assert band == 6
-    assert vlock == pytest.approx(crossing, abs=1e-6)
-    assert gain == pytest.approx(GAIN, rel=1e-6)
-    points = [point for point, _ in table]
-    assert points == sorted(points) and len(points) == len(loop.FIT_POINTS) + 1
-    for point, frequency in table:
-        assert frequency == pytest.approx(linear_rings(crossing)(6, point), rel=1e-9)
+    assert vlock == pytest.approx(0.3402062, abs=1e-6)
+    assert gain == pytest.approx(7.76388e9, rel=1e-5)
+    assert table == [(0.2, params["ring_f_6_0"]), (0.325, params["ring_f_6_1"]), (0.45, params["ring_f_6_2"])]
 
 
-def test_fit_secant_step_on_curved_ring(monkeypatch):
-    # frequency curved in vctrl, 4.0 GHz exactly at 0.34 V in band 6
-    def frequency(band, point):
-        shifted = point - 0.04 * (band - 6)
-        return 5.6e7 + 1.5e10 * shifted - 1.0e10 * shifted ** 2
-    assert frequency(6, 0.34) == pytest.approx(4.0e9, rel=1e-12)
-    fit_with(monkeypatch, frequency)
-    band, _, vlock, _ = loop.fit_ring()
-    assert band == 6
-    assert vlock == pytest.approx(0.34, abs=0.2e-3)
+def test_preset_follows_the_table():
+    # every band 10% faster moves the crossing of band 6 down, or the choice to a slower band
+    params = small_params()
+    for key in [key for key in params if key.startswith("ring_f_")]:
+        params[key] *= 1.1
+    band, vlock, _, _ = loop.ring_preset(params)
+    assert loop.real_model.crossing(params, band, loop.F_OUT)[0] == pytest.approx(vlock)
+    assert (band, vlock) != (6, pytest.approx(0.3402062, abs=1e-6))
 
 
-def test_fit_every_band_too_slow_takes_band_0(monkeypatch):
-    fit_with(monkeypatch, linear_rings(0.60))
-    band, _, vlock, _ = loop.fit_ring()
-    assert band == 0
-    assert vlock == pytest.approx(0.42, abs=1e-6)
-
-
-def test_fit_falling_ring_fails(monkeypatch):
-    fit_with(monkeypatch, lambda band, point: 4.0e9 - GAIN * (point - 0.331) - 1e8 * (band - 6))
+def test_preset_without_a_crossing_fails():
+    params = small_params()
+    for key in [key for key in params if key.startswith("ring_f_")]:
+        params[key] *= 3
     with pytest.raises(BenchError):
-        loop.fit_ring()
+        loop.ring_preset(params)
 
 
-@pytest.mark.parametrize("target, expected", [(4.0e9, 0.3), (3.0e9, 0.1), (5.25e9, 0.425)])
-def test_crossing_voltage(target, expected):
-    points = [0.2, 0.3, 0.4]
-    frequencies = [3.5e9, 4.0e9, 5.0e9]
-    assert loop.crossing_voltage(points, frequencies, target) == pytest.approx(expected, abs=1e-9)
+@pytest.mark.parametrize("points, expected", [
+    ([(0.33, 3.95e9), (0.34, 4.00e9), (0.36, 4.10e9)], 0.34),  # 4.0 GHz at 0.34 V on a line
+    ([(0.36, 4.10e9), (0.33, 3.95e9), (0.35, 4.05e9)], 0.34),  # any order
+    ([(0.30, 3.70e9), (0.31, 3.80e9), (0.32, 3.90e9)], 0.33),  # beyond the points, from the two nearest
+    ([(0.31, 3.80e9), (0.35, 4.05e9), (0.20, 3.00e9)], 0.342),  # the bracket, not the far point
+])
+def test_trim_voltage(points, expected):
+    assert loop.trim_voltage(points, 4.0e9) == pytest.approx(expected, abs=1e-9)
 
 
-@pytest.mark.parametrize("frequencies", [[3.5e9, 3.5e9, 5.0e9], [5.0e9, 4.0e9, 3.5e9]])
-def test_crossing_voltage_not_rising_fails(frequencies):
+@pytest.mark.parametrize("points", [[(0.33, 4.1e9), (0.34, 4.0e9), (0.35, 3.9e9)],
+                                    [(0.33, 3.9e9), (0.34, 3.9e9), (0.35, 4.1e9)]])
+def test_trim_voltage_without_a_rising_ring_fails(points):
     with pytest.raises(BenchError):
-        loop.crossing_voltage([0.2, 0.3, 0.4], frequencies, 4.0e9)
-
-
-def test_crossing_voltage_nan_fails():
-    with pytest.raises((BenchError, MeasureError)):
-        loop.crossing_voltage([0.2, 0.3, 0.4], [3.5e9, math.nan, 5.0e9], 4.0e9)
+        loop.trim_voltage(points, 4.0e9)
 
 
 # NGSPICE RUNS
@@ -825,12 +743,12 @@ def test_solve_without_node_voltages_fails(monkeypatch, tmp_path):
         loop.solve("start", ["* loop bench start"])
 
 
-def test_dry_run_without_cpu_time_fails(monkeypatch, tmp_path):
+def test_dry_run_without_its_waveform_fails(monkeypatch, tmp_path):
     FakeNgspice(monkeypatch, tmp_path, [(node_listing(DECK_NODES), 0), ("loop_bench_run_end\n", 0)])
     monkeypatch.setattr(loop, "VDD", VDD, raising=False)
     monkeypatch.setattr(loop, "HEADER", tmp_path / "header.sp", raising=False)
     monkeypatch.setattr(loop, "NETLIST", tmp_path / "cells.sp", raising=False)
-    with pytest.raises(BenchError):
+    with pytest.raises((BenchError, MeasureError)):
         loop.dry_run("dry", 6, {"xpll.vctrl": VLOCK})
 
 
@@ -848,50 +766,73 @@ def bumped(step, cycles, bump):
     return errors
 
 
-def run_main(monkeypatch, tmp_path, capsys, cpu, step=(True, -12.0, True), argv=(), bumps=(6.0, 5.0, 5.0),
-             params="small", steps=None, dry_curve=lambda vctrl: 0.0, calls=None):
+PUMP_KEYS = ("pump_", "guard_delay")
+
+
+def split_params(params):
+    blocks = {key: value for key, value in params.items() if not key.startswith(PUMP_KEYS)}
+    pump = {key: value for key, value in params.items() if key.startswith(PUMP_KEYS)}
+    pump["pump_vctrl"] = SMALL_VLOCK
+    return blocks, pump
+
+
+SMALL_VLOCK = 0.3402062
+SMALL_GAIN = 7.76388e9
+
+
+def run_main(monkeypatch, tmp_path, capsys, step=(True, -12.0, True), argv=(), bumps=(6.0, 5.0, 5.0),
+             pump=None, steps=None, dry_curve=lambda vctrl: 0.0, calls=None, logged=None):
     calls = [] if calls is None else calls
     steps = [] if steps is None else steps
-    folder = tmp_path / "params"
-    folder.mkdir()
-    if params == "small":
-        (folder / "tt.txt").write_text(SMALL_PARAMS.read_text())
-    elif params is not None:
-        (folder / "tt.txt").write_text(params)
-    monkeypatch.setattr(loop, "PARAMS_DIR", folder)
+    blocks, measured_pump = split_params(small_params())
 
-    def phase_step(params, work, step_ps, cycles, start="lock", enable_lead=None):
-        steps.append((Path(work).name, step_ps, cycles, enable_lead))
+    def characterise_blocks(work, header, netlist, vdd):
+        calls.append(("blocks", Path(work).name))
+        return dict(blocks)
+
+    def characterise_pump(work, header, netlist, vdd, vctrl):
+        calls.append(("pump", vctrl))
+        if pump is not None:
+            return pump(measured_pump)
+        return dict(measured_pump)
+
+    def phase_step(params, work, step_ps, cycles, start="lock", enable_lead=None, band=None):
+        steps.append((Path(work).name, step_ps, cycles, enable_lead, band))
         return list(model_decay(step_ps, cycles))
 
+    monkeypatch.setattr(loop.real_model, "characterise_blocks", characterise_blocks)
+    monkeypatch.setattr(loop.real_model, "characterise_pump", characterise_pump)
     monkeypatch.setattr(loop.real_model, "phase_step", phase_step)
     step_bump, settle_bump, full_bump = bumps
     monkeypatch.setattr(loop, "setup", lambda: None)
-    monkeypatch.setattr(loop, "DRY_TIME", 24e-9)  # the CPU figures below are per 24 ns
     monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
     monkeypatch.setattr(loop, "CORNER", "tt", raising=False)
     monkeypatch.setattr(loop, "NOTES", [])
+    monkeypatch.setattr(loop, "PARAMETERS", [])
     monkeypatch.setattr(loop, "TIMES", {})
-    monkeypatch.setattr(loop, "log", lambda text: None)
+    monkeypatch.setattr(loop, "log", (lambda text: None) if logged is None else logged.append)
     monkeypatch.setattr(sys, "argv", ["loop.py", *argv])
-    monkeypatch.setattr(loop, "fit_ring", lambda: (6, [(0.3, 3.85e9), (0.35, 4.15e9)], VLOCK, GAIN))
+    for name in ("HEADER", "NETLIST"):
+        monkeypatch.setattr(loop, name, tmp_path / f"{name.lower()}.spice", raising=False)
+    monkeypatch.setattr(loop, "VDD", VDD, raising=False)
     monkeypatch.setattr(loop, "operating_point", lambda band, vlock: {"xpll.vctrl": vlock, "xpll.vc1": vlock})
     clk = 1 * NS + np.arange(64) * 250 * PS
 
     def dry_run(name, band, start):
         calls.append((name, start["xpll.vctrl"]))
-        # the whole loop runs 0.075% above the fit, with the fit's gain
-        return cpu, {"fb": clk[::16], "clk": clk, "pclk": clk[::2], "delay": REF_DELAY, "ready": 0.0,
-                     "frequency": 4.003e9 + GAIN * (start["xpll.vctrl"] - VLOCK) + dry_curve(start["xpll.vctrl"])}
+        # the whole loop runs 0.075% above the table, with the table's gain
+        return {"fb": clk[::16], "clk": clk, "pclk": clk[::2], "delay": REF_DELAY, "ready": 0.0,
+                "frequency": 4.003e9 + SMALL_GAIN * (start["xpll.vctrl"] - SMALL_VLOCK)
+                + dry_curve(start["xpll.vctrl"])}
 
     def full_run(band, start, dry):
-        calls.append(("full", None))
+        calls.append(("full", start["xpll.vctrl"]))
         return {"lock_error": 2.5 * PS, "spur": -61.0, "pp": 3.0 * PS,
                 "sideband": measure.Sideband(-41.0, 55e6, 0.018, 6.7e6), "errors": bumped(100 * PS, 125, full_bump),
                 "enable_lead": 2.5 * NS}
 
     def settle_run(model, start):
-        calls.append(("settle", model["vlock"]))
+        calls.append(("settle", model))
         return {"lock_error": 1.5 * PS, "spur": -55.0, "pp": 4.0 * PS,
                 "sideband": measure.Sideband(-38.0, 60e6, 0.025, 6.7e6), "errors": bumped(100 * PS, 125, settle_bump),
                 "enable_lead": 1.5 * NS}
@@ -918,91 +859,159 @@ def run_main(monkeypatch, tmp_path, capsys, cpu, step=(True, -12.0, True), argv=
     return figures, calls, error
 
 
-def test_cheap_run_goes_full(monkeypatch, tmp_path, capsys):
-    # 28.8 s over 24 ns is 1.2 s/ns, so 10 minutes for 500 ns
-    figures, calls, error = run_main(monkeypatch, tmp_path, capsys, 28.8)
-    assert error is None
-    assert figures["cpu_s_per_ns"] == pytest.approx(1.2, rel=1e-5)
-    assert figures["full_run_min"] == pytest.approx(10.0, rel=1e-5)
-    assert figures["lock_error_ps"] == pytest.approx(2.5)
-    assert figures["spur_dbc"] == pytest.approx(-61.0)
-    assert [name for name, _ in calls] == ["dry", "full"]
-    assert "split into settling and transistor runs: no" in (tmp_path / "loop_report.txt").read_text()
-
-
-@pytest.mark.parametrize("cpu, split", [(86.0, False), (86.8, True), (96.0, True)])
-def test_split_at_30_minutes(monkeypatch, tmp_path, capsys, cpu, split):
-    figures, calls, _ = run_main(monkeypatch, tmp_path, capsys, cpu)
-    assert figures["full_run_min"] == pytest.approx(cpu / 24 * 500 / 60, rel=1e-5)
-    assert ("full" not in [name for name, _ in calls]) == split
-
-
-def test_full_option_overrides_split(monkeypatch, tmp_path, capsys):
-    figures, calls, _ = run_main(monkeypatch, tmp_path, capsys, 96.0, argv=["--full"])
-    assert [name for name, _ in calls] == ["dry", "full"]
-    assert figures["lock_error_ps"] == pytest.approx(2.5)
-
-
 def test_split_run_figures_and_trim(monkeypatch, tmp_path, capsys):
-    figures, calls, error = run_main(monkeypatch, tmp_path, capsys, 96.0)
+    figures, calls, error = run_main(monkeypatch, tmp_path, capsys)
     assert error is None
-    assert figures["full_run_min"] == pytest.approx(33.3333, rel=1e-5)
     assert figures["settle_lock_error_ps"] == pytest.approx(1.5)
     assert figures["lock_error_ps"] == pytest.approx(1.5)
     assert figures["tr_count_ok"] == 1
     assert figures["tr_correction_ps"] == pytest.approx(-12.0)
     assert figures["spur_dbc"] == pytest.approx(-55.0)
-    # 3 MHz fast at 6 GHz/V trims vctrl down by 0.5 mV, the settling run keeps the fitted preset
-    trims = dict(calls)
-    assert trims["dry_trim"] == pytest.approx(VLOCK - 0.5e-3, abs=1e-9)
-    assert trims["step"] == pytest.approx(VLOCK - 0.5e-3, abs=1e-9)
-    assert trims["settle"] == pytest.approx(VLOCK)
+    assert "cpu_s_per_ns" not in figures and "full_run_min" not in figures
+    names = [name for name, _ in calls]
+    assert "full" not in names
+    assert names[0] == "blocks" and dict(calls)["blocks"] == "model"
+    # 3 MHz fast at the table's gain trims vctrl down by 0.39 mV; the settling run keeps the table's preset
+    runs = dict(calls)
+    span = loop.TRIM_SPAN * loop.F_OUT / SMALL_GAIN
+    assert runs["dry_low"] == pytest.approx(SMALL_VLOCK - span, abs=1e-6)
+    assert runs["dry"] == pytest.approx(SMALL_VLOCK, abs=1e-6)
+    assert runs["dry_high"] == pytest.approx(SMALL_VLOCK + span, abs=1e-6)
+    assert runs["step"] == pytest.approx(SMALL_VLOCK - 3e6 / SMALL_GAIN, abs=1e-8)
+    assert runs["dry_trim1"] == pytest.approx(runs["step"])
+    assert runs["pump"] == pytest.approx(SMALL_VLOCK, abs=1e-6)
+    model = runs["settle"]
+    assert model["vlock"] == pytest.approx(SMALL_VLOCK, abs=1e-6)
+    # the behavioural divider takes the characterised delays, less half the output edge
+    assert model["pclk_delay"] == pytest.approx(20 * PS - loop.EDGE / 2)
+    assert model["fb_delay"] == pytest.approx(30 * PS)
+    assert len(model["table"]) == 3
+
+
+def test_split_does_not_depend_on_run_time(monkeypatch, tmp_path, capsys):
+    # no figure of the split is chosen by how long a run took
+    loop.TIMES.clear()
+    figures, calls, _ = run_main(monkeypatch, tmp_path, capsys)
+    assert "step" in dict(calls) and "settle" in dict(calls)
+    assert not any(name.startswith(("cpu", "full_run")) for name in figures)
+
+
+def test_full_option_runs_the_whole_loop_alone(monkeypatch, tmp_path, capsys):
+    figures, calls, error = run_main(monkeypatch, tmp_path, capsys, argv=["--full"], bumps=(0.0, 0.0, 7.0))
+    assert error is None
+    assert [name for name, _ in calls if name not in ("blocks", "pump")] == ["dry", "full"]
+    assert dict(calls)["full"] == pytest.approx(SMALL_VLOCK, abs=1e-6)
+    assert figures["lock_error_ps"] == pytest.approx(2.5)
+    assert figures["model_error_pct"] == pytest.approx(7.0)
+    report = (tmp_path / "loop_report.txt").read_text()
+    assert "lock_error_ps            2.5           whole run on transistors" in report
+    assert "sideband_dbc             -41           whole run on transistors" in report
+
+
+def test_every_figure_names_its_run(monkeypatch, tmp_path, capsys):
+    figures, _, _ = run_main(monkeypatch, tmp_path, capsys)
+    report = (tmp_path / "loop_report.txt").read_text()
+    rows = report.split("figure                   value         run\n")[1].split("\n\n")[0].splitlines()
+    assert len(rows) == len(figures)
+    named = {row.split()[0]: row.split(None, 2)[2] for row in rows}
+    assert named["lock_error_ps"] == "settling run"
+    assert named["lock_pp_ps"] == "settling run"
+    assert named["sideband_dbc"] == "settling run"
+    assert named["tr_correction_ps"] == "ten transistor cycles"
+    assert named["model_error_step_pct"] == "ten transistor cycles"
+    assert named["model_error_pct"] == "ten transistor cycles"
+
+
+def test_output_names_the_run_of_every_figure(monkeypatch, tmp_path, capsys):
+    logged = []
+    figures, _, _ = run_main(monkeypatch, tmp_path, capsys, logged=logged)
+    for name in figures:
+        assert sum(line.startswith(f"{name} from the ") for line in logged) == 1
+    assert "lock_error_ps from the settling run" in logged
+    assert "tr_count_ok from the ten transistor cycles" in logged
+    assert "model_error_settle_pct from the settling run" in logged
 
 
 @pytest.mark.parametrize("step", [(False, -12.0, True), (True, 12.0, False), (False, 12.0, False)])
 def test_no_lock_error_when_step_fails(monkeypatch, tmp_path, capsys, step):
-    figures, _, error = run_main(monkeypatch, tmp_path, capsys, 96.0, step=step)
+    figures, _, error = run_main(monkeypatch, tmp_path, capsys, step=step)
     assert isinstance(error, BenchError)
     assert "lock_error_ps" not in figures
     assert figures["tr_count_ok"] == (1 if step[0] else 0)
 
 
+def test_trim_takes_secant_steps_until_within_tolerance(monkeypatch, tmp_path, capsys):
+    # a bend of 1.5e12 Hz/V^2 leaves the first trim 0.7 MHz off, beyond 1e-4 of 4.0 GHz
+    def bend(vctrl):
+        return 1.5e12 * (vctrl - SMALL_VLOCK + 3e6 / SMALL_GAIN) ** 2
+
+    calls = []
+    run_main(monkeypatch, tmp_path, capsys, dry_curve=bend, calls=calls)
+    names = [name for name, _ in calls if str(name).startswith("dry")]
+    assert sorted(names[:3]) == ["dry", "dry_high", "dry_low"]
+    assert names[3:] == ["dry_trim1", "dry_trim2"]
+    runs = dict(calls)
+    frequency = 4.003e9 + SMALL_GAIN * (runs["step"] - SMALL_VLOCK) + bend(runs["step"])
+    assert abs(frequency / 4.0e9 - 1) <= loop.TRIM_TOLERANCE
+    assert runs["step"] == runs[names[-1]]
+
+
+def test_trim_already_within_tolerance_takes_that_run(monkeypatch, tmp_path, capsys):
+    # the table's preset is right, so the dry run at it serves the ten cycles
+    calls = []
+    run_main(monkeypatch, tmp_path, capsys, dry_curve=lambda vctrl: -3e6, calls=calls)
+    names = [name for name, _ in calls if str(name).startswith("dry")]
+    assert sorted(names) == ["dry", "dry_high", "dry_low"]
+    assert dict(calls)["step"] == pytest.approx(SMALL_VLOCK, abs=1e-6)
+
+
 # MODEL AGREEMENT IN MAIN
 
 @pytest.mark.parametrize("bumps, worst, run", [
-    ((6.0, 5.0, 0.0), 15.0, "step"),  # 6 ps of 40 against 5 ps of 100
-    ((2.0, 20.0, 0.0), 20.0, "settle"),  # 2 ps of 40 against 20 ps of 100
+    ((6.0, 5.0, 0.0), 15.0, "ten transistor cycles"),  # 6 ps of 40 against 5 ps of 100
+    ((2.0, 20.0, 0.0), 20.0, "settling run"),  # 2 ps of 40 against 20 ps of 100
 ])
 def test_split_run_model_agreement(monkeypatch, tmp_path, capsys, bumps, worst, run):
     steps = []
-    figures, _, error = run_main(monkeypatch, tmp_path, capsys, 96.0, bumps=bumps, steps=steps)
+    figures, _, error = run_main(monkeypatch, tmp_path, capsys, bumps=bumps, steps=steps)
     assert error is None
     assert figures["model_error_pct"] == pytest.approx(worst)
     assert figures["model_error_step_pct"] == pytest.approx(100 * bumps[0] / 40)
     assert figures["model_error_settle_pct"] == pytest.approx(100 * bumps[1] / 100)
-    # the model takes the step and the pump enable each transistor run saw, over ten cycles and over 100 ns
-    assert sorted(steps) == [("model_settle", pytest.approx(100.0), 26, pytest.approx(1.5 * NS)),
-                             ("model_step", pytest.approx(40.0), 11, pytest.approx(2.0 * NS))]
+    # the model takes the step and the pump enable each transistor run saw, over ten cycles and over
+    # 100 ns, in the band of the transistor runs
+    assert sorted(steps) == [("model_settle", pytest.approx(100.0), 26, pytest.approx(1.5 * NS), 6),
+                             ("model_step", pytest.approx(40.0), 11, pytest.approx(2.0 * NS), 6)]
     report = (tmp_path / "loop_report.txt").read_text()
     assert f"model_error_pct          {worst:<12.5g}  {run}" in report
-    assert "model    real-number model" in report
+    assert "model: model bench characterisation" in report
     table = (tmp_path / "model_agreement.txt").read_text()
-    assert "step: step 40.00 ps, 11 reference cycles" in table
-    assert "settle: step 100.00 ps, 26 reference cycles" in table
+    assert "ten transistor cycles (step): step 40.00 ps, 11 reference cycles" in table
+    assert "settling run (settle): step 100.00 ps, 26 reference cycles" in table
+    assert "model parameters measured in this run (model_params.txt), model band 6" in table
 
 
-def test_full_run_model_agreement(monkeypatch, tmp_path, capsys):
-    steps = []
-    figures, _, error = run_main(monkeypatch, tmp_path, capsys, 28.8, bumps=(0.0, 0.0, 7.0), steps=steps)
-    assert error is None
-    assert figures["model_error_pct"] == pytest.approx(7.0)
-    assert steps == [("model_full", pytest.approx(100.0), 26, pytest.approx(2.5 * NS))]
+def test_model_parameters_of_this_run(monkeypatch, tmp_path, capsys):
+    # the compared file holds what this run measured, blocks and pump, and the report lists them
+    run_main(monkeypatch, tmp_path, capsys, pump=lambda pump: dict(pump, pump_up_current=3.3e-5))
+    written = loop.real_model.read_params(tmp_path / "model_params.txt")
+    assert written["pump_up_current"] == pytest.approx(3.3e-5)
+    assert written["filter_c1"] == pytest.approx(small_params()["filter_c1"])
+    report = (tmp_path / "loop_report.txt").read_text()
+    assert "pump up 33 uA" in report
+    assert "filter R 5 kOhm, C1 20 pF, C2 0.8 pF" in report
 
 
-@pytest.mark.parametrize("params", [None, "filter_r 5.2e3\nfilter_c1 nonsense\n", ""])
-@pytest.mark.parametrize("cpu", [28.8, 96.0])
-def test_model_agreement_without_usable_params_fails(monkeypatch, tmp_path, capsys, params, cpu):
-    figures, _, error = run_main(monkeypatch, tmp_path, capsys, cpu, params=params)
+@pytest.mark.parametrize("pump", ["fails", "garbled", "missing"])
+def test_model_agreement_without_usable_params_fails(monkeypatch, tmp_path, capsys, pump):
+    def measured(values):
+        if pump == "fails":
+            raise loop.real_model.BenchError("pump_near: no complete run")
+        if pump == "garbled":
+            return dict(values, pump_up_current=math.nan)
+        return {key: value for key, value in values.items() if key != "pump_tail_up"}
+
+    figures, _, error = run_main(monkeypatch, tmp_path, capsys, pump=measured)
     assert isinstance(error, BenchError)
     assert "model_error_pct" in str(error)
     assert not any(name.startswith("model_error") for name in figures)
@@ -1010,15 +1019,30 @@ def test_model_agreement_without_usable_params_fails(monkeypatch, tmp_path, caps
     assert "model agreement not measured" in (tmp_path / "loop_report.txt").read_text()
 
 
+def test_failed_block_characterisation_stops_the_bench(monkeypatch, tmp_path, capsys):
+    def fails(work, header, netlist, vdd):
+        raise loop.real_model.BenchError("ring band 3 does not oscillate at every control voltage")
+
+    monkeypatch.setattr(loop, "setup", lambda: None)
+    monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
+    for name in ("HEADER", "NETLIST"):
+        monkeypatch.setattr(loop, name, tmp_path / f"{name.lower()}.spice", raising=False)
+    monkeypatch.setattr(loop, "VDD", VDD, raising=False)
+    monkeypatch.setattr(loop, "log", lambda text: None)
+    monkeypatch.setattr(loop.real_model, "characterise_blocks", fails)
+    with pytest.raises(BenchError, match="ring band 3"):
+        loop.main()
+    assert capsys.readouterr().out == ""
+
+
 @pytest.mark.parametrize("damage", ["short", "nan", "flat"])
 def test_model_agreement_garbled_response_fails(monkeypatch, tmp_path, damage):
     monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
     monkeypatch.setattr(loop, "CORNER", "tt", raising=False)
     monkeypatch.setattr(loop, "NOTES", [])
-    monkeypatch.setattr(loop, "PARAMS_DIR", SMALL_PARAMS.parent)
-    monkeypatch.setattr(loop, "model_params", lambda: SMALL_PARAMS)
     monkeypatch.setattr(loop.real_model, "phase_step",
-                        lambda params, work, step_ps, cycles, enable_lead=None: list(model_decay(step_ps, cycles)))
+                        lambda params, work, step_ps, cycles, enable_lead=None, band=None:
+                        list(model_decay(step_ps, cycles)))
     measured = model_decay(40 * PS, 11)
     if damage == "short":
         measured = measured[:5]
@@ -1027,7 +1051,7 @@ def test_model_agreement_garbled_response_fails(monkeypatch, tmp_path, damage):
     else:
         measured = measured.reshape(1, -1)
     with pytest.raises((BenchError, MeasureError)):
-        loop.agreement({"step": (measured, 11, None)})
+        loop.agreement(SMALL_PARAMS, 6, {"step": (measured, 11, None)})
 
 
 def test_model_agreement_against_the_model_itself(monkeypatch, tmp_path):
@@ -1035,25 +1059,75 @@ def test_model_agreement_against_the_model_itself(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
     monkeypatch.setattr(loop, "CORNER", "tt", raising=False)
     monkeypatch.setattr(loop, "NOTES", [])
-    monkeypatch.setattr(loop, "model_params", lambda: SMALL_PARAMS)
     own = np.array(loop.real_model.phase_step(SMALL_PARAMS, tmp_path / "own", 40.0, 11)) * PS
     assert own[0] == pytest.approx(40 * PS, abs=2 * PS)
     measured = own.copy()
     measured[3] += 4 * PS
-    worst, errors = loop.agreement({"step": (measured, 11, None)})
+    worst, errors = loop.agreement(SMALL_PARAMS, 6, {"step": (measured, 11, None)})
     assert worst.key == "step"
     assert worst.value == pytest.approx(100 * 4 / (own[0] / PS), abs=0.3)
     measured[3] -= 8 * PS
-    assert loop.agreement({"step": (measured, 11, None)})[0].value == pytest.approx(100 * 4 / (own[0] / PS), abs=0.3)
+    assert loop.agreement(SMALL_PARAMS, 6, {"step": (measured, 11, None)})[0].value == pytest.approx(
+        100 * 4 / (own[0] / PS), abs=0.3)
 
 
-def test_model_params_of_the_corner(monkeypatch, tmp_path):
-    monkeypatch.setattr(loop, "PARAMS_DIR", tmp_path)
-    monkeypatch.setattr(loop, "CORNER", "ff", raising=False)
-    with pytest.raises(BenchError, match="ff.txt"):
-        loop.model_params()
-    (tmp_path / "ff.txt").write_text("x 1\n")
-    assert loop.model_params() == tmp_path / "ff.txt"
+def test_model_agreement_in_a_band_without_4ghz_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
+    monkeypatch.setattr(loop, "NOTES", [])
+    with pytest.raises(BenchError, match="band 0"):
+        loop.agreement(SMALL_PARAMS, 0, {"step": (model_decay(40 * PS, 11), 11, None)})
+
+
+# A CHANGED FILTER CHANGES THE COMPARED MODEL
+# ngspice evaluates the filter of the netlist the bench is given, as in a bench run, and the
+# real-number model then answers the same step with that filter. The other blocks stand in
+# from the small parameter file.
+
+FILTER_NETLIST = """* filter alone
+.subckt filter vctrl vc1 vss
+R1 vctrl vc1 {{5.2k*res_scale}}
+C1 vc1 vss {{{c1}*cap_scale}}
+C2 vctrl vss {{0.779p*cap_scale}}
+.ends filter
+"""
+
+
+def compared_model(monkeypatch, tmp_path, c1):
+    folder = tmp_path / c1
+    folder.mkdir()
+    netlist = folder / "cells.spice"
+    netlist.write_text(FILTER_NETLIST.format(c1=c1))
+    blocks, pump = split_params(small_params())
+    for name in ("pump_dc", "bias_start", "divider_delays", "ring_table"):
+        monkeypatch.setattr(loop.real_model, name, lambda *args, **kwargs: {})
+    monkeypatch.setattr(loop.real_model, "filter_values", ORIGINAL_FILTER_VALUES)
+    monkeypatch.setattr(loop, "WORK", folder, raising=False)
+    monkeypatch.setattr(loop, "HEADER", loop.ROOT / "tests/cases/filter_header.spice", raising=False)
+    monkeypatch.setattr(loop, "NETLIST", netlist, raising=False)
+    monkeypatch.setattr(loop, "VDD", VDD, raising=False)
+    monkeypatch.setattr(loop, "CORNER", "tt", raising=False)
+    monkeypatch.setattr(loop, "NOTES", [])
+    monkeypatch.setattr(loop, "PARAMETERS", [])
+    monkeypatch.setattr(loop, "log", lambda text: None)
+    measured = loop.characterise_blocks()
+    params = dict(blocks, **{key: measured[key] for key in ("filter_r", "filter_c1", "filter_c2")}, **pump)
+    path = loop.save_model(params, 6)
+    return measured, np.array(loop.real_model.phase_step(path, folder / "step", 40.0, 11, band=6))
+
+
+ORIGINAL_FILTER_VALUES = loop.real_model.filter_values
+
+
+@pytest.mark.skipif(not shutil.which("ngspice") or not shutil.which("iverilog"), reason="needs ngspice and Icarus")
+def test_changed_filter_changes_the_compared_model(monkeypatch, tmp_path):
+    nominal, nominal_errors = compared_model(monkeypatch, tmp_path, "21.3p")
+    changed, changed_errors = compared_model(monkeypatch, tmp_path, "10p")
+    assert nominal["filter_c1"] == pytest.approx(21.3e-12, rel=1e-6)
+    assert changed["filter_c1"] == pytest.approx(10e-12, rel=1e-6)
+    assert nominal["filter_r"] == pytest.approx(5.2e3) and changed["filter_c2"] == pytest.approx(0.779e-12)
+    # the step is the same, and the smaller C1 moves the response by several ps within ten cycles
+    assert nominal_errors[0] == pytest.approx(changed_errors[0], abs=0.5)
+    assert np.max(np.abs(nominal_errors - changed_errors)) > 2.0
 
 
 def test_script_without_environment_fails():
@@ -1343,19 +1417,6 @@ def test_secant_step_without_slope_fails(points):
         loop.secant_step(*points, 4.0e9)
 
 
-def test_trim_takes_secant_steps_until_within_tolerance(monkeypatch, tmp_path, capsys):
-    # a bend of 2e12 Hz/V^2 leaves the first trim 0.5 MHz off, beyond 1e-4 of 4.0 GHz
-    def bend(vctrl):
-        return 2e12 * (vctrl - VLOCK) ** 2
-
-    calls = []
-    run_main(monkeypatch, tmp_path, capsys, 96.0, dry_curve=bend, calls=calls)
-    names = [name for name, _ in calls if str(name).startswith("dry")]
-    assert names == ["dry", "dry_trim", "dry_trim2"]
-    trim = [value for name, value in calls if name == "dry_trim2"][0]
-    assert abs((4.003e9 + GAIN * (trim - VLOCK) + bend(trim)) / 4.0e9 - 1) <= loop.TRIM_TOLERANCE
-
-
 # HELD START
 
 def test_held_start_holds_every_node_and_skips_sources(monkeypatch, tmp_path):
@@ -1411,6 +1472,29 @@ def test_settling_deck_holds_the_start_without_uic(monkeypatch, tmp_path):
     assert ".ic v(xpump.ps)=3.390000e-01" in lines
     assert f".ic v(vctrl)={VLOCK:.6e}" in lines
     assert not any("xring" in line for line in lines if line.startswith(".ic"))
+
+
+def test_behavioural_ring_takes_the_model_ring_table(monkeypatch, tmp_path):
+    # ring_model.sp holds one table point for each point of the model bench's ring table
+    text = (loop.ROOT / "benches/models/ring_model.sp").read_text()
+    header = text.split(".subckt ring_model", 1)[1].split("\n\n", 1)[0]
+    assert sorted(word.split("=")[0] for word in header.split() if word.startswith("v") and "=" in word) == \
+        [f"v{index + 1}" for index in range(loop.RING_MODEL_POINTS)]
+    assert len(loop.real_model.RING_POINTS) == loop.RING_MODEL_POINTS
+    FakeLoop(monkeypatch, tmp_path, {})
+    lines = loop.settle_deck("settle", MODEL, {"xpll.vctrl": 0.3}, 1, loop.reference_pulse(loop.DRY_FIRST), 10e-9,
+                             loop.STEP_SETTLE)
+    ring = next(line for line in lines if line.startswith("Xring"))
+    assert "v5=0.450000 f5=4.700000e+09" in ring and "v6" not in ring
+
+
+@pytest.mark.parametrize("points", [3, 6])
+def test_behavioural_ring_with_another_table_fails(monkeypatch, tmp_path, points):
+    FakeLoop(monkeypatch, tmp_path, {})
+    model = dict(MODEL, table=[(0.2 + 0.05 * index, 3.2e9 + 3e8 * index) for index in range(points)])
+    with pytest.raises(BenchError, match="table points"):
+        loop.settle_deck("settle", model, {"xpll.vctrl": 0.3}, 1, loop.reference_pulse(loop.DRY_FIRST), 10e-9,
+                         loop.STEP_SETTLE)
 
 
 def test_feedback_runt_from_the_held_start_is_dropped(monkeypatch):

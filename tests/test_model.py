@@ -492,3 +492,90 @@ def test_settled_nodes_refuses_a_node_still_moving(order):
 def test_settled_nodes_refuses_garbled_runs(data):
     with pytest.raises(model.MeasureError):
         model.settled_nodes(data, 1e-3, 1e-3)
+
+
+# NGSPICE POOL
+
+def test_slots_hold_at_most_the_worker_count(monkeypatch):
+    import threading
+    import time
+    slots = model.Slots(3)
+    monkeypatch.setattr(model, "SLOTS", slots)
+    running, largest, lock = [0], [0], threading.Lock()
+
+    def job():
+        with slots.hold():
+            with lock:
+                running[0] += 1
+                largest[0] = max(largest[0], running[0])
+            time.sleep(0.02)
+            with lock:
+                running[0] -= 1
+        return threading.get_ident()
+
+    # nested jobs share the same slots
+    model.run_jobs([lambda: model.run_jobs([job] * 4)] + [job] * 5)
+    assert largest[0] == 3
+
+
+def test_waiting_runs_go_by_priority():
+    import threading
+    import time
+    slots = model.Slots(1)
+    order = []
+    gate = threading.Event()
+
+    def holder():
+        with slots.hold():
+            gate.wait(1)
+
+    def waiter(name):
+        def run():
+            with slots.hold():
+                order.append(name)
+        return run
+
+    first = model.start_job(holder, level=1)
+    time.sleep(0.05)
+    late = [model.start_job(waiter("background"), level=1)]
+    time.sleep(0.05)
+    late.append(model.start_job(waiter("chain"), level=0))
+    time.sleep(0.05)
+    gate.set()
+    for job in [first] + late:
+        job.result(timeout=5)
+    assert order == ["chain", "background"]
+
+
+def test_run_jobs_keeps_the_order_given_and_raises_the_first_error():
+    assert model.run_jobs([lambda: 1, lambda: 2, lambda: 3]) == [1, 2, 3]
+
+    def fails(text):
+        def run():
+            raise model.BenchError(text)
+        return run
+
+    with pytest.raises(model.BenchError, match="second"):
+        model.run_jobs([lambda: 1, fails("second"), fails("third")])
+
+
+def test_ring_table_does_not_depend_on_the_order_of_its_runs(monkeypatch, tmp_path):
+    # Each band is timed from the slowest point of the band three codes before it, so the stops and
+    # the table come out the same whichever chain finishes first.
+    stops = {}
+
+    def ring_band(work, header, netlist, vdd, kick, band, stop):
+        stops[band] = stop
+        return [5.0e9 * 0.9 ** band * (1 + 0.05 * index) for index in range(len(model.RING_POINTS))]
+
+    monkeypatch.setattr(model, "ring_band", ring_band)
+    monkeypatch.setattr(model, "ring_kick_node", lambda netlist: "s1p")
+    monkeypatch.setattr(model, "log", lambda text: None)
+    table = model.ring_table(tmp_path, "header", "netlist", 0.7)
+    assert [table[f"ring_f_{band}_0"] for band in range(16)] == pytest.approx([5.0e9 * 0.9 ** band for band in range(16)])
+    assert stops[0] == pytest.approx(model.RING_FIRST_STOP)
+    assert stops[2] == pytest.approx(model.RING_FIRST_STOP / model.RING_MARGIN ** 2)
+    # band 7 from band 4's slowest point, 4.5 periods at 0.85^3 of it after the kick and the start
+    expected = model.KICK_AT + model.RING_START + 4.5 / (model.RING_MARGIN ** 3 * 5.0e9 * 0.9 ** 4)
+    assert stops[7] == pytest.approx(expected)
+    assert set(stops) == set(range(16))

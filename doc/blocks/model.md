@@ -21,7 +21,9 @@ The model is a set of SystemVerilog modules under `model/`, one a block, joined 
 
 ## Parameters
 
-`benches/model.py` (`characterise`) writes the parameter file from ngspice runs of the transistor blocks through the corner's header and netlist. `make model-params` runs the model bench at tt, ss and ff and copies the files to `model/params/`.
+`benches/model.py` (`characterise`) writes the parameter file from ngspice runs of the transistor blocks through the corner's header and netlist. The model bench and the loop bench each run it in their own run folder, and no bench judges a row from a committed parameter file. `make model-params` runs the model bench at tt, ss and ff and copies the files to `model/params/`, which the logic bench reads.
+
+Independent decks run side by side, at most three ngspice processes at a time with one thread each. The filter comes first, then the DC points, the bias start, the divider and the ring table together. The ring table runs in three chains of bands (0, 3, 6 and so on), and each band's run time is set from the slowest point of the band three codes faster, so the table does not depend on which chain finishes first. The pump's table, idle and enable decks then run together at the vctrl of the step band.
 
 | Parameters | Run |
 |---|---|
@@ -38,7 +40,7 @@ The tri-state leakage is taken with 1 GOhm node shunts, which the operating poin
 
 ## Results
 
-Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, schematic blocks, one run a corner. The parameter files in `model/params/` come from the work-tree model bench runs `model-tt`, `model-ss` and `model-ff` on the 21.3 pF filter (Loop phase margin and crossover over corners) with the pump at rest and its table at the loop's vctrl, and they must be made again with `make model-params` after any change to a block, since the model and the logic bench read nothing else.
+Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, schematic blocks, one run a corner. The parameter files in `model/params/` come from the work-tree model bench runs `model-tt`, `model-ss` and `model-ff` on the 21.3 pF filter (Loop phase margin and crossover over corners) with the pump at rest and its table at the loop's vctrl, and they must be made again with `make model-params` after any change to a block, since the logic bench reads nothing else.
 
 | Figure | Unit | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
