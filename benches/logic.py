@@ -17,8 +17,9 @@ PARAMS_DIR = ROOT / "model" / "params"
 # CASES
 CORNERS = ("tt", "ss", "ff")
 EVERY_CORNER = ("lock",)
-TYPICAL_ONLY = ("dead_reference", "stop_low", "stop_high", "cal_fail_high", "cal_fail_low",
-                "write_locked", "slip")
+TYPICAL_ONLY = ("dead_reference", "stop_low", "stop_high", "stop_in_ack", "cal_fail_high", "cal_fail_low",
+                "write_locked", "slip", "fb_slow", "fb_fast", "fb_drift")
+SLOW_ONLY = ("reach_fast", "reach_slow")  # band 0 has the least reach at ss
 PARALLEL_RUNS = 2
 MIN_ICARUS = 13
 
@@ -142,6 +143,7 @@ def main():
 
         runs = [(case, corner) for case in EVERY_CORNER for corner in CORNERS]
         runs += [(case, "tt") for case in TYPICAL_ONLY]
+        runs += [(case, "ss") for case in SLOW_ONLY]
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
             futures = [pool.submit(run_case, bench_image, work, case, corner) for case, corner in runs]
             failures = sum(future.result() for future in futures)

@@ -1037,12 +1037,30 @@ def paired_errors(reference, feedback):
     return reference, measure.phase_errors(reference, feedback)
 
 
+def last_entry(times, errors, tolerance, cycles):
+    """Time of the first error after the last one outside tolerance in magnitude, which at least
+    cycles errors must follow; the first time when no error is outside."""
+    times = measure._increasing("times", times, minimum=1)
+    errors = measure._vector("errors", errors)
+    if errors.size != times.size:
+        raise MeasureError(f"{times.size} times but {errors.size} errors")
+    tolerance = measure._number("tolerance", tolerance, positive=True)
+    cycles = measure._count("cycles", cycles, 1)
+    outside = np.flatnonzero(np.abs(errors) > tolerance)
+    entry = int(outside[-1]) + 1 if outside.size else 0
+    if times.size - entry < cycles:
+        raise MeasureError(f"the error is last outside {tolerance:g} with {times.size - entry} of {cycles} "
+                           "cycles left in the record")
+    return float(times[entry])
+
+
 def lock_time(events):
     """Time from power-on to lock asserted for good with the phase error settled (s).
 
     The error settles about the static phase error, the mean of the last SETTLE_CYCLES errors of
     the run, since the detector and pump may hold the loop a few ps off zero. That offset must lie
-    within STATIC_ERROR_LIMIT and the last errors within SETTLE_TOLERANCE of it.
+    within STATIC_ERROR_LIMIT and the last errors within SETTLE_TOLERANCE of it. The error is
+    settled from the last entry into that tolerance.
     """
     rises = [moment for moment, value in events["levels"].get("lock", []) if value == 1]
     if not rises:
@@ -1063,7 +1081,7 @@ def lock_time(events):
         raise MeasureError(f"the loop ends {offset * 1e12:.1f} ps off, beyond {STATIC_ERROR_LIMIT * 1e12:.0f} ps")
     if np.any(np.abs(tail - offset) > SETTLE_TOLERANCE):
         raise MeasureError("the phase error still moves at the end of the run")
-    settled = measure.settled_time(times, errors - offset, SETTLE_TOLERANCE, SETTLE_CYCLES)
+    settled = last_entry(times, errors - offset, SETTLE_TOLERANCE, SETTLE_CYCLES)
     return max(asserted, settled)
 
 

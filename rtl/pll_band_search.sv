@@ -13,45 +13,60 @@ module pll_band_search (
   output logic       fail
 );
 
-  localparam logic [5:0] SETTLE_END = 6'd7;    // settle for 8 cycles after a new code
-  localparam logic [5:0] STEP_END   = 6'd39;   // then count over 32 cycles
-  localparam logic [7:0] TARGET     = 8'd32;
-  localparam logic [7:0] REACH      = 8'd4;    // counts a band can pull by vctrl
-  localparam logic [2:0] LAST_STEP  = 3'd4;    // four binary steps and the neighbour
+  localparam logic [6:0] SETTLE_END   = 7'd7;    // settle for 8 cycles after a new code
+  localparam logic [6:0] COARSE_END   = 7'd39;   // then count over 32 cycles
+  localparam logic [6:0] FINE_END     = 7'd71;   // or over 64 in the last two steps
+  localparam logic [7:0] COARSE_TARGET = 8'd32;
+  localparam logic [7:0] FINE_TARGET  = 8'd64;
+  localparam logic [2:0] FINE_STEP    = 3'd3;
+  localparam logic [2:0] LAST_STEP    = 3'd4;    // four binary steps and the neighbour
+
+  // An end band that misses the target by more than this cannot be pulled there at ss, where the
+  // window moves band 0 up by 10.1% (5.9 counts of 64) and band 15 down by 8.2% (5.7 counts).
+  // A count of 57 or 71 is beyond both with the count's own error of one.
+  localparam logic [7:0] REACH = 8'd6;
 
   logic       launched;
   logic [2:0] step;
-  logic [5:0] cycle;
+  logic [6:0] cycle;
   logic [3:0] result;                          // bits decided so far
   logic [7:0] first_edges;
-  logic [3:0] best_code;
-  logic [7:0] best_error;
+  logic [3:0] fine_code;                       // code and count of step 3
+  logic [7:0] fine_count;
 
   // STEP RESULT
-  logic [7:0] count, error;
+  logic       fine;
+  logic [6:0] step_end;
+  logic [7:0] target, count, error, fine_error;
   logic       fast;                            // count at or above the target
-  logic       better;
+  logic       take_last;
   logic [3:0] kept, next_code, win_code;
   logic [7:0] win_error;
 
   always_comb begin
-    count  = edges - first_edges;
-    fast   = count >= TARGET;
-    error  = fast ? count - TARGET : TARGET - count;
-    better = step == 3'd0 || error < best_error;
-    kept   = fast ? code : result;
+    fine     = step >= FINE_STEP;
+    step_end = fine ? FINE_END : COARSE_END;
+    target   = fine ? FINE_TARGET : COARSE_TARGET;
+    count    = edges - first_edges;
+    fast     = count >= target;
+    error    = fast ? count - target : target - count;
+    kept     = fast ? code : result;
 
-    // Steps 0 to 3 set one bit each from the top. Step 4 measures the neighbour of the last trial
-    // on the side its count points to, which reaches code 0 when every trial counted low.
-    if (step < 3'd3)
+    // Steps 0 to 3 set one bit each from the top, so step 3's code is odd. Step 4 measures its
+    // neighbour on the side the count points to, which reaches code 0 when every trial counted low.
+    if (step < FINE_STEP)
       next_code = kept | (4'b0100 >> step);
     else if (fast)
       next_code = code == 4'd15 ? code : code + 4'd1;
     else
       next_code = code - 4'd1;
 
-    win_code  = better ? code : best_code;
-    win_error = better ? error : best_error;
+    // The target lies between the codes of steps 3 and 4. On a tie the code that counted low wins,
+    // because the window pulls a band further up than down at ss.
+    fine_error = fine_count >= FINE_TARGET ? fine_count - FINE_TARGET : FINE_TARGET - fine_count;
+    take_last  = error < fine_error || (error == fine_error && !fast);
+    win_code   = take_last ? code : fine_code;
+    win_error  = take_last ? error : fine_error;
   end
 
   // SEQUENCE
@@ -65,8 +80,8 @@ module pll_band_search (
       cycle       <= '0;
       result      <= '0;
       first_edges <= '0;
-      best_code   <= '0;
-      best_error  <= '0;
+      fine_code   <= '0;
+      fine_count  <= '0;
     end else if (!run) begin
       done     <= 1'b0;
       launched <= 1'b0;
@@ -86,12 +101,14 @@ module pll_band_search (
       cycle <= cycle + 1'b1;
       if (cycle == SETTLE_END)
         first_edges <= edges;
-      if (cycle == STEP_END) begin
-        cycle      <= '0;
-        step       <= step + 1'b1;
-        result     <= kept;
-        best_code  <= win_code;
-        best_error <= win_error;
+      if (cycle == step_end) begin
+        cycle  <= '0;
+        step   <= step + 1'b1;
+        result <= kept;
+        if (step == FINE_STEP) begin
+          fine_code  <= code;
+          fine_count <= count;
+        end
         if (step == LAST_STEP) begin
           code <= win_code;
           fail <= (win_code == 4'd0 || win_code == 4'd15) && win_error > REACH;

@@ -58,12 +58,12 @@ module pll_logic (
   );
 
   // BAND SEARCH
-  logic search_run, search_done;
+  logic search_run, search_done, search_fail;
 
   pll_band_search search_i (
     .clk(ref_clk), .rst_n(ref_rst_n), .run(search_run),
     .override_en(override_en), .override_band(override_band), .edges(edges),
-    .code(band), .done(search_done), .fail(cal_fail)
+    .code(band), .done(search_done), .fail(search_fail)
   );
 
   // LOCK DETECT
@@ -88,8 +88,8 @@ module pll_logic (
   pll_sequencer sequencer_i (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .start(start), .out_en_set(out_en_set), .restart(restart), .divider_ready(divider_ready),
-    .search_done(search_done), .search_fail(cal_fail), .locked(locked), .lost(lost), .lor_sync(lor_sync),
-    .hold(hold), .pump_en(pump_q), .lock(lock_q), .out_en(out_en),
+    .search_done(search_done), .search_fail(search_fail), .locked(locked), .lost(lost), .lor_sync(lor_sync),
+    .hold(hold), .pump_en(pump_q), .lock(lock_q), .out_en(out_en), .cal_fail(cal_fail),
     .search_run(search_run), .detect_run(detect_run), .ack(ack)
   );
 

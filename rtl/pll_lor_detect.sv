@@ -10,12 +10,16 @@ module pll_lor_detect (
   output logic lor        // fb domain
 );
 
+  logic flagged;          // third missed edge in a row
+
   // FEEDBACK PHASE
+  // The phase stops while the flag's conditions hold. A Gray phase that ran on would come round to
+  // the echo after eight edges and read as a reference edge.
   logic [2:0] phase;      // Gray
 
   always_ff @(posedge fb_clk or negedge fb_rst_n)
     if (!fb_rst_n) phase <= 3'b000;
-    else
+    else if (!flagged)
       case (phase)
         3'b000:  phase <= 3'b001;
         3'b001:  phase <= 3'b011;
@@ -38,14 +42,18 @@ module pll_lor_detect (
 
   // MISSED EDGES
   // The echo is used without a synchroniser so that the flag comes on the third missed fb edge,
-  // not a cycle later. When locked it changes half a period away from the fb rising edge.
+  // not a cycle later. When locked it changes half a period away from the fb rising edge. The
+  // phase flops may also sample it, but only one of them changes on an edge.
   logic missed, missed_once, missed_twice;
   logic ack_sync;
 
-  assign missed = (echo != phase);
+  assign missed  = (echo != phase);
+  assign flagged = missed & missed_once & missed_twice;
 
   pll_sync ack_sync_i (.clk(fb_clk), .rst_n(fb_rst_n), .d(ack), .q(ack_sync));
 
+  // The acknowledge clears the flag only on an fb edge that has seen a reference edge, so a
+  // reference that stops again during the acknowledge keeps it set.
   always_ff @(posedge fb_clk or negedge fb_rst_n)
     if (!fb_rst_n) begin
       missed_once  <= 1'b0;
@@ -54,7 +62,7 @@ module pll_lor_detect (
     end else begin
       missed_once  <= missed;
       missed_twice <= missed_once;
-      lor          <= missed & missed_once & missed_twice | lor & ~ack_sync;
+      lor          <= flagged | lor & ~(ack_sync & ~missed);
     end
 
 endmodule

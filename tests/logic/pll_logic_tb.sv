@@ -16,7 +16,18 @@ module pll_logic_tb;
   localparam real SLIP_TOLERANCE = 0.002;
   localparam real SLIP_DROP      = 1500.0;   // ns from the error to the loss of lock
   localparam real SEARCH_LIMIT   = 3000.0;   // ns from a write to the end of a search
-  localparam real STEP_CYCLES    = 40.0;     // reference cycles of one search step
+  localparam real COARSE_CYCLES  = 40.0;     // reference cycles of search steps 0 to 2
+  localparam real FINE_CYCLES    = 72.0;     // and of steps 3 and 4
+  localparam real ACQUIRE_CYCLES = 512.0;    // acquisition time-out
+  localparam int  RESTARTS       = 3;        // losses of lock restarted before cal_fail
+  localparam real FAIL_LIMIT     = 4000.0;   // ns from reset release or a write to cal_fail
+  localparam real RESTART_LIMIT  = 25000.0;  // ns to cal_fail for a loop that keeps losing lock
+  localparam real NEAREST_SLACK  = 2.0 / 64.0;  // two counts of the fine search steps
+  localparam real REACH_ERROR    = 0.013;    // reference error of the reach cases
+  localparam real FB_ERROR       = 0.03;     // feedback error that no band corrects
+  localparam real FB_DRIFT       = -0.004;   // feedback error that the lock windows let through
+  localparam real ACK_STOP       = 500.0;    // ns, first stop of the reference
+  localparam real ACK_RETURN     = 14.0;     // ns, reference back during the acknowledge
   localparam real MAX_TIME       = 60000.0;  // ns, simulated time-out of a case
 
   // CLOCKS, DUT AND MODEL
@@ -76,14 +87,15 @@ module pll_logic_tb;
   endtask
 
   // EDGE RECORD
-  realtime ref_edge_time = 0, fb_rise_time = 0, fb_period = 0;
+  bit      monitor_on = 1'b0;                // from the reset release
+  realtime ref_fall_time = 0, fb_rise_time = 0, fb_period = 0;
   realtime lor_rise_time = 0, lor_fall_time = 0, hold_rise_time = 0, out_en_fall_time = 0;
-  realtime cal_fail_rise_time = 0, band_change_time = 0;
-  int      fb_rises = 0, clkout_rises = 0, lock_falls = 0, band_changes = 0;
-  int      lor_rises = 0, lor_falls = 0, lor_rise_fb_count = 0, pump_rises_in_lor = 0;
+  realtime cal_fail_rise_time = 0, band_change_time = 0, pump_rise_time = 0, lock_fall_time = 0;
+  int      fb_rises = 0, clkout_rises = 0, lock_rises = 0, lock_falls = 0, out_en_rises = 0;
+  int      band_changes = 0, lor_rises = 0, lor_falls = 0, lor_rise_fb_count = 0;
   logic [3:0] band_previous = 4'd8;
 
-  always @(ref_clk) ref_edge_time = $realtime;
+  always @(negedge ref_clk) ref_fall_time = $realtime;
 
   always @(posedge fb_clk) begin
     fb_period    = $realtime - fb_rise_time;
@@ -92,8 +104,15 @@ module pll_logic_tb;
   end
 
   always @(posedge clkout) clkout_rises++;
-  always @(negedge lock) lock_falls++;
+  always @(posedge lock) lock_rises++;
+  always @(posedge out_en) out_en_rises++;
+  always @(posedge pump_en) pump_rise_time = $realtime;
   always @(posedge hold) hold_rise_time = $realtime;
+
+  always @(negedge lock) if (monitor_on) begin
+    lock_fall_time = $realtime;
+    lock_falls++;
+  end
   always @(negedge out_en) out_en_fall_time = $realtime;
   always @(posedge cal_fail) cal_fail_rise_time = $realtime;
 
@@ -119,14 +138,11 @@ module pll_logic_tb;
     lor_falls++;
   end
 
-  always @(posedge pump_en) if (lor) pump_rises_in_lor++;
-
   // DIVIDER MONITOR
   // The counters may only take a value that the divider register has held, and only right after an
   // fb rising edge.
   bit allowed [32];
   int divider_off_edge = 0, divider_unwritten = 0;
-  bit monitor_on = 1'b0;
 
   initial allowed[{1'b0, 4'd8}] = 1'b1;
 
@@ -145,6 +161,36 @@ module pll_logic_tb;
       if (unknown_samples == 0) $display("unknown output at %.3f ns: %b", $realtime, outputs);
       unknown_samples++;
     end
+
+  // LEVELS WHILE THE FLAG IS SET
+  // Sampled just after every clock edge and every change of the flag, so that an enable held high
+  // through the flag counts as well as one that rises.
+  int levels_in_lor = 0;
+
+  always @(ref_clk or posedge fb_clk or lor) if (monitor_on)
+    #0.1 if (lor === 1'b1 && (pump_en !== 1'b0 || lock !== 1'b0)) begin
+      if (levels_in_lor == 0) $display("pump_en %b and lock %b with the flag set at %.3f ns", pump_en, lock, $realtime);
+      levels_in_lor++;
+    end
+
+  // CONTROL WINDOW
+  // While the pump runs the model must keep vctrl inside its ring table.
+  real window_low, window_high, vctrl_high = 0.0;
+  int  outside_window = 0;
+
+  initial begin
+    #0.5;
+    window_low  = model.ring.control[0];
+    window_high = model.ring.control[model.ring.points - 1];
+  end
+
+  always @(posedge ref_clk) if (monitor_on && !hold) begin
+    if (model.vctrl > vctrl_high) vctrl_high = model.vctrl;
+    if (model.vctrl < window_low - 1.0e-6 || model.vctrl > window_high + 1.0e-6) begin
+      if (outside_window == 0) $display("vctrl %.4f V outside the window at %.3f ns", model.vctrl, $realtime);
+      outside_window++;
+    end
+  end
 
   // HELPERS
   function automatic real stint_before(input logic [3:0] code, input realtime moment);
@@ -179,6 +225,26 @@ module pll_logic_tb;
     data = reg_rdata;
   endtask
 
+  // The band search must end on the band nearest the target at vmid, give or take the count's error.
+  function automatic real band_error(input int code, input int n);
+    real ratio;
+    ratio = model.ring.frequency(code, model.vmid) * ref_period * 1.0e-9 / n;
+    return ratio > 1.0 ? ratio - 1.0 : 1.0 - ratio;
+  endfunction
+
+  task automatic check_band(input int n, input string label);
+    real best;
+    int  nearest;
+    nearest = 0;
+    for (int code = 1; code < 16; code++)
+      if (band_error(code, n) < band_error(nearest, n)) nearest = code;
+    best = band_error(nearest, n);
+    $display("band %s = %0d, %.2f%% off at vmid, nearest %0d at %.2f%%", label, band, 100.0 * band_error(band, n),
+             nearest, 100.0 * best);
+    check(band_error(band, n) <= best + NEAREST_SLACK,
+          $sformatf("%s: band %0d within two counts of the nearest band %0d", label, band, nearest));
+  endtask
+
   task automatic set_divider(input int n);
     write_reg(2'd1, {3'b0, 1'(n % 2), 4'(n / 2)});
   endtask
@@ -203,7 +269,7 @@ module pll_logic_tb;
   // LOCK AND OUTPUT FREQUENCY
   task automatic expect_lock(input int n, input string label, input realtime since, output bit ok);
     bit      reached;
-    int      falls, edges;
+    int      falls, edges, expected;
     logic [7:0] status;
     realtime waited;
 
@@ -220,8 +286,9 @@ module pll_logic_tb;
     #(COUNT_TIME);
     edges = clkout_rises - edges;
     check(lock_falls == falls && lock === 1'b1, $sformatf("%s: lock holds for %.0f ns", label, STAY_TIME));
-    check(edges >= n * 250 - COUNT_SLACK && edges <= n * 250 + COUNT_SLACK,
-          $sformatf("%s: %0d clkout edges in %.0f ns, expected %0d", label, edges, COUNT_TIME, n * 250));
+    expected = $rtoi(n * COUNT_TIME / ref_period + 0.5);
+    check(edges >= expected - COUNT_SLACK && edges <= expected + COUNT_SLACK,
+          $sformatf("%s: %0d clkout edges in %.0f ns, expected %0d", label, edges, COUNT_TIME, expected));
     $display("f_out_ghz %s = %.4f", label, model.f_out / 1e9);
     check(p == 4'(n / 2) && s == 1'(n % 2), $sformatf("%s: counters hold P = %0d, S = %0d", label, n / 2, n % 2));
     check(out_en && !hold && pump_en && !cal_fail && !lor, $sformatf("%s: gate open, pump on, no flags", label));
@@ -240,7 +307,8 @@ module pll_logic_tb;
     check(divider_off_edge == 0, "counters change only right after an fb rising edge");
     check(divider_unwritten == 0, "counters take only values the divider register held");
     check(unknown_samples == 0, "no unknown output after reset");
-    check(pump_rises_in_lor == 0, "pump never enabled while the loss-of-reference flag is set");
+    check(levels_in_lor == 0, "pump_en and lock low at every sample while the loss-of-reference flag is set");
+    check(outside_window == 0, $sformatf("vctrl inside %.2f to %.2f V while the pump runs", window_low, window_high));
     if (reference_runs)
       check(lor_rises == 0, "no loss-of-reference flag while the reference runs");
   endtask
@@ -256,11 +324,13 @@ module pll_logic_tb;
     reset_release(20);
     release_time = $realtime;
     expect_lock(16, "N = 16 from power-up", release_time, ok);
+    check_band(16, "N = 16 from power-up");
     foreach (sizes[i]) begin
       set_divider(sizes[i]);
       written = $realtime;
       expect_gate_closed($sformatf("N = %0d written", sizes[i]), written);
       expect_lock(sizes[i], $sformatf("N = %0d after a write", sizes[i]), written, ok);
+      check_band(sizes[i], $sformatf("N = %0d after a write", sizes[i]));
     end
     common_checks(1'b1);
   endtask
@@ -295,7 +365,7 @@ module pll_logic_tb;
     bit      ok, reached;
     string   label;
     int      changes, rises, falls;
-    realtime locked_period, last_edge, returned;
+    realtime locked_period, last_fall, returned;
     logic [3:0] band_before;
 
     label = level ? "reference stopped high" : "reference stopped low";
@@ -311,11 +381,11 @@ module pll_logic_tb;
     ref_stop_level = level;
     ref_stop       = 1'b1;
     #(STOP_TIME);
-    last_edge = ref_edge_time;
+    last_fall = ref_fall_time;
     check(lor === 1'b1 && lor_rises == rises + 1 && lor_falls == falls, $sformatf("%s: flag set and held", label));
-    $display("lor_cycles %s = %.2f", label, (lor_rise_time - last_edge) / locked_period);
-    check(lor_rise_time > last_edge && (lor_rise_time - last_edge) / locked_period <= LOR_CYCLES,
-          $sformatf("%s: flag within %.0f fb cycles of the last reference edge", label, LOR_CYCLES));
+    $display("lor_cycles %s = %.2f", label, (lor_rise_time - last_fall) / locked_period);
+    check(lor_rise_time > last_fall && (lor_rise_time - last_fall) / locked_period <= LOR_CYCLES,
+          $sformatf("%s: flag within %.0f fb cycles of the last falling reference edge", label, LOR_CYCLES));
     check(!pump_en && !lock, $sformatf("%s: pump off and lock low", label));
     check(band_changes == changes && band == band_before, $sformatf("%s: band frozen", label));
     check(out_en && !hold, $sformatf("%s: gate open and hold off through the stop", label));
@@ -351,9 +421,9 @@ module pll_logic_tb;
     wait_level(CAL_FAIL, 1'b1, SEARCH_LIMIT, reached);
     check(reached, $sformatf("%s: cal_fail set", label));
     check(band == code, $sformatf("%s: search ends on code %0d (got %0d)", label, code, band));
-    check(stint_before(code, cal_fail_rise_time) >= STEP_CYCLES * ref_period,
-          $sformatf("%s: code %0d measured for a whole step before cal_fail", label, code));
-    check(cal_fail_rise_time - written >= 5.0 * STEP_CYCLES * ref_period,
+    check(stint_before(code, cal_fail_rise_time) >= FINE_CYCLES * ref_period,
+          $sformatf("%s: code %0d measured for a whole fine step before cal_fail", label, code));
+    check(cal_fail_rise_time - written >= (3.0 * COARSE_CYCLES + 2.0 * FINE_CYCLES) * ref_period,
           $sformatf("%s: cal_fail only after five search steps", label));
     changes = band_changes;
     #(2000);
@@ -471,6 +541,135 @@ module pll_logic_tb;
     common_checks(1'b1);
   endtask
 
+  // The reference dies again while the sequencer acknowledges the flag, so the reference domain
+  // stops with the acknowledge raised.
+  task automatic case_stop_in_ack();
+    bit      ok, reached;
+    int      rises;
+    realtime locked_period, last_fall, flag_due, returned;
+
+    reset_release(20);
+    release_time = $realtime;
+    expect_lock(16, "N = 16 before the stop", release_time, ok);
+
+    locked_period  = fb_period;
+    rises          = lor_rises;
+    ref_stop_level = 1'b0;
+    ref_stop       = 1'b1;
+    #(ACK_STOP);
+    check(lor === 1'b1 && lor_rises == rises + 1, "first stop: flag set");
+    ref_stop = 1'b0;
+    #(ACK_RETURN);
+    ref_stop = 1'b1;
+    #(STOP_TIME);
+
+    last_fall = ref_fall_time;
+    flag_due  = last_fall + LOR_CYCLES * locked_period;
+    $display("ack_stop lor rises = %0d, falls = %0d, last rise %.2f cycles after the last falling edge",
+             lor_rises - rises, lor_falls, (lor_rise_time - last_fall) / locked_period);
+    check(dut.sequencer_i.ack === 1'b1, "second stop: the reference domain stopped with the acknowledge raised");
+    check(lor === 1'b1 && lor_rise_time <= flag_due && lor_fall_time < flag_due,
+          $sformatf("second stop: flag set within %.0f fb cycles of the last falling edge and held", LOR_CYCLES));
+    check(lor_rises - rises <= 2, "flag raised at most once for each stop");
+    check(!pump_en && !lock, "second stop: pump off and lock low");
+
+    ref_stop = 1'b0;
+    returned = $realtime;
+    wait_level(LOR, 1'b0, LOCK_LIMIT, reached);
+    check(reached, "flag cleared after the reference returns for good");
+    check(hold && !pump_en && !out_en, "flag cleared: sequencer restarts from hold with the gate closed");
+    expect_lock(16, "N = 16 after the reference returns", returned, ok);
+    common_checks(1'b0);
+  endtask
+
+  // The logic's feedback input runs from power-up on a clock a fixed fraction off the reference,
+  // whatever the band, so that no band and no vctrl can bring it to the target.
+  task automatic case_fb_clock(input real error, input string label);
+    bit      reached, drifts;
+    int      changes;
+    logic [7:0] status;
+
+    drifts      = error > -0.01 && error < 0.01;
+    slip_period = ref_period / (1.0 + error);
+    slip_clk    = 1'b0;
+    slip_on     = 1'b1;
+    reset_release(20);
+    release_time = $realtime;
+
+    wait_level(CAL_FAIL, 1'b1, drifts ? RESTART_LIMIT : FAIL_LIMIT, reached);
+    $display("cal_fail_ns %s = %.1f", label, $realtime - release_time);
+    check(reached, $sformatf("%s: cal_fail within %.0f ns", label, drifts ? RESTART_LIMIT : FAIL_LIMIT));
+    if (drifts) begin
+      $display("lock_rises %s = %0d", label, lock_rises);
+      check(lock_rises == RESTARTS + 1 && lock_falls == RESTARTS + 1,
+            $sformatf("%s: lock lost %0d times, then cal_fail", label, RESTARTS + 1));
+      check(cal_fail_rise_time - lock_fall_time <= 2.0 * ref_period, $sformatf("%s: cal_fail with the last loss", label));
+    end else begin
+      check(lock_rises == 0 && out_en_rises == 0, $sformatf("%s: never locks, gate never opens", label));
+      check(cal_fail_rise_time - pump_rise_time >= ACQUIRE_CYCLES * ref_period
+            && cal_fail_rise_time - pump_rise_time <= (ACQUIRE_CYCLES + 2.0) * ref_period,
+            $sformatf("%s: cal_fail after %.0f cycles of acquisition", label, ACQUIRE_CYCLES));
+    end
+
+    changes = band_changes;
+    #(2000);
+    read_reg(2'd2, status);
+    check(cal_fail && status[2] && band_changes == changes && hold && !pump_en && !lock && !out_en,
+          $sformatf("%s: stays failed in hold with the pump off and the gate closed", label));
+    common_checks(1'b1);
+  endtask
+
+  // At ss band 0 reaches N = 19 with 0.4% of the window to spare. A reference 1.3% fast puts the
+  // target beyond it, and one 1.3% slow well inside.
+  task automatic case_reach(input real error);
+    bit      ok, reached;
+    string   label;
+    int      changes;
+    logic [7:0] status;
+    realtime written;
+
+    label      = error > 0 ? "reference 1.3% fast at N = 19" : "reference 1.3% slow at N = 19";
+    ref_period = REF_PERIOD / (1.0 + error);
+    reset_release(20);
+    release_time = $realtime;
+    repeat (4) @(posedge ref_clk);
+    set_divider(19);
+    written = $realtime;
+
+    if (error > 0) begin
+      wait_level(CAL_FAIL, 1'b1, FAIL_LIMIT, reached);
+      $display("cal_fail_ns %s = %.1f", label, $realtime - written);
+      check(reached && lock_rises == 0 && out_en_rises == 0 && hold && !pump_en,
+            $sformatf("%s: search ends in cal_fail within %.0f ns, no lock", label, FAIL_LIMIT));
+      check(band == 4'd0, $sformatf("%s: ends on code 0 (got %0d)", label, band));
+      changes = band_changes;
+      #(2000);
+      read_reg(2'd2, status);
+      check(cal_fail && status[2] && band_changes == changes && hold && !pump_en && !lock && !out_en,
+            $sformatf("%s: stays failed in hold with the pump off and the gate closed", label));
+
+      // Code 0 forced by the override: the loop runs into the top of the window and times out.
+      write_reg(2'd3, 8'h10);
+      written = $realtime;
+      wait_level(CAL_FAIL, 1'b0, 3.0 * ref_period, reached);
+      check(reached, $sformatf("%s, code 0 forced: cal_fail cleared by the write", label));
+      wait_level(CAL_FAIL, 1'b1, FAIL_LIMIT, reached);
+      $display("acquire_cycles %s = %.1f", label, (cal_fail_rise_time - pump_rise_time) / ref_period);
+      check(reached && cal_fail_rise_time - pump_rise_time >= (ACQUIRE_CYCLES - 0.5) * ref_period
+            && cal_fail_rise_time - pump_rise_time <= (ACQUIRE_CYCLES + 2.0) * ref_period,
+            $sformatf("%s, code 0 forced: cal_fail after %.0f cycles of acquisition", label, ACQUIRE_CYCLES));
+      check(lock_rises == 0 && out_en_rises == 0 && hold && !pump_en,
+            $sformatf("%s, code 0 forced: no lock, gate closed, pump off", label));
+      check(vctrl_high >= window_high - 1.0e-3,
+            $sformatf("%s, code 0 forced: vctrl held at the top of the window", label));
+    end else begin
+      expect_lock(19, label, written, ok);
+      check(band == 4'd0, $sformatf("%s: locks on code 0 (got %0d)", label, band));
+    end
+    $display("vctrl_high %s = %.4f V", label, vctrl_high);
+    common_checks(1'b1);
+  endtask
+
   // RUN
   initial begin
     #(MAX_TIME);
@@ -496,6 +695,12 @@ module pll_logic_tb;
     else if (test_case == "cal_fail_low")   case_cal_fail(1'b0);
     else if (test_case == "write_locked")   case_write_locked();
     else if (test_case == "slip")           case_slip();
+    else if (test_case == "stop_in_ack")    case_stop_in_ack();
+    else if (test_case == "fb_slow")        case_fb_clock(-FB_ERROR, "feedback 3% slow");
+    else if (test_case == "fb_fast")        case_fb_clock(FB_ERROR, "feedback 3% fast");
+    else if (test_case == "fb_drift")       case_fb_clock(FB_DRIFT, "feedback 0.4% slow");
+    else if (test_case == "reach_fast")     case_reach(REACH_ERROR);
+    else if (test_case == "reach_slow")     case_reach(-REACH_ERROR);
     else begin
       $display("error: unknown case %s", test_case);
       $finish;
