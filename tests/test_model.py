@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 SMALL = ROOT / "tests/cases/model_params_small.txt"
+MODEL = ROOT / "model"
 
 
 # LINEAR LOOP
@@ -150,11 +152,15 @@ def write_events(path, lines):
     return model.read_events(path)
 
 
-def locked_events(tmp_path, lock_at, settle_at, cycles=400, offset=3.0, wander=0.0):
+def locked_events(tmp_path, lock_at, settle_at, cycles=400, offset=3.0, wander=0.0, off=None):
+    """Reference edges every 4 ns from 2 ns, errors 77 ps beyond the offset until settle_at, and
+    the errors of off ({time: ps beyond the offset}) at those edges."""
+    off = {round(moment * 1e12): error for moment, error in (off or {}).items()}
     lines = ["band 2000.0 8", "lock 2000.0 0", f"lock {lock_at * 1e12:.3f} 1"]
     for k in range(cycles):
         reference = (2 + 4 * k) * 1e3
         error = offset + 77.0 if reference < settle_at * 1e12 else offset + wander * (-1) ** k
+        error += off.get(round(reference), 0.0)
         lines += [f"ref {reference:.3f}", f"fb {reference + error:.3f}"]
     lines.append(f"end {(2 + 4 * cycles) * 1e3:.3f}")
     return write_events(tmp_path / "events.txt", lines)
@@ -163,6 +169,52 @@ def locked_events(tmp_path, lock_at, settle_at, cycles=400, offset=3.0, wander=0
 def test_lock_time_is_the_later_of_lock_and_settling(tmp_path):
     assert model.lock_time(locked_events(tmp_path, 1.0e-6, 1.2e-6)) == pytest.approx(1.202e-6)
     assert model.lock_time(locked_events(tmp_path, 1.3e-6, 1.2e-6)) == pytest.approx(1.3e-6)
+
+
+def test_lock_time_runs_from_the_last_entry_into_tolerance(tmp_path):
+    # locked at 1.0 us and settled at 1.2 us, then one error 40 ps off at 1.40 us and one 60 ps
+    # off at 2.5 us: the first run of 20 good cycles would read 1.202 us
+    events = locked_events(tmp_path, 1.0e-6, 1.2e-6, cycles=1000, off={1.402e-6: 40.0, 2.502e-6: 60.0})
+    assert model.lock_time(events) == pytest.approx(2.506e-6)
+    events = locked_events(tmp_path, 1.0e-6, 1.2e-6, cycles=1000, off={2.502e-6: -60.0, 1.402e-6: -40.0})
+    assert model.lock_time(events) == pytest.approx(2.506e-6)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_lock_time_after_leaving_tolerance_and_coming_back(tmp_path, sign):
+    off = {(1602 + 4 * k) * 1e-9: sign * 30.0 for k in range(25)}
+    events = locked_events(tmp_path, 1.0e-6, 1.2e-6, cycles=600, off=off)
+    assert model.lock_time(events) == pytest.approx(1.702e-6)
+    # lock asserted for good after the return still sets the time
+    events = locked_events(tmp_path, 1.8e-6, 1.2e-6, cycles=600, off=off)
+    assert model.lock_time(events) == pytest.approx(1.8e-6)
+
+
+def test_lock_time_needs_the_cycles_after_the_last_excursion(tmp_path):
+    events = locked_events(tmp_path, 1.0e-6, 1.2e-6, cycles=400, off={1.546e-6: 40.0})
+    with pytest.raises(MeasureError):
+        model.lock_time(events)
+
+
+def test_last_entry_of_a_known_record():
+    times = np.arange(60) * 4e-9
+    errors = np.full(60, 2e-12)
+    errors[[5, 12, 30]] = [50e-12, -11e-12, 10.5e-12]
+    assert model.last_entry(times, errors, 10e-12, 20) == pytest.approx(times[31])
+    assert model.last_entry(times, errors, 10e-12, 29) == pytest.approx(times[31])
+    with pytest.raises(MeasureError):
+        model.last_entry(times, errors, 10e-12, 30)
+    assert model.last_entry(times, np.zeros(60), 10e-12, 20) == pytest.approx(times[0])
+
+
+@pytest.mark.parametrize("times, errors", [
+    (np.arange(10) * 4e-9, np.zeros(9)),
+    (np.arange(10)[::-1] * 4e-9, np.zeros(10)),
+    (np.arange(10) * 4e-9, np.full(10, np.nan)),
+])
+def test_last_entry_rejects_bad_records(times, errors):
+    with pytest.raises(MeasureError):
+        model.last_entry(times, errors, 10e-12, 5)
 
 
 def test_lock_time_settles_about_a_static_offset(tmp_path):
@@ -492,3 +544,98 @@ def test_settled_nodes_refuses_a_node_still_moving(order):
 def test_settled_nodes_refuses_garbled_runs(data):
     with pytest.raises(model.MeasureError):
         model.settled_nodes(data, 1e-3, 1e-3)
+
+
+# CONTROL WINDOW CLAMP
+
+FILTER_BENCH = ROOT / "tests/cases/model_filter_tb.sv"
+R, C1, C2, LOW, HIGH = 5e3, 20e-12, 0.8e-12, 0.2, 0.45  # SMALL
+
+
+def run_filter(work, schedule, stop, vctrl0, params=SMALL):
+    work.mkdir(parents=True, exist_ok=True)
+    image = work / "filter.vvp"
+    sources = [MODEL / "model_params.sv", MODEL / "model_filter.sv", FILTER_BENCH]
+    subprocess.run(["iverilog", "-g2012", "-s", "model_filter_tb", "-o", str(image)] + [str(s) for s in sources],
+                   check=True, capture_output=True, text=True)
+    (work / "schedule.txt").write_text("".join(f"{at} {amps} {hold}\n" for at, amps, hold in schedule))
+    log = work / "filter.log"
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={params}", f"+schedule={work / 'schedule.txt'}",
+                             f"+log={log}", f"+stop={stop}", f"+vctrl0={vctrl0}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise model.BenchError(result.stdout + result.stderr)
+    segments, samples = [], []
+    for line in log.read_text().splitlines():
+        words = line.split()
+        if words[0] == "segment":
+            segments.append((float(words[1]) * 1e-12, int(words[2]), float(words[3]), float(words[4])))
+        elif words[0] == "sample":
+            samples.append([float(words[1]) * 1e-12, float(words[2]), float(words[3])])
+    assert log.read_text().splitlines()[-1].startswith("end")
+    return segments, np.array(samples)
+
+
+def integrated(schedule, times, vctrl0, clamped=True, step=1e-12):
+    """vctrl by small explicit steps of the R, C1, C2 network, held inside the window when clamped."""
+    v = v1 = vctrl0
+    changes = [(at * 1e-9, amps) for at, amps, _ in schedule]
+    out, moment, current, k = [], 0.0, 0.0, 0
+    for target in times:
+        while moment < target - step / 2:
+            while k < len(changes) and changes[k][0] <= moment + step / 2:
+                current = changes[k][1]
+                k += 1
+            through = (v - v1) / R
+            v, v1 = v + (current - through) * step / C2, v1 + through * step / C1
+            if clamped:
+                v = min(max(v, LOW), HIGH)
+            moment += step
+        out.append(v)
+    return np.array(out)
+
+
+WINDOW_SCHEDULE = [(0.0, 10e-6, 0), (60.0, -5e-6, 0), (100.0, -40e-6, 0)]
+
+
+def test_filter_clamps_vctrl_to_the_window(tmp_path):
+    segments, samples = run_filter(tmp_path, WINDOW_SCHEDULE, 160.0, 0.40)
+    times, vctrl = samples[:, 0], samples[:, 1]
+    assert vctrl.max() <= HIGH + 1e-9 and vctrl.min() >= LOW - 1e-9
+    # the same network without the clamp leaves the window at both ends
+    free = integrated(WINDOW_SCHEDULE, times, 0.40, clamped=False)
+    assert free.max() > HIGH + 0.01 and free.min() < LOW - 0.01
+    assert np.max(np.abs(vctrl - integrated(WINDOW_SCHEDULE, times, 0.40))) < 0.2e-3
+    top = [moment for moment, clamp, _, _ in segments if clamp == 1]
+    bottom = [moment for moment, clamp, _, _ in segments if clamp == -1]
+    fine = np.arange(0, 160e-9, 1e-12)
+    reference = integrated(WINDOW_SCHEDULE, fine, 0.40)
+    assert top[0] == pytest.approx(fine[np.argmax(reference >= HIGH)], abs=5e-12)
+    assert bottom[0] == pytest.approx(fine[np.argmax(reference <= LOW)], abs=5e-12)
+
+
+def test_filter_clamp_lets_go_when_the_pump_turns(tmp_path):
+    segments, samples = run_filter(tmp_path, WINDOW_SCHEDULE, 100.0, 0.40)
+    at_turn = [clamp for moment, clamp, _, _ in segments if moment == pytest.approx(60e-9, abs=1e-15)]
+    assert at_turn == [0]
+    after = samples[(samples[:, 0] > 60.5e-9) & (samples[:, 0] < 70e-9)]
+    assert np.all(np.diff(after[:, 1]) < 0) and after[-1, 1] < HIGH - 0.01
+    # vc1 settles toward the clamp with R C1 while vctrl is held
+    held = samples[(samples[:, 0] > 30e-9) & (samples[:, 0] < 59e-9)]
+    assert np.all(held[:, 1] == pytest.approx(HIGH, abs=1e-12))
+    decay = (HIGH - held[-1, 2]) / (HIGH - held[0, 2])
+    assert decay == pytest.approx(np.exp(-(held[-1, 0] - held[0, 0]) / (R * C1)), rel=1e-6)
+
+
+def test_filter_hold_is_not_clamped(tmp_path):
+    # the hold switches bring vctrl up from 50 mV to vmid through the window's lower end
+    _, samples = run_filter(tmp_path, [(0.0, 0.0, 1), (300.0, 0.0, 0)], 320.0, 0.05)
+    assert samples[0, 1] < 0.1
+    assert samples[-1, 1] == pytest.approx(0.325, abs=0.002)
+
+
+def test_filter_stops_without_its_window(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("\n".join(line for line in SMALL.read_text().splitlines() if not line.startswith("ring_points")))
+    with pytest.raises(model.BenchError, match="ring_points"):
+        run_filter(tmp_path, WINDOW_SCHEDULE, 20.0, 0.40, params=params)
