@@ -137,9 +137,17 @@ def test_missing_parameter_file_fails(monkeypatch, tmp_path, capsys):
         "`timescale 1ns / 1ps\n"
         "module pll_model (input logic ref_clk, input logic [3:0] band, input logic hold, pump_en, lock,\n"
         "  out_en, input logic [3:0] p, input logic s, output logic fb_clk, output logic clkout);\n"
-        "  real vctrl, vc1, f_out;\n"
+        "  real vctrl, vc1, f_out, vmid;\n"
+        "  stub_ring ring ();\n"
         "  assign fb_clk = 1'b0;\n"
         "  assign clkout = 1'b0;\n"
+        "endmodule\n"
+        "module stub_ring;\n"
+        "  int points = 2;\n"
+        "  real control [16];\n"
+        "  function automatic real frequency(input int code, input real v);\n"
+        "    return 4.0e9;\n"
+        "  endfunction\n"
         "endmodule\n")
     params = tmp_path / "params"
     params.mkdir()
@@ -149,3 +157,13 @@ def test_missing_parameter_file_fails(monkeypatch, tmp_path, capsys):
     assert status != 0
     assert "failures =" not in output.out
     assert "missing file" in output.err
+
+
+# CASE LIST
+
+def test_every_case_run_is_one_the_testbench_knows():
+    text = logic.BENCH.read_text()
+    known = set(re.findall(r'test_case == "(\w+)"', text))
+    run = set(logic.EVERY_CORNER) | set(logic.TYPICAL_ONLY) | set(logic.SLOW_ONLY)
+    assert run <= known
+    assert {"stop_in_ack", "fb_slow", "fb_fast", "fb_drift", "reach_fast", "reach_slow"} <= run
