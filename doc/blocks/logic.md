@@ -10,8 +10,8 @@ The logic (`rtl/`, top `pll_logic`) is synthesisable SystemVerilog, one module a
 | `pll_reset_sync` | either | reset released on the clock, one for each domain |
 | `pll_sync` | either | two-flop synchroniser |
 | `pll_regs` | ref | register block, registered read data |
-| `pll_sequencer` | ref | start-up sequencer, drives `hold`, `pump_en`, `lock` and `out_en` |
-| `pll_band_search` | ref | band search, drives `band` and `cal_fail` |
+| `pll_sequencer` | ref | start-up sequencer, drives `hold`, `pump_en`, `lock`, `out_en` and `cal_fail` |
+| `pll_band_search` | ref | band search, drives `band` |
 | `pll_lock_detect` | ref | lock and loss of lock from feedback counts |
 | `pll_fb_counter` | fb, ref falling | free-running Gray count of fb edges, read on the reference's falling edge |
 | `pll_lor_detect` | fb, ref falling | loss-of-reference detector |
@@ -35,7 +35,7 @@ Feedback edges are never sampled by the reference clock. In lock, fb and ref ris
 | out_en | out | ref | output gate request |
 | p[3:0], s | out | fb | program and swallow counter settings, N = 2P + S |
 | lor | out | fb | loss of reference, latched |
-| cal_fail | out | ref | band search could not reach the target |
+| cal_fail | out | ref | the loop could not reach lock (search, acquisition time-out or repeated loss of lock) |
 
 ### Registers
 
@@ -61,33 +61,52 @@ The sequencer starts from the power-on reset with `hold` asserted and the pump t
 | Cycles | State | hold | pump_en | lock | out_en | Events |
 |---|---|---|---|---|---|---|
 | 0 to 63 | bias | 1 | 0 | 0 | 0 | bias settles; the state also waits for P and S to reach the counters |
-| 64 to 265 | search | 1 | 0 | 0 | 0 | one launch cycle, five steps of 40 cycles, one cycle to leave |
-| 266 to lock | acquire | 0 | 1 | 0 | 0 | windows of 32 cycles; lock after four exact windows in a row |
-| from 395 | locked | 0 | 1 | 1 | `out_en` bit | the earliest lock, with the first window exact |
+| 64 to 329 | search | 1 | 0 | 0 | 0 | one launch cycle, three steps of 40 cycles and two of 72, one cycle to leave |
+| 330 to lock | acquire | 0 | 1 | 0 | 0 | windows of 32 cycles; lock after four exact windows in a row |
+| from 459 | locked | 0 | 1 | 1 | `out_en` bit | the earliest lock, with the first window exact |
 
-With a loop that settles within the first window, the sequence takes 1.586 us from the release of `rst_n` (lock case at tt, below), against the 2.2 us of the plan's budget. A write of P, S or the band override, a loss of lock, or `start` going high sends the sequencer back to bias. The outputs change on the clock edge that enters the new state, so the gate closes and the pump is tri-stated one cycle after the write strobe. A search that ends in `cal_fail` leaves the sequencer in hold with the pump off until the next write.
+With a loop that settles within the first window, the sequence takes 1.842 us from the release of `rst_n` (lock case at tt, below), against the 2.2 us of the plan's budget. A write of P, S or the band override, a loss of lock, or `start` going high sends the sequencer back to bias. The outputs change on the clock edge that enters the new state, so the gate closes and the pump is tri-stated one cycle after the write strobe.
 
 Lock needs the feedback count to equal 32 in four windows in a row. Once locked, lock is lost when one window is off by 2 or more, or when the difference between feedback and reference counts summed since lock reaches 2. The sum catches a lasting error of a few percent, which moves no single window by 2 (2.5% gives 31 or 32 counts a window).
 
+### Failure
+
+A loop that cannot reach its target ends in the failed state, with `cal_fail` set, vctrl held at vmid, the pump tri-stated and the gate closed. It stays there until a write of the divider or the band override, or `start` cleared and set again.
+
+| Condition | Cycles | Result |
+|---|---|---|
+| the search ends on code 0 or 15 beyond its reach | end of search, cycle 330 | failed |
+| no lock in acquisition | 512 after acquisition begins | failed |
+| lock lost | | restart from bias, restart count plus one |
+| lock lost with three restarts counted | | failed |
+| lock held | 16384 (65.5 us) | restart count cleared |
+| divider or override write, `start` low, reference returned | | restart count cleared |
+
+A loop whose feedback stays 3% off in every band sets `cal_fail` 3.374 us after `rst_n` rises. One 0.4% off passes the lock windows and loses lock about every 3 us, and the fourth loss sets `cal_fail` (12.6 us at tt).
+
 ## Band search
 
-Every step sets a code, lets the ring settle for 8 cycles, and counts fb edges over the next 32 cycles. The target is 32 counts. Higher codes are slower, so a count at or above 32 keeps the bit just tried.
+Every step sets a code, lets the ring settle for 8 cycles, and counts fb edges over the next 32 cycles, or 64 in the last two steps. The target is 32 counts, or 64. Higher codes are slower, so a count at or above the target keeps the bit just tried.
 
 | Step | Code tried | Cycles of the step | Decision |
 |---|---|---|---|
-| 0 | 8 | 0 to 7 settle, 7 to 39 count | count ≥ 32 keeps bit 3 |
+| 0 | 8 | 0 to 7 settle, 8 to 39 count | count ≥ 32 keeps bit 3 |
 | 1 | bit 2 added | same | keeps bit 2 |
 | 2 | bit 1 added | same | keeps bit 1 |
-| 3 | bit 0 added | same | |
-| 4 | neighbour of step 3's code: one up if its count was at or above 32, else one down | same | |
+| 3 | bit 0 added (an odd code) | 0 to 7 settle, 8 to 71 count | count ≥ 64 keeps it |
+| 4 | neighbour of step 3's code: one up if its count was at or above 64, else one down | same | |
 
-The code whose count was nearest 32 over the five steps wins, and the earlier step wins a tie. Step 4 measures code 0 when every earlier trial counted low, so a band 0 result always comes from a count. `cal_fail` is set only when code 0 or 15 wins with a count more than 4 away from 32, which is beyond what the control window can pull (about ±12.5% of the vmid frequency). With the override enabled, the search is replaced by one cycle that loads the override code.
+The target lies between the codes of steps 3 and 4, and the one whose count is nearer 64 wins. A count is good to one, so the two codes' errors are compared to within two counts (3.1%). On a tie the code that counted low wins, because the window pulls a band further up than down at ss. A wrong decision in an earlier step can only come from a code within one count of the target, and the binary steps then end with that code as step 3 or step 4. Step 4 measures code 0 when every earlier trial counted low, so a band 0 result always comes from a count.
+
+`cal_fail` is set when code 0 or 15 wins with a count more than 6 away from 64. At ss the window pulls band 0 up by 10.1% and band 15 down by 8.2% from vmid (model parameter file of ss), which are 5.9 and 5.7 counts. With the count's own error of one, a count of 57 or 71 is beyond both, so the search never fails a band that reaches at ss. An end band just beyond its reach passes the search and is caught by the acquisition time-out. With the override enabled, the search is replaced by one cycle that loads the override code.
 
 ## Loss of reference
 
-The detector runs on fb with its own reset, released by two fb edges. Every falling edge of the reference copies the fb domain's 3-bit Gray phase count into an echo register. An fb edge that finds the echo behind the phase has seen no falling edge since the fb edge before it. The flag is set on the third such edge in a row. It is latched until the sequencer, clocked again by the returned reference, acknowledges it.
+The detector runs on fb with its own reset, released by two fb edges. Every falling edge of the reference copies the fb domain's 3-bit Gray phase count into an echo register. An fb edge that finds the echo behind the phase has seen no falling edge since the fb edge before it. The flag is set on the third such edge in a row. It is latched until the sequencer, clocked again by the returned reference, acknowledges it, and the acknowledge clears it only on an fb edge that has seen a falling reference edge.
 
-The echo is compared with the phase without a synchroniser, because one more stage would move the flag a feedback cycle later. In lock the echo changes half a period away from the fb rising edge, and only the flag and one flop of the missed-edge shift register sample the compare. A toggle, which the echo replaces, shows nothing when two falling edges fall within one slow fb period during the search.
+The phase count stops while the three-miss condition holds. A phase that ran on would come round to the stale echo every eight fb edges and read as a reference edge. That matters when the reference stops again during the acknowledge, because the reference domain then stops with the acknowledge raised.
+
+The echo is compared with the phase without a synchroniser, because one more stage would move the flag a feedback cycle later. In lock the echo changes half a period away from the fb rising edge. The compare is sampled by the flag, one flop of the missed-edge shift register and the phase flops, of which only one changes on an edge, so the Gray count never takes a value between two steps. A toggle, which the echo replaces, shows nothing when two falling edges fall within one slow fb period during the search.
 
 Times are in fb cycles of 4 ns in lock, counted from the last falling edge of the reference.
 
@@ -96,7 +115,7 @@ Times are in fb cycles of 4 ns in lock, counted from the last falling edge of th
 | 0 | last falling edge | last falling edge |
 | 0.5 | fb edge, edge seen | last rising edge, then fb edge, edge seen |
 | 1.5, 2.5 | fb edges, missed | fb edges, missed |
-| 3.5 | third miss: `lor` set, `pump_en` and `lock` low | same, 3.0 cycles after the last rising edge |
+| 3.5 | third miss: `lor` set, `pump_en` and `lock` low, phase held | same, 3.0 cycles after the last rising edge |
 
 While the flag is set the band, `hold` and `out_en` stay as they were, so the ring runs on from the held control voltage. When the reference returns, the sequencer acknowledges the flag and restarts.
 
@@ -108,6 +127,16 @@ While the flag is set the band, `hold` and `out_en` stay as they were, so the ri
 | about 6 | cleared flag seen by the sequencer, which enters bias |
 | about 6 plus the sequence | lock again |
 
+With the reference back for only 14 ns (stopped low 500 ns before, `stop_in_ack` case at tt), times in locked fb cycles from the last falling edge before the second stop:
+
+| Time | Event |
+|---|---|
+| before 0 | flag synchronised, sequencer acknowledges |
+| 0 | last falling edge, then the reference stops with the acknowledge raised |
+| about 0.5 | acknowledge reaches the fb domain on an edge that saw the falling edge: flag cleared |
+| 3.48 | third miss: flag set again, phase held |
+| until the return | flag held, no further change |
+
 ## Divider setting
 
 A register write changes P and S in the reference domain. When no transfer is in flight and the staged value differs, the logic copies P and S into a staging register and toggles a request. The fb domain synchronises the request with two flops and loads `p` and `s` from the staging register on the next fb rising edge, which is the counters' terminal count. The staging register cannot change until the fb domain has answered, so the counters never see half of a write. The bias state waits until the counters hold the register values.
@@ -118,15 +147,20 @@ The bench `logic` (`benches/logic.py`) compiles the RTL, the testbench `tests/lo
 
 | Case | Corners | Checks |
 |---|---|---|
-| lock | tt, ss, ff | lock from power-up at N = 16, then after writes of N = 10 and 19, each within 3 us; lock held for 2 us; clkout edges in 1 us within 2 of N × 250; counters, gate, pump, flags and status register |
+| lock | tt, ss, ff | lock from power-up at N = 16, then after writes of N = 10 and 19, each within 3 us; lock held for 2 us; clkout edges in 1 us within 2 of N × 250; counters, gate, pump, flags and status register; the band within two counts of 64 (3.1%) of the band nearest the target at vmid |
 | dead_reference | tt | reference low from power-up: flag within 8 fb edges of reset release, pump off, no lock, hold on, gate closed; flag held until acknowledged when the reference starts; lock |
-| stop_low, stop_high | tt | flag within 4 locked fb cycles of the last reference edge, pump off and lock low, band frozen, gate open through the stop; after the return the flag stays set until `hold` rises, gate closed; lock again |
-| cal_fail_high | tt | 500 MHz reference with N = 19: code 0 measured for a whole step, `cal_fail` after five steps, stays in hold |
+| stop_low, stop_high | tt | flag within 4 locked fb cycles of the last falling reference edge, pump off and lock low, band frozen, gate open through the stop; after the return the flag stays set until `hold` rises, gate closed; lock again |
+| stop_in_ack | tt | reference stopped low for 500 ns, back for 14 ns and stopped for 3 us: the reference domain stops with the acknowledge raised, the flag is set within 4 cycles of the last falling edge and held to the return, and rises at most twice; lock again |
+| cal_fail_high | tt | 500 MHz reference with N = 19: code 0 measured for a whole 72-cycle step, `cal_fail` after the five steps (264 cycles), stays in hold |
 | cal_fail_low | tt | 125 MHz reference with N = 10: the same with code 15 |
 | write_locked | tt | two divider writes a cycle apart while locked: gate closed within 3 cycles, restart from hold, lock at N = 11; band override set and cleared while locked: restart (without a search when set), lock; gate request cleared and set without losing lock; start cleared holds the sequencer in hold for 3 us, set again locks; P written as 3 reads back as 5 and locks at N = 10 |
 | slip | tt | fb into the logic switched to a clock 2.5% slow, then 2.5% fast, while the model stays locked: lock drops within 1.5 us, restart from hold, lock again |
+| fb_slow, fb_fast | tt | fb into the logic from a clock 3% slow (fast) from power-up, in every band: no lock, gate never open, `cal_fail` within 4 us and 512 cycles after the pump came on; stays failed in hold for 2 us |
+| fb_drift | tt | the same 0.4% slow: lock asserted and lost four times, `cal_fail` with the fourth loss and within 25 us; stays failed |
+| reach_fast | ss | reference 1.3% fast at N = 19, beyond band 0's reach: search ends on code 0 with `cal_fail`, no lock, stays failed; then code 0 forced by the override: vctrl reaches the top of the window, no lock, `cal_fail` 512 cycles after the pump came on |
+| reach_slow | ss | reference 1.3% slow at N = 19: lock on code 0 within 3 us and held, clkout edges at N times the reference's own rate |
 
-Every case also checks that `p` and `s` change only at an fb rising edge and only to a value the divider register held, that no output is unknown after reset, and that the pump is never enabled while `lor` is set. The cases without a stop check that `lor` never rises.
+Every case also checks that `p` and `s` change only at an fb rising edge and only to a value the divider register held, that no output is unknown after reset, that `pump_en` and `lock` are low at every sample while `lor` is set (0.1 ns after every clock edge and every change of the flag), and that the model's vctrl stays inside its window while the pump runs. The cases without a stop check that `lor` never rises.
 
 The reset testbench (`tests/logic/pll_logic_reset_tb.sv`) holds `rst_n` low with every other input unknown for 50 ns, then toggling at random (seed 7) for 100 ns, and releases it in three scenarios: both clocks running, feedback stopped, and reference stopped. It samples every output each 0.5 ns from the assertion of the reset to 3.4 us after the release, and counts the samples with an unknown bit.
 
@@ -155,10 +189,11 @@ The band search reaches lock in the first acquisition window in every case above
 
 ## Synthesis and lint
 
-`yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"` (Yosys 0.69, TMPDIR=/tmp) reads the RTL with no error or warning and infers no latch (`select -assert-none t:$dlatch t:$_DLATCH*` passes). The generic netlist has 734 cells, of which 166 are flip-flops. `verilator --lint-only -Wall rtl/*.sv --top-module pll_logic` (Verilator 5.046) is clean. The only waiver is on the unused write-data bits 7:5 in `pll_regs`.
+`yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"` (Yosys 0.69, TMPDIR=/tmp) reads the RTL with no error or warning and infers no latch (`select -assert-none t:$dlatch t:$_DLATCH*` passes). The generic netlist has 826 cells, of which 174 are flip-flops (work tree of the acquisition time-out). `verilator --lint-only -Wall rtl/*.sv --top-module pll_logic` (Verilator 5.046) is clean. The only waiver is on the unused write-data bits 7:5 in `pll_regs`.
 
 ## Open points
 
-- The compare of the echo in the loss-of-reference detector is an asynchronous path into two flops, which the flow must treat as a false path.
-- A feedback more than three times the reference (a count above 96 in a search step) looks like a lost reference. At 250 MHz the fastest band gives at most 2.3 times at N = 10.
+- The compare of the echo in the loss-of-reference detector is an asynchronous path into the flag, one flop of the missed-edge shift register and the three phase flops, which the flow must treat as a false path.
+- A feedback more than three times the reference (a count above 96 of 32) looks like a lost reference. At 250 MHz the fastest band gives 2.53 times at vmid and N = 10 (model parameter file of ff).
+- Where the target lies within about half a count of the middle between two bands (4.0 GHz between bands 2 and 3 at tt), the fine steps can choose either band from one run to the next. Both reach the target.
 - The negative-edge synchronisers and the positive-edge reads leave half a reference period (2 ns) for the Gray-to-binary conversion.

@@ -5,7 +5,7 @@ The model is a set of SystemVerilog modules under `model/`, one a block, joined 
 | Module | What it models |
 |---|---|
 | `model_detector_pump` | tri-state detector, branch currents from the measured net charge, charge lacking after idle, tail, in-lock guard, tri-state leakage |
-| `model_filter` | R, C1 and C2 solved exactly between input changes, and the hold switches to vmid |
+| `model_filter` | R, C1 and C2 solved exactly between input changes, the hold switches to vmid, and vctrl clamped to the ring table's window |
 | `model_ring` | frequency against vctrl for each of the 16 bands, phase integrated from the filter's trajectory |
 | `model_prescaler`, `model_counters` | 2/3 prescaler and counters with N = 2P + S, P and S taken at terminal count, measured delays |
 | `model_bias` | currents ready after the measured start time, and vmid |
@@ -18,6 +18,7 @@ The model is a set of SystemVerilog modules under `model/`, one a block, joined 
 - The stack goes on recharging through the stack for several cycles after a pulse, so some of its charge reaches vctrl later. The table is taken on the second of two equal pulses and counts the first cycle of that tail, so the model holds back that much from the pulse and releases the whole fitted tail from 3 ns after the reference edge, decaying with its measured time constant. A pulse whose charge is below the counted part gets a proportionally smaller tail.
 - With lock high, a branch still on at a falling pclk edge tri-states the pump after the measured guard delay, until the next reference edge. Tri-stated, the pump sources the measured leakage for the branch that is asked for.
 - The filter's vctrl is a sum of a ramp and two exponentials between input changes, so the ring integrates its phase from the exact integral of vctrl. The ring's frequency is piecewise linear in vctrl through the table and extended with the end slopes.
+- While the pump drives the filter, vctrl is clamped to the ring table's window (`ring_vctrl_0` to the last `ring_vctrl_*`, 0.20 to 0.45 V), so the model never locks where the ring was not measured. The filter finds the time at which a segment leaves the window and starts a clamped segment there, in which vctrl stays at the limit and vc1 settles to it with R C1. The clamp takes the current that would push vctrl further out, as an ideal diode to the limit would, and lets go when the pump turns inward. In hold the switches set vctrl and the clamp is off, so vctrl comes up from 0 V at power-on as before.
 
 ## Parameters
 
@@ -51,7 +52,7 @@ Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, sche
 
 The ss and ff crossovers are from the work-tree model bench runs of the widened ring, since the spec run judges the crossover at tt alone.
 
-Settled means a phase error within 10 ps of the static phase error for 20 consecutive reference cycles, where the static phase error is the mean of the last 20 cycles of the run and must lie within 80 ps. The lock time is the later of lock asserted for good and the start of that run. The cold starts rest at -0.9 ps (tt) and -0.6 ps (ss). An earlier ff parameter file held the loop 20 ps behind the reference (see Model bench: lock time not found at ff). The drift is taken from every output period from the last reference edge to 2 us after the flag, against the mean frequency over the 200 ns before the stop, worst of N = 10 and 16 with the reference stopped low and high. In every case the largest drift comes within 7 ns of the last reference edge, from the down pulse that the in-lock guard cuts, and the leakage adds little over the 2 us. The margin table at each corner is `margins.txt` in the run folder.
+Settled means a phase error within 10 ps of the static phase error from the reference edge after the last error outside it, with at least 20 cycles after that error, where the static phase error is the mean of the last 20 cycles of the run and must lie within 80 ps. The lock time is the later of lock asserted for good and that edge. The cold starts rest at -0.9 ps (tt) and -0.6 ps (ss). An earlier ff parameter file held the loop 20 ps behind the reference (see Model bench: lock time not found at ff). The drift is taken from every output period from the last reference edge to 2 us after the flag, against the mean frequency over the 200 ns before the stop, worst of N = 10 and 16 with the reference stopped low and high. In every case the largest drift comes within 7 ns of the last reference edge, from the down pulse that the in-lock guard cuts, and the leakage adds little over the 2 us. The margin table at each corner is `margins.txt` in the run folder.
 
 The crossover at N = 16 scales with the loop current, the ring gain and R at each corner (linearised loop on the committed parameter files):
 
@@ -77,7 +78,7 @@ The other rows of the bench stayed met with the fault (lock 1.594 to 1.722 us, f
 
 ## Limits
 
-- The pump's compliance is not modelled, so vctrl can leave the supply range during acquisition.
+- The pump's compliance is modelled only as the hard clamp at the ends of the window. A transistor pump still sources some current past 0.45 V, where the model's ring has no table.
 - The ring's frequency does not depend on the supply, and its table holds 0.20 to 0.45 V only.
 - The deficit is measured at 200 ps. It is taken as a fixed charge, which holds within 0.4 fC from 30 to 200 ps at tt.
 - The tail is fitted to the first two cycles after a pulse. The later cycles decay more slowly (0.19, 0.14 and 0.11 fC at tt after 0.60 and 0.30 fC), so the model releases 1.15 fC of the 1.9 fC that reaches vctrl over 16 cycles after a 200 ps up pulse at tt.
