@@ -34,7 +34,7 @@ module pll_sequencer (
   } state_t;
 
   localparam logic [13:0] BIAS_END    = 14'd63;     // 64 cycles for the bias to settle
-  localparam logic [13:0] ACQUIRE_END = 14'd511;    // lock within 512 cycles of the search
+  localparam logic [13:0] ACQUIRE_END = 14'd511;    // lock within 512 cycles of acquisition
   localparam logic [13:0] HELD_END    = 14'h3fff;   // a lock held 65.5 us forgives the restarts
   localparam logic [1:0]  RESTARTS    = 2'd3;       // losses of lock restarted before FAILED
 

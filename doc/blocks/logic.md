@@ -98,7 +98,7 @@ Every step sets a code, lets the ring settle for 8 cycles, and counts fb edges o
 
 The target lies between the codes of steps 3 and 4, and the one whose count is nearer 64 wins. A count is good to one, so the two codes' errors are compared to within two counts (3.1%). On a tie the code that counted low wins, because the window pulls a band further up than down at ss. A wrong decision in an earlier step can only come from a code within one count of the target, and the binary steps then end with that code as step 3 or step 4. Step 4 measures code 0 when every earlier trial counted low, so a band 0 result always comes from a count.
 
-`cal_fail` is set when code 0 or 15 wins with a count more than 6 away from 64. At ss the window pulls band 0 up by 10.1% and band 15 down by 8.2% from vmid (model parameter file of ss), which are 5.9 and 5.7 counts. With the count's own error of one, a count of 57 or 71 is beyond both, so the search never fails a band that reaches at ss. An end band just beyond its reach passes the search and is caught by the acquisition time-out. With the override enabled, the search is replaced by one cycle that loads the override code.
+`cal_fail` is set when code 0 or 15 wins with a count more than 6 away from 64. At ss the window pulls band 0 up by 10.1% and band 15 down by 8.2% from vmid (model parameter file of ss), which are 5.9 and 5.7 counts. With the count's own error of one, a count of 57 or 71 is beyond both, so the search never fails a band that reaches at ss. At tt and ff the window reaches further (12.3% to 15.7%), and an end band between the two reaches is failed there although it could lock. An end band just beyond its reach passes the search and is caught by the acquisition time-out. With the override enabled, the search is replaced by one cycle that loads the override code.
 
 ## Loss of reference
 
@@ -166,26 +166,33 @@ The reset testbench (`tests/logic/pll_logic_reset_tb.sv`) holds `rst_n` low with
 
 ## Results
 
-`signoff sim signoff/pll.toml logic --corner tt` with the model's parameter files of tt, ss and ff printed `failures = 0` and `reset_unknowns = 0`, so both rows (`logic_bench`, `logic_reset`) are met. The figures below are from the case logs of that run.
+`signoff sim signoff/pll.toml logic --corner tt` on the work tree of the acquisition time-out (run `logic-final`) printed `failures = 0` and `reset_unknowns = 0`, so both rows (`logic_bench`, `logic_reset`) are met. The loop is the model on its committed parameter files of tt, ss and ff. The figures below are from the case logs of that run.
 
 | Case | Failed checks | Figures |
 |---|---|---|
-| lock at tt | 0 of 25 | lock 1.586 us from power-up at N = 16, 1.711 us after N = 10 is written, 1.583 us after N = 19 |
-| lock at ss | 0 of 25 | 1.586, 1.711 and 1.583 us |
-| lock at ff | 0 of 25 | 1.586, 1.583 and 1.583 us |
-| dead_reference | 0 of 14 | lock 1.623 us after the reference starts |
-| stop_low | 0 of 23 | flag 3.52 locked fb cycles after the last reference edge, lock 1.739 us after the return |
-| stop_high | 0 of 23 | flag 3.02 cycles, lock 1.613 us after the return |
-| cal_fail_high | 0 of 10 | search ends on code 0 with `cal_fail` |
-| cal_fail_low | 0 of 10 | search ends on code 15 with `cal_fail` |
-| write_locked | 0 of 52 | lock 1.599 us after the two writes, 0.919 us with the override |
-| slip | 0 of 29 | feedback 2.49% slow and 2.51% fast, lock dropped 299 ns after each |
+| lock at tt | 0 of 29 | lock 1.842 us from power-up at N = 16 (band 2), 1.839 us after N = 10 is written (band 8), 1.967 us after N = 19 (band 1) |
+| lock at ss | 0 of 29 | 1.970 us (band 1), 1.839 us (band 4) and 2.351 us (band 0, 8.9% below the target at vmid) |
+| lock at ff | 0 of 29 | 1.970 us (band 6), 1.839 us (band 15) and 1.839 us (band 3) |
+| dead_reference | 0 of 15 | lock 1.883 us after the reference starts |
+| stop_low | 0 of 24 | flag 3.52 locked fb cycles after the last falling reference edge, lock 1.995 us after the return |
+| stop_high | 0 of 24 | flag 3.52 cycles, lock 1.869 us after the return |
+| stop_in_ack | 0 of 24 | flag cleared once while the reference was back, set again 3.48 cycles after its last falling edge and held; lock 1.979 us after the return |
+| cal_fail_high | 0 of 11 | search ends on code 0 with `cal_fail` |
+| cal_fail_low | 0 of 11 | search ends on code 15 with `cal_fail` |
+| write_locked | 0 of 53 | lock 1.855 us after the two writes, 0.791 us with the override |
+| slip | 0 of 30 | feedback 2.49% slow and 2.51% fast, lock dropped 299 ns after each |
+| fb_slow, fb_fast | 0 of 10 each | `cal_fail` 3.374 us after reset release, 512 cycles after the pump came on |
+| fb_drift | 0 of 10 | lock asserted and lost four times, `cal_fail` 12.6 us after reset release |
+| reach_fast | 0 of 13 | search ends on code 0 with `cal_fail` 1.305 us after the write; with code 0 forced, vctrl held at 0.450 V and `cal_fail` after 512 cycles |
+| reach_slow | 0 of 13 | lock on code 0 1.862 us after the write, vctrl at most 0.431 V |
 
 The reset testbench gave no unknown sample in any of its three scenarios.
 
-With the planted fault `logic_lor_late_flag` applied to a copy of the project, the same bench gave flags after 4.52 (stopped low) and 4.02 (stopped high) cycles, each stop case counted one failed check, and the bench printed `failures = 2`, so `logic_bench` is missed.
+In every lock case the band is the one nearest the target at vmid. The lock at tt and N = 16 is the sequence itself (bias, five steps and four windows) with no acquisition transient, and ss and ff at N = 16 take one more window.
 
-The band search reaches lock in the first acquisition window in every case above, so these lock times are the sequence itself (bias, five steps and four windows) with no acquisition transient.
+With the planted fault `logic_lor_late_flag` applied to a copy of the project (run `logic-fault`, one case at a time), the flag came 4.52 locked fb cycles after the last falling edge in both stop cases and 4.46 cycles in `stop_in_ack`, 0.46 to 0.52 cycles past the 4-cycle limit. Each of the three cases counted one failed check and the bench printed `failures = 3`, so `logic_bench` is missed.
+
+The stronger checks were also run against single changes in a copy (runs under `logic-mut`). With `pump_en` no longer gated by the flag, `stop_low` failed both the level check and the pump check at the end of the stop. The earlier detector gave 98 rises of the flag in `stop_in_ack` and failed two checks. The earlier RTL failed `fb_slow` (no `cal_fail` in 4 us), `fb_drift` (8 losses of lock in 25 us and no `cal_fail`) and `reach_fast`.
 
 ## Synthesis and lint
 

@@ -18,7 +18,7 @@ The model is a set of SystemVerilog modules under `model/`, one a block, joined 
 - The stack goes on recharging through the stack for several cycles after a pulse, so some of its charge reaches vctrl later. The table is taken on the second of two equal pulses and counts the first cycle of that tail, so the model holds back that much from the pulse and releases the whole fitted tail from 3 ns after the reference edge, decaying with its measured time constant. A pulse whose charge is below the counted part gets a proportionally smaller tail.
 - With lock high, a branch still on at a falling pclk edge tri-states the pump after the measured guard delay, until the next reference edge. Tri-stated, the pump sources the measured leakage for the branch that is asked for.
 - The filter's vctrl is a sum of a ramp and two exponentials between input changes, so the ring integrates its phase from the exact integral of vctrl. The ring's frequency is piecewise linear in vctrl through the table and extended with the end slopes.
-- While the pump drives the filter, vctrl is clamped to the ring table's window (`ring_vctrl_0` to the last `ring_vctrl_*`, 0.20 to 0.45 V), so the model never locks where the ring was not measured. The filter finds the time at which a segment leaves the window and starts a clamped segment there, in which vctrl stays at the limit and vc1 settles to it with R C1. The clamp takes the current that would push vctrl further out, as an ideal diode to the limit would, and lets go when the pump turns inward. In hold the switches set vctrl and the clamp is off, so vctrl comes up from 0 V at power-on as before.
+- While the pump drives the filter, vctrl is clamped to the ring table's window (`ring_vctrl_0` to the last `ring_vctrl_*`, 0.20 to 0.45 V), so the model never locks where the ring was not measured. The filter finds the time at which a segment leaves the window and starts a clamped segment there, in which vctrl stays at the limit and vc1 settles to it with R C1. The clamp takes the current that would push vctrl further out, as an ideal diode to the limit would, and lets go when the pump turns inward. In hold the switches set vctrl and the clamp is off, so vctrl comes up from 0 V at power-on through the hold switches.
 
 ## Parameters
 
@@ -51,6 +51,8 @@ Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, sche
 | Random jitter (estimate) | ps | ≤ 5 | 4.49 | 4.35 | 3.72 |
 
 The ss and ff crossovers are from the work-tree model bench runs of the widened ring, since the spec run judges the crossover at tt alone.
+
+The logic's fine search steps move the earliest lock 256 ns later. With them, the vctrl clamp and the lock time from the last entry into tolerance, the work-tree model bench runs `logic-model-tt` and `logic-model-ss` (schematic blocks, committed circuits) gave a lock time of 1.978 us at tt (band 2) and 1.886 us at ss (band 1); ff was not run. The same runs gave a flag after 3.53 cycles at both corners, a drift of 2.65% and 1.88%, a smallest phase margin of 61.7 and 63.0 deg, a crossover of 8.69 and 5.81 MHz and a jitter estimate of 4.45 and 4.41 ps (tt, ss).
 
 Settled means a phase error within 10 ps of the static phase error from the reference edge after the last error outside it, with at least 20 cycles after that error, where the static phase error is the mean of the last 20 cycles of the run and must lie within 80 ps. The lock time is the later of lock asserted for good and that edge. The cold starts rest at -0.9 ps (tt) and -0.6 ps (ss). An earlier ff parameter file held the loop 20 ps behind the reference (see Model bench: lock time not found at ff). The drift is taken from every output period from the last reference edge to 2 us after the flag, against the mean frequency over the 200 ns before the stop, worst of N = 10 and 16 with the reference stopped low and high. In every case the largest drift comes within 7 ns of the last reference edge, from the down pulse that the in-lock guard cuts, and the leakage adds little over the 2 us. The margin table at each corner is `margins.txt` in the run folder.
 
