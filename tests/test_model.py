@@ -632,6 +632,7 @@ def test_ring_table_does_not_depend_on_the_order_of_its_runs(monkeypatch, tmp_pa
     assert stops[7] == pytest.approx(expected)
     assert set(stops) == set(range(16))
 
+
 # CONTROL WINDOW CLAMP
 
 FILTER_BENCH = ROOT / "tests/cases/model_filter_tb.sv"
