@@ -115,8 +115,9 @@ def log(text):
 # Independent ngspice runs of one bench go side by side, one thread each. Every run takes a slot
 # first, so a bench never holds more than WORKERS runs at once however its jobs nest, and a
 # waiting run of a lower priority number goes ahead of the others (the loop bench's chain of
-# transistor runs ahead of the characterisation that fills the idle slots).
-WORKERS = 3
+# transistor runs ahead of the characterisation that fills the idle slots). NGSPICE_WORKERS can
+# lower the count on a machine shared with other runs.
+WORKERS = max(1, min(3, int(os.environ.get("NGSPICE_WORKERS", "3"))))
 
 
 class Slots:
@@ -579,6 +580,10 @@ def pump_deck(name, header, netlist, vdd, phases, step, guard, aids=PUMP_AIDS[0]
 # stands in for it (about 0.1 ms at tt), and it must have settled within REST_SETTLED.
 REST_TIME = 4e-3
 REST_SETTLED = 1e-3  # V, largest move of a stack node over the last tenth of the rest run
+# The rest run only has to arrive, so it takes a looser reltol than the corner's 1e-4. At ff
+# (loop-a2-ff) 3e-4 took 95 s against 275 s, with every stack node within 0.12 mV of the end
+# at 1e-4 and moving by 0.46 mV over the last tenth; 1e-3 took 9 s but moved by 0.79 mV.
+REST_RELTOL = 3e-4
 # Only the branch stacks are judged. At ff the guard latch's inner node slx, between two off PMOS,
 # still crept by 1.1 mV over the last 0.4 ms of 4 ms, and it carries no charge to vctrl.
 STACK_NODES = ("xpump.ps", "xpump.sp1", "xpump.pe", "xpump.ns", "xpump.sn1", "xpump.ne")
@@ -603,6 +608,24 @@ def rest_deck(name, header, netlist, vdd, vctrl, enabled, lock):
 def rest_state(work, header, netlist, vdd, vctrl, enabled, lock):
     """Voltages (V) of the pump's own nodes (xpump.*) where the detector, pump, filter and bias come
     to rest with no edges at vctrl (V), pump_en and lock as given, and no node shunt."""
+    # At ff the rest takes a 4 ms transient of about 5 minutes, which the loop bench's start and its
+    # characterisation of the pump would both run for the same deck, so one process solves it once.
+    key = (str(Path(header).resolve()), str(Path(netlist).resolve()), float(vdd), round(float(vctrl), 9),
+           bool(enabled), bool(lock))
+    with REST_LOCK:
+        guard = REST_GUARDS.setdefault(key, threading.Lock())
+    with guard:
+        if key not in RESTS:
+            RESTS[key] = solve_rest(work, header, netlist, vdd, vctrl, enabled, lock)
+        return dict(RESTS[key])
+
+
+RESTS = {}
+REST_GUARDS = {}
+REST_LOCK = threading.Lock()
+
+
+def solve_rest(work, header, netlist, vdd, vctrl, enabled, lock):
     name = f"pump_rest_{'on' if enabled else 'off'}{'_lock' if lock else ''}"
     lines = rest_deck(name, header, netlist, vdd, vctrl, enabled, lock)
 
@@ -631,6 +654,7 @@ def rest_state(work, header, netlist, vdd, vctrl, enabled, lock):
 
     free = lines + [f".ic v({node})={value:.6e}" for node, value in sorted(values.items())
                     if node not in ("vdd", "vctrl")]
+    free += [f".options reltol={REST_RELTOL}"]
     free += [".control", "set wr_vecnames", "set wr_singlescale",
              f"tran {REST_TIME / 1000:.3e} {REST_TIME:.3e} 0 {REST_TIME / 200:.3e}",
              f"wrdata {name}.txt {saved}", f"echo {name}_run_end", ".endc", ".end"]

@@ -726,3 +726,22 @@ def test_filter_stops_without_its_window(tmp_path):
     params.write_text("\n".join(line for line in SMALL.read_text().splitlines() if not line.startswith("ring_points")))
     with pytest.raises(model.BenchError, match="ring_points"):
         run_filter(tmp_path, WINDOW_SCHEDULE, 20.0, 0.40, params=params)
+
+
+def test_rest_is_solved_once_for_the_same_deck(monkeypatch, tmp_path):
+    solved = []
+
+    def solve_rest(work, header, netlist, vdd, vctrl, enabled, lock):
+        solved.append((Path(work).name, vctrl, enabled))
+        return {"xpump.ps": 0.3 + vctrl / 10}
+
+    monkeypatch.setattr(model, "solve_rest", solve_rest)
+    monkeypatch.setattr(model, "RESTS", {})
+    (tmp_path / "loop").mkdir()
+    first = model.rest_state(tmp_path / "loop", tmp_path / "h", tmp_path / "n", 0.7, 0.35, False, False)
+    first["xpump.ps"] = 0.0
+    again = model.rest_state(tmp_path / "loop" / ".." / "model", tmp_path / "h", tmp_path / "n", 0.7, 0.35, False, False)
+    other = model.rest_state(tmp_path / "model", tmp_path / "h", tmp_path / "n", 0.7, 0.36, False, False)
+    assert again == {"xpump.ps": pytest.approx(0.335)}
+    assert other == {"xpump.ps": pytest.approx(0.336)}
+    assert solved == [("loop", 0.35, False), ("model", 0.36, False)]

@@ -178,3 +178,17 @@ The cause is the transistor ring's own drift, not the pump. The dry runs trim th
 | `agree-tt` | 3.9939 | 3.9956 | 3.9972 | 3.9983 | 3.9991 | 3.9997 | 4.0001 |
 
 Summed from the window of the first stepped cycle (8.64 ns), the ss ring falls behind a 4.0 GHz ring by 7.7, 12.2, 14.6 and 15.6 ps after cycles 1 to 4. The transistor run lags the model by 9.2, 12.9, 14.1 and 14.2 ps there, so the drift accounts for nearly all of it, and the loop then overshoots to -16.5 ps on the charge it built against the drift. At tt the same sum is 2.8 to 5.7 ps, and the transistor run lags the model by 1.2 to 1.8 ps. The open-loop drift that the bench projects from the end of the dry run (-0.3 ps at ss) misses this, because the ring has settled by then. Where the ring's slow start comes from, and how the ten cycles should be placed against it, belongs to the loop bench's start of the ring and is left for that work.
+
+## Parameters from the loop bench's own run
+
+The loop bench now characterises the blocks itself at its corner, with the model bench's code, and compares with the model on that parameter file in the band of its transistor runs (Loop bench: model compared on a committed parameter file). The settling run's behavioural ring and divider take the same table and delays. Its transistor runs step at 2 ps (Loop bench: ngspice details met on the way).
+
+Loop bench runs on the ring before the fix of its frequency creep (schematic, commit 7be41f5 with the five-point behavioural ring):
+
+| Corner | Run | Ten cycles | Settling run | Lock error | Peak to peak | Sideband | Spur |
+|---|---|---|---|---|---|---|---|
+| tt | `loop-a2-tt` | 15.5% | 4.33% | 1.57 ps | 1.47 ps | -41.3 dBc | -92.3 dBc |
+| ss | `loop-a2-ss` | 50.1% | 10.5% | 3.46 ps | 2.21 ps | -44.6 dBc | -65.9 dBc |
+| ff | `loop-a2-ff` | 11.2% | 3.67% | 2.85 ps | 2.15 ps | -40.6 dBc | -80.8 dBc |
+
+At ss the miss has the cause found above. The ten cycles went 35.4, 35.9, 31.6, 25.1 and 17.4 ps against the model's 34.4, 26.7, 18.8, 11.0 and 3.2 ps. The creep also shows between the two ways of timing the ring. The model's ring table times two periods about 1 ns after the kick and holds 4.0 GHz at 0.3934 V in band 1, while the dry run at that preset read 4.0441 GHz on its last two reference cycles (24 to 32 ns), and the ten cycles needed 0.3786 V. The pump is characterised at the table's preset, so its up branch has 15 mV less headroom there than in the ten cycles. The settling run holds the table's preset, as its behavioural ring is the table.

@@ -7,3 +7,7 @@ With the characterisation's retries at ff (pump decks with 1 GOhm shunts, ring d
 ## Fix
 
 The bench's time-out is 45 minutes. This is the bench's own allowance for run time, not a limit of the specification. Decks that converge at the first try would also shorten it.
+
+## Runs side by side
+
+The characterisation now runs its independent decks side by side, three at a time, and took 4.1 minutes at tt against 16.0 minutes in a row (Loop and model benches: time in CI).
