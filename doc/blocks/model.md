@@ -37,7 +37,7 @@ Independent decks run side by side, at most three ngspice processes at a time wi
 | `pump_deficit_off_*` | the same from the disabled pump at rest, with `pump_en` raised 2 ns before two 200 ps pulses |
 | `ring_*` | ring and bias at 0.20 to 0.45 V in every band, two periods timed after two |
 
-The tri-state leakage is taken with 1 GOhm node shunts, which the operating points need, so it is an upper bound. The detector-pump and ring decks run with 10 GOhm shunts, and a deck that still finds no operating point is repeated with the next option set of its list, which the log names (`doc/notes/model-ff-operating-point.md`). The table decks start with four zero-error cycles, because the first cycles after the operating point do not give a settled pump's charge, and the idle decks start with four cycles without edges. The idle and enable decks hold the pump's own nodes at their start where the pump comes to rest without a shunt, since a shunt pulls the stack nodes of an open branch toward ground (see Loop bench: model against the transistor loop). Those nodes are solved a second time with no shunt and every other node held, or, where Newton misses that point, left to settle in a transient without a shunt. The ring gets one charge kick on its first stage node, because the ring does not leave its balanced state in simulation.
+The tri-state leakage is taken with 1 GOhm node shunts, which the operating points need, so it is an upper bound. The detector-pump and ring decks run with 10 GOhm shunts, and a deck that still finds no operating point is repeated with the next option set of its list, which the log names (`doc/notes/model-ff-operating-point.md`). The table decks start with four zero-error cycles, because the first cycles after the operating point do not give a settled pump's charge, and the idle decks start with four cycles without edges. The idle and enable decks hold the pump's own nodes at their start where the pump comes to rest without a shunt, since a shunt pulls the stack nodes of an open branch toward ground (see Loop bench: model against the transistor loop). Those nodes are solved a second time with no shunt and every other node held, or, where Newton misses that point, left to settle in a 4 ms transient without a shunt, run at a reltol of 3e-4 because only its end is used. A run solves each rest once, and the loop bench's start shares it with its characterisation. The ring gets one charge kick on its first stage node, because the ring does not leave its balanced state in simulation.
 
 ## Results
 
