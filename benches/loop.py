@@ -268,8 +268,8 @@ def simulate(name, lines):
 
 # Operating points of decks that hold the ring or the pump at full supply end with every node
 # NaN at tt and ff unless every node has a shunt to ground. 1 GOhm (0.7 nA at most, 1 mV on the
-# pump's stack nodes and 4 mV on the ring's vbot at ss against no shunt) served every fit point
-# and start at tt, ss and ff first time, where 10 GOhm missed the start at tt. The other aids
+# pump's stack nodes and 4 mV on the ring's vbot at ss against no shunt) served the start at tt,
+# ss and ff first time, where 10 GOhm missed the start at tt. The other aids
 # only tell a failure apart, and the report names any aid past the first. Only operating points
 # take an aid, never a transient.
 CONVERGENCE_AIDS = ("rshunt=1e9", "itl1=500 rshunt=1e9", "", "itl1=500", "itl1=500 vntol=1e-5",
@@ -642,7 +642,7 @@ def settle_run(model, start):
     worst = measure.worst_phase_error(ref_edges, fb_edges, LAST_CYCLES)
 
     # Reference spur from the ripple of vctrl at 250 MHz over the last 20 cycles,
-    # as narrowband FM through the fitted ring gain at the locking vctrl.
+    # as narrowband FM through the table's ring gain at the locking vctrl.
     spur_start = ref_edges[-LAST_CYCLES] - T_REF / 2
     spur = measure.reference_spur_from_ripple(data["time"], data["v(vctrl)"], F_REF, model["gain"],
                                               spur_start, LAST_CYCLES)
