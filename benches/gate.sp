@@ -39,7 +39,7 @@ Cwclkp clkp 0 {0.15f*wire_scale}
 Cwclkn clkn 0 {0.15f*wire_scale}
 
 .options method=trap
-.tran 0.5p 63n 0 1p
+.tran 0.5p 63n 0 2p
 
 .control
 run
@@ -69,7 +69,7 @@ let repeat = 8 * period + 1p
 let stop = first + 40 * repeat + 1n
 let supply = v(vdd)[0]
 alter @Vrequest[pulse] = [ 0 $&supply $&first 10p 10p $&width $&repeat ]
-tran 0.5p $&stop 0 1p
+tran 0.5p $&stop 0 2p
 wrdata gate_fine.txt v(clkp) v(clkout) v(out_en) v(vdd_gate) i(Vgate_supply)
 .endc
 

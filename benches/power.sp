@@ -65,7 +65,7 @@ Cfb fb 0 0.5f
 * The operating point of the whole PLL does not converge at reltol 1e-4, so this deck runs at
 * the ngspice default. A mean power over 32 ns does not need the tighter tolerance.
 .options reltol=1e-3
-.tran 1p 40.5n 0 1p
+.tran 1p 40.5n 0 2p
 
 * The post script takes the mean power over the last 8 reference cycles. It prints no power
 * unless clkp and clkout both run at 4.75 GHz within 1% over that window.

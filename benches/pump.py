@@ -22,7 +22,6 @@ T_PCLK = 0.5e-9
 EDGE = 10e-12
 FIRST_EDGE = 1e-9
 ICP = 40e-6
-MAX_STEP = 1e-12
 PRE_WINDOW = 0.8e-9  # before the source edge, ends before the detector sees it
 PROMPT_STOP = 1.8e-9
 
@@ -37,6 +36,17 @@ SLOPE_RANGE = (20.0, 200.0)
 GAIN_RANGE = (10.0, 15.0)  # ps, line that the dead zone is judged against, in every run
 DEAD_ZONE_SPAN = 10.0
 DEAD_ZONE_GRID = 0.01
+
+# TIME STEP
+# The detector's response to a phase step of a few tenths of a ps depends on the time step through
+# its switching, and truncation error does not limit the step there, because every device charge
+# lies far below chgtol. After each breakpoint ngspice cuts the step to a tenth of the spacing to
+# the next one, so breakpoints every 1.25 ps for 200 ps after each rising source edge hold the step
+# to 0.5 ps or less while the detector and the pump switch. The slow recovery in between runs at 10 ps.
+FINE_STEP = 1e-12
+MAX_STEP = 10e-12
+EDGE_WINDOW = 200e-12
+EDGE_GRID = 1.25e-12
 
 # Window ends: three points around the lock point found at VMID, widened once if they miss it.
 WINDOW_STEP = 4.0
@@ -138,7 +148,8 @@ def pump_output_devices():
 
 # DECK
 
-def deck(title, netlist, ref_edges, fb_edges, stop, lock, vctrl=VMID):
+def deck(title, netlist, ref_edges, fb_edges, stop, lock, vctrl=VMID, fine=False):
+    # fine runs at FINE_STEP throughout, without the edge windows
     up_device, dn_device = pump_output_devices()
     lines = [title,
              f'.include "{HEADER}"',
@@ -160,6 +171,7 @@ def deck(title, netlist, ref_edges, fb_edges, stop, lock, vctrl=VMID):
              "Vpfd vdd_pfd 0 {vdd}",
              "",
              "* CLOCKS",
+             *([] if fine else ["* breakpoints only", *grid(list(ref_edges) + list(fb_edges), stop)]),
              f"Vref ref_s 0 pwl({pwl(ref_edges, stop)})",
              f"Vfb fb_s 0 pwl({pwl(fb_edges, stop)})",
              f"Vpclk pclk_s 0 pulse(0 {{vdd}} {FIRST_EDGE - T_PCLK:.6e} {EDGE:.3e} {EDGE:.3e} "
@@ -197,7 +209,7 @@ def deck(title, netlist, ref_edges, fb_edges, stop, lock, vctrl=VMID):
              "set wr_vecnames",
              "set wr_singlescale",
              f"save v(ref) v(fb) v(up) v(dn) v(vctrl) i(vout) i(vpfd) @n.xpump.{up_device}[ids] @n.xpump.{dn_device}[ids]",
-             f"tran {MAX_STEP / 2:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+             f"tran {FINE_STEP / 2:.3e} {stop:.6e} 0 {FINE_STEP if fine else MAX_STEP:.3e}",
              f"wrdata {title_name(title)}.dat v(ref) v(fb) v(up) v(dn) v(vctrl) i(vout) i(vpfd) "
              f"@n.xpump.{up_device}[ids] @n.xpump.{dn_device}[ids]",
              "echo pump_bench_run_end",
@@ -218,6 +230,17 @@ def pwl(edges, stop):
                 points.append((moment, level))
     points.append((stop, points[-1][1]))
     return " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
+
+
+def grid(edges, stop):
+    marks = sorted({round(edge / EDGE_GRID) + step
+                    for edge in edges for step in range(round(EDGE_WINDOW / EDGE_GRID))})
+    moments = [mark * EDGE_GRID for mark in marks if 0 < mark * EDGE_GRID < stop - EDGE_GRID / 2]
+    points = [f"{moment:.6e} 0" for moment in [0.0, *moments, stop]]
+    lines = ["Vgrid grid 0 pwl(" + " ".join(points[:8])]
+    lines += ["+ " + " ".join(points[start:start + 8]) for start in range(8, len(points), 8)]
+    lines[-1] += ")"
+    return lines
 
 
 def simulate(name, text, vctrl=VMID):
@@ -366,7 +389,7 @@ def guard_run():
     ref_edges = [FIRST_EDGE + k * T_REF for k in range(GUARD_CYCLES)]
     fb_edges = ref_edges + [FIRST_EDGE + GUARD_CYCLES * T_REF]
     stop = fb_edges[-1] + T_REF / 2
-    text, _ = deck("* guard", NETLIST, ref_edges, fb_edges, stop, lock=True)
+    text, _ = deck("* guard", NETLIST, ref_edges, fb_edges, stop, lock=True, fine=True)
     data = simulate("guard", text)
     time = data["time"]
     start = fb_edges[-1] - T_REF / 4
@@ -405,9 +428,11 @@ def window_lock(name, netlist, centre, vctrl):
     return lock_point(rows)
 
 
-def device_set(name, netlist):
-    # In-phase pulse, dead zone and lock points of one set of devices.
-    rows = phase_run(name, netlist, NEAR_ZERO + WIDE if name == "nominal" else SEED_POINTS)
+def device_set(name, netlist, window=True):
+    # In-phase pulse, dead zone and lock points of one set of devices. The wide points serve the
+    # linearity alone, and the window ends the static phase error alone.
+    points = SEED_POINTS if name != "nominal" else NEAR_ZERO + WIDE if window else NEAR_ZERO
+    rows = phase_run(name, netlist, points)
     inphase = inphase_pulse(rows)
     centre = lock_point(rows)
 
@@ -418,43 +443,51 @@ def device_set(name, netlist):
         rows += phase_run(f"{name}_far", netlist, far)
     zone = dead_zone(rows, centre, slope(rows, GAIN_RANGE))
     locks = {f"{name} at {VMID:.3f} V": centre}
-    for vctrl in WINDOW:
-        locks[f"{name} at {vctrl:.3f} V"] = window_lock(f"{name}_{vctrl * 1000:.0f}mv", netlist, centre, vctrl)
+    if window:
+        for vctrl in WINDOW:
+            locks[f"{name} at {vctrl:.3f} V"] = window_lock(f"{name}_{vctrl * 1000:.0f}mv", netlist, centre, vctrl)
     log(f"{name}: in-phase {inphase:.3f} ps, dead zone {zone:.2f} ps, lock point {centre:.3f} ps")
     return rows, inphase, zone, locks
 
 
-def main():
+def main(arguments=()):
+    unknown = [argument for argument in arguments if argument != "--detector"]
+    if unknown:
+        raise BenchError(f"unknown arguments {unknown}, only --detector is known")
+    detector = "--detector" in arguments
     setup()
     figures = {}
     runs = {"nominal": NETLIST}
     runs.update({f"seed{seed}": mismatched_netlist(seed) for seed in SEEDS})
 
     # IN-PHASE PULSE, DEAD ZONE AND LOCK POINTS
+    # The guard run goes in last, so that it fills the gap left by the shorter chains.
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {name: pool.submit(device_set, name, netlist) for name, netlist in runs.items()}
+        futures = {name: pool.submit(device_set, name, netlist, not detector) for name, netlist in runs.items()}
+        guard = None if detector else pool.submit(guard_run)
         results = {name: future.result() for name, future in futures.items()}
-    nominal = results["nominal"][0]
+        guard_cut = None if detector else guard.result()
     inphase = {name: result[1] for name, result in results.items()}
     zones = {name: result[2] for name, result in results.items()}
-    locks = {key: value for result in results.values() for key, value in result[3].items()}
-    for key, value in locks.items():
-        log(f"lock point {key}: {value:.3f} ps")
-
     figures["inphase_pulse_ps"] = max(inphase.values())
     figures["dead_zone_ps"] = max(zones.values())
-    worst = worst_of(locks)
-    log(f"largest static phase error: {worst.key}")
-    figures["phase_error_ps"] = worst.magnitude
 
-    # NOMINAL ONLY
-    figures["linearity_error_pct"] = linearity(nominal, slope(nominal, SLOPE_RANGE))
-    powers = [row["pfd_power"] for row in nominal if row["phase"] == 0.0 and math.isfinite(row["pfd_power"])]
-    if not powers:
-        raise MeasureError("no complete locked cycle for the detector power")
-    figures["pfd_power_uw"] = float(np.mean(powers)) * 1e6
+    if not detector:
+        locks = {key: value for result in results.values() for key, value in result[3].items()}
+        for key, value in locks.items():
+            log(f"lock point {key}: {value:.3f} ps")
+        worst = worst_of(locks)
+        log(f"largest static phase error: {worst.key}")
+        figures["phase_error_ps"] = worst.magnitude
 
-    figures["guard_cut_ps"] = guard_run()
+        # NOMINAL ONLY
+        nominal = results["nominal"][0]
+        figures["linearity_error_pct"] = linearity(nominal, slope(nominal, SLOPE_RANGE))
+        powers = [row["pfd_power"] for row in nominal if row["phase"] == 0.0 and math.isfinite(row["pfd_power"])]
+        if not powers:
+            raise MeasureError("no complete locked cycle for the detector power")
+        figures["pfd_power_uw"] = float(np.mean(powers)) * 1e6
+        figures["guard_cut_ps"] = guard_cut
 
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -464,7 +497,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, MeasureError, OSError) as error:
         log(f"pump bench failed: {error}")
         sys.exit(1)

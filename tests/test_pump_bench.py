@@ -208,8 +208,9 @@ class FakeBench:
         monkeypatch.setattr(pump, "deck", self.deck)
         monkeypatch.setattr(pump, "simulate", self.simulate)
 
-    def deck(self, title, netlist, ref_edges, fb_edges, stop, lock, vctrl=pump.VMID):
+    def deck(self, title, netlist, ref_edges, fb_edges, stop, lock, vctrl=pump.VMID, fine=False):
         self.ref_edges, self.fb_edges, self.stop, self.vctrl = list(ref_edges), list(fb_edges), stop, vctrl
+        self.fine = fine
         return title, ("@n.xpump.nsp1[ids]", "@n.xpump.nsn1[ids]")
 
     def simulate(self, name, text, vctrl=pump.VMID):
@@ -246,6 +247,7 @@ def test_phase_run_on_time_and_net_charge(monkeypatch):
     bench = FakeBench(monkeypatch)
     rows = pump.phase_run("nominal", Path("unused.sp"), BENCH_PHASES)
 
+    assert not bench.fine
     assert [row["phase"] for row in rows] == BENCH_PHASES
     np.testing.assert_allclose(np.diff(bench.fb_edges) - np.diff(bench.ref_edges),
                                np.diff([0.0] + BENCH_PHASES) * PS, rtol=0, atol=1e-18)
@@ -291,8 +293,9 @@ class FakeGuard:
         monkeypatch.setattr(pump, "deck", self.deck)
         monkeypatch.setattr(pump, "simulate", self.simulate)
 
-    def deck(self, title, netlist, ref_edges, fb_edges, stop, lock, vctrl=pump.VMID):
+    def deck(self, title, netlist, ref_edges, fb_edges, stop, lock, vctrl=pump.VMID, fine=False):
         self.ref_edges, self.fb_edges, self.stop, self.lock = list(ref_edges), list(fb_edges), stop, lock
+        self.fine = fine
         return title, ("up", "dn")
 
     def simulate(self, name, text, vctrl=pump.VMID):
@@ -319,6 +322,7 @@ def test_guard_cut_from_dn_turn_on(monkeypatch):
     guard = FakeGuard(monkeypatch)
     assert pump.guard_run() == pytest.approx(520 + 18, abs=1.0)
     assert guard.lock
+    assert guard.fine
     assert len(guard.fb_edges) == len(guard.ref_edges) + 1
 
 
@@ -479,6 +483,58 @@ def test_pwl_edges(monkeypatch):
     assert level.max() == pytest.approx(0.7)
 
 
+def grid_moments(lines):
+    assert lines[0].startswith("Vgrid grid 0 pwl(") and lines[-1].endswith(")")
+    assert all(line.startswith("+ ") for line in lines[1:])
+    text = " ".join(line.removeprefix("+ ") for line in lines)
+    fields = [float(value) for value in text.split("pwl(")[1].rstrip(")").split()]
+    assert all(level == 0.0 for level in fields[1::2])
+    return np.array(fields[0::2])
+
+
+def test_grid_covers_each_edge_window():
+    edges = [1 * NS, 5 * NS + 0.5 * PS, 9 * NS + 50 * PS]
+    moments = grid_moments(pump.grid(edges, 12 * NS))
+    assert moments[0] == 0.0 and moments[-1] == pytest.approx(12 * NS)
+    inner = moments[1:-1]
+    assert np.all(np.diff(inner) > 0)
+
+    # one mark every 1.25 ps from each edge to 200 ps after it, and none elsewhere
+    assert pump.EDGE_GRID == pytest.approx(1.25 * PS) and pump.EDGE_WINDOW == pytest.approx(200 * PS)
+    for edge in edges:
+        inside = inner[(inner > edge - 2 * PS) & (inner < edge + 202 * PS)]
+        assert inside.size == 160
+        np.testing.assert_allclose(np.diff(inside), 1.25 * PS, rtol=0, atol=1e-18)
+        assert abs(inside[0] - edge) <= 0.625 * PS
+        assert 198 * PS < inside[-1] - edge < 200 * PS
+    assert inner.size == 3 * 160
+
+
+def test_grid_merges_close_edges():
+    # ref and fb 0.5 ps apart share one grid, without marks in between
+    moments = grid_moments(pump.grid([1 * NS, 1 * NS + 0.5 * PS], 3 * NS))[1:-1]
+    assert moments.size == 160
+    np.testing.assert_allclose(np.diff(moments), 1.25 * PS, rtol=0, atol=1e-18)
+
+
+def test_grid_stays_inside_the_run():
+    moments = grid_moments(pump.grid([1 * NS], 1 * NS + 100 * PS))
+    assert moments[-1] == pytest.approx(1 * NS + 100 * PS)
+    assert np.all(moments[1:-1] < 1 * NS + 100 * PS)
+    assert moments.size == 2 + 80
+
+
+@pytest.mark.parametrize("fine, step, has_grid", [(False, "1.000e-11", True), (True, "1.000e-12", False)])
+def test_deck_time_step(monkeypatch, tmp_path, fine, step, has_grid):
+    write_netlist(monkeypatch, tmp_path, PUMP_CELL)
+    monkeypatch.setattr(pump, "HEADER", tmp_path / "header.sp", raising=False)
+    monkeypatch.setattr(pump, "VDD", 0.7, raising=False)
+    text, _ = pump.deck("* nominal", tmp_path / "cells.sp", [1 * NS], [1 * NS], 4 * NS, lock=False, fine=fine)
+    tran = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert tran == [f"tran 5.000e-13 4.000000e-09 0 {step}"]
+    assert ("Vgrid grid 0 pwl(" in text) == has_grid
+
+
 # NGSPICE RUNS
 
 GOOD_LOG = "Circuit: * nominal\nDoing analysis at TEMP = 25\npump_bench_run_end\n"
@@ -606,13 +662,17 @@ def test_window_lock_beyond_the_wide_points_fails(monkeypatch):
         pump.window_lock("seed2_200mv", Path("n.sp"), 0.0, 0.2)
 
 
-def run_main(monkeypatch, capsys, locks, inphase=None, dead=None):
+def no_guard_run():
+    raise AssertionError("the guard run is not part of the detector bench")
+
+
+def run_main(monkeypatch, capsys, locks, inphase=None, dead=None, arguments=()):
     monkeypatch.setattr(pump, "setup", lambda: None)
     monkeypatch.setattr(pump, "NETLIST", Path("cells.sp"), raising=False)
     monkeypatch.setattr(pump, "mismatched_netlist", lambda seed: Path(f"netlist_seed{seed}.sp"))
     runs = FakeRuns(monkeypatch, locks, inphase, dead)
-    monkeypatch.setattr(pump, "guard_run", lambda: 538.0)
-    pump.main()
+    monkeypatch.setattr(pump, "guard_run", no_guard_run if "--detector" in arguments else lambda: 538.0)
+    pump.main(arguments)
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         name, _, value = line.partition(" = ")
@@ -680,6 +740,57 @@ def test_main_without_a_crossing_fails(monkeypatch, capsys):
     locks = {"nominal": 0.0, **{name: 0.0 for name in SEED_NAMES}, "seed3": 300.0}
     with pytest.raises(MeasureError):
         run_main(monkeypatch, capsys, locks)
+    assert "=" not in capsys.readouterr().out
+
+
+# DETECTOR BENCH
+
+def test_detector_figures_only(monkeypatch, capsys):
+    locks = {"nominal": 0.0, **{name: 0.0 for name in SEED_NAMES}}
+    figures, runs = run_main(monkeypatch, capsys, locks, {"nominal": (1.3, 1.7)}, arguments=["--detector"])
+    assert set(figures) == {"inphase_pulse_ps", "dead_zone_ps"}
+    assert figures["inphase_pulse_ps"] == pytest.approx(1.7, rel=1e-3)
+    assert figures["dead_zone_ps"] == pytest.approx(0.0, abs=1e-9)
+
+    # no window ends, and the nominal devices without the wide points
+    assert {call[2] for call in runs.calls} == {pump.VMID}
+    assert [call[1] for call in runs.calls if call[0] == "nominal"] == [pump.NEAR_ZERO]
+    assert sorted(call[0] for call in runs.calls) == sorted(["nominal"] + SEED_NAMES)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_detector_takes_the_worst_run(monkeypatch, capsys, order):
+    names = ["nominal"] + SEED_NAMES
+    pulses = dict(zip(names[::order], [(0.2, 0.1), (0.4, 1.9), (0.3, 0.0), (0.5, 0.6), (0.0, 0.7), (1.1, 0.2)]))
+    dead = dict(zip(names[::order], [0.0, 0.5, 3.0, 1.0, 0.0, 0.25]))
+    locks = dict(zip(names[::order], [0.5, -3.0, 0.0, 4.0, -1.0, 2.0]))
+    figures, _ = run_main(monkeypatch, capsys, locks, pulses, dead, arguments=["--detector"])
+    assert figures["inphase_pulse_ps"] == pytest.approx(1.9, rel=1e-3)
+    assert 4.0 < figures["dead_zone_ps"] < 7.0
+
+
+@pytest.mark.parametrize("lock", [12.5, -12.5])
+def test_detector_far_lock_point_gets_more_points(monkeypatch, capsys, lock):
+    locks = {"nominal": 0.0, **{name: 0.0 for name in SEED_NAMES}, "seed3": lock}
+    figures, runs = run_main(monkeypatch, capsys, locks, arguments=["--detector"])
+    side = math.copysign(1.0, lock)
+    assert [call for call in runs.calls if call[0] == "seed3_far"] == [
+        ("seed3_far", [12.0 * side + 10.0 * side, 12.0 * side + 20.0 * side], pump.VMID)]
+    assert figures["dead_zone_ps"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_detector_without_a_crossing_fails(monkeypatch, capsys):
+    locks = {"nominal": 0.0, **{name: 0.0 for name in SEED_NAMES}, "seed3": 300.0}
+    with pytest.raises(MeasureError):
+        run_main(monkeypatch, capsys, locks, arguments=["--detector"])
+    assert "=" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("arguments", [["--detect"], ["--detector", "tt"]])
+def test_unknown_argument_fails(monkeypatch, capsys, arguments):
+    locks = {"nominal": 0.0, **{name: 0.0 for name in SEED_NAMES}}
+    with pytest.raises(pump.BenchError):
+        run_main(monkeypatch, capsys, locks, arguments=arguments)
     assert "=" not in capsys.readouterr().out
 
 

@@ -67,6 +67,40 @@ The crossings were run the same way (`--corner ss --at temp=-40` and `--corner f
 
 The ss mismatch (9.48%) is the closest margin. The pump of four 21 nm devices gave 6.75% at tt and 9.70% at ss.
 
+## Pump bench runs
+
+The detector and the pump are measured together by the pump bench (`benches/pump.py`), whose phase points and figures are given in Variable pulse-height phase-frequency detector, section Measurement. Two things about its transients belong here.
+
+Truncation error does not limit ngspice's step in these decks, because every device charge lies far below chgtol, so the maximum step alone sets the accuracy. The bench therefore places breakpoints every 1.25 ps for 200 ps after each rising ref and fb edge, where the detector and the pump switch, and allows 10 ps elsewhere. Inside those windows ngspice holds the step to 0.5 ps or less. The guard run keeps a 1 ps step throughout. The reasons and the spacings that were tried are in Pump bench: time step between the edges.
+
+At the crossings only the in-phase pulse and the dead zone are judged, so those rows use a second bench, `detector`, which runs `benches/pump.py --detector`. It makes the same phase sweeps of the nominal devices (without the wide points, which serve the linearity alone) and of the five seeds, with the far-point run where a lock point needs it. The window ends, the linearity and the guard run are left out, and only `inphase_pulse_ps` and `dead_zone_ps` are printed.
+
+We compared the bench of 99fb90a, which ran at a 1 ps step throughout, with the bench described here, schematic, through `signoff sim` with two threads on a shared machine. The run folders are `pump-base-tt`, `pump-base-ss`, `pump-base-ff` and `pump-base-cold` for the 1 ps step, and `pump-new2-tt`, `pump-new2-ss`, `pump-new2-ff` and `pump-det-cold` for the breakpoints.
+
+| Figure | tt, 1 ps | tt | ss, 1 ps | ss | ff, 1 ps | ff |
+|---|---|---|---|---|---|---|
+| inphase_pulse_ps | 20.94 | 20.90 | 27.66 | 27.66 | 17.33 | 17.30 |
+| dead_zone_ps | 2.25 | 2.25 | 3.06 | 3.05 | 6.98 | 7.16 |
+| phase_error_ps | 4.906 | 4.903 | 5.064 | 5.074 | 14.61 | 14.56 |
+| linearity_error_pct | 524.4 | 523.6 | 840.6 | 838.2 | 376.8 | 373.9 |
+| guard_cut_ps | 382.3 | 382.3 | 421.5 | 421.5 | 354.7 | 354.7 |
+| pfd_power_uw | 2.027 | 2.031 | 1.728 | 1.727 | 2.121 | 2.143 |
+| wall time | 709 s | 224 s | 569 s | 197 s | 679 s | 239 s |
+
+Over the six sets of devices the in-phase on-time moved by at most 0.05 ps at tt and ff, and the dead zone by at most 0.03 ps, except where a branch only just fires:
+
+- The in-phase on-time of seed 5 at ss went from 7.85 to 7.55 ps. It sets no figure.
+- The dead zone of seed 2 at ff, which is the ff figure, went from 6.98 to 7.16 ps. Its up branch just fires at +10 ps, with 2.50 ps of charge at a 1 ps step and 2.30 ps with the breakpoints. Breakpoints every 1 ps under a 1 ps maximum step gave 2.29 ps, and every 0.625 ps under 10 ps gave 2.36 ps (scratch runs of that sweep), so here the 1 ps step is the outlier.
+
+At the slow and cold crossing (ss at -40 °C) the pump bench with a 1 ps step took 669 s and the detector bench 152 s:
+
+| Figure | pump bench, 1 ps | detector bench |
+|---|---|---|
+| inphase_pulse_ps | 19.65 | 19.62 |
+| dead_zone_ps | 1.99 | 1.95 |
+
+The in-phase on-time of seed 4 there, another branch that only just fires, moved from 3.12 to 3.37 ps, and every other set by 0.09 ps or less.
+
 ## Charge per pulse
 
 The switched-source pump does not stop at once. When a switch opens, the stack keeps drawing a decaying current from `vctrl` while its source node recharges. Two measures keep this tail short:
