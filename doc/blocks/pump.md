@@ -101,6 +101,14 @@ At the slow and cold crossing (ss at -40 °C) the pump bench with a 1 ps step to
 
 The in-phase on-time of seed 4 there, another branch that only just fires, moved from 3.12 to 3.37 ps, and every other set by 0.09 ps or less.
 
+The detector bench at each crossing (run folders `pump-det-cold`, `pump-det-hot` and `pump-det-passives`):
+
+| Crossing | inphase_pulse_ps | dead_zone_ps | wall time |
+|---|---|---|---|
+| ss at -40 °C | 19.62 | 1.95 | 152 s |
+| ff at 0.665 V and 125 °C | 35.30 | 3.07 | 108 s |
+| ss with passives at 0.8 | 39.04 | 3.10 | 104 s |
+
 ## Charge per pulse
 
 The switched-source pump does not stop at once. When a switch opens, the stack keeps drawing a decaying current from `vctrl` while its source node recharges. Two measures keep this tail short:
