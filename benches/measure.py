@@ -779,49 +779,37 @@ def smallest_overlap(bands):
     return Worst(key, overlaps[key])
 
 
-def frequency_at(points, code, vctrl, match=1e-6):
-    """Frequency measured for code at exactly vctrl (within match)."""
-    found = [frequency for point_code, point_vctrl, frequency in points
-             if point_code == code and abs(point_vctrl - vctrl) <= match]
-    if len(found) != 1:
-        raise MeasureError(f"{len(found)} points for code {code} at {vctrl} V, exactly one needed")
-    return _number(f"frequency of code {code}", found[0], positive=True)
+def frequency_drift(edges, early, late):
+    """Change (%) of the mean frequency over the late window against the early one.
 
-
-class Gain(NamedTuple):
-    code: int
-    vctrl: float  # V where the band reaches the target
-    gain: float  # frequency units per volt, slope of the segment holding the target
-
-
-def gain_at(points, target, centre, minimum_points=3):
-    """Oscillator gain where the output reaches target.
-
-    Of the bands measured at minimum_points or more voltages whose curve crosses target, the one
-    that crosses nearest centre is taken. The gain is the slope of the segment between the two
-    measured points on either side of the crossing.
+    Each window is (start, stop) in s. Its edges must reach within two mean periods of both
+    ends, so a clock that starts late or stops inside a window fails instead of reading a
+    shorter span.
     """
-    target = _number("target", target, positive=True)
-    centre = _number("centre", centre)
-    curves = {}
-    for code, vctrl, frequency in points:
-        curves.setdefault(int(code), []).append((_number("vctrl", vctrl), _number("frequency", frequency, positive=True)))
+    edges = _increasing("edges", edges)
+    windows = []
+    for name, window in (("early", early), ("late", late)):
+        try:
+            start, stop = window
+        except (TypeError, ValueError):
+            raise MeasureError(f"{name} window must be (start, stop), got {window!r}") from None
+        start, stop = _number(f"{name} start", start), _number(f"{name} stop", stop)
+        if stop <= start:
+            raise MeasureError(f"{name} window stops ({stop:.6g} s) before it starts ({start:.6g} s)")
+        windows.append((start, stop))
+    if windows[1][0] < windows[0][1]:
+        raise MeasureError("the late window must start after the early one ends")
 
-    crossings_found = []
-    for code, curve in curves.items():
-        curve.sort()
-        if len(curve) < minimum_points:
-            continue
-        if any(b[0] - a[0] <= 0 for a, b in zip(curve, curve[1:])):
-            raise MeasureError(f"code {code} has two points at one voltage")
-        for (v1, f1), (v2, f2) in zip(curve, curve[1:]):
-            if (f1 - target) * (f2 - target) <= 0 and f1 != f2:
-                vctrl = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
-                crossings_found.append(Gain(code, vctrl, (f2 - f1) / (v2 - v1)))
-                break
-    if not crossings_found:
-        raise MeasureError(f"no finely measured band reaches {target}")
-    return min(crossings_found, key=lambda gain: (abs(gain.vctrl - centre), gain.code))
+    means = []
+    for name, (start, stop) in zip(("early", "late"), windows):
+        selected = edges[(edges >= start) & (edges <= stop)]
+        if selected.size < 3:
+            raise MeasureError(f"{selected.size} edges in the {name} window, at least 3 needed")
+        period = (selected[-1] - selected[0]) / (selected.size - 1)
+        if selected[0] - start > 2 * period or stop - selected[-1] > 2 * period:
+            raise MeasureError(f"the clock does not fill the {name} window {start:.6g} to {stop:.6g} s")
+        means.append(mean_frequency(selected))
+    return 100.0 * (means[1] / means[0] - 1.0)
 
 
 def start_time(edges, stop, tolerance=0.1, periods=4):

@@ -6,7 +6,7 @@ ring bench
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
 .param bit0=0 bit1=0 bit2=0 bit3=0 vset=0.325
 .param supply_start=1 ramp=2n preset=0
-.param stage1=0 stage2=0 stage3=0 stage4=0 offset=0
+.param stage1=0 stage2=0 stage3=0 stage4=0 offset=0 kick=0
 
 * SUPPLY AND BIAS
 * The supply ramps from supply_start times vdd to vdd, so supply_start = 1 gives a flat supply.
@@ -48,6 +48,12 @@ Nplp lp clkp vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32
 Nnlp lp clkp 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Npln ln clkn vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Nnln ln clkn 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Cwlp lp 0 {0.15f*wire_scale}
+Cwln ln 0 {0.15f*wire_scale}
+
+* START KICK
+* The drift cases start from the balanced operating point, and 2.5 fC into s1p parts the ring.
+Ikick 0 xring.s1p pulse(0 {kick} 20p 5p 5p 20p 1)
 
 * STAGE PRESET
 * For the start cases, bench switches hold the p side of stage N at stageN times vdd and the
@@ -76,8 +82,9 @@ Sh4n p4n xring.s4n hold 0 preset_switch
 
 .control
 * Every run writes its waveforms for benches/ring_tuning.py, which makes every figure.
-* Codes 0 to 7 hold 4.0 GHz at some corner, so they get five points across the window for
-* the gain. The rest get the window ends, and code 15 also vmid.
+* Trap needs about 50 steps a period for the frequency, so codes 0 to 7 (up to 7.5 GHz at ff)
+* take 3 ps and codes 8 to 15 (up to 4.3 GHz) take 5 ps. A 1 ps step moves no figure by more
+* than 0.2%.
 echo "kind,code,vctrl,file" > ring_runs.csv
 save v(clkp) v(vdd) v(xring.held1) v(xring.held2)
 set wr_singlescale
@@ -86,7 +93,7 @@ set wr_vecnames
 * TUNING
 * Every tuning run starts from latch state 1 with 1 mV between the sides. From the balanced
 * operating point the ring starts only on numerical noise, which took over 1.5 ns at ss and
-* -40 C in band 15 and left too few steady periods.
+* -40 C in band 15 and left too few steady periods. The rows need only the window ends.
 alterparam preset = 1
 alterparam offset = 0.001
 alterparam stage1 = 1
@@ -101,19 +108,16 @@ foreach b3 0 1
     alterparam bit1 = $b1
     alterparam bit2 = $b2
     alterparam bit3 = $b3
-    set points = ( 0.2 0.45 )
+    set step = 5p
     set stop = 4.5n
     if $b3 = 0
-     set points = ( 0.2 0.2625 0.325 0.3875 0.45 )
+     set step = 3p
      set stop = 3n
     end
-    if $code = 15
-     set points = ( 0.2 0.325 0.45 )
-    end
-    foreach vc $points
+    foreach vc 0.2 0.45
      alterparam vset = $vc
      reset
-     tran 1p $stop
+     tran $step $stop 0 $step
      set file = ring_tune_{$code}_{$vc}.txt
      wrdata $file v(clkp) v(vdd) v(xring.held1) v(xring.held2)
      echo "tune,$code,$vc,$file" >> ring_runs.csv
@@ -133,6 +137,10 @@ foreach code 0 15
  alterparam bit1 = $&bit
  alterparam bit2 = $&bit
  alterparam bit3 = $&bit
+ set step = 3p
+ if $code = 15
+  set step = 5p
+ end
  foreach state 1 2
   let odd = 2 - $state
   let even = $state - 1
@@ -141,9 +149,9 @@ foreach code 0 15
   alterparam stage3 = $&odd
   alterparam stage4 = $&even
   reset
-  tran 1p 8n
+  tran $step 8n 0 $step
   set file = ring_latch{$state}_{$code}.txt
-  wrdata $file v(clkp) v(vdd) v(xring.held1) v(xring.held2)
+  wrdata $file v(clkp) v(vdd)
   echo "latch$state,$code,0.325,$file" >> ring_runs.csv
   destroy all
  end
@@ -163,11 +171,38 @@ foreach code 0 15
  alterparam bit1 = $&bit
  alterparam bit2 = $&bit
  alterparam bit3 = $&bit
+ set step = 3p
+ if $code = 15
+  set step = 5p
+ end
  reset
- tran 1p 10n
+ tran $step 10n 0 $step
  set file = ring_ramp_{$code}.txt
- wrdata $file v(clkp) v(vdd) v(xring.held1) v(xring.held2)
+ wrdata $file v(clkp) v(vdd)
  echo "ramp,$code,0.325,$file" >> ring_runs.csv
+ destroy all
+end
+
+* DRIFT FROM THE OPERATING POINT
+* Codes 0, 7 and 15 run 60 ns at vmid from the balanced operating point, band plates included,
+* with the preset switches open. Their step is 5 ps at every code, because the drift is read
+* to a few thousandths of a percent: at 8 and 10 ps codes 7 and 15 scattered by up to 0.008%.
+alterparam supply_start = 1
+alterparam preset = 0
+alterparam offset = 0
+alterparam kick = 100u
+foreach code 0 7 15
+ let low = ceil($code/15)
+ let high = floor($code/15)
+ alterparam bit0 = $&low
+ alterparam bit1 = $&low
+ alterparam bit2 = $&low
+ alterparam bit3 = $&high
+ reset
+ tran 5p 60n 0 5p
+ set file = ring_drift_{$code}.txt
+ wrdata $file v(clkp) v(vdd)
+ echo "drift,$code,0.325,$file" >> ring_runs.csv
  destroy all
 end
 quit 0

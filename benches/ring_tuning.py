@@ -6,16 +6,21 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, crossings, frequency_at, gain_at, mean_frequency,  # noqa: E402
-                     read_wrdata, ring_bands, ring_range, smallest_overlap, start_time)
+from measure import (MeasureError, crossings, frequency_drift, mean_frequency, read_wrdata,  # noqa: E402
+                     ring_bands, ring_range, smallest_overlap, start_time, worst_of)
 
 WINDOW = (0.2, 0.45)
-VMID = 0.325
-TARGET_GHZ = 4.0
 SETTLE = 1e-9  # tuning runs start from latch state 1
 RAMP_END = 2e-9  # end of the supply ramp in the ramp cases
 NEVER_NS = 1000.0  # printed for a case that never starts, so the row fails
 STEADY = 0.05  # largest spread of the periods of a tuning point
+DRIFT_EARLY = (5e-9, 10e-9)
+DRIFT_LATE = (50e-9, 60e-9)
+DRIFT_CODES = (0, 7, 15)
+START_CASES = {(kind, code) for kind in ("latch1", "latch2", "ramp") for code in (0, 15)}
+WAVES = {"tune": ("v(clkp)", "v(vdd)", "v(xring.held1)", "v(xring.held2)"),
+         "latch1": ("v(clkp)", "v(vdd)"), "latch2": ("v(clkp)", "v(vdd)"), "ramp": ("v(clkp)", "v(vdd)"),
+         "drift": ("v(clkp)", "v(vdd)")}
 
 
 def clock_edges(data):
@@ -71,43 +76,49 @@ def read_runs(folder):
 
 
 def measure(folder):
-    points, starts, aid = [], {}, 0.0
+    points, starts, drifts, aid = [], {}, {}, 0.0
     for kind, code, vctrl, name in read_runs(folder):
+        if kind not in WAVES:
+            raise MeasureError(f"unknown run kind {kind!r}")
         data = read_wrdata(folder / name)
-        for key in ("v(clkp)", "v(vdd)", "v(xring.held1)", "v(xring.held2)"):
+        for key in WAVES[kind]:
             if key not in data:
                 raise MeasureError(f"{name} has no {key}")
         if kind == "tune":
             points.append((code, vctrl, tuning_frequency(data, name) / 1e9))
             aid = max(aid, aid_level(data))
-        elif kind in ("latch1", "latch2", "ramp"):
-            starts[(kind, code)] = start_delay(data, kind)
+        elif kind == "drift":
+            if code in drifts:
+                raise MeasureError(f"two drift runs for code {code}")
+            try:
+                drifts[code] = frequency_drift(clock_edges(data), DRIFT_EARLY, DRIFT_LATE)
+            except MeasureError as error:
+                raise MeasureError(f"{name}: {error}") from None
         else:
-            raise MeasureError(f"unknown run kind {kind!r}")
+            starts[(kind, code)] = start_delay(data, kind)
 
-    expected = {(kind, code) for kind in ("latch1", "latch2", "ramp") for code in (0, 15)}
-    if set(starts) != expected:
-        raise MeasureError(f"start cases {sorted(expected - set(starts))} are missing")
+    if set(starts) != START_CASES:
+        raise MeasureError(f"start cases {sorted(START_CASES - set(starts))} are missing")
+    if set(drifts) != set(DRIFT_CODES):
+        raise MeasureError(f"drift cases for codes {sorted(set(DRIFT_CODES) - set(drifts))} are missing")
 
     tuning = [point for point in points if WINDOW[0] <= point[1] <= WINDOW[1]]
     bands = ring_bands(tuning, WINDOW)
     fmin, fmax = ring_range(bands, range(16))
     overlap = smallest_overlap(bands)
-    gain = gain_at(points, TARGET_GHZ, VMID)
+    drift = worst_of(drifts)
     slowest = max(starts, key=starts.get)
     figures = {
         "fmin_ghz": fmin,
         "fmax_ghz": fmax,
         "overlap_pct": overlap.value,
-        "f0_vmid_ghz": frequency_at(points, 0, VMID),
-        "f15_vmid_ghz": frequency_at(points, 15, VMID),
-        "kvco_ghz_v": gain.gain,
-        "kvco_vctrl_v": gain.vctrl,
         "start_ns": starts[slowest],
         "aid_run_mv": 1e3 * aid,
+        "drift_pct": drift.magnitude,
     }
     notes = [f"smallest overlap between codes {overlap.key[0]} and {overlap.key[1]}",
-             f"4.0 GHz in code {gain.code}", f"slowest start: {slowest[0]} at code {slowest[1]}"]
+             f"slowest start: {slowest[0]} at code {slowest[1]}",
+             "drift from 5-10 ns to 50-60 ns: " + ", ".join(f"code {code} {drifts[code]:+.4f}%" for code in sorted(drifts))]
     return figures, notes, points
 
 

@@ -14,13 +14,13 @@ Cfilt nbf vss {2p*cap_scale}
 * MIRROR OUTPUTS
 * The sink returns the whole tail into vbot, less the reference side that Npret hands back,
 * so vbot carries the floor plus the vctrl side of the pair.
-Nsink vbot nbf vss vss nmos_rvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
-* Keep the floor slvt. From the rvt diode's gate voltage it sinks about 90 uA whose change with
+Nsink vbot nbf vss vss nmos_rvt l=42n nfin=48 asej=70.08e-15 adej=70.08e-15 psej=51.84e-7 pdej=51.84e-7
+* Keep the floor slvt. From the rvt diode's gate voltage it sinks about 180 uA whose change with
 * temperature is small, where an rvt mirror would follow the bias block's PTAT current.
-Nfloor vbot nbf vss vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-* two 60 uA tails
-Ntailc tailc nbf vss vss nmos_rvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
-Ntailr tailr nbf vss vss nmos_rvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
+Nfloor vbot nbf vss vss nmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
+* two 120 uA tails
+Ntailc tailc nbf vss vss nmos_rvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
+Ntailr tailr nbf vss vss nmos_rvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
 
 * FILTER PRECHARGE
 * Until fast falls, a 160-fin replica of Nbias at about 5 uA a fin holds ibias and charges Cfilt
@@ -59,53 +59,53 @@ Nnslowb slowb slow vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 pse
 Rref1 vdd vref {12k*res_scale}
 Rref2 vref vss {10.4k*res_scale}
 Cref vref vss {200f*cap_scale}
-Nctl vdd vctrl tailc vss nmos_slvt l=42n nfin=96 asej=140.16e-15 adej=140.16e-15 psej=103.68e-7 pdej=103.68e-7
-Nref pref vref tailr vss nmos_slvt l=42n nfin=96 asej=140.16e-15 adej=140.16e-15 psej=103.68e-7 pdej=103.68e-7
-Rdeg tailc tailr {1.2k*res_scale} $ scaled down with the tail current to keep the ring's gain
-Npref pref pref vdd vdd pmos_lvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
-Npret vbot pref vdd vdd pmos_lvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
-Cdec vbot vss {150f*cap_scale}
+Nctl vdd vctrl tailc vss nmos_slvt l=42n nfin=192 asej=280.32e-15 adej=280.32e-15 psej=207.36e-7 pdej=207.36e-7
+Nref pref vref tailr vss nmos_slvt l=42n nfin=192 asej=280.32e-15 adej=280.32e-15 psej=207.36e-7 pdej=207.36e-7
+Rdeg tailc tailr {580*res_scale} $ scaled down with the tail current to keep the ring's gain
+Npref pref pref vdd vdd pmos_lvt l=42n nfin=48 asej=70.08e-15 adej=70.08e-15 psej=51.84e-7 pdej=51.84e-7
+Npret vbot pref vdd vdd pmos_lvt l=42n nfin=48 asej=70.08e-15 adej=70.08e-15 psej=51.84e-7 pdej=51.84e-7
+Cdec vbot vss {300f*cap_scale}
 
 * STAGE 1
 * inputs crossed to close the ring with one inversion
-Np1n s1n s4n vdd vdd pmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
-Nn1n s1n s4n vbot vss nmos_slvt l=42n nfin=9 asej=13.14e-15 adej=13.14e-15 psej=9.72e-7 pdej=9.72e-7
-Npx1n s1n s1p vdd vdd pmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Nnx1n s1n s1p vbot vss nmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Np1p s1p s4p vdd vdd pmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
-Nn1p s1p s4p vbot vss nmos_slvt l=42n nfin=9 asej=13.14e-15 adej=13.14e-15 psej=9.72e-7 pdej=9.72e-7
-Npx1p s1p s1n vdd vdd pmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Nnx1p s1p s1n vbot vss nmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
+Np1n s1n s4n vdd vdd pmos_slvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
+Nn1n s1n s4n vbot vss nmos_slvt l=42n nfin=18 asej=26.28e-15 adej=26.28e-15 psej=19.44e-7 pdej=19.44e-7
+Npx1n s1n s1p vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Nnx1n s1n s1p vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Np1p s1p s4p vdd vdd pmos_slvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
+Nn1p s1p s4p vbot vss nmos_slvt l=42n nfin=18 asej=26.28e-15 adej=26.28e-15 psej=19.44e-7 pdej=19.44e-7
+Npx1p s1p s1n vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Nnx1p s1p s1n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
 
 * STAGE 2
-Np2n s2n s1p vdd vdd pmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
-Nn2n s2n s1p vbot vss nmos_slvt l=42n nfin=9 asej=13.14e-15 adej=13.14e-15 psej=9.72e-7 pdej=9.72e-7
-Npx2n s2n s2p vdd vdd pmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Nnx2n s2n s2p vbot vss nmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Np2p s2p s1n vdd vdd pmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
-Nn2p s2p s1n vbot vss nmos_slvt l=42n nfin=9 asej=13.14e-15 adej=13.14e-15 psej=9.72e-7 pdej=9.72e-7
-Npx2p s2p s2n vdd vdd pmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Nnx2p s2p s2n vbot vss nmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
+Np2n s2n s1p vdd vdd pmos_slvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
+Nn2n s2n s1p vbot vss nmos_slvt l=42n nfin=18 asej=26.28e-15 adej=26.28e-15 psej=19.44e-7 pdej=19.44e-7
+Npx2n s2n s2p vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Nnx2n s2n s2p vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Np2p s2p s1n vdd vdd pmos_slvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
+Nn2p s2p s1n vbot vss nmos_slvt l=42n nfin=18 asej=26.28e-15 adej=26.28e-15 psej=19.44e-7 pdej=19.44e-7
+Npx2p s2p s2n vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Nnx2p s2p s2n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
 
 * STAGE 3
-Np3n s3n s2p vdd vdd pmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
-Nn3n s3n s2p vbot vss nmos_slvt l=42n nfin=9 asej=13.14e-15 adej=13.14e-15 psej=9.72e-7 pdej=9.72e-7
-Npx3n s3n s3p vdd vdd pmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Nnx3n s3n s3p vbot vss nmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Np3p s3p s2n vdd vdd pmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
-Nn3p s3p s2n vbot vss nmos_slvt l=42n nfin=9 asej=13.14e-15 adej=13.14e-15 psej=9.72e-7 pdej=9.72e-7
-Npx3p s3p s3n vdd vdd pmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Nnx3p s3p s3n vbot vss nmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
+Np3n s3n s2p vdd vdd pmos_slvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
+Nn3n s3n s2p vbot vss nmos_slvt l=42n nfin=18 asej=26.28e-15 adej=26.28e-15 psej=19.44e-7 pdej=19.44e-7
+Npx3n s3n s3p vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Nnx3n s3n s3p vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Np3p s3p s2n vdd vdd pmos_slvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
+Nn3p s3p s2n vbot vss nmos_slvt l=42n nfin=18 asej=26.28e-15 adej=26.28e-15 psej=19.44e-7 pdej=19.44e-7
+Npx3p s3p s3n vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Nnx3p s3p s3n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
 
 * STAGE 4
-Np4n s4n s3p vdd vdd pmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
-Nn4n s4n s3p vbot vss nmos_slvt l=42n nfin=9 asej=13.14e-15 adej=13.14e-15 psej=9.72e-7 pdej=9.72e-7
-Npx4n s4n s4p vdd vdd pmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Nnx4n s4n s4p vbot vss nmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Np4p s4p s3n vdd vdd pmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
-Nn4p s4p s3n vbot vss nmos_slvt l=42n nfin=9 asej=13.14e-15 adej=13.14e-15 psej=9.72e-7 pdej=9.72e-7
-Npx4p s4p s4n vdd vdd pmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Nnx4p s4p s4n vbot vss nmos_slvt l=42n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
+Np4n s4n s3p vdd vdd pmos_slvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
+Nn4n s4n s3p vbot vss nmos_slvt l=42n nfin=18 asej=26.28e-15 adej=26.28e-15 psej=19.44e-7 pdej=19.44e-7
+Npx4n s4n s4p vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Nnx4n s4n s4p vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Np4p s4p s3n vdd vdd pmos_slvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
+Nn4p s4p s3n vbot vss nmos_slvt l=42n nfin=18 asej=26.28e-15 adej=26.28e-15 psej=19.44e-7 pdej=19.44e-7
+Npx4p s4p s4n vdd vdd pmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Nnx4p s4p s4n vbot vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
 
 * START-UP AID
 * The common mode of the four stages is a latch. Each four-high stack conducts fully only in
@@ -126,122 +126,158 @@ Ndet2d stack2c s4n vss vss nmos_rvt l=42n nfin=1 asej=1.46e-15 adej=1.46e-15 pse
 Rdet2 vdd sense2 {200k*res_scale}
 Npheld2 held2 sense2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Nnheld2 held2 sense2 vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Naid1a s1p held1 aid1x vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7 $ 6 fins beat the 12-fin stage PMOS, whose gate rests near vbot
-Naid1b aid1x s1n vss vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Naid2a s2p held2 aid2x vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Naid2b aid2x s2n vss vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Naid1a s1p held1 aid1x vss nmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7 $ 12 fins beat the 24-fin stage PMOS, whose gate rests near vbot
+Naid1b aid1x s1n vss vss nmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
+Naid2a s2p held2 aid2x vss nmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
+Naid2b aid2x s2n vss vss nmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
 * dummies give s1n and s2n the aid's load on s1p and s2p
-Ndum1 s1n vss vss vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Ndum2 s2n vss vss vss nmos_slvt l=42n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Ndum1 s1n vss vss vss nmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
+Ndum2 s2n vss vss vss nmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
 
 * BAND BANK
-* The switch sits at the bottom plate so it always has full gate drive. The 10 MOhm
-* leak gives the floating plate a DC level, without it the operating point fails cold.
-* The switches are twice their earlier size while the capacitors grew by 1.5, because their
-* drain capacitance also has to make up for the plate wiring, which did not grow.
-Cs1p0 s1p s1px0 {1.122f*cap_scale}
-Nsws1p0 s1px0 band0 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Rls1p0 s1px0 vss {10meg*res_scale}
-Cs1p1 s1p s1px1 {2.244f*cap_scale}
-Nsws1p1 s1px1 band1 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
-Rls1p1 s1px1 vss {10meg*res_scale}
-Cs1p2 s1p s1px2 {4.488f*cap_scale}
-Nsws1p2 s1px2 band2 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
-Rls1p2 s1px2 vss {10meg*res_scale}
-Cs1p3 s1p s1px3 {8.976f*cap_scale}
-Nsws1p3 s1px3 band3 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
-Rls1p3 s1px3 vss {10meg*res_scale}
-Cs1n0 s1n s1nx0 {1.122f*cap_scale}
-Nsws1n0 s1nx0 band0 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Rls1n0 s1nx0 vss {10meg*res_scale}
-Cs1n1 s1n s1nx1 {2.244f*cap_scale}
-Nsws1n1 s1nx1 band1 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
-Rls1n1 s1nx1 vss {10meg*res_scale}
-Cs1n2 s1n s1nx2 {4.488f*cap_scale}
-Nsws1n2 s1nx2 band2 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
-Rls1n2 s1nx2 vss {10meg*res_scale}
-Cs1n3 s1n s1nx3 {8.976f*cap_scale}
-Nsws1n3 s1nx3 band3 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
-Rls1n3 s1nx3 vss {10meg*res_scale}
-Cs2p0 s2p s2px0 {1.122f*cap_scale}
-Nsws2p0 s2px0 band0 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Rls2p0 s2px0 vss {10meg*res_scale}
-Cs2p1 s2p s2px1 {2.244f*cap_scale}
-Nsws2p1 s2px1 band1 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
-Rls2p1 s2px1 vss {10meg*res_scale}
-Cs2p2 s2p s2px2 {4.488f*cap_scale}
-Nsws2p2 s2px2 band2 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
-Rls2p2 s2px2 vss {10meg*res_scale}
-Cs2p3 s2p s2px3 {8.976f*cap_scale}
-Nsws2p3 s2px3 band3 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
-Rls2p3 s2px3 vss {10meg*res_scale}
-Cs2n0 s2n s2nx0 {1.122f*cap_scale}
-Nsws2n0 s2nx0 band0 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Rls2n0 s2nx0 vss {10meg*res_scale}
-Cs2n1 s2n s2nx1 {2.244f*cap_scale}
-Nsws2n1 s2nx1 band1 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
-Rls2n1 s2nx1 vss {10meg*res_scale}
-Cs2n2 s2n s2nx2 {4.488f*cap_scale}
-Nsws2n2 s2nx2 band2 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
-Rls2n2 s2nx2 vss {10meg*res_scale}
-Cs2n3 s2n s2nx3 {8.976f*cap_scale}
-Nsws2n3 s2nx3 band3 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
-Rls2n3 s2nx3 vss {10meg*res_scale}
-Cs3p0 s3p s3px0 {1.122f*cap_scale}
-Nsws3p0 s3px0 band0 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Rls3p0 s3px0 vss {10meg*res_scale}
-Cs3p1 s3p s3px1 {2.244f*cap_scale}
-Nsws3p1 s3px1 band1 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
-Rls3p1 s3px1 vss {10meg*res_scale}
-Cs3p2 s3p s3px2 {4.488f*cap_scale}
-Nsws3p2 s3px2 band2 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
-Rls3p2 s3px2 vss {10meg*res_scale}
-Cs3p3 s3p s3px3 {8.976f*cap_scale}
-Nsws3p3 s3px3 band3 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
-Rls3p3 s3px3 vss {10meg*res_scale}
-Cs3n0 s3n s3nx0 {1.122f*cap_scale}
-Nsws3n0 s3nx0 band0 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Rls3n0 s3nx0 vss {10meg*res_scale}
-Cs3n1 s3n s3nx1 {2.244f*cap_scale}
-Nsws3n1 s3nx1 band1 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
-Rls3n1 s3nx1 vss {10meg*res_scale}
-Cs3n2 s3n s3nx2 {4.488f*cap_scale}
-Nsws3n2 s3nx2 band2 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
-Rls3n2 s3nx2 vss {10meg*res_scale}
-Cs3n3 s3n s3nx3 {8.976f*cap_scale}
-Nsws3n3 s3nx3 band3 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
-Rls3n3 s3nx3 vss {10meg*res_scale}
-Cs4p0 s4p s4px0 {1.122f*cap_scale}
-Nsws4p0 s4px0 band0 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Rls4p0 s4px0 vss {10meg*res_scale}
-Cs4p1 s4p s4px1 {2.244f*cap_scale}
-Nsws4p1 s4px1 band1 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
-Rls4p1 s4px1 vss {10meg*res_scale}
-Cs4p2 s4p s4px2 {4.488f*cap_scale}
-Nsws4p2 s4px2 band2 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
-Rls4p2 s4px2 vss {10meg*res_scale}
-Cs4p3 s4p s4px3 {8.976f*cap_scale}
-Nsws4p3 s4px3 band3 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
-Rls4p3 s4px3 vss {10meg*res_scale}
-Cs4n0 s4n s4nx0 {1.122f*cap_scale}
-Nsws4n0 s4nx0 band0 vss vss nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7
-Rls4n0 s4nx0 vss {10meg*res_scale}
-Cs4n1 s4n s4nx1 {2.244f*cap_scale}
-Nsws4n1 s4nx1 band1 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
-Rls4n1 s4nx1 vss {10meg*res_scale}
-Cs4n2 s4n s4nx2 {4.488f*cap_scale}
-Nsws4n2 s4nx2 band2 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
-Rls4n2 s4nx2 vss {10meg*res_scale}
-Cs4n3 s4n s4nx3 {8.976f*cap_scale}
-Nsws4n3 s4nx3 band3 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
-Rls4n3 s4nx3 vss {10meg*res_scale}
+* The switch sits at the bottom plate so it always has full gate drive. An off plate is held
+* at vdd through a resistor and a PMOS gated by the band bit, so its swing stays above ground,
+* the off switch never conducts and its junction stays reverse-biased. The PMOS opens with the
+* switch, so an on plate draws no current from vdd. The resistor falls with the capacitor so
+* that every plate settles within about 1 ns at ss. A start or a band change moves the plate,
+* and a slower leak lets the ring creep for tens of ns.
+* The least significant capacitor is 0.95 of binary, which evens out the overlaps of codes
+* 0 and 1 and of codes 1 and 2 at ss.
+Cs1p0 s1p s1px0 {2.07f*cap_scale}
+Nsws1p0 s1px0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls1p0 s1px0 lk1p0 {160k*res_scale}
+Nls1p0 lk1p0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs1p1 s1p s1px1 {4.36f*cap_scale}
+Nsws1p1 s1px1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls1p1 s1px1 lk1p1 {80k*res_scale}
+Nls1p1 lk1p1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs1p2 s1p s1px2 {8.72f*cap_scale}
+Nsws1p2 s1px2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
+Rls1p2 s1px2 lk1p2 {40k*res_scale}
+Nls1p2 lk1p2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs1p3 s1p s1px3 {17.44f*cap_scale}
+Nsws1p3 s1px3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
+Rls1p3 s1px3 lk1p3 {20k*res_scale}
+Nls1p3 lk1p3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs1n0 s1n s1nx0 {2.07f*cap_scale}
+Nsws1n0 s1nx0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls1n0 s1nx0 lk1n0 {160k*res_scale}
+Nls1n0 lk1n0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs1n1 s1n s1nx1 {4.36f*cap_scale}
+Nsws1n1 s1nx1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls1n1 s1nx1 lk1n1 {80k*res_scale}
+Nls1n1 lk1n1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs1n2 s1n s1nx2 {8.72f*cap_scale}
+Nsws1n2 s1nx2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
+Rls1n2 s1nx2 lk1n2 {40k*res_scale}
+Nls1n2 lk1n2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs1n3 s1n s1nx3 {17.44f*cap_scale}
+Nsws1n3 s1nx3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
+Rls1n3 s1nx3 lk1n3 {20k*res_scale}
+Nls1n3 lk1n3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs2p0 s2p s2px0 {2.07f*cap_scale}
+Nsws2p0 s2px0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls2p0 s2px0 lk2p0 {160k*res_scale}
+Nls2p0 lk2p0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs2p1 s2p s2px1 {4.36f*cap_scale}
+Nsws2p1 s2px1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls2p1 s2px1 lk2p1 {80k*res_scale}
+Nls2p1 lk2p1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs2p2 s2p s2px2 {8.72f*cap_scale}
+Nsws2p2 s2px2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
+Rls2p2 s2px2 lk2p2 {40k*res_scale}
+Nls2p2 lk2p2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs2p3 s2p s2px3 {17.44f*cap_scale}
+Nsws2p3 s2px3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
+Rls2p3 s2px3 lk2p3 {20k*res_scale}
+Nls2p3 lk2p3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs2n0 s2n s2nx0 {2.07f*cap_scale}
+Nsws2n0 s2nx0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls2n0 s2nx0 lk2n0 {160k*res_scale}
+Nls2n0 lk2n0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs2n1 s2n s2nx1 {4.36f*cap_scale}
+Nsws2n1 s2nx1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls2n1 s2nx1 lk2n1 {80k*res_scale}
+Nls2n1 lk2n1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs2n2 s2n s2nx2 {8.72f*cap_scale}
+Nsws2n2 s2nx2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
+Rls2n2 s2nx2 lk2n2 {40k*res_scale}
+Nls2n2 lk2n2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs2n3 s2n s2nx3 {17.44f*cap_scale}
+Nsws2n3 s2nx3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
+Rls2n3 s2nx3 lk2n3 {20k*res_scale}
+Nls2n3 lk2n3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs3p0 s3p s3px0 {2.07f*cap_scale}
+Nsws3p0 s3px0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls3p0 s3px0 lk3p0 {160k*res_scale}
+Nls3p0 lk3p0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs3p1 s3p s3px1 {4.36f*cap_scale}
+Nsws3p1 s3px1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls3p1 s3px1 lk3p1 {80k*res_scale}
+Nls3p1 lk3p1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs3p2 s3p s3px2 {8.72f*cap_scale}
+Nsws3p2 s3px2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
+Rls3p2 s3px2 lk3p2 {40k*res_scale}
+Nls3p2 lk3p2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs3p3 s3p s3px3 {17.44f*cap_scale}
+Nsws3p3 s3px3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
+Rls3p3 s3px3 lk3p3 {20k*res_scale}
+Nls3p3 lk3p3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs3n0 s3n s3nx0 {2.07f*cap_scale}
+Nsws3n0 s3nx0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls3n0 s3nx0 lk3n0 {160k*res_scale}
+Nls3n0 lk3n0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs3n1 s3n s3nx1 {4.36f*cap_scale}
+Nsws3n1 s3nx1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls3n1 s3nx1 lk3n1 {80k*res_scale}
+Nls3n1 lk3n1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs3n2 s3n s3nx2 {8.72f*cap_scale}
+Nsws3n2 s3nx2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
+Rls3n2 s3nx2 lk3n2 {40k*res_scale}
+Nls3n2 lk3n2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs3n3 s3n s3nx3 {17.44f*cap_scale}
+Nsws3n3 s3nx3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
+Rls3n3 s3nx3 lk3n3 {20k*res_scale}
+Nls3n3 lk3n3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs4p0 s4p s4px0 {2.07f*cap_scale}
+Nsws4p0 s4px0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls4p0 s4px0 lk4p0 {160k*res_scale}
+Nls4p0 lk4p0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs4p1 s4p s4px1 {4.36f*cap_scale}
+Nsws4p1 s4px1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls4p1 s4px1 lk4p1 {80k*res_scale}
+Nls4p1 lk4p1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs4p2 s4p s4px2 {8.72f*cap_scale}
+Nsws4p2 s4px2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
+Rls4p2 s4px2 lk4p2 {40k*res_scale}
+Nls4p2 lk4p2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs4p3 s4p s4px3 {17.44f*cap_scale}
+Nsws4p3 s4px3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
+Rls4p3 s4px3 lk4p3 {20k*res_scale}
+Nls4p3 lk4p3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs4n0 s4n s4nx0 {2.07f*cap_scale}
+Nsws4n0 s4nx0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
+Rls4n0 s4nx0 lk4n0 {160k*res_scale}
+Nls4n0 lk4n0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs4n1 s4n s4nx1 {4.36f*cap_scale}
+Nsws4n1 s4nx1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
+Rls4n1 s4nx1 lk4n1 {80k*res_scale}
+Nls4n1 lk4n1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs4n2 s4n s4nx2 {8.72f*cap_scale}
+Nsws4n2 s4nx2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
+Rls4n2 s4nx2 lk4n2 {40k*res_scale}
+Nls4n2 lk4n2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
+Cs4n3 s4n s4nx3 {17.44f*cap_scale}
+Nsws4n3 s4nx3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
+Rls4n3 s4nx3 lk4n3 {20k*res_scale}
+Nls4n3 lk4n3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 
 * OUTPUT BUFFERS
 * The first inverters are skewed high because the stages swing from vbot to vdd.
-Npbp bp s4p vdd vdd pmos_slvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7 $ sized with the stages so that s4 carries the same share of fixed load
-Nnbp bp s4p vss vss nmos_rvt l=21n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
-Npbn bn s4n vdd vdd pmos_slvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
-Nnbn bn s4n vss vss nmos_rvt l=21n nfin=3 asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7
+Npbp bp s4p vdd vdd pmos_slvt l=21n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7 $ sized with the stages so that s4 carries the same share of fixed load
+Nnbp bp s4p vss vss nmos_rvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
+Npbn bn s4n vdd vdd pmos_slvt l=21n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
+Nnbn bn s4n vss vss nmos_rvt l=21n nfin=6 asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7
 * cross-coupled pair keeps bp and bn complementary
 Npxp bp bn vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
 Nnxp bp bn vss vss nmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7

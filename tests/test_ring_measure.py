@@ -1,4 +1,5 @@
 import random
+import re
 import shutil
 from pathlib import Path
 
@@ -6,8 +7,8 @@ import numpy as np
 import pytest
 
 import ring_tuning
-from measure import (Band, MeasureError, band_overlap, frequency_at, gain_at, ring_bands, ring_range,
-                     smallest_overlap, start_time)
+from measure import (Band, MeasureError, band_overlap, frequency_drift, ring_bands, ring_range, smallest_overlap,
+                     start_time, worst_of)
 
 CASES = Path(__file__).resolve().parent / "cases" / "ring"
 WINDOW = (0.2, 0.45)
@@ -85,37 +86,6 @@ def test_non_positive_frequency_fails():
         ring_bands(points, WINDOW)
 
 
-# GAIN AND VMID POINTS
-
-def test_gain_at_known_slope():
-    points = [(3, v, 3.0 + 4.0 * (v - 0.2)) for v in (0.2, 0.2625, 0.325, 0.3875, 0.45)]
-    points += [(4, v, 2.0 + 8.0 * (v - 0.2)) for v in (0.2, 0.2625, 0.325, 0.3875, 0.45)]
-    gain = gain_at(points, 3.5, 0.325)
-    assert gain.code == 3
-    assert gain.vctrl == pytest.approx(0.325)
-    assert gain.gain == pytest.approx(4.0)
-
-
-def test_gain_takes_the_band_crossing_nearest_centre():
-    points = [(1, v, 3.0 + 4.0 * (v - 0.2)) for v in (0.2, 0.2625, 0.325, 0.3875, 0.45)]
-    points += [(2, v, 3.8 + 2.0 * (v - 0.2)) for v in (0.2, 0.2625, 0.325, 0.3875, 0.45)]
-    gain = gain_at(points, 3.9, 0.325)
-    assert gain.code == 2
-    assert gain.gain == pytest.approx(2.0)
-
-
-def test_gain_ignores_coarse_bands_and_fails_when_none_reaches():
-    points = [(8, 0.2, 3.0), (8, 0.45, 5.0)]
-    with pytest.raises(MeasureError):
-        gain_at(points, 4.0, 0.325)
-
-
-def test_frequency_at_vmid_needs_exactly_one_point():
-    assert frequency_at(linear_bank(), 0, 0.325) == pytest.approx(2.25)
-    with pytest.raises(MeasureError):
-        frequency_at(linear_bank(), 8, 0.3)
-
-
 # START TIME
 
 def test_start_time_known_answer():
@@ -135,6 +105,72 @@ def test_slow_growth_counts_from_first_steady_edge():
     assert start_time(edges, edges[-1] + 0.1e-9) == pytest.approx(edges[3])
 
 
+# DRIFT
+
+EARLY = (5e-9, 10e-9)
+LATE = (50e-9, 60e-9)
+
+
+def stepped_clock(frequency, drift_pct, step_at=30e-9, stop=60e-9):
+    """Rising edges of a clock that moves by drift_pct at step_at."""
+    before = np.arange(0, step_at, 1 / frequency)
+    after = before[-1] + np.cumsum(np.full(int((stop - before[-1]) * frequency * 1.01) + 1,
+                                           1 / (frequency * (1 + drift_pct / 100))))
+    return np.concatenate([before, after[after <= stop]])
+
+
+@pytest.mark.parametrize("drift", [0.05, -0.05, 0.012])
+def test_drift_known_answer(drift):
+    assert frequency_drift(stepped_clock(4e9, drift), EARLY, LATE) == pytest.approx(drift, abs=1e-6)
+
+
+def test_drift_of_steady_clock_is_zero():
+    assert frequency_drift(stepped_clock(2.5e9, 0.0), EARLY, LATE) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drift_change_inside_a_window_counts_in_part():
+    # a 0.1% step at 55 ns leaves half the late window at the old frequency
+    drift = frequency_drift(stepped_clock(4e9, 0.1, step_at=55e-9), EARLY, LATE)
+    assert 0.03 < drift < 0.07
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_drift_wins_in_either_order(order):
+    drifts = {band: frequency_drift(stepped_clock(4e9, value), EARLY, LATE)
+              for band, value in ((0, 0.01), (7, -0.03), (15, 0.02))}
+    worst = worst_of(dict(list(drifts.items())[::order]))
+    assert worst.key == 7
+    assert worst.value == pytest.approx(-0.03, abs=1e-6)
+
+
+def test_drift_of_clock_that_stops_fails():
+    edges = stepped_clock(4e9, 0.0)
+    with pytest.raises(MeasureError, match="late"):
+        frequency_drift(edges[edges < 55e-9], EARLY, LATE)
+
+
+def test_drift_of_clock_that_starts_late_fails():
+    edges = stepped_clock(4e9, 0.0)
+    with pytest.raises(MeasureError, match="early"):
+        frequency_drift(edges[edges > 8e-9], EARLY, LATE)
+
+
+@pytest.mark.parametrize("early, late", [(LATE, EARLY), ((10e-9, 5e-9), LATE), ((5e-9,), LATE), (EARLY, None),
+                                         (EARLY, (50e-9, float("nan")))])
+def test_drift_rejects_garbled_windows(early, late):
+    with pytest.raises(MeasureError):
+        frequency_drift(stepped_clock(4e9, 0.0), early, late)
+
+
+def test_drift_rejects_garbled_edges():
+    edges = stepped_clock(4e9, 0.0)
+    edges[100] = np.nan
+    with pytest.raises(MeasureError):
+        frequency_drift(edges, EARLY, LATE)
+    with pytest.raises(MeasureError):
+        frequency_drift(edges[::-1], EARLY, LATE)
+
+
 # POST SCRIPT
 
 def test_post_script_known_answers(tmp_path):
@@ -144,6 +180,32 @@ def test_post_script_known_answers(tmp_path):
     assert figures["fmin_ghz"] == pytest.approx(1.0, rel=2e-3)
     assert figures["fmax_ghz"] == pytest.approx(4.0, rel=2e-3)
     assert figures["aid_run_mv"] == pytest.approx(20.0)
+    assert figures["drift_pct"] == pytest.approx(0.12, abs=0.002)
+
+
+def test_post_script_gives_every_drift_with_its_sign(tmp_path):
+    shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    _, notes, _ = ring_tuning.measure(tmp_path)
+    line = next(note for note in notes if note.startswith("drift"))
+    found = {int(code): float(value) for code, value in re.findall(r"code (\d+) ([+-][0-9.]+)%", line)}
+    assert found == pytest.approx({0: 0.04, 7: -0.12, 15: 0.08}, abs=0.002)
+
+
+def test_post_script_fails_on_missing_drift_case(tmp_path):
+    shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    runs = tmp_path / "ring_runs.csv"
+    runs.write_text("".join(line for line in runs.read_text().splitlines(keepends=True) if not line.startswith("drift,7,")))
+    with pytest.raises(MeasureError, match="drift"):
+        ring_tuning.measure(tmp_path)
+
+
+def test_post_script_fails_on_drift_run_cut_short(tmp_path):
+    shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    wave = tmp_path / "ring_drift_15.txt"
+    lines = wave.read_text().splitlines(keepends=True)
+    wave.write_text("".join(lines[:1 + int(55e-9 / 50e-12)]))
+    with pytest.raises(MeasureError, match="ring_drift_15"):
+        ring_tuning.measure(tmp_path)
 
 
 def test_post_script_fails_on_missing_csv(tmp_path):
