@@ -15,10 +15,10 @@ Cfilt nbf vss {2p*cap_scale}
 * The sink returns the whole tail into vbot, less the reference side that Npret hands back,
 * so vbot carries the floor plus the vctrl side of the pair.
 Nsink vbot nbf vss vss nmos_rvt l=42n nfin=48 asej=70.08e-15 adej=70.08e-15 psej=51.84e-7 pdej=51.84e-7
-* Keep the floor slvt. From the rvt diode's gate voltage it sinks about 180 uA whose change with
-* temperature is small, where an rvt mirror would follow the bias block's PTAT current.
+* Keep the floor slvt. From the rvt diode's gate voltage it sinks about 160 uA at tt, and its
+* change with temperature is small, where an rvt mirror would follow the bias block's PTAT current.
 Nfloor vbot nbf vss vss nmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej=12.96e-7 pdej=12.96e-7
-* two 120 uA tails
+* two 90 uA tails at tt
 Ntailc tailc nbf vss vss nmos_rvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
 Ntailr tailr nbf vss vss nmos_rvt l=42n nfin=24 asej=35.04e-15 adej=35.04e-15 psej=25.92e-7 pdej=25.92e-7
 
@@ -137,8 +137,8 @@ Ndum2 s2n vss vss vss nmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej
 * BAND BANK
 * The switch sits at the bottom plate so it always has full gate drive. An off plate is held
 * at vdd through a resistor and a PMOS gated by the band bit, so its swing stays above ground,
-* the off switch never conducts and its junction stays reverse-biased. The PMOS opens with the
-* switch, so an on plate draws no current from vdd. The resistor falls with the capacitor so
+* the off switch never conducts and its junction stays reverse-biased. The PMOS turns off with
+* the switch on, so an on plate draws no current from vdd. The resistor falls with the capacitor so
 * that every plate settles within about 1 ns at ss. A start or a band change moves the plate,
 * and a slower leak lets the ring creep for tens of ns.
 * The least significant capacitor is 0.95 of binary, which evens out the overlaps of codes
@@ -359,5 +359,37 @@ Cws4nx0 s4nx0 vss {0.15f*wire_scale}
 Cws4nx1 s4nx1 vss {0.15f*wire_scale}
 Cws4nx2 s4nx2 vss {0.15f*wire_scale}
 Cws4nx3 s4nx3 vss {0.15f*wire_scale}
+Cwlk1p0 lk1p0 vss {0.15f*wire_scale}
+Cwlk1p1 lk1p1 vss {0.15f*wire_scale}
+Cwlk1p2 lk1p2 vss {0.15f*wire_scale}
+Cwlk1p3 lk1p3 vss {0.15f*wire_scale}
+Cwlk1n0 lk1n0 vss {0.15f*wire_scale}
+Cwlk1n1 lk1n1 vss {0.15f*wire_scale}
+Cwlk1n2 lk1n2 vss {0.15f*wire_scale}
+Cwlk1n3 lk1n3 vss {0.15f*wire_scale}
+Cwlk2p0 lk2p0 vss {0.15f*wire_scale}
+Cwlk2p1 lk2p1 vss {0.15f*wire_scale}
+Cwlk2p2 lk2p2 vss {0.15f*wire_scale}
+Cwlk2p3 lk2p3 vss {0.15f*wire_scale}
+Cwlk2n0 lk2n0 vss {0.15f*wire_scale}
+Cwlk2n1 lk2n1 vss {0.15f*wire_scale}
+Cwlk2n2 lk2n2 vss {0.15f*wire_scale}
+Cwlk2n3 lk2n3 vss {0.15f*wire_scale}
+Cwlk3p0 lk3p0 vss {0.15f*wire_scale}
+Cwlk3p1 lk3p1 vss {0.15f*wire_scale}
+Cwlk3p2 lk3p2 vss {0.15f*wire_scale}
+Cwlk3p3 lk3p3 vss {0.15f*wire_scale}
+Cwlk3n0 lk3n0 vss {0.15f*wire_scale}
+Cwlk3n1 lk3n1 vss {0.15f*wire_scale}
+Cwlk3n2 lk3n2 vss {0.15f*wire_scale}
+Cwlk3n3 lk3n3 vss {0.15f*wire_scale}
+Cwlk4p0 lk4p0 vss {0.15f*wire_scale}
+Cwlk4p1 lk4p1 vss {0.15f*wire_scale}
+Cwlk4p2 lk4p2 vss {0.15f*wire_scale}
+Cwlk4p3 lk4p3 vss {0.15f*wire_scale}
+Cwlk4n0 lk4n0 vss {0.15f*wire_scale}
+Cwlk4n1 lk4n1 vss {0.15f*wire_scale}
+Cwlk4n2 lk4n2 vss {0.15f*wire_scale}
+Cwlk4n3 lk4n3 vss {0.15f*wire_scale}
 
 .ends ring
