@@ -2,13 +2,15 @@
 
 ## Design
 
-The ring (`spice/ring.sp`) has four pseudo-differential stages. Each stage is two slvt inverters (8-fin PMOS, 6-fin NMOS) and a cross-coupled slvt pair of 2 fins that holds the two outputs complementary. The inputs of stages 2 to 4 are crossed and those of stage 1 are not, so the ring has one differential inversion and oscillates differentially. Every stage device uses l = 42n, since flicker noise sets the ring's phase noise and the stages are fast enough at that length.
+The ring (`spice/ring.sp`) has four pseudo-differential stages. Each stage is two slvt inverters (24-fin PMOS, 18-fin NMOS) and a cross-coupled slvt pair of 6 fins that holds the two outputs complementary. The inputs of stages 2 to 4 are crossed and those of stage 1 are not, so the ring has one differential inversion and oscillates differentially. Every stage device uses l = 42n, since flicker noise sets the ring's phase noise and the stages are fast enough at that length.
 
-The NMOS sources of all stages share the node vbot, which is the starving point. The mirror gates sit on nbf, which is the gate voltage of the ring's rvt diode behind a 4 MOhm and 2 pF low-pass (20 kHz), so the bias block's noise is removed above the loop bandwidth. A 4-fin slvt floor device on nbf sinks about 60 uA, which changes little with temperature (see `ring-range-temperature.md`). A differential pair of 64-fin slvt devices compares vctrl with vref (a 31 uA divider at 0.325 V for vdd = 0.7 V) and steers two 40 uA tails that are joined by 1.8 kOhm of degeneration. The reference side is returned into vbot by an lvt PMOS mirror, so the ring draws the floor plus the vctrl side of the tails, and higher vctrl gives higher frequency (see `ring-gain.md`).
+The NMOS sources of all stages share the node vbot, which is the starving point. The mirror gates sit on nbf, which is the gate voltage of the ring's 2-fin rvt diode behind a 4 MOhm and 2 pF low-pass (20 kHz), so the bias block's noise is removed above the loop bandwidth. A 12-fin slvt floor device on nbf sinks about 160 uA at tt (130 uA at ss, 210 uA at ff), which changes little with temperature (engineering note "Ring range at the temperature ends"). A differential pair of 192-fin slvt devices compares vctrl with vref (a 31 uA divider at 0.325 V for vdd = 0.7 V) and steers two rvt tails of about 90 uA that are joined by 580 Ohm of degeneration. A 48-fin sink returns both tails into vbot and an lvt PMOS mirror hands the reference side back, so the ring draws the floor plus the vctrl side of the tails, and higher vctrl gives higher frequency (engineering note "Ring gain at the 4.0 GHz band").
 
-Each of the eight stage outputs carries a binary bank of 0.748, 1.496, 2.992 and 5.984 fF (scaled by `cap_scale`). Each capacitor is switched at its bottom plate by an rvt NMOS of 1, 2, 4 or 8 fins with its gate on the band bit, and each bottom plate has a 10 MOhm leak to vss (see `ring-band-bank.md`). Code 0 switches nothing in and is the fastest band.
+Each of the eight stage outputs carries a bank of 2.07, 4.36, 8.72 and 17.44 fF (scaled by `cap_scale`). The least significant capacitor is 0.95 of binary, which evens out the two smallest overlaps at ss. Each capacitor is switched at its bottom plate by an rvt NMOS of 4, 8, 16 or 32 fins with its gate on the band bit (engineering note "Ring band bank switch and floating plates"). An off plate is held at vdd through 160, 80, 40 or 20 kOhm and a 1-fin rvt PMOS gated by the same bit. Its swing then stays above ground, the off switch never conducts, and the plate settles within about 1 ns at ss after a start or a band change. The PMOS is off with the switch on, so an on plate draws nothing from vdd (engineering note "Ring creep after a start or a band change"). Code 0 switches nothing in and is the fastest band.
 
-The stage-4 outputs drive two skewed inverters, a small cross-coupled pair and a final inverter of 4 fins on each side, giving full-swing clkp and clkn (see `ring-buffer-swing.md`).
+The stage-4 outputs drive two skewed inverters (12-fin PMOS, 6-fin NMOS), a small cross-coupled pair and a final inverter of 4 fins on each side, giving full-swing clkp and clkn (engineering note "Ring output buffer and the starved swing").
+
+The core was doubled from its first size so that the 0.15 fF wire loads set a smaller share of the period (engineering note "Ring top frequency with doubled wire loads"). The ring now draws about twice the current.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -20,13 +22,13 @@ The stage-4 outputs drive two skewed inverters, a small cross-coupled pair and a
 
 ## Start-up
 
-The common mode of the four stages is a latch, so the ring can also rest with stages 1 and 3 high and stages 2 and 4 low, or the reverse. In that state no stage has gain and a small offset decays. The start-up aid takes the ring out of either state by itself (see `ring-start.md`).
+The common mode of the four stages is a latch, so the ring can also rest with stages 1 and 3 high and stages 2 and 4 low, or the reverse. In that state no stage has gain and a small offset decays. The start-up aid takes the ring out of either state by itself (engineering note "Ring start from its latch states").
 
 - A four-high stack of 1-fin rvt NMOS on s1p, s1n, s3p and s3n pulls sense1 down against 200 kOhm in latch state 1. A stack on s2p, s2n, s4p and s4n does the same for sense2 in latch state 2.
 - A minimum inverter on each of sense1 and sense2 drives the aid gate held1 or held2 to the rail.
-- The aid of stage 1 is a 4-fin slvt NMOS stack from s1p to vss, gated by held1 and s1n. The aid of stage 2 is the same on s2p, gated by held2 and s2n. Dummies give s1n and s2n the same load.
+- The aid of stage 1 is a 12-fin slvt NMOS stack from s1p to vss, gated by held1 and s1n. The aid of stage 2 is the same on s2p, gated by held2 and s2n. Dummies give s1n and s2n the same load.
 
-While the ring runs, stage 3 lags stage 1 by a quarter period, so one output of the later stage is low whenever the earlier stage crosses, and the stacks barely conduct. The aid pulls only in the direction of the stage's own cross-coupled pair, so it cannot stop a running ring. The power deck no longer holds a stage node off balance to start the ring.
+While the ring runs, stage 3 lags stage 1 by a quarter period, so one output of the later stage is low whenever the earlier stage crosses, and the stacks barely conduct. The aid pulls only in the direction of the stage's own cross-coupled pair, so it cannot stop a running ring.
 
 ## Bias start-up
 
@@ -34,52 +36,71 @@ The bias filter would take tens of microseconds to settle from a supply ramp, so
 
 ## Bench
 
-`benches/ring.sp` feeds the ring from the bias block, drives vctrl through 1 kOhm with 0.78 pF (`cap_scale`) to ground and the band bits through 2-fin inverters. Each output carries 4 fF and a 4-fin inverter. Codes 0 to 7 are run at five points over the window and codes 8 to 15 at its ends, with code 15 also at vmid. Every tuning run starts from latch state 1 with 1 mV between the sides (see `ring-cold-tuning.md`). The start cases are both latch states in bands 0 and 15 with 1 mV between the sides, and a 2 ns supply ramp from zero in bands 0 and 15 with each n side 1 mV above its p side.
+`benches/ring.sp` feeds the ring from the bias block, drives vctrl through 1 kOhm with 0.78 pF (`cap_scale`) to ground and the band bits through 2-fin inverters. Each output carries 4 fF and a 4-fin inverter whose output has its own 0.15 fF wire load (`wire_scale`). Trap integration takes 3 ps steps in codes 0 to 7 and 5 ps in codes 8 to 15, which is about 50 steps a period at the fastest point of each half (7.5 and 4.3 GHz at ff). The deck runs these cases:
 
-`benches/ring_tuning.py` takes each frequency from clkp's rising crossings of vdd/2 after 1 ns and fails unless the periods agree within 5%. It prints these figures:
+- Tuning: every code at both ends of the window, 3 ns for codes 0 to 7 and 4.5 ns for codes 8 to 15, each from latch state 1 with 1 mV between the sides (engineering note "Ring tuning runs at ss and -40 C").
+- Start: both latch states in codes 0 and 15 with 1 mV between the sides (8 ns), and a 2 ns supply ramp from zero in codes 0 and 15 with each n side 1 mV above its p side (10 ns).
+- Drift: codes 0, 7 and 15 at vmid for 60 ns from the balanced operating point, band plates included, with a 2.5 fC kick on s1p and a 5 ps step.
+
+`benches/ring_tuning.py` takes each frequency from clkp's rising crossings of vdd/2 and prints these figures:
 
 | Figure | Meaning | Row |
 |---|---|---|
-| `fmin_ghz` | lowest frequency over every band and the window | range_low, range_low_temp |
+| `fmin_ghz` | lowest frequency over every band and the window, after 1 ns, periods within 5% | range_low, range_low_temp |
 | `fmax_ghz` | highest frequency over every band and the window | range_high, range_high_temp |
-| `overlap_pct` | smallest of 100·(f_hi(k+1) − f_lo(k))/f_lo(k) over adjacent codes | band_overlap, band_overlap_temp |
-| `f0_vmid_ghz`, `f15_vmid_ghz` | codes 0 and 15 at vmid | |
-| `kvco_ghz_v` | gain where the band that holds 4.0 GHz crosses it, nearest vmid | |
-| `kvco_vctrl_v` | control voltage of that crossing | |
+| `overlap_pct` | smallest of 100·(f_hi(k+1) − f_lo(k))/f_lo(k) over codes adjacent in frequency | band_overlap, band_overlap_temp |
 | `start_ns` | slowest start over the six start cases, 1000 if one never starts | ring_start |
+| `drift_pct` | largest change of the mean frequency from 5–10 ns to 50–60 ns over the three drift cases, as a magnitude | ring_drift |
 | `aid_run_mv` | highest aid gate voltage over the tuning runs after 1 ns | |
 
-A start is the first rising edge from which the clock runs steadily to the end of the run, counted from the release of the latch or the end of the ramp. A corner with its two temperature ends takes about 8 minutes on three threads.
+A start is the first rising edge from which the clock runs steadily to the end of the run, counted from the release of the latch or the end of the ramp. The post script also prints each drift with its sign. The gain at the band that holds 4.0 GHz is no longer a bench figure, since no row uses it. The model bench measures the gain it needs at five points in every band.
+
+## Temperature rows
+
+The project's temperature rows run only where they bind. Each corner was run at both ends of the temperature range, and ff also at 0.665 V and 125 C, which is the specification's hot crossing (runs below).
+
+| Row | Binds at | Next worst | Run in CI |
+|---|---|---|---|
+| range_low_temp | ff, 125 C: 2.413 GHz | ff, 0.665 V and 125 C: 2.351 GHz | ff at 125 C |
+| range_high_temp | ss, -40 C: 5.155 GHz | ss, 125 C (the corner): 5.192 GHz | ss at -40 C |
+| band_overlap_temp | ss, 125 C (the corner): 3.67% | tt, 125 C: 8.35% | the ss corner's own run |
+
+Band 15 at 0.20 V runs fastest hot at ff, and the lower supply of the hot crossing slows it. Band 0 at 0.45 V is slowest at ss, and there slightly slower cold than hot (by 0.7%). The overlap shrinks where the stages come closest to their unstarved speed, which is hot at ss. The ring bench in CI therefore runs tt, ss, ss at -40 C, ff and ff at 125 C, five runs in place of nine.
 
 ## Results
 
-All figures are from the schematic, bench `ring` run by `signoff sim signoff/pll.toml ring --corner C` with the bias filter in place, run folders `ringbias/a1-ring-tt`, `a1-ring-ss`, `a1-ring-ff` and `a1-ring-ff125` (see the engineering note "Ring bias filter"). Each corner is also run at -40 C and 125 C for the temperature rows. The ss and ff runs were stopped before their repeat of the corner's own temperature, and their figures come from the bench's post script on the finished runs.
+All figures are from the schematic, bench `ring` run on the work tree of commit 995e135 by `signoff sim signoff/pll.toml ring --corner C --at temp=T` (run folders `ring-d2-*`). CPU time is that of the one ngspice run on one core of a shared machine.
 
-| Figure | Unit | Limit | tt | tt, -40 C | tt, 125 C | ss | ss, -40 C | ff | ff, 125 C |
-|---|---|---|---|---|---|---|---|---|---|
-| fmin_ghz | GHz | at most 2.5 | 1.513 | 1.451 | 1.607 | 1.111 | 1.036 | 2.129 | 2.377 |
-| fmax_ghz | GHz | at least 4.75 | 6.122 | 6.125 | 6.004 | 4.914 | 5.079 | 7.365 | 7.226 |
-| overlap_pct | % | at least 3 | 13.4 | 15.8 | 8.1 | 4.1 | 9.1 | 20.4 | 11.2 |
-| f0_vmid_ghz | GHz | | 5.437 | 5.379 | 5.470 | 4.516 | 4.574 | 6.354 | 6.554 |
-| f15_vmid_ghz | GHz | | 1.725 | 1.677 | 1.781 | 1.226 | 1.192 | 2.442 | 2.631 |
-| kvco_ghz_v | GHz/V | | 4.77 | 5.63 | 3.58 | 3.21 | 4.92 | 6.22 | 3.68 |
-| start_ns | ns | at most 5 | 1.61 | 1.61 | 1.50 | 2.85 | 2.96 | 0.77 | 0.73 |
-| aid_run_mv | mV | | 5.0 | 4.7 | 28.4 | 5.6 | 4.7 | 20.8 | 126 |
+| Figure | Unit | Limit | tt | tt, -40 C | tt, 125 C | ss | ss, -40 C | ff | ff, 125 C | ff, 0.665 V, 125 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fmin_ghz | GHz | at most 2.5 | 1.519 | 1.451 | 1.627 | 1.126 | 1.025 | 2.149 | 2.413 | 2.351 |
+| fmax_ghz | GHz | at least 4.75 | 6.300 | 6.206 | 6.281 | 5.192 | 5.155 | 7.480 | 7.506 | 7.225 |
+| overlap_pct | % | at least 3 | 14.4 | 17.0 | 8.35 | 3.67 | 9.72 | 22.0 | 11.8 | 10.1 |
+| start_ns | ns | at most 5 | 1.49 | 1.47 | 1.46 | 2.83 | 2.89 | 0.66 | 0.64 | 0.88 |
+| drift_pct | % | at most 0.02 | 0.0011 | 0.0045 | 0.0015 | 0.0012 | 0.0017 | 0.0009 | 0.0006 | 0.0034 |
+| aid_run_mv | mV | | 14.2 | 13.0 | 44.4 | 15.0 | 13.1 | 54.8 | 158 | 19.9 |
+| CPU time | s | | 217 | 241 | 225 | 220 | 236 | 272 | 226 | 230 |
 
-The ss corner is at 125 C and the ff corner at -40 C, so those columns stand for both. The tightest margins are still the overlap at ss (4.1% against 3%) and fmax at ss (3.5%). The slowest start at every corner is now the supply ramp, which waits for the bias precharge. Without the filter the latch cases were slowest (0.54 to 1.17 ns). With the filter and the widened core the ring starts within 2.93 ns at ss and -40 C and within 0.89 ns at ff, 0.665 V and 125 C (runs `x-cold-ss-ring` and `x-hot-ff-ring` of 71c39b6, see the engineering note "Benches at the crossings"). The aid gate rises at ff and 125 C in short pulses at the crossings of vctrl = 0.20 V runs, with a mean below 20 mV. It then pulls the way the cross-coupled pair pulls, and the periods stay within the 5% check.
+The ss corner is at 125 C and the ff corner at -40 C, so those columns stand for both. The tightest margins are the overlap at ss (3.67% against 3%, codes 0 and 1) and fmin at ff and 125 C (3.5%). The drift stays below a quarter of its limit everywhere, and at that level it is mostly the scatter of the 5 ps step. The slowest start is the supply ramp, which waits for the bias precharge. The aid gate rises at ff and 125 C in short pulses near the crossings of the runs at vctrl = 0.20 V. It then pulls the way the cross-coupled pair pulls, and the periods stay within the 5% check.
 
-The power deck, which starts the whole PLL from a supply ramp without a kick, ran at 4.752 GHz and gave 0.395 mW at tt before the bias filter was added (run `ring-start/power-tt6`). It has not been rerun with the filter, whose precharge replica draws about 0.6 mA for the first 25 ns of that deck.
+With every wire load doubled (`--at wire_scale=2`, run `ring-d2-ssw2`) the ss corner reads fmax 4.938 GHz (4.0% above the limit), fmin 1.123 GHz, overlap 4.53%, start 3.02 ns and drift 0.0015%. The other corners have not been run with doubled wires.
 
-The band that holds 4.0 GHz is code 3 at tt, code 1 at ss and code 6 at ff, and its frequency against vctrl is given below (GHz, from the runs before the bias filter, which moved the ranges by less than 0.5%).
+The old bench (every step 1 ps, five points in codes 0 to 7, no drift cases) took 549 s of CPU at tt on the same machine, on the ring of 99fb90a (scratch run `ring-before-tt`). In CI it took 9 to 15 minutes a run, nine runs in all.
 
-| Corner, band | 0.200 V | 0.2625 V | 0.325 V | 0.3875 V | 0.450 V |
-|---|---|---|---|---|---|
-| tt, 3 | 3.450 | 3.627 | 3.917 | 4.215 | 4.439 |
-| ss, 1 | 3.589 | 3.743 | 3.944 | 4.145 | 4.307 |
-| ss at -40 C, 1 | 3.455 | 3.620 | 3.949 | 4.256 | 4.400 |
-| ff, 6 | 3.426 | 3.565 | 3.917 | 4.306 | 4.585 |
+A coarser step changes the figures by little. The same deck at ss with every step at 1 ps (scratch run `ring-scratch/fine-ss`, on the ring before the leak nodes got their wire loads) read fmax 5.208 GHz, fmin 1.1263 GHz, overlap 3.646%, start 3.034 ns and drift 0.0002%, against 5.202 GHz, 1.1261 GHz, 3.642%, 3.035 ns and 0.0006% with the bench's steps (run `ring-d1-ss`), and took 800 s of CPU against 215 s.
+
+The band that holds 4.0 GHz nearest vmid, and its gain from the two neighbouring points of five across the window (scratch runs, 2.5 ps step):
+
+| Corner | Band | vctrl at 4.0 GHz | Gain |
+|---|---|---|---|
+| tt | 3 | 0.345 V | 5.13 GHz/V |
+| ss | 1 | 0.300 V | 3.57 GHz/V |
+| ff | 6 | 0.345 V | 6.64 GHz/V |
+
+Against the first core (3.22, 5.07 and 5.95 GHz/V at ss, tt and ff) the gain rose by 1.2% at tt and by about 11% at ss and ff, because the 4.0 GHz point moved to other parts of the bands' curves.
 
 ## Open points
 
-- The gain at the 4.0 GHz band spreads from 3.2 GHz/V at ss to 6.2 GHz/V at ff, around the 4 GHz/V that the filter was sized for.
-- Only the schematic has been simulated. Wire loads are the 0.15 fF estimate on every local net.
+- The gain at the 4.0 GHz band spreads from 3.57 GHz/V at ss to 6.64 GHz/V at ff, around the 4 GHz/V that the filter was sized for.
+- Only the schematic has been simulated. Wire loads are the 0.15 fF estimate on every local net, and only ss has been run with them doubled.
+- The power, loop, model and jitter benches have not been rerun on this ring here, except as listed in the engineering note "Ring creep after a start or a band change".
