@@ -12,9 +12,8 @@ power at 4.75 GHz with the loop near lock
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
 
 * OPERATING POINT
-* N = 19 (P = 9, S = 1). Band 1 ran at 4.66 GHz over the window with vctrl and vc1 starting at
-* 0.282 V in this deck, and its gain there is 5.6 GHz/V in the ring bench, so they started at
-* 0.299 V. The widened ring ran at 4.69 GHz from there, so they start at 0.310 V.
+* N = 19 (P = 9, S = 1) in band 1. vctrl and vc1 start at 0.283 V, where the ring with its
+* doubled core runs at 4.75 GHz in this deck at tt.
 .param ref_period=4n edge=10p
 * The reference edges were lined up with the first feedback edge (4.59 ns at tt) of an earlier
 * start that held a ring stage off balance at full supply. They have not been moved for the
@@ -59,7 +58,7 @@ Cfb fb 0 0.5f
 * balance. Held at the ring's balanced point or in its latch state at full supply, the operating
 * point of the whole PLL does not converge. The ring's vref starts at its final 0.325 V, because
 * its divider and 200 fF settle in about 11 ns and would speed the ring up by 15% meanwhile.
-.ic v(xpll.vctrl)=0.310 v(xpll.vc1)=0.310 v(xpll.xring.vref)=0.325
+.ic v(xpll.vctrl)=0.283 v(xpll.vc1)=0.283 v(xpll.xring.vref)=0.325
 
 .options method=trap
 * The operating point of the whole PLL does not converge at reltol 1e-4, so this deck runs at
