@@ -45,7 +45,10 @@ KICK_AT = 20e-12
 # tried in turn on a failed operating point. At ff (-40 C) 13 of the 16 bands failed with 10 GOhm
 # to ground and with none, and served with 1 GOhm (0.7 nA at the supply against about 100 uA in the
 # ring), which served first time at ff in every band and at tt and ss in bands 0, 3, 6, 9, 12 and 15.
-RING_AIDS = ("rshunt=1e9", "rshunt=1e10", "")
+# With the gated plate leaks of the ring, band 12 at ff found no operating point at 0.2 V with any
+# of those (trouble at the bias block's nbias), and served with Newton's iteration limit raised and
+# vntol at 10 uV, which moved band 11's frequency by 1 ppm where both served.
+RING_AIDS = ("rshunt=1e9", "rshunt=1e10", "", "itl1=500 rshunt=1e9 vntol=1e-5")
 
 # DETECTOR AND PUMP RUN
 # One reference cycle a phase point (ps, fb lag). Wide points are grouped by sign, so that the slow
