@@ -24,3 +24,7 @@ The same runs showed that the first cycles after the operating point do not give
 ## First try of the ring decks
 
 In the clean-clone run of commit 44f701a, 13 of the 16 ring decks at ff failed with the 10 GOhm shunt and then with none, and ran with 1 GOhm on the third try (bands 0, 2 to 7, 9 and 11 to 15); at tt and ss every ring deck ran first time. The same decks with `rshunt=1e9` from the first try (work-tree run `model/ring-first-try`, the decks of that run with only the option changed) ran first time in all 16 bands at ff and in bands 0, 3, 6, 9, 12 and 15 at tt and ss, so the ring decks now try 1 GOhm first, then 10 GOhm, then none. The 1 GOhm shunt draws 0.7 nA at the supply against about 100 uA in the ring.
+
+## Ring with gated plate leaks
+
+With the ring that holds its switched-off band plates at vdd through gated leaks, the loop bench's characterisation at ff (work-tree run `loop-b1-ff`) stopped in the ring table. Bands 7 and 12 failed their operating point at 0.2 V with 1 GOhm and 10 GOhm ("Timestep too small", trouble at the bias block's `nbias`) and band 12 failed without a shunt as well. Band 12 at 0.2 V converged with `itl1=500 rshunt=1e9 vntol=1e-5`, and band 11, which converged both ways, read 2.537288 GHz with it against 2.537290 GHz with 1 GOhm alone. That set is now the ring decks' fourth try. The vntol that was kept out of the pump decks moves the ring's frequency by 1 ppm, far below what the table needs.
