@@ -8,12 +8,12 @@ We ran the whole loop once at tt before the ring started from its balanced opera
 
 ## Runs with the balanced ring start
 
-| Figure | Whole run, ring before the creep fix (`loop-full-pre`) | Split at tt (`loop-a2-tt`) | Row |
-|---|---|---|---|
-| lock error (ps) | 4.77 | 1.57 | at most 80 |
-| reference spur (dBc) | -57.5 | -92.3 | at most -35 |
-| peak to peak over the last 20 cycles (ps) | 3.02 | 1.47 | at most 5 |
-| largest sideband (dBc) | -36.3 at 62.6 MHz | -41.3 at 54.4 MHz | at most -35 |
-| model error (%) | 9.71 over the first 100 ns | 15.5 (ten cycles), 4.33 (settling) | at most 20 |
+| Figure | Whole run (`make loop-full`, ring with plates at vdd) | Whole run, ring before that fix (`loop-full-pre`) | Split at tt (`make lock`, same commit) | Row |
+|---|---|---|---|---|
+| lock error (ps) | 4.67 | 4.77 | 1.60 | at most 80 |
+| reference spur (dBc) | -59.4 | -57.5 | -94.2 | at most -35 |
+| peak to peak over the last 20 cycles (ps) | 3.28 | 3.02 | 2.00 | at most 5 |
+| largest sideband (dBc) | -43.0 at 65.6 MHz | -36.3 at 62.6 MHz | -38.4 at 45.8 MHz | at most -35 |
+| model error (%) | 13.0 over the first 100 ns | 9.71 over the first 100 ns | 22.0 (ten cycles), 2.86 (settling) | at most 20 |
 
-Run `loop-full-pre` used the header and netlist of `loop-a2-tt` (schematic, commit 7be41f5, the ring before the fix of its frequency creep) and a 2 ps step. Its whole run took 2157 s of ngspice time and the bench 40.4 minutes. The phase error went 94.4, 81.4, 60.8, 39.7, 21.4, 6.7, -4.2 and -7.4 ps over the first eight cycles, against the model's 94.5, 76.4, 53.0, 30.9, 12.2, -2.3, -6.8 and -6.1 ps, so the transistor loop corrects a little more slowly than the model and no longer overshoots. Every row is met by the whole run.
+`make loop-full` ran on commit 1c8b459 (schematic, the ring's fix merged, 2 ps step) at tt. Its `make lock` took 11.5 minutes and the whole run's bench 42.7 minutes, of which the 500 ns transient took 2245 s of ngspice time (72 minutes at 1 ps in `full-tt`). The phase error went 95.4, 81.4, 60.8, 40.3, 22.9, 9.2, -0.8 and -6.6 ps over the first eight cycles, against the model's 95.6, 76.4, 52.4, 29.9, 11.2, -3.2, -7.5 and -6.4 ps, so the transistor loop corrects a little more slowly than the model and no longer overshoots. Every row is met by the whole run. Run `loop-full-pre` used the header and netlist of `loop-a2-tt` (commit 7be41f5, the ring before its creep fix) and read the same within 1 ps until cycle 5.
