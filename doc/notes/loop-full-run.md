@@ -16,4 +16,4 @@ We ran the whole loop once at tt before the ring started from its balanced opera
 | largest sideband (dBc) | -43.0 at 65.6 MHz | -36.3 at 62.6 MHz | -38.4 at 45.8 MHz | at most -35 |
 | model error (%) | 13.0 over the first 100 ns | 9.71 over the first 100 ns | 22.0 (ten cycles), 2.86 (settling) | at most 20 |
 
-`make loop-full` ran on commit 1c8b459 (schematic, the ring's fix merged, 2 ps step) at tt. Its `make lock` took 11.5 minutes and the whole run's bench 42.7 minutes, of which the 500 ns transient took 2245 s of ngspice time (72 minutes at 1 ps in `full-tt`). The phase error went 95.4, 81.4, 60.8, 40.3, 22.9, 9.2, -0.8 and -6.6 ps over the first eight cycles, against the model's 95.6, 76.4, 52.4, 29.9, 11.2, -3.2, -7.5 and -6.4 ps, so the transistor loop corrects a little more slowly than the model and no longer overshoots. Every row is met by the whole run. Run `loop-full-pre` used the header and netlist of `loop-a2-tt` (commit 7be41f5, the ring before its creep fix) and read the same within 1 ps until cycle 5.
+`make loop-full` ran on commit 1c8b459 (schematic, the ring's fix merged, 2 ps step) at tt. Its `make lock` took 11.5 minutes and the whole run's bench 42.7 minutes, of which the 500 ns transient took 2245 s of ngspice time (72 minutes at 1 ps in `full-tt`). The phase error went 95.4, 81.4, 60.8, 40.3, 22.9, 9.2, -0.8 and -6.6 ps over the first eight cycles, against the model's 95.6, 76.4, 52.4, 29.9, 11.2, -3.2, -7.5 and -6.4 ps, so the transistor loop corrects a little more slowly than the model and no longer overshoots. Every row is met by the whole run. Run `loop-full-pre` used the header and netlist of `loop-a2-tt` (commit 7be41f5, the ring before its creep fix) and its first eight phase errors lie within 3.4 ps of these.
