@@ -201,9 +201,9 @@ After the ring's fix (off band plates held at vdd through gated leaks, merged at
 |---|---|---|---|---|---|---|---|
 | tt | `build/sim/loop` of `make loop-full` | 22.0% | 2.86% | 1.60 ps | 2.00 ps | -38.4 dBc | -94.2 dBc |
 | ss | `loop-b1-ss` | 40.4% | 35.1% | 2.73 ps | 1.33 ps | -53.1 dBc | -61.7 dBc |
-| ff | `loop-b2-ff` | FF_STEP | FF_SETTLE | FF_LOCK | FF_PP | FF_SIDE | FF_SPUR |
+| ff | `loop-b2-ff` | 12.0% | 3.99% | 3.88 ps | 3.96 ps | -44.4 dBc | -76.8 dBc |
 
-The row stays missed, for two causes.
+The row is met at ff and missed at tt and ss, for two causes.
 
 - **The loop about lock at tt.** The ten cycles at tt agree within 6% of the 35.4 ps step up to cycle 8 (35.4, 26.4, 14.2, 2.7, -6.1, -7.8, -4.9, -1.0 and -1.3 ps against the model's 35.6, 26.2, 14.2, 3.1, -6.2, -6.4, -2.8, 0.9 and -1.7 ps). In cycles 9 and 10 the transistor loop goes to -5.6 and -6.9 ps while the model stays within 1 ps of zero, which gives the 22.0%. The settling run shows the same wander of a few ps about lock (2.00 ps peak to peak), and it comes from the detector's narrow pulses near zero error, which the model does not hold (see Real-number model, section Limits). The 1 ps run before the ring fix (`base-loop`) went to -5.3 and -6.9 ps in the same cycles, so the 2 ps step does not cause it.
 - **The pump's tail at ss.** At ss the pump is now characterised at 0.312 V instead of 0.393 V, and after the last 200 ps up pulse of its idle deck the net charge over the following cycles, less the leakage baseline of 0.444 fC, was -0.69, -0.57, -0.33, -0.14, -0.05 and -0.02 fC. The tail is fitted as an exponential across the first two of those cycles only, which gives -3.96 fC with a 21 ns time constant instead of the -1.8 fC that the cycles hold. The model then settles 51 ps behind the reference. Over the settling run it follows the transistors within 8% of the step for ten cycles and then walks away to 32.9 ps at cycle 25 while the transistors stay within 4 ps of zero, and in the ten cycles it turns back at cycle 4 while the transistor loop goes on to -11.5 ps.
