@@ -889,9 +889,15 @@ def test_split_run_figures_and_trim(monkeypatch, tmp_path, capsys):
 
 
 def test_split_does_not_depend_on_run_time(monkeypatch, tmp_path, capsys):
-    # no figure of the split is chosen by how long a run took
-    loop.TIMES.clear()
-    figures, calls, _ = run_main(monkeypatch, tmp_path, capsys)
+    # the same runs and figures whether the clock creeps or every reading is an hour later
+    (tmp_path / "fast").mkdir()
+    figures, calls, _ = run_main(monkeypatch, tmp_path / "fast", capsys)
+    clock = iter(range(0, 10 ** 9, 3600))
+    monkeypatch.setattr(loop.time, "time", lambda: float(next(clock)))
+    (tmp_path / "slow").mkdir()
+    slow_figures, slow_calls, _ = run_main(monkeypatch, tmp_path / "slow", capsys)
+    assert [name for name, _ in slow_calls] == [name for name, _ in calls]
+    assert slow_figures == figures
     assert "step" in dict(calls) and "settle" in dict(calls)
     assert not any(name.startswith(("cpu", "full_run")) for name in figures)
 
