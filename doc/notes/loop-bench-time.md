@@ -32,6 +32,6 @@ Wall time at tt, schematic, one bench at a time. The load of the machine differe
 
 At the other corners the loop bench took 11.0 minutes at ss (`loop-a2-ss`) and 16.7 minutes at ff (`loop-a2-ff`). At ff 4.6 minutes of that went into the 4 ms transient that finds the disabled pump's rest for the start, since Newton misses it there. That transient now runs at a reltol of 3e-4 (95 s against 275 s at ff, stack nodes within 0.12 mV of the end at 1e-4), and a run solves each rest once, so the characterisation of the pump no longer repeats it. The loop bench at ff then took 11.6 minutes (`loop-a3-ff`). Its ten cycles and model errors came out as in `loop-a2-ff` (11.20% and 3.67%), while the settling run read 1.88 ps of lock error, 0.88 ps peak to peak and -44.1 dBc of sideband against 2.85 ps, 2.15 ps and -40.6 dBc, so the settled loop's wander moves this much with a start that differs by 0.1 mV. The model bench without its jitter estimate took 4.9 minutes at ff (`loop-model-ff`, with the looser rest transient) and 6.2 minutes at ss with two ngspice runs at a time (`loop-model-ss`).
 
-With the ring's plates held at vdd (merged at 4b9ac91) the loop bench took 11.5 minutes at tt (`make lock` of `make loop-full`), 13.8 minutes at ss (`loop-b1-ss`) and 17.0 minutes at ff (`loop-b2-ff`). The ss and ff runs had two ngspice runs at a time, since the whole run of `make loop-full` held the third, and at ff bands 7 and 12 of the ring table went through three failed option sets first (Model characterisation: no operating point at ff). `make loop-full` took 54 minutes in all, 11.5 for `make lock` and 42.7 for the whole run.
+With the ring's plates held at vdd (merged at 4b9ac91) the loop bench took 11.5 minutes at tt (`make lock` of `make loop-full`), 13.8 minutes at ss (`loop-b1-ss`) and 17.0 minutes at ff (`loop-b2-ff`). The ss and ff runs had two ngspice runs at a time, since the whole run of `make loop-full` held the third, and at ff bands 7 and 12 of the ring table went through three failed option sets first (Model characterisation: no operating point at ff). `make loop-full` took 54 minutes in all, 11.5 for `make lock` and 42.7 for the whole run. The model bench at ff on that ring took 5.8 minutes for its characterisation and 6.1 minutes without the jitter estimate (`loop-model-b-ff`).
 
 The figures of the ten cycles moved by at most 0.9 ps from the 1 ps run (34.5, 27.6, 16.5, 5.1, -4.4, -7.1, -5.3, -2.2, -1.6, -4.6 and -6.0 ps against 34.5, 27.6, 16.4, 5.1, -4.3, -7.1, -5.2, -2.1, -1.7, -5.3 and -6.9 ps), and the model agreement reads 15.5% with the parameters of the run against 18.0% with the committed file. The settling run read 1.47 ps peak to peak and -41.3 dBc of sideband against 4.06 ps and -35.9 dBc in `base-loop`. Its behavioural ring now runs on the five points of the model's table instead of the fit's six, and the limit cycle at tt has moved this much between runs before (1.57 ps and -41.4 dBc in the work-tree run `agree-tt`, see Loop bench: model against the transistor loop).
