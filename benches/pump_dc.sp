@@ -48,12 +48,9 @@ Vc vctrl 0 0.325
 Xpump vdd 0 up upb dn dnb pump_en hold lock pclk ref ibias vmid vctrl vc1 pump
 Xfilter vctrl vc1 0 filter
 
-* FILTER RESISTOR SCALE
-* The hold figures need R1, so its corner scale is brought out as a node voltage.
-Vres_scale rscale 0 {res_scale}
-
 .control
 set noaskquit
+save all @r.xfilter.r1[i]
 op
 let half = v(vdd)/2
 let full = v(vdd)
@@ -122,7 +119,8 @@ setscale point
 wrdata pump_leak_dn.txt v(vctrl) i(Vc) v(pump_en) v(vdd)
 
 * HOLD RESISTANCE
-* The vc1 switch current is the current in R1, and the vctrl switch takes the rest of Vc's current.
+* The vc1 switch current is the current in R1, read from the resistor itself, and the vctrl switch
+* takes the rest of Vc's current.
 * The pump stays enabled, and each sweep starts with dn on and then turns it off, for the same reason as above.
 * Chord resistance from vmid to each window end, then slope at vmid
 alter Vup dc=0
@@ -130,8 +128,7 @@ alter Ven dc=$vfull
 alter Vhold dc=$vfull
 set dn_step = "-$vfull"
 dc Vdn $vfull 0 $dn_step Vc 0.45 0.2 -0.125
-let r1 = 5200*v(rscale)
-let i_r1 = (v(vctrl) - v(vc1))/r1
+let i_r1 = @r.xfilter.r1[i]
 let r_vctrl = abs((v(vctrl) - 0.325)/(-i(Vc) - i_r1))
 let r_vc1 = abs((v(vc1) - 0.325)/i_r1)
 let r_low = r_vctrl[1]
@@ -143,8 +140,7 @@ let r_high = r_vc1[5]
 set r_vc1_low = "$&r_low"
 set r_vc1_high = "$&r_high"
 dc Vdn $vfull 0 $dn_step Vc 0.33 0.32 -0.01
-let r1 = 5200*v(rscale)
-let i_r1 = (v(vctrl) - v(vc1))/r1
+let i_r1 = @r.xfilter.r1[i]
 let i_vctrl = -i(Vc) - i_r1
 let r_vctrl = abs(0.01/(i_vctrl[3] - i_vctrl[1]))
 let r_vc1 = abs((v(vc1)[3] - v(vc1)[1])/(i_r1[3] - i_r1[1]))

@@ -1,6 +1,6 @@
 .subckt filter vctrl vc1 vss
 
-R1 vctrl vc1 {5.2k*res_scale}
+R1 vctrl vc1 {4.7k*res_scale}
 C1 vc1 vss {21.3p*cap_scale}
 
 * The ring adds about 1 fF at vctrl, for 0.78 pF in all.
