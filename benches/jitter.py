@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,43 +22,40 @@ F_HIGH = 125e6
 OFFSETS = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 83)
 
 # ISF RUN
-KICKS = 40
+KICKS = 32
 KICK_SPACING = 8  # ring periods from one kick to the next
 KICK_SETTLE = 3  # periods left out after a kick while the amplitude recovers
 KICK_CHARGE = 50e-18  # C, a few percent of the node's charge swing
 KICK_WIDTH = 2e-12
 KICK_EDGE = 0.5e-12
+KICK_RUNS = 2  # transients that share the kicks, run side by side
 WARM_UP = 3e-9
-MAX_STEP = 1e-12
-START_KICK = 0.1  # V on the first stage node, the loop bench's start
+STEPS = 200  # time steps a carrier cycle at most
 STEP_CURRENT = 2e-6  # A drawn from the starving node to measure the frequency per current
 LARGEST_GAP = 2 * math.pi / 6  # widest stretch of the cycle left without a kick
+TRIM_TOLERANCE = 0.005  # ring frequency off the carrier after the trim of vctrl
 
 # NOISE RUNS
-PHASES = 16  # pinned operating points across one cycle
+PHASES = 32  # pinned operating points across one cycle
 NOISE_SWEEP = "dec 10 1e3 1e11"
 
-# Pinned operating points end in NaN at some phases with no shunt or with 1 TOhm, and which
-# phases fail moves with the options. 10 GOhm to ground on every node (1e-10 S, 70 pA at the
-# supply, far below any device's conductance) with Newton started from the free run at the same
-# phase converged first time at 48 phases a corner at tt, ss and ff; the shunt alone missed 1 and
-# the start alone 3 of those 144. signoff voids a run on any ngspice error, retries included, so
-# the first try must serve; the later ones only tell a failure apart.
-PIN_AIDS = ("rshunt=1e10", "itl1=500 rshunt=1e10", "rshunt=1e9")
-# The free ring's operating point fails at ff (-40 C) without a shunt, as in the model bench,
-# so the shunt comes first there too.
-RING_AIDS = ("rshunt=1e10", "", "rshunt=1e9")
+# signoff voids a run on any ngspice error, so every deck has one set of options and a failed
+# deck stops the estimate. 10 GOhm to ground on every node (1e-10 S, 70 pA at the supply) gives
+# the nodes that only off devices reach a DC path. At -40 C Newton still ends in NaN from its own
+# start in some decks, while 1 GOhm converges but pulls nbf down by 3.6 mV at ff. So each deck
+# first finds its operating point with 1 GOhm and starts Newton there with 10 GOhm.
+SHUNT = "rshunt=1e10"
+NEAR_SHUNT = "rshunt=1e9"
 OP_MARGIN = 0.1  # V outside the rails that an operating point may reach
 
 # Edge noise of the divider and of the detector is taken from one kit inverter
 # (2 fins rvt, fanout of one) times the gate count of each path.
 DIVIDER_GATES = 6  # 2/3 cell flop and TSPC counter flop from clkp to fb
 DETECTOR_GATES = 10  # TSPC stage, modified inverter and buffer on each input
-ON_TIME = 2e-12  # s a cycle with both pump branches on, the in-phase limit
 
-# The tri-stated pump has nodes that only off devices reach, and its operating point ends in
-# NaN at ff (-40 C) with the 10 GOhm shunt of the pump bench. 1 GOhm adds 0.35 nA at vctrl.
-PUMP_AIDS = ("rshunt=1e10", "itl1=500 rshunt=1e9", "itl1=500 rshunt=1e9 vntol=1e-5")
+INPHASE_FLOOR = 0.1e-12  # s below zero that the in-phase charge may read
+
+POOL = 2  # ngspice runs at once, one thread each
 
 RING_PORTS = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "ibias": "ibias_ring", "band0": "band0",
               "band1": "band1", "band2": "band2", "band3": "band3", "clkp": "clkp", "clkn": "clkn"}
@@ -166,19 +164,19 @@ def simulate(work, name, lines):
     return text
 
 
-def simulate_aided(work, name, lines, commands, vdd, aids, point=None):
-    """Runs the deck with each of aids in turn until it ends cleanly, with the operating
-    point written to point (if given) inside the rails. Returns the aid that served."""
-    for aid in aids:
-        try:
-            simulate(work, name, lines + ([f".options {aid}"] if aid else []) + commands)
-            if point:
-                check_operating_point(read_raw(work / point), vdd)
-        except JitterError as error:
-            log(f"{name}: failed with options '{aid}' ({error})")
-            continue
-        return aid
-    raise JitterError(f"{name}: no operating point with any of {aids}")
+def near_start(work, name, lines, vdd):
+    """Every node of the deck's operating point with the 1 GOhm shunt."""
+    simulate(work, f"{name}_near", lines + [f".options {NEAR_SHUNT}"] + control(["op", f"write {name}_near.raw all"]))
+    point = read_raw(work / f"{name}_near.raw")
+    check_operating_point(point, vdd)
+    return {node[2:-1]: float(np.real(value[0])) for node, value in point.items()
+            if node.startswith("v(") and "#" not in node}
+
+
+def simulate_near(work, name, lines, commands, vdd):
+    """The deck with the 10 GOhm shunt and Newton started from its operating point with 1 GOhm."""
+    start = near_start(work, name, lines, vdd)
+    return simulate(work, name, lines + nodeset_lines(start) + [f".options {SHUNT}"] + commands)
 
 
 def read_raw(path):
@@ -250,7 +248,9 @@ def ring_bench(netlist, structure, band, vctrl, ac=False):
         "Nploadp loadp clkp vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
         "Nnloadp loadp clkp 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
         "Nploadn loadn clkn vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
-        "Nnloadn loadn clkn 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7"]
+        "Nnloadn loadn clkn 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
+        "Cwloadp loadp 0 {0.15f*wire_scale}",
+        "Cwloadn loadn 0 {0.15f*wire_scale}"]
 
 
 def control(commands):
@@ -259,27 +259,39 @@ def control(commands):
 
 # RING TRANSIENT
 
-def ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, stop, kicks=(), extra=(),
-                   every_node=False):
-    """Free-running ring from its operating point, with charge kicks into the first stage node.
-    every_node also saves every node of the ring and the bias, for the pinned runs' start."""
-    first = structure["stage_nodes"][0]
-    lines = base_lines(f"jitter {name} operating point", header, netlist, vdd)
-    lines += ring_bench(netlist, structure, band, vctrl)
-    aid = simulate_aided(work, f"{name}_op", lines, control(["op", f"write {name}_op.raw all"]), vdd, RING_AIDS,
-                         f"{name}_op.raw")
-    values = read_raw(work / f"{name}_op.raw")
+def ring_operating_point(work, name, header, netlist, vdd, structure, band, vctrl):
+    """Operating point of the ring bench with its first stage held high on its first node and
+    low on the other, every node but the sources (V), the start of every ring transient."""
+    # The balanced operating point leaves the output buffers at their switching point, where
+    # Newton fails at -40 C, and needs a kick to start. With one stage held, every stage is
+    # latched and the bias nodes sit exactly where they do in the balanced point.
+    first, other = held_stage(structure)
+    lines = base_lines(f"jitter {name}", header, netlist, vdd) + ring_bench(netlist, structure, band, vctrl)
+    lines += [f"Vhold_{first} xring.{first} 0 {vdd}", f"Vhold_{other} xring.{other} 0 0"]
+    simulate_near(work, name, lines, control(["op", f"write {name}.raw all"]), vdd)
+    values = read_raw(work / f"{name}.raw")
+    check_operating_point(values, vdd)
+    return {node[2:-1]: float(np.real(value[0])) for node, value in values.items()
+            if node.startswith("v(") and "#" not in node and node not in ("v(vdd)", "v(vctrl)")}
 
-    # Stage nodes and the floating band plates start at zero as in the loop bench,
-    # the rest from the operating point, and one stage node 0.1 V off to start.
-    swinging = re.compile(r"^xring\.(s\d+[pn]\w*|b[pn])$|^(clkp|clkn|loadp|loadn)$")
-    start = {node[2:-1]: value[0] for node, value in values.items()
-             if node.startswith("v(") and "#" not in node and not swinging.match(node[2:-1]) and node != "v(vdd)"}
-    start[f"xring.{first}"] = START_KICK
+
+def held_stage(structure):
+    first = structure["stage_nodes"][0]
+    other = first[:-1] + ("p" if first.endswith("n") else "n")
+    if other not in structure["stage_nodes"]:
+        raise JitterError(f"stage node {first} has no complement {other}")
+    return first, other
+
+
+def ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, start, stop, carrier, kicks=(),
+                   extra=()):
+    """Ring started from its operating point (start), released at once, with charge kicks into
+    the first stage node at the times in kicks."""
+    first = structure["stage_nodes"][0]
     lines = base_lines(f"jitter {name}", header, netlist, vdd)
     lines += ring_bench(netlist, structure, band, vctrl)
     lines += list(extra)
-    lines += [".options method=trap"] + ([f".options {aid}"] if aid else [])
+    lines += [".options method=trap", f".options {SHUNT}"]
     if len(kicks):
         points = ["0 0"]
         for moment in kicks:
@@ -288,22 +300,73 @@ def ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, sto
             points += [f"{begin:.6e} 0", f"{begin + KICK_EDGE:.6e} {height:.6e}",
                        f"{begin + KICK_WIDTH - KICK_EDGE:.6e} {height:.6e}", f"{begin + KICK_WIDTH:.6e} 0"]
         lines.append(f"Ikick 0 xring.{first} pwl({' '.join(points)})")
-    lines.append(f".ic v(vdd)={vdd} " + " ".join(f"v({node})={value:.6e}" for node, value in start.items()))
+    # Newton holds every node at the operating point and lets them go at the first step, so the
+    # devices' inner nodes start consistent with it and the held stage starts to switch.
+    lines += nodeset_lines(start, keyword=".ic")
     vectors = ["v(clkp)"] + [f"v(xring.{node})" for node in structure["stage_nodes"]]
     vectors.append(f"v(xring.{structure['starving']})")
-    if every_node:
-        # every node but the two sources; the devices' own inner nodes (#) follow from these
-        vectors += sorted(node for node in values if node.startswith("v(") and "#" not in node
-                          and node not in vectors and node not in ("v(vdd)", "v(vctrl)"))
+    step = 1 / (STEPS * carrier)
     lines += control(["set wr_vecnames", "set wr_singlescale", "set numdgt=15",
                       "save " + " ".join(vectors),
-                      f"tran {MAX_STEP / 2:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic",
+                      f"tran {step / 2:.3e} {stop:.6e} 0 {step:.3e}",
                       f"wrdata {name}.txt " + " ".join(vectors)])
     simulate(work, name, lines)
     data = measure.read_wrdata(work / f"{name}.txt")
     if data["time"][-1] < stop * (1 - 1e-6):
         raise JitterError(f"{name} stopped at {data['time'][-1]:.4e} s")
     return data
+
+
+def free_frequency(data, vdd, start, stop):
+    return measure.mean_frequency(rising_edges(data, "v(clkp)", vdd / 2), start=start, stop=stop)
+
+
+def tuned_ring(work, header, netlist, vdd, structure, band, vctrl, kvco, carrier):
+    """Free run of the ring at the carrier: one run at the loop's vctrl, then vctrl moved by the
+    frequency error over kvco, its operating point and a run there."""
+    settled = WARM_UP + KICK_SPACING / carrier
+    start = ring_operating_point(work, "ring_op_loop", header, netlist, vdd, structure, band, vctrl)
+    data = ring_transient(work, "free_loop", header, netlist, vdd, structure, band, vctrl, start, settled, carrier)
+    loop_hz = free_frequency(data, vdd, WARM_UP, settled)
+    trimmed = vctrl + (carrier - loop_hz) / kvco
+    if not 0 < trimmed < vdd:
+        raise JitterError(f"the ring runs at {loop_hz / 1e9:.4f} GHz at {vctrl:.4f} V, no vctrl trims it")
+    start = ring_operating_point(work, "ring_op", header, netlist, vdd, structure, band, trimmed)
+    free = ring_transient(work, "free", header, netlist, vdd, structure, band, trimmed, start, settled, carrier)
+    ring_hz = free_frequency(free, vdd, WARM_UP, settled)
+    if abs(ring_hz / carrier - 1) > TRIM_TOLERANCE:
+        raise JitterError(f"the ring runs at {ring_hz / 1e9:.4f} GHz at the trimmed {trimmed:.4f} V "
+                          f"({loop_hz / 1e9:.4f} GHz at {vctrl:.4f} V)")
+    return {"vctrl": trimmed, "start": start, "free": free, "ring_hz": ring_hz, "loop_hz": loop_hz,
+            "settled": settled}
+
+
+def kicked_ring(work, name, header, netlist, vdd, structure, band, vctrl, start, carrier, period, kicks):
+    """Phases (rad) and sensitivities (rad/C) of the kicks of one kicked run."""
+    first = structure["stage_nodes"][0]
+    stop = kicks[-1] + (KICK_SPACING + 1) * period
+    data = ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, start, stop, carrier, kicks)
+    edges = rising_edges(data, "v(clkp)", vdd / 2)
+    node = data[f"v(xring.{first})"]
+    steady = (data["time"] > WARM_UP) & (data["time"] < kicks[0] - period)
+    low, high = float(node[steady].min()), float(node[steady].max())
+    reference = rising_edges(data, f"v(xring.{first})", (low + high) / 2)
+    phases, sensitivities, _ = isf_from_edges(edges, reference, kicks, KICK_CHARGE)
+    return phases, sensitivities
+
+
+def kick_plan(settled, period, kicks=KICKS, runs=KICK_RUNS):
+    """Kick times of each kicked run (s). Kicks are placed in periods of the ring itself, at
+    golden-ratio fractions of the period, so that the ring's slow drift cannot sweep them into
+    one part of the cycle. The runs take every runs-th kick of one sequence."""
+    fractions = (np.arange(kicks) * (math.sqrt(5) - 1) / 2) % 1.0
+    return [settled + (np.arange(chosen.size) * KICK_SPACING + chosen) * period
+            for chosen in (fractions[run::runs] for run in range(runs))]
+
+
+def widest_gap(phases):
+    phases = np.sort(np.asarray(phases, dtype=float) % (2 * math.pi))
+    return float(np.diff(np.concatenate((phases, [phases[0] + 2 * math.pi]))).max())
 
 
 def rising_edges(data, vector, level):
@@ -332,16 +395,16 @@ def cycle_states(data, node, phases, pinned):
              for name in nodes} for phase in phases]
 
 
-def nodeset_lines(start, per_line=8):
+def nodeset_lines(start, per_line=8, keyword=".nodeset"):
     """A .nodeset for every node of start; Newton begins there and then lets the nodes go."""
     items = [f"v({node})={value:.6f}" for node, value in sorted(start.items())]
-    return [".nodeset " + " ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
+    return [f"{keyword} " + " ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
 
 
 def ring_frequency(work, name, header, netlist, vdd, structure, band, vctrl, stop=4e-9):
-    data = ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, stop)
-    edges = rising_edges(data, "v(clkp)", vdd / 2)
-    return measure.mean_frequency(edges, start=stop / 2)
+    start = ring_operating_point(work, f"{name}_op", header, netlist, vdd, structure, band, vctrl)
+    data = ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, start, stop, 4e9)
+    return free_frequency(data, vdd, stop / 2, None)
 
 
 # IMPULSE SENSITIVITY
@@ -443,10 +506,9 @@ def log_interp(frequency, values, at):
     return np.exp(np.interp(np.log(at), np.log(frequency), np.log(values)))
 
 
-def pinned_noise(work, name, header, netlist, vdd, structure, band, vctrl, pins, sense, start):
+def pinned_noise(work, name, header, netlist, vdd, structure, band, vctrl, pins, sense):
     lines = base_lines(f"jitter {name}", header, netlist, vdd)
     lines += ring_bench(netlist, structure, band, vctrl, ac=True)
-    lines += nodeset_lines(start)
     for node, value in pins.items():
         if node == sense:
             lines += [f"Vpin_{node} pin_{node} 0 {value:.6f}", f"Vsense xring.{node} pin_{node} 0"]
@@ -455,22 +517,22 @@ def pinned_noise(work, name, header, netlist, vdd, structure, band, vctrl, pins,
     lines += ["Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
     commands = control(["op", f"write {name}_op.raw all", f"noise v(sense) Vctrl {NOISE_SWEEP} 1",
                         "setplot noise1", f"write {name}.raw all"])
-    simulate_aided(work, name, lines, commands, vdd, PIN_AIDS, f"{name}_op.raw")
+    simulate_near(work, name, lines, commands, vdd)
+    check_operating_point(read_raw(work / f"{name}_op.raw"), vdd)
     frequency, spectra = noise_spectra(read_raw(work / f"{name}.raw"))
     # band drivers, loads and the sense are bench parts
     return frequency, {device: parts for device, parts in spectra.items() if device.startswith(("xring.", "xbias."))}
 
 
-def starving_gain(work, header, netlist, vdd, structure, band, vctrl, pins, start):
+def starving_gain(work, header, netlist, vdd, structure, band, vctrl, pins):
     """Current into the pinned starving node per volt of vctrl (A/V)."""
     step = 5e-3
     lines = base_lines("jitter starving gain", header, netlist, vdd)
     lines += ring_bench(netlist, structure, band, vctrl)
-    lines += nodeset_lines(start)
     lines += [f"Vpin_{node} xring.{node} 0 {value:.6f}" for node, value in pins.items()]
     commands = control([f"dc Vctrl {vctrl - step:.6f} {vctrl + step:.6f} {step:.6f}",
                         f"write starving_gain.raw i(vpin_{structure['starving']})"])
-    simulate_aided(work, "starving_gain", lines, commands, vdd, PIN_AIDS)
+    simulate_near(work, "starving_gain", lines, commands, vdd)
     raw = read_raw(work / "starving_gain.raw")
     current = np.real(next(values for name, values in raw.items() if name.startswith("i(")))
     if current.size != 3:
@@ -481,15 +543,15 @@ def starving_gain(work, header, netlist, vdd, structure, band, vctrl, pins, star
     return abs(gain)
 
 
-def node_capacitance(work, header, netlist, vdd, structure, band, vctrl, pins, node, frequency, start):
+def node_capacitance(work, header, netlist, vdd, structure, band, vctrl, pins, node, frequency):
     lines = base_lines("jitter node capacitance", header, netlist, vdd)
     lines += ring_bench(netlist, structure, band, vctrl)
-    lines += nodeset_lines(dict(start, **{f"xring.{node}": pins[node]}))
     lines += [f"Vpin_{other} xring.{other} 0 {value:.6f}" for other, value in pins.items() if other != node]
     lines += [f"Iprobe 0 xring.{node} dc 0 ac 1"]
     commands = control(["op", "write node_capacitance_op.raw all", f"ac lin 1 {frequency:.6e} {frequency:.6e}",
                         f"write node_capacitance.raw v(xring.{node})"])
-    simulate_aided(work, "node_capacitance", lines, commands, vdd, PIN_AIDS, "node_capacitance_op.raw")
+    simulate_near(work, "node_capacitance", lines, commands, vdd)
+    check_operating_point(read_raw(work / "node_capacitance_op.raw"), vdd)
     raw = read_raw(work / "node_capacitance.raw")
     voltage = next(values for name, values in raw.items() if name.startswith("v("))
     return float(np.imag(1 / voltage[0]) / (2 * math.pi * frequency))
@@ -588,48 +650,72 @@ def jitter_from_dbc(offsets, phase_noise_dbc, carrier, low=F_LOW, high=F_HIGH):
 
 # EDGE NOISE OF A KIT GATE
 
-def gate_edge_jitter(work, header, vdd):
-    """rms time noise (s) added by one 2-fin rvt inverter edge with a fanout of one,
-    (S_i/2) t_d / I^2 from the drain noise at mid swing, the gate delay and the current."""
-    inverter = ("N{p}{tag} {out} {inp} vdd vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 "
-                "pdej=2.16e-7\nN{n}{tag} {out} {inp} 0 0 nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 "
-                "psej=2.16e-7 pdej=2.16e-7\nCw{tag} {out} 0 0.15f")
-    chain = [inverter.format(p="p", n="n", tag=index, inp=f"c{index}", out=f"c{index + 1}") for index in range(4)]
-    lines = [f"jitter gate delay", f'.include "{header}"', f"Vdd vdd 0 {vdd}",
+GATE = ("N{p}{tag} {out} {inp} vdd vdd pmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7\n"
+        "N{n}{tag} {out} {inp} 0 0 nmos_rvt l=21n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7\n"
+        "Cw{tag} {out} 0 0.15f")
+
+
+def edge_variance(density, delay, current):
+    """Time variance (s^2) of an edge that a current charges for delay, with a white noise of
+    one-sided density (A^2/Hz) on that current."""
+    return density / 2 * delay / current ** 2
+
+
+def gate_delays(work, header, vdd):
+    """Delay (s) of the second inverter of a chain, by its output edge."""
+    chain = [GATE.format(p="p", n="n", tag=index, inp=f"c{index}", out=f"c{index + 1}") for index in range(4)]
+    lines = ["jitter gate delay", f'.include "{header}"', f"Vdd vdd 0 {vdd}",
              f"Vin in 0 pwl(0 0 20p 0 30p {vdd} 120p {vdd} 130p 0)", "Rin in c0 200"] + chain
     lines += [".options method=trap"]
     lines += control(["set wr_vecnames", "set wr_singlescale", "save v(c1) v(c2)",
                       "tran 0.1p 250p 0 0.2p", "wrdata gate_delay.txt v(c1) v(c2)"])
     simulate(work, "gate_delay", lines)
     data = measure.read_wrdata(work / "gate_delay.txt")
-    delays = []
-    for edge in ("falling", "rising"):
-        first = measure.crossings(data["time"], data["v(c1)"], vdd / 2, edge)
-        other = "rising" if edge == "falling" else "falling"
-        second = measure.crossings(data["time"], data["v(c2)"], vdd / 2, other)
+    delays = {}
+    for edge, cause in (("rising", "falling"), ("falling", "rising")):
+        first = measure.crossings(data["time"], data["v(c1)"], vdd / 2, cause)
+        second = measure.crossings(data["time"], data["v(c2)"], vdd / 2, edge)
         if first.size < 1 or second.size < 1:
             raise JitterError("gate delay run shows no edge")
-        delays.append(float(second[0] - first[0]))
+        delays[edge] = float(second[0] - first[0])
+        if not 0 < delays[edge] < 50e-12:
+            raise JitterError(f"gate delay of the {edge} edge is {delays[edge] * 1e12:.2f} ps")
+    return delays
 
-    variances = []
-    for level, delay in zip((vdd, 0.0), delays):
-        lines = [f"jitter gate noise", f'.include "{header}"', f"Vdd vdd 0 {vdd}",
-                 f"Vin c0 0 {level} ac 1", inverter.format(p="p", n="n", tag=0, inp="c0", out="c1"),
-                 f"Vpin pin 0 {vdd / 2}", "Vsense c1 pin 0", "Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
-        lines += control(["op", "write gate_op.raw i(vsense)",
-                          "noise v(sense) Vin lin 1 1e9 1e9", "setplot noise1", "write gate_noise.raw onoise_spectrum"])
-        simulate(work, "gate_noise", lines)
-        current = abs(float(np.real(read_raw(work / "gate_op.raw")["i(vsense)"][0])))
-        density = float(np.real(read_raw(work / "gate_noise.raw")["onoise_spectrum"][0])) ** 2
-        if current <= 0 or density <= 0:
-            raise JitterError("gate noise run gives no current or no noise")
-        variances.append(density / 2 * delay / current ** 2)
-    return math.sqrt(np.mean(variances)), delays
+
+def gate_noise(work, header, vdd, edge):
+    """Drain noise (A^2/Hz, one-sided) and current (A) of the device that drives an inverter's
+    output edge, with the output held at mid swing."""
+    name = f"gate_noise_{edge}"
+    # a low input turns on the PMOS, which drives the rising edge
+    level = 0.0 if edge == "rising" else vdd
+    lines = [f"jitter {name}", f'.include "{header}"', f"Vdd vdd 0 {vdd}", f"Vin c0 0 {level} ac 1",
+             GATE.format(p="p", n="n", tag=0, inp="c0", out="c1"),
+             f"Vpin pin 0 {vdd / 2}", "Vsense c1 pin 0", "Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
+    lines += control(["op", f"write {name}_op.raw i(vsense)",
+                      "noise v(sense) Vin lin 1 1e9 1e9", "setplot noise1", f"write {name}.raw onoise_spectrum"])
+    simulate(work, name, lines)
+    current = abs(float(np.real(read_raw(work / f"{name}_op.raw")["i(vsense)"][0])))
+    density = float(np.real(read_raw(work / f"{name}.raw")["onoise_spectrum"][0])) ** 2
+    if current <= 0 or density <= 0:
+        raise JitterError(f"{name} gives no current or no noise")
+    return density, current
+
+
+def gate_edge_jitter(delays, noises):
+    """rms time noise (s) of one 2-fin rvt inverter edge with a fanout of one, the mean of the
+    variances of its rising and falling edges, from gate_delays and gate_noise by edge."""
+    if set(delays) != {"rising", "falling"} or set(noises) != {"rising", "falling"}:
+        raise JitterError("gate edge noise needs the rising and the falling edge")
+    variances = [edge_variance(noises[edge][0], delays[edge], noises[edge][1]) for edge in ("rising", "falling")]
+    return math.sqrt(np.mean(variances))
 
 
 # PUMP NOISE
 
-def pump_noise(work, header, netlist, vdd, loop, on):
+def pump_noise(work, header, netlist, vdd, vctrl, on):
+    """Device spectra of the pump into vctrl held at vctrl, tri-stated or with both branches on,
+    and the frequency grid and the current into vctrl."""
     name = "pump_on" if on else "pump_off"
     pump_ports, _ = subcircuit(netlist, "pump")
     bias_ports, _ = subcircuit(netlist, "bias")
@@ -642,23 +728,51 @@ def pump_noise(work, header, netlist, vdd, loop, on):
               "Nringbias ibias_ring ibias_ring 0 0 nmos_rvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 "
               "pdej=2.16e-7",
               instance("Xpump", "pump", pump_ports, PUMP_PORTS),
-              f"Vpin pin 0 {loop['vctrl']:.6f} ac 1", "Vsense vctrl pin 0", f"Vc1 vc1 0 {loop['vctrl']:.6f}",
+              f"Vpin pin 0 {vctrl:.6f} ac 1", "Vsense vctrl pin 0", f"Vc1 vc1 0 {vctrl:.6f}",
               "Hsense sense 0 Vsense 1", "Rsense sense 0 1meg"]
     commands = control(["op", f"write {name}_op.raw all",
                         f"noise v(sense) Vpin {NOISE_SWEEP} 1", "setplot noise1", f"write {name}.raw all"])
-    for aid in PUMP_AIDS:
-        try:
-            simulate(work, name, lines + [f".options {aid}"] + commands)
-            point = read_raw(work / f"{name}_op.raw")
-            check_operating_point(point, vdd)
-            current = float(np.real(point["i(vsense)"][0]))
-            frequency, spectra = noise_spectra(read_raw(work / f"{name}.raw"))
-        except JitterError as error:
-            log(f"{name}: no usable operating point with {aid} ({error})")
-            continue
-        spectra = {device: parts for device, parts in spectra.items() if device.startswith(("xpump.", "xbias."))}
-        return frequency, spectra, current, aid
-    raise JitterError(f"{name}: no operating point with any of {PUMP_AIDS}")
+    simulate_near(work, name, lines, commands, vdd)
+    point = read_raw(work / f"{name}_op.raw")
+    check_operating_point(point, vdd)
+    current = float(np.real(point["i(vsense)"][0]))
+    frequency, spectra = noise_spectra(read_raw(work / f"{name}.raw"))
+    spectra = {device: parts for device, parts in spectra.items() if device.startswith(("xpump.", "xbias."))}
+    return frequency, spectra, current
+
+
+def inphase_on_time(work, header, netlist, vdd, loop):
+    """Time (s) a reference cycle that both pump branches are on at zero phase error: the
+    in-phase charge of the pump bench's phase run on the nominal devices, over the loop's
+    pump current. Also the pump bench's figure (ps at its own nominal current)."""
+    import pump
+    # the pump bench's deck reads these from its own setup
+    pump.HEADER, pump.NETLIST, pump.WORK, pump.VDD = Path(header), Path(netlist), Path(work), vdd
+    rows = pump.phase_run("pump_inphase", Path(netlist), [0.0], vctrl=float(loop["vctrl"]))
+    pulse = pump.inphase_pulse(rows)
+    # a branch that does not fire reads a few fs either side of zero after the baseline
+    if not pulse > -INPHASE_FLOOR * 1e12:
+        raise JitterError(f"in-phase charge of {pulse:.3f} ps at zero error")
+    on_time = measure.on_time(max(pulse, 0.0) * 1e-12 * pump.ICP, float(loop["icp"]))
+    return on_time, pulse
+
+
+def pump_weighted(states, duty, offsets=OFFSETS):
+    """Cycle mean of the pump's current noise (A^2/Hz) at the offsets, split into the pump's own
+    devices and the bias block's. states holds the frequency grid and device spectra of the
+    tri-stated pump under False and of the pump with both branches on under True, and duty is
+    the fraction of each reference cycle with both branches on."""
+    if not 0 <= duty < 1:
+        raise JitterError(f"pump on for {duty:.4g} of the cycle")
+    if set(states) != {False, True}:
+        raise JitterError("pump noise needs the tri-stated and the on state")
+    pump = {"pump": np.zeros_like(offsets), "bias": np.zeros_like(offsets)}
+    for on, weight in ((False, 1 - duty), (True, duty)):
+        frequency, spectra = states[on]
+        for device, parts in spectra.items():
+            group = "bias" if device.startswith("xbias.") else "pump"
+            pump[group] = pump[group] + weight * log_interp(frequency, parts[0], offsets)
+    return pump
 
 
 # ESTIMATE
@@ -678,7 +792,8 @@ def check_loop(loop):
 
 def measure_sources(work, header, netlist, vdd, loop):
     """Simulated sensitivities and device noise of the ring, its starving node, the pump
-    and a kit gate, at the band and vctrl of the loop. Spectra are one-sided (A^2/Hz)."""
+    and a kit gate, at the band of the loop and the vctrl that runs the ring at the carrier.
+    Spectra are one-sided (A^2/Hz). The decks run POOL at a time and share no files."""
     work = Path(work).resolve()
     header = Path(header).resolve()
     netlist = Path(netlist).resolve()
@@ -688,114 +803,125 @@ def measure_sources(work, header, netlist, vdd, loop):
     check_loop(loop)
     work.mkdir(parents=True, exist_ok=True)
     spiceinit(work)
-    band, vctrl = int(loop["band"]), float(loop["vctrl"])
+    pool = ThreadPoolExecutor(max_workers=POOL)
+    try:
+        return gathered_sources(pool, work, header, netlist, vdd, loop)
+    finally:
+        # a failed deck leaves the queued ones unrun
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def gathered_sources(pool, work, header, netlist, vdd, loop):
+    band = int(loop["band"])
     carrier = loop["n"] * loop["f_ref"]
     temperature = header_temperature(header)
     structure = ring_structure(netlist)
     first = structure["stage_nodes"][0]
+    pinned = structure["stage_nodes"] + [structure["starving"]]
     notes = ["reference taken as clean"]
 
-    # free-running period
-    # Kicks are placed in periods of the ring itself. Placed in carrier periods, a ring 0.6%
-    # off the carrier swept 30 kicks into three clusters and left 77 degrees unsampled.
-    settled = WARM_UP + KICK_SPACING / carrier
-    free_run = ring_transient(work, "free", header, netlist, vdd, structure, band, vctrl, settled, every_node=True)
-    ring_hz = measure.mean_frequency(rising_edges(free_run, "v(clkp)", vdd / 2), start=WARM_UP, stop=settled)
+    # ring at the carrier first, the rest while it runs
+    tuned = pool.submit(tuned_ring, work, header, netlist, vdd, structure, band, float(loop["vctrl"]), loop["kvco"],
+                        carrier)
+    inphase = pool.submit(inphase_on_time, work, header, netlist, vdd, loop)
+    pump_runs = {on: pool.submit(pump_noise, work, header, netlist, vdd, float(loop["vctrl"]), on)
+                 for on in (False, True)}
+    delays = pool.submit(gate_delays, work, header, vdd)
+    gate_noises = {edge: pool.submit(gate_noise, work, header, vdd, edge) for edge in ("rising", "falling")}
+
+    ring = tuned.result()
+    vctrl, start, free, ring_hz, settled = ring["vctrl"], ring["start"], ring["free"], ring["ring_hz"], ring["settled"]
     period = 1 / ring_hz
+    notes.append(f"ring: {ring['loop_hz'] / 1e9:.4f} GHz at the loop's {loop['vctrl']:.4f} V, "
+                 f"{ring_hz / 1e9:.4f} GHz at {vctrl:.4f} V, band {band}")
 
     # impulse sensitivity of the first stage node
-    # Offsets by the golden ratio scatter the kicks over the cycle. A steady phase step a kick
-    # would let the ring's slow drift sweep them all into one part of the cycle (seen at ss).
-    offsets = (np.arange(KICKS) * (math.sqrt(5) - 1) / 2) % 1.0
-    kicks = settled + (np.arange(KICKS) * KICK_SPACING + offsets) * period
-    stop = kicks[-1] + (KICK_SPACING + 1) * period
-    data = ring_transient(work, "isf", header, netlist, vdd, structure, band, vctrl, stop, kicks)
-    edges = rising_edges(data, "v(clkp)", vdd / 2)
-    node = data[f"v(xring.{first})"]
-    steady = (data["time"] > WARM_UP) & (data["time"] < kicks[0] - period)
-    low, high = float(node[steady].min()), float(node[steady].max())
-    reference = rising_edges(data, f"v(xring.{first})", (low + high) / 2)
-    isf_phase, isf, gap = isf_from_edges(edges, reference, kicks, KICK_CHARGE)
+    kicked = [pool.submit(kicked_ring, work, f"isf_{run}", header, netlist, vdd, structure, band, vctrl, start,
+                          carrier, period, kicks) for run, kicks in enumerate(kick_plan(settled, period))]
+
+    # pinned operating points across one cycle of the free run
+    noise_phase = 2 * math.pi * np.arange(PHASES) / PHASES
+    pin_sets = [{name: state[f"xring.{name}"] for name in pinned}
+                for state in cycle_states(free, first, noise_phase, [])]
+    pinned_runs = [pool.submit(pinned_noise, work, f"noise_{index:02d}", header, netlist, vdd, structure, band, vctrl,
+                               pins, first) for index, pins in enumerate(pin_sets)]
+    capacitance = pool.submit(node_capacitance, work, header, netlist, vdd, structure, band, vctrl,
+                              pin_sets[PHASES // 4], first, carrier)
+
+    # starving node: tail, control pair and bias at the cycle-mean point
+    middle = {name: float(np.mean([pins[name] for pins in pin_sets])) for name in pinned}
+    tail = pool.submit(pinned_noise, work, "noise_tail", header, netlist, vdd, structure, band, vctrl, middle,
+                       structure["starving"])
+    gain = pool.submit(starving_gain, work, header, netlist, vdd, structure, band, vctrl, middle)
+    # Frequency per current of the starving node, from a second run of the same start and
+    # length as the free run with a small current drawn from it, so the start-up drift cancels.
+    stepped = pool.submit(ring_transient, work, "starving_step", header, netlist, vdd, structure, band, vctrl, start,
+                          settled, carrier, extra=[f"Istep xring.{structure['starving']} 0 {STEP_CURRENT:.3e}"])
+
+    # gathered in a fixed order, whatever order the runs end in
+    phases, sensitivities = (np.concatenate(parts) for parts in zip(*(future.result() for future in kicked)))
+    order = np.argsort(phases)
+    isf_phase, isf = phases[order], sensitivities[order]
+    gap = widest_gap(isf_phase)
     if gap > LARGEST_GAP:
         raise JitterError(f"kicks leave {math.degrees(gap):.0f} degrees of the cycle unsampled")
-    notes.append(f"isf: ring at {ring_hz / 1e9:.4f} GHz, band {band}, vctrl {vctrl:.4f} V, "
-                 f"{KICKS} kicks of {KICK_CHARGE * 1e18:.0f} aC into {first}, widest gap {math.degrees(gap):.0f} deg")
-
-    # pinned operating points across one cycle
-    cycle_start = reference[np.searchsorted(reference, kicks[0]) - 2]
-    cycle = reference[np.searchsorted(reference, kicks[0]) - 1] - cycle_start
-    noise_phase = 2 * math.pi * np.arange(PHASES) / PHASES
-    pinned = structure["stage_nodes"] + [structure["starving"]]
-    pin_sets = []
-    for phase in noise_phase:
-        moment = cycle_start + phase / (2 * math.pi) * cycle
-        pin_sets.append({name: float(np.interp(moment, data["time"], data[f"v(xring.{name})"])) for name in pinned})
-
-    # Each pinned run starts Newton from the free run's nodes at the same phase of its last cycle:
-    # from the simulator's own start, phases 10 and 14 at ff (-40 C) ended in NaN, and with the
-    # ring and bias nodes alone phase 8 at tt still did; the outputs and vmid are needed too.
-    starts = cycle_states(free_run, first, noise_phase, pinned)
+    notes.append(f"isf: {KICKS} kicks of {KICK_CHARGE * 1e18:.0f} aC into {first} in {KICK_RUNS} runs, "
+                 f"widest gap {math.degrees(gap):.0f} deg")
 
     stage_spectra = {}
-    for index, pins in enumerate(pin_sets):
-        frequency, spectra = pinned_noise(work, f"noise_{index:02d}", header, netlist, vdd, structure, band, vctrl,
-                                          pins, first, starts[index])
+    for index, future in enumerate(pinned_runs):
+        frequency, spectra = future.result()
         for device, parts in spectra.items():
             stage_spectra.setdefault(device, [None] * PHASES)[index] = parts
     zero = (np.zeros_like(frequency), np.zeros_like(frequency))
     stage_spectra = {device: [part if part is not None else zero for part in parts]
                      for device, parts in stage_spectra.items()}
-    capacitance = node_capacitance(work, header, netlist, vdd, structure, band, vctrl, pin_sets[PHASES // 4], first,
-                                   carrier, starts[PHASES // 4])
 
-    # starving node: tail, control pair and bias
-    middle = {name: float(np.mean([pins[name] for pins in pin_sets])) for name in pinned}
-    middle_start = {node: float(np.mean([state[node] for state in starts])) for node in starts[0]}
-    tail_frequency, tail_spectra = pinned_noise(work, "noise_tail", header, netlist, vdd, structure, band, vctrl,
-                                                middle, structure["starving"], middle_start)
-    # Frequency per current of the starving node, from a second run of the same start and
-    # length as the free run with a small current drawn from it, so the start-up drift cancels.
-    stepped = ring_transient(work, "starving_step", header, netlist, vdd, structure, band, vctrl, settled,
-                             extra=[f"Istep xring.{structure['starving']} 0 {STEP_CURRENT:.3e}"])
-    stepped_hz = measure.mean_frequency(rising_edges(stepped, "v(clkp)", vdd / 2), start=WARM_UP, stop=settled)
+    tail_frequency, tail_spectra = tail.result()
+    stepped_hz = free_frequency(stepped.result(), vdd, WARM_UP, settled)
     if not 1e-4 < abs(stepped_hz / ring_hz - 1) < 0.2:
         raise JitterError(f"{STEP_CURRENT * 1e6:.1f} uA from the starving node moves the ring from "
                           f"{ring_hz / 1e9:.4f} to {stepped_hz / 1e9:.4f} GHz")
     sensitivity = abs(stepped_hz - ring_hz) / STEP_CURRENT
-    gain = starving_gain(work, header, netlist, vdd, structure, band, vctrl, middle, middle_start)
+    pinned_gain = gain.result()
     notes.append(f"starving node: {sensitivity / 1e12:.2f} MHz/uA measured, kvco over the pinned gain gives "
-                 f"{loop['kvco'] / gain / 1e12:.2f} MHz/uA")
+                 f"{loop['kvco'] / pinned_gain / 1e12:.2f} MHz/uA")
     stage_devices = {f"xring.{device}" for device in structure["stage_devices"]}
-    tail = {"ring_tail": np.zeros_like(tail_frequency), "bias": np.zeros_like(tail_frequency)}
+    tail_current = {"ring_tail": np.zeros_like(tail_frequency), "bias": np.zeros_like(tail_frequency)}
     for device, parts in tail_spectra.items():
         if device in stage_devices:
             continue
-        tail["ring_tail" if device.startswith("xring.") else "bias"] += parts[0]
+        tail_current["ring_tail" if device.startswith("xring.") else "bias"] += parts[0]
 
-    # pump, tri-state and on, weighted by the on-time
-    duty = ON_TIME * loop["f_ref"]
-    pump = {}
-    for on, weight in ((False, 1 - duty), (True, duty)):
-        pump_frequency, spectra, dc, aid = pump_noise(work, header, netlist, vdd, loop, on)
-        notes.append(f"pump {'on' if on else 'tri-state'}: {dc * 1e6:.3f} uA into vctrl, operating point with {aid}")
-        for device, parts in spectra.items():
-            group = "bias" if device.startswith("xbias.") else "pump"
-            pump[group] = pump.get(group, 0.0) + weight * log_interp(pump_frequency, parts[0], OFFSETS)
+    # pump, tri-state and on, weighted by the measured on-time
+    on_time, pulse = inphase.result()
+    duty = on_time * loop["f_ref"]
+    notes.append(f"pump: in-phase charge {pulse:.3f} ps at the pump bench's nominal current, "
+                 f"{on_time * 1e12:.3f} ps at the loop's {loop['icp'] * 1e6:.2f} uA")
+    states = {}
+    for on, future in pump_runs.items():
+        pump_frequency, spectra, current = future.result()
+        notes.append(f"pump {'on' if on else 'tri-state'}: {current * 1e6:.3f} uA into vctrl")
+        states[on] = (pump_frequency, spectra)
+    pump = pump_weighted(states, duty)
 
     # edge noise of the divider and the detector
-    gate_sigma, delays = gate_edge_jitter(work, header, vdd)
-    notes.append(f"gate: {gate_sigma * 1e15:.2f} fs rms an edge, delays {delays[0] * 1e12:.2f} and "
-                 f"{delays[1] * 1e12:.2f} ps")
+    gate_delay = delays.result()
+    gate_sigma = gate_edge_jitter(gate_delay, {edge: future.result() for edge, future in gate_noises.items()})
+    notes.append(f"gate: {gate_sigma * 1e15:.2f} fs rms an edge, delays {gate_delay['rising'] * 1e12:.2f} ps rising "
+                 f"and {gate_delay['falling'] * 1e12:.2f} ps falling")
 
-    return {"carrier_hz": carrier, "ring_hz": ring_hz, "temperature_c": temperature, "notes": notes,
+    swing = np.ptp(free[f"v(xring.{first})"][free["time"] > WARM_UP])
+    return {"carrier_hz": carrier, "ring_hz": ring_hz, "ring_loop_hz": ring["loop_hz"], "vctrl": vctrl,
+            "temperature_c": temperature, "notes": notes,
             "isf": {"phase": isf_phase, "rad_per_coulomb": isf, "node": first, "gap": gap,
-                    "capacitance_f": capacitance, "swing_v": high - low},
+                    "capacitance_f": capacitance.result(), "swing_v": float(swing)},
             "stage": {"phase": noise_phase, "frequency": frequency, "spectra": stage_spectra,
                       "nodes": len(structure["stage_nodes"])},
-            "tail": {"frequency": tail_frequency, "current": tail, "hz_per_a": sensitivity,
-                     "pinned_gain_a_per_v": gain},
-            "pump": {"offsets": OFFSETS.copy(), "current": pump.get("pump", np.zeros_like(OFFSETS)),
-                     "bias": pump.get("bias", np.zeros_like(OFFSETS)), "duty": duty},
+            "tail": {"frequency": tail_frequency, "current": tail_current, "hz_per_a": sensitivity,
+                     "pinned_gain_a_per_v": pinned_gain},
+            "pump": {"offsets": OFFSETS.copy(), "current": pump["pump"], "bias": pump["bias"], "duty": duty,
+                     "on_time_s": on_time},
             "gate_sigma_s": gate_sigma}
 
 
@@ -804,6 +930,19 @@ def normalised_isf(isf_phase, isf, charge_swing, points=256):
     phase = np.linspace(0, 2 * math.pi, points, endpoint=False)
     values = periodic_interp(phase, isf_phase, isf) * charge_swing
     return float(np.sqrt(np.mean(values ** 2))), float(np.mean(values))
+
+
+def edge_phase_density(sigma, gates, f_ref):
+    """One-sided phase density (rad^2/Hz) at the detector input of gates that each add a white
+    edge noise of sigma (s rms) once a reference cycle."""
+    # sampled once a cycle, the time noise is white over f_ref / 2 with a one-sided density
+    # of 2 sigma^2 / f_ref
+    return (2 * math.pi * f_ref) ** 2 * 2 * gates * sigma ** 2 / f_ref
+
+
+def single_sideband(density):
+    """L (dBc/Hz) of a one-sided S_phi (rad^2/Hz)."""
+    return 10 * np.log10(np.maximum(np.asarray(density, dtype=float), 1e-300) / 2)
 
 
 def budget(sources, loop, offsets=OFFSETS):
@@ -824,11 +963,8 @@ def budget(sources, loop, offsets=OFFSETS):
     pump_current = log_interp(pump["offsets"], pump["current"], offsets)
     pump_bias = log_interp(pump["offsets"], pump["bias"], offsets)
 
-    # A gate's edge noise is white and sampled once a reference cycle, so its one-sided
-    # density is 2 sigma^2 / f_ref in time and (2 pi f_ref)^2 times that in phase.
     transfer = shaping(offsets, loop)
-    edge_density = lambda gates: (2 * math.pi * loop["f_ref"]) ** 2 * 2 * gates * sources["gate_sigma_s"] ** 2 \
-        / loop["f_ref"]
+    edge_density = lambda gates: edge_phase_density(sources["gate_sigma_s"], gates, loop["f_ref"])
     resistor_density = 4 * BOLTZMANN * (sources["temperature_c"] + 273.15) * loop["r"]
     output = {"ring_stages": free["ring_stages"] * transfer["ring"],
               "ring_tail": free["ring_tail"] * transfer["ring"],
@@ -844,15 +980,16 @@ def budget(sources, loop, offsets=OFFSETS):
     total = sum(output.values())
     rj = math.sqrt(integrate(offsets, total) * to_ps ** 2 + jitters["dead_zone"] ** 2)
     free_total = sum(free.values())
-    phase_noise = {key: 10 * np.log10(np.maximum(density, 1e-300) / 2) for key, density in output.items()}
-    phase_noise["total"] = 10 * np.log10(total / 2)
+    phase_noise = {key: single_sideband(density) for key, density in output.items()}
+    phase_noise["total"] = single_sideband(total)
     gamma_rms, gamma_dc = normalised_isf(isf["phase"], isf["rad_per_coulomb"], isf["capacitance_f"] * isf["swing_v"])
-    return {"rj_ps": rj, "sources_ps": jitters, "shares": {key: (value / rj) ** 2 for key, value in jitters.items()},
+    return {"rj_ps": rj, "sources_ps": jitters, "vctrl": sources["vctrl"], "on_time_s": pump["on_time_s"], "shares": {key: (value / rj) ** 2 for key, value in jitters.items()},
             "offsets": offsets.copy(), "phase_noise": phase_noise,
-            "free_running_dbc": {key: 10 * np.log10(np.maximum(density, 1e-300) / 2) for key, density in free.items()}
-            | {"total": 10 * np.log10(free_total / 2)},
-            "free_running_1mhz_dbc": float(10 * np.log10(log_interp(offsets, free_total, 1e6) / 2)),
-            "carrier_hz": carrier, "ring_hz": sources["ring_hz"], "crossover_hz": crossover(loop),
+            "free_running_dbc": {key: single_sideband(density) for key, density in free.items()}
+            | {"total": single_sideband(free_total)},
+            "free_running_1mhz_dbc": float(single_sideband(log_interp(offsets, free_total, 1e6))),
+            "carrier_hz": carrier, "ring_hz": sources["ring_hz"], "ring_loop_hz": sources["ring_loop_hz"],
+            "crossover_hz": crossover(loop), "starving_from_kvco_hz_per_a": loop["kvco"] / tail["pinned_gain_a_per_v"],
             "isf": {"node": isf["node"], "capacitance_f": isf["capacitance_f"], "swing_v": isf["swing_v"],
                     "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "gap_deg": math.degrees(isf["gap"])},
             "starving_hz_per_a": tail["hz_per_a"], "gate_sigma_s": sources["gate_sigma_s"], "duty": pump["duty"],
@@ -884,19 +1021,48 @@ def estimate(work, header, netlist, vdd, loop):
 
 
 def write_result(work, result, loop):
-    """phase_noise.csv (L in dBc/Hz by source) and jitter_result.json in the run folder."""
+    """phase_noise.csv (L in dBc/Hz by source, the total and the free-running total) and
+    jitter_result.json in the run folder."""
     work = Path(work)
+    curves = dict(result["phase_noise"], free_running=result["free_running_dbc"]["total"])
     with open(work / "phase_noise.csv", "w") as handle:
-        keys = list(result["phase_noise"])
-        handle.write("offset_hz," + ",".join(keys) + "\n")
+        handle.write("offset_hz," + ",".join(curves) + "\n")
         for index, offset in enumerate(result["offsets"]):
-            handle.write(f"{offset:.6e}," + ",".join(f"{result['phase_noise'][key][index]:.3f}" for key in keys) + "\n")
+            handle.write(f"{offset:.6e}," + ",".join(f"{curve[index]:.3f}" for curve in curves.values()) + "\n")
     summary = {"loop": {key: float(value) for key, value in loop.items()}, "rj_ps": result["rj_ps"],
-               "sources_ps": result["sources_ps"], "shares": result["shares"],
+               "sources_ps": result["sources_ps"], "shares": result["shares"], "carrier_hz": result["carrier_hz"],
                "free_running_1mhz_dbc": result["free_running_1mhz_dbc"], "crossover_hz": result["crossover_hz"],
-               "ring_hz": result["ring_hz"], "starving_hz_per_a": result["starving_hz_per_a"],
-               "gate_sigma_s": result["gate_sigma_s"], "isf": result["isf"], "notes": result["notes"]}
+               "ring_hz": result["ring_hz"], "ring_loop_hz": result["ring_loop_hz"], "vctrl": result["vctrl"],
+               "temperature_c": result["temperature_c"], "starving_hz_per_a": result["starving_hz_per_a"],
+               "starving_from_kvco_hz_per_a": result["starving_from_kvco_hz_per_a"], "gate_sigma_s": result["gate_sigma_s"],
+               "on_time_s": result["on_time_s"], "duty": result["duty"], "isf": result["isf"],
+               "notes": result["notes"]}
     (work / "jitter_result.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+
+def read_result(work):
+    """The figures and curves that write_result left in a run folder, as plot takes them."""
+    work = Path(work)
+    try:
+        summary = json.loads((work / "jitter_result.json").read_text())
+        lines = (work / "phase_noise.csv").read_text().splitlines()
+    except (OSError, ValueError) as error:
+        raise JitterError(f"no jitter result in {work}: {error}") from None
+    names = lines[0].split(",") if lines else []
+    if len(lines) < 3 or names[0] != "offset_hz" or not {"total", "free_running"} <= set(names):
+        raise JitterError(f"{work / 'phase_noise.csv'} holds no offsets, total and free-running curve")
+    try:
+        table = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
+    except ValueError:
+        raise JitterError(f"{work / 'phase_noise.csv'}: a value is not a number") from None
+    if table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise JitterError(f"{work / 'phase_noise.csv'}: rows do not match the header")
+    curves = {name: table[:, index] for index, name in enumerate(names)}
+    missing = [key for key in ("rj_ps", "sources_ps", "shares", "carrier_hz") if key not in summary]
+    if missing:
+        raise JitterError(f"{work / 'jitter_result.json'} lacks {missing}")
+    return dict(summary, offsets=curves.pop("offset_hz"), free_running_dbc={"total": curves.pop("free_running")},
+                phase_noise=curves)
 
 
 # PLOT
@@ -905,7 +1071,7 @@ def percent(share):
     return "<0.1%" if share < 1e-3 else f"{100 * share:.1f}%"
 
 
-def plot(result, path, run=None):
+def plot(result, path, run=None, dpi=110):
     """Phase noise by source and the total, from the dict that estimate returns. run names
     the run folder in the caption, by default the folder that the picture is written to."""
     import matplotlib
@@ -946,7 +1112,7 @@ def plot(result, path, run=None):
     figure.text(0.01, 0.01, caption, fontsize=6.5, ha="left", va="bottom")
     axes.legend(fontsize=7, loc="lower left", ncol=2)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
-    figure.savefig(path, dpi=110)
+    figure.savefig(path, dpi=dpi)
     plt.close(figure)
 
 

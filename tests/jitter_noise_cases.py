@@ -64,3 +64,15 @@ def write_cases(folder):
     names, values = columns(spectrum_scale=1 / np.sqrt(2))
     (folder / "jitter_noise_unbalanced.raw").write_text(raw_text(names, values, "jitter noise unbalanced"))
     return folder
+
+
+def point_raw(path, vectors, title="jitter point"):
+    """A real ASCII raw file of one point, vectors in the order given."""
+    names = list(vectors)
+    lines = [f"Title: {title}", "Date: Thu Jan  1 00:00:00  1970", "Command: ngspice-45", "Plotname: point",
+             "Flags: real", f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    lines.append(f" 0\t{vectors[names[0]]:.15e}")
+    lines += [f"\t{vectors[name]:.15e}" for name in names[1:]]
+    Path(path).write_text("\n".join(lines) + "\n\n")

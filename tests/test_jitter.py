@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +10,12 @@ import jitter_noise_cases
 from jitter import JitterError
 
 CARRIER = 4.0e9
+
+
+def approx(expected, rel=1e-6, abs=0.0):
+    # pytest's approx also passes anything within 1e-12, which is every density in A^2/Hz
+    # and every time in seconds here
+    return pytest.approx(expected, rel=rel, abs=abs)
 PLAN = {"icp": 40e-6, "kvco": 4e9, "r": 5.2e3, "c1": 19.4e-12, "c2": 0.78e-12, "n": 16, "f_ref": 250e6,
         "delay": 2e-9}
 
@@ -19,7 +26,7 @@ def test_flat_spectrum():
     offsets = np.logspace(3, 9, 25)
     level = -100.0
     expected = math.sqrt(2 * 1e-10 * (125e6 - 10e3)) / (2 * math.pi * CARRIER)
-    assert jitter.jitter_from_dbc(offsets, np.full(offsets.shape, level), CARRIER) == pytest.approx(expected, rel=1e-9)
+    assert jitter.jitter_from_dbc(offsets, np.full(offsets.shape, level), CARRIER) == approx(expected, rel=1e-9)
 
 
 def test_inverse_square_spectrum():
@@ -28,16 +35,16 @@ def test_inverse_square_spectrum():
     constant = 1e-10 * 1e12
     density = 2 * constant / offsets ** 2
     expected = 2 * constant * (1 / 10e3 - 1 / 125e6)
-    assert jitter.integrate(offsets, density) == pytest.approx(expected, rel=1e-9)
+    assert jitter.integrate(offsets, density) == approx(expected, rel=1e-9)
     rms = jitter.jitter_from_dbc(offsets, 10 * np.log10(density / 2), CARRIER)
-    assert rms == pytest.approx(math.sqrt(expected) / (2 * math.pi * CARRIER), rel=1e-9)
+    assert rms == approx(math.sqrt(expected) / (2 * math.pi * CARRIER), rel=1e-9)
     # about 5.6 ps, so a lost factor of two in S_phi = 2 L shows
     assert 5.5e-12 < rms < 5.75e-12
 
 
 def test_inverse_spectrum():
     offsets = np.logspace(3, 9, 7)
-    assert jitter.integrate(offsets, 1e-8 / offsets) == pytest.approx(1e-8 * math.log(125e6 / 10e3), rel=1e-9)
+    assert jitter.integrate(offsets, 1e-8 / offsets) == approx(1e-8 * math.log(125e6 / 10e3), rel=1e-9)
 
 
 def test_integration_band_outside_offsets_fails():
@@ -59,10 +66,10 @@ def test_shaping_well_inside_the_bandwidth():
     transfer = jitter.shaping(low, PLAN)
     gain = abs(jitter.loop_gain(low, PLAN)[0][0])
     assert gain > 1e3
-    assert transfer["input"][0] == pytest.approx(PLAN["n"] ** 2, rel=1e-3)
-    assert transfer["ring"][0] == pytest.approx(1 / gain ** 2, rel=2e-3)
+    assert transfer["input"][0] == approx(PLAN["n"] ** 2, rel=1e-3)
+    assert transfer["ring"][0] == approx(1 / gain ** 2, rel=2e-3)
     # in band a pump current reads as a phase of 2 pi / Icp at the detector
-    assert transfer["current"][0] == pytest.approx((2 * math.pi * PLAN["n"] / PLAN["icp"]) ** 2, rel=1e-3)
+    assert transfer["current"][0] == approx((2 * math.pi * PLAN["n"] / PLAN["icp"]) ** 2, rel=1e-3)
 
 
 def test_shaping_well_outside_the_bandwidth():
@@ -71,13 +78,13 @@ def test_shaping_well_outside_the_bandwidth():
     omega = 2 * math.pi * high[0]
     # C2 alone carries the pump current up there
     gain = PLAN["icp"] * PLAN["kvco"] / (PLAN["n"] * PLAN["c2"] * omega ** 2)
-    assert transfer["ring"][0] == pytest.approx(1.0, rel=1e-2)
-    assert transfer["input"][0] == pytest.approx(PLAN["n"] ** 2 * gain ** 2, rel=2e-2)
+    assert transfer["ring"][0] == approx(1.0, rel=1e-2)
+    assert transfer["input"][0] == approx(PLAN["n"] ** 2 * gain ** 2, rel=2e-2)
     # resistor noise reaches vctrl through the C2 pole, then the oscillator
     divider = PLAN["c1"] / (PLAN["c1"] + PLAN["c2"]) / (omega * PLAN["r"] * PLAN["c1"] * PLAN["c2"]
                                                         / (PLAN["c1"] + PLAN["c2"]))
     expected = (divider * 2 * math.pi * PLAN["kvco"] / omega) ** 2
-    assert transfer["resistor"][0] == pytest.approx(expected, rel=2e-2)
+    assert transfer["resistor"][0] == approx(expected, rel=2e-2)
 
 
 # IMPULSE SENSITIVITY
@@ -117,7 +124,7 @@ def test_isf_from_a_synthetic_record():
     assert gap < math.pi / 2
     # the cycle mean carries the flicker, so its sign and size must hold too
     assert np.mean(jitter.periodic_interp(np.linspace(0, 2 * math.pi, 200, endpoint=False), phases, found)) \
-        == pytest.approx(5e13, rel=0.05)
+        == approx(5e13, rel=0.05)
 
 
 def test_isf_sign_of_a_delay():
@@ -131,8 +138,8 @@ def test_rising_edges_of_a_clock():
     clock = 0.35 - 0.35 * np.cos(2 * math.pi * 4e9 * time)
     edges = jitter.rising_edges({"time": time, "v(clkp)": clock}, "v(clkp)", 0.35)
     # the clock starts at its minimum and crosses mid-swing a quarter period later
-    assert edges[0] == pytest.approx(62.5e-12, abs=0.2e-12)
-    assert np.median(np.diff(edges)) == pytest.approx(250e-12, abs=0.1e-12)
+    assert edges[0] == approx(62.5e-12, abs=0.2e-12)
+    assert np.median(np.diff(edges)) == approx(250e-12, abs=0.1e-12)
     with pytest.raises(JitterError):
         jitter.rising_edges({"time": time, "v(clkp)": 0.35 + 1e-3 * clock}, "v(clkp)", 0.35)
 
@@ -148,8 +155,8 @@ def test_cycle_states_at_known_phases():
     states = jitter.cycle_states(cycle_record(), "s1n", [0.0, math.pi / 2, math.pi], ["s1n"])
     # phase zero is the rising mid-swing crossing of s1n, where the other node peaks
     assert [sorted(state) for state in states] == [["clkp", "xbias.flat", "xring.other"]] * 3
-    assert [state["xring.other"] for state in states] == pytest.approx([0.70, 0.35, 0.0], abs=2e-3)
-    assert all(state["xbias.flat"] == pytest.approx(0.42) for state in states)
+    assert [state["xring.other"] for state in states] == approx([0.70, 0.35, 0.0], abs=2e-3)
+    assert all(state["xbias.flat"] == approx(0.42) for state in states)
 
 
 def test_cycle_states_need_a_swing_and_free_nodes():
@@ -172,6 +179,31 @@ def test_nodeset_lines():
     assert lines[0].startswith(".nodeset v(xring.n00)=0.000000 v(xring.n01)=0.010000")
     assert lines[1] == ".nodeset v(xring.n08)=0.080000 v(xring.n09)=0.090000"
     assert jitter.nodeset_lines({}) == []
+
+
+def test_kick_plan_covers_the_cycle():
+    period, settled = 250e-12, 3e-9
+    runs = jitter.kick_plan(settled, period)
+    assert len(runs) == jitter.KICK_RUNS
+    assert sum(run.size for run in runs) == jitter.KICKS
+    fractions = np.concatenate([((run - settled) / period) % 1.0 for run in runs])
+    assert jitter.widest_gap(2 * math.pi * fractions) < jitter.LARGEST_GAP / 2
+    for run in runs:
+        # every kick lands its own number of spacings after the first period, in order
+        assert np.all(np.diff(run) > (jitter.KICK_SPACING - 1) * period)
+        assert run[0] >= settled
+
+
+@pytest.mark.parametrize("shift", [0.0, 4.0])
+def test_widest_gap_across_the_wrap(shift):
+    phases = (np.array([0.3, 1.0, 2.5, 4.0, 5.0]) + shift) % (2 * math.pi)
+    assert jitter.widest_gap(phases) == approx(2 * math.pi - 5.0 + 0.3, rel=1e-9)
+
+
+def test_held_stage_is_the_first_pair():
+    assert jitter.held_stage({"stage_nodes": ["s1n", "s1p", "s2n", "s2p"]}) == ("s1n", "s1p")
+    with pytest.raises(JitterError):
+        jitter.held_stage({"stage_nodes": ["s1n", "s2n", "s2p", "s3p"]})
 
 
 def test_isf_needs_increasing_kicks():
@@ -218,9 +250,9 @@ def test_noise_file_reads(cases):
     frequency, spectra = jitter.noise_spectra(jitter.read_raw(cases / "jitter_noise_good.raw"))
     assert list(frequency) == [1e3, 1e6, 1e9]
     total, flicker = spectra["xring.nn1a"]
-    assert total[0] == pytest.approx(9e-22)
-    assert flicker[0] == pytest.approx(4e-22)
-    assert spectra["xring.np1a"][0][2] == pytest.approx(2.5e-25)
+    assert total[0] == approx(9e-22)
+    assert flicker[0] == approx(4e-22)
+    assert spectra["xring.np1a"][0][2] == approx(2.5e-25)
     # parts such as _id and _thermal are not devices of their own
     assert set(spectra) == {"xring.nn1a", "xring.np1a", "xring.rleak", "nnload"}
 
@@ -263,9 +295,9 @@ def test_complex_raw_reads(tmp_path):
         "\t0\tfrequency\tfrequency", "\t1\tv(out)\tvoltage", "Values:",
         " 0\t1.0e+06,0.0e+00", "\t2.5e-01,-1.0e+00", " 1\t2.0e+06,0.0e+00", "\t5.0e-01,3.0e+00", ""]))
     raw = jitter.read_raw(tmp_path / "ac.raw")
-    assert raw["v(out)"][0] == pytest.approx(0.25 - 1j)
-    assert raw["v(out)"][1] == pytest.approx(0.5 + 3j)
-    assert np.real(raw["frequency"][1]) == pytest.approx(2e6)
+    assert raw["v(out)"][0] == approx(0.25 - 1j)
+    assert raw["v(out)"][1] == approx(0.5 + 3j)
+    assert np.real(raw["frequency"][1]) == approx(2e6)
 
 
 def test_raw_without_values_fails(tmp_path):
@@ -335,21 +367,21 @@ def test_periodic_interp_wraps():
     values = np.array([1.0, 2.0, 4.0])
     # halfway from 5.5 to 0.5 + 2 pi
     middle = (5.5 + 0.5 + 2 * math.pi) / 2
-    assert jitter.periodic_interp(middle, known, values) == pytest.approx(2.5)
-    assert jitter.periodic_interp(middle - 2 * math.pi, known, values) == pytest.approx(2.5)
+    assert jitter.periodic_interp(middle, known, values) == approx(2.5)
+    assert jitter.periodic_interp(middle - 2 * math.pi, known, values) == approx(2.5)
 
 
 def test_log_interp_is_exact_for_a_power_law():
     frequency = np.array([1e3, 1e5, 1e7])
-    assert jitter.log_interp(frequency, 1e-20 * 1e3 / frequency, 3e4) == pytest.approx(1e-20 / 30, rel=1e-12)
+    assert jitter.log_interp(frequency, 1e-20 * 1e3 / frequency, 3e4) == approx(1e-20 / 30, rel=1e-12)
 
 
 def test_isf_normalisation():
     phase = np.linspace(0, 2 * math.pi, 64, endpoint=False)
     charge_swing = 10e-15 * 0.45
     rms, mean = jitter.normalised_isf(phase, 2e14 * np.sin(phase) - 5e13, charge_swing)
-    assert rms == pytest.approx(math.sqrt((2e14) ** 2 / 2 + (5e13) ** 2) * charge_swing, rel=1e-3)
-    assert mean == pytest.approx(-5e13 * charge_swing, rel=1e-6)
+    assert rms == approx(math.sqrt((2e14) ** 2 / 2 + (5e13) ** 2) * charge_swing, rel=1e-3)
+    assert mean == approx(-5e13 * charge_swing, rel=1e-6)
 
 
 @pytest.mark.parametrize("shift", [0.0, 4.5])
@@ -362,7 +394,7 @@ def test_isf_widest_gap_either_side(shift):
     kicks = np.array([(8 * (index + 1) + phase / (2 * math.pi)) * period for index, phase in enumerate(wanted)])
     phases, _, gap = jitter.isf_from_edges(edges, edges, kicks, 50e-18, spacing=8, settle=2)
     assert np.allclose(phases, np.sort(wanted), atol=1e-6)
-    assert gap == pytest.approx(2 * math.pi - 1.8, abs=1e-6)
+    assert gap == approx(2 * math.pi - 1.8, abs=1e-6)
 
 
 def test_loop_figures_checked():
@@ -378,7 +410,7 @@ def test_loop_figures_checked():
 
 def test_crossover_is_unity_gain():
     found = jitter.crossover(PLAN)
-    assert abs(jitter.loop_gain(np.array([found]), PLAN)[0][0]) == pytest.approx(1.0, rel=1e-3)
+    assert abs(jitter.loop_gain(np.array([found]), PLAN)[0][0]) == approx(1.0, rel=1e-3)
     with pytest.raises(JitterError):
         jitter.crossover(dict(PLAN, icp=1e-12))
 
@@ -389,7 +421,7 @@ def synthetic_sources(isf=1e14, white=1e-23, tail=1e-22, nodes=8):
     frequency = np.logspace(3, 11, 17)
     phase = np.linspace(0, 2 * math.pi, 8, endpoint=False)
     quiet = np.full(frequency.shape, 1e-60)
-    return {"carrier_hz": CARRIER, "ring_hz": CARRIER, "temperature_c": 25.0, "notes": [],
+    return {"carrier_hz": CARRIER, "ring_hz": CARRIER, "ring_loop_hz": CARRIER, "vctrl": 0.32, "temperature_c": 25.0, "notes": [],
             "isf": {"phase": phase, "rad_per_coulomb": np.full(8, isf), "node": "s1n", "gap": math.pi / 4,
                     "capacitance_f": 10e-15, "swing_v": 0.45},
             "stage": {"phase": phase, "frequency": frequency, "nodes": nodes,
@@ -397,7 +429,7 @@ def synthetic_sources(isf=1e14, white=1e-23, tail=1e-22, nodes=8):
             "tail": {"frequency": frequency, "current": {"ring_tail": np.full(frequency.shape, tail), "bias": quiet},
                      "hz_per_a": 1e12, "pinned_gain_a_per_v": 1e-3},
             "pump": {"offsets": jitter.OFFSETS.copy(), "current": np.full(jitter.OFFSETS.shape, 1e-60),
-                     "bias": np.full(jitter.OFFSETS.shape, 1e-60), "duty": 5e-4},
+                     "bias": np.full(jitter.OFFSETS.shape, 1e-60), "duty": 5e-4, "on_time_s": 2e-12},
             "gate_sigma_s": 1e-18}
 
 
@@ -408,33 +440,33 @@ def test_budget_free_running_levels():
     stages = 10 * math.log10(8 * 1e28 * 1e-23 / (2 * math.pi * 1e6) ** 2 / 2)
     at = np.flatnonzero(np.isclose(result["offsets"], 1e6, rtol=0.2))[0]
     offset = result["offsets"][at]
-    assert result["free_running_dbc"]["ring_stages"][at] == pytest.approx(stages - 20 * math.log10(offset / 1e6),
+    assert result["free_running_dbc"]["ring_stages"][at] == approx(stages - 20 * math.log10(offset / 1e6),
                                                                           abs=0.01)
     # 1 MHz/uA and 1e-22 A^2/Hz give 100 Hz^2/Hz of frequency noise, so S_phi = 1e-10 at 1 MHz
-    assert result["free_running_dbc"]["ring_tail"][at] == pytest.approx(
+    assert result["free_running_dbc"]["ring_tail"][at] == approx(
         10 * math.log10(1e-10 / 2) - 20 * math.log10(offset / 1e6), abs=0.01)
     total = 10 * math.log10(10 ** (stages / 10) + 1e-10 / 2)
-    assert result["free_running_1mhz_dbc"] == pytest.approx(total, abs=0.01)
-    assert result["sources_ps"]["dead_zone"] == pytest.approx(3 / math.sqrt(12), rel=1e-9)
+    assert result["free_running_1mhz_dbc"] == approx(total, abs=0.01)
+    assert result["sources_ps"]["dead_zone"] == approx(3 / math.sqrt(12), rel=1e-9)
 
 
 def test_budget_sums_its_sources():
     loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=3e-12)
     result = jitter.budget(synthetic_sources(), loop)
     sources = result["sources_ps"]
-    assert result["rj_ps"] == pytest.approx(math.sqrt(sum(value ** 2 for value in sources.values())), rel=1e-3)
-    assert sum(result["shares"].values()) == pytest.approx(1.0, rel=2e-3)
+    assert result["rj_ps"] == approx(math.sqrt(sum(value ** 2 for value in sources.values())), rel=1e-3)
+    assert sum(result["shares"].values()) == approx(1.0, rel=2e-3)
     # each drawn curve integrates to its own figure
     for key in ("ring_stages", "ring_tail", "resistor"):
         drawn = jitter.jitter_from_dbc(result["offsets"], result["phase_noise"][key], CARRIER) * 1e12
-        assert drawn == pytest.approx(sources[key], rel=1e-9)
+        assert drawn == approx(sources[key], rel=1e-9)
 
 
 def test_budget_ring_noise_scales_with_its_density():
     loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=0.0)
     low = jitter.budget(synthetic_sources(white=1e-23), loop)["sources_ps"]["ring_stages"]
     high = jitter.budget(synthetic_sources(white=4e-23), loop)["sources_ps"]["ring_stages"]
-    assert high / low == pytest.approx(2.0, rel=1e-6)
+    assert high / low == approx(2.0, rel=1e-6)
 
 
 def test_budget_resistor_against_the_plan():
@@ -443,8 +475,128 @@ def test_budget_resistor_against_the_plan():
     resistor = jitter.budget(synthetic_sources(), loop)["sources_ps"]["resistor"]
     offsets = jitter.OFFSETS
     density = 4 * jitter.BOLTZMANN * 298.15 * PLAN["r"] * jitter.shaping(offsets, loop)["resistor"]
-    assert resistor == pytest.approx(math.sqrt(jitter.integrate(offsets, density)) * 1e12 / (2 * math.pi * CARRIER))
+    assert resistor == approx(math.sqrt(jitter.integrate(offsets, density)) * 1e12 / (2 * math.pi * CARRIER))
     assert 0.05 < resistor < 1.0
+
+
+# KNOWN ANSWERS OF THE BUDGET LINES
+
+def flat_shaping(offsets, loop):
+    # every source but the detector input cut, which passes N^2 at every offset
+    offsets = np.asarray(offsets, dtype=float)
+    quiet = np.zeros(offsets.shape)
+    return {"ring": quiet, "input": np.full(offsets.shape, float(loop["n"]) ** 2), "current": quiet,
+            "resistor": quiet}
+
+
+def test_edge_noise_over_the_whole_nyquist_band(monkeypatch):
+    # White edge noise sampled once a reference cycle and passed flat over 10 kHz to f_ref / 2
+    # (125 MHz) comes back as its own rms, sigma times the square root of the gate count.
+    monkeypatch.setattr(jitter, "shaping", flat_shaping)
+    loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=0.0)
+    sigma = 100e-15
+    result = jitter.budget(dict(synthetic_sources(), gate_sigma_s=sigma), loop)
+    band = (jitter.F_HIGH - jitter.F_LOW) / (PLAN["f_ref"] / 2)
+    for key, gates in (("detector", jitter.DETECTOR_GATES), ("divider", jitter.DIVIDER_GATES)):
+        assert result["sources_ps"][key] == approx(sigma * 1e12 * math.sqrt(gates * band), rel=1e-6)
+
+
+def test_edge_phase_density_of_a_sampled_white_sequence():
+    # periodogram of a white sequence of edge times, one a reference cycle
+    rng = np.random.default_rng(11)
+    sigma, f_ref, count, records = 0.2e-12, 250e6, 256, 400
+    phase = 2 * math.pi * f_ref * rng.normal(0.0, sigma, size=(records, count))
+    spectrum = np.abs(np.fft.rfft(phase, axis=1)[:, 1:-1]) ** 2
+    one_sided = 2 * np.mean(spectrum) / (count * f_ref)
+    assert jitter.edge_phase_density(sigma, 1, f_ref) == approx(one_sided, rel=0.03)
+    assert jitter.edge_phase_density(sigma, 6, f_ref) == approx(6 * one_sided, rel=0.03)
+
+
+def test_edge_variance_of_a_white_current():
+    # the charge of a white current of one-sided density S over the delay, drawn many times
+    rng = np.random.default_rng(7)
+    density, delay, current, steps = 4e-23, 12e-12, 25e-6, 48
+    step = delay / steps
+    samples = rng.normal(0.0, math.sqrt(density / 2 / step), size=(20000, steps))
+    shifts = samples.sum(axis=1) * step / current
+    assert jitter.edge_variance(density, delay, current) == approx(np.var(shifts), rel=0.04)
+
+
+def fake_gate_runs(vdd, rising, falling, pull_up, pull_down):
+    # delays of the second inverter, and (density, current) of the PMOS and the NMOS
+    def simulate(work, name, lines):
+        work = Path(work)
+        if name == "gate_delay":
+            time = np.arange(0, 250e-12, 0.1e-12)
+            first = np.interp(time, [0, 23e-12, 27e-12, 123e-12, 127e-12, 250e-12], [vdd, vdd, 0, 0, vdd, vdd])
+            second = np.interp(time, [0, 23e-12 + rising, 27e-12 + rising, 123e-12 + falling, 127e-12 + falling,
+                                      250e-12], [0, 0, vdd, vdd, 0, 0])
+            rows = ["time v(c1) v(c2)"] + [f"{t:.6e} {a:.6e} {b:.6e}" for t, a, b in zip(time, first, second)]
+            (work / "gate_delay.txt").write_text("\n".join(rows) + "\n")
+            return ""
+        level = float(next(line.split()[3] for line in lines if line.startswith("Vin ")))
+        density, current = pull_up if level < vdd / 2 else pull_down
+        jitter_noise_cases.point_raw(work / f"{name}_op.raw", {"i(vsense)": -current})
+        jitter_noise_cases.point_raw(work / f"{name}.raw", {"frequency": 1e9, "onoise_spectrum": math.sqrt(density)})
+        return ""
+    return simulate
+
+
+@pytest.mark.parametrize("rising, falling", [(9e-12, 5e-12), (5e-12, 9e-12)])
+def test_gate_edge_pairs_each_edge_with_its_device(monkeypatch, tmp_path, rising, falling):
+    pull_up, pull_down = (8e-23, 20e-6), (2e-23, 30e-6)
+    monkeypatch.setattr(jitter, "simulate", fake_gate_runs(0.7, rising, falling, pull_up, pull_down))
+    delays = jitter.gate_delays(tmp_path, "header", 0.7)
+    assert delays["rising"] == approx(rising, abs=0.05e-12)
+    assert delays["falling"] == approx(falling, abs=0.05e-12)
+    noises = {edge: jitter.gate_noise(tmp_path, "header", 0.7, edge) for edge in delays}
+    expected = (pull_up[0] / 2 * rising / pull_up[1] ** 2 + pull_down[0] / 2 * falling / pull_down[1] ** 2) / 2
+    assert jitter.gate_edge_jitter(delays, noises) == approx(math.sqrt(expected), rel=1e-3)
+    with pytest.raises(JitterError):
+        jitter.gate_edge_jitter({"rising": rising}, noises)
+
+
+@pytest.mark.parametrize("off_level, on_level", [(1e-24, 4e-22), (4e-22, 1e-24)])
+def test_pump_states_weighted_by_their_time(off_level, on_level):
+    frequency = np.logspace(3, 11, 9)
+    flat = lambda level: (np.full(frequency.shape, level), np.zeros(frequency.shape))
+    states = {False: (frequency, {"xpump.nup": flat(off_level), "xbias.ncore": flat(2 * off_level)}),
+              True: (frequency, {"xpump.nup": flat(on_level), "xbias.ncore": flat(2 * on_level)})}
+    duty = 0.004
+    pump = jitter.pump_weighted(states, duty)
+    assert pump["pump"] == approx(np.full(jitter.OFFSETS.shape, (1 - duty) * off_level + duty * on_level),
+                                         rel=1e-9)
+    assert pump["bias"] == approx(2 * pump["pump"], rel=1e-9)
+    with pytest.raises(JitterError):
+        jitter.pump_weighted(states, 1.2)
+    with pytest.raises(JitterError):
+        jitter.pump_weighted({False: states[False]}, duty)
+
+
+def test_single_sideband_is_half_the_phase_density():
+    assert jitter.single_sideband(2e-10) == approx(-100.0, abs=1e-9)
+    assert jitter.single_sideband(np.array([2e-8, 2e-12])) == approx([-80.0, -120.0], abs=1e-9)
+
+
+def test_every_drawn_curve_integrates_to_its_figure():
+    loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=0.0)
+    result = jitter.budget(dict(synthetic_sources(), gate_sigma_s=1e-13), loop)
+    for key, curve in result["phase_noise"].items():
+        figure = result["rj_ps"] if key == "total" else result["sources_ps"][key]
+        assert jitter.jitter_from_dbc(result["offsets"], curve, CARRIER) * 1e12 == approx(figure, rel=1e-6)
+
+
+def test_resistor_curve_at_a_known_level():
+    # 4kTR of 5.2 kOhm at 25 C well above the crossover, through C2 alone, L = S_phi / 2
+    loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=0.0)
+    result = jitter.budget(synthetic_sources(), loop)
+    at = np.argmin(np.abs(result["offsets"] - 100e6))
+    omega = 2 * math.pi * result["offsets"][at]
+    series = PLAN["c1"] * PLAN["c2"] / (PLAN["c1"] + PLAN["c2"])
+    divider = PLAN["c1"] / (PLAN["c1"] + PLAN["c2"]) / abs(1 + 1j * omega * PLAN["r"] * series)
+    density = 4 * jitter.BOLTZMANN * 298.15 * PLAN["r"] * (divider * 2 * math.pi * PLAN["kvco"] / omega) ** 2
+    closed = abs(1 / (1 + jitter.loop_gain(result["offsets"][at:at + 1], loop)[0][0])) ** 2
+    assert result["phase_noise"]["resistor"][at] == approx(10 * math.log10(density * closed / 2), abs=0.01)
 
 
 # BAND CHOICE
@@ -459,8 +611,8 @@ def test_band_nearest_the_target(monkeypatch, tmp_path, target, expected):
     monkeypatch.setattr(jitter, "ring_frequency", frequency)
     band, vctrl, gain = jitter.measured_ring(tmp_path, "header", "netlist", 0.7, target)
     assert band == expected
-    assert frequency(None, "", "", "", 0.7, {}, band, vctrl) == pytest.approx(target, rel=1e-9)
-    assert gain == pytest.approx(4e9, rel=1e-9)
+    assert frequency(None, "", "", "", 0.7, {}, band, vctrl) == approx(target, rel=1e-9)
+    assert gain == approx(4e9, rel=1e-9)
 
 
 # PLOT
@@ -480,10 +632,41 @@ def test_result_files(tmp_path):
     result = jitter.budget(synthetic_sources(), loop)
     jitter.write_result(tmp_path, result, loop)
     summary = json.loads((tmp_path / "jitter_result.json").read_text())
-    assert summary["rj_ps"] == pytest.approx(result["rj_ps"])
+    assert summary["rj_ps"] == approx(result["rj_ps"])
     rows = (tmp_path / "phase_noise.csv").read_text().splitlines()
     assert rows[0].split(",")[0] == "offset_hz" and "total" in rows[0].split(",")
     assert len(rows) == jitter.OFFSETS.size + 1
+
+
+def test_result_files_read_back(tmp_path):
+    loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=3e-12)
+    result = jitter.budget(synthetic_sources(), loop)
+    jitter.write_result(tmp_path, result, loop)
+    back = jitter.read_result(tmp_path)
+    assert back["rj_ps"] == approx(result["rj_ps"])
+    assert back["offsets"] == approx(result["offsets"], rel=1e-6)
+    for key, curve in result["phase_noise"].items():
+        assert back["phase_noise"][key] == approx(curve, rel=0, abs=1e-3)
+    assert back["free_running_dbc"]["total"] == approx(result["free_running_dbc"]["total"], rel=0, abs=1e-3)
+    jitter.plot(back, tmp_path / "again.png", run="test")
+    assert (tmp_path / "again.png").read_bytes()[:4] == b"\x89PNG"
+
+
+@pytest.mark.parametrize("damage", ["cut", "word", "no_total"])
+def test_damaged_result_files_fail(tmp_path, damage):
+    loop = dict(PLAN, band=3, vctrl=0.32, dead_zone=3e-12)
+    jitter.write_result(tmp_path, jitter.budget(synthetic_sources(), loop), loop)
+    table = tmp_path / "phase_noise.csv"
+    lines = table.read_text().splitlines()
+    if damage == "cut":
+        lines[5] = ",".join(lines[5].split(",")[:-2])
+    elif damage == "word":
+        lines[5] = lines[5].replace(",", ",nan?,", 1)
+    else:
+        lines[0] = lines[0].replace("total", "sum")
+    table.write_text("\n".join(lines) + "\n")
+    with pytest.raises(JitterError):
+        jitter.read_result(tmp_path)
 
 
 def test_estimate_without_netlist_fails(tmp_path):
@@ -494,16 +677,52 @@ def test_estimate_without_netlist_fails(tmp_path):
                         dict(PLAN, band=3, vctrl=0.32, dead_zone=0.0))
 
 
-def test_aids_tried_in_turn(monkeypatch, tmp_path):
+def test_a_failed_deck_is_not_retried(monkeypatch, tmp_path):
+    # signoff voids a run on any ngspice error, so a second try could only hide the first
     decks = []
 
     def simulate(work, name, lines):
-        decks.append(lines)
-        if ".options rshunt=1e10" not in lines:
-            raise JitterError("timestep too small")
+        decks.append(name)
+        raise JitterError("timestep too small")
 
     monkeypatch.setattr(jitter, "simulate", simulate)
-    assert jitter.simulate_aided(tmp_path, "deck", ["* deck"], [".end"], 0.7, ("", "rshunt=1e10")) == "rshunt=1e10"
-    assert decks == [["* deck", ".end"], ["* deck", ".options rshunt=1e10", ".end"]]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias vdd vss ibias_pump ibias_ring vmid\n.ends bias\n"
+                       ".subckt ring vdd vss vctrl ibias band0 band1 band2 band3 clkp clkn\n.ends ring\n")
+    structure = {"ports": ["vdd", "vss", "vctrl", "ibias", "band0", "band1", "band2", "band3", "clkp", "clkn"],
+                 "stage_nodes": ["s1n", "s1p", "s2n", "s2p"], "starving": "vbot"}
     with pytest.raises(JitterError):
-        jitter.simulate_aided(tmp_path, "deck", ["* deck"], [".end"], 0.7, ("", "itl1=500"))
+        jitter.pinned_noise(tmp_path, "noise_00", "header", netlist, 0.7, structure, 3, 0.32, {"s1n": 0.3}, "s1n")
+    with pytest.raises(JitterError):
+        jitter.ring_operating_point(tmp_path, "ring_op", "header", netlist, 0.7, structure, 3, 0.32)
+    assert decks == ["noise_00_near", "ring_op_near"]
+
+
+def test_deck_starts_from_its_near_point(monkeypatch, tmp_path):
+    decks = {}
+
+    def simulate(work, name, lines):
+        decks[name] = lines
+        if name.endswith("_near"):
+            jitter_noise_cases.point_raw(Path(work) / f"{name}.raw", {"v(xring.nbf)": 0.42, "v(n.xring.nsink#di)": 0.3,
+                                                                      "v(vdd)": 0.7})
+        return ""
+
+    monkeypatch.setattr(jitter, "simulate", simulate)
+    jitter.simulate_near(tmp_path, "deck", ["* deck"], [".end"], 0.7)
+    assert decks["deck_near"] == ["* deck", f".options {jitter.NEAR_SHUNT}"] + jitter.control(
+        ["op", "write deck_near.raw all"])
+    # inner device nodes cannot take a nodeset
+    assert decks["deck"] == ["* deck", ".nodeset v(vdd)=0.700000 v(xring.nbf)=0.420000", f".options {jitter.SHUNT}",
+                             ".end"]
+    assert jitter.NEAR_SHUNT == "rshunt=1e9" and jitter.SHUNT == "rshunt=1e10"
+
+
+def test_deck_with_a_near_point_off_the_rails_fails(monkeypatch, tmp_path):
+    def simulate(work, name, lines):
+        jitter_noise_cases.point_raw(Path(work) / f"{name}.raw", {"v(xring.held2)": -3e4})
+        return ""
+
+    monkeypatch.setattr(jitter, "simulate", simulate)
+    with pytest.raises(JitterError):
+        jitter.simulate_near(tmp_path, "deck", ["* deck"], [".end"], 0.7)
