@@ -34,6 +34,8 @@ STEPS = 200  # time steps a carrier cycle at most
 STEP_CURRENT = 2e-6  # A drawn from the starving node to measure the frequency per current
 LARGEST_GAP = 2 * math.pi / 6  # widest stretch of the cycle left without a kick
 TRIM_TOLERANCE = 0.005  # ring frequency off the carrier after the trim of vctrl
+TRIM_STEP = 0.03  # V below the loop's vctrl for the second free run
+TRIM_RUNS = 2  # secant steps at most
 
 # NOISE RUNS
 PHASES = 32  # pinned operating points across one cycle
@@ -321,24 +323,22 @@ def free_frequency(data, vdd, start, stop):
     return measure.mean_frequency(rising_edges(data, "v(clkp)", vdd / 2), start=start, stop=stop)
 
 
-def tuned_ring(work, header, netlist, vdd, structure, band, vctrl, kvco, carrier):
-    """Free run of the ring at the carrier: one run at the loop's vctrl, then vctrl moved by the
-    frequency error over kvco, its operating point and a run there."""
+def ring_point(work, name, header, netlist, vdd, structure, band, vctrl, carrier):
+    """Operating point and free run of the ring at vctrl, and its frequency after the warm-up."""
     settled = WARM_UP + KICK_SPACING / carrier
-    start = ring_operating_point(work, "ring_op_loop", header, netlist, vdd, structure, band, vctrl)
-    data = ring_transient(work, "free_loop", header, netlist, vdd, structure, band, vctrl, start, settled, carrier)
-    loop_hz = free_frequency(data, vdd, WARM_UP, settled)
-    trimmed = vctrl + (carrier - loop_hz) / kvco
-    if not 0 < trimmed < vdd:
-        raise JitterError(f"the ring runs at {loop_hz / 1e9:.4f} GHz at {vctrl:.4f} V, no vctrl trims it")
-    start = ring_operating_point(work, "ring_op", header, netlist, vdd, structure, band, trimmed)
-    free = ring_transient(work, "free", header, netlist, vdd, structure, band, trimmed, start, settled, carrier)
-    ring_hz = free_frequency(free, vdd, WARM_UP, settled)
-    if abs(ring_hz / carrier - 1) > TRIM_TOLERANCE:
-        raise JitterError(f"the ring runs at {ring_hz / 1e9:.4f} GHz at the trimmed {trimmed:.4f} V "
-                          f"({loop_hz / 1e9:.4f} GHz at {vctrl:.4f} V)")
-    return {"vctrl": trimmed, "start": start, "free": free, "ring_hz": ring_hz, "loop_hz": loop_hz,
+    start = ring_operating_point(work, f"{name}_op", header, netlist, vdd, structure, band, vctrl)
+    free = ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, start, settled, carrier)
+    return {"vctrl": vctrl, "start": start, "free": free, "hz": free_frequency(free, vdd, WARM_UP, settled),
             "settled": settled}
+
+
+def secant(points, target):
+    """vctrl at which the line through the two points nearest the target frequency reaches it."""
+    first, second = sorted(points, key=lambda point: abs(point["hz"] - target))[:2]
+    if first["hz"] == second["hz"]:
+        raise JitterError(f"the ring runs at {first['hz'] / 1e9:.4f} GHz at {first['vctrl']:.4f} and "
+                          f"{second['vctrl']:.4f} V")
+    return first["vctrl"] + (target - first["hz"]) * (second["vctrl"] - first["vctrl"]) / (second["hz"] - first["hz"])
 
 
 def kicked_ring(work, name, header, netlist, vdd, structure, band, vctrl, start, carrier, period, kicks):
@@ -821,18 +821,34 @@ def gathered_sources(pool, work, header, netlist, vdd, loop):
     notes = ["reference taken as clean"]
 
     # ring at the carrier first, the rest while it runs
-    tuned = pool.submit(tuned_ring, work, header, netlist, vdd, structure, band, float(loop["vctrl"]), loop["kvco"],
-                        carrier)
+    # ring at the carrier first, the rest while it runs
+    # The ring runs a few percent off the loop's vctrl, because this bench's shunt is ten times
+    # smaller than that of the model bench's ring decks, so vctrl is trimmed by secant steps.
+    vctrl = float(loop["vctrl"])
+    pair = [pool.submit(ring_point, work, name, header, netlist, vdd, structure, band, value, carrier)
+            for name, value in (("free_loop", vctrl), ("free_lower", vctrl - TRIM_STEP))]
     inphase = pool.submit(inphase_on_time, work, header, netlist, vdd, loop)
-    pump_runs = {on: pool.submit(pump_noise, work, header, netlist, vdd, float(loop["vctrl"]), on)
-                 for on in (False, True)}
+    pump_runs = {on: pool.submit(pump_noise, work, header, netlist, vdd, vctrl, on) for on in (False, True)}
     delays = pool.submit(gate_delays, work, header, vdd)
     gate_noises = {edge: pool.submit(gate_noise, work, header, vdd, edge) for edge in ("rising", "falling")}
 
-    ring = tuned.result()
-    vctrl, start, free, ring_hz, settled = ring["vctrl"], ring["start"], ring["free"], ring["ring_hz"], ring["settled"]
+    points = [future.result() for future in pair]
+    loop_hz = points[0]["hz"]
+    for attempt in range(TRIM_RUNS):
+        trimmed = secant(points, carrier)
+        if not 0 < trimmed < vdd:
+            raise JitterError(f"the ring runs at {loop_hz / 1e9:.4f} GHz at {vctrl:.4f} V, no vctrl trims it")
+        points.append(pool.submit(ring_point, work, f"free_{attempt}", header, netlist, vdd, structure, band, trimmed,
+                                  carrier).result())
+        if abs(points[-1]["hz"] / carrier - 1) <= TRIM_TOLERANCE:
+            break
+    else:
+        raise JitterError(f"the ring runs at {points[-1]['hz'] / 1e9:.4f} GHz at the trimmed {trimmed:.4f} V "
+                          f"({loop_hz / 1e9:.4f} GHz at {vctrl:.4f} V)")
+    ring = points[-1]
+    vctrl, start, free, ring_hz, settled = ring["vctrl"], ring["start"], ring["free"], ring["hz"], ring["settled"]
     period = 1 / ring_hz
-    notes.append(f"ring: {ring['loop_hz'] / 1e9:.4f} GHz at the loop's {loop['vctrl']:.4f} V, "
+    notes.append(f"ring: {loop_hz / 1e9:.4f} GHz at the loop's {loop['vctrl']:.4f} V, "
                  f"{ring_hz / 1e9:.4f} GHz at {vctrl:.4f} V, band {band}")
 
     # impulse sensitivity of the first stage node
@@ -912,7 +928,7 @@ def gathered_sources(pool, work, header, netlist, vdd, loop):
                  f"and {gate_delay['falling'] * 1e12:.2f} ps falling")
 
     swing = np.ptp(free[f"v(xring.{first})"][free["time"] > WARM_UP])
-    return {"carrier_hz": carrier, "ring_hz": ring_hz, "ring_loop_hz": ring["loop_hz"], "vctrl": vctrl,
+    return {"carrier_hz": carrier, "ring_hz": ring_hz, "ring_loop_hz": loop_hz, "vctrl": vctrl,
             "temperature_c": temperature, "notes": notes,
             "isf": {"phase": isf_phase, "rad_per_coulomb": isf, "node": first, "gap": gap,
                     "capacitance_f": capacitance.result(), "swing_v": float(swing)},

@@ -200,6 +200,18 @@ def test_widest_gap_across_the_wrap(shift):
     assert jitter.widest_gap(phases) == approx(2 * math.pi - 5.0 + 0.3, rel=1e-9)
 
 
+def test_secant_trim_of_vctrl():
+    # 4.0 GHz at 0.30 V and 5 GHz/V, seen through points in either order
+    ring = lambda vctrl: {"vctrl": vctrl, "hz": 4.0e9 + 5e9 * (vctrl - 0.30)}
+    assert jitter.secant([ring(0.33), ring(0.36)], 4.0e9) == approx(0.30, rel=1e-9)
+    assert jitter.secant([ring(0.36), ring(0.33)], 4.0e9) == approx(0.30, rel=1e-9)
+    # the two points nearest the target are used, a far one is not
+    bent = [ring(0.31), ring(0.29), {"vctrl": 0.45, "hz": 9e9}]
+    assert jitter.secant(bent, 4.0e9) == approx(0.30, rel=1e-9)
+    with pytest.raises(JitterError):
+        jitter.secant([ring(0.31), dict(ring(0.33), hz=ring(0.31)["hz"])], 4.0e9)
+
+
 def test_held_stage_is_the_first_pair():
     assert jitter.held_stage({"stage_nodes": ["s1n", "s1p", "s2n", "s2p"]}) == ("s1n", "s1p")
     with pytest.raises(JitterError):
