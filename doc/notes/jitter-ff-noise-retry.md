@@ -23,3 +23,5 @@ Work-tree sweep `jitter/pinned-sweep` (48 phases a corner, offset from the bench
 | 10 GOhm shunt and the start | 0 | 0 | 0 |
 
 The bench's own 16 decks of those runs with the 1 TOhm shunt and the start failed 3 times at tt (phases 2 and 4 and the node capacitance; work-tree run `jitter/pinned-try`). The jitter estimate's ring runs now also take the 10 GOhm shunt first, as the model bench's ring decks do, since the ring's own operating point fails at ff without it. The later aids stay as retries, but a retry still voids the run, so the first try must serve.
+
+Since then the start from the free run and the retries are gone. Each deck runs once, from its own operating point with a 1 GOhm shunt (see the engineering note "Jitter estimate: operating points at -40 C").

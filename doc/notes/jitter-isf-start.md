@@ -40,3 +40,5 @@ We swept pinned operating points at ff and at ss and -40 C (80 phases each, firs
 The 1 GOhm shunt converges but is not acceptable. At tt it pulls `nbf` (behind the 4 MOhm `Rfilt`) down by 4.7 mV, the starving node's current by 10% and the tail noise power by 3 to 7%, which would make the estimate optimistic. The failing decks report a singular matrix at the devices' inner `#t` nodes, which have no conductance with `shmod = 0` other than the shunt. The pinned runs at -40 C therefore still need a start that converges at the first try.
 
 The bench therefore still starts the ring from 0 V, as described above. The balanced start read 0.06 to 0.11 ps less jitter at tt and ss, but at ff it turns a measured row into a voided one. It can go in once the pinned runs converge at their first options at every corner without a larger shunt.
+
+Since then the ring starts from an operating point with its first stage held, and every deck starts Newton from its own 1 GOhm solution (see the engineering note "Jitter estimate: operating points at -40 C").
