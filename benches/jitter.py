@@ -848,8 +848,10 @@ def gathered_sources(pool, work, header, netlist, vdd, loop):
     ring = points[-1]
     vctrl, start, free, ring_hz, settled = ring["vctrl"], ring["start"], ring["free"], ring["hz"], ring["settled"]
     period = 1 / ring_hz
+    slope = (points[0]["hz"] - points[1]["hz"]) / (points[0]["vctrl"] - points[1]["vctrl"])
     notes.append(f"ring: {loop_hz / 1e9:.4f} GHz at the loop's {loop['vctrl']:.4f} V, "
-                 f"{ring_hz / 1e9:.4f} GHz at {vctrl:.4f} V, band {band}")
+                 f"{ring_hz / 1e9:.4f} GHz at {vctrl:.4f} V, band {band}, {slope / 1e9:.3f} GHz/V between the "
+                 f"first two runs against the loop's {loop['kvco'] / 1e9:.3f} GHz/V")
 
     # impulse sensitivity of the first stage node
     kicked = [pool.submit(kicked_ring, work, f"isf_{run}", header, netlist, vdd, structure, band, vctrl, start,
@@ -928,7 +930,8 @@ def gathered_sources(pool, work, header, netlist, vdd, loop):
                  f"and {gate_delay['falling'] * 1e12:.2f} ps falling")
 
     swing = np.ptp(free[f"v(xring.{first})"][free["time"] > WARM_UP])
-    return {"carrier_hz": carrier, "ring_hz": ring_hz, "ring_loop_hz": loop_hz, "vctrl": vctrl,
+    return {"carrier_hz": carrier, "ring_hz": ring_hz, "ring_loop_hz": loop_hz, "ring_slope_hz_per_v": slope,
+            "vctrl": vctrl,
             "temperature_c": temperature, "notes": notes,
             "isf": {"phase": isf_phase, "rad_per_coulomb": isf, "node": first, "gap": gap,
                     "capacitance_f": capacitance.result(), "swing_v": float(swing)},
@@ -1005,6 +1008,7 @@ def budget(sources, loop, offsets=OFFSETS):
             | {"total": single_sideband(free_total)},
             "free_running_1mhz_dbc": float(single_sideband(log_interp(offsets, free_total, 1e6))),
             "carrier_hz": carrier, "ring_hz": sources["ring_hz"], "ring_loop_hz": sources["ring_loop_hz"],
+            "ring_slope_hz_per_v": sources["ring_slope_hz_per_v"],
             "crossover_hz": crossover(loop), "starving_from_kvco_hz_per_a": loop["kvco"] / tail["pinned_gain_a_per_v"],
             "isf": {"node": isf["node"], "capacitance_f": isf["capacitance_f"], "swing_v": isf["swing_v"],
                     "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "gap_deg": math.degrees(isf["gap"])},
@@ -1048,7 +1052,8 @@ def write_result(work, result, loop):
     summary = {"loop": {key: float(value) for key, value in loop.items()}, "rj_ps": result["rj_ps"],
                "sources_ps": result["sources_ps"], "shares": result["shares"], "carrier_hz": result["carrier_hz"],
                "free_running_1mhz_dbc": result["free_running_1mhz_dbc"], "crossover_hz": result["crossover_hz"],
-               "ring_hz": result["ring_hz"], "ring_loop_hz": result["ring_loop_hz"], "vctrl": result["vctrl"],
+               "ring_hz": result["ring_hz"], "ring_loop_hz": result["ring_loop_hz"],
+               "ring_slope_hz_per_v": result["ring_slope_hz_per_v"], "vctrl": result["vctrl"],
                "temperature_c": result["temperature_c"], "starving_hz_per_a": result["starving_hz_per_a"],
                "starving_from_kvco_hz_per_a": result["starving_from_kvco_hz_per_a"], "gate_sigma_s": result["gate_sigma_s"],
                "on_time_s": result["on_time_s"], "duty": result["duty"], "isf": result["isf"],

@@ -433,7 +433,8 @@ def synthetic_sources(isf=1e14, white=1e-23, tail=1e-22, nodes=8):
     frequency = np.logspace(3, 11, 17)
     phase = np.linspace(0, 2 * math.pi, 8, endpoint=False)
     quiet = np.full(frequency.shape, 1e-60)
-    return {"carrier_hz": CARRIER, "ring_hz": CARRIER, "ring_loop_hz": CARRIER, "vctrl": 0.32, "temperature_c": 25.0, "notes": [],
+    return {"carrier_hz": CARRIER, "ring_hz": CARRIER, "ring_loop_hz": CARRIER, "ring_slope_hz_per_v": 4e9,
+            "vctrl": 0.32, "temperature_c": 25.0, "notes": [],
             "isf": {"phase": phase, "rad_per_coulomb": np.full(8, isf), "node": "s1n", "gap": math.pi / 4,
                     "capacitance_f": 10e-15, "swing_v": 0.45},
             "stage": {"phase": phase, "frequency": frequency, "nodes": nodes,

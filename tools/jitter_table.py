@@ -54,6 +54,8 @@ def detail_table(result):
     rows = [
         ("ring frequency at the loop's vctrl", f"{result['ring_loop_hz'] / 1e9:.4f} GHz at {loop['vctrl']:.4f} V"),
         ("ring frequency at the trimmed vctrl", f"{result['ring_hz'] / 1e9:.4f} GHz at {result['vctrl']:.4f} V"),
+        ("ring gain between the first two free runs", f"{result['ring_slope_hz_per_v'] / 1e9:.3f} GHz/V, against "
+                                                      f"the loop's {loop['kvco'] / 1e9:.3f} GHz/V"),
         ("widest kick gap", f"{isf['gap_deg']:.0f} degrees"),
         ("C_node, Vswing of " + isf["node"], f"{isf['capacitance_f'] * 1e15:.2f} fF, {isf['swing_v']:.3f} V"),
         ("Γ_rms, Γ_dc", f"{isf['gamma_rms']:.3f}, {isf['gamma_dc']:.3f}"),
