@@ -739,3 +739,41 @@ def test_deck_with_a_near_point_off_the_rails_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(jitter, "simulate", simulate)
     with pytest.raises(JitterError):
         jitter.simulate_near(tmp_path, "deck", ["* deck"], [".end"], 0.7)
+
+
+def keep_pump_setup(monkeypatch, pump):
+    # the estimate sets the pump bench's own setup; the test puts it back afterwards
+    for name in ("HEADER", "NETLIST", "WORK", "VDD"):
+        monkeypatch.setattr(pump, name, getattr(pump, name, None), raising=False)
+
+
+@pytest.mark.parametrize("up, dn", [(0.2, 0.9), (0.9, 0.2)])
+def test_pump_on_time_from_the_inphase_charge(monkeypatch, tmp_path, up, dn):
+    import pump
+    keep_pump_setup(monkeypatch, pump)
+
+    def phase_run(name, netlist, phases_ps, vctrl=0.325):
+        assert list(phases_ps) == [0.0] and vctrl == approx(0.31)
+        return [{"phase": 0.0, "up": up, "dn": dn, "net": up - dn}]
+
+    monkeypatch.setattr(pump, "phase_run", phase_run)
+    loop = dict(PLAN, icp=36e-6, band=3, vctrl=0.31, dead_zone=0.0)
+    on_time, pulse = jitter.inphase_on_time(tmp_path, tmp_path / "header", tmp_path / "cells", 0.7, loop)
+    # 0.9 ps at the pump bench's 40 uA is 1.0 ps at the loop's 36 uA
+    assert pulse == approx(0.9)
+    assert on_time == approx(0.9e-12 * pump.ICP / 36e-6, rel=1e-9)
+    assert on_time == approx(1.0e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("pulse, expected", [(-0.05, 0.0), (-0.5, None)])
+def test_pump_on_time_near_zero(monkeypatch, tmp_path, pulse, expected):
+    import pump
+    keep_pump_setup(monkeypatch, pump)
+
+    monkeypatch.setattr(pump, "phase_run", lambda *args, **kwargs: [{"phase": 0.0, "up": pulse, "dn": pulse}])
+    loop = dict(PLAN, band=3, vctrl=0.31, dead_zone=0.0)
+    if expected is None:
+        with pytest.raises(JitterError):
+            jitter.inphase_on_time(tmp_path, tmp_path / "header", tmp_path / "cells", 0.7, loop)
+    else:
+        assert jitter.inphase_on_time(tmp_path, tmp_path / "header", tmp_path / "cells", 0.7, loop)[0] == expected
