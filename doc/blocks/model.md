@@ -22,7 +22,9 @@ The model is a set of SystemVerilog modules under `model/`, one a block, joined 
 
 ## Parameters
 
-`benches/model.py` (`characterise`) writes the parameter file from ngspice runs of the transistor blocks through the corner's header and netlist. `make model-params` runs the model bench at tt, ss and ff and copies the files to `model/params/`.
+`benches/model.py` (`characterise`) writes the parameter file from ngspice runs of the transistor blocks through the corner's header and netlist. The model bench and the loop bench each run it in their own run folder, and no bench judges a row from a committed parameter file. `make model-params` runs the model bench at tt, ss and ff and copies the files to `model/params/`, which the logic bench reads.
+
+Independent decks run side by side, at most three ngspice processes at a time with one thread each. The filter comes first, then the DC points, the bias start, the divider and the ring table together. The ring table runs in three chains of bands (0, 3, 6 and so on), and each band's run time is set from the slowest point of the band three codes faster, so the table does not depend on which chain finishes first. The pump's table, idle and enable decks then run together at the vctrl of the step band.
 
 | Parameters | Run |
 |---|---|
@@ -35,11 +37,11 @@ The model is a set of SystemVerilog modules under `model/`, one a block, joined 
 | `pump_deficit_off_*` | the same from the disabled pump at rest, with `pump_en` raised 2 ns before two 200 ps pulses |
 | `ring_*` | ring and bias at 0.20 to 0.45 V in every band, two periods timed after two |
 
-The tri-state leakage is taken with 1 GOhm node shunts, which the operating points need, so it is an upper bound. The detector-pump and ring decks run with 10 GOhm shunts, and a deck that still finds no operating point is repeated with the next option set of its list, which the log names (`doc/notes/model-ff-operating-point.md`). The table decks start with four zero-error cycles, because the first cycles after the operating point do not give a settled pump's charge, and the idle decks start with four cycles without edges. The idle and enable decks hold the pump's own nodes at their start where the pump comes to rest without a shunt, since a shunt pulls the stack nodes of an open branch toward ground (see Loop bench: model against the transistor loop). Those nodes are solved a second time with no shunt and every other node held, or, where Newton misses that point, left to settle in a transient without a shunt. The ring gets one charge kick on its first stage node, because the ring does not leave its balanced state in simulation.
+The tri-state leakage is taken with 1 GOhm node shunts, which the operating points need, so it is an upper bound. The detector-pump and ring decks run with 10 GOhm shunts, and a deck that still finds no operating point is repeated with the next option set of its list, which the log names (`doc/notes/model-ff-operating-point.md`). The table decks start with four zero-error cycles, because the first cycles after the operating point do not give a settled pump's charge, and the idle decks start with four cycles without edges. The idle and enable decks hold the pump's own nodes at their start where the pump comes to rest without a shunt, since a shunt pulls the stack nodes of an open branch toward ground (see Loop bench: model against the transistor loop). Those nodes are solved a second time with no shunt and every other node held, or, where Newton misses that point, left to settle in a 4 ms transient without a shunt, run at a reltol of 3e-4 because only its end is used. A run solves each rest once, and the loop bench's start shares it with its characterisation. The ring gets one charge kick on its first stage node, because the ring does not leave its balanced state in simulation.
 
 ## Results
 
-Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, schematic blocks, one run a corner. The parameter files in `model/params/` come from the work-tree model bench runs `model-tt`, `model-ss` and `model-ff` on the 21.3 pF filter (Loop phase margin and crossover over corners) with the pump at rest and its table at the loop's vctrl, and they must be made again with `make model-params` after any change to a block, since the model and the logic bench read nothing else.
+Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, schematic blocks, one run a corner. The parameter files in `model/params/` come from the work-tree model bench runs `model-tt`, `model-ss` and `model-ff` on the 21.3 pF filter (Loop phase margin and crossover over corners) with the pump at rest and its table at the loop's vctrl, and they must be made again with `make model-params` after any change to a block, since the logic bench reads nothing else.
 
 | Figure | Unit | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
