@@ -213,3 +213,111 @@ states at three corners.
        -40 °C). The start check compares means over each feedback period.
      - Ring rows at -40 °C and 125 °C (``range_low_temp``, ``range_high_temp``,
        ``band_overlap_temp``); rows ``lock_corners`` and ``reference_spur`` at ss.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The landed logic, model and corners were reviewed from the netlists, the loop, model, jitter and
+pump benches with their measurement code, the logic and its bench, the pending list and a
+clean-clone CI run. The ring was run alone from its operating point, the logic alone with a
+feedback clock that does not follow the band, and the measurement code in a copy with single
+changes. The rows follow the order of that review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The ring's frequency crept after every start and band change (+0.11% at tt in band 3 and
+       +0.96% at ss in band 1 over 60 ns), because the plates of the switched-off band capacitors
+       floated near 0 V and were pumped up by the stage swing.
+     - serious
+     - Every switched-off plate is held at vdd through a resistor and a 1-fin PMOS gated by its band
+       bit (160 to 20 kOhm by capacitor size). The core was doubled to keep the top at ss above
+       4.75 GHz with doubled wire loads (note "Ring creep after a start or a band change").
+     - Ring bench row ``ring_drift`` (bands 0, 7 and 15 over 60 ns, at most 0.02%) at every corner;
+       loop bench ``model_agreement``; ``make loop-full`` at tt (note "Loop bench: the whole loop
+       on transistors at tt").
+   * - 22
+     - The loop bench compared the model with the transistors on the committed parameter files, so
+       a C1 changed to 10 pF in a copy went unnoticed.
+     - severe
+     - The loop bench runs the model bench's characterisation at its own corner in its own run and
+       compares the model on those parameters. Only the logic bench reads ``model/params/``.
+     - Loop bench report (measured parameters); unit test in ``tests/test_loop_bench.py`` that a
+       netlist with C1 of 10 pF changes the model's answer to the same step.
+   * - 23
+     - The loop bench chose between the whole transistor run and the split by the dry run's CPU
+       time, under the same figure names.
+     - serious
+     - CI always runs the split, and ``make loop-full`` runs the whole loop on transistors. Every
+       printed figure is followed by the run it comes from.
+     - Loop bench log and report; ``make loop-full`` at tt (note "Loop bench: the whole loop on
+       transistors at tt").
+   * - 24
+     - A loop that could not reach its target got neither lock nor ``cal_fail``: no acquisition
+       time-out, a search reach of 12.5% against 10.1% and 8.2% at ss, and a model whose vctrl could
+       leave its window.
+     - serious
+     - Acquisition ends in ``cal_fail`` with the gate closed after 512 reference cycles or on the
+       fourth loss of lock. An end band fails beyond 6 of 64 counts. The model clamps vctrl to the
+       window.
+     - Logic bench cases ``reach_fast`` and ``reach_slow`` (ss, N = 19, reference 1.3% off),
+       ``fb_slow``, ``fb_fast`` and ``fb_drift``.
+   * - 25
+     - The lock time was the first run of 20 good cycles, not the last entry into tolerance.
+     - serious
+     - The lock time runs from the cycle after the last error outside tolerance, with 20 cycles
+       required after it.
+     - Unit tests in ``tests/test_model.py`` with the review's record and a record that leaves
+       tolerance and comes back.
+   * - 26
+     - The loss-of-reference flag toggled 89 times in 3 us when the reference died again during
+       its acknowledge.
+     - moderate
+     - The feedback-domain phase counter is held while the flag's conditions hold, and the
+       acknowledge clears the flag only on a feedback edge that has seen a falling reference edge.
+     - Logic bench case ``stop_in_ack``.
+   * - 27
+     - Three logic bench checks were weak: the late flag read 4.02 cycles, the pump gate was
+       checked on rising edges, and the 32-cycle search counts chose bands 3 and 2 in two equal runs.
+     - moderate
+     - Both stop cases are measured from the last falling reference edge, ``pump_en`` and ``lock``
+       are sampled as levels while the flag is set, and the last search steps count over 64 cycles.
+     - Logic bench; the logic fault lands 0.46 to 0.52 feedback cycles past the 4-cycle limit.
+   * - 28
+     - The detector's in-phase race was left out of reach without a measured sensitivity by device.
+     - serious
+     - Open. The rows ``inphase_pulse`` and ``dead_zone`` have their recorded attempts and stay
+       pending until the rest of the specification is built.
+     - Pump bench, worst over nominal devices and five seeds (pending).
+   * - 29
+     - The jitter budget's arithmetic was not held by its tests, the pump's on-time was the 2 ps
+       budget figure, and the block document was out of date.
+     - moderate
+     - Known-answer tests for the edge density, the gate variance, the pump's on and tri-state
+       weights and the halving of L. The gate's noise is now paired with its own edge. The on-time
+       comes from the pump bench's charge at zero error in the estimate's own run, and the block
+       document is generated from named runs. The doubled ring lowered the estimate.
+     - Unit tests in ``tests/test_jitter.py``; model bench ``rj_ps`` at every corner and at ss and
+       -40 °C.
+   * - 30
+     - CI took 98 minutes of its 120-minute limit.
+     - serious
+     - Temperature rows only where they bind, the ring tuned at the window ends, a 10 ps step with
+       breakpoints at each detector edge in the pump bench, a detector bench for the crossings, the
+       model characterisation shared and three runs at a time, coarser steps where the figures do
+       not move.
+     - ``.ci/run`` on a clean clone, with the README's table of bench wall times.
+   * - 31
+     - The lock still hunted with a period of 4 cycles and a -37.5 dBc sideband at 55 MHz at tt,
+       because a branch that first fires delivers 9 to 19 ps of charge.
+     - moderate
+     - Open, with row 28: both branches passing together would leave a net charge equal to the
+       error.
+     - Loop bench ``lock_pp_ps`` and ``sideband_dbc``; stretch row ``pump_linearity``.
