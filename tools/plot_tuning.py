@@ -7,10 +7,30 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 
+def read_table(path):
+    # the ring table of a model parameter file, five points a band
+    values = {}
+    for line in open(path):
+        fields = line.split()
+        if len(fields) == 2 and fields[0].startswith("ring_"):
+            values[fields[0]] = float(fields[1])
+    if "ring_points" not in values:
+        raise ValueError(f"{path}: no ring table")
+    points = [values[f"ring_vctrl_{k}"] for k in range(int(values["ring_points"]))]
+    rows = []
+    for code in range(16):
+        for k, vctrl in enumerate(points):
+            rows.append({"code": code, "vctrl": vctrl, "f_ghz": values[f"ring_f_{code}_{k}"] / 1e9})
+    return rows
+
+
 def read_points(path):
     bands = {}
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
+    if str(path).endswith(".txt"):
+        rows = read_table(path)
+    else:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
     if not rows:
         raise ValueError(f"{path}: no data rows")
     for row in rows:
@@ -25,7 +45,7 @@ def read_points(path):
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit("usage: plot_tuning.py ring_tuning.csv out.png")
+        sys.exit("usage: plot_tuning.py ring_tuning.csv|model_params.txt out.png")
     try:
         bands = read_points(sys.argv[1])
     except (OSError, KeyError, ValueError) as error:
