@@ -175,10 +175,15 @@ def near_start(work, name, lines, vdd):
             if node.startswith("v(") and "#" not in node}
 
 
-def simulate_near(work, name, lines, commands, vdd):
-    """The deck with the 10 GOhm shunt and Newton started from its operating point with 1 GOhm."""
+def simulate_near(work, name, lines, commands, vdd, shunt=SHUNT):
+    """The deck with the given shunt (10 GOhm unless told, none if empty) and Newton started from
+    its operating point with 1 GOhm."""
     start = near_start(work, name, lines, vdd)
-    return simulate(work, name, lines + nodeset_lines(start) + [f".options {SHUNT}"] + commands)
+    return simulate(work, name, lines + nodeset_lines(start) + shunt_lines(shunt) + commands)
+
+
+def shunt_lines(shunt):
+    return [f".options {shunt}"] if shunt else []
 
 
 def read_raw(path):
@@ -261,7 +266,7 @@ def control(commands):
 
 # RING TRANSIENT
 
-def ring_operating_point(work, name, header, netlist, vdd, structure, band, vctrl):
+def ring_operating_point(work, name, header, netlist, vdd, structure, band, vctrl, shunt=SHUNT):
     """Operating point of the ring bench with its first stage held high on its first node and
     low on the other, every node but the sources (V), the start of every ring transient."""
     # The balanced operating point leaves the output buffers at their switching point, where
@@ -270,7 +275,7 @@ def ring_operating_point(work, name, header, netlist, vdd, structure, band, vctr
     first, other = held_stage(structure)
     lines = base_lines(f"jitter {name}", header, netlist, vdd) + ring_bench(netlist, structure, band, vctrl)
     lines += [f"Vhold_{first} xring.{first} 0 {vdd}", f"Vhold_{other} xring.{other} 0 0"]
-    simulate_near(work, name, lines, control(["op", f"write {name}.raw all"]), vdd)
+    simulate_near(work, name, lines, control(["op", f"write {name}.raw all"]), vdd, shunt)
     values = read_raw(work / f"{name}.raw")
     check_operating_point(values, vdd)
     return {node[2:-1]: float(np.real(value[0])) for node, value in values.items()
@@ -286,14 +291,15 @@ def held_stage(structure):
 
 
 def ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, start, stop, carrier, kicks=(),
-                   extra=()):
+                   extra=(), shunt=SHUNT, step=None):
     """Ring started from its operating point (start), released at once, with charge kicks into
-    the first stage node at the times in kicks."""
+    the first stage node at the times in kicks. The largest time step is step, or a 200th of a
+    carrier period."""
     first = structure["stage_nodes"][0]
     lines = base_lines(f"jitter {name}", header, netlist, vdd)
     lines += ring_bench(netlist, structure, band, vctrl)
     lines += list(extra)
-    lines += [".options method=trap", f".options {SHUNT}"]
+    lines += [".options method=trap"] + shunt_lines(shunt)
     if len(kicks):
         points = ["0 0"]
         for moment in kicks:
@@ -307,7 +313,7 @@ def ring_transient(work, name, header, netlist, vdd, structure, band, vctrl, sta
     lines += nodeset_lines(start, keyword=".ic")
     vectors = ["v(clkp)"] + [f"v(xring.{node})" for node in structure["stage_nodes"]]
     vectors.append(f"v(xring.{structure['starving']})")
-    step = 1 / (STEPS * carrier)
+    step = step or 1 / (STEPS * carrier)
     lines += control(["set wr_vecnames", "set wr_singlescale", "set numdgt=15",
                       "save " + " ".join(vectors),
                       f"tran {step / 2:.3e} {stop:.6e} 0 {step:.3e}",

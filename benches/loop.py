@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from jitter import JitterError, nodeset_lines, read_raw  # noqa: E402
+from jitter import JitterError, nodeset_lines, read_raw, ring_structure  # noqa: E402
 import model as real_model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -364,16 +364,21 @@ def feedback_edges(data):
 
 
 # RING START
-# The ring starts from its balanced operating point, band plates included, and a charge kick on
-# one stage node parts it, as in the model bench's ring table. Do not start its stage nodes at
-# 0 V: the release lifts the floating plates of the switched-off band capacitors to about 0.4 V,
-# they sink back through their 10 MOhm leaks with 10 to 100 ns time constants, and the ring
-# meanwhile runs about 1.5% fast and slows by about 0.5 MHz every nanosecond.
-KICK_NODE = "xring.s1p"
+# The ring starts latched, from the model bench's start of its ring table: the first stage held,
+# solved without a node shunt, and released when the transient starts. The start's own operating
+# point needs a shunt, and 1 GOhm holds nbf (behind 4 MOhm) about 5 mV low for microseconds,
+# which runs the ring 2.6% slow at tt, so the ring's nodes are replaced by those of its own start.
 
-
-def ring_kick(prefix):
-    return [real_model.kick_source(f"{prefix}{KICK_NODE}")]
+def ring_start(band, vlock):
+    try:
+        structure = ring_structure(NETLIST)
+    except JitterError as error:
+        raise BenchError(f"ring start: {error}") from None
+    try:
+        start = real_model.ring_start(WORK, "start_ring", HEADER, NETLIST, VDD, structure, band, vlock)
+    except real_model.BenchError as error:
+        raise BenchError(str(error)) from None
+    return {node: value for node, value in start.items() if node.startswith("xring.")}
 
 
 # MODEL PARAMETERS
@@ -446,7 +451,6 @@ def loop_deck(name, band, start, pump_on, source, stop, max_step):
     lines = head(f"loop bench {name}")
     lines += source
     lines += loop_top(band, pump_on, start)
-    lines += ring_kick("xpll.")
     lines += held_start(name, lines, start)
     lines += control(stop, max_step, f"{name}.txt", LOOP_VECTORS)
     return lines
@@ -515,6 +519,16 @@ def operating_point(band, vlock):
     NOTES.append(f"start: pump nodes taken at rest without a shunt, largest move {largest} "
                  f"{moved[largest] * 1e3:+.1f} mV (ps {rest.get('xpump.ps', math.nan):.4f} V)")
     start.update({f"xpll.{node}": value for node, value in rest.items()})
+
+    ring = ring_start(band, vlock)
+    missing = sorted(f"xpll.{node}" for node in ring if f"xpll.{node}" not in start)
+    if missing:
+        raise BenchError(f"ring start has nodes the loop's start lacks: {', '.join(missing[:5])}")
+    moved = {node: value - start[f"xpll.{node}"] for node, value in ring.items()}
+    largest = max(moved, key=lambda node: abs(moved[node]))
+    NOTES.append(f"start: ring nodes taken latched without a shunt, largest move {largest} "
+                 f"{moved[largest] * 1e3:+.1f} mV")
+    start.update({f"xpll.{node}": value for node, value in ring.items()})
     return start
 
 

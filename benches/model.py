@@ -15,7 +15,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import jitter  # noqa: E402
 import measure  # noqa: E402
+from jitter import JitterError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,21 +36,16 @@ EDGE = 10e-12
 
 # RING RUNS
 RING_POINTS = (0.2, 0.2625, 0.325, 0.3875, 0.45)
-RING_FIRST_STOP = 2.0e-9
-RING_START = 0.3e-9  # from the kick to the first full swing
-RING_SKIP = 2  # periods left out while the swing settles
-RING_PERIODS = 2  # periods timed
+RING_WARM_UP = 5e-9  # from the release of the held stage until the off band plates have settled
+RING_PERIODS = 4  # periods timed after the warm-up
+RING_FIRST_SPAN = 1.5e-9  # timed span of band 0, 4.5 periods at 3 GHz
 RING_MARGIN = 0.85  # next band's lowest frequency against this band's
 RING_CHAINS = 3  # bands run side by side, each chain taking every third code
 RING_STEP = 3e-12
-KICK_AT = 20e-12
-# tried in turn on a failed operating point. At ff (-40 C) 13 of the 16 bands failed with 10 GOhm
-# to ground and with none, and served with 1 GOhm (0.7 nA at the supply against about 100 uA in the
-# ring), which served first time at ff in every band and at tt and ss in bands 0, 3, 6, 9, 12 and 15.
-# With the gated plate leaks of the ring, band 12 at ff found no operating point at 0.2 V with any
-# of those (trouble at the bias block's nbias), and served with Newton's iteration limit raised and
-# vntol at 10 uV, which moved band 11's frequency by 1 ppm where both served.
-RING_AIDS = ("rshunt=1e9", "rshunt=1e10", "", "itl1=500 rshunt=1e9 vntol=1e-5")
+# The mirror gates sit on nbf behind 4 MOhm, so any node shunt reads the ring slow: 2.6% with
+# 1 GOhm and 0.26% with 10 GOhm at tt. Each point takes the jitter estimate's latched start,
+# solved with 1 GOhm and then again without a shunt from there, and runs without one.
+RING_SHUNT = ""
 
 # DETECTOR AND PUMP RUN
 # One reference cycle a phase point (ps, fb lag). Wide points are grouped by sign, so that the slow
@@ -246,12 +243,6 @@ def head(title, header, netlist):
             ""]
 
 
-# the pump's bias input as a load on the bias block, when the pump is left out
-PUMP_BIAS_LOAD = [
-    "Nrn1 ibias_pump ibias_pump rn1 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
-    "Nrn2 rn1 ibias_pump rn2 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
-    "Nrn3 rn2 ibias_pump rn3 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
-    "Nrn4 rn3 ibias_pump 0 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07"]
 RING_BIAS_LOAD = [
     "Nringbias ibias_ring ibias_ring 0 0 nmos_rvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7"]
 
@@ -632,12 +623,19 @@ def solve_rest(work, header, netlist, vdd, vctrl, enabled, lock):
     name = f"pump_rest_{'on' if enabled else 'off'}{'_lock' if lock else ''}"
     lines = rest_deck(name, header, netlist, vdd, vctrl, enabled, lock)
 
-    def solved(aids):
-        return lines + [f".options {aids}", ".control", "op", "print all", f"echo {name}_op_run_end",
-                        ".endc", ".end"]
-
-    text = simulate_with_aids(work, f"{name}_op", solved, PUMP_AIDS)
-    values = {node: float(value) for node, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)$", text, re.MULTILINE)}
+    # At tt and at ss and -40 C Newton missed this point with 10 GOhm from its own start, so it
+    # starts from the point with 1 GOhm, as the jitter estimate's decks do.
+    try:
+        with SLOTS.hold():
+            started = time.time()
+            jitter.simulate_near(work, f"{name}_op", lines, jitter.control(["op", f"write {name}_op.raw all"]), vdd,
+                                 PUMP_AIDS[0])
+            TIMES[f"{name}_op"] = time.time() - started
+        point = jitter.read_raw(Path(work) / f"{name}_op.raw")
+    except JitterError as error:
+        raise BenchError(f"{name}_op: {error}") from None
+    values = {key[2:-1]: float(np.real(value[0])) for key, value in point.items()
+              if key.startswith("v(") and key.endswith(")") and "#" not in key}
     pump = sorted(node for node in values if node.startswith("xpump."))
     if not pump:
         raise BenchError(f"no pump node voltages in {name}_op.log")
@@ -908,94 +906,84 @@ def dead_zone(phase, charge, up_current, down_current):
 
 # RING
 
-def ring_kick_node(netlist):
-    # The ring does not leave its balanced state in simulation by itself, so one stage node
-    # gets a short charge kick after the operating point. The frequency is read long after it.
-    ports, body = subcircuit(netlist, "ring")
-    nodes = {word.lower() for words in body for word in words[1:5]}
-    for name in ("s1p", "s1n"):
-        if name in nodes:
-            return name
-    stage = sorted(node for node in nodes if re.fullmatch(r"s\d+[pn]", node))
-    return stage[0] if stage else None
-
-
-def kick_source(node):
-    return f"Ikick 0 {node} pulse(0 100u {KICK_AT:.3e} 5p 5p 20p 1)"
-
-
-def ring_deck(name, header, netlist, band, kick, stop, aids=""):
-    lines = head(f"ring band {band}", header, netlist)
-    if aids:
-        lines.append(f".options {aids}")
-    lines += ["Vdd vdd 0 {vdd}",
-              "Xbias vdd 0 ibias_pump ibias_ring vmid bias",
-              f"Vctrl vctrl 0 {RING_POINTS[0]}"]
-    lines += PUMP_BIAS_LOAD
-    for bit in range(4):
-        lines += level(f"band{bit}", (band >> bit) & 1)
-    lines += ["Xring vdd 0 vctrl ibias_ring band0 band1 band2 band3 clkp clkn ring",
-              # prescaler and synchroniser inputs on each output, as in the ring's own bench
-              "Clp clkp 0 4f", "Cln clkn 0 4f",
-              "Nplp lp clkp vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
-              "Nnlp lp clkp 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
-              "Npln ln clkn vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
-              "Nnln ln clkn 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
-              "Cwlp lp 0 {0.15f*wire_scale}", "Cwln ln 0 {0.15f*wire_scale}"]
-    if kick:
-        lines.append(kick_source(f"xring.{kick}"))
-    lines += [".control", "set wr_vecnames", "set wr_singlescale"]
-    for index, point in enumerate(RING_POINTS):
-        lines += [f"alter Vctrl dc={point}",
-                  f"tran 1p {stop:.4e} 0 {RING_STEP:.3e}",
-                  f"wrdata {name}_{index}.txt v(clkp)",
-                  "destroy all"]
-    lines += [f"echo {name}_run_end", ".endc", ".end"]
-    return lines
-
-
-def ring_frequency(work, name, vdd):
-    data = measure.read_wrdata(Path(work) / f"{name}.txt")
-    edges = rising(data["time"], data["v(clkp)"], vdd)[RING_SKIP:]
+def ring_frequency(time, clkp, vdd):
+    """Mean frequency of the first RING_PERIODS periods of clkp after the warm-up, or None when
+    the run holds fewer."""
+    edges = rising(time, clkp, vdd)
+    edges = edges[edges >= RING_WARM_UP][:RING_PERIODS + 1]
     if edges.size < RING_PERIODS + 1:
         return None
     return measure.mean_frequency(edges)
 
 
-def ring_band(work, header, netlist, vdd, kick, band, stop):
-    name = f"ring{band}"
-    simulate_with_aids(work, name, lambda aids: ring_deck(name, header, netlist, band, kick, stop, aids), RING_AIDS)
-    frequencies = [ring_frequency(work, f"{name}_{index}", vdd) for index in range(len(RING_POINTS))]
-    if any(value is None for value in frequencies):
-        # slower than expected: the whole band again over twice the time
-        stop *= 2
-        simulate_with_aids(work, name, lambda aids: ring_deck(name, header, netlist, band, kick, stop, aids),
-                           RING_AIDS)
-        frequencies = [ring_frequency(work, f"{name}_{index}", vdd) for index in range(len(RING_POINTS))]
-    if any(value is None for value in frequencies):
-        raise BenchError(f"ring band {band} does not oscillate at every control voltage")
+def ring_start(work, name, header, netlist, vdd, structure, band, vctrl):
+    """Every node (V) of the ring and bias with the first stage latched, at vctrl (V) in band."""
+    try:
+        with SLOTS.hold():
+            started = time.time()
+            start = jitter.ring_operating_point(Path(work), name, header, netlist, vdd, structure, band, vctrl,
+                                                shunt=RING_SHUNT)
+            TIMES[name] = time.time() - started
+    except JitterError as error:
+        raise BenchError(f"ring start in band {band} at {vctrl} V: {error}") from None
+    return start
+
+
+def ring_point(work, header, netlist, vdd, structure, band, index, stop):
+    name = f"ring{band}_{index}"
+    vctrl = RING_POINTS[index]
+    start = ring_start(work, f"{name}_op", header, netlist, vdd, structure, band, vctrl)
+
+    def run(stop):
+        try:
+            with SLOTS.hold():
+                started = time.time()
+                data = jitter.ring_transient(Path(work), name, header, netlist, vdd, structure, band, vctrl, start,
+                                             stop, None, shunt=RING_SHUNT, step=RING_STEP)
+                TIMES[name] = TIMES.get(name, 0.0) + time.time() - started
+        except JitterError as error:
+            raise BenchError(f"ring band {band} at {vctrl} V: {error}") from None
+        return ring_frequency(data["time"], data["v(clkp)"], vdd)
+
+    frequency = run(stop)
+    if frequency is None:
+        # slower than the chain expected: the same start again over twice the span
+        log(f"{name}: fewer than {RING_PERIODS} periods after the warm-up in {stop * 1e9:.2f} ns, run again")
+        frequency = run(RING_WARM_UP + 2 * (stop - RING_WARM_UP))
+    if frequency is None:
+        raise BenchError(f"ring band {band} does not oscillate at {vctrl} V")
+    return frequency
+
+
+def ring_band(work, header, netlist, vdd, structure, band, stop):
+    frequencies = run_jobs([lambda index=index: ring_point(work, header, netlist, vdd, structure, band, index, stop)
+                            for index in range(len(RING_POINTS))])
     if np.any(np.diff(frequencies) <= 0):
         raise BenchError(f"ring band {band} frequency does not rise with vctrl: {frequencies}")
     return frequencies
 
 
-def ring_chain(work, header, netlist, vdd, kick, bands):
+def ring_chain(work, header, netlist, vdd, structure, bands):
     # The bands slow down with the code, so each is timed from the slowest point of the band
     # RING_CHAINS codes before it. Its frequencies are read from the same edges whatever the stop.
     result = {}
-    stop = RING_FIRST_STOP / RING_MARGIN ** bands[0]
+    stop = RING_WARM_UP + RING_FIRST_SPAN / RING_MARGIN ** bands[0]
     for band in bands:
-        result[band] = ring_band(work, header, netlist, vdd, kick, band, stop)
-        stop = KICK_AT + RING_START + (RING_SKIP + RING_PERIODS + 0.5) / (RING_MARGIN ** RING_CHAINS * result[band][0])
+        result[band] = ring_band(work, header, netlist, vdd, structure, band, stop)
+        stop = RING_WARM_UP + (RING_PERIODS + 0.5) / (RING_MARGIN ** RING_CHAINS * result[band][0])
     return result
 
 
 def ring_table(work, header, netlist, vdd):
-    kick = ring_kick_node(netlist)
+    try:
+        structure = jitter.ring_structure(netlist)
+    except JitterError as error:
+        raise BenchError(f"ring table: {error}") from None
     result = {"ring_points": len(RING_POINTS)}
     for index, point in enumerate(RING_POINTS):
         result[f"ring_vctrl_{index}"] = point
-    chains = run_jobs([lambda first=first: ring_chain(work, header, netlist, vdd, kick, list(range(first, 16, RING_CHAINS)))
+    chains = run_jobs([lambda first=first: ring_chain(work, header, netlist, vdd, structure,
+                                                      list(range(first, 16, RING_CHAINS)))
                        for first in range(RING_CHAINS)])
     bands = {band: frequencies for chain in chains for band, frequencies in chain.items()}
     for band in range(16):
@@ -1434,7 +1422,6 @@ def loss_of_reference(work, image, params, divide, stop_level):
 
 def jitter_figures(work, header, netlist, vdd, params, band):
     """Random-jitter estimate at 4.0 GHz from the jitter budget, fed with the loop as measured."""
-    import jitter
     found = crossing(params, band, LOCK_DIVIDE * F_REF)
     if found is None:
         raise MeasureError(f"band {band} does not reach 4.0 GHz inside the control window")

@@ -731,6 +731,21 @@ def test_deck_starts_from_its_near_point(monkeypatch, tmp_path):
     assert jitter.NEAR_SHUNT == "rshunt=1e9" and jitter.SHUNT == "rshunt=1e10"
 
 
+def test_deck_without_a_shunt_still_starts_from_its_near_point(monkeypatch, tmp_path):
+    decks = {}
+
+    def simulate(work, name, lines):
+        decks[name] = lines
+        if name.endswith("_near"):
+            jitter_noise_cases.point_raw(Path(work) / f"{name}.raw", {"v(xring.nbf)": 0.433, "v(vdd)": 0.7})
+        return ""
+
+    monkeypatch.setattr(jitter, "simulate", simulate)
+    jitter.simulate_near(tmp_path, "deck", ["* deck"], [".end"], 0.7, shunt="")
+    assert f".options {jitter.NEAR_SHUNT}" in decks["deck_near"]
+    assert decks["deck"] == ["* deck", ".nodeset v(vdd)=0.700000 v(xring.nbf)=0.433000", ".end"]
+
+
 def test_deck_with_a_near_point_off_the_rails_fails(monkeypatch, tmp_path):
     def simulate(work, name, lines):
         jitter_noise_cases.point_raw(Path(work) / f"{name}.raw", {"v(xring.held2)": -3e4})

@@ -1460,13 +1460,13 @@ def test_loop_decks_start_from_a_held_operating_point(monkeypatch, tmp_path):
     assert ".ic v(vdd)=0.7" not in lines
 
 
-def test_loop_decks_start_the_ring_balanced_and_kicked(monkeypatch, tmp_path):
+def test_loop_decks_start_the_ring_latched_without_a_kick(monkeypatch, tmp_path):
     fake = FakeLoop(monkeypatch, tmp_path, {})
     lines = loop.loop_deck("step", 3, {"xpll.vctrl": 0.331, "xpll.xring.s1p": 0.461}, 1e-9,
                            loop.reference_pulse(loop.DRY_FIRST), 10e-9, loop.STEP_TRANSISTOR)
     assert ".ic v(xpll.xring.s1p)=4.610000e-01" in lines
     assert ".ic v(xpll.xring.s1p)=0.000000e+00" not in lines
-    assert any(line.startswith("Ikick 0 xpll.xring.s1p pulse(0 100u") for line in lines)
+    assert not any(line.startswith("Ikick") for line in lines)
 
 
 def test_settling_deck_holds_the_start_without_uic(monkeypatch, tmp_path):
@@ -1590,6 +1590,11 @@ def test_operating_point_holds_the_detector_in_reset(monkeypatch, tmp_path):
         seen["rest"] = (vctrl, enabled, lock)
         return {"xpump.ps": 0.3400}
     monkeypatch.setattr(loop.real_model, "rest_state", rest_state)
+
+    def ring_start(band, vlock):
+        seen["ring"] = (band, vlock)
+        return {"xring.s1p": 0.0}
+    monkeypatch.setattr(loop, "ring_start", ring_start)
     start = loop.operating_point(3, 0.3408)
     assert start["xpll.xpump.ps"] == 0.3400 and seen["rest"] == (0.3408, False, False)
     held = " ".join(seen["holds"])
@@ -1600,7 +1605,40 @@ def test_operating_point_holds_the_detector_in_reset(monkeypatch, tmp_path):
     nodesets = " ".join(line for line in seen["lines"] if line.startswith(".nodeset"))
     assert "v(up)=0.700000" in nodesets and "v(vctrl)=0.340800" in nodesets
     assert "xpfd.reset" not in nodesets
-    assert start["xpll.xring.s1p"] == 0.35
+    # the ring's own nodes come from its latched start without a shunt
+    assert start["xpll.xring.s1p"] == 0.0 and seen["ring"] == (3, 0.3408)
+
+
+def test_operating_point_refuses_a_ring_start_with_unknown_nodes(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "VDD", VDD, raising=False)
+    monkeypatch.setattr(loop, "HEADER", tmp_path / "header.sp", raising=False)
+    monkeypatch.setattr(loop, "NETLIST", tmp_path / "cells.sp", raising=False)
+    monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
+    monkeypatch.setattr(loop, "NOTES", [])
+    monkeypatch.setattr(loop, "solve", lambda name, lines: {"vctrl": 0.3408})
+    monkeypatch.setattr(loop, "solve_held", lambda name, lines, holds: {
+        "vctrl": 0.3408, "xbias.nbias": 0.25, "ibias_pump": 0.3, "ref": 0.0, "xpump.ps": 0.0004,
+        "xring.s1p": 0.35})
+    monkeypatch.setattr(loop.real_model, "rest_state", lambda *args, **kwargs: {"xpump.ps": 0.34})
+    monkeypatch.setattr(loop, "ring_start", lambda band, vlock: {"xring.s1p": 0.0, "xring.other": 0.3})
+    with pytest.raises(loop.BenchError, match="xpll.xring.other"):
+        loop.operating_point(3, 0.3408)
+
+
+def test_ring_start_takes_the_model_bench_start_without_a_shunt(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "VDD", VDD, raising=False)
+    monkeypatch.setattr(loop, "HEADER", tmp_path / "header.sp", raising=False)
+    monkeypatch.setattr(loop, "NETLIST", tmp_path / "cells.sp", raising=False)
+    monkeypatch.setattr(loop, "WORK", tmp_path, raising=False)
+    monkeypatch.setattr(loop, "ring_structure", lambda netlist: {"stage_nodes": ["s1n", "s1p"]})
+    calls = []
+
+    def ring_operating_point(work, name, header, netlist, vdd, structure, band, vctrl, shunt):
+        calls.append((name, band, vctrl, shunt))
+        return {"xring.s1n": 0.7, "xring.nbf": 0.438, "xbias.nbias": 0.25, "ibias_ring": 0.3}
+    monkeypatch.setattr(loop.real_model.jitter, "ring_operating_point", ring_operating_point)
+    assert loop.ring_start(3, 0.3408) == {"xring.s1n": 0.7, "xring.nbf": 0.438}
+    assert calls == [("start_ring", 3, 0.3408, "")]
 
 
 def test_operating_point_refuses_a_rest_state_with_unknown_nodes(monkeypatch, tmp_path):

@@ -616,21 +616,201 @@ def test_ring_table_does_not_depend_on_the_order_of_its_runs(monkeypatch, tmp_pa
     # the table come out the same whichever chain finishes first.
     stops = {}
 
-    def ring_band(work, header, netlist, vdd, kick, band, stop):
+    def ring_band(work, header, netlist, vdd, structure, band, stop):
         stops[band] = stop
         return [5.0e9 * 0.9 ** band * (1 + 0.05 * index) for index in range(len(model.RING_POINTS))]
 
     monkeypatch.setattr(model, "ring_band", ring_band)
-    monkeypatch.setattr(model, "ring_kick_node", lambda netlist: "s1p")
+    monkeypatch.setattr(model.jitter, "ring_structure", lambda netlist: {"stage_nodes": ["s1n", "s1p"]})
     monkeypatch.setattr(model, "log", lambda text: None)
     table = model.ring_table(tmp_path, "header", "netlist", 0.7)
     assert [table[f"ring_f_{band}_0"] for band in range(16)] == pytest.approx([5.0e9 * 0.9 ** band for band in range(16)])
-    assert stops[0] == pytest.approx(model.RING_FIRST_STOP)
-    assert stops[2] == pytest.approx(model.RING_FIRST_STOP / model.RING_MARGIN ** 2)
-    # band 7 from band 4's slowest point, 4.5 periods at 0.85^3 of it after the kick and the start
-    expected = model.KICK_AT + model.RING_START + 4.5 / (model.RING_MARGIN ** 3 * 5.0e9 * 0.9 ** 4)
+    assert stops[0] == pytest.approx(model.RING_WARM_UP + model.RING_FIRST_SPAN)
+    assert stops[2] == pytest.approx(model.RING_WARM_UP + model.RING_FIRST_SPAN / model.RING_MARGIN ** 2)
+    # band 7 from band 4's slowest point, 4.5 periods at 0.85^3 of it after the warm-up
+    expected = model.RING_WARM_UP + 4.5 / (model.RING_MARGIN ** 3 * 5.0e9 * 0.9 ** 4)
     assert stops[7] == pytest.approx(expected)
     assert set(stops) == set(range(16))
+
+
+def ring_clock(frequencies, spans, step=1e-12):
+    """A rail-to-rail square wave that runs at each frequency for its span (s) in turn."""
+    phase, times, values, now = 0.0, [], [], 0.0
+    for frequency, span in zip(frequencies, spans):
+        count = int(round(span / step))
+        time = now + step * np.arange(count)
+        cycles = phase + frequency * (time - now)
+        times.append(time)
+        values.append(np.where((cycles % 1.0) < 0.5, 0.0, 0.7))
+        phase += frequency * span
+        now += span
+    return np.concatenate(times), np.concatenate(values)
+
+
+def test_ring_frequency_is_timed_after_the_warm_up():
+    # 6 GHz while the plates settle, 4 GHz after: only the later edges count
+    time, clkp = ring_clock([6e9, 4e9], [model.RING_WARM_UP, 3e-9])
+    assert model.ring_frequency(time, clkp, 0.7) == pytest.approx(4e9, rel=1e-3)
+
+
+def test_ring_frequency_takes_the_first_periods_after_the_warm_up():
+    # the same stop-independent periods whatever follows them
+    span = (model.RING_PERIODS + 0.75) / 4e9
+    time, clkp = ring_clock([6e9, 4e9, 2e9], [model.RING_WARM_UP, span, 5e-9])
+    assert model.ring_frequency(time, clkp, 0.7) == pytest.approx(4e9, rel=1e-3)
+    time, clkp = ring_clock([6e9, 4e9, 8e9], [model.RING_WARM_UP, span, 5e-9])
+    assert model.ring_frequency(time, clkp, 0.7) == pytest.approx(4e9, rel=1e-3)
+
+
+def test_ring_frequency_with_too_few_periods_is_none():
+    time, clkp = ring_clock([4e9, 1e9], [model.RING_WARM_UP, 2.5e-9])
+    assert model.ring_frequency(time, clkp, 0.7) is None
+
+
+def test_ring_frequency_rejects_garbled_input():
+    time, clkp = ring_clock([4e9, 4e9], [model.RING_WARM_UP, 3e-9])
+    clkp[100] = np.nan
+    with pytest.raises(MeasureError):
+        model.ring_frequency(time, clkp, 0.7)
+    with pytest.raises(MeasureError):
+        model.ring_frequency(time[::-1], clkp, 0.7)
+    with pytest.raises(MeasureError):
+        model.ring_frequency(time[:-5], clkp, 0.7)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ring_band_must_rise_with_vctrl(monkeypatch, order):
+    values = [3.0e9, 3.2e9, 3.4e9, 3.3e9, 3.6e9][::order]
+    monkeypatch.setattr(model, "ring_point", lambda work, header, netlist, vdd, structure, band, index, stop:
+                        values[index])
+    with pytest.raises(model.BenchError, match="does not rise"):
+        model.ring_band("work", "header", "netlist", 0.7, {}, 3, 6e-9)
+    monkeypatch.setattr(model, "ring_point", lambda work, header, netlist, vdd, structure, band, index, stop:
+                        3e9 + 1e8 * index)
+    assert model.ring_band("work", "header", "netlist", 0.7, {}, 3, 6e-9) == pytest.approx(
+        [3e9 + 1e8 * index for index in range(len(model.RING_POINTS))])
+
+
+RING_STRUCTURE = {"ports": ["vdd", "vss", "vctrl", "ibias", "band0", "band1", "band2", "band3", "clkp", "clkn"],
+                  "stage_nodes": ["s1n", "s1p", "s2n", "s2p"], "starving": "vbot"}
+
+
+def fake_ring_runs(monkeypatch, tmp_path, frequency=4e9):
+    """Stands in for ngspice under the jitter estimate's start: writes each point and clock."""
+    import jitter_noise_cases
+    decks = {}
+
+    def simulate(work, name, lines):
+        decks.setdefault(name, []).append(lines)
+        tran = [line for line in lines if line.startswith("tran ")]
+        if tran:
+            stop = float(tran[0].split()[2])
+            time, clkp = ring_clock([frequency], [stop + 2e-12])
+            np.savetxt(Path(work) / f"{name}.txt", np.column_stack([time, clkp]), fmt="%.15e",
+                       header="time v(clkp)", comments="")
+        else:
+            jitter_noise_cases.point_raw(Path(work) / f"{name}.raw",
+                                         {"v(vdd)": 0.7, "v(vctrl)": 0.325, "v(xring.nbf)": 0.438,
+                                          "v(xring.s1n)": 0.7, "v(xring.s1p)": 0.0})
+        return "jitter_run_end"
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias vdd vss ibias_pump ibias_ring vmid\n.ends bias\n"
+                       ".subckt ring vdd vss vctrl ibias band0 band1 band2 band3 clkp clkn\n.ends ring\n")
+    monkeypatch.setattr(model.jitter, "simulate", simulate)
+    monkeypatch.setattr(model, "TIMES", {})
+    return decks, netlist
+
+
+def test_ring_point_runs_latched_and_without_a_shunt(monkeypatch, tmp_path):
+    decks, netlist = fake_ring_runs(monkeypatch, tmp_path)
+    stop = model.RING_WARM_UP + 2e-9
+    frequency = model.ring_point(tmp_path, tmp_path / "header", netlist, 0.7, RING_STRUCTURE, 3, 2, stop)
+    assert frequency == pytest.approx(4e9, rel=1e-3)
+    assert list(decks) == ["ring3_2_op_near", "ring3_2_op", "ring3_2"]
+    near, = decks["ring3_2_op_near"]
+    solved, = decks["ring3_2_op"]
+    run, = decks["ring3_2"]
+    assert ".options rshunt=1e9" in near
+    assert not any("rshunt" in line for line in solved + run)
+    # the first stage held for the operating point, every node started there for the run
+    assert "Vhold_s1n xring.s1n 0 0.7" in solved and "Vhold_s1p xring.s1p 0 0" in solved
+    assert any(line.startswith(".nodeset") and "v(xring.nbf)=0.438000" in line for line in solved)
+    assert not any(line.startswith("Vhold") for line in run)
+    assert any(line.startswith(".ic") and "v(xring.nbf)=0.438000" in line for line in run)
+    tran = next(line for line in run if line.startswith("tran "))
+    assert tran.split()[2:] == [f"{stop:.6e}", "0", f"{model.RING_STEP:.3e}"]
+
+
+def test_ring_point_runs_longer_when_the_band_is_slower_than_expected(monkeypatch, tmp_path):
+    decks, netlist = fake_ring_runs(monkeypatch, tmp_path, frequency=1.2e9)
+    monkeypatch.setattr(model, "log", lambda text: None)
+    stop = model.RING_WARM_UP + 2e-9
+    frequency = model.ring_point(tmp_path, tmp_path / "header", netlist, 0.7, RING_STRUCTURE, 15, 0, stop)
+    assert frequency == pytest.approx(1.2e9, rel=1e-3)
+    # one operating point, a second transient over twice the span
+    assert len(decks["ring15_0_op"]) == 1 and len(decks["ring15_0"]) == 2
+    stops = [float(next(line for line in run if line.startswith("tran ")).split()[2]) for run in decks["ring15_0"]]
+    assert stops == pytest.approx([stop, model.RING_WARM_UP + 4e-9])
+
+
+def test_a_failed_ring_deck_is_not_retried(monkeypatch, tmp_path):
+    decks = []
+
+    def simulate(work, name, lines):
+        decks.append(name)
+        raise model.JitterError("timestep too small")
+
+    monkeypatch.setattr(model.jitter, "simulate", simulate)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias vdd vss ibias_pump ibias_ring vmid\n.ends bias\n")
+    with pytest.raises(model.BenchError, match="band 3"):
+        model.ring_point(tmp_path, "header", netlist, 0.7, RING_STRUCTURE, 3, 2, 7e-9)
+    assert decks == ["ring3_2_op_near"]
+
+
+def test_pump_rest_starts_from_its_point_with_one_gigaohm(monkeypatch, tmp_path):
+    import jitter_noise_cases
+    decks = {}
+
+    def simulate_jitter(work, name, lines):
+        decks[name] = lines
+        jitter_noise_cases.point_raw(Path(work) / f"{name}.raw",
+                                     {"v(vdd)": 0.7, "v(vctrl)": 0.3, "v(xbias.nbias)": 0.25, "v(xpump.ps)": 0.05})
+        return "jitter_run_end"
+
+    def simulate(work, name, lines):
+        decks[name] = lines
+        np.savetxt(Path(work) / f"{name}.txt", np.array([[0.0, 0.34]]), fmt="%.6e", header="time v(xpump.ps)",
+                   comments="")
+        return f"{name}_run_end"
+
+    monkeypatch.setattr(model.jitter, "simulate", simulate_jitter)
+    monkeypatch.setattr(model, "simulate", simulate)
+    monkeypatch.setattr(model, "TIMES", {})
+    rest = model.solve_rest(tmp_path, tmp_path / "header", tmp_path / "cells", 0.7, 0.3, False, False)
+    assert rest == {"xpump.ps": 0.34}
+    assert list(decks) == ["pump_rest_off_op_near", "pump_rest_off_op", "pump_rest_off_held"]
+    assert ".options rshunt=1e9" in decks["pump_rest_off_op_near"]
+    assert f".options {model.PUMP_AIDS[0]}" in decks["pump_rest_off_op"]
+    assert any(line.startswith(".nodeset") and "v(xpump.ps)=0.050000" in line for line in decks["pump_rest_off_op"])
+    # the pump's nodes solved again without a shunt, every other node held
+    held = decks["pump_rest_off_held"]
+    assert ".ic v(xbias.nbias)=2.500000e-01" in held and ".nodeset v(xpump.ps)=5.000000e-02" in held
+    assert not any("rshunt" in line for line in held)
+
+
+def test_a_failed_pump_rest_point_is_not_retried(monkeypatch, tmp_path):
+    decks = []
+
+    def simulate(work, name, lines):
+        decks.append(name)
+        raise model.JitterError("timestep too small")
+
+    monkeypatch.setattr(model.jitter, "simulate", simulate)
+    with pytest.raises(model.BenchError, match="pump_rest_on_op"):
+        model.solve_rest(tmp_path, tmp_path / "header", tmp_path / "cells", 0.7, 0.3, True, False)
+    assert decks == ["pump_rest_on_op_near"]
 
 
 # CONTROL WINDOW CLAMP
