@@ -569,9 +569,9 @@ def pump_deck(name, header, netlist, vdd, phases, step, guard, aids=PUMP_AIDS[0]
 # leakage alone, and the node shunt that an operating point needs pulls them toward ground: ps
 # solves to 0.05 V with 1 GOhm at tt against 0.34 V with none, and to under 2 mV at ff even with
 # 10 GOhm. Decks that time a first pulse from rest therefore start the pump where it settles by
-# itself. The pump's nodes are solved again with no shunt, every other node held at the shunted
-# solution. Where Newton misses that point, a transient from the shunted point without any shunt
-# stands in for it (about 0.1 ms at tt), and it must have settled within REST_SETTLED.
+# itself, at the end of a transient without a shunt from the shunted point (about 0.1 ms at tt),
+# which must have settled within REST_SETTLED. Newton without a shunt finds that point at tt and
+# ss from the shunted one, but fails at -40 C, so the transient is the only route.
 REST_TIME = 4e-3
 REST_SETTLED = 1e-3  # V, largest move of a stack node over the last tenth of the rest run
 # The rest run only has to arrive, so it takes a looser reltol than the corner's 1e-4. At ff
@@ -623,35 +623,20 @@ def solve_rest(work, header, netlist, vdd, vctrl, enabled, lock):
     name = f"pump_rest_{'on' if enabled else 'off'}{'_lock' if lock else ''}"
     lines = rest_deck(name, header, netlist, vdd, vctrl, enabled, lock)
 
-    # At tt and at ss and -40 C Newton missed this point with 10 GOhm from its own start, so it
-    # starts from the point with 1 GOhm, as the jitter estimate's decks do.
+    # The shunted point is the jitter estimate's with 1 GOhm. 10 GOhm missed it from Newton's own
+    # start at tt and at ss and -40 C, and from the 1 GOhm point with the pump disabled at tt.
+    # The transient starts from every node of it.
     try:
         with SLOTS.hold():
             started = time.time()
-            jitter.simulate_near(work, f"{name}_op", lines, jitter.control(["op", f"write {name}_op.raw all"]), vdd,
-                                 PUMP_AIDS[0])
+            values = jitter.near_start(Path(work), f"{name}_op", lines, vdd)
             TIMES[f"{name}_op"] = time.time() - started
-        point = jitter.read_raw(Path(work) / f"{name}_op.raw")
     except JitterError as error:
         raise BenchError(f"{name}_op: {error}") from None
-    values = {key[2:-1]: float(np.real(value[0])) for key, value in point.items()
-              if key.startswith("v(") and key.endswith(")") and "#" not in key}
     pump = sorted(node for node in values if node.startswith("xpump."))
     if not pump:
-        raise BenchError(f"no pump node voltages in {name}_op.log")
-    others = {node: value for node, value in values.items() if node not in pump and node not in ("vdd", "vctrl")}
+        raise BenchError(f"no pump node voltages in {name}_op_near.raw")
     saved = " ".join(f"v({node})" for node in pump)
-
-    held = lines + [f".ic v({node})={value:.6e}" for node, value in sorted(others.items())]
-    held += [f".nodeset v({node})={values[node]:.6e}" for node in pump]
-    held += [".control", "set wr_vecnames", "set wr_singlescale", "tran 1e-13 1e-13 0 1e-13",
-             f"wrdata {name}_held.txt {saved}", f"echo {name}_held_run_end", ".endc", ".end"]
-    try:
-        simulate(work, f"{name}_held", held)
-        data = wrdata(work, f"{name}_held")
-        return {node: float(data[f"v({node})"][0]) for node in pump}
-    except (BenchError, KeyError) as error:
-        log(f"{name}: pump nodes not solved without a shunt ({error}), so the pump rests in a transient")
 
     free = lines + [f".ic v({node})={value:.6e}" for node, value in sorted(values.items())
                     if node not in ("vdd", "vctrl")]

@@ -769,35 +769,36 @@ def test_a_failed_ring_deck_is_not_retried(monkeypatch, tmp_path):
     assert decks == ["ring3_2_op_near"]
 
 
-def test_pump_rest_starts_from_its_point_with_one_gigaohm(monkeypatch, tmp_path):
+def test_pump_rest_settles_from_its_point_with_one_gigaohm(monkeypatch, tmp_path):
     import jitter_noise_cases
     decks = {}
+    near = {"v(vdd)": 0.7, "v(vctrl)": 0.3, "v(xbias.nbias)": 0.25}
+    near.update({f"v({node})": 0.05 for node in model.STACK_NODES})
 
     def simulate_jitter(work, name, lines):
         decks[name] = lines
-        jitter_noise_cases.point_raw(Path(work) / f"{name}.raw",
-                                     {"v(vdd)": 0.7, "v(vctrl)": 0.3, "v(xbias.nbias)": 0.25, "v(xpump.ps)": 0.05})
+        jitter_noise_cases.point_raw(Path(work) / f"{name}.raw", near)
         return "jitter_run_end"
 
     def simulate(work, name, lines):
         decks[name] = lines
-        np.savetxt(Path(work) / f"{name}.txt", np.array([[0.0, 0.34]]), fmt="%.6e", header="time v(xpump.ps)",
-                   comments="")
+        time = np.linspace(0, model.REST_TIME, 41)
+        columns = [time] + [0.05 + 0.29 * (1 - np.exp(-time / 1e-4)) for node in model.STACK_NODES]
+        np.savetxt(Path(work) / f"{name}.txt", np.column_stack(columns), fmt="%.9e",
+                   header=" ".join(["time"] + [f"v({node})" for node in model.STACK_NODES]), comments="")
         return f"{name}_run_end"
 
     monkeypatch.setattr(model.jitter, "simulate", simulate_jitter)
     monkeypatch.setattr(model, "simulate", simulate)
     monkeypatch.setattr(model, "TIMES", {})
     rest = model.solve_rest(tmp_path, tmp_path / "header", tmp_path / "cells", 0.7, 0.3, False, False)
-    assert rest == {"xpump.ps": 0.34}
-    assert list(decks) == ["pump_rest_off_op_near", "pump_rest_off_op", "pump_rest_off_held"]
+    assert rest == pytest.approx({node: 0.34 for node in model.STACK_NODES}, abs=1e-6)
+    assert list(decks) == ["pump_rest_off_op_near", "pump_rest_off"]
     assert ".options rshunt=1e9" in decks["pump_rest_off_op_near"]
-    assert f".options {model.PUMP_AIDS[0]}" in decks["pump_rest_off_op"]
-    assert any(line.startswith(".nodeset") and "v(xpump.ps)=0.050000" in line for line in decks["pump_rest_off_op"])
-    # the pump's nodes solved again without a shunt, every other node held
-    held = decks["pump_rest_off_held"]
-    assert ".ic v(xbias.nbias)=2.500000e-01" in held and ".nodeset v(xpump.ps)=5.000000e-02" in held
-    assert not any("rshunt" in line for line in held)
+    # every node starts at the shunted point, and the run itself has no shunt
+    run = decks["pump_rest_off"]
+    assert ".ic v(xbias.nbias)=2.500000e-01" in run and ".ic v(xpump.ps)=5.000000e-02" in run
+    assert not any("rshunt" in line for line in run)
 
 
 def test_a_failed_pump_rest_point_is_not_retried(monkeypatch, tmp_path):
