@@ -1387,10 +1387,31 @@ def setting(name):
 
 
 def cold_start(work, image, params):
-    events = run_model(work, image, "cold_start", params,
-                       [f"+divide={LOCK_DIVIDE}", "+stop=0", f"+end={COLD_START_END * 1e9:.3f}"])
+    return run_model(work, image, "cold_start", params,
+                     [f"+divide={LOCK_DIVIDE}", "+stop=0", f"+end={COLD_START_END * 1e9:.3f}"])
+
+
+def cold_start_figures(events, rows):
+    """Band at the end of a cold-start run, and its lock time (s) and crossover (Hz), each None
+    with its reason where the run does not give it.
+
+    A loop that does not settle has no lock time, and a band that does not reach 4.0 GHz has no
+    crossover. The figure is then left out, so that its row fails as not measured, while the
+    figures of the other runs still stand. A run that did not complete raises.
+    """
     band = last_level(events, "band")[1]
-    return lock_time(events), band
+    figures, reasons = {}, {}
+    try:
+        figures["lock"] = lock_time(events)
+    except MeasureError as error:
+        figures["lock"], reasons["lock"] = None, str(error)
+    locked = [row for row in rows if row["divide"] == LOCK_DIVIDE and row["band"] == band]
+    if locked:
+        figures["crossover"] = locked[0]["crossover"]
+    else:
+        figures["crossover"] = None
+        reasons["crossover"] = f"the cold start ends in band {band}, which does not reach 4.0 GHz in the window"
+    return band, figures, reasons
 
 
 def loss_of_reference(work, image, params, divide, stop_level):
@@ -1456,12 +1477,12 @@ def main():
 
     # cold start with the logic
     image = compile_model(work, "tb_logic", with_logic=True)
-    lock_seconds, band = cold_start(work, image, params_path)
-    figure("lock_time_us", lock_seconds * 1e6)
-    locked = [row for row in rows if row["divide"] == LOCK_DIVIDE and row["band"] == band]
-    if not locked:
-        raise MeasureError(f"the cold start ends in band {band}, which does not reach 4.0 GHz in the window")
-    figure("crossover_mhz", locked[0]["crossover"] / 1e6)
+    band, figures, reasons = cold_start_figures(cold_start(work, image, params_path), rows)
+    for name, key in (("lock_time_us", "lock"), ("crossover_mhz", "crossover")):
+        if figures[key] is None:
+            log(f"{name} not printed: {reasons[key]}")
+        else:
+            figure(name, figures[key] * 1e6)
     figure("phase_margin_deg", worst["margin"])
 
     # loss of reference, worst of N = 10 and 16 with the reference stopped low and high
