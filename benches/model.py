@@ -754,8 +754,11 @@ def pump_charge(work, header, netlist, vdd, vctrl):
         baseline = float(np.mean(train[:SETUP_CYCLES]))
         train = train[SETUP_CYCLES:]
         idle = [sign * train[k] for k in list(range(IDLE_PULSES)) + [IDLE_PULSES + IDLE_GAP]]
-        after = [value - baseline for value in train[IDLE_PULSES + IDLE_GAP + 1:IDLE_PULSES + IDLE_GAP + 3]]
-        tail, tail_time = pump_tail(*after, T_REF, TAIL_FLOOR * idle[IDLE_PULSES - 1])
+        # The tail is taken over the gap after the third pulse. Two cycles were too few: at ss
+        # the first two cycles after an up pulse hold almost the same charge before it falls away,
+        # and an exponential through them gave four times the tail.
+        after = [value - baseline for value in train[IDLE_PULSES:IDLE_PULSES + IDLE_GAP]]
+        tail, tail_time = pump_tail(after, T_REF, TAIL_FLOOR * idle[IDLE_PULSES - 1])
         result[f"pump_tail_{branch}"] = tail
         result[f"pump_tail_counted_{branch}"] = after[0] if tail else 0.0
         result[f"pump_tail_time_{branch}"] = tail_time
@@ -787,18 +790,40 @@ def pump_train(work, header, netlist, vdd, name, phases, enable, vctrl, start):
             for edge in ref_edges]
 
 
-def pump_tail(first, second, period, floor):
-    """Charge (C) a pulse delivers after its own cycle, and its time constant (s), from the net charge
-    of the two cycles after it (C) with no edges, as an exponential across both. A tail whose first
-    cycle stays within floor (C) is left out, with the period standing in for its time constant."""
-    first = measure._number("first", first)
-    second = measure._number("second", second)
-    if abs(first) <= abs(measure._number("floor", floor)):
+def pump_tail(after, period, floor):
+    """Charge (C) a pulse delivers after its own cycle, and its time constant (s), from the net
+    charge of each cycle after it with no edges (C, leakage taken off).
+
+    The tail is the exponential that gives the record the same charge and the same mean delay,
+    with what it leaves beyond the record's last cycle added. A tail whose first cycle stays
+    within floor (C) is left out, with the period standing in for its time constant.
+    """
+    charges = measure._vector("after", after)
+    if charges.size < 2:
+        raise MeasureError("a tail needs at least two cycles after the pulse")
+    if abs(charges[0]) <= abs(measure._number("floor", floor)):
         return 0.0, float(period)
-    if second / first <= 0 or abs(second) >= abs(first):
-        raise MeasureError(f"tail of {first:.3g} C then {second:.3g} C does not decay")
-    ratio = second / first
-    return float(first / (1 - ratio)), float(-period / math.log(ratio))
+    total = float(np.sum(charges))
+    if total / charges[0] <= 0:
+        raise MeasureError(f"tail of {charges[0]:.3g} C turns to {total:.3g} C over {charges.size} cycles")
+    cycles = np.arange(charges.size)
+    delay = float(np.dot(cycles, charges) / total)
+
+    def mean_delay(ratio):
+        weights = ratio ** cycles
+        return float(np.dot(cycles, weights) / np.sum(weights))
+
+    if not 0 < delay < mean_delay(1.0 - 1e-9):
+        raise MeasureError(f"tail with a mean delay of {delay:.3g} of {charges.size} cycles does not decay")
+    low, high = 0.0, 1.0 - 1e-9
+    for _ in range(100):
+        ratio = (low + high) / 2
+        if mean_delay(ratio) < delay:
+            low = ratio
+        else:
+            high = ratio
+    ratio = (low + high) / 2
+    return total / (1 - ratio ** charges.size), float(-period / math.log(ratio))
 
 
 def enable_deficit(lacking, deficit, recovery, lead):

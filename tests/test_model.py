@@ -413,22 +413,41 @@ def test_idle_deficit_rejects_what_it_cannot_time(charges):
         model.idle_deficit(charges, 68e-9)
 
 
-def test_tail_of_a_known_decay():
-    # 1.2 fC left after the pulse's own cycle, falling with 5 ns
-    period, tail, time = 4e-9, 1.2e-15, 5e-9
-    first = tail * (1 - math.exp(-period / time))
-    second = first * math.exp(-period / time)
-    assert model.pump_tail(first, second, period, 0.01e-15) == pytest.approx((tail, time))
-    assert model.pump_tail(-first, -second, period, 0.01e-15) == pytest.approx((-tail, time))
+def exponential_tail(tail, time, period, cycles):
+    return [tail * (1 - math.exp(-period / time)) * math.exp(-k * period / time) for k in range(cycles)]
+
+
+@pytest.mark.parametrize("time", [2e-9, 5e-9, 40e-9])
+def test_tail_of_a_known_decay(time):
+    # 1.2 fC left after the pulse's own cycle, a long tail running past the 16 cycles
+    period, tail = 4e-9, 1.2e-15
+    after = exponential_tail(tail, time, period, 16)
+    assert model.pump_tail(after, period, 0.01e-15) == pytest.approx((tail, time), rel=1e-6)
+    assert model.pump_tail([-q for q in after], period, 0.01e-15) == pytest.approx((-tail, time), rel=1e-6)
     # within the floor there is no tail
-    assert model.pump_tail(first, second, period, 2 * first) == (0.0, period)
+    assert model.pump_tail(after, period, 2 * after[0]) == (0.0, period)
 
 
-@pytest.mark.parametrize("first, second", [(0.3e-15, 0.6e-15), (0.3e-15, -0.1e-15), (0.3e-15, 0.3e-15),
-                                           (0.3e-15, math.nan)])
-def test_tail_that_does_not_decay_fails(first, second):
+def test_tail_that_holds_before_it_falls_is_not_read_from_two_cycles():
+    # the ss record after an up pulse (fC, leakage off): two cycles through an exponential read
+    # -7.0 fC, while the record itself holds -1.8 fC
+    after = [q * 1e-15 for q in (-0.559, -0.518, -0.366, -0.196, -0.086, -0.033, -0.012, -0.004, -0.001, 0.0,
+                                 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)]
+    tail, time = model.pump_tail(after, 4e-9, 0.01e-15)
+    assert tail == pytest.approx(sum(after), rel=0.01)
+    assert 4e-9 < time < 12e-9
+
+
+@pytest.mark.parametrize("after", [
+    [0.3e-15, 0.6e-15, 0.9e-15],        # grows
+    [0.3e-15, -0.5e-15, 0.0],           # turns over
+    [0.3e-15, 0.3e-15, 0.3e-15],        # does not fall
+    [0.3e-15, math.nan, 0.1e-15],
+    [0.3e-15],
+])
+def test_tail_that_does_not_decay_fails(after):
     with pytest.raises(MeasureError):
-        model.pump_tail(first, second, 4e-9, 0.01e-15)
+        model.pump_tail(after, 4e-9, 0.01e-15)
 
 
 def test_enable_deficit_undoes_the_recovery_over_the_lead():
