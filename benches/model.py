@@ -1417,8 +1417,8 @@ def cold_start(work, image, params):
 
 
 def cold_start_figures(events, rows):
-    """Band at the end of a cold-start run, and its lock time (s) and crossover (Hz), each None
-    with its reason where the run does not give it.
+    """Band at the end of a cold-start run, and its figures lock_time_us and crossover_mhz, each
+    None with its reason where the run does not give it.
 
     A loop that does not settle has no lock time, and a band that does not reach 4.0 GHz has no
     crossover. The figure is then left out, so that its row fails as not measured, while the
@@ -1427,15 +1427,15 @@ def cold_start_figures(events, rows):
     band = last_level(events, "band")[1]
     figures, reasons = {}, {}
     try:
-        figures["lock"] = lock_time(events)
+        figures["lock_time_us"] = lock_time(events) * 1e6
     except MeasureError as error:
-        figures["lock"], reasons["lock"] = None, str(error)
+        figures["lock_time_us"], reasons["lock_time_us"] = None, str(error)
     locked = [row for row in rows if row["divide"] == LOCK_DIVIDE and row["band"] == band]
     if locked:
-        figures["crossover"] = locked[0]["crossover"]
+        figures["crossover_mhz"] = locked[0]["crossover"] / 1e6
     else:
-        figures["crossover"] = None
-        reasons["crossover"] = f"the cold start ends in band {band}, which does not reach 4.0 GHz in the window"
+        figures["crossover_mhz"] = None
+        reasons["crossover_mhz"] = f"the cold start ends in band {band}, which does not reach 4.0 GHz in the window"
     return band, figures, reasons
 
 
@@ -1503,11 +1503,11 @@ def main():
     # cold start with the logic
     image = compile_model(work, "tb_logic", with_logic=True)
     band, figures, reasons = cold_start_figures(cold_start(work, image, params_path), rows)
-    for name, key in (("lock_time_us", "lock"), ("crossover_mhz", "crossover")):
-        if figures[key] is None:
-            log(f"{name} not printed: {reasons[key]}")
+    for name, value in figures.items():
+        if value is None:
+            log(f"{name} not printed: {reasons[name]}")
         else:
-            figure(name, figures[key] * 1e6)
+            figure(name, value)
     figure("phase_margin_deg", worst["margin"])
 
     # loss of reference, worst of N = 10 and 16 with the reference stopped low and high

@@ -243,21 +243,21 @@ ROWS = [{"divide": 16, "band": 8, "crossover": 8.1e6}, {"divide": 16, "band": 9,
 def test_cold_start_figures_of_a_settled_run(tmp_path):
     band, figures, reasons = model.cold_start_figures(locked_events(tmp_path, 1.0e-6, 1.2e-6), ROWS)
     assert band == 8 and not reasons
-    assert figures == {"lock": pytest.approx(1.202e-6), "crossover": 8.1e6}
+    assert figures == {"lock_time_us": pytest.approx(1.202), "crossover_mhz": pytest.approx(8.1)}
 
 
 def test_cold_start_figures_leave_out_the_lock_time_of_a_loop_that_ends_off(tmp_path):
     # the other figures still stand, and the reason names the offset
     band, figures, reasons = model.cold_start_figures(locked_events(tmp_path, 1.0e-6, 1.2e-6, offset=88.5), ROWS)
-    assert band == 8 and figures["lock"] is None and figures["crossover"] == 8.1e6
-    assert "88.5 ps off" in reasons["lock"]
+    assert band == 8 and figures["lock_time_us"] is None and figures["crossover_mhz"] == pytest.approx(8.1)
+    assert "88.5 ps off" in reasons["lock_time_us"]
 
 
 def test_cold_start_figures_leave_out_the_crossover_of_a_band_off_the_table(tmp_path):
     rows = [row for row in ROWS if row["band"] != 8]
     band, figures, reasons = model.cold_start_figures(locked_events(tmp_path, 1.0e-6, 1.2e-6), rows)
-    assert figures["crossover"] is None and "band 8" in reasons["crossover"]
-    assert figures["lock"] == pytest.approx(1.202e-6)
+    assert figures["crossover_mhz"] is None and "band 8" in reasons["crossover_mhz"]
+    assert figures["lock_time_us"] == pytest.approx(1.202)
 
 
 def test_cold_start_figures_raise_on_a_run_without_a_band(tmp_path):

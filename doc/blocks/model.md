@@ -85,5 +85,5 @@ The other rows of the bench stayed met with the fault (lock 1.594 to 1.722 us, f
 - The pump's compliance is modelled only as the hard clamp at the ends of the window. A transistor pump still sources some current past 0.45 V, where the model's ring has no table.
 - The ring's frequency does not depend on the supply, and its table holds 0.20 to 0.45 V only.
 - The deficit is measured at 200 ps. It is taken as a fixed charge, which holds within 0.4 fC from 30 to 200 ps at tt.
-- The tail is fitted to the first two cycles after a pulse. The later cycles decay more slowly (0.19, 0.14 and 0.11 fC at tt after 0.60 and 0.30 fC), so the model releases 1.15 fC of the 1.9 fC that reaches vctrl over 16 cycles after a 200 ps up pulse at tt.
+- The tail is one exponential with the charge and mean delay of the 16 idle cycles after a train of three 200 ps pulses. A tail that holds for a cycle or two before it falls (the up branch at ss) is released earlier than on transistors, with the right charge (Model bench: pump tail read from two cycles).
 - Whether a near-zero error gives a pump pulse is not modelled. Its table charge is taken from the deficit and gives a tail like any other.

@@ -68,6 +68,16 @@ The model bench at ss with the passives at 0.8 (work-tree run `a1-passives-ss-mo
 
 Attempt 2 gives more margin without area, but its model loop does not settle at ss, as above. R is also 1.2 times larger, and an up firing of fixed charge moves the phase in proportion to R (Loop bench: lock wander at tt with the widened ring), where `lock_wander` has at most 1.4 ps of room at tt. The attempt changes the pump's reference as well, which the detector-pump bench judges, so it was not taken to the loop bench. Attempt 3 buys 1.8 deg more at ff for another 2 pF, and it lengthens the lock at ss to 1.914 µs and the drift after a lost reference at ff to 4.10% (3.89% with attempt 1). Its cold start at tt settled in band 3 instead of band 2, so the `crossover` row read 7.88 MHz (8.71 MHz in band 2). Band 2 crosses 4.0 GHz 31 mV below vmid and band 3 48 mV above it, so at vmid the two miss the search's 32 counts by about 1.1 and 1.6. Why the larger C1 tips the choice was not checked.
 
+## Doubled ring core
+
+Doubling the ring core raised the ring gain, and the ring table taken without a node shunt reads the ring about 9% steeper than the shunted one. With R1 at 4.7 kOhm the crossover at tt read 8.61 MHz (work-tree run `fit-model-tt2`) and the stretch row read 52.97 deg at ff with R1 at 4.3 kOhm (`r43/model-ff`), at N = 10 in band 12, which crosses 2.5 GHz at 0.214 V with 1.96 GHz/V. The screening on those parameter files put the tt crossover at 7.96 MHz with 4.3 kOhm and the ff margin at 55.5, 57.2 and 58.7 deg with C1 at 24, 26 and 28 pF.
+
+| # | Change | Crossover ss / tt / ff (MHz) | Margin ss / tt / ff (deg) | Runs |
+|---|---|---|---|---|
+| 4 | R1 4.3 kOhm, C1 26 pF, doubled ring core, pump tail over 16 cycles | 6.04 / 7.96 / 8.35 | 65.89 / 64.83 / 57.17 | `f26/model-ss`, `f26/model-tt`, `f26/model-ff` |
+
+The lock from cold start takes 1.978, 1.85 and 1.85 µs at ss, tt and ff, the largest drift after a lost reference is 1.75%, 2.60% and 3.78%, and the jitter estimate reads 3.85, 3.23 and 3.05 ps. C1 is now 26 pF, 4.7 pF more than attempt 1, and the bias deck loads vmid with it.
+
 ## Crossover spread
 
 A pump current that tracks the ring gain would have to rise by about 1.42 at ss and stay flat at ff. The screening shows that this moves the ss crossover to 8.45 MHz but costs 4.8 deg at ss, because the passives at 1.2 put the C2 pole at 28 MHz. Recovering the ss margin takes C2 at 0.7 of its value, which moves the crossover at tt to 8.89 MHz, above its row, and raises the drift after a lost reference, which C2 sets (`lor_hold` reads 3.89% against 5% at ff). A weak-inversion reference whose current follows absolute temperature over R would give only about 1.11 at ss and 0.98 at ff, which narrows ss to 6.74 MHz and still costs 1.2 deg at ss. Neither was built, since both lower the margin at ss. The spread stays set by the ring gain, and narrowing it belongs to the ring.
