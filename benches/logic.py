@@ -19,7 +19,7 @@ CORNERS = ("tt", "ss", "ff")
 EVERY_CORNER = ("lock",)
 TYPICAL_ONLY = ("dead_reference", "stop_low", "stop_high", "stop_in_ack", "cal_fail_high", "cal_fail_low",
                 "write_locked", "slip", "fb_slow", "fb_fast", "fb_drift")
-SLOW_ONLY = ("reach_fast", "reach_slow")  # band 0 has the least reach at ss
+SLOW_ONLY = ("reach_fast", "reach_slow", "reach_beyond")  # band 0 has the least reach at ss
 PARALLEL_RUNS = 2
 MIN_ICARUS = 13
 

@@ -145,6 +145,7 @@ def test_missing_parameter_file_fails(monkeypatch, tmp_path, capsys):
         "module stub_ring;\n"
         "  int points = 2;\n"
         "  real control [16];\n"
+        "  real table_f [16][16];\n"
         "  function automatic real frequency(input int code, input real v);\n"
         "    return 4.0e9;\n"
         "  endfunction\n"
@@ -166,4 +167,4 @@ def test_every_case_run_is_one_the_testbench_knows():
     known = set(re.findall(r'test_case == "(\w+)"', text))
     run = set(logic.EVERY_CORNER) | set(logic.TYPICAL_ONLY) | set(logic.SLOW_ONLY)
     assert run <= known
-    assert {"stop_in_ack", "fb_slow", "fb_fast", "fb_drift", "reach_fast", "reach_slow"} <= run
+    assert {"stop_in_ack", "fb_slow", "fb_fast", "fb_drift", "reach_fast", "reach_slow", "reach_beyond"} <= run

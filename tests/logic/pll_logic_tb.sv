@@ -24,6 +24,7 @@ module pll_logic_tb;
   localparam real RESTART_LIMIT  = 25000.0;  // ns to cal_fail for a loop that keeps losing lock
   localparam real NEAREST_SLACK  = 2.0 / 64.0;  // two counts of the fine search steps
   localparam real REACH_ERROR    = 0.013;    // reference error of the reach cases
+  localparam real BEYOND_MARGIN  = 1.02;     // N = 19 this far above the top of code 0
   localparam real FB_ERROR       = 0.03;     // feedback error that no band corrects
   localparam real FB_DRIFT       = -0.004;   // feedback error that the lock windows let through
   localparam real ACK_STOP       = 500.0;    // ns, first stop of the reference
@@ -621,14 +622,26 @@ module pll_logic_tb;
 
   // At ss band 0 reaches N = 19 with 0.4% of the window to spare. A reference 1.3% fast puts the
   // target beyond it, and one 1.3% slow well inside.
-  task automatic case_reach(input real error);
+  // A reference that puts N = 19 above the top of band 0 must end in cal_fail, and one that code 0
+  // still reaches must lock there. Which applies is read from the corner's ring table, which the
+  // model loads at time zero. With past_top the reference is set BEYOND_MARGIN above that top.
+  task automatic case_reach(input real error, input bit past_top = 1'b0);
     bit      ok, reached;
     string   label;
     int      changes;
     logic [7:0] status;
     realtime written;
+    real     target, top;
+    bit      beyond;
 
-    label      = error > 0 ? "reference 1.3% fast at N = 19" : "reference 1.3% slow at N = 19";
+    #1;
+    top        = model.ring.table_f[0][model.ring.points - 1];
+    if (past_top) error = BEYOND_MARGIN * top * REF_PERIOD * 1.0e-9 / 19.0 - 1.0;
+    target     = 19.0 * (1.0 + error) / (REF_PERIOD * 1.0e-9);
+    beyond     = target > top;
+    label      = $sformatf("reference %.1f%% %s at N = 19", 100.0 * (error > 0.0 ? error : -error),
+                           error > 0.0 ? "fast" : "slow");
+    $display("reach %s: %.4f GHz against %.4f GHz at the top of code 0", label, target * 1.0e-9, top * 1.0e-9);
     ref_period = REF_PERIOD / (1.0 + error);
     reset_release(20);
     release_time = $realtime;
@@ -636,7 +649,7 @@ module pll_logic_tb;
     set_divider(19);
     written = $realtime;
 
-    if (error > 0) begin
+    if (beyond) begin
       wait_level(CAL_FAIL, 1'b1, FAIL_LIMIT, reached);
       $display("cal_fail_ns %s = %.1f", label, $realtime - written);
       check(reached && lock_rises == 0 && out_en_rises == 0 && hold && !pump_en,
@@ -701,6 +714,7 @@ module pll_logic_tb;
     else if (test_case == "fb_drift")       case_fb_clock(FB_DRIFT, "feedback 0.4% slow");
     else if (test_case == "reach_fast")     case_reach(REACH_ERROR);
     else if (test_case == "reach_slow")     case_reach(-REACH_ERROR);
+    else if (test_case == "reach_beyond")   case_reach(0.0, 1'b1);
     else begin
       $display("error: unknown case %s", test_case);
       $finish;
