@@ -15,7 +15,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import jitter  # noqa: E402
 import measure  # noqa: E402
+from jitter import JitterError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,21 +36,16 @@ EDGE = 10e-12
 
 # RING RUNS
 RING_POINTS = (0.2, 0.2625, 0.325, 0.3875, 0.45)
-RING_FIRST_STOP = 2.0e-9
-RING_START = 0.3e-9  # from the kick to the first full swing
-RING_SKIP = 2  # periods left out while the swing settles
-RING_PERIODS = 2  # periods timed
+RING_WARM_UP = 5e-9  # from the release of the held stage until the off band plates have settled
+RING_PERIODS = 4  # periods timed after the warm-up
+RING_FIRST_SPAN = 1.5e-9  # timed span of band 0, 4.5 periods at 3 GHz
 RING_MARGIN = 0.85  # next band's lowest frequency against this band's
 RING_CHAINS = 3  # bands run side by side, each chain taking every third code
 RING_STEP = 3e-12
-KICK_AT = 20e-12
-# tried in turn on a failed operating point. At ff (-40 C) 13 of the 16 bands failed with 10 GOhm
-# to ground and with none, and served with 1 GOhm (0.7 nA at the supply against about 100 uA in the
-# ring), which served first time at ff in every band and at tt and ss in bands 0, 3, 6, 9, 12 and 15.
-# With the gated plate leaks of the ring, band 12 at ff found no operating point at 0.2 V with any
-# of those (trouble at the bias block's nbias), and served with Newton's iteration limit raised and
-# vntol at 10 uV, which moved band 11's frequency by 1 ppm where both served.
-RING_AIDS = ("rshunt=1e9", "rshunt=1e10", "", "itl1=500 rshunt=1e9 vntol=1e-5")
+# The mirror gates sit on nbf behind 4 MOhm, so any node shunt reads the ring slow: 2.6% with
+# 1 GOhm and 0.26% with 10 GOhm at tt. Each point takes the jitter estimate's latched start,
+# solved with 1 GOhm and then again without a shunt from there, and runs without one.
+RING_SHUNT = ""
 
 # DETECTOR AND PUMP RUN
 # One reference cycle a phase point (ps, fb lag). Wide points are grouped by sign, so that the slow
@@ -246,12 +243,6 @@ def head(title, header, netlist):
             ""]
 
 
-# the pump's bias input as a load on the bias block, when the pump is left out
-PUMP_BIAS_LOAD = [
-    "Nrn1 ibias_pump ibias_pump rn1 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
-    "Nrn2 rn1 ibias_pump rn2 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
-    "Nrn3 rn2 ibias_pump rn3 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
-    "Nrn4 rn3 ibias_pump 0 0 nmos_rvt l=21n nfin=5 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07"]
 RING_BIAS_LOAD = [
     "Nringbias ibias_ring ibias_ring 0 0 nmos_rvt l=42n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7"]
 
@@ -578,9 +569,9 @@ def pump_deck(name, header, netlist, vdd, phases, step, guard, aids=PUMP_AIDS[0]
 # leakage alone, and the node shunt that an operating point needs pulls them toward ground: ps
 # solves to 0.05 V with 1 GOhm at tt against 0.34 V with none, and to under 2 mV at ff even with
 # 10 GOhm. Decks that time a first pulse from rest therefore start the pump where it settles by
-# itself. The pump's nodes are solved again with no shunt, every other node held at the shunted
-# solution. Where Newton misses that point, a transient from the shunted point without any shunt
-# stands in for it (about 0.1 ms at tt), and it must have settled within REST_SETTLED.
+# itself, at the end of a transient without a shunt from the shunted point (about 0.1 ms at tt),
+# which must have settled within REST_SETTLED. Newton without a shunt finds that point at tt and
+# ss from the shunted one, but fails at -40 C, so the transient is the only route.
 REST_TIME = 4e-3
 REST_SETTLED = 1e-3  # V, largest move of a stack node over the last tenth of the rest run
 # The rest run only has to arrive, so it takes a looser reltol than the corner's 1e-4. At ff
@@ -632,28 +623,20 @@ def solve_rest(work, header, netlist, vdd, vctrl, enabled, lock):
     name = f"pump_rest_{'on' if enabled else 'off'}{'_lock' if lock else ''}"
     lines = rest_deck(name, header, netlist, vdd, vctrl, enabled, lock)
 
-    def solved(aids):
-        return lines + [f".options {aids}", ".control", "op", "print all", f"echo {name}_op_run_end",
-                        ".endc", ".end"]
-
-    text = simulate_with_aids(work, f"{name}_op", solved, PUMP_AIDS)
-    values = {node: float(value) for node, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)$", text, re.MULTILINE)}
+    # The shunted point is the jitter estimate's with 1 GOhm. 10 GOhm missed it from Newton's own
+    # start at tt and at ss and -40 C, and from the 1 GOhm point with the pump disabled at tt.
+    # The transient starts from every node of it.
+    try:
+        with SLOTS.hold():
+            started = time.time()
+            values = jitter.near_start(Path(work), f"{name}_op", lines, vdd)
+            TIMES[f"{name}_op"] = time.time() - started
+    except JitterError as error:
+        raise BenchError(f"{name}_op: {error}") from None
     pump = sorted(node for node in values if node.startswith("xpump."))
     if not pump:
-        raise BenchError(f"no pump node voltages in {name}_op.log")
-    others = {node: value for node, value in values.items() if node not in pump and node not in ("vdd", "vctrl")}
+        raise BenchError(f"no pump node voltages in {name}_op_near.raw")
     saved = " ".join(f"v({node})" for node in pump)
-
-    held = lines + [f".ic v({node})={value:.6e}" for node, value in sorted(others.items())]
-    held += [f".nodeset v({node})={values[node]:.6e}" for node in pump]
-    held += [".control", "set wr_vecnames", "set wr_singlescale", "tran 1e-13 1e-13 0 1e-13",
-             f"wrdata {name}_held.txt {saved}", f"echo {name}_held_run_end", ".endc", ".end"]
-    try:
-        simulate(work, f"{name}_held", held)
-        data = wrdata(work, f"{name}_held")
-        return {node: float(data[f"v({node})"][0]) for node in pump}
-    except (BenchError, KeyError) as error:
-        log(f"{name}: pump nodes not solved without a shunt ({error}), so the pump rests in a transient")
 
     free = lines + [f".ic v({node})={value:.6e}" for node, value in sorted(values.items())
                     if node not in ("vdd", "vctrl")]
@@ -771,8 +754,11 @@ def pump_charge(work, header, netlist, vdd, vctrl):
         baseline = float(np.mean(train[:SETUP_CYCLES]))
         train = train[SETUP_CYCLES:]
         idle = [sign * train[k] for k in list(range(IDLE_PULSES)) + [IDLE_PULSES + IDLE_GAP]]
-        after = [value - baseline for value in train[IDLE_PULSES + IDLE_GAP + 1:IDLE_PULSES + IDLE_GAP + 3]]
-        tail, tail_time = pump_tail(*after, T_REF, TAIL_FLOOR * idle[IDLE_PULSES - 1])
+        # The tail is taken over the gap after the third pulse. Two cycles were too few: at ss
+        # the first two cycles after an up pulse hold almost the same charge before it falls away,
+        # and an exponential through them gave four times the tail.
+        after = [value - baseline for value in train[IDLE_PULSES:IDLE_PULSES + IDLE_GAP]]
+        tail, tail_time = pump_tail(after, T_REF, TAIL_FLOOR * idle[IDLE_PULSES - 1])
         result[f"pump_tail_{branch}"] = tail
         result[f"pump_tail_counted_{branch}"] = after[0] if tail else 0.0
         result[f"pump_tail_time_{branch}"] = tail_time
@@ -804,18 +790,40 @@ def pump_train(work, header, netlist, vdd, name, phases, enable, vctrl, start):
             for edge in ref_edges]
 
 
-def pump_tail(first, second, period, floor):
-    """Charge (C) a pulse delivers after its own cycle, and its time constant (s), from the net charge
-    of the two cycles after it (C) with no edges, as an exponential across both. A tail whose first
-    cycle stays within floor (C) is left out, with the period standing in for its time constant."""
-    first = measure._number("first", first)
-    second = measure._number("second", second)
-    if abs(first) <= abs(measure._number("floor", floor)):
+def pump_tail(after, period, floor):
+    """Charge (C) a pulse delivers after its own cycle, and its time constant (s), from the net
+    charge of each cycle after it with no edges (C, leakage taken off).
+
+    The tail is the exponential that gives the record the same charge and the same mean delay,
+    with what it leaves beyond the record's last cycle added. A tail whose first cycle stays
+    within floor (C) is left out, with the period standing in for its time constant.
+    """
+    charges = measure._vector("after", after)
+    if charges.size < 2:
+        raise MeasureError("a tail needs at least two cycles after the pulse")
+    if abs(charges[0]) <= abs(measure._number("floor", floor)):
         return 0.0, float(period)
-    if second / first <= 0 or abs(second) >= abs(first):
-        raise MeasureError(f"tail of {first:.3g} C then {second:.3g} C does not decay")
-    ratio = second / first
-    return float(first / (1 - ratio)), float(-period / math.log(ratio))
+    total = float(np.sum(charges))
+    if total / charges[0] <= 0:
+        raise MeasureError(f"tail of {charges[0]:.3g} C turns to {total:.3g} C over {charges.size} cycles")
+    cycles = np.arange(charges.size)
+    delay = float(np.dot(cycles, charges) / total)
+
+    def mean_delay(ratio):
+        weights = ratio ** cycles
+        return float(np.dot(cycles, weights) / np.sum(weights))
+
+    if not 0 < delay < mean_delay(1.0 - 1e-9):
+        raise MeasureError(f"tail with a mean delay of {delay:.3g} of {charges.size} cycles does not decay")
+    low, high = 0.0, 1.0 - 1e-9
+    for _ in range(100):
+        ratio = (low + high) / 2
+        if mean_delay(ratio) < delay:
+            low = ratio
+        else:
+            high = ratio
+    ratio = (low + high) / 2
+    return total / (1 - ratio ** charges.size), float(-period / math.log(ratio))
 
 
 def enable_deficit(lacking, deficit, recovery, lead):
@@ -908,94 +916,84 @@ def dead_zone(phase, charge, up_current, down_current):
 
 # RING
 
-def ring_kick_node(netlist):
-    # The ring does not leave its balanced state in simulation by itself, so one stage node
-    # gets a short charge kick after the operating point. The frequency is read long after it.
-    ports, body = subcircuit(netlist, "ring")
-    nodes = {word.lower() for words in body for word in words[1:5]}
-    for name in ("s1p", "s1n"):
-        if name in nodes:
-            return name
-    stage = sorted(node for node in nodes if re.fullmatch(r"s\d+[pn]", node))
-    return stage[0] if stage else None
-
-
-def kick_source(node):
-    return f"Ikick 0 {node} pulse(0 100u {KICK_AT:.3e} 5p 5p 20p 1)"
-
-
-def ring_deck(name, header, netlist, band, kick, stop, aids=""):
-    lines = head(f"ring band {band}", header, netlist)
-    if aids:
-        lines.append(f".options {aids}")
-    lines += ["Vdd vdd 0 {vdd}",
-              "Xbias vdd 0 ibias_pump ibias_ring vmid bias",
-              f"Vctrl vctrl 0 {RING_POINTS[0]}"]
-    lines += PUMP_BIAS_LOAD
-    for bit in range(4):
-        lines += level(f"band{bit}", (band >> bit) & 1)
-    lines += ["Xring vdd 0 vctrl ibias_ring band0 band1 band2 band3 clkp clkn ring",
-              # prescaler and synchroniser inputs on each output, as in the ring's own bench
-              "Clp clkp 0 4f", "Cln clkn 0 4f",
-              "Nplp lp clkp vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
-              "Nnlp lp clkp 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
-              "Npln ln clkn vdd vdd pmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
-              "Nnln ln clkn 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7",
-              "Cwlp lp 0 {0.15f*wire_scale}", "Cwln ln 0 {0.15f*wire_scale}"]
-    if kick:
-        lines.append(kick_source(f"xring.{kick}"))
-    lines += [".control", "set wr_vecnames", "set wr_singlescale"]
-    for index, point in enumerate(RING_POINTS):
-        lines += [f"alter Vctrl dc={point}",
-                  f"tran 1p {stop:.4e} 0 {RING_STEP:.3e}",
-                  f"wrdata {name}_{index}.txt v(clkp)",
-                  "destroy all"]
-    lines += [f"echo {name}_run_end", ".endc", ".end"]
-    return lines
-
-
-def ring_frequency(work, name, vdd):
-    data = measure.read_wrdata(Path(work) / f"{name}.txt")
-    edges = rising(data["time"], data["v(clkp)"], vdd)[RING_SKIP:]
+def ring_frequency(time, clkp, vdd):
+    """Mean frequency of the first RING_PERIODS periods of clkp after the warm-up, or None when
+    the run holds fewer."""
+    edges = rising(time, clkp, vdd)
+    edges = edges[edges >= RING_WARM_UP][:RING_PERIODS + 1]
     if edges.size < RING_PERIODS + 1:
         return None
     return measure.mean_frequency(edges)
 
 
-def ring_band(work, header, netlist, vdd, kick, band, stop):
-    name = f"ring{band}"
-    simulate_with_aids(work, name, lambda aids: ring_deck(name, header, netlist, band, kick, stop, aids), RING_AIDS)
-    frequencies = [ring_frequency(work, f"{name}_{index}", vdd) for index in range(len(RING_POINTS))]
-    if any(value is None for value in frequencies):
-        # slower than expected: the whole band again over twice the time
-        stop *= 2
-        simulate_with_aids(work, name, lambda aids: ring_deck(name, header, netlist, band, kick, stop, aids),
-                           RING_AIDS)
-        frequencies = [ring_frequency(work, f"{name}_{index}", vdd) for index in range(len(RING_POINTS))]
-    if any(value is None for value in frequencies):
-        raise BenchError(f"ring band {band} does not oscillate at every control voltage")
+def ring_start(work, name, header, netlist, vdd, structure, band, vctrl):
+    """Every node (V) of the ring and bias with the first stage latched, at vctrl (V) in band."""
+    try:
+        with SLOTS.hold():
+            started = time.time()
+            start = jitter.ring_operating_point(Path(work), name, header, netlist, vdd, structure, band, vctrl,
+                                                shunt=RING_SHUNT)
+            TIMES[name] = time.time() - started
+    except JitterError as error:
+        raise BenchError(f"ring start in band {band} at {vctrl} V: {error}") from None
+    return start
+
+
+def ring_point(work, header, netlist, vdd, structure, band, index, stop):
+    name = f"ring{band}_{index}"
+    vctrl = RING_POINTS[index]
+    start = ring_start(work, f"{name}_op", header, netlist, vdd, structure, band, vctrl)
+
+    def run(stop):
+        try:
+            with SLOTS.hold():
+                started = time.time()
+                data = jitter.ring_transient(Path(work), name, header, netlist, vdd, structure, band, vctrl, start,
+                                             stop, None, shunt=RING_SHUNT, step=RING_STEP)
+                TIMES[name] = TIMES.get(name, 0.0) + time.time() - started
+        except JitterError as error:
+            raise BenchError(f"ring band {band} at {vctrl} V: {error}") from None
+        return ring_frequency(data["time"], data["v(clkp)"], vdd)
+
+    frequency = run(stop)
+    if frequency is None:
+        # slower than the chain expected: the same start again over twice the span
+        log(f"{name}: fewer than {RING_PERIODS} periods after the warm-up in {stop * 1e9:.2f} ns, run again")
+        frequency = run(RING_WARM_UP + 2 * (stop - RING_WARM_UP))
+    if frequency is None:
+        raise BenchError(f"ring band {band} does not oscillate at {vctrl} V")
+    return frequency
+
+
+def ring_band(work, header, netlist, vdd, structure, band, stop):
+    frequencies = run_jobs([lambda index=index: ring_point(work, header, netlist, vdd, structure, band, index, stop)
+                            for index in range(len(RING_POINTS))])
     if np.any(np.diff(frequencies) <= 0):
         raise BenchError(f"ring band {band} frequency does not rise with vctrl: {frequencies}")
     return frequencies
 
 
-def ring_chain(work, header, netlist, vdd, kick, bands):
+def ring_chain(work, header, netlist, vdd, structure, bands):
     # The bands slow down with the code, so each is timed from the slowest point of the band
     # RING_CHAINS codes before it. Its frequencies are read from the same edges whatever the stop.
     result = {}
-    stop = RING_FIRST_STOP / RING_MARGIN ** bands[0]
+    stop = RING_WARM_UP + RING_FIRST_SPAN / RING_MARGIN ** bands[0]
     for band in bands:
-        result[band] = ring_band(work, header, netlist, vdd, kick, band, stop)
-        stop = KICK_AT + RING_START + (RING_SKIP + RING_PERIODS + 0.5) / (RING_MARGIN ** RING_CHAINS * result[band][0])
+        result[band] = ring_band(work, header, netlist, vdd, structure, band, stop)
+        stop = RING_WARM_UP + (RING_PERIODS + 0.5) / (RING_MARGIN ** RING_CHAINS * result[band][0])
     return result
 
 
 def ring_table(work, header, netlist, vdd):
-    kick = ring_kick_node(netlist)
+    try:
+        structure = jitter.ring_structure(netlist)
+    except JitterError as error:
+        raise BenchError(f"ring table: {error}") from None
     result = {"ring_points": len(RING_POINTS)}
     for index, point in enumerate(RING_POINTS):
         result[f"ring_vctrl_{index}"] = point
-    chains = run_jobs([lambda first=first: ring_chain(work, header, netlist, vdd, kick, list(range(first, 16, RING_CHAINS)))
+    chains = run_jobs([lambda first=first: ring_chain(work, header, netlist, vdd, structure,
+                                                      list(range(first, 16, RING_CHAINS)))
                        for first in range(RING_CHAINS)])
     bands = {band: frequencies for chain in chains for band, frequencies in chain.items()}
     for band in range(16):
@@ -1414,10 +1412,31 @@ def setting(name):
 
 
 def cold_start(work, image, params):
-    events = run_model(work, image, "cold_start", params,
-                       [f"+divide={LOCK_DIVIDE}", "+stop=0", f"+end={COLD_START_END * 1e9:.3f}"])
+    return run_model(work, image, "cold_start", params,
+                     [f"+divide={LOCK_DIVIDE}", "+stop=0", f"+end={COLD_START_END * 1e9:.3f}"])
+
+
+def cold_start_figures(events, rows):
+    """Band at the end of a cold-start run, and its figures lock_time_us and crossover_mhz, each
+    None with its reason where the run does not give it.
+
+    A loop that does not settle has no lock time, and a band that does not reach 4.0 GHz has no
+    crossover. The figure is then left out, so that its row fails as not measured, while the
+    figures of the other runs still stand. A run that did not complete raises.
+    """
     band = last_level(events, "band")[1]
-    return lock_time(events), band
+    figures, reasons = {}, {}
+    try:
+        figures["lock_time_us"] = lock_time(events) * 1e6
+    except MeasureError as error:
+        figures["lock_time_us"], reasons["lock_time_us"] = None, str(error)
+    locked = [row for row in rows if row["divide"] == LOCK_DIVIDE and row["band"] == band]
+    if locked:
+        figures["crossover_mhz"] = locked[0]["crossover"] / 1e6
+    else:
+        figures["crossover_mhz"] = None
+        reasons["crossover_mhz"] = f"the cold start ends in band {band}, which does not reach 4.0 GHz in the window"
+    return band, figures, reasons
 
 
 def loss_of_reference(work, image, params, divide, stop_level):
@@ -1434,7 +1453,6 @@ def loss_of_reference(work, image, params, divide, stop_level):
 
 def jitter_figures(work, header, netlist, vdd, params, band):
     """Random-jitter estimate at 4.0 GHz from the jitter budget, fed with the loop as measured."""
-    import jitter
     found = crossing(params, band, LOCK_DIVIDE * F_REF)
     if found is None:
         raise MeasureError(f"band {band} does not reach 4.0 GHz inside the control window")
@@ -1484,12 +1502,12 @@ def main():
 
     # cold start with the logic
     image = compile_model(work, "tb_logic", with_logic=True)
-    lock_seconds, band = cold_start(work, image, params_path)
-    figure("lock_time_us", lock_seconds * 1e6)
-    locked = [row for row in rows if row["divide"] == LOCK_DIVIDE and row["band"] == band]
-    if not locked:
-        raise MeasureError(f"the cold start ends in band {band}, which does not reach 4.0 GHz in the window")
-    figure("crossover_mhz", locked[0]["crossover"] / 1e6)
+    band, figures, reasons = cold_start_figures(cold_start(work, image, params_path), rows)
+    for name, value in figures.items():
+        if value is None:
+            log(f"{name} not printed: {reasons[name]}")
+        else:
+            figure(name, value)
     figure("phase_margin_deg", worst["margin"])
 
     # loss of reference, worst of N = 10 and 16 with the reference stopped low and high

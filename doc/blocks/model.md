@@ -80,10 +80,12 @@ The loop current is the mean of the two branch slopes of the measured net charge
 
 The other rows of the bench stayed met with the fault (lock 1.594 to 1.722 us, flag 3.52 to 3.54 cycles, smallest phase margin 61.8 deg or more).
 
+On the present filter (R1 4.3 kOhm, C1 26 pF) the fault reads 8.21% at ss (work-tree run `g1/fault-ss`, against 1.75% clean in `f26/model-ss`). In the last clean-clone CI run before the pump tail was taken over 16 cycles, the fault's model run at ss stopped without figures, because its cold start ended 88.5 ps off (Model bench: pump tail read from two cycles), and signoff counted the fault as not caught. A cold start that does not settle now leaves only `lock_time_us` unprinted.
+
 ## Limits
 
 - The pump's compliance is modelled only as the hard clamp at the ends of the window. A transistor pump still sources some current past 0.45 V, where the model's ring has no table.
 - The ring's frequency does not depend on the supply, and its table holds 0.20 to 0.45 V only.
 - The deficit is measured at 200 ps. It is taken as a fixed charge, which holds within 0.4 fC from 30 to 200 ps at tt.
-- The tail is fitted to the first two cycles after a pulse. The later cycles decay more slowly (0.19, 0.14 and 0.11 fC at tt after 0.60 and 0.30 fC), so the model releases 1.15 fC of the 1.9 fC that reaches vctrl over 16 cycles after a 200 ps up pulse at tt.
+- The tail is one exponential with the charge and mean delay of the 16 idle cycles after a train of three 200 ps pulses. A tail that holds for a cycle or two before it falls (the up branch at ss) is released earlier than on transistors, with the right charge (Model bench: pump tail read from two cycles).
 - Whether a near-zero error gives a pump pulse is not modelled. Its table charge is taken from the deficit and gives a tail like any other.
