@@ -209,3 +209,15 @@ The row is met at ff and missed at tt and ss, for two causes.
 - **The pump's tail at ss.** At ss the pump is now characterised at 0.312 V instead of 0.393 V, and after the last 200 ps up pulse of its idle deck the net charge over the following cycles, less the leakage baseline of 0.444 fC, was -0.69, -0.57, -0.33, -0.14, -0.05 and -0.02 fC. The tail is fitted as an exponential across the first two of those cycles only, which gives -3.96 fC with a 21 ns time constant instead of the -1.8 fC that the cycles hold. The model then settles 51 ps behind the reference. Over the settling run it follows the transistors within 8% of the step for ten cycles and then walks away to 32.9 ps at cycle 25 while the transistors stay within 4 ps of zero, and in the ten cycles it turns back at cycle 4 while the transistor loop goes on to -11.5 ps.
 
 The tail's estimate needs the cycles after a pulse until the baseline returns (six at ss), and the model must scale the tail to the pulse in a way that leaves a settled loop at zero error. Neither was changed here, since these runs only judge the row with the parameters of their own run.
+
+### With the tail over sixteen cycles
+
+The tail is now taken over the 16 idle cycles after a train (Model bench: pump tail read from two cycles), and the filter is 4.3 kOhm and 26 pF. The loop bench ran at each corner on commit 51a2922 (schematic, parameters from each run).
+
+| Corner | Run | Ten cycles | Settling run | Lock error | Peak to peak | Sideband | Spur |
+|---|---|---|---|---|---|---|---|
+| tt | `g1/src-full`, `build/sim/loop` of `make loop-full` | 15.1% | 5.32% | 1.56 ps | 1.12 ps | -44.2 dBc | -100.8 dBc |
+| ss | `g1/loop-ss` | 37.3% | 12.4% | 2.97 ps | 1.22 ps | -49.1 dBc | -61.1 dBc |
+| ff | `g1/loop-ff` | 11.2% | 3.50% | 1.03 ps | 0.31 ps | -48.1 dBc | -121.0 dBc |
+
+The row is now met at tt and ff. At ss the settling run agrees within 12.4%, where it read 35.1% with the two-cycle tail, and the ten cycles still miss with 37.3%, which is the cause of the ten cycles at ss above.
