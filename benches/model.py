@@ -794,18 +794,25 @@ def pump_tail(after, period, floor):
     """Charge (C) a pulse delivers after its own cycle, and its time constant (s), from the net
     charge of each cycle after it with no edges (C, leakage taken off).
 
-    The tail is the exponential that gives the record the same charge and the same mean delay,
-    with what it leaves beyond the record's last cycle added. A tail whose first cycle stays
-    within floor (C) is left out, with the period standing in for its time constant.
+    The tail runs until the first cycle of the other sign. It is the exponential that gives those
+    cycles the same charge and the same mean delay, with what it leaves beyond the last of them
+    added. A tail whose first cycle stays within floor (C), or that ends within its first cycle,
+    which the table already counts, is left out, with the period standing in for its time constant.
     """
     charges = measure._vector("after", after)
     if charges.size < 2:
         raise MeasureError("a tail needs at least two cycles after the pulse")
     if abs(charges[0]) <= abs(measure._number("floor", floor)):
         return 0.0, float(period)
+    turns = np.flatnonzero(charges * np.sign(charges[0]) <= 0)
+    end = int(turns[0]) if turns.size else charges.size
+    if abs(np.sum(charges[end:])) > abs(np.sum(charges[:end])):
+        raise MeasureError(f"tail of {np.sum(charges[:end]):.3g} C turns to {np.sum(charges):.3g} C "
+                           f"over {charges.size} cycles")
+    if end == 1:
+        return 0.0, float(period)
+    charges = charges[:end]
     total = float(np.sum(charges))
-    if total / charges[0] <= 0:
-        raise MeasureError(f"tail of {charges[0]:.3g} C turns to {total:.3g} C over {charges.size} cycles")
     cycles = np.arange(charges.size)
     delay = float(np.dot(cycles, charges) / total)
 

@@ -438,9 +438,24 @@ def test_tail_that_holds_before_it_falls_is_not_read_from_two_cycles():
     assert 4e-9 < time < 12e-9
 
 
+def test_tail_within_its_first_cycle_is_left_to_the_table():
+    # ss with the passives at 0.8 after an up pulse (fC, leakage off): the cycles after the first
+    # only wander about the baseline
+    after = [q * 1e-15 for q in (-0.125, 0.006, 0.004, 0.002, 0.002, 0.002, 0.002, 0.002)]
+    assert model.pump_tail(after, 4e-9, 0.11e-15) == (0.0, 4e-9)
+    assert model.pump_tail([-q for q in after], 4e-9, 0.11e-15) == (0.0, 4e-9)
+
+
+def test_tail_ends_at_its_first_turn():
+    period, tail, time = 4e-9, 1.2e-15, 5e-9
+    after = exponential_tail(tail, time, period, 6) + [-0.01e-15, 0.02e-15, -0.01e-15]
+    expected = model.pump_tail(exponential_tail(tail, time, period, 6), period, 0.01e-15)
+    assert model.pump_tail(after, period, 0.01e-15) == pytest.approx(expected)
+
+
 @pytest.mark.parametrize("after", [
     [0.3e-15, 0.6e-15, 0.9e-15],        # grows
-    [0.3e-15, -0.5e-15, 0.0],           # turns over
+    [0.3e-15, -0.5e-15, 0.0],           # turns over by more than it gave
     [0.3e-15, 0.3e-15, 0.3e-15],        # does not fall
     [0.3e-15, math.nan, 0.1e-15],
     [0.3e-15],
