@@ -41,7 +41,7 @@ The tri-state leakage is taken with 1 GOhm node shunts, which the operating poin
 
 ## Results
 
-Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, schematic blocks, one run a corner. The parameter files in `model/params/` come from the work-tree model bench runs `model-tt`, `model-ss` and `model-ff` on the 21.3 pF filter (Loop phase margin and crossover over corners) with the pump at rest and its table at the loop's vctrl, and they must be made again with `make model-params` after any change to a block, since the logic bench reads nothing else.
+Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, schematic blocks, one run a corner. The parameter files in `model/params/` come from the work-tree model bench runs `f26/model-tt`, `x3/model-ss` and `f26/model-ff` on the 4.3 kOhm, 26 pF filter (Loop phase margin and crossover over corners), and they must be made again with `make model-params` after any change to a block, since the logic bench reads nothing else.
 
 | Figure | Unit | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -62,11 +62,11 @@ The crossover at N = 16 scales with the loop current, the ring gain and R at eac
 
 | Corner | Band | Ring gain (GHz/V) | Loop current (uA) | R (kOhm) | Crossover (MHz) |
 |---|---|---|---|---|---|
-| tt | 2 | 4.61 | 38.1 | 5.20 | 8.69 |
-| ss | 1 | 2.80 | 34.9 | 6.24 | 5.81 |
-| ff | 6 | 5.51 | 39.0 | 4.16 | 8.78 |
+| tt | 3 | 5.00 | 38.2 | 4.30 | 7.96 |
+| ss | 1 | 3.27 | 37.1 | 5.16 | 6.04 |
+| ff | 6 | 6.26 | 39.0 | 3.44 | 8.35 |
 
-The loop current is the mean of the two branch slopes of the measured net charge, not the DC current of the pump. The spread over corners is set mainly by the ring gain. The rows are from the work-tree model bench runs `model-tt`, `model-ss` and `model-ff` (schematic, 21.3 pF filter), which take the pump at the vctrl of the step band (0.2977, 0.3963 and 0.3573 V) instead of 0.325 V. At ss the up slope falls from 38.2 to 33.6 µA there. The same runs gave a lock time of 1.594, 1.722 and 1.722 us, a drift of 2.65%, 1.88% and 3.92%, a smallest phase margin of 61.7, 63.0 and 55.7 deg and a jitter estimate of 4.45, 4.41 and 3.68 ps (tt, ss, ff).
+The loop current is the mean of the two branch slopes of the measured net charge, not the DC current of the pump. The spread over corners is set mainly by the ring gain. The rows are from the work-tree model bench runs `f26/model-tt`, `x3/model-ss` and `f26/model-ff` (schematic, R1 4.3 kOhm, C1 26 pF), which take the pump at the vctrl of the step band. The same runs gave a lock time of 1.85, 1.978 and 1.85 us, a drift of 2.60%, 1.75% and 3.78%, a smallest phase margin of 64.83, 65.89 and 57.17 deg and a jitter estimate of 3.23, 3.85 and 3.05 ps (tt, ss, ff).
 
 ## Faults
 
