@@ -17,3 +17,17 @@ We ran the whole loop once at tt before the ring started from its balanced opera
 | model error (%) | 13.0 over the first 100 ns | 9.71 over the first 100 ns | 22.0 (ten cycles), 2.86 (settling) | at most 20 |
 
 `make loop-full` ran on commit 1c8b459 (schematic, the ring's fix merged, 2 ps step) at tt. Its `make lock` took 11.5 minutes and the whole run's bench 42.7 minutes, of which the 500 ns transient took 2245 s of ngspice time (72 minutes at 1 ps in `full-tt`). The phase error went 95.4, 81.4, 60.8, 40.3, 22.9, 9.2, -0.8 and -6.6 ps over the first eight cycles, against the model's 95.6, 76.4, 52.4, 29.9, 11.2, -3.2, -7.5 and -6.4 ps, so the transistor loop corrects a little more slowly than the model and no longer overshoots. Every row is met by the whole run. Run `loop-full-pre` used the header and netlist of `loop-a2-tt` (commit 7be41f5, the ring before its creep fix) and its first eight phase errors lie within 3.4 ps of these.
+
+## Run on the doubled ring and the 4.3 kOhm, 26 pF filter
+
+`make loop-full` ran again at tt on commit 51a2922 (work-tree run `g1/src-full`, schematic, 2 ps step), after the ring's creep fix, the doubled ring core, the pump tail over 16 cycles and the new filter. Its `make lock` took 19 minutes and the whole run's bench 52.5 minutes, of which the 500 ns transient took 2756 s of ngspice time, with other runs sharing the machine.
+
+| Figure | Whole run | Split at tt (`make lock`, same commit) | Row |
+|---|---|---|---|
+| lock error (ps) | 3.53 | 1.56 | at most 80 |
+| reference spur (dBc) | -63.9 | -100.8 | at most -35 |
+| peak to peak over the last 20 cycles (ps) | 1.89 | 1.12 | at most 5 |
+| largest sideband (dBc) | -41.0 at 82.7 MHz | -44.2 at 27.9 MHz | at most -35 |
+| model error (%) | 11.2 over the first 100 ns | 15.1 (ten cycles), 5.32 (settling) | at most 20 |
+
+The phase error went 95.3, 75.6, 51.8, 29.8, 11.4, -3.1, -11.2 and -12.6 ps over the first eight cycles, against the model's 95.4, 78.1, 57.2, 37.7, 21.1, 7.6, -3.1 and -5.1 ps. The transistor loop now corrects a little faster than the model, and both rest about 3 to 5 ps behind the reference. Every row is met by the whole run at tt. The whole loop has not been run on transistors at ss or ff.
