@@ -834,3 +834,24 @@ def start_time(edges, stop, tolerance=0.1, periods=4):
     if edges.size - first < periods + 1:
         return None
     return float(edges[first])
+
+
+def smallest_rise(pairs):
+    """Smallest rise from the first value of a pair to the second, as a Worst keyed like pairs.
+
+    The ring bench gives each run nbf from its shunted solve and from the start of the run.
+    """
+    if not isinstance(pairs, Mapping):
+        raise MeasureError(f"smallest_rise needs a mapping, got {type(pairs).__name__}")
+    if not pairs:
+        raise MeasureError("smallest_rise got no pairs")
+
+    rises = {}
+    for key, pair in pairs.items():
+        try:
+            before, after = pair
+        except (TypeError, ValueError):
+            raise MeasureError(f"entry {key!r} is not a pair: {pair!r}") from None
+        rises[key] = _number(f"second value of {key!r}", after) - _number(f"first value of {key!r}", before)
+    key = min(rises, key=rises.get)
+    return Worst(key, rises[key])

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, crossings, frequency_drift, mean_frequency, read_wrdata,  # noqa: E402
-                     ring_bands, ring_range, smallest_overlap, start_time, worst_of)
+                     ring_bands, ring_range, smallest_overlap, smallest_rise, start_time, worst_of)
 
 WINDOW = (0.2, 0.45)
 SETTLE = 1e-9  # tuning runs start from latch state 1
@@ -17,6 +17,7 @@ STEADY = 0.05  # largest spread of the periods of a tuning point
 DRIFT_EARLY = (5e-9, 10e-9)
 DRIFT_LATE = (50e-9, 60e-9)
 DRIFT_CODES = (0, 7, 15)
+SHUNT_LIFT = 1e-3  # least rise of nbf in V from the shunted solve to the start of a run
 START_CASES = {(kind, code) for kind in ("latch1", "latch2", "ramp") for code in (0, 15)}
 WAVES = {"tune": ("v(clkp)", "v(vdd)", "v(xring.held1)", "v(xring.held2)"),
          "latch1": ("v(clkp)", "v(vdd)"), "latch2": ("v(clkp)", "v(vdd)"), "ramp": ("v(clkp)", "v(vdd)"),
@@ -75,9 +76,53 @@ def read_runs(folder):
     return runs
 
 
+def read_start_points(folder):
+    """nbf from the shunted solve and at the start of each run, keyed by (kind, code, vctrl)."""
+    path = folder / "ring_nbf.csv"
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    points = {}
+    for row in rows:
+        try:
+            key = (row["kind"].strip(), int(row["code"]), float(row["vctrl"]))
+            points[key] = (float(row["shunted"]), float(row["run"]))
+        except (KeyError, TypeError, ValueError, AttributeError):
+            raise MeasureError(f"{path}: garbled row {row}") from None
+    return points
+
+
+def shunt_check(runs, points):
+    """Smallest rise of nbf when the shunt is dropped, over every run that starts powered.
+
+    Three shunted nodes sit on nbf behind the 4 MOhm filter resistor, so a run that has left
+    the shunt behind starts with nbf several mV above its shunted solve. The ramp runs start
+    from a dead supply and are left out.
+    """
+    powered = {}
+    for kind, code, vctrl, name in runs:
+        if kind == "ramp":
+            continue
+        key = (kind, code, vctrl)
+        if key not in points:
+            raise MeasureError(f"{name}: no nbf from its two solves in ring_nbf.csv")
+        powered[key] = points[key]
+    lift = smallest_rise(powered)
+    if lift.value < SHUNT_LIFT:
+        kind, code, vctrl = lift.key
+        raise MeasureError(f"nbf of {kind} at code {code}, {vctrl} V rose by {1e3 * lift.value:.3g} mV from the "
+                           f"shunted solve, less than {1e3 * SHUNT_LIFT:g} mV, so the run kept the shunt")
+    return lift
+
+
 def measure(folder):
+    runs = read_runs(folder)
+    lift = shunt_check(runs, read_start_points(folder))
+
     points, starts, drifts, aid = [], {}, {}, 0.0
-    for kind, code, vctrl, name in read_runs(folder):
+    for kind, code, vctrl, name in runs:
         if kind not in WAVES:
             raise MeasureError(f"unknown run kind {kind!r}")
         data = read_wrdata(folder / name)
@@ -118,7 +163,8 @@ def measure(folder):
     }
     notes = [f"smallest overlap between codes {overlap.key[0]} and {overlap.key[1]}",
              f"slowest start: {slowest[0]} at code {slowest[1]}",
-             "drift from 5-10 ns to 50-60 ns: " + ", ".join(f"code {code} {drifts[code]:+.4f}%" for code in sorted(drifts))]
+             "drift from 5-10 ns to 50-60 ns: " + ", ".join(f"code {code} {drifts[code]:+.4f}%" for code in sorted(drifts)),
+             f"nbf rose by at least {1e3 * lift.value:.2f} mV from the shunted solve ({lift.key[0]} at code {lift.key[1]})"]
     return figures, notes, points
 
 

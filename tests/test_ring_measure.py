@@ -8,7 +8,7 @@ import pytest
 
 import ring_tuning
 from measure import (Band, MeasureError, band_overlap, frequency_drift, ring_bands, ring_range, smallest_overlap,
-                     start_time, worst_of)
+                     smallest_rise, start_time, worst_of)
 
 CASES = Path(__file__).resolve().parent / "cases" / "ring"
 WINDOW = (0.2, 0.45)
@@ -171,10 +171,102 @@ def test_drift_rejects_garbled_edges():
         frequency_drift(edges[::-1], EARLY, LATE)
 
 
+# SHUNT CHECK
+
+def test_smallest_rise_known_answer():
+    worst = smallest_rise({"a": (0.4190, 0.4230), "b": (0.3000, 0.3050)})
+    assert worst.key == "a"
+    assert worst.value == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_rise_wins_in_either_order(order):
+    pairs = {("tune", 3, 0.2): (0.41, 0.415), ("latch1", 0, 0.325): (0.41, 0.4105), ("drift", 7, 0.325): (0.41, 0.42)}
+    worst = smallest_rise(dict(list(pairs.items())[::order]))
+    assert worst.key == ("latch1", 0, 0.325)
+    assert worst.value == pytest.approx(0.0005)
+
+
+def test_fall_counts_as_negative_rise():
+    worst = smallest_rise({"up": (0.41, 0.414), "down": (0.41, 0.408)})
+    assert worst.key == "down"
+    assert worst.value == pytest.approx(-0.002)
+
+
+@pytest.mark.parametrize("pairs", [{}, [(0.4, 0.41)], {"a": 0.41}, {"a": (0.4, 0.41, 0.42)}, {"a": (0.4, float("nan"))},
+                                   {"a": ("low", 0.41)}])
+def test_smallest_rise_rejects_garbled_input(pairs):
+    with pytest.raises(MeasureError):
+        smallest_rise(pairs)
+
+
 # POST SCRIPT
 
-def test_post_script_known_answers(tmp_path):
+def copy_cases(folder, rise=0.004):
+    """The waveform cases with nbf of both solves for every run, each run rise above its shunted solve."""
+    shutil.copytree(CASES, folder, dirs_exist_ok=True)
+    lines = ["kind,code,vctrl,shunted,run"]
+    for line in (folder / "ring_runs.csv").read_text().splitlines()[1:]:
+        kind, code, vctrl, _ = line.split(",")
+        shunted, run = (1.3e-8, 1.7e-8) if kind == "ramp" else (0.419, 0.419 + rise)
+        lines.append(f"{kind},{code},{vctrl},{shunted},{run}")
+    (folder / "ring_nbf.csv").write_text("\n".join(lines) + "\n")
+
+
+def set_start_point(folder, prefix, shunted, run):
+    path = folder / "ring_nbf.csv"
+    lines = [f"{prefix},{shunted},{run}" if line.startswith(prefix + ",") else line
+             for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_post_script_reports_the_smallest_nbf_rise(tmp_path):
+    copy_cases(tmp_path)
+    set_start_point(tmp_path, "drift,7,0.325", 0.419, 0.4215)
+    _, notes, _ = ring_tuning.measure(tmp_path)
+    line = next(note for note in notes if note.startswith("nbf"))
+    assert "2.50 mV" in line and "drift at code 7" in line
+
+
+def test_post_script_fails_on_run_that_kept_the_shunt(tmp_path):
+    copy_cases(tmp_path)
+    set_start_point(tmp_path, "tune,11,0.45", 0.419, 0.4192)
+    with pytest.raises(MeasureError, match="tune at code 11"):
+        ring_tuning.measure(tmp_path)
+
+
+def test_post_script_leaves_out_the_ramp_runs(tmp_path):
+    copy_cases(tmp_path)
+    set_start_point(tmp_path, "ramp,15,0.325", 1.3e-8, 1.3e-8)
+    ring_tuning.measure(tmp_path)
+
+
+def test_post_script_fails_on_run_missing_from_nbf_csv(tmp_path):
+    copy_cases(tmp_path)
+    path = tmp_path / "ring_nbf.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("latch2,15,")))
+    with pytest.raises(MeasureError, match="ring_latch2_15"):
+        ring_tuning.measure(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["kind,code,vctrl,shunted,run\ntune,0,0.2,0.419,nope\n",
+                                  "kind,code,vctrl,shunted\ntune,0,0.2,0.419\n"])
+def test_post_script_fails_on_garbled_nbf_csv(tmp_path, text):
+    copy_cases(tmp_path)
+    (tmp_path / "ring_nbf.csv").write_text(text)
+    with pytest.raises(MeasureError, match="ring_nbf.csv"):
+        ring_tuning.measure(tmp_path)
+
+
+def test_post_script_fails_without_nbf_csv(tmp_path):
     shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    with pytest.raises(MeasureError, match="ring_nbf.csv"):
+        ring_tuning.measure(tmp_path)
+
+
+def test_post_script_known_answers(tmp_path):
+    copy_cases(tmp_path)
     figures, _, _ = ring_tuning.measure(tmp_path)
     assert figures["start_ns"] == pytest.approx(ring_tuning.NEVER_NS)
     assert figures["fmin_ghz"] == pytest.approx(1.0, rel=2e-3)
@@ -184,7 +276,7 @@ def test_post_script_known_answers(tmp_path):
 
 
 def test_post_script_gives_every_drift_with_its_sign(tmp_path):
-    shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    copy_cases(tmp_path)
     _, notes, _ = ring_tuning.measure(tmp_path)
     line = next(note for note in notes if note.startswith("drift"))
     found = {int(code): float(value) for code, value in re.findall(r"code (\d+) ([+-][0-9.]+)%", line)}
@@ -192,7 +284,7 @@ def test_post_script_gives_every_drift_with_its_sign(tmp_path):
 
 
 def test_post_script_fails_on_missing_drift_case(tmp_path):
-    shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    copy_cases(tmp_path)
     runs = tmp_path / "ring_runs.csv"
     runs.write_text("".join(line for line in runs.read_text().splitlines(keepends=True) if not line.startswith("drift,7,")))
     with pytest.raises(MeasureError, match="drift"):
@@ -200,7 +292,7 @@ def test_post_script_fails_on_missing_drift_case(tmp_path):
 
 
 def test_post_script_fails_on_drift_run_cut_short(tmp_path):
-    shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    copy_cases(tmp_path)
     wave = tmp_path / "ring_drift_15.txt"
     lines = wave.read_text().splitlines(keepends=True)
     wave.write_text("".join(lines[:1 + int(55e-9 / 50e-12)]))
@@ -214,14 +306,14 @@ def test_post_script_fails_on_missing_csv(tmp_path):
 
 
 def test_post_script_fails_on_garbled_csv(tmp_path):
-    shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    copy_cases(tmp_path)
     (tmp_path / "ring_runs.csv").write_text("kind,code,vctrl,file\ntune,zero,0.2,x.txt\n")
     with pytest.raises(MeasureError):
         ring_tuning.measure(tmp_path)
 
 
 def test_post_script_fails_on_garbled_waveform(tmp_path):
-    shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    copy_cases(tmp_path)
     (tmp_path / "ring_tune_3_0.2.txt").write_text("time v(clkp) v(vdd)\n0 0.1 nan\n")
     with pytest.raises(MeasureError):
         ring_tuning.measure(tmp_path)
