@@ -13,7 +13,7 @@ ring bench
 * The 1 GOhm shunt on every node serves only the first solve of each operating point, without
 * which Newton fails at ff and -40 C. Keep it out of the runs. It loads nbf and the two bypass
 * switch nodes beside it, and 1.3 nA through the 4 MOhm filter resistor holds the mirror gates
-* 4 to 6 mV low and the ring 1 to 3% slow.
+* 4 to 6 mV low and the ring 2 to 5% slow.
 .option rshunt=1e9
 Vsup vdd 0 pwl(0 {vdd*supply_start} {ramp} {vdd})
 Xbias vdd 0 ibias_pump ibias vmid bias
