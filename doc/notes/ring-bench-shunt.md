@@ -44,7 +44,7 @@ Two rows move against their limits.
 - `band_overlap` at ss now reads 2.98% between codes 0 and 1, against at least 3%, where the loaded bench read 3.67%. The row `band_overlap_temp`, which is judged at the same point, misses with it. The shunt had been hiding this, and the fix belongs in the band bank, not in the bench.
 - `range_low_temp` at ff and 125 C reads 2.457 GHz against at most 2.5 GHz, 1.7% inside, where the loaded bench showed 3.5%.
 
-The drift of code 0 at ff and -40 C rose from +0.0009% to +0.0071%, inside the 0.02% of `ring_drift`. The other codes and corners stayed within 0.0015%. We have not traced the change. It is of the order of the 0.008% step scatter the drift cases showed at larger steps.
+The drift of code 0 at ff and -40 C rose from +0.0009% to +0.0071%, inside the 0.02% of `ring_drift`. The other codes and corners stayed within 0.0015%. In a scratch rerun of that case (`rs-scratch/drift_new`, schematic) nbf, vbot, the tails and the bias nodes held their mean level from 5 to 60 ns within 0.02 mV, and with a 3 ps step the same case read -0.0001%. The change is therefore step scatter in the fastest band at 5 ps, not a drift of the circuit, and we kept the step.
 
 ## Time
 
