@@ -80,15 +80,17 @@ figures and reasons.
 | crossover | open-loop crossover at N = 16 in the band the cold start settles in, linearised model with the measured gains | ≥ 7.2, ≤ 8.8 | MHz | 8.69 |  |  | met |
 <!-- results table: end -->
 
-- The closed-loop rows come from the split that the loop bench chooses, because the whole 500 ns
-  run on transistors would take 63 to 89 minutes a corner. The phase error, spur and limit-cycle
-  figures are taken from a 500 ns settling run with the transistor detector, pump, filter and bias
-  and a behavioural ring and divider fitted at that corner. Ten reference cycles with all eight
-  blocks on transistors, started 40 ps off lock, must show 16 ring periods a feedback period and a
-  correction beyond the open-loop drift, or no lock error is printed. The whole 500 ns on
-  transistors was run once at tt (work-tree run `full-tt`, note "Loop bench: the whole loop on transistors at tt"). It met
-  the lock error, spur and peak-to-peak rows but read -34.2 dBc of sideband at 62.9 MHz, and it
-  overshoots a step far more than the model, so it stays on the pending list.
+- The closed-loop rows come from the split that the loop bench always runs. The phase error, spur
+  and limit-cycle figures are taken from a 500 ns settling run with the transistor detector, pump,
+  filter and bias and a behavioural ring and divider on the ring table and divider delays that the
+  bench measures in its own run. Ten reference cycles with all eight blocks on transistors, started
+  40 ps off lock, must show 16 ring periods a feedback period and a correction beyond the open-loop
+  drift, or no lock error is printed. Every figure names its run in the bench's report.
+  `make loop-full` runs the whole 500 ns on transistors instead. At tt on commit 51a2922 (work-tree
+  run `g1/src-full`, schematic) it read 3.53 ps of lock error, -63.9 dBc of spur, 1.89 ps peak to
+  peak, -41.0 dBc of largest sideband at 82.7 MHz and 11.2% of model error, every row met (note
+  "Loop bench: the whole loop on transistors at tt"). It takes about 70 minutes and is not part of
+  CI, and it has not been run at ss or ff.
 - Lock time, loss of reference, phase margin, crossover and jitter come from the model bench, which
   characterises every block on transistors at that corner, runs the real-number model with the
   logic, and estimates the random jitter from the ring's impulse sensitivity and `.noise` of every
@@ -149,11 +151,11 @@ CI run reads the same 8.69 MHz at tt), and power from the power deck (d792dab).
 | Reference | | 250 | | MHz | |
 | N | 10 | | 19 | | N = 2P + S |
 | Output frequency | 2.5 | | 4.75 | GHz | ring range 1.09 to 4.83 GHz at ss, 1.48 to 5.96 at tt, 2.09 to 7.18 at ff |
-| Loop crossover at N = 16 | 5.81 | 8.69 | 8.78 | MHz | ss, tt, ff |
-| Pump current, fitted | 34.9 | 38.1 | 39.0 | µA | ss, tt, ff |
-| Ring gain at 4.0 GHz | 3.22 | 5.07 | 5.95 | GHz/V | ss, tt, ff |
-| R | 4.16 | 5.2 | 6.24 | kΩ | passives ±20% |
-| C1 | 17.0 | 21.3 | 25.6 | pF | passives ±20% |
+| Loop crossover at N = 16 | 6.04 | 7.96 | 8.35 | MHz | ss, tt, ff |
+| Pump current, fitted | 37.1 | 38.2 | 39.0 | µA | ss, tt, ff |
+| Ring gain at 4.0 GHz | 3.27 | 5.00 | 6.26 | GHz/V | ss, tt, ff, in the band the cold start settles in |
+| R | 3.44 | 4.3 | 5.16 | kΩ | passives ±20% |
+| C1 | 20.8 | 26 | 31.2 | pF | passives ±20% |
 | C2 | 0.62 | 0.78 | 0.93 | pF | with the ring's input |
 | Power at 4.75 GHz | | 0.79 | | mW | tt, whole PLL |
 
