@@ -42,6 +42,8 @@ The bias filter would take tens of microseconds to settle from a supply ramp, so
 - Start: both latch states in codes 0 and 15 with 1 mV between the sides (8 ns), and a 2 ns supply ramp from zero in codes 0 and 15 with each n side 1 mV above its p side (10 ns).
 - Drift: codes 0, 7 and 15 at vmid for 60 ns from the balanced operating point, band plates included, with a 2.5 fC kick on s1p and a 5 ps step.
 
+Each case solves its operating point with 1 GOhm from every node to ground, which Newton needs at ff and at -40 C, and then starts its run from that point with 10 TOhm. The shunt would otherwise hold nbf 4 to 6 mV low behind its 4 MOhm filter resistor and read the ring 1 to 3% slow (engineering note "Ring bench without the shunt on nbf"). The detector stacks and aid taps, which sit on leakage alone, keep 1 GOhm of their own. The post script fails a powered run whose nbf does not rise by at least 1 mV from the shunted solve.
+
 `benches/ring_tuning.py` takes each frequency from clkp's rising crossings of vdd/2 and prints these figures:
 
 | Figure | Meaning | Row |
@@ -61,29 +63,28 @@ The project's temperature rows run only where they bind. Each corner was run at 
 
 | Row | Binds at | Next worst | Run in CI |
 |---|---|---|---|
-| range_low_temp | ff, 125 C: 2.413 GHz | ff, 0.665 V and 125 C: 2.351 GHz | ff at 125 C |
-| range_high_temp | ss, -40 C: 5.155 GHz | ss, 125 C (the corner): 5.192 GHz | ss at -40 C |
-| band_overlap_temp | ss, 125 C (the corner): 3.67% | tt, 125 C: 8.35% | the ss corner's own run |
+| range_low_temp | ff, 125 C: 2.457 GHz | ff, 0.665 V and 125 C: 2.351 GHz (shunted) | ff at 125 C |
+| range_high_temp | ss, 125 C (the corner): 5.252 GHz | ss, -40 C: 5.357 GHz | ss at -40 C |
+| band_overlap_temp | ss, 125 C (the corner): 2.98% | tt, 125 C: 7.54% | the ss corner's own run |
 
-Band 15 at 0.20 V runs fastest hot at ff, and the lower supply of the hot crossing slows it. Band 0 at 0.45 V is slowest at ss, and there slightly slower cold than hot (by 0.7%). The overlap shrinks where the stages come closest to their unstarved speed, which is hot at ss. The ring bench in CI therefore runs tt, ss, ss at -40 C, ff and ff at 125 C, five runs in place of nine.
+Band 15 at 0.20 V runs fastest hot at ff, and the lower supply of the hot crossing slows it. The overlap shrinks where the stages come closest to their unstarved speed, which is hot at ss. With the shunt, band 0 at 0.45 V was slowest at ss and -40 C (5.155 against 5.192 GHz), so CI runs tt, ss, ss at -40 C, ff and ff at 125 C, five runs in place of nine. Without the shunt the ss corner itself is slowest (5.252 against 5.357 GHz), so the range_high row at ss binds and the run at -40 C only confirms it.
 
 ## Results
 
-All figures are from the schematic, bench `ring` run on the work tree of commit 995e135 by `signoff sim signoff/pll.toml ring --corner C --at temp=T` (run folders `ring-d2-*`). CPU time is that of the one ngspice run on one core of a shared machine.
+All figures are from the schematic, bench `ring` run on the work tree of commit 0a54979 by `signoff sim signoff/pll.toml ring --corner C` (run folders `rs-ring-tt`, `rs-ring-ss` and `rs-ring-ff`, each with the temperature variants of the rows). The ff corner at 0.665 V and 125 C was not rerun without the shunt, and its column is from the shunted runs `ring-d2-*` of commit 995e135.
 
-| Figure | Unit | Limit | tt | tt, -40 C | tt, 125 C | ss | ss, -40 C | ff | ff, 125 C | ff, 0.665 V, 125 C |
+| Figure | Unit | Limit | tt | tt, -40 C | tt, 125 C | ss | ss, -40 C | ff | ff, 125 C | ff, 0.665 V, 125 C (shunted) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fmin_ghz | GHz | at most 2.5 | 1.519 | 1.451 | 1.627 | 1.126 | 1.025 | 2.149 | 2.413 | 2.351 |
-| fmax_ghz | GHz | at least 4.75 | 6.300 | 6.206 | 6.281 | 5.192 | 5.155 | 7.480 | 7.506 | 7.225 |
-| overlap_pct | % | at least 3 | 14.4 | 17.0 | 8.35 | 3.67 | 9.72 | 22.0 | 11.8 | 10.1 |
-| start_ns | ns | at most 5 | 1.49 | 1.47 | 1.46 | 2.83 | 2.89 | 0.66 | 0.64 | 0.88 |
-| drift_pct | % | at most 0.02 | 0.0011 | 0.0045 | 0.0015 | 0.0012 | 0.0017 | 0.0009 | 0.0006 | 0.0034 |
-| aid_run_mv | mV | | 14.2 | 13.0 | 44.4 | 15.0 | 13.1 | 54.8 | 158 | 19.9 |
-| CPU time | s | | 217 | 241 | 225 | 220 | 236 | 272 | 226 | 230 |
+| fmin_ghz | GHz | at most 2.5 | 1.568 | 1.507 | 1.661 | 1.148 | 1.075 | 2.211 | 2.457 | 2.351 |
+| fmax_ghz | GHz | at least 4.75 | 6.444 | 6.410 | 6.356 | 5.252 | 5.357 | 7.662 | 7.586 | 7.225 |
+| overlap_pct | % | at least 3 | 13.4 | 16.5 | 7.54 | 2.98 | 8.97 | 21.5 | 11.1 | 10.1 |
+| start_ns | ns | at most 5 | 1.49 | 1.47 | 1.46 | 2.83 | 2.90 | 0.66 | 0.64 | 0.88 |
+| drift_pct | % | at most 0.02 | 0.0009 | 0.0010 | 0.0014 | 0.0011 | 0.0014 | 0.0071 | 0.0013 | 0.0034 |
+| aid_run_mv | mV | | 14.6 | 13.6 | 39.1 | 15.3 | 13.7 | 42.5 | 139 | 19.9 |
 
-The ss corner is at 125 C and the ff corner at -40 C, so those columns stand for both. The tightest margins are the overlap at ss (3.67% against 3%, codes 0 and 1) and fmin at ff and 125 C (3.5%). The drift stays below a quarter of its limit everywhere, and at that level it is mostly the scatter of the 5 ps step. The slowest start is the supply ramp, which waits for the bias precharge. The aid gate rises at ff and 125 C in short pulses near the crossings of the runs at vctrl = 0.20 V. It then pulls the way the cross-coupled pair pulls, and the periods stay within the 5% check.
+The ss corner is at 125 C and the ff corner at -40 C, so those columns stand for both. Without the shunt the ring reads 1.8 to 4.8% faster than with it. The overlap at ss (2.98%, codes 0 and 1, then codes 1 and 2 with 3.07%) misses its 3% limit and stays on the pending list, and fmin at ff and 125 C keeps 1.7% of margin. With the shunt the same points had read 3.67% and 2.413 GHz. The drift stays below half of its limit everywhere, and at that level it is mostly the scatter of the 5 ps step (0.0071% at ff, where a 3 ps step read -0.0001%). The slowest start is the supply ramp, which waits for the bias precharge. The aid gate rises at ff and 125 C in short pulses near the crossings of the runs at vctrl = 0.20 V. It then pulls the way the cross-coupled pair pulls, and the periods stay within the 5% check.
 
-With every wire load doubled (`--at wire_scale=2`, run `ring-d2-ssw2`) the ss corner reads fmax 4.938 GHz (4.0% above the limit), fmin 1.123 GHz, overlap 4.53%, start 3.02 ns and drift 0.0015%. The other corners have not been run with doubled wires.
+With every wire load doubled (`--at wire_scale=2`, run `ring-d2-ssw2`, with the shunt) the ss corner read fmax 4.938 GHz (4.0% above the limit), fmin 1.123 GHz, overlap 4.53%, start 3.02 ns and drift 0.0015%. The other corners have not been run with doubled wires.
 
 The old bench (every step 1 ps, five points in codes 0 to 7, no drift cases) took 549 s of CPU at tt on the same machine, on the ring of 99fb90a (scratch run `ring-before-tt`). In CI it took 9 to 15 minutes a run, nine runs in all.
 
