@@ -64,10 +64,10 @@ The project's temperature rows run only where they bind. Each corner was run at 
 | Row | Binds at | Next worst | Run in CI |
 |---|---|---|---|
 | range_low_temp | ff, 125 C: 2.457 GHz | ff, 0.665 V and 125 C: 2.351 GHz (shunted) | ff at 125 C |
-| range_high_temp | ss, 125 C (the corner): 5.252 GHz | ss, -40 C: 5.357 GHz | ss at -40 C |
+| range_high_temp | ss, 125 C (the corner): 5.252 GHz | ss, -40 C: 5.357 GHz | the ss corner's own run |
 | band_overlap_temp | ss, 125 C (the corner): 2.98% | tt, 125 C: 7.54% | the ss corner's own run |
 
-Band 15 at 0.20 V runs fastest hot at ff, and the lower supply of the hot crossing slows it. The overlap shrinks where the stages come closest to their unstarved speed, which is hot at ss. With the shunt, band 0 at 0.45 V was slowest at ss and -40 C (5.155 against 5.192 GHz), so CI runs tt, ss, ss at -40 C, ff and ff at 125 C, five runs in place of nine. Without the shunt the ss corner itself is slowest (5.252 against 5.357 GHz), so the range_high row at ss binds and the run at -40 C only confirms it.
+Band 15 at 0.20 V runs fastest hot at ff, and the lower supply of the hot crossing slows it. The overlap shrinks where the stages come closest to their unstarved speed, which is hot at ss. With the shunt, band 0 at 0.45 V was slowest at ss and -40 C (5.155 against 5.192 GHz), and CI ran ss at -40 C as well. Without the shunt the ss corner itself is slowest (5.252 against 5.357 GHz), so CI runs tt, ss, ff and ff at 125 C, four runs in place of nine.
 
 ## Results
 
