@@ -1,0 +1,13 @@
+# CI over its hour
+
+## What failed
+
+The clean-clone `.ci/run` of c9b3a01 took 62 minutes (3717 s), above the 60 minutes that we keep it under. Its `spec` check took 42 minutes and its `faults` check 19 minutes.
+
+## Cause
+
+`signoff run` hands out one slot a bench run, up to the machine's 8, and starts the runs in the order of the rows. The locked rows put the ring, divider, bias, pump, gate and power runs ahead of the loop, so the three loop runs, the longest at about 31 minutes each on the shared machine, started 8 to 10 minutes into the check. Each planted fault's copy gets 8 over 3 slots, that is 2, so the C2 fault ran its model bench at tt and ss first and at ff only after one of them had ended, two rounds of about 10 minutes. The loop and model benches each run three ngspice processes, so a slot is not a core, and the machine was loaded above 8 for most of the check in any case.
+
+## Fix
+
+`make test` now runs `signoff run -j 12`. The loop runs start within the first minutes, and each fault's copy gets 4 slots, so the C2 fault runs its three model corners side by side. The ring bench without the node shunt also showed that range_high_temp binds at the ss corner itself, so its extra run at -40 C was dropped. The clean-clone run of ad82116 took 47.5 minutes (2847 s), with 36.9 minutes of `spec` and 10.2 of `faults`, and every figure was the same as in the run of c9b3a01.
