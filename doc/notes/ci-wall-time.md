@@ -10,4 +10,4 @@ The clean-clone `.ci/run` of c9b3a01 took 62 minutes (3717 s), above the 60 minu
 
 ## Fix
 
-`make test` now runs `signoff run -j 12`. The loop runs start within the first minutes, and each fault's copy gets 4 slots, so the C2 fault runs its three model corners side by side. The ring bench without the node shunt also showed that range_high_temp binds at the ss corner itself, so its extra run at -40 C was dropped. The clean-clone run of ad82116 took 47.5 minutes (2847 s), with 36.9 minutes of `spec` and 10.2 of `faults`.
+`make test` now runs `signoff run -j 12`. In that run the loop runs started 3 to 7 minutes into the check (8 to 10 before), and each fault's copy gets 4 slots, so the C2 fault runs its three model corners side by side. The ring bench without the node shunt also showed that range_high_temp binds at the ss corner itself, so its extra run at -40 C was dropped. The clean-clone run of ad82116 took 47.5 minutes (2847 s), with 36.9 minutes of `spec` and 10.2 of `faults`.
