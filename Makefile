@@ -25,8 +25,8 @@ unit:
 	python3 -m pytest -q tests
 
 # signoff hands out one core a bench run and starts the runs in the order of the rows, which puts
-# the loop runs, the longest, behind the ring, divider and pump runs. Twelve slots start them about
-# 8 minutes sooner, and let each fault's copy run its three model corners side by side.
+# the loop runs, the longest, behind the ring, divider and pump runs. Twelve slots start them some
+# minutes sooner, and let each fault's copy run its three model corners side by side.
 signoff:
 	@mkdir -p build
 	@echo 'Pending items (signoff/pending):'
