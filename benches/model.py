@@ -57,11 +57,11 @@ SETUP_CYCLES = 4  # zero-error cycles first, since the pump takes a few cycles t
 TRAIN = 2  # cycles a phase point, the last one measured
 # The first pulse after idle charges the branch's stack nodes before any current reaches vctrl.
 # Each branch gets two decks with no edges during setup: one enabled from the operating point, with
-# three pulses, a gap and one more pulse, and one enabled only ENABLE_LEAD before two pulses.
+# three pulses, a gap and one more pulse, and one enabled only ENABLE_LEAD before one pulse. Each
+# deck ends a period after its last reference edge, which closes that pulse's own cycle.
 IDLE_ERROR = 200.0  # ps, wide enough that the first pulse fills the deficit
 IDLE_PULSES = 3
 IDLE_GAP = 16  # cycles with no edges before the last pulse
-IDLE_AFTER = 2
 ENABLE_LEAD = T_REF / 2
 TAIL_FLOOR = 0.01  # of the steady charge
 GUARD_CYCLES = 2
@@ -702,16 +702,16 @@ def pump_table(work, header, netlist, vdd, vctrl, name, points, step, with_guard
 
 def pump_trains(work, header, netlist, vdd, vctrl, enabled):
     """Net charge of every cycle of each branch's train: from the enabled pump at rest, three pulses,
-    a gap and one more (idle); or from the disabled pump at rest, enabled ENABLE_LEAD before two pulses."""
+    a gap and one more (idle); or from the disabled pump at rest, enabled ENABLE_LEAD before one pulse."""
     start = rest_state(work, header, netlist, vdd, vctrl, enabled=enabled, lock=False)
 
     def train(branch, sign):
         pulse = sign * IDLE_ERROR
         if enabled:
             return pump_train(work, header, netlist, vdd, f"pump_idle_{branch}",
-                              [pulse] * IDLE_PULSES + [None] * IDLE_GAP + [pulse] + [None] * IDLE_AFTER, None,
+                              [pulse] * IDLE_PULSES + [None] * IDLE_GAP + [pulse], None,
                               vctrl, start)
-        return pump_train(work, header, netlist, vdd, f"pump_enable_{branch}", [pulse] * 2 + [None] * IDLE_AFTER,
+        return pump_train(work, header, netlist, vdd, f"pump_enable_{branch}", [pulse],
                           FIRST_EDGE + SETUP_CYCLES * T_REF - ENABLE_LEAD, vctrl, start)
 
     up, down = run_jobs([lambda: train("up", 1), lambda: train("down", -1)])

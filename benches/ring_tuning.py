@@ -58,40 +58,37 @@ def start_delay(data, kind):
     return max(0.0, (started - origin) * 1e9)
 
 
-def read_runs(folder):
-    path = folder / "ring_runs.csv"
+def csv_rows(path, parse):
+    """parse(row) of every row of a CSV file; an unreadable file or a garbled row raises."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    if not rows:
-        raise MeasureError(f"{path} has no runs")
-    runs = []
+    parsed = []
     for row in rows:
         try:
-            runs.append((row["kind"].strip(), int(row["code"]), float(row["vctrl"]), row["file"].strip()))
+            parsed.append(parse(row))
         except (KeyError, TypeError, ValueError, AttributeError):
             raise MeasureError(f"{path}: garbled row {row}") from None
+    return parsed
+
+
+def read_runs(folder):
+    path = folder / "ring_runs.csv"
+    runs = csv_rows(path, lambda row: (row["kind"].strip(), int(row["code"]), float(row["vctrl"]),
+                                       row["file"].strip()))
+    if not runs:
+        raise MeasureError(f"{path} has no runs")
     return runs
 
 
 def read_start_points(folder):
     """nbf from the shunted solve and at the start of each run, keyed by (kind, code, vctrl)."""
-    path = folder / "ring_nbf.csv"
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    points = {}
-    for row in rows:
-        try:
-            key = (row["kind"].strip(), int(row["code"]), float(row["vctrl"]))
-            points[key] = (float(row["shunted"]), float(row["run"]))
-        except (KeyError, TypeError, ValueError, AttributeError):
-            raise MeasureError(f"{path}: garbled row {row}") from None
-    return points
+    rows = csv_rows(folder / "ring_nbf.csv",
+                    lambda row: ((row["kind"].strip(), int(row["code"]), float(row["vctrl"])),
+                                 (float(row["shunted"]), float(row["run"]))))
+    return dict(rows)
 
 
 def shunt_check(runs, points):

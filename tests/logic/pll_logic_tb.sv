@@ -620,8 +620,6 @@ module pll_logic_tb;
     common_checks(1'b1);
   endtask
 
-  // At ss band 0 reaches N = 19 with 0.4% of the window to spare. A reference 1.3% fast puts the
-  // target beyond it, and one 1.3% slow well inside.
   // A reference that puts N = 19 above the top of band 0 must end in cal_fail, and one that code 0
   // still reaches must lock there. Which applies is read from the corner's ring table, which the
   // model loads at time zero. With past_top the reference is set BEYOND_MARGIN above that top.
