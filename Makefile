@@ -69,9 +69,28 @@ model-params:
 	  $(SIM) model --corner $$corner --out build/sim/model-$$corner; \
 	  cp build/sim/model-$$corner/spec/model/$$corner/model_params.txt model/params/$$corner.txt || exit 1; done
 
+# Every bench at tt, ss and ff with the wire loads at 1x and 2x, each load and corner in its own
+# folder, and the detector at its own crossings. A missed row makes signoff sim exit non-zero, so
+# the runs are judged by tools/wires_table.py, which fails on a figure missing from a run or a row
+# missed at 2x that is not on the pending list.
+WIRES_RUN ?= make wires on commit $(shell git describe --always --dirty)
+
 wires:
-	for bench in ring divider bias pump gate; do \
-	  $(SIM) $$bench --corner tt,ss,ff --at wire_scale=2 --out build/sim/wires-$$bench || exit 1; done
+	rm -rf build/wires
+	mkdir -p build/wires
+	for load in 1 2; do \
+	  for corner in tt ss ff; do \
+	    benches="ring divider bias pump pump_dc gate loop model"; \
+	    if [ $$corner = tt ]; then benches="$$benches power"; fi; \
+	    $(SIM) $$benches --corner $$corner --at wire_scale=$$load -j 2 --out build/wires/x$$load-$$corner \
+	      > build/wires/x$$load-$$corner.log 2>&1 & \
+	  done; \
+	  $(SIM) detector --at wire_scale=$$load -j 2 --out build/wires/x$$load-crossings \
+	    > build/wires/x$$load-crossings.log 2>&1 & \
+	done; wait
+	python3 tools/wires_table.py --plain build/wires/x1-*/ --doubled build/wires/x2-*/ --run "$(WIRES_RUN)" \
+	  --left-out "logic=the logic bench has no corner, and its model runs read the parameter files of the 1x characterisation" \
+	  --left-out "flow=the logic has not been through the kit's flow"
 
 clean:
 	rm -rf build

@@ -141,13 +141,13 @@ Ndum2 s2n vss vss vss nmos_slvt l=42n nfin=12 asej=17.52e-15 adej=17.52e-15 psej
 * the switch on, so an on plate draws no current from vdd. The resistor falls with the capacitor so
 * that every plate settles within about 1 ns at ss. A start or a band change moves the plate,
 * and a slower leak lets the ring creep for tens of ns.
-* The least significant capacitor is 0.95 of binary, which evens out the overlaps of codes
-* 0 and 1 and of codes 1 and 2 at ss.
-Cs1p0 s1p s1px0 {2.07f*cap_scale}
+* The two smallest capacitors are 0.90 and 0.95 of binary and the largest 1.02, so the step
+* between codes 0, 1 and 2 shrinks at ss while code 15 keeps its total.
+Cs1p0 s1p s1px0 {1.97f*cap_scale}
 Nsws1p0 s1px0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls1p0 s1px0 lk1p0 {160k*res_scale}
 Nls1p0 lk1p0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs1p1 s1p s1px1 {4.36f*cap_scale}
+Cs1p1 s1p s1px1 {4.15f*cap_scale}
 Nsws1p1 s1px1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls1p1 s1px1 lk1p1 {80k*res_scale}
 Nls1p1 lk1p1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
@@ -155,15 +155,15 @@ Cs1p2 s1p s1px2 {8.72f*cap_scale}
 Nsws1p2 s1px2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
 Rls1p2 s1px2 lk1p2 {40k*res_scale}
 Nls1p2 lk1p2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs1p3 s1p s1px3 {17.44f*cap_scale}
+Cs1p3 s1p s1px3 {17.75f*cap_scale}
 Nsws1p3 s1px3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
 Rls1p3 s1px3 lk1p3 {20k*res_scale}
 Nls1p3 lk1p3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs1n0 s1n s1nx0 {2.07f*cap_scale}
+Cs1n0 s1n s1nx0 {1.97f*cap_scale}
 Nsws1n0 s1nx0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls1n0 s1nx0 lk1n0 {160k*res_scale}
 Nls1n0 lk1n0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs1n1 s1n s1nx1 {4.36f*cap_scale}
+Cs1n1 s1n s1nx1 {4.15f*cap_scale}
 Nsws1n1 s1nx1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls1n1 s1nx1 lk1n1 {80k*res_scale}
 Nls1n1 lk1n1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
@@ -171,15 +171,15 @@ Cs1n2 s1n s1nx2 {8.72f*cap_scale}
 Nsws1n2 s1nx2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
 Rls1n2 s1nx2 lk1n2 {40k*res_scale}
 Nls1n2 lk1n2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs1n3 s1n s1nx3 {17.44f*cap_scale}
+Cs1n3 s1n s1nx3 {17.75f*cap_scale}
 Nsws1n3 s1nx3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
 Rls1n3 s1nx3 lk1n3 {20k*res_scale}
 Nls1n3 lk1n3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs2p0 s2p s2px0 {2.07f*cap_scale}
+Cs2p0 s2p s2px0 {1.97f*cap_scale}
 Nsws2p0 s2px0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls2p0 s2px0 lk2p0 {160k*res_scale}
 Nls2p0 lk2p0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs2p1 s2p s2px1 {4.36f*cap_scale}
+Cs2p1 s2p s2px1 {4.15f*cap_scale}
 Nsws2p1 s2px1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls2p1 s2px1 lk2p1 {80k*res_scale}
 Nls2p1 lk2p1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
@@ -187,15 +187,15 @@ Cs2p2 s2p s2px2 {8.72f*cap_scale}
 Nsws2p2 s2px2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
 Rls2p2 s2px2 lk2p2 {40k*res_scale}
 Nls2p2 lk2p2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs2p3 s2p s2px3 {17.44f*cap_scale}
+Cs2p3 s2p s2px3 {17.75f*cap_scale}
 Nsws2p3 s2px3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
 Rls2p3 s2px3 lk2p3 {20k*res_scale}
 Nls2p3 lk2p3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs2n0 s2n s2nx0 {2.07f*cap_scale}
+Cs2n0 s2n s2nx0 {1.97f*cap_scale}
 Nsws2n0 s2nx0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls2n0 s2nx0 lk2n0 {160k*res_scale}
 Nls2n0 lk2n0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs2n1 s2n s2nx1 {4.36f*cap_scale}
+Cs2n1 s2n s2nx1 {4.15f*cap_scale}
 Nsws2n1 s2nx1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls2n1 s2nx1 lk2n1 {80k*res_scale}
 Nls2n1 lk2n1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
@@ -203,15 +203,15 @@ Cs2n2 s2n s2nx2 {8.72f*cap_scale}
 Nsws2n2 s2nx2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
 Rls2n2 s2nx2 lk2n2 {40k*res_scale}
 Nls2n2 lk2n2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs2n3 s2n s2nx3 {17.44f*cap_scale}
+Cs2n3 s2n s2nx3 {17.75f*cap_scale}
 Nsws2n3 s2nx3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
 Rls2n3 s2nx3 lk2n3 {20k*res_scale}
 Nls2n3 lk2n3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs3p0 s3p s3px0 {2.07f*cap_scale}
+Cs3p0 s3p s3px0 {1.97f*cap_scale}
 Nsws3p0 s3px0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls3p0 s3px0 lk3p0 {160k*res_scale}
 Nls3p0 lk3p0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs3p1 s3p s3px1 {4.36f*cap_scale}
+Cs3p1 s3p s3px1 {4.15f*cap_scale}
 Nsws3p1 s3px1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls3p1 s3px1 lk3p1 {80k*res_scale}
 Nls3p1 lk3p1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
@@ -219,15 +219,15 @@ Cs3p2 s3p s3px2 {8.72f*cap_scale}
 Nsws3p2 s3px2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
 Rls3p2 s3px2 lk3p2 {40k*res_scale}
 Nls3p2 lk3p2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs3p3 s3p s3px3 {17.44f*cap_scale}
+Cs3p3 s3p s3px3 {17.75f*cap_scale}
 Nsws3p3 s3px3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
 Rls3p3 s3px3 lk3p3 {20k*res_scale}
 Nls3p3 lk3p3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs3n0 s3n s3nx0 {2.07f*cap_scale}
+Cs3n0 s3n s3nx0 {1.97f*cap_scale}
 Nsws3n0 s3nx0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls3n0 s3nx0 lk3n0 {160k*res_scale}
 Nls3n0 lk3n0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs3n1 s3n s3nx1 {4.36f*cap_scale}
+Cs3n1 s3n s3nx1 {4.15f*cap_scale}
 Nsws3n1 s3nx1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls3n1 s3nx1 lk3n1 {80k*res_scale}
 Nls3n1 lk3n1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
@@ -235,15 +235,15 @@ Cs3n2 s3n s3nx2 {8.72f*cap_scale}
 Nsws3n2 s3nx2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
 Rls3n2 s3nx2 lk3n2 {40k*res_scale}
 Nls3n2 lk3n2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs3n3 s3n s3nx3 {17.44f*cap_scale}
+Cs3n3 s3n s3nx3 {17.75f*cap_scale}
 Nsws3n3 s3nx3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
 Rls3n3 s3nx3 lk3n3 {20k*res_scale}
 Nls3n3 lk3n3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs4p0 s4p s4px0 {2.07f*cap_scale}
+Cs4p0 s4p s4px0 {1.97f*cap_scale}
 Nsws4p0 s4px0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls4p0 s4px0 lk4p0 {160k*res_scale}
 Nls4p0 lk4p0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs4p1 s4p s4px1 {4.36f*cap_scale}
+Cs4p1 s4p s4px1 {4.15f*cap_scale}
 Nsws4p1 s4px1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls4p1 s4px1 lk4p1 {80k*res_scale}
 Nls4p1 lk4p1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
@@ -251,15 +251,15 @@ Cs4p2 s4p s4px2 {8.72f*cap_scale}
 Nsws4p2 s4px2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
 Rls4p2 s4px2 lk4p2 {40k*res_scale}
 Nls4p2 lk4p2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs4p3 s4p s4px3 {17.44f*cap_scale}
+Cs4p3 s4p s4px3 {17.75f*cap_scale}
 Nsws4p3 s4px3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
 Rls4p3 s4px3 lk4p3 {20k*res_scale}
 Nls4p3 lk4p3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs4n0 s4n s4nx0 {2.07f*cap_scale}
+Cs4n0 s4n s4nx0 {1.97f*cap_scale}
 Nsws4n0 s4nx0 band0 vss vss nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 Rls4n0 s4nx0 lk4n0 {160k*res_scale}
 Nls4n0 lk4n0 band0 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs4n1 s4n s4nx1 {4.36f*cap_scale}
+Cs4n1 s4n s4nx1 {4.15f*cap_scale}
 Nsws4n1 s4nx1 band1 vss vss nmos_rvt l=21n nfin=8 asej=11.68e-15 adej=11.68e-15 psej=8.64e-7 pdej=8.64e-7
 Rls4n1 s4nx1 lk4n1 {80k*res_scale}
 Nls4n1 lk4n1 band1 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
@@ -267,7 +267,7 @@ Cs4n2 s4n s4nx2 {8.72f*cap_scale}
 Nsws4n2 s4nx2 band2 vss vss nmos_rvt l=21n nfin=16 asej=23.36e-15 adej=23.36e-15 psej=17.28e-7 pdej=17.28e-7
 Rls4n2 s4nx2 lk4n2 {40k*res_scale}
 Nls4n2 lk4n2 band2 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7
-Cs4n3 s4n s4nx3 {17.44f*cap_scale}
+Cs4n3 s4n s4nx3 {17.75f*cap_scale}
 Nsws4n3 s4nx3 band3 vss vss nmos_rvt l=21n nfin=32 asej=46.72e-15 adej=46.72e-15 psej=34.56e-7 pdej=34.56e-7
 Rls4n3 s4nx3 lk4n3 {20k*res_scale}
 Nls4n3 lk4n3 band3 vdd vdd pmos_rvt l=21n nfin=1 asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7

@@ -6,7 +6,7 @@ The ring (`spice/ring.sp`) has four pseudo-differential stages. Each stage is tw
 
 The NMOS sources of all stages share the node vbot, which is the starving point. The mirror gates sit on nbf, which is the gate voltage of the ring's 2-fin rvt diode behind a 4 MOhm and 2 pF low-pass (20 kHz), so the bias block's noise is removed above the loop bandwidth. A 12-fin slvt floor device on nbf sinks about 160 uA at tt (130 uA at ss, 210 uA at ff), which changes little with temperature (engineering note "Ring range at the temperature ends"). A differential pair of 192-fin slvt devices compares vctrl with vref (a 31 uA divider at 0.325 V for vdd = 0.7 V) and steers two rvt tails of about 90 uA that are joined by 580 Ohm of degeneration. A 48-fin sink returns both tails into vbot and an lvt PMOS mirror hands the reference side back, so the ring draws the floor plus the vctrl side of the tails, and higher vctrl gives higher frequency (engineering note "Ring gain at the 4.0 GHz band").
 
-Each of the eight stage outputs carries a bank of 2.07, 4.36, 8.72 and 17.44 fF (scaled by `cap_scale`). The least significant capacitor is 0.95 of binary, which evens out the two smallest overlaps at ss. Each capacitor is switched at its bottom plate by an rvt NMOS of 4, 8, 16 or 32 fins with its gate on the band bit (engineering note "Ring band bank switch and floating plates"). An off plate is held at vdd through 160, 80, 40 or 20 kOhm and a 1-fin rvt PMOS gated by the same bit. Its swing then stays above ground, the off switch never conducts, and the plate settles within about 1 ns at ss after a start or a band change. The PMOS is off with the switch on, so an on plate draws nothing from vdd (engineering note "Ring creep after a start or a band change"). Code 0 switches nothing in and is the fastest band.
+Each of the eight stage outputs carries a bank of 1.97, 4.15, 8.72 and 17.75 fF (scaled by `cap_scale`). The two smallest capacitors are 0.90 and 0.95 of binary and the largest 1.02, which raises the two smallest overlaps at ss, of codes 0 and 1 and of codes 1 and 2, and keeps the total of code 15 (engineering note "Ring band overlap at ss"). Each capacitor is switched at its bottom plate by an rvt NMOS of 4, 8, 16 or 32 fins with its gate on the band bit (engineering note "Ring band bank switch and floating plates"). An off plate is held at vdd through 160, 80, 40 or 20 kOhm and a 1-fin rvt PMOS gated by the same bit. Its swing then stays above ground, the off switch never conducts, and the plate settles within about 1 ns at ss after a start or a band change. The PMOS is off with the switch on, so an on plate draws nothing from vdd (engineering note "Ring creep after a start or a band change"). Code 0 switches nothing in and is the fastest band.
 
 The stage-4 outputs drive two skewed inverters (12-fin PMOS, 6-fin NMOS), a small cross-coupled pair and a final inverter of 4 fins on each side, giving full-swing clkp and clkn (engineering note "Ring output buffer and the starved swing").
 
@@ -82,7 +82,7 @@ All figures are from the schematic, bench `ring` run on the work tree of commit 
 | drift_pct | % | at most 0.02 | 0.0009 | 0.0010 | 0.0014 | 0.0011 | 0.0014 | 0.0071 | 0.0013 | 0.0034 |
 | aid_run_mv | mV | | 14.6 | 13.6 | 39.1 | 15.3 | 13.7 | 42.5 | 139 | 19.9 |
 
-The ss corner is at 125 C and the ff corner at -40 C, so those columns stand for both. Without the shunt the ring reads 1.8 to 4.8% faster than with it. The overlap at ss (2.98%, codes 0 and 1, then codes 1 and 2 with 3.07%) misses its 3% limit and stays on the pending list, and fmin at ff and 125 C keeps 1.7% of margin. With the shunt the same points had read 3.67% and 2.413 GHz. The drift stays below half of its limit everywhere, and at that level it is mostly the scatter of the 5 ps step (0.0071% at ff, where a 3 ps step read -0.0001%). The slowest start is the supply ramp, which waits for the bias precharge. The aid gate rises at ff and 125 C in short pulses near the crossings of the runs at vctrl = 0.20 V. It then pulls the way the cross-coupled pair pulls, and the periods stay within the 5% check.
+The ss corner is at 125 C and the ff corner at -40 C, so those columns stand for both. Without the shunt the ring reads 1.8 to 4.8% faster than with it. The overlap at ss (2.98%, codes 0 and 1, then codes 1 and 2 with 3.07%) missed its 3% limit with the bank of 2.07, 4.36, 8.72 and 17.44 fF that these runs used, and fmin at ff and 125 C kept 1.7% of margin. With the shunt the same points had read 3.67% and 2.413 GHz. The bank now in the cell reads 3.63% at ss (codes 1 and 2, work-tree run `b1/ring-ss`, schematic) and 2.457 GHz at ff and 125 C (`b1/ring-ff125`), and its figures at every corner and at both wire loads are in the table of doubled wire loads. The drift stays below half of its limit everywhere, and at that level it is mostly the scatter of the 5 ps step (0.0071% at ff, where a 3 ps step read -0.0001%). The slowest start is the supply ramp, which waits for the bias precharge. The aid gate rises at ff and 125 C in short pulses near the crossings of the runs at vctrl = 0.20 V. It then pulls the way the cross-coupled pair pulls, and the periods stay within the 5% check.
 
 With every wire load doubled (`--at wire_scale=2`, run `ring-d2-ssw2`, with the shunt) the ss corner read fmax 4.938 GHz (4.0% above the limit), fmin 1.123 GHz, overlap 4.53%, start 3.02 ns and drift 0.0015%. The other corners have not been run with doubled wires.
 
