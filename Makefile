@@ -41,15 +41,20 @@ corners:
 
 # signoff takes --at res_scale and cap_scale only for a bench whose own deck names both, so the
 # passives crossing runs on the command benches, which read the scales from the environment.
-# A missed row makes signoff sim exit non-zero, so every run is made first and the target fails at the end.
+# The three crossings run side by side, each in its own folder. A missed row makes signoff sim
+# exit non-zero, so every run is made first and the target fails at the end.
 crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
 	status=0; \
-	for bench in ring divider bias pump pump_dc gate loop model; do \
-	  $(SIM) $$bench --corner ss --at temp=-40 --out build/sim/cold-ss-$$bench || status=1; \
-	  $(SIM) $$bench --corner ff --at vdd=0.665 --at temp=125 --out build/sim/hot-ff-$$bench || status=1; done; \
-	for bench in pump loop model; do \
-	  $(SIM) $$bench --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/sim/passives-ss-$$bench || status=1; done; \
-	exit $$status
+	$(SIM) ring divider bias pump pump_dc gate loop model --corner ss --at temp=-40 -j 3 \
+	  --out build/crossings/cold-ss > build/crossings/cold-ss.log 2>&1 & cold=$$!; \
+	$(SIM) ring divider bias pump pump_dc gate loop model --corner ff --at vdd=0.665 --at temp=125 -j 3 \
+	  --out build/crossings/hot-ff > build/crossings/hot-ff.log 2>&1 & hot=$$!; \
+	$(SIM) pump loop model --corner ss --at res_scale=0.8 --at cap_scale=0.8 -j 3 \
+	  --out build/crossings/passives-ss > build/crossings/passives-ss.log 2>&1 & passives=$$!; \
+	wait $$cold || status=1; wait $$hot || status=1; wait $$passives || status=1; \
+	tail -n 40 build/crossings/*.log; exit $$status
 
 # The whole 500 ns closed loop on transistors at tt, with its own characterisation and model comparison;
 # it reuses the header and cells of make lock, whose split judges the rows in CI.
