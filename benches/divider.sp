@@ -32,6 +32,9 @@ Rband1 band1 vss 1k
 Rband2 band2 vss 1k
 Rband3 band3 vss 1k
 Xring vdd vss vctrl ibias_ring band0 band1 band2 band3 clkp clkn ring
+Cwibias_ring ibias_ring vss {0.15f*wire_scale}
+Cwclkp clkp vss {0.15f*wire_scale}
+Cwclkn clkn vss {0.15f*wire_scale}
 
 * GATE LOAD
 * Synchroniser inputs of the output gate.
@@ -56,6 +59,8 @@ Rs ssrc s 1k
 * DIVIDER
 Xprescaler vdiv vss clkp clkn mc pclk prescaler
 Xcounters vdiv vss pclk p0 p1 p2 p3 s mc fb counters
+Cwpclk pclk vss {0.15f*wire_scale}
+Cwmc mc vss {0.15f*wire_scale}
 
 * LOADS
 * pclk clocks the pump guard flop, fb the two input gates of the detector.

@@ -8,7 +8,6 @@ power at 4.75 GHz with the loop near lock
 .include ../spice/counters.sp
 .include ../spice/bias.sp
 .include ../spice/gate.sp
-.include ../spice/pll.sp
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
 
 * OPERATING POINT
@@ -49,7 +48,40 @@ Rpump_en vdd pump_en 1k
 Rlock vdd lock 1k
 Rout_en vdd out_en 1k
 
-Xpll vdd_pll 0 ref band0 band1 band2 band3 p0 p1 p2 p3 s hold pump_en lock out_en clkout fb pll
+* PLL
+* The blocks are wired as in the pll cell, with a 0 V sense source in each block's supply.
+Vsense_pfd vdd_pll vdd_pfd 0
+Vsense_pump vdd_pll vdd_pump 0
+Vsense_ring vdd_pll vdd_ring 0
+Vsense_prescaler vdd_pll vdd_prescaler 0
+Vsense_counters vdd_pll vdd_counters 0
+Vsense_bias vdd_pll vdd_bias 0
+Vsense_gate vdd_pll vdd_gate 0
+
+Xpfd vdd_pfd 0 ref fb up upb dn dnb pfd
+Xpump vdd_pump 0 up upb dn dnb pump_en hold lock pclk ref ibias_pump vmid vctrl vc1 pump
+Xfilter vctrl vc1 0 filter
+Xring vdd_ring 0 vctrl ibias_ring band0 band1 band2 band3 clkp clkn ring
+Xprescaler vdd_prescaler 0 clkp clkn mc pclk prescaler
+Xcounters vdd_counters 0 pclk p0 p1 p2 p3 s mc fb counters
+Xbias vdd_bias 0 ibias_pump ibias_ring vmid bias
+Xgate vdd_gate 0 clkp clkn out_en clkout gate
+
+Cwup up 0 {0.15f*wire_scale}
+Cwupb upb 0 {0.15f*wire_scale}
+Cwdn dn 0 {0.15f*wire_scale}
+Cwdnb dnb 0 {0.15f*wire_scale}
+Cwvctrl vctrl 0 {0.15f*wire_scale}
+Cwvc1 vc1 0 {0.15f*wire_scale}
+Cwvmid vmid 0 {0.15f*wire_scale}
+Cwibias_pump ibias_pump 0 {0.15f*wire_scale}
+Cwibias_ring ibias_ring 0 {0.15f*wire_scale}
+Cwclkp clkp 0 {0.15f*wire_scale}
+Cwclkn clkn 0 {0.15f*wire_scale}
+Cwpclk pclk 0 {0.15f*wire_scale}
+Cwmc mc 0 {0.15f*wire_scale}
+
+* LOADS
 Cclkout clkout 0 20f
 Cfb fb 0 0.5f
 
@@ -58,7 +90,7 @@ Cfb fb 0 0.5f
 * balance. Held at the ring's balanced point or in its latch state at full supply, the operating
 * point of the whole PLL does not converge. The ring's vref starts at its final 0.325 V, because
 * its divider and 200 fF settle in about 11 ns and would speed the ring up by 15% meanwhile.
-.ic v(xpll.vctrl)=0.283 v(xpll.vc1)=0.283 v(xpll.xring.vref)=0.325
+.ic v(vctrl)=0.283 v(vc1)=0.283 v(xring.vref)=0.325
 
 .options method=trap
 * The operating point of the whole PLL does not converge at reltol 1e-4, so this deck runs at
@@ -67,12 +99,14 @@ Cfb fb 0 0.5f
 .tran 1p 40.5n 0 2p
 
 * The post script takes the mean power over the last 8 reference cycles. It prints no power
-* unless clkp and clkout both run at 4.75 GHz within 1% over that window.
+* unless clkp and clkout both run at 4.75 GHz within 1% over that window, and it fails when the
+* block powers do not add up to the total within 1%, as they would not with a block fed past its
+* sense source.
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata power_waves.txt v(vdd_pll) i(Vpll) v(xpll.clkp) v(clkout)
+wrdata power_waves.txt v(vdd_pll) i(Vpll) v(clkp) v(clkout) i(Vsense_pfd) i(Vsense_pump) i(Vsense_ring) i(Vsense_prescaler) i(Vsense_counters) i(Vsense_bias) i(Vsense_gate)
 .endc
 
 .end

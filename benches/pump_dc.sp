@@ -48,6 +48,16 @@ Vc vctrl 0 0.325
 Xpump vdd 0 up upb dn dnb pump_en hold lock pclk ref ibias vmid vctrl vc1 pump
 Xfilter vctrl vc1 0 filter
 
+* WIRE LOADS
+* the pll cell's loads on the nets that it wires to the pump
+Cwup up 0 {0.15f*wire_scale}
+Cwupb upb 0 {0.15f*wire_scale}
+Cwdn dn 0 {0.15f*wire_scale}
+Cwdnb dnb 0 {0.15f*wire_scale}
+Cwvc1 vc1 0 {0.15f*wire_scale}
+Cwvmid vmid 0 {0.15f*wire_scale}
+Cwibias ibias 0 {0.15f*wire_scale}
+
 .control
 set noaskquit
 save all @r.xfilter.r1[i]

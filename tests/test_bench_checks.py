@@ -173,15 +173,21 @@ def test_stopped_clock_fails():
         measure.steady_clock(np.array([1 * NS, 2 * NS]), 8 * NS, 40 * NS, 4.75e9, 0.01)
 
 
+BLOCK_CURRENTS = {"pfd": 0.1e-3, "pump": 0.2e-3, "ring": 3e-3, "prescaler": 0.6e-3, "counters": 0.3e-3,
+                  "bias": 0.1e-3, "gate": 0.7e-3}  # A, 5 mA in all
+
+
 def power_waves(ring_frequency=4.75e9, output_frequency=4.75e9, stop=40.5 * NS):
     time = np.arange(0, stop, 2 * PS)
-    return {
+    data = {
         "time": time,
         "v(vdd_pll)": np.full(time.size, 0.7),
         "i(Vpll)": np.full(time.size, -5e-3),
-        "v(xpll.clkp)": square(time, ring_frequency),
+        "v(clkp)": square(time, ring_frequency),
         "v(clkout)": square(time, output_frequency) if output_frequency else np.zeros(time.size),
     }
+    data.update({f"i(Vsense_{block})": np.full(time.size, current) for block, current in BLOCK_CURRENTS.items()})
+    return data
 
 
 def test_power_figures_known_answer():
@@ -190,6 +196,36 @@ def test_power_figures_known_answer():
     assert values["fout_ghz"] == pytest.approx(4.75, rel=1e-4)
     assert values["clkout_ghz"] == pytest.approx(4.75, rel=1e-4)
     assert values["clkout_edges"] == 152
+    for block, current in BLOCK_CURRENTS.items():
+        assert values[f"power_{block}_mw"] == pytest.approx(0.7e3 * current, rel=1e-6)
+
+
+def test_block_powers_within_one_percent_of_the_total_pass():
+    data = power_waves()
+    data["i(Vpll)"] = np.full(data["time"].size, -5.04e-3)
+    assert power_window.figures(data)["power_mw"] == pytest.approx(3.528, rel=1e-6)
+
+
+@pytest.mark.parametrize("total", [-4.9e-3, -5.1e-3])
+def test_block_powers_off_the_total_fail(total):
+    data = power_waves()
+    data["i(Vpll)"] = np.full(data["time"].size, total)
+    with pytest.raises(MeasureError, match="sense sources"):
+        power_window.figures(data)
+
+
+def test_block_without_a_sense_source_fails():
+    data = power_waves()
+    del data["i(Vsense_gate)"]
+    with pytest.raises(MeasureError, match="gate"):
+        power_window.figures(data)
+
+
+def test_block_that_delivers_power_fails():
+    data = power_waves()
+    data["i(Vsense_bias)"] = -data["i(Vsense_bias)"]
+    with pytest.raises(MeasureError, match="bias"):
+        power_window.figures(data)
 
 
 @pytest.mark.parametrize("ring, output", [(4.6e9, 4.6e9), (4.75e9, 0), (4.75e9, 2.375e9)])
@@ -200,7 +236,7 @@ def test_power_fails_unless_both_clocks_run_at_the_output_frequency(ring, output
 
 def test_power_with_the_ring_stopped_fails():
     data = power_waves()
-    data["v(xpll.clkp)"] = np.where(data["time"] < 10 * NS, data["v(xpll.clkp)"], 0.7)
+    data["v(clkp)"] = np.where(data["time"] < 10 * NS, data["v(clkp)"], 0.7)
     with pytest.raises(MeasureError, match="clkp"):
         power_window.figures(data)
 
@@ -220,6 +256,8 @@ def test_power_script_prints_figures(tmp_path, monkeypatch, capsys):
     assert power_window.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["power_mw"]) == pytest.approx(3.5, rel=1e-4)
+    assert float(printed["power_ring_mw"]) == pytest.approx(2.1, rel=1e-4)
+    assert {f"power_{block}_mw" for block in BLOCK_CURRENTS} <= set(printed)
 
 
 # PUMP TRI-STATE LEAKAGE
