@@ -61,3 +61,16 @@ def test_table_lists_a_miss_not_pending_and_a_missing_figure():
     assert "window" in missing and "slope" in missing
     assert "not run: no corner bears on it" in text
     assert "| fmax | tt | ≥ 4.75 | GHz | schematic | 6 | 1.25 | 5.5 | 0.75 | -0.5 | met |" in text
+
+
+def test_loop_gains_read_from_each_model_log(tmp_path):
+    folder = tmp_path / "x2-ss" / "spec" / "model" / "ss_wire_scale_2.0"
+    folder.mkdir(parents=True)
+    log = folder / "command.log"
+    log.write_text("jitter loop: icp 3.71e-05, kvco 3.27e+09, r 4300, c1 2.6e-11, c2 7.79e-13, n 16, "
+                   "f_ref 2.5e+08, delay 2e-09, band 1, vctrl 0.3412, dead_zone 0\n")
+    gains = wires_table.loop_gains([tmp_path / "x2-ss"])
+    assert gains["ss"]["kvco"] == 3.27e9 and gains["ss"]["band"] == 1
+    log.write_text("jitter: rj estimate 3.9 ps\n")
+    with pytest.raises(TableError):
+        wires_table.loop_gains([tmp_path / "x2-ss"])

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -37,6 +38,37 @@ def read_runs(folders, load):
                     raise TableError(f"{path}: {record['row']} at {where} printed twice")
                 figures[key] = (value, record["netlist"])
     return figures
+
+
+def loop_gains(folders):
+    """The loop gains that each model run used for its jitter estimate, from its own log."""
+    pattern = re.compile(r"jitter loop: icp (\S+), kvco (\S+), .*?band (\d+), vctrl (\S+)")
+    gains = {}
+    for folder in folders:
+        for log in sorted((folder / "spec" / "model").glob("*/command.log")):
+            found = pattern.search(log.read_text())
+            if not found:
+                raise TableError(f"{log}: no loop gains of the jitter estimate")
+            corner = log.parent.name.split("_")[0]
+            gains[corner] = {"icp": float(found[1].rstrip(",")), "kvco": float(found[2].rstrip(",")),
+                             "band": int(found[3]), "vctrl": float(found[4].rstrip(","))}
+    return gains
+
+
+def gains_table(plain, doubled, figures_plain, figures_doubled):
+    lines = ["| Corner | Load | Band | vctrl (V) | Icp (uA) | Kvco (GHz/V) | Crossover (MHz) | Phase margin (deg) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner in ("tt", "ss", "ff"):
+        for load, gains, figures in (("1x", plain, figures_plain), ("2x", doubled, figures_doubled)):
+            if corner not in gains:
+                continue
+            found = gains[corner]
+            crossover = figures.get(("crossover", corner), (None,))[0]
+            margin_deg = figures.get(("phase_margin", corner), (None,))[0]
+            lines.append(f"| {corner} | {load} | {found['band']} | {found['vctrl']:.4f} | {1e6 * found['icp']:.1f} | "
+                         f"{found['kvco'] / 1e9:.2f} | {'' if crossover is None else number(crossover)} | "
+                         f"{'' if margin_deg is None else number(margin_deg)} |")
+    return "\n".join(lines)
 
 
 def margin(row, value):
@@ -124,6 +156,7 @@ def main():
     plain = read_runs(arguments.plain, 1.0)
     doubled = read_runs(arguments.doubled, 2.0)
     text, unlisted, missing = table(rows, plain, doubled, pending_keys(ROOT / "signoff/pending"), left_out)
+    gains = gains_table(loop_gains(arguments.plain), loop_gains(arguments.doubled), plain, doubled)
     names = ", ".join(f"`{folder.name}`" for folder in arguments.plain + arguments.doubled)
     arguments.out.write_text(
         "# Doubled wire loads\n\n"
@@ -137,7 +170,12 @@ def main():
         "a behavioural ring and divider and ten cycles with every block on transistors). A row printed at a "
         "corner where the specification does not hold it is marked so and gates nothing. A row missed at 2x "
         "is listed in `signoff/pending` under `wires-` and the row's name.\n\n"
-        f"{text}\n")
+        f"{text}\n\n"
+        "## Loop gains\n\n"
+        "The model bench measures the pump current and the ring gain in the band that the cold start settles in "
+        "at 4.0 GHz, N = 16, and the crossover and the smallest phase margin follow from them. The gains below "
+        "are those that each run's jitter estimate printed in its log.\n\n"
+        f"{gains}\n")
     for item in missing:
         print(f"wires_table: {item}: figure missing from a run", file=sys.stderr)
     for item in unlisted:
