@@ -75,7 +75,9 @@ model-params:
 	  cp build/sim/model-$$corner/spec/model/$$corner/model_params.txt model/params/$$corner.txt || exit 1; done
 
 # Every bench at tt, ss and ff with the wire loads at 1x and 2x, each load and corner in its own
-# folder, and the detector at its own crossings. A missed row makes signoff sim exit non-zero, so
+# folder, and the detector at its own crossings. The corners run side by side and the loads one
+# after the other. With both loads at once, 26 processes shared the 8 cores, at which rate the
+# loop benches would have run past their 60 minutes. A missed row makes signoff sim exit non-zero, so
 # the runs are judged by tools/wires_table.py, which fails on a figure missing from a run or a row
 # missed at 2x that is not on the pending list.
 WIRES_RUN ?= make wires on commit $(shell git describe --always --dirty)
@@ -92,7 +94,8 @@ wires:
 	  done; \
 	  $(SIM) detector --at wire_scale=$$load -j 2 --out build/wires/x$$load-crossings \
 	    > build/wires/x$$load-crossings.log 2>&1 & \
-	done; wait
+	  wait; \
+	done
 	python3 tools/wires_table.py --plain build/wires/x1-*/ --doubled build/wires/x2-*/ --run "$(WIRES_RUN)" \
 	  --left-out "logic=the logic bench has no corner, and its model runs read the parameter files of the 1x characterisation" \
 	  --left-out "flow=the logic has not been through the kit's flow"
