@@ -490,9 +490,13 @@ def operating_point(band, vlock):
               "Rpclk pclk 0 1k",
               f"Vctrl vctrl 0 {vlock:.6f}"]
     start = {}
-    # The held operating point alone misses at ff, so Newton starts from the free one.
+    # The held operating point alone misses at ff, so Newton starts from the free one, less the
+    # detector and its outputs. The free point leaves the detector half way up, and with band 7 at
+    # ff those nodesets kept the held point from converging at all.
+    detector = ("up", "upb", "dn", "dnb")
     free = solve("start_free", lines)
-    lines += nodeset_lines({node: value for node, value in free.items() if node not in DETECTOR_RESET})
+    lines += nodeset_lines({node: value for node, value in free.items()
+                            if not node.startswith("xpfd.") and node not in detector})
     for node, value in solve_held("start", lines, detector_reset()).items():
         if node.startswith(PLL_BLOCKS) or node in PLL_NETS:
             start[f"xpll.{node}"] = value

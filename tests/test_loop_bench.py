@@ -1603,8 +1603,8 @@ def test_operating_point_holds_the_detector_in_reset(monkeypatch, tmp_path):
         assert f"v({node})={value * 1:g}" in held
     assert start["xpll.xpfd.reset"] == 0.0 and start["xpll.vc1"] == 0.3408
     nodesets = " ".join(line for line in seen["lines"] if line.startswith(".nodeset"))
-    assert "v(up)=0.700000" in nodesets and "v(vctrl)=0.340800" in nodesets
-    assert "xpfd.reset" not in nodesets
+    assert "v(vctrl)=0.340800" in nodesets
+    assert "v(up)=" not in nodesets and "xpfd." not in nodesets
     # the ring's own nodes come from its latched start without a shunt
     assert start["xpll.xring.s1p"] == 0.0 and seen["ring"] == (3, 0.3408)
 
