@@ -41,7 +41,7 @@ The tri-state leakage is taken with 1 GOhm node shunts, which the operating poin
 
 ## Results
 
-Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, schematic blocks, one run a corner. The parameter files in `model/params/` come from the work-tree model bench runs `f26/model-tt`, `x3/model-ss` and `f26/model-ff` on the 4.3 kOhm, 26 pF filter (Loop phase margin and crossover over corners), and they must be made again with `make model-params` after any change to a block, since the logic bench reads nothing else.
+Model bench in the clean-clone `signoff run --only spec` of commit ff9b9cc, schematic blocks, one run a corner. The parameter files in `model/params/` come from the model bench runs `x1-tt`, `x1-ss` and `x1-ff` of `make wires` on commit 413bcc5 (wire loads at 1x, the ring bank of 1.97, 4.15, 8.72 and 17.75 fF), and they must be made again with `make model-params` after any change to a block, since the logic bench reads nothing else.
 
 | Figure | Unit | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
