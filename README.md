@@ -21,6 +21,12 @@ detects lock and its loss, and flags a lost reference.
                                └───────────────────────────────────────────────────┘
 ```
 
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), is what a user of the IP reads first: ports,
+key parameters, sequences, register map, every row at each corner and at doubled wire loads, power
+by block, area, long runs and the changes from the 1.8 V original. No block is drawn, so every wire
+load of the core is doubled in `make wires` to stand in for layout; [`doc/wires.md`](doc/wires.md)
+gives how far each margin moves.
+
 ## Results
 
 Every figure below is from the schematic (no block is drawn), from the `spec` check of the whole
@@ -98,7 +104,9 @@ figures and reasons.
   block (the reference taken as clean). The jitter figure is an estimate.
 - The power deck holds the whole PLL on transistors at 4.75 GHz near lock, from a supply ramp, and
   its mean over the last eight reference cycles includes the ring's start-up replica for the first
-  16 ns of that window.
+  16 ns of that window. Each block's supply runs through its own sense source, so the bench also
+  prints the power of every block, and fails when the blocks do not add up to the total within 1%.
+  The datasheet gives the power by block.
 - The in-phase pulse and dead zone meet their limits on nominal devices at every corner (0.89 ps and
   0 ps at tt on nominal devices in the pump bench of the clean-clone CI run of 8b59412) and miss
   them under mismatch, where one branch fires in phase in four of the five seeds.

@@ -31,3 +31,23 @@ We ran the whole loop once at tt before the ring started from its balanced opera
 | model error (%) | 11.2 over the first 100 ns | 15.1 (ten cycles), 5.32 (settling) | at most 20 |
 
 The phase error went 95.3, 75.6, 51.8, 29.8, 11.4, -3.1, -11.2 and -12.6 ps over the first eight cycles, against the model's 95.4, 78.1, 57.2, 37.7, 21.1, 7.6, -3.1 and -5.1 ps. The transistor loop now corrects a little faster than the model, and both rest about 3 to 5 ps behind the reference. Every row is met by the whole run at tt. The whole loop has not been run on transistors at ss or ff.
+
+## Run on commit 5a60e28
+
+`make loop-full` ran at tt on commit 5a60e28 (schematic, 2 ps step, ring bank with the trimmed
+capacitors), niced beside `make wires`. Its `make lock` step ran the loop bench and then stopped at
+the lock plot, because matplotlib had not been installed on the machine yet (`.ci/run` installs it).
+After it was installed the plot was made from the same run, and the whole run was started by hand
+with the recipe's own command on that run's header and cells. The bench took 58.6 minutes of wall
+time and 4215 s of user CPU time, of which the 500 ns transient took 3102 s.
+
+| Figure | Whole run | Split at tt (`make lock`, same commit) | Row |
+|---|---|---|---|
+| lock error (ps) | 3.53 | 1.55 | at most 80 |
+| reference spur (dBc) | -65.4 | -93.8 | at most -35 |
+| peak to peak over the last 20 cycles (ps) | 1.93 | 1.81 | at most 5 |
+| largest sideband (dBc) | -37.8 at 83.3 MHz | -38.8 at 50.0 MHz | at most -35 |
+| model error (%) | 4.21 over the first 100 ns | 16.7 (ten cycles), 5.62 (settling) | at most 20 |
+
+Every row is met by the whole run at tt. The largest sideband is 2.8 dB inside its limit, the
+closest margin of the run. The whole loop has not been run on transistors at ss or ff.
