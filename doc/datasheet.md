@@ -374,18 +374,18 @@ under mismatch as at the corners, and the stretch phase margin misses only with 
 ![Ring tuning curves at tt](img/tuning_tt.png)
 
 Ring frequency against vctrl in every band at tt, five points a band, from the ring table of the model
-bench in the clean-clone CI run of commit ad82116 (schematic).
+bench in the clean-clone CI run of commit 47d8538 (schematic).
 
 ![Lock transient at tt](img/lock_tt.png)
 
 Phase error and control voltage over 500 ns from a 100 ps step at tt, the settling run of the loop
-bench in the clean-clone CI run of commit ad82116 (schematic detector, pump, filter and bias with the
+bench in the clean-clone CI run of commit 47d8538 (schematic detector, pump, filter and bias with the
 behavioural ring and divider fitted in that run).
 
 ![Phase noise by source at tt](img/phase_noise_tt.png)
 
-Output phase noise by source at 4.0 GHz and tt, the random-jitter estimate (3.23 ps) of the model
-bench in the clean-clone CI run of commit ad82116, built from schematic sensitivities and device
+Output phase noise by source at 4.0 GHz and tt, the random-jitter estimate (3.33 ps) of the model
+bench in the clean-clone CI run of commit 47d8538, built from schematic sensitivities and device
 noise with the reference taken as clean. It is an estimate, since ngspice has no periodic noise
 analysis.
 
