@@ -2,7 +2,7 @@
 CONFIG := signoff/pll.toml
 SIM    := signoff sim $(CONFIG)
 
-.PHONY: all build lock loop-full test unit signoff corners crossings wires clean
+.PHONY: all build lock loop-full test unit signoff layout corners crossings wires clean
 
 all: build
 
@@ -33,6 +33,13 @@ signoff:
 	@cat signoff/pending
 	signoff run -j 12 $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# LOGIC LAYOUT
+# The flow bench on its own, and the datasheet's drawing of the routed logic from its GDS.
+layout:
+	@mkdir -p build/sim
+	$(SIM) flow --corner tt --out build/sim/flow
+	$(PYTHON_EXE) tools/plot_layout.py build/sim/flow/spec/flow/tt/orfs doc/img/logic_layout.png
 
 # SWEEPS OUTSIDE CI
 corners:
@@ -98,7 +105,7 @@ wires:
 	done
 	python3 tools/wires_table.py --plain build/wires/x1-*/ --doubled build/wires/x2-*/ --run "$(WIRES_RUN)" \
 	  --left-out "logic=the logic bench has no corner, and its model runs read the parameter files of the 1x characterisation" \
-	  --left-out "flow=the logic has not been through the kit's flow"
+	  --left-out "flow=the flow bench times the logic's layout, which has no wire-load parameter; its figures are under Logic layout in the datasheet"
 
 clean:
 	rm -rf build

@@ -250,8 +250,8 @@ def note(wires):
         f"{RESISTOR_PITCH:g} µm pitch, since the kit draws no resistor. The pitch covers their spacing and "
         "no further factor is applied.",
         f"- The {wires} wire-load capacitors (Cw...) stand for wires, not drawn parts, and are left out.",
-        "- The logic of rtl/ is standard cells placed by the kit's flow. It is left out here and its area "
-        "will come from the flow.",
+        "- The logic of rtl/ is standard cells placed and routed by the kit's flow. It is left out here, "
+        "and its area is given under Logic layout.",
     ])
 
 

@@ -23,8 +23,8 @@ detects lock and its loss, and flags a lost reference.
 
 The datasheet, [`doc/datasheet.md`](doc/datasheet.md), is what a user of the IP reads first: ports,
 key parameters, sequences, register map, every row at each corner and at doubled wire loads, power
-by block, area, long runs and the changes from the 1.8 V original. No block is drawn, so every wire
-load of the core is doubled in `make wires` to stand in for layout; [`doc/wires.md`](doc/wires.md)
+by block, area, the logic's layout, long runs and the changes from the 1.8 V original. No analog
+block is drawn, so every wire load of the core is doubled in `make wires` to stand in for layout; [`doc/wires.md`](doc/wires.md)
 gives how far each margin moves.
 
 ## Results
@@ -203,8 +203,8 @@ in the band the cold start settles in, and the power from the power deck.
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
-the ASAP7 kit under `PDK_ROOT`, Icarus Verilog, Yosys and Python 3 with the packages in
-`requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off.
+the ASAP7 kit under `PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD and KLayout with
+OpenROAD-flow-scripts in `FLOW_HOME`, and Python 3 with the packages in `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which
 CI prints.
 
@@ -213,7 +213,8 @@ CI prints.
 | `make lock` | the main job: the closed loop locking at 4.0 GHz at the typical corner, with the plot `doc/img/lock_tt.png` |
 | `make test` | the tests: unit tests, then `signoff run -j 12 signoff/pll.toml` over every corner (`.ci/run` calls this) |
 
-Longer runs are make targets outside CI: `make corners`, `make crossings`, `make wires`,
+Longer runs are make targets outside CI: `make layout` (the flow bench alone, and the drawing of the
+routed logic), `make corners`, `make crossings`, `make wires`,
 `make loop-full` and `make model-params` (which rewrites the model's parameter files).
 
 ## Layout of the project
@@ -222,6 +223,7 @@ Longer runs are make targets outside CI: `make corners`, `make crossings`, `make
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `pll.sp` |
 | `rtl/` | the logic, one SystemVerilog module a file |
+| `flow/` | the logic's run through the kit's OpenROAD flow: script, configuration, constraints and timing |
 | `model/` | the real-number model of every block, its testbenches and its parameter files for tt, ss and ff |
 | `benches/` | ngspice decks and Python command benches, the measurement module, the model and jitter benches |
 | `benches/models/` | behavioural ring and divider used by the loop bench's settling run |

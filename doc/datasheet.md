@@ -218,7 +218,7 @@ lost, because the reference domain is still in reset.
 
 Two paths need care when the logic is placed. The echo compare in `pll_lor_detect` is an
 asynchronous path into the flag, one flop of the missed-edge shift register and the three phase
-flops, and must be a false path in the flow. A feedback more than three times the reference looks
+flops, and is a false path in the flow's constraint file. A feedback more than three times the reference looks
 like a lost reference, while the fastest band gives 2.53 times the reference at vmid and N = 10 (ff
 model parameter file, Control logic, section Open points).
 
@@ -318,8 +318,49 @@ Every figure is an estimate from the schematics, because no analog block is draw
 - Capacitors are metal-oxide-metal fingers in M1 to M3 at an assumed, conservative 2 fF/µm², since the kit draws no capacitor. No layout factor is applied.
 - Resistors are an assumed 500 Ω/sq film drawn 0.1 µm wide on a 0.2 µm pitch, since the kit draws no resistor. The pitch covers their spacing and no further factor is applied.
 - The 343 wire-load capacitors (Cw...) stand for wires, not drawn parts, and are left out.
-- The logic of rtl/ is standard cells placed by the kit's flow. It is left out here and its area will come from the flow.
+- The logic of rtl/ is standard cells placed and routed by the kit's flow. It is left out here, and its area is given under Logic layout.
 <!-- area: end -->
+
+## Logic layout
+
+The logic is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+asap7), run by `flow/run.sh` from `flow/config.mk` and `flow/constraint.sdc`. Synthesis maps on the
+slow library, and placement, the clock trees and routing are repaired at the slow and the fast
+library corner together. The flow bench then times the routed block one library corner at a time,
+with the extracted parasitics, propagated clocks and a 5% derate on every delay.
+
+| Clock | Port | Period | Reason |
+|---|---|---|---|
+| ref | `ref_clk` | 4000 ps (250 MHz) | the reference |
+| fb | `fb_clk` | 1300 ps (769 MHz) | the ring's fastest, band 0 at ff at the top of the control window (7.65 GHz), over the smallest N of 10, which the band search can reach |
+
+- Every path between the two clocks passes a two-flop synchroniser, a held handshake or a Gray count.
+  It is held to 1300 ps, one fb period, and not checked for hold.
+- The echo compare of the loss-of-reference detector is a false path, because it is unsynchronised by
+  design (see Loss of reference).
+- `rst_n` is a false path. It asserts at once and each domain releases it through its own synchroniser.
+- Each input and output is given a fifth of its clock's period outside the block, with 2 fF on every output.
+
+<!-- logic layout: begin -->
+Flow bench run `flow1` on the sources of commit 2fd59a1 (extracted layout of the logic). The
+library corners are the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C) Liberty.
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| worst setup slack (ns) | 0.184 | 0.351 | ≥ 0 |
+| worst hold slack (ns) | 0.047 | 0.021 | ≥ 0 |
+| routing and antenna violations | 0 | | 0 |
+| power, the flow's estimate (mW) | 0.115 | 0.181 | |
+
+The block is 23.3 µm square (544 µm²) and holds 165 µm² of cells, 45% of its core. The power is the
+flow's vectorless estimate with its default activity and the fb clock at 769 MHz, not a workload of
+the locked loop, where fb runs at 250 MHz.
+
+![Routed logic](img/logic_layout.png)
+
+The routed logic from the same run, metals M1 (grey) to M7, drawn by `tools/plot_layout.py` from the
+flow's final GDS. The wide M5 and M6 bands are the power grid.
+<!-- logic layout: end -->
 
 ## Long runs
 
