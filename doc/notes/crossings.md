@@ -118,3 +118,11 @@ The divider counts correctly at both crossings up to the ring's top frequency th
 - The bias currents follow the degeneration resistor and the temperature, as a beta multiplier does. At the crossings they range from 6.2 µA (ss, cold) to 17.3 µA (ss transistors with low passives), nearly a factor of 2.8, and the pump current follows. This spread sets the spread of the loop's crossover (5.2 to 8.2 MHz over the crossings).
 - The pump DC bench feeds the pump from a fixed 10 µA source, so its figures do not include the bias spread.
 - The gate holds no passives, so its figures at ss with low passives equal those at ss.
+
+## Model at the crossings on 5a60e28
+
+`make crossings` on 5a60e28 (runs `cold-ss`, `hot-ff` and `passives-ss`, schematic, each characterised
+at its crossing) met every row of the model bench at the three crossings except the stretch row
+phase_margin, which read 54.66° against 55° at ss with the passives at 0.8. The filter zero moves up
+with R and C1 at 0.8 while the ss ring gain stays low. The random-jitter estimate read 4.22 ps at ss
+and -40 °C, 3.45 ps with the passives at 0.8, and 2.70 ps at ff, 0.665 V and 125 °C.

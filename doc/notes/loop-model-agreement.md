@@ -221,3 +221,10 @@ The tail is now taken over the 16 idle cycles after a train (Model bench: pump t
 | ff | `g1/loop-ff` | 11.2% | 3.50% | 1.03 ps | 0.31 ps | -48.1 dBc | -121.0 dBc |
 
 The row is now met at tt and ff. At ss the settling run agrees within 12.4%, where it read 35.1% with the two-cycle tail, and the ten cycles still miss with 37.3%, which is the cause of the ten cycles at ss above.
+
+## Clean-clone CI run of 47d8538
+
+The split loop in the clean-clone CI run of 47d8538 (schematic, model parameters from each run)
+read 16.7% at tt, 35.1% at ss and 9.14% at ff. The ss figure is the best recorded for the row at ss.
+In `make wires` on 5a60e28 the same circuits read 36.0% at ss with the wire loads doubled (run
+`x2-ss`, schematic).
