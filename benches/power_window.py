@@ -59,11 +59,29 @@ def figures(data):
     return values
 
 
+def start_point(path):
+    """vctrl and the free-running ring frequency that the deck's search settled on."""
+    if not path.exists():
+        raise MeasureError(f"no {path.name}, so the deck found no start point (see its log)")
+    found = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        try:
+            found[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path.name}: unreadable line {line!r}") from None
+    missing = [name for name in ("vstart", "frequency", "tries") if name not in found]
+    if missing:
+        raise MeasureError(f"{path.name} gives no {', '.join(missing)}")
+    return {"start_vctrl_v": found["vstart"], "start_ghz": found["frequency"] / 1e9, "start_tries": found["tries"]}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        values = figures(read_wrdata(folder / "power_waves.txt"))
-    except (MeasureError, KeyError) as error:
+        values = start_point(folder / "power_start.txt")
+        values.update(figures(read_wrdata(folder / "power_waves.txt")))
+    except (MeasureError, KeyError, OSError) as error:
         print(f"power_window: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

@@ -252,12 +252,21 @@ def test_power_script_fails_on_missing_or_garbled_file(tmp_path, monkeypatch, ca
 def test_power_script_prints_figures(tmp_path, monkeypatch, capsys):
     data = power_waves()
     write_columns(tmp_path / "power_waves.txt", data)
+    (tmp_path / "power_start.txt").write_text("vstart = 0.2771\nfrequency = 4.7525E+09\ntries = 3\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert power_window.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["power_mw"]) == pytest.approx(3.5, rel=1e-4)
+    assert float(printed["start_vctrl_v"]) == pytest.approx(0.2771)
     assert float(printed["power_ring_mw"]) == pytest.approx(2.1, rel=1e-4)
     assert {f"power_{block}_mw" for block in BLOCK_CURRENTS} <= set(printed)
+
+
+def test_power_script_without_a_start_point_fails(tmp_path, monkeypatch, capsys):
+    write_columns(tmp_path / "power_waves.txt", power_waves())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert power_window.main() == 1
+    assert "power_mw" not in capsys.readouterr().out
 
 
 # PUMP TRI-STATE LEAKAGE

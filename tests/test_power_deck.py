@@ -176,3 +176,60 @@ def test_initial_conditions_and_probes_reach_deck_nets():
             assert node.split(".")[0] in names, f"{probe} names no instance of the deck"
         else:
             assert node in nets, f"{probe} names no net of the deck"
+
+
+# START POINT SEARCH
+
+def parameters():
+    found = {}
+    for words in deck_top():
+        if words[0] == ".param":
+            for word in words[1:]:
+                name, _, value = word.partition("=")
+                found[name] = value
+    return found
+
+
+def test_search_aims_at_the_post_scripts_frequency():
+    targets = [line.split("=")[1] for line in control_lines() if re.match(r"let\s+target\s*=", line)]
+    assert len(targets) == 1
+    assert float(targets[0]) == power_window.OUTPUT_FREQUENCY
+
+
+def test_vctrl_and_vc1_start_at_the_searched_point():
+    assert "vstart" in parameters()
+    ic = [word for words in deck_top() if words[0] == ".ic" for word in words[1:]]
+    assert "v(vctrl)={vstart}" in ic
+    assert "v(vc1)={vstart}" in ic
+
+
+def test_pump_is_off_while_searching_and_on_in_the_window():
+    assert "pump_on" in parameters()
+    level = sources(deck_top())["vpump_en"]
+    assert "pump_on" in " ".join(level[2:])
+    feed = next(words for words in deck_top() if words[0] == "rpump_en")
+    assert feed[1:3] == [level[0], "pump_en"]
+
+    lines = control_lines()
+    first_try = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    window = lines.index("run")
+    written = next(index for index, line in enumerate(lines) if line.startswith("wrdata"))
+    pump = [(index, line.split("=")[1].strip()) for index, line in enumerate(lines)
+            if re.match(r"alterparam\s+pump_on\s*=", line)]
+    assert [value for index, value in pump if index < first_try][-1] == "0"
+    assert [value for index, value in pump if index < window][-1] == "1"
+    assert first_try < window < written
+
+
+def test_start_file_holds_what_the_post_script_reads(tmp_path):
+    names = [re.match(r"echo\s+(\w+)\s*=", line).group(1) for line in control_lines()
+             if "power_start.txt" in line and line.startswith("echo")]
+    path = tmp_path / "power_start.txt"
+    path.write_text("".join(f"{name} = {value}\n" for name, value in zip(names, ("0.3101", "4.7512E+09", "3"))))
+    values = power_window.start_point(path)
+    assert values == {"start_vctrl_v": 0.3101, "start_ghz": pytest.approx(4.7512), "start_tries": 3}
+
+
+def test_no_start_file_fails(tmp_path):
+    with pytest.raises(power_window.MeasureError, match="no start point"):
+        power_window.start_point(tmp_path / "power_start.txt")
