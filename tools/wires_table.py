@@ -4,16 +4,36 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from results_table import ROOT, TableError, limit_text, load_rows, pending_keys
 
 LOAD = "wire_scale"
 SOURCES = {"model": "model", "loop": "schematic, split loop", "logic": "RTL"}
+HEADER = "| Row | Where | Limit | Unit | Source | 1x | Margin 1x | 2x | Margin 2x | Moved | Status at 2x |"
+GAINS_HEADER = "| Corner | Load | Band | vctrl (V) | Icp (uA) | Kvco (GHz/V) | Crossover (MHz) | Phase margin (deg) |"
+LATER = "Later runs replaced these cells: "
+LATER_GAINS = "Later runs replaced these lines: "
 
 
-def read_runs(folders, load):
-    """Figures by (row, where without the wire load), from each folder's spec/values.csv."""
+def corner_load(config):
+    """The wire load that every corner of the configuration and its includes sets, or None."""
+    def corners(path):
+        data = tomllib.loads(path.read_text())
+        included = data.get("include", [])
+        found = []
+        for name in [included] if isinstance(included, str) else included:
+            found += corners(ROOT / name)
+        return found + data.get("corner", [])
+
+    loads = {corner.get("params", {}).get(LOAD) for corner in corners(config)}
+    return loads.pop() if len(loads) == 1 else None
+
+
+def read_runs(folders, load, bare=None):
+    """Figures by (row, where without the wire load), from each folder's spec/values.csv. A place
+    that names no wire load was run at the corner's own, bare."""
     figures = {}
     for folder in folders:
         path = folder / "spec" / "values.csv"
@@ -26,7 +46,8 @@ def read_runs(folders, load):
             for record in reader:
                 words = record["where"].split()
                 loads = [word for word in words if word.startswith(LOAD + "=")]
-                if len(loads) != 1 or float(loads[0].split("=")[1]) != load:
+                found = bare if not loads else float(loads[0].split("=")[1]) if len(loads) == 1 else None
+                if found != load:
                     raise TableError(f"{path}: {record['row']} at {record['where']!r} is not a run at {LOAD}={load:g}")
                 try:
                     value = float(record["value"])
@@ -38,6 +59,172 @@ def read_runs(folders, load):
                     raise TableError(f"{path}: {record['row']} at {where} printed twice")
                 figures[key] = (value, record["netlist"])
     return figures
+
+
+def read_later(plain, doubled):
+    """(folder, load, words, figures) for each later run, given as (folder, words) at 1x and 2x."""
+    bare = corner_load(ROOT / "signoff/pll.toml")
+    later, seen = [], {}
+    for load, given in ((1.0, plain), (2.0, doubled)):
+        for folder, words in given:
+            figures = read_runs([Path(folder)], load, bare)
+            for name, where in figures:
+                if (name, where, load) in seen:
+                    raise TableError(f"{name} at {where} at {load:g}x is in both {seen[name, where, load]} "
+                                     f"and {Path(folder).name}")
+                seen[name, where, load] = Path(folder).name
+            later.append((Path(folder), load, words, figures))
+    return later
+
+
+def add_later_arguments(parser):
+    parser.add_argument("--update", action="store_true",
+                        help="update the generated table in place from later runs, keeping every other cell")
+    parser.add_argument("--rerun-plain", nargs=2, action="append", default=[], metavar=("DIR", "RUN"),
+                        help="a later run folder at wire_scale 1, with words naming the run")
+    parser.add_argument("--rerun-doubled", nargs=2, action="append", default=[], metavar=("DIR", "RUN"),
+                        help="the same at wire_scale 2")
+
+
+def later_sentence(rows, replaced):
+    """One sentence naming the cells that each later run (folder, load, words, {(row, place): (value,
+    netlist)}) replaced, grouped by the places where each row was replaced."""
+    parts = []
+    for folder, load, words, figures in replaced:
+        if not figures:
+            continue
+        groups = {}
+        for row in rows:
+            places = sorted({where for name, where in figures if name == row["name"]}, key=place_order)
+            if places:
+                groups.setdefault(tuple(places), []).append(f"`{row['name']}`")
+        kinds = sorted({source(row, figures[key][1]) for row in rows for key in figures if key[0] == row["name"]})
+        cells = series(f"{series(names)} at {series(places)}" for places, names in groups.items())
+        parts.append(f"{cells} from `{folder.name}` ({words}, {series(kinds)}, {load:g}x wire load)")
+    if not parts:
+        raise TableError("the later runs replace no cell")
+    return LATER + series(parts) + "."
+
+
+def series(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def generated_line(text, tool, names):
+    """The generated-by line of text with the later runs (folder name, words) added. The runs of an
+    earlier update must be named again, so that the sentence above the table names them all."""
+    pattern = re.compile(rf"<!-- generated by {re.escape(tool)} from (.+?)(?:, updated from (.+?))?; do not edit -->")
+    found = pattern.search(text)
+    if not found:
+        raise TableError(f"no generated-by line of {tool}")
+    earlier = re.findall(r"`([^`]+)`", found[2] or "")
+    dropped = [name for name in earlier if name not in [name for name, _ in names]]
+    if dropped:
+        raise TableError(f"the table was already updated from {', '.join(dropped)}, which must be given again")
+    runs = series(f"`{name}` ({words})" for name, words in names)
+    line = f"<!-- generated by {tool} from {found[1]}, updated from {runs}; do not edit -->"
+    return text[:found.start()] + line + text[found.end():]
+
+
+def split_table(lines, header):
+    """Index of the header and the cells of every line of the table under it, which must all parse."""
+    if lines.count(header) != 1:
+        raise TableError(f"expected one table headed {header!r}, found {lines.count(header)}")
+    start = lines.index(header)
+    width = header.count("|") - 1
+    if start + 1 >= len(lines) or lines[start + 1] != "|" + "---|" * width:
+        raise TableError(f"no separator under {header!r}")
+    table = []
+    for line in lines[start + 2:]:
+        if not line.strip():
+            break
+        cells = [cell.strip() for cell in line.split("|")[1:-1]]
+        if not line.startswith("|") or not line.endswith("|") or len(cells) != width:
+            raise TableError(f"unparsed table line {line!r}")
+        table.append(cells)
+    return start, table
+
+
+def join_cells(cells):
+    return "| " + " | ".join(cells) + " |"
+
+
+def set_later(lines, start, sentence):
+    """Put sentence as the paragraph right above the table that starts at lines[start], in place of
+    an earlier one."""
+    if start >= 2 and lines[start - 1] == "" and lines[start - 2].startswith((LATER, LATER_GAINS)):
+        return lines[:start - 2] + [sentence] + lines[start - 1:]
+    return lines[:start] + [sentence, ""] + lines[start:]
+
+
+def figure_cell(cell, where):
+    if cell == "not run":
+        return None
+    try:
+        return float(cell)
+    except ValueError:
+        raise TableError(f"unreadable figure {cell!r} at {where}") from None
+
+
+def update_table(text, rows, later, pending):
+    """text with the cells of the wire table at the later runs' places and loads replaced, the
+    margins, the move and the status at 2x of those lines worked out again and every other cell
+    kept. Returns the new text and the places missed at 2x that are not on the pending list."""
+    by_name = {row["name"]: row for row in rows}
+    lines = text.split("\n")
+    start, table = split_table(lines, HEADER)
+    places = {(cells[0], cells[1]): index for index, cells in enumerate(table)}
+
+    unlisted = []
+    for folder, load, _, figures in later:
+        for (name, where), (value, netlist) in figures.items():
+            if (name, where) not in places:
+                raise TableError(f"{folder.name}: {name} at {where!r} has no line in the table")
+            if name not in by_name:
+                raise TableError(f"{folder.name}: {name} is not a row of the specification")
+            row, cells = by_name[name], table[places[name, where]]
+            kind = source(row, netlist)
+            if cells[4] and cells[4] != kind:
+                raise TableError(f"{name} at {where}: the table's source is {cells[4]}, the later run's {kind}")
+            cells[4] = kind
+            column = 5 if load == 1.0 else 7
+            cells[column:column + 2] = [number(value), number(margin(row, value))]
+            one, two = figure_cell(cells[5], where), figure_cell(cells[7], where)
+            cells[9] = number(two - one) if one is not None and two is not None else ""
+            if load == 2.0:
+                cells[10] = status(row, where, value, pending)
+                if cells[10].endswith("not on the pending list"):
+                    unlisted.append(f"{name} at {where}")
+
+    lines[start + 2:start + 2 + len(table)] = [join_cells(cells) for cells in table]
+    lines = set_later(lines, start, later_sentence(rows, later))
+    return "\n".join(lines), unlisted
+
+
+def update_gains(text, later):
+    """text with the lines of the loop-gain table that the later model runs measured replaced."""
+    lines = text.split("\n")
+    start, table = split_table(lines, GAINS_HEADER)
+    index = {(cells[0], cells[1]): position for position, cells in enumerate(table)}
+    replaced = []
+    for folder, load, words, figures in later:
+        gains = loop_gains([folder])
+        for corner, found in gains.items():
+            key = (corner, f"{load:g}x")
+            if key not in index:
+                raise TableError(f"{folder.name}: no line for {corner} at {load:g}x in the loop-gain table")
+            cells = gains_cells(corner, key[1], found, figures.get(("crossover", corner)),
+                                figures.get(("phase_margin", corner)))
+            # a figure that the run did not print stays as it was
+            table[index[key]] = [new or old for new, old in zip(cells, table[index[key]])]
+        if gains:
+            replaced.append(f"{series(sorted(gains, key=place_order))} at {load:g}x from `{folder.name}` ({words})")
+    if not replaced:
+        return text
+    lines[start + 2:start + 2 + len(table)] = [join_cells(cells) for cells in table]
+    lines = set_later(lines, start, LATER_GAINS + series(replaced) + ".")
+    return "\n".join(lines)
 
 
 def loop_gains(folders):
@@ -55,19 +242,19 @@ def loop_gains(folders):
     return gains
 
 
+def gains_cells(corner, load, found, crossover, margin_deg):
+    return [corner, load, str(found["band"]), f"{found['vctrl']:.4f}", f"{1e6 * found['icp']:.1f}",
+            f"{found['kvco'] / 1e9:.2f}", "" if crossover is None else number(crossover[0]),
+            "" if margin_deg is None else number(margin_deg[0])]
+
+
 def gains_table(plain, doubled, figures_plain, figures_doubled):
-    lines = ["| Corner | Load | Band | vctrl (V) | Icp (uA) | Kvco (GHz/V) | Crossover (MHz) | Phase margin (deg) |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = [GAINS_HEADER, "|---|---|---|---|---|---|---|---|"]
     for corner in ("tt", "ss", "ff"):
         for load, gains, figures in (("1x", plain, figures_plain), ("2x", doubled, figures_doubled)):
-            if corner not in gains:
-                continue
-            found = gains[corner]
-            crossover = figures.get(("crossover", corner), (None,))[0]
-            margin_deg = figures.get(("phase_margin", corner), (None,))[0]
-            lines.append(f"| {corner} | {load} | {found['band']} | {found['vctrl']:.4f} | {1e6 * found['icp']:.1f} | "
-                         f"{found['kvco'] / 1e9:.2f} | {'' if crossover is None else number(crossover)} | "
-                         f"{'' if margin_deg is None else number(margin_deg)} |")
+            if corner in gains:
+                lines.append(join_cells(gains_cells(corner, load, gains[corner], figures.get(("crossover", corner)),
+                                                    figures.get(("phase_margin", corner)))))
     return "\n".join(lines)
 
 
@@ -103,18 +290,21 @@ def status(row, where, value, pending):
     return f"missed, pending ({key})" if key in pending else "missed, not on the pending list"
 
 
+def place_order(where):
+    corner = where.split()[0] if where else ""
+    return (("tt", "ss", "ff").index(corner) if corner in ("tt", "ss", "ff") else 3, where)
+
+
 def number(value):
     return f"{value:.4g}"
 
 
 def table(rows, plain, doubled, pending, left_out):
-    lines = ["| Row | Where | Limit | Unit | Source | 1x | Margin 1x | 2x | Margin 2x | Moved | Status at 2x |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = [HEADER, "|---|---|---|---|---|---|---|---|---|---|---|"]
     unlisted, missing = [], []
     for row in rows:
         name = row["name"]
-        places = sorted({where for (key, where) in list(plain) + list(doubled) if key == name},
-                        key=lambda where: (("tt", "ss", "ff").index(where.split()[0]) if where.split()[0] in ("tt", "ss", "ff") else 3, where))
+        places = sorted({where for (key, where) in list(plain) + list(doubled) if key == name}, key=place_order)
         bench = row["figure"].split(".")[0]
         if not places and bench in left_out:
             lines.append(f"| {name} |  | {limit_text(row)} | {row.get('unit', '')} |  | not run |  | not run |  |  "
@@ -141,21 +331,47 @@ def table(rows, plain, doubled, pending, left_out):
     return "\n".join(lines), unlisted, missing
 
 
+def update(path, rows, later, pending):
+    text = path.read_text()
+    text, unlisted = update_table(text, rows, later, pending)
+    text = update_gains(text, [run for run in later if run[0].joinpath("spec", "model").is_dir()])
+    text = generated_line(text, "tools/wires_table.py", [(folder.name, words) for folder, _, words, _ in later])
+    path.write_text(text)
+    return unlisted
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--plain", type=Path, nargs="+", required=True, help="run folders at wire_scale 1")
-    parser.add_argument("--doubled", type=Path, nargs="+", required=True, help="run folders at wire_scale 2")
-    parser.add_argument("--run", required=True, help="words naming the two runs")
+    parser.add_argument("--plain", type=Path, nargs="+", help="run folders at wire_scale 1")
+    parser.add_argument("--doubled", type=Path, nargs="+", help="run folders at wire_scale 2")
+    parser.add_argument("--run", help="words naming the two runs")
+    add_later_arguments(parser)
     parser.add_argument("--left-out", action="append", default=[], metavar="BENCH=REASON",
                         help="a bench that make wires does not run, with the reason")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/wires.md")
     arguments = parser.parse_args()
 
     rows = load_rows(ROOT / "signoff/pll.toml")
+    pending = pending_keys(ROOT / "signoff/pending")
+    if arguments.update:
+        if arguments.plain or arguments.doubled or arguments.run or arguments.left_out:
+            parser.error("--update takes only --rerun-plain, --rerun-doubled and --out")
+        later = read_later(arguments.rerun_plain, arguments.rerun_doubled)
+        if not later:
+            parser.error("--update needs --rerun-plain or --rerun-doubled")
+        unlisted = update(arguments.out, rows, later, pending)
+        for item in unlisted:
+            print(f"wires_table: {item}: missed at 2x and not on the pending list", file=sys.stderr)
+        return 1 if unlisted else 0
+    if not (arguments.plain and arguments.doubled and arguments.run):
+        parser.error("--plain, --doubled and --run are needed without --update")
+    if arguments.rerun_plain or arguments.rerun_doubled:
+        parser.error("later runs go with --update")
+
     left_out = dict(item.split("=", 1) for item in arguments.left_out)
     plain = read_runs(arguments.plain, 1.0)
     doubled = read_runs(arguments.doubled, 2.0)
-    text, unlisted, missing = table(rows, plain, doubled, pending_keys(ROOT / "signoff/pending"), left_out)
+    text, unlisted, missing = table(rows, plain, doubled, pending, left_out)
     gains = gains_table(loop_gains(arguments.plain), loop_gains(arguments.doubled), plain, doubled)
     names = ", ".join(f"`{folder.name}`" for folder in arguments.plain + arguments.doubled)
     arguments.out.write_text(
