@@ -321,3 +321,94 @@ changes. The rows follow the order of that review's findings.
      - Open, with row 28: both branches passing together would leave a net charge equal to the
        error.
      - Loop bench ``lock_pp_ps`` and ``sideband_dbc``; stretch row ``pump_linearity``.
+
+Review of the spread-spectrum plan
+----------------------------------
+
+The plan of the spread-spectrum mode (Spread-spectrum mode: plan) was reviewed by a reviewer who had
+no part in it and was given only the requirements and the plan. The reviewer rebuilt the MASH 1-1
+pipeline bit by bit, recomputed the loop, the quantisation jitter and the exact line spectrum of the
+triangular profile, and found the modulator's range, the profile arithmetic, the register widths,
+the loss-of-reference timing and the CI estimate sound. Adder timing, the sampled loop's trip rates
+at ss and ff and fractional spurs were not examined. The plan was fixed as below before design
+work, and each row stays under the pending item ``spread-mode`` until the part that covers it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The peak reduction was to be taken from a Hann-windowed transform of one profile period. For
+       the ideal triangle at N = 16 that reads 8.59 dB with the window starting at r = 0 and
+       11.50 dB starting a quarter period in, against 12.74 dB exact, so a correct design fails the
+       11 dB row.
+     - serious
+     - No window. One profile period is periodic once the mean frequency over that period is
+       removed, so a plain transform is exact. Unit tests start the period at several points of the
+       profile.
+     - Model bench row ``spread_reduction``; its unit tests.
+   * - 33
+     - The jitter against the ideal spread clock was built from the r logged at each fb edge, but the
+       counters load the modulator's input about three fb cycles later. Each cycle of misalignment
+       adds 5.77 ps rms at N = 16, so three cycles take 13.4 ps to 21.9 ps at tt, over the 20 ps row.
+       The summed-error check of the unit case fails for the same reason (up to +1.98).
+     - serious
+     - The modulator exports the offset that belongs to each loaded period, delayed by its stated
+       latency, and the testbench logs that. A unit test checks the jitter measurement against a
+       known latency.
+     - Model bench row ``spread_jitter``; logic bench case ``spread_unit``.
+   * - 34
+     - The drift row while spreading started 2 µs after the flag, when most of the guard-cut kick
+       (4.4 ns after the last edge, 2.07 ns decay at ff) has gone, and the reference stopped at
+       r = 897, where the spread is 0.12%. At the bottom of the profile the drift against
+       N × 250 MHz adds to about 4.7% at ff.
+     - moderate
+     - The drift is measured from the last reference edge against N × 250 MHz, as in integer mode,
+       and the reference stops at the bottom of the profile (r near 3813), low in one run and high
+       in the other.
+     - Model bench rows ``spread_lor_flag`` and ``spread_lor_hold``.
+   * - 35
+     - One request for the mode could not tell a cleared bit (ramp down) from an abort (stop at once):
+       a divider write from 16 to 13 at r = 3000 kept N near 16 for 12 µs while the search for 13
+       began after 0.26 µs. The fb domain also read the reference-domain P and S without a
+       synchroniser, so a write could load P = 0 or 14, or the wrong in-range 12 or 17.
+     - moderate
+     - The spread bit and the locked state cross to the fb domain through separate synchronisers.
+       The synchronised abort stops the modulator and an fb-domain flop switches the counters back
+       to the register's P and S, which cannot change while the loop is locked. The modulator copies
+       N only from that stable setting.
+     - Logic bench case ``spread_restart``.
+   * - 36
+     - The divider case drove only 14 to 17 (P = 7 and 8), so P = 5, 6 and 9 and the changes 5 to 6
+       and 8 to 9 were never loaded on the fly, and it changed P and S about 200 ps after the load,
+       later than the real 52 ps at ff, so a hold race at the load could not show.
+     - moderate
+     - Sequences over 10 to 13 and 16 to 19 as well, with the change time swept from the earliest
+       real arrival after the load to the latest.
+     - Divider bench row ``divider_counts_spread``.
+   * - 37
+     - The known answers of the reduction were wrong at half depth (9.47 dB against 9.73 dB exact),
+       at N = 12 (11.1 against 11.49) and at N = 18 (13.1 against 13.24).
+     - minor
+     - The recomputed values.
+     - Unit tests of the spread measurements.
+   * - 38
+     - Depth and top from whole edge counts in 1 µs resolve 0.025%, so the ideal triangle reads
+       0.500% and 0.000% instead of 0.4918% and -0.0082%, and the top row's +0.01% is finer than
+       one count.
+     - minor
+     - The 1 µs means are taken from interpolated edge times, as in the spectrum.
+     - Model bench rows ``spread_depth`` and ``spread_top``; their unit tests.
+   * - 39
+     - The model's net charge is fitted out to ±300 ps, while the plan's sampled loop reaches -371
+       and +352 ps at N = 12, so the figures at N = 12 rest on extrapolated charge.
+     - minor
+     - The rows are judged at N = 16. The model bench prints the largest phase error of the spread
+       run, and the spread rows are not measured when it leaves the fitted span. The figures at
+       N = 12 are labelled as extrapolated.
+     - Model bench spread run.

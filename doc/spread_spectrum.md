@@ -40,7 +40,8 @@ The estimates in this plan are worked from these figures with the formulas given
 - N_out takes the four values N − 2 to N + 1, with N − 2 rare (38 of 62 000 cycles at N = 16). P = N_out / 2 and S = N_out mod 2.
 - The modulator's error, summed from the start, stays within ±1 ring period, because it is the first difference of the second accumulator's residue.
 - The second accumulator adds the first one's registered sum, and c1 and the integer part are delayed one cycle to match. No path then holds more than one 23-bit adder, which fits the 1300 ps of the fb clock at the slow library.
-- `p` and `s` are registered on the fb rising edge, and the counters load them at the next terminal count, as a register write does today. The modulator copies its N from the counters' setting when it starts, and a new P and S loaded in the fb domain stop it on the same edge. It never adds its offset to a value it did not start from.
+- `p` and `s` are registered on the fb rising edge, and the counters load them at the next terminal count, as a register write does today. The spread bit and the locked state cross into the fb domain through separate two-flop synchronisers. A cleared bit ramps the profile down, while a synchronised abort (the locked state gone) stops the modulator at once, and an fb-domain flop then switches the counters back to the register's P and S. Those cannot change while the loop is locked, so the modulator copies its N only from that stable setting and never adds its offset to a value it did not start from.
+- The modulator exports the offset that belongs to each loaded period, delayed by its own latency from the profile count to the counters' load. The testbench logs that offset, so the ideal spread clock lines up with the periods the counters really divide by.
 
 N_out must stay within N = 10 to 19, the range of the program counter (P = 5 to 9) and of the divider_counts row. The mode is therefore offered at N = 12 to 18.
 
@@ -98,7 +99,7 @@ Clearing the bit turns the profile towards zero at its own rate. At r = 0 the mo
 
 Every other exit stops the modulator on the next fb edge after the request falls, without the ramp:
 
-- a write of the divider or the band override, a loss of lock, `start` cleared, or the acknowledge of a lost reference, each of which leaves the locked state. The modulator is idle two fb cycles later, and the band search begins 64 reference cycles after that;
+- a write of the divider or the band override, a loss of lock, `start` cleared, or the acknowledge of a lost reference, each of which leaves the locked state. The abort reaches the fb domain through its synchroniser, and the modulator is idle two fb cycles after the locked state ends. The band search begins 64 reference cycles after that;
 - `lor` in the fb domain, which also stops the modulator at once, since the reference domain is frozen while the reference is away. The pump is already tri-stated then, so the divider no longer sets the output frequency.
 
 After any restart, lock is reached in integer mode and the mode resumes by itself while the bit is set and N is offered.
@@ -118,7 +119,7 @@ The modulator's summed error in ring periods is −(1 − z^−1)e2, with e2 the
 | sampled loop, measured net charge and guard | 13.4 ps | 10.4 ps | 14.2 ps |
 | with the random jitter estimate, root sum of squares | 13.8 ps | 11.1 ps | 14.5 ps |
 
-Over N = 12 to 18 the last line of the sampled loop lies between 9.4 and 18.2 ps (ff, N = 12). This is deterministic jitter, and with a step of one ring period at a 250 MHz reference and an 8 MHz loop, no whole-N modulator in the logic brings it under 5 ps. Two circuit changes would, and neither is part of this plan. Halving the pump current in the mode gives 5.7 ps at tt (crossover 4.1 MHz, 63°), while the ring's share of the random jitter grows by about (7.85/4.12)^½ = 1.38. A divider that selects among the ring's eight phases cuts the step to an eighth of a ring period and the jitter to about 1.4 ps. The datasheet will state the figure with the mode.
+Over N = 12 to 18 the last line of the sampled loop lies between 9.4 and 18.2 ps (ff, N = 12). The figures at N = 12 rest on net charge extrapolated beyond the ±300 ps of the model's fit, so the rows are judged at N = 16, the model bench prints the largest phase error of the spread run, and the spread rows are not measured when it leaves the fitted span. This is deterministic jitter, and with a step of one ring period at a 250 MHz reference and an 8 MHz loop, no whole-N modulator in the logic brings it under 5 ps. Two circuit changes would, and neither is part of this plan. Halving the pump current in the mode gives 5.7 ps at tt (crossover 4.1 MHz, 63°), while the ring's share of the random jitter grows by about (7.85/4.12)^½ = 1.38. A divider that selects among the ring's eight phases cuts the step to an eighth of a ring period and the jitter to about 1.4 ps. The datasheet will state the figure with the mode.
 
 The same kicks move the instantaneous frequency. The largest up pulse raises it by Kvco·Q/C2, about 2.2% at tt and 2.5% at ff, for the first few ns after a reference edge. The shortest output period in the mode is therefore about 2.5% under the nominal period, which the fabric's timing must allow. The model bench prints it.
 
@@ -126,7 +127,7 @@ The same kicks move the instantaneous frequency. The largest up pulse raises it 
 
 In integer mode the phase error sits near zero. In this mode it crosses zero every few cycles with an amplitude of a ring period, so the step in the net charge acts on every cycle as a term of about +24 or −13 ps with the sign of the error. It folds the modulator's high-frequency noise into the loop's band. In the sampled loop it raises the jitter at N = 16 from 11.0 to 13.4 ps at tt (7.4 to 10.1 ps at ss, 12.3 to 14.2 ps at ff) and moves the mean phase error by about −11 ps (−20 ps at ss).
 
-The fraction moves by 11·N steps every cycle and passes through its whole range once a period. Any fractional spur therefore sweeps with the carrier and is spread with it, and the peak-reduction figure shows whatever gathers. Near the top of the profile the fraction stays within 0.001 of zero for about 100 cycles (0.4 µs). There the modulator's error pattern is slow, but it stays within ±1 ring period and is held for 0.4 µs of every 30.5 µs.
+The fraction moves by 11·N steps every cycle, but over a period it covers only 0.92 to 1.0 of a ring period. A fractional tone near the top of the profile therefore sits close to N × 250 MHz, the top edge of the band, and the peak-reduction figure shows it if it gathers. Near the top of the profile the fraction stays within 0.001 of zero for about 100 cycles (0.4 µs). There the modulator's error pattern is slow, but it stays within ±1 ring period and is held for 0.4 µs of every 30.5 µs.
 
 The usual cure, an offset current that keeps the detector on one side, would need at least 1.15 ring periods of offset (290 ps at N = 16). The fundamental ripple on vctrl is then 2·Icp·t_off/T_ref · |Z(250 MHz)| = 2 × 38.2 µA × 0.0725 × 802 Ω = 4.4 mV, a reference spur of about −27 dBc against the −35 dBc row. We do not take it. A detector whose branches fire together, the open item of the pump linearity row, would remove the step. Until then the mode runs on the present detector, and its jitter row includes the folding.
 
@@ -143,30 +144,30 @@ The model carries the guard as built, the spread figures include its trips, and 
 
 ## Peak reduction
 
-For a spread Δf much wider than the bandwidth B, and a modulation much slower than B, the averaged spectrum is flat over Δf and the peak power in B falls by 10·log(Δf/B). At 4.0 GHz Δf = 20 MHz, which gives 13.0 dB. The exact line spectrum of the ideal profile (Fourier series over one period, lines 32.78 kHz apart, a Gaussian resolution bandwidth of 1 MHz at −3 dB) gives 12.7 dB. The loss of 0.3 dB is the overshoot at the top edge of the band, 1.6 MHz below nominal. At N = 12 and 18 the figure is 11.1 and 13.1 dB. With the loop and the modulator, the sampled loop gives 13.0, 12.8 and 13.1 dB at tt, ss and ff.
+For a spread Δf much wider than the bandwidth B, and a modulation much slower than B, the averaged spectrum is flat over Δf and the peak power in B falls by 10·log(Δf/B). At 4.0 GHz Δf = 20 MHz, which gives 13.0 dB. The exact line spectrum of the ideal profile (Fourier series over one period, lines 32.78 kHz apart, a Gaussian resolution bandwidth of 1 MHz at −3 dB) gives 12.74 dB. The loss of 0.3 dB is the overshoot at the top edge of the band, 1.6 MHz below nominal. At N = 12 and 18 the figure is 11.49 and 13.24 dB. With the loop and the modulator, the sampled loop gives 13.0, 12.8 and 13.1 dB at tt, ss and ff.
 
 This holds for an averaged spectrum (an rms detector with a sweep long against 30.5 µs). A peak detector at 1 MHz follows the sweep. The amplitude response of a Gaussian filter to a chirp of rate k is (1 + (0.441·k/B²)²)^−¼, and with k = 1.311 MHz/µs it reads only 0.63 dB below the unspread clock. The datasheet will say so.
 
 ## Model runs
 
-Both runs start the cold-start testbench at N = 16. A new argument writes 0x07 to the control register at 2.4 µs. Every lock time so far, crossings included, has been under 1.98 µs. A run that is not locked at the write, or loses lock later, prints no spread figures, so their rows fail as not measured. The testbench also logs r on every fb edge and each kill of the model's guard.
+Both runs start the cold-start testbench at N = 16. A new argument writes 0x07 to the control register at 2.4 µs. Every lock time so far, crossings included, has been under 1.98 µs. A run that is not locked at the write, or loses lock later, prints no spread figures, so their rows fail as not measured. The testbench also logs the modulator's offset for every loaded period, as exported above, and each kill of the model's guard.
 
 | Run | Length | Logged |
 |---|---|---|
 | spread | 34.5 µs | clk edges from 3.5 µs, an analysis period of 7626 reference cycles to 34.004 µs |
-| spread_lor_low, spread_lor_high | 8.3 µs each | reference stopped at 6.0 µs, low and high, clk edges from 5.8 µs |
+| spread_lor_low, spread_lor_high | 20 µs each | reference stopped at the bottom of the profile (r near 3813, about 17.7 µs), low and high, clk edges from 17.5 µs |
 
 The model is event-driven at 1 fs resolution with no time step of its own. Its densest events are the ring's half periods (every 125 ps at 4.0 GHz) and the filter's 0.5 ns monitor and tail ticks. The three runs add 51 µs a corner: 31 s of CPU at 0.6 s/µs, or 112 s at the loaded CI speed of 2.2 s/µs. They start in the background after the cold start, two at a time, beside the loss-of-reference runs and the 2-minute jitter estimate. The model bench then grows by about a minute at each corner, and the faults check, whose longest part is the C2 fault's rerun of this bench, by the same. The logic bench cases below add about a minute and the divider case 2.5 minutes a corner. Both are off the path set by the loop bench's 32.6 minutes. We expect 54 to 56 minutes for the whole CI run against 60.
 
 Figures from the spread run, over its analysis period:
 
-- `spread_depth_pct` is N × 250 MHz less the lowest 1 µs mean output frequency, over N × 250 MHz. The means come from clk edge counts in windows stepped by one reference cycle. A 1 µs mean takes 0.008% off each turn, so we expect 0.492%.
+- `spread_depth_pct` is N × 250 MHz less the lowest 1 µs mean output frequency, over N × 250 MHz. The means come from the interpolated output phase (clk edge index against time) over windows stepped by one reference cycle, because whole edge counts resolve only 0.025%. A 1 µs mean takes 0.008% off each turn, so we expect 0.492%.
 - `spread_top_pct` is the highest 1 µs mean less N × 250 MHz, over N × 250 MHz. We expect −0.008%.
-- `spread_reduction_db`: the output phase on a 1 ns grid (clk edge index, linearly interpolated) gives z = exp(j2π(θ − f̄t)), with f̄ the period's mean frequency. z is Hann-windowed and transformed over the period, and its power is normalised so that a pure tone reads 0 dB, which is the unspread clock's peak in any resolution bandwidth that holds it. The figure is minus the largest Gaussian-weighted 1 MHz sum.
-- `spread_jitter_ps` takes the output phase at every rising reference edge, less the ideal spread clock Σ(N − 11·N·r/2^23) from the logged r. The mean is removed and the rms is divided by N × 250 MHz. The sampling sets the 125 MHz top, and the period's length sets the lowest frequency at 32.78 kHz. Nothing in the mode lies between 10 and 32.78 kHz. The figure is the deterministic jitter of a noiseless model and is never added to `rj_ps`.
+- `spread_reduction_db`: the output phase on a 1 ns grid (clk edge index, linearly interpolated) gives z = exp(j2π(θ − f̄t)), with f̄ the period's mean frequency. z is transformed over exactly one period with no window, since one period is periodic once f̄ is removed, and its power is normalised so that a pure tone reads 0 dB, which is the unspread clock's peak in any resolution bandwidth that holds it. The figure is minus the largest Gaussian-weighted 1 MHz sum.
+- `spread_jitter_ps` takes the output phase at every rising reference edge, less the ideal spread clock built from the logged offset of each loaded period. The mean is removed and the rms is divided by N × 250 MHz. The sampling sets the 125 MHz top, and the period's length sets the lowest frequency at 32.78 kHz. Nothing in the mode lies between 10 and 32.78 kHz. The figure is the deterministic jitter of a noiseless model and is never added to `rj_ps`.
 - `spread_guard_trips` (kills per 1000 reference cycles) and `spread_min_period_pct` (the shortest clk period against the nominal period) are printed without a row.
 
-The loss-of-reference runs print `spread_lor_cycles` and `spread_lor_drift_pct` as the integer-mode runs do. Each new measurement function gets unit tests with known answers: edges of the ideal triangle (0.4918%, −0.0082%, 12.72 dB), the same profile at half depth (0.2459%, 9.47 dB), a pure tone (0 dB, 0 ps), a sinusoidal error of 10 ps amplitude (7.07 ps), an up-spread (top +0.5%), and a truncated or garbled events file, which must fail. The spread run also writes its spectrum to the run folder, from which the datasheet's plot is drawn. The plot shows the spread spectrum at 4.0 GHz and tt in a 1 MHz bandwidth against the unspread carrier, from a named clean-clone CI run.
+The loss-of-reference runs print `spread_lor_cycles` and `spread_lor_drift_pct` as the integer-mode runs do. Each new measurement function gets unit tests with known answers: edges of the ideal triangle (0.4918%, −0.0082%, 12.74 dB, with the period started at several points of the profile), the same profile at half depth (0.2459%, 9.73 dB), N = 12 and 18 (11.49 and 13.24 dB), a known latency between the logged offset and the loaded periods, a pure tone (0 dB, 0 ps), a sinusoidal error of 10 ps amplitude (7.07 ps), an up-spread (top +0.5%), and a truncated or garbled events file, which must fail. The spread run also writes its spectrum to the run folder, from which the datasheet's plot is drawn. The plot shows the spread spectrum at 4.0 GHz and tt in a 1 MHz bandwidth against the unspread carrier, from a named clean-clone CI run.
 
 ## Rows
 
@@ -179,7 +180,7 @@ Project rows, every one from the model at tt, ss and ff unless stated.
 | spread_reduction | peak power of the unspread clock over that of the spread clock in a 1 MHz Gaussian bandwidth, averaged over one profile period, N = 16 | ≥ 11 | dB | 12.8 to 13.1 |
 | spread_jitter | rms time interval error against the ideal spread clock at every reference edge of one profile period, N = 16 | ≤ 20 | ps | 10.4 to 14.2 |
 | spread_lor_flag | feedback cycles from the last reference edge to the flag, reference stopped low and high while spreading, N = 16 | ≤ 4 | | 3.60 |
-| spread_lor_hold | output drift over every output period for 2 µs after the flag, while spreading, N = 16 | ≤ 5 | % | 4.2 at ff |
+| spread_lor_hold | output drift against N × 250 MHz over every output period for 2 µs from the last reference edge, reference stopped at the bottom of the profile, N = 16 | ≤ 5 | % | 4.7 at ff |
 | divider_counts_spread | wrong feedback periods with P and S changed after every fb edge (schematic, divider bench) | ≤ 0 | | 0 |
 
 The depth row fails on a spread of half or double the size, and the top row fails on an up-spread or a profile that never returns to nominal. The reduction row fails on a spread of 0.25% (9.5 dB), and the jitter row fails on a first-order modulator (26 ps). The logic's new checks count in `logic_bench`, and its new flops in `logic_reset`. The flow rows time the fb-domain adders. Until each part lands, it stands in the pending list under `spread-mode`.
@@ -202,7 +203,7 @@ Case `spread_unit` runs the fb-domain module alone on an ideal clock for two per
 
 ## Other benches
 
-- Divider bench: a case drives `p` and `s` from the sequence 17, 14, 16, 15, 17, 16, 14, 15, advancing 150 ps after every fb rising edge through the bench's 1 kΩ sources, at the ring's top frequency. It counts each period against the value loaded one edge earlier (row divider_counts_spread). The counters have so far been proven only with static inputs.
+- Divider bench: a case drives `p` and `s` from the sequences 17, 14, 16, 15, 17, 16, 14, 15, then 10 to 13 and 16 to 19 in the same manner, changing them after every fb rising edge through the bench's 1 kΩ sources at the ring's top frequency, with the change time swept from the earliest real arrival after the load (about 52 ps at ff plus the register's clock to output) to the latest. It counts each period against the value loaded one edge earlier (row divider_counts_spread). The counters have so far been proven only with static inputs.
 - `make spread-pump`, outside CI: 64 reference cycles of the modulator's phase errors at N = 16 through the transistor detector, pump and filter with `lock` high at tt, about 8 minutes. It compares the charge and the guard's trips cycle by cycle with the model. Its result goes to the datasheet's long runs, because the model's guard was fitted to a missing edge only.
 
 ## Open points
