@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL_DIR = ROOT / "rtl"
 BENCH = ROOT / "tests" / "logic" / "pll_logic_tb.sv"
 RESET_BENCH = ROOT / "tests" / "logic" / "pll_logic_reset_tb.sv"
+UNIT_BENCH = ROOT / "tests" / "logic" / "pll_spread_tb.sv"
 MODEL = ROOT / "model" / "pll_model.sv"
 PARAMS_DIR = ROOT / "model" / "params"
 
@@ -20,6 +21,7 @@ EVERY_CORNER = ("lock",)
 TYPICAL_ONLY = ("dead_reference", "stop_low", "stop_high", "stop_in_ack", "cal_fail_high", "cal_fail_low",
                 "write_locked", "slip", "fb_slow", "fb_fast", "fb_drift")
 SLOW_ONLY = ("reach_fast", "reach_slow", "reach_beyond")  # band 0 has the least reach at ss
+UNIT_ONLY = ("spread_unit",)  # the modulator alone on an ideal clock, no model and no corner
 PARALLEL_RUNS = 2
 MIN_ICARUS = 13
 
@@ -116,12 +118,15 @@ def simulate(image, folder, arguments):
 
 
 def run_case(image, work, case, corner):
-    params = PARAMS_DIR / f"{corner}.txt"
-    if not params.is_file():
-        raise BenchError(f"missing file {params}")
-    text = simulate(image, work / f"{case}-{corner}", [f"+case={case}", f"+params={params}"])
+    if corner is None:
+        text = simulate(image, work / case, [f"+case={case}"])
+    else:
+        params = PARAMS_DIR / f"{corner}.txt"
+        if not params.is_file():
+            raise BenchError(f"missing file {params}")
+        text = simulate(image, work / f"{case}-{corner}", [f"+case={case}", f"+params={params}"])
     failures, checks = parse_case_log(text)
-    log(f"{case} at {corner}: {failures} of {checks} checks failed")
+    log(f"{case} at {corner or 'no corner'}: {failures} of {checks} checks failed")
     for line in text.splitlines():
         if line.endswith(": FAIL"):
             log(f"  {line}")
@@ -138,14 +143,17 @@ def main():
             raise BenchError(f"no RTL in {RTL_DIR}")
         bench_image = work / "pll_logic_tb.vvp"
         reset_image = work / "pll_logic_reset_tb.vvp"
+        unit_image = work / "pll_spread_tb.vvp"
         compile_bench(compiler, "pll_logic_tb", model_sources() + rtl + [BENCH], bench_image)
         compile_bench(compiler, "pll_logic_reset_tb", rtl + [RESET_BENCH], reset_image)
+        compile_bench(compiler, "pll_spread_tb", rtl + [UNIT_BENCH], unit_image)
 
-        runs = [(case, corner) for case in EVERY_CORNER for corner in CORNERS]
-        runs += [(case, "tt") for case in TYPICAL_ONLY]
-        runs += [(case, "ss") for case in SLOW_ONLY]
+        runs = [(bench_image, case, corner) for case in EVERY_CORNER for corner in CORNERS]
+        runs += [(bench_image, case, "tt") for case in TYPICAL_ONLY]
+        runs += [(bench_image, case, "ss") for case in SLOW_ONLY]
+        runs += [(unit_image, case, None) for case in UNIT_ONLY]
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-            futures = [pool.submit(run_case, bench_image, work, case, corner) for case, corner in runs]
+            futures = [pool.submit(run_case, image, work, case, corner) for image, case, corner in runs]
             failures = sum(future.result() for future in futures)
 
         unknowns = parse_reset_log(simulate(reset_image, work / "reset", []))

@@ -168,3 +168,9 @@ def test_every_case_run_is_one_the_testbench_knows():
     run = set(logic.EVERY_CORNER) | set(logic.TYPICAL_ONLY) | set(logic.SLOW_ONLY)
     assert run <= known
     assert {"stop_in_ack", "fb_slow", "fb_fast", "fb_drift", "reach_fast", "reach_slow", "reach_beyond"} <= run
+
+
+def test_every_unit_case_is_one_the_unit_testbench_knows():
+    known = set(re.findall(r'test_case == "(\w+)"', logic.UNIT_BENCH.read_text()))
+    assert set(logic.UNIT_ONLY) <= known
+    assert "spread_unit" in logic.UNIT_ONLY
