@@ -17,9 +17,9 @@ PARAMS_DIR = ROOT / "model" / "params"
 
 # CASES
 CORNERS = ("tt", "ss", "ff")
-EVERY_CORNER = ("lock",)
+EVERY_CORNER = ("lock", "spread")
 TYPICAL_ONLY = ("dead_reference", "stop_low", "stop_high", "stop_in_ack", "cal_fail_high", "cal_fail_low",
-                "write_locked", "slip", "fb_slow", "fb_fast", "fb_drift")
+                "write_locked", "slip", "fb_slow", "fb_fast", "fb_drift", "spread_restart")
 SLOW_ONLY = ("reach_fast", "reach_slow", "reach_beyond")  # band 0 has the least reach at ss
 UNIT_ONLY = ("spread_unit",)  # the modulator alone on an ideal clock, no model and no corner
 PARALLEL_RUNS = 2

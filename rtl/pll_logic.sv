@@ -27,27 +27,29 @@ module pll_logic (
   pll_reset_sync fb_reset_i  (.clk(fb_clk),  .rst_n(rst_n), .rst_sync_n(fb_rst_n));
 
   // REGISTERS
-  logic       start, out_en_set, restart;
+  logic       start, out_en_set, spread, restart;
   logic [3:0] p_set;
   logic       s_set;
   logic       override_en;
   logic [3:0] override_band;
-  logic       lock_q, lor_sync;
+  logic       lock_q, lor_sync, spreading_sync;
 
   pll_regs regs_i (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .wr(reg_wr), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
-    .lock(lock_q & ~lor_sync), .lor(lor_sync), .cal_fail(cal_fail), .band(band),
-    .start(start), .out_en(out_en_set), .p_set(p_set), .s_set(s_set),
+    .lock(lock_q & ~lor_sync), .lor(lor_sync), .cal_fail(cal_fail), .band(band), .spreading(spreading_sync),
+    .start(start), .out_en(out_en_set), .spread(spread), .p_set(p_set), .s_set(s_set),
     .override_en(override_en), .override_band(override_band), .restart(restart)
   );
 
   // DIVIDER SETTING
-  logic divider_ready;
+  logic       divider_ready;
+  logic [3:0] p_load;
+  logic       s_load;
 
   pll_divider_load divider_i (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .fb_clk(fb_clk), .fb_rst_n(fb_rst_n),
-    .p_set(p_set), .s_set(s_set), .ready(divider_ready), .p(p), .s(s)
+    .p_set(p_set), .s_set(s_set), .ready(divider_ready), .p(p_load), .s(s_load)
   );
 
   // FEEDBACK COUNT
@@ -74,10 +76,11 @@ module pll_logic (
   );
 
   // LOSS OF REFERENCE
-  logic ack;
+  logic ack, lor_next;
 
   pll_lor_detect lor_detect_i (
-    .fb_clk(fb_clk), .fb_rst_n(fb_rst_n), .ref_clk(ref_clk), .rst_n(rst_n), .ack(ack), .lor(lor)
+    .fb_clk(fb_clk), .fb_rst_n(fb_rst_n), .ref_clk(ref_clk), .rst_n(rst_n), .ack(ack), .lor(lor),
+    .lor_next(lor_next)
   );
 
   pll_sync lor_sync_i (.clk(ref_clk), .rst_n(ref_rst_n), .d(lor), .q(lor_sync));
@@ -92,6 +95,16 @@ module pll_logic (
     .hold(hold), .pump_en(pump_q), .lock(lock_q), .out_en(out_en), .cal_fail(cal_fail),
     .search_run(search_run), .detect_run(detect_run), .ack(ack)
   );
+
+  // SPREAD SPECTRUM
+  logic spreading;
+
+  pll_spread spread_i (
+    .clk(fb_clk), .rst_n(fb_rst_n), .spread(spread), .locked(lock_q), .lor(lor), .lor_next(lor_next),
+    .p_set(p_load), .s_set(s_load), .p(p), .s(s), .spreading(spreading)
+  );
+
+  pll_sync spreading_sync_i (.clk(ref_clk), .rst_n(ref_rst_n), .d(spreading), .q(spreading_sync));
 
   // The flag tri-states the pump and drops lock at once, without waiting for the reference domain.
   assign pump_en = pump_q & ~lor;

@@ -7,7 +7,8 @@ module pll_lor_detect (
   input  logic ref_clk,
   input  logic rst_n,     // power-on reset, not synchronised
   input  logic ack,       // ref domain, held until lor falls
-  output logic lor        // fb domain
+  output logic lor,       // fb domain
+  output logic lor_next   // the value lor takes on the next fb edge
 );
 
   logic flagged;          // third missed edge in a row
@@ -64,5 +65,7 @@ module pll_lor_detect (
       missed_twice <= missed_once;
       lor          <= flagged | lor & ~(ack_sync & ~missed);
     end
+
+  assign lor_next = flagged | lor & ~(ack_sync & ~missed);
 
 endmodule

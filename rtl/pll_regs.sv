@@ -14,8 +14,10 @@ module pll_regs (
   input  logic       lor,
   input  logic       cal_fail,
   input  logic [3:0] band,
+  input  logic       spreading,
   output logic       start,
   output logic       out_en,
+  output logic       spread,
   output logic [3:0] p_set,
   output logic       s_set,
   output logic       override_en,
@@ -37,6 +39,7 @@ module pll_regs (
     if (!rst_n) begin
       start         <= 1'b1;
       out_en        <= 1'b1;
+      spread        <= 1'b0;
       p_set         <= 4'd8;
       s_set         <= 1'b0;
       override_en   <= 1'b0;
@@ -49,6 +52,7 @@ module pll_regs (
           CONTROL: begin
             start  <= wdata[0];
             out_en <= wdata[1];
+            spread <= wdata[2];
           end
           DIVIDER: begin
             p_set <= wdata[3:0] < P_MIN ? P_MIN : wdata[3:0] > P_MAX ? P_MAX : wdata[3:0];
@@ -67,9 +71,9 @@ module pll_regs (
     if (!rst_n) rdata <= '0;
     else
       case (addr)
-        CONTROL:  rdata <= {6'b0, out_en, start};
+        CONTROL:  rdata <= {5'b0, spread, out_en, start};
         DIVIDER:  rdata <= {3'b0, s_set, p_set};
-        STATUS:   rdata <= {band, 1'b0, cal_fail, lor, lock};
+        STATUS:   rdata <= {band, spreading, cal_fail, lor, lock};
         default:  rdata <= {3'b0, override_en, override_band};
       endcase
 

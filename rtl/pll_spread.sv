@@ -141,12 +141,14 @@ module pll_spread (
 
   // OUTPUT
   // The offset held after fb edge j reaches p, s and period_offset on edge j + 3, and the counters
-  // divide by that N_out from edge j + 4. period_offset is for testbenches: read on an fb rising
-  // edge, it is the offset of the period that the edge begins, whose ideal length is
+  // divide by that N_out from edge j + 4. Testbenches read period_offset on an fb rising edge, where
+  // it is the offset of the period that the edge begins, whose ideal length is
   // N - period_offset / 2^23 ring periods.
   logic [3:0]  p_out;
   logic        s_out;
-  logic [19:0] period_offset;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [19:0] period_offset;           // read by testbenches only
+  /* verilator lint_on UNUSEDSIGNAL */
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -174,3 +174,4 @@ def test_every_unit_case_is_one_the_unit_testbench_knows():
     known = set(re.findall(r'test_case == "(\w+)"', logic.UNIT_BENCH.read_text()))
     assert set(logic.UNIT_ONLY) <= known
     assert "spread_unit" in logic.UNIT_ONLY
+    assert "spread" in logic.EVERY_CORNER and "spread_restart" in logic.TYPICAL_ONLY

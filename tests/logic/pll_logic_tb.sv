@@ -29,6 +29,12 @@ module pll_logic_tb;
   localparam real FB_DRIFT       = -0.004;   // feedback error that the lock windows let through
   localparam real ACK_STOP       = 500.0;    // ns, first stop of the reference
   localparam real ACK_RETURN     = 14.0;     // ns, reference back during the acknowledge
+  localparam real SPREAD_DEPTH   = 0.006;    // lowest 1 us edge count against N x 250
+  localparam real SPREAD_CYCLES  = 8.0;      // reference cycles from the write to spreading
+  localparam real SPREAD_TIME    = 6000.0;   // ns of spreading watched
+  localparam real SPREAD_SLACK   = 16.0;     // reference cycles past the ramp down to spreading low
+  localparam real SPREAD_RESUME  = 1000.0;   // ns of spreading watched after a relock
+  localparam real PULSE_SHARE    = 0.4;      // shortest clkout high or low time, of the nominal period
   localparam real MAX_TIME       = 60000.0;  // ns, simulated time-out of a case
 
   // CLOCKS, DUT AND MODEL
@@ -140,8 +146,8 @@ module pll_logic_tb;
   end
 
   // DIVIDER MONITOR
-  // The counters may only take a value that the divider register has held, and only right after an
-  // fb rising edge.
+  // The counters may only take a value that the divider register has held, or one within N - 2 to
+  // N + 1 of the modulator's N while it runs, and only right after an fb rising edge.
   bit allowed [32];
   int divider_off_edge = 0, divider_unwritten = 0;
 
@@ -149,8 +155,39 @@ module pll_logic_tb;
 
   always @(p or s) if (monitor_on) begin
     if ($realtime != fb_rise_time) divider_off_edge++;
-    if (!allowed[{s, p}]) divider_unwritten++;
+    if (dut.spread_i.running === 1'b1) begin
+      if (2 * p + s < dut.spread_i.n - 2 || 2 * p + s > dut.spread_i.n + 1) divider_unwritten++;
+    end else if (!allowed[{s, p}]) divider_unwritten++;
   end
+
+  // SPREAD MONITOR
+  // While spread_watch is set, the loop must stay locked with the gate open and the counters within
+  // spread_low to spread_high. Every clkout high and low time is kept from the first lock.
+  bit      spread_watch = 1'b0, pulse_watch = 1'b0;
+  int      spread_low = 0, spread_high = 31;
+  int      spread_levels = 0, spread_range = 0, divider_changes = 0, spreading_rises = 0;
+  realtime clkout_change_time = 0, shortest_pulse = 1.0e9, divider_change_time = 0;
+
+  always @(posedge ref_clk) if (spread_watch)
+    if (lock !== 1'b1 || pump_en !== 1'b1 || out_en !== 1'b1 || hold !== 1'b0 || lor !== 1'b0) begin
+      if (spread_levels == 0)
+        $display("lock %b pump_en %b out_en %b hold %b lor %b while spreading at %.3f ns", lock, pump_en, out_en, hold,
+                 lor, $realtime);
+      spread_levels++;
+    end
+
+  always @(p or s) begin
+    divider_changes++;
+    divider_change_time = $realtime;
+    if (spread_watch && (2 * p + s < spread_low || 2 * p + s > spread_high)) spread_range++;
+  end
+
+  always @(clkout) begin
+    if (pulse_watch && $realtime - clkout_change_time < shortest_pulse) shortest_pulse = $realtime - clkout_change_time;
+    clkout_change_time = $realtime;
+  end
+
+  always @(posedge dut.spreading_sync) spreading_rises++;
 
   // UNKNOWN OUTPUTS
   // A reduction stands in for $isunknown, which Icarus gets wrong on a concatenation.
@@ -268,11 +305,13 @@ module pll_logic_tb;
   endtask
 
   // LOCK AND OUTPUT FREQUENCY
-  task automatic expect_lock(input int n, input string label, input realtime since, output bit ok);
+  task automatic expect_lock(input int n, input string label, input realtime since, output bit ok,
+                             input bit spreading = 1'b0);
     bit      reached;
-    int      falls, edges, expected;
+    int      falls, edges, expected, lowest;
     logic [7:0] status;
     realtime waited;
+    string   mode;
 
     waited = $realtime - since;
     wait_level(LOCK, 1'b1, LOCK_LIMIT - waited, reached);
@@ -288,14 +327,39 @@ module pll_logic_tb;
     edges = clkout_rises - edges;
     check(lock_falls == falls && lock === 1'b1, $sformatf("%s: lock holds for %.0f ns", label, STAY_TIME));
     expected = $rtoi(n * COUNT_TIME / ref_period + 0.5);
-    check(edges >= expected - COUNT_SLACK && edges <= expected + COUNT_SLACK,
-          $sformatf("%s: %0d clkout edges in %.0f ns, expected %0d", label, edges, COUNT_TIME, expected));
+    lowest   = spreading ? $rtoi((1.0 - SPREAD_DEPTH) * expected) : expected;
+    check(edges >= lowest - COUNT_SLACK && edges <= expected + COUNT_SLACK,
+          $sformatf("%s: %0d clkout edges in %.0f ns, expected %0d to %0d", label, edges, COUNT_TIME,
+                    lowest - COUNT_SLACK, expected + COUNT_SLACK));
     $display("f_out_ghz %s = %.4f", label, model.f_out / 1e9);
-    check(p == 4'(n / 2) && s == 1'(n % 2), $sformatf("%s: counters hold P = %0d, S = %0d", label, n / 2, n % 2));
+    if (spreading)
+      check(2 * p + s >= n - 2 && 2 * p + s <= n + 1 && dut.spread_i.running,
+            $sformatf("%s: counters set by the modulator within %0d to %0d", label, n - 2, n + 1));
+    else
+      check(p == 4'(n / 2) && s == 1'(n % 2), $sformatf("%s: counters hold P = %0d, S = %0d", label, n / 2, n % 2));
     check(out_en && !hold && pump_en && !cal_fail && !lor, $sformatf("%s: gate open, pump on, no flags", label));
     read_reg(2'd2, status);
-    check(status == {band, 4'b0001}, $sformatf("%s: status reads lock and band %0d", label, band));
+    mode = "";
+    if (spreading) mode = ", spreading";
+    check(status == {band, spreading, 3'b001}, $sformatf("%s: status reads lock%s and band %0d", label, mode, band));
     ok = lock_falls == falls;
+  endtask
+
+  // Reference cycles from the write's clock edge to the status bit reading the level, polled on
+  // every falling edge with the status register addressed.
+  task automatic wait_spreading(input logic level, input real limit_cycles, output real cycles);
+    realtime since;
+    since = $realtime - ref_period / 2.0;
+    reg_addr = 2'd2;
+    @(negedge ref_clk);
+    while (reg_rdata[3] !== level && $realtime - since < (limit_cycles + 1.0) * ref_period) @(negedge ref_clk);
+    cycles = reg_rdata[3] === level ? ($realtime - since - ref_period / 2.0) / ref_period : 1.0e9;
+  endtask
+
+  task automatic count_edges(input real duration, output int edges);
+    edges = clkout_rises;
+    #(duration);
+    edges = clkout_rises - edges;
   endtask
 
   task automatic expect_gate_closed(input string label, input realtime since);
@@ -306,7 +370,7 @@ module pll_logic_tb;
 
   task automatic common_checks(input bit reference_runs);
     check(divider_off_edge == 0, "counters change only right after an fb rising edge");
-    check(divider_unwritten == 0, "counters take only values the divider register held");
+    check(divider_unwritten == 0, "counters take only values the divider register held, or the modulator's while it runs");
     check(unknown_samples == 0, "no unknown output after reset");
     check(levels_in_lor == 0, "pump_en and lock low at every sample while the loss-of-reference flag is set");
     check(outside_window == 0, $sformatf("vctrl inside %.2f to %.2f V while the pump runs", window_low, window_high));
@@ -681,6 +745,145 @@ module pll_logic_tb;
     common_checks(1'b1);
   endtask
 
+  // SPREAD SPECTRUM
+  // Entered and left by writes of the control register while locked at N = 16.
+  task automatic case_spread();
+    bit      ok;
+    int      edges, lowest, expected, changes, falls, bad_windows;
+    real     cycles, ramp_cycles;
+    realtime written, started, entered;
+    logic [7:0] control;
+
+    reset_release(20);
+    release_time = $realtime;
+    expect_lock(16, "N = 16 before spreading", release_time, ok);
+    falls       = lock_falls;
+    pulse_watch = 1'b1;
+
+    write_reg(2'd0, 8'h07);
+    written = $realtime;
+    wait_spreading(1'b1, SPREAD_CYCLES, cycles);
+    entered = written - ref_period / 2.0;
+    started = $realtime;
+    $display("spread_on_cycles = %.1f", cycles);
+    check(cycles <= SPREAD_CYCLES, $sformatf("0x07 written: spreading reads 1 within %.0f reference cycles", SPREAD_CYCLES));
+    read_reg(2'd0, control);
+    check(control == 8'h07, "control register reads back 0x07");
+
+    // Six 1 us windows of spreading.
+    spread_low   = 14;
+    spread_high  = 17;
+    spread_watch = 1'b1;
+    changes      = divider_changes;
+    expected     = $rtoi(16.0 * COUNT_TIME / ref_period + 0.5);
+    lowest       = $rtoi((1.0 - SPREAD_DEPTH) * expected) - COUNT_SLACK;
+    bad_windows  = 0;
+    for (int i = 0; i < $rtoi(SPREAD_TIME / COUNT_TIME); i++) begin
+      count_edges(COUNT_TIME, edges);
+      $display("spread_edges window %0d = %0d", i, edges);
+      if (edges < lowest || edges > expected + COUNT_SLACK) bad_windows++;
+    end
+    spread_watch = 1'b0;
+    check(spread_levels == 0, "spreading: lock, pump_en and out_en high, hold and lor low");
+    check(spread_range == 0 && divider_changes - changes > 100, "spreading: 2P + S changes within 14 to 17");
+    check(bad_windows == 0, $sformatf("spreading: every 1 us holds %0d to %0d clkout edges", lowest, expected + COUNT_SLACK));
+
+    // Left by 0x03: the profile ramps down for as long as it rose.
+    write_reg(2'd0, 8'h03);
+    written = $realtime;
+    ramp_cycles = (written - entered) / ref_period;
+    wait_spreading(1'b0, ramp_cycles + SPREAD_SLACK, cycles);
+    $display("spread_off_cycles = %.1f after %.1f cycles of spreading", cycles, ramp_cycles);
+    check(cycles <= ramp_cycles + SPREAD_SLACK,
+          $sformatf("0x03 written: spreading reads 0 within the time spent spreading and %.0f cycles", SPREAD_SLACK));
+    changes = divider_changes;
+    count_edges(COUNT_TIME, edges);
+    $display("edges after spreading = %0d", edges);
+    check(p == 4'd8 && s == 1'b0 && divider_changes == changes, "spreading left: counters stay at P = 8, S = 0");
+    check(edges >= expected - COUNT_SLACK && edges <= expected + COUNT_SLACK,
+          $sformatf("spreading left: %0d clkout edges in %.0f ns, expected %0d", edges, COUNT_TIME, expected));
+    check(lock_falls == falls && lock && out_en && pump_en && !hold, "lock held through entering, spreading and leaving");
+    $display("shortest_pulse_ps = %.1f", 1000.0 * shortest_pulse);
+    check(shortest_pulse >= PULSE_SHARE * ref_period / 16.0,
+          $sformatf("no clkout high or low time under %.0f%% of the nominal period", 100.0 * PULSE_SHARE));
+    common_checks(1'b1);
+  endtask
+
+  // Divider writes and a stopped reference while spreading.
+  task automatic case_spread_restart();
+    bit      ok, reached, searching, steady;
+    int      rises;
+    real     cycles;
+    realtime written, last_fall, returned;
+    logic [3:0] p_flag;
+    logic       s_flag, running_flag;
+
+    reset_release(20);
+    release_time = $realtime;
+    expect_lock(16, "N = 16 before spreading", release_time, ok);
+    write_reg(2'd0, 8'h07);
+    wait_spreading(1'b1, SPREAD_CYCLES, cycles);
+    check(cycles <= SPREAD_CYCLES, $sformatf("0x07 written: spreading reads 1 within %.0f reference cycles", SPREAD_CYCLES));
+    #(2000);
+
+    // N = 13: the counters hold the written value through the search, then the mode resumes.
+    set_divider(13);
+    written = $realtime;
+    expect_gate_closed("N = 13 written while spreading", written);
+    wait (dut.search_run === 1'b1);
+    steady = 1'b1;
+    while (lock !== 1'b1 && $realtime - written < LOCK_LIMIT) begin
+      @(posedge fb_clk or posedge lock);
+      #0.01 if (p !== 4'd6 || s !== 1'b1) steady = 1'b0;
+    end
+    check(steady, "N = 13 written while spreading: counters hold P = 6, S = 1 from the search to lock");
+    expect_lock(13, "N = 13 with the mode resuming", written, ok, 1'b1);
+    spread_low   = 11;
+    spread_high  = 14;
+    spread_range = 0;
+    spread_watch = 1'b1;
+    #(SPREAD_RESUME);
+    spread_watch = 1'b0;
+    check(spread_range == 0 && dut.spreading_sync, "N = 13: spreading again with 2P + S within 11 to 14");
+
+    // N = 19 is refused: integer mode with the bit set.
+    set_divider(19);
+    written = $realtime;
+    rises = spreading_rises;
+    expect_gate_closed("N = 19 written while spreading", written);
+    expect_lock(19, "N = 19 with the bit set", written, ok);
+    check(spreading_rises == rises && !dut.spreading_sync && p == 4'd9 && s == 1'b1,
+          "N = 19: spreading stays 0 and the counters hold P = 9, S = 1");
+
+    // N = 16, then the reference stops low while spreading.
+    set_divider(16);
+    written = $realtime;
+    expect_gate_closed("N = 16 written", written);
+    expect_lock(16, "N = 16 with the mode resuming", written, ok, 1'b1);
+    ref_stop_level = 1'b0;
+    ref_stop       = 1'b1;
+    @(posedge lor);
+    #0.01;
+    p_flag       = p;
+    s_flag       = s;
+    running_flag = dut.spread_i.running;
+    #(STOP_TIME);
+    last_fall = ref_fall_time;
+    $display("lor_cycles spreading = %.2f", (lor_rise_time - last_fall) / ref_period);
+    check(lor_rise_time - last_fall <= LOR_CYCLES * ref_period,
+          $sformatf("reference stopped while spreading: flag within %.0f cycles of the last falling edge", LOR_CYCLES));
+    check(p_flag == 4'd8 && s_flag == 1'b0 && !running_flag && divider_change_time <= lor_rise_time,
+          "reference stopped while spreading: counters back to P = 8, S = 0 on the flag's edge and held");
+    check(!pump_en && !lock, "reference stopped while spreading: pump off and lock low");
+
+    ref_stop = 1'b0;
+    returned = $realtime;
+    wait_level(LOR, 1'b0, LOCK_LIMIT, reached);
+    check(reached, "reference back: flag cleared");
+    expect_lock(16, "N = 16 after the reference returns", returned, ok, 1'b1);
+    common_checks(1'b0);
+  endtask
+
   // RUN
   initial begin
     #(MAX_TIME);
@@ -713,6 +916,8 @@ module pll_logic_tb;
     else if (test_case == "reach_fast")     case_reach(REACH_ERROR);
     else if (test_case == "reach_slow")     case_reach(-REACH_ERROR);
     else if (test_case == "reach_beyond")   case_reach(0.0, 1'b1);
+    else if (test_case == "spread")         case_spread();
+    else if (test_case == "spread_restart") case_spread_restart();
     else begin
       $display("error: unknown case %s", test_case);
       $finish;

@@ -25,7 +25,8 @@ with it.
 
 The IP is delivered as two cells. The analog core `pll` (`spice/pll.sp`) holds the detector, pump,
 filter, ring, prescaler, counters, bias and output gate. The logic `pll_logic` (`rtl/pll_logic.sv`)
-runs on the reference, with the loss-of-reference detector and the divider load clocked by `fb`.
+runs on the reference, with the loss-of-reference detector, the divider load and the
+spread-spectrum modulator clocked by `fb`.
 
 ## Ports
 
@@ -193,6 +194,32 @@ cycles from the first returned edge.
 The flag is cleared only on an fb edge that has seen a reference edge, so a reference that stops
 again during the acknowledge keeps it set.
 
+### Spread spectrum
+
+With the `spread` bit set, the locked loop moves the output down from N × 250 MHz by up to 0.5% and
+back in a triangle of 7626 reference cycles (30.504 µs, 32.78 kHz). A second-order MASH modulator in
+the fb domain (`rtl/pll_spread.sv`) chooses a ratio of N - 2 to N + 1 for every feedback period and
+sets `p` and `s` on the fb rising edge, and the counters take them at terminal count as they take a
+register write. The mean ratio over a profile period is N(1 - 41943/2^24), 0.25% below N. The mode
+is offered at N = 12 to 18, where every ratio stays within the counters' 10 to 19.
+
+The spread bit and the locked state of the sequencer cross into the fb domain through separate
+two-flop synchronisers. The modulator copies N from the divider setting when it starts, and that
+setting cannot change while the loop stays locked.
+
+| Event | Condition | Result |
+|---|---|---|
+| enter | bit set while locked, or lock declared with the bit set | the profile starts from zero with the modulator cleared, and `spreading` reads 1 within 8 reference cycles of the write |
+| refuse | N = 10, 11 or 19 | integer mode with the bit set, `spreading` stays 0 |
+| leave | bit cleared | the profile turns down at once and stops at zero, so the mode ends after as long as the profile has been rising, at most 3813 cycles (15.25 µs), and the counters keep N |
+| resume | bit set again before the profile reaches zero | the triangle goes on from where it is |
+| abort | the locked state ends (divider or override write, loss of lock, `start` cleared, acknowledge of a lost reference) | the counters take the register's P and S on the fb edge after the end of the locked state has passed its synchroniser, with no ramp |
+| abort on `lor` | the flag is set | the counters take the register's P and S on the edge that sets the flag |
+
+After an abort the mode starts again by itself once the loop has left the locked state and locked
+again, while the bit is set and N is offered. Lock detection is unchanged in the mode, because it
+counts fb edges, whose rate stays the reference's.
+
 ## Registers
 
 Registers are written with `reg_wr` on the reference clock and read through `reg_rdata`, which is
@@ -202,17 +229,20 @@ registered (`rtl/pll_regs.sv`). Unused bits read 0, and writes to the status reg
 |---|---|---|---|---|---|---|
 | 0 | control | 0 | start | read, write | 1 | low holds the sequencer in hold with the pump off |
 | | | 1 | out_en | read, write | 1 | output gate request, effective in lock |
+| | | 2 | spread | read, write | 0 | spread-spectrum request, effective in lock at N = 12 to 18 |
 | 1 | divider | 3:0 | P | read, write | 8 | program count, clamped to 5 to 9 on write |
 | | | 4 | S | read, write | 0 | swallow count, N = 2P + S |
 | 2 | status | 0 | lock | read | 0 | loop locked, low while the reference is lost |
 | | | 1 | lor | read | 0 | loss of reference, synchronised to the reference |
 | | | 2 | cal_fail | read | 0 | the loop could not reach lock |
+| | | 3 | spreading | read | 0 | the modulator is running, synchronised to the reference |
 | | | 7:4 | band | read | 8 | band code in use |
 | 3 | band override | 3:0 | code | read, write | 0 | band used when the override is enabled |
 | | | 4 | enable | read, write | 0 | skips the band search |
 
 A write of the divider or the band override restarts the sequence from hold, even when the value is
-unchanged. P and S reach the counters at terminal count through a synchronised toggle, so the
+unchanged. A write of the control register restarts nothing while `start` stays 1, so `start` and
+`out_en` are written together with `spread` (0x07 to enter the spread-spectrum mode, 0x03 to leave it). P and S reach the counters at terminal count through a synchronised toggle, so the
 counters never see half of a write. Writes in the first two reference cycles after `rst_n` rises are
 lost, because the reference domain is still in reset.
 

@@ -16,6 +16,7 @@ The logic (`rtl/`, top `pll_logic`) is synthesisable SystemVerilog, one module a
 | `pll_fb_counter` | fb, ref falling | free-running Gray count of fb edges, read on the reference's falling edge |
 | `pll_lor_detect` | fb, ref falling | loss-of-reference detector |
 | `pll_divider_load` | ref, fb | carries P and S to the counters through a synchronised toggle |
+| `pll_spread` | fb | spread-spectrum profile and MASH 1-1 modulator, drives `p` and `s` |
 
 Feedback edges are never sampled by the reference clock. In lock, fb and ref rise together, so a sampled fb would be constant. Every count of fb edges comes from the Gray counter in the fb domain, read through two flops on the reference's falling edge, half a period away from the fb edges. A count over a window is the difference of two readings.
 
@@ -43,11 +44,13 @@ Feedback edges are never sampled by the reference clock. In lock, fb and ref ris
 |---|---|---|---|---|---|
 | 0 | control | 0 start | read, write | 1 | low holds the sequencer in hold with the pump off |
 | | | 1 out_en | read, write | 1 | output gate request, effective in lock |
+| | | 2 spread | read, write | 0 | spread-spectrum request, effective in lock at N = 12 to 18 |
 | 1 | divider | 3:0 P | read, write | 8 | clamped to 5 to 9 on write |
 | | | 4 S | read, write | 0 | |
 | 2 | status | 0 lock | read | 0 | |
 | | | 1 lor | read | 0 | synchronised to the reference |
 | | | 2 cal_fail | read | 0 | |
+| | | 3 spreading | read | 0 | synchronised to the reference |
 | | | 7:4 band | read | 8 | |
 | 3 | band override | 3:0 code | read, write | 0 | |
 | | | 4 enable | read, write | 0 | skips the search and uses the code |
@@ -141,6 +144,39 @@ With the reference back for only 14 ns (stopped low 500 ns before, `stop_in_ack`
 
 A register write changes P and S in the reference domain. When no transfer is in flight and the staged value differs, the logic copies P and S into a staging register and toggles a request. The fb domain synchronises the request with two flops and loads `p` and `s` from the staging register on the next fb rising edge, which is the counters' terminal count. The staging register cannot change until the fb domain has answered, so the counters never see half of a write. The bias state waits until the counters hold the register values.
 
+## Spread spectrum
+
+The modulator (`pll_spread`) runs on fb beside the divider load and drives `p` and `s` while the
+loop is locked with the `spread` bit set and N in 12 to 18. Its input word is x = N·2^23 - offset,
+and the offset follows a triangle.
+
+- The profile count r runs 0 to 3813 and back to 1 (7626 fb cycles), and the offset, 11·N·r in
+  units of 2^-23 ring periods, is held in a 20-bit register that adds or subtracts 11·N every cycle.
+- The first 23-bit accumulator subtracts the offset, so its borrow gives the integer part N - 1 or
+  N. The second adds the first one's registered sum, and the borrow is delayed a cycle to match its
+  carry. No path holds more than one 23-bit adder.
+- The output is N - borrow + c2 - c2 delayed, within N - 2 to N + 1. It is registered on the fb
+  rising edge as P and S, and a flop (`running`) selects it or the register's P and S for the
+  counters.
+- The offset held after fb edge j reaches `p` and `s` on edge j + 3, and the counters divide by it
+  from edge j + 4. The module keeps `period_offset` for testbenches, registered with `p` and `s`.
+  Read on an fb rising edge, it is the offset of the period that begins there, so that period's
+  ideal length is N - period_offset/2^23 ring periods. It drives nothing and is removed in
+  synthesis.
+
+The spread bit and the sequencer's locked state each pass their own two-flop synchroniser. A
+cleared bit turns the profile down, and the modulator stops after the period of r = 0. A locked
+state gone stops it on the next fb edge after its synchroniser, and the counters take the
+register's P and S on that edge. The loss-of-reference flag stops it on the edge that sets the flag,
+through the flag's next state. After a stop by the flag the modulator waits for the locked state to
+fall before it can start again, because the acknowledge clears the flag and drops the locked state
+through two different synchronisers, and the flag may clear one fb edge first. The profile starts
+from r = 0 with both accumulators cleared, and N is copied from the divider setting in the fb
+domain, which cannot change while the loop stays locked.
+
+The status bit `spreading` comes from an fb flop that is set when the profile starts and cleared
+with `running`, through a two-flop synchroniser on the reference.
+
 ## Verification
 
 The bench `logic` (`benches/logic.py`) compiles the RTL, the testbench `tests/logic/pll_logic_tb.sv` and the model `model/pll_model.sv` in Icarus Verilog 13, and runs one simulation a case with the model's parameter file of a corner. It prints `failures`, the number of failed checks over every case, and `reset_unknowns` from the reset testbench. A compile error, a missing file, a simulated time-out at 60 us, or a log that does not give its counts fails the bench with a non-zero exit.
@@ -159,8 +195,11 @@ The bench `logic` (`benches/logic.py`) compiles the RTL, the testbench `tests/lo
 | fb_drift | tt | the same 0.4% slow: lock asserted and lost four times, `cal_fail` with the fourth loss and within 25 us; stays failed |
 | reach_fast | ss | reference 1.3% fast at N = 19, beyond band 0's reach: search ends on code 0 with `cal_fail`, no lock, stays failed; then code 0 forced by the override: vctrl reaches the top of the window, no lock, `cal_fail` 512 cycles after the pump came on |
 | reach_slow | ss | reference 1.3% slow at N = 19: lock on code 0 within 3 us and held, clkout edges at N times the reference's own rate |
+| spread | tt, ss, ff | lock at N = 16, 0x07 written: `spreading` within 8 reference cycles; for 6 us lock, `pump_en` and `out_en` high and `hold` and `lor` low, 2P + S within 14 to 17, every 1 us within 0.994 × 4000 - 2 to 4000 + 2 clkout edges; 0x03 written: `spreading` low within the time spent spreading plus 16 cycles, then P = 8, S = 0 held and 4000 ± 2 edges in 1 us; lock held throughout and no clkout high or low time under 40% of the nominal period |
+| spread_restart | tt | N = 13 written while spreading: gate closed within 3 cycles, P = 6 and S = 1 from the search to lock, lock within 3 us, spreading again with 2P + S within 11 to 14; N = 19 written with the bit set: lock in integer mode, `spreading` stays 0, P = 9 and S = 1; N = 16, then the reference stopped low while spreading: flag within 4 cycles, P = 8 and S = 0 on the flag's edge, lock and spreading again after the return |
+| spread_unit | none | `pll_spread` alone on an ideal 250 MHz clock (`tests/logic/pll_spread_tb.sv`), two profile periods at N = 12, 16 and 18: the modulator sets the counters 3 edges after the profile starts, r repeats every 7626 cycles, the offset equals 11·N·r, N_out within N - 2 to N + 1, `period_offset` equal to the offset 3 edges before, the summed error of N_out against N - period_offset/2^23 within ±1, the mean within 2/15252 of N(1 - 41943/2^24); N = 10, 11 and 19 never start; a clear at r = 3813 returns to 0 in 3813 cycles and stops after that period; set again while falling, the profile turns up at 0; an abort stops it on the edge after the synchronised abort, the flag on its own edge, and no restart follows until the locked state has fallen |
 
-Every case also checks that `p` and `s` change only at an fb rising edge and only to a value the divider register held, that no output is unknown after reset, that `pump_en` and `lock` are low at every sample while `lor` is set (0.1 ns after every clock edge and every change of the flag), and that the model's vctrl stays inside its window while the pump runs. The cases without a stop check that `lor` never rises.
+Every case also checks that `p` and `s` change only at an fb rising edge and only to a value the divider register held or, while the modulator runs, one within N - 2 to N + 1 of its N, that no output is unknown after reset, that `pump_en` and `lock` are low at every sample while `lor` is set (0.1 ns after every clock edge and every change of the flag), and that the model's vctrl stays inside its window while the pump runs. The cases without a stop check that `lor` never rises.
 
 The reset testbench (`tests/logic/pll_logic_reset_tb.sv`) holds `rst_n` low with every other input unknown for 50 ns, then toggling at random (seed 7) for 100 ns, and releases it in three scenarios: both clocks running, feedback stopped, and reference stopped. It samples every output each 0.5 ns from the assertion of the reset to 3.4 us after the release, and counts the samples with an unknown bit.
 
@@ -188,6 +227,25 @@ The reset testbench (`tests/logic/pll_logic_reset_tb.sv`) holds `rst_n` low with
 
 The reset testbench gave no unknown sample in any of its three scenarios.
 
+The spread-spectrum cases come from run `ssc-logic` (`signoff sim signoff/pll.toml logic` on the work
+tree that added the modulator), which printed `failures = 0` and `reset_unknowns = 0` with every
+earlier case as above.
+
+| Case | Failed checks | Figures |
+|---|---|---|
+| spread at tt | 0 of 22 | `spreading` read 5 cycles after the write; 3999 down to 3992 clkout edges a microsecond over the 6 us; `spreading` low 1515 cycles after 0x03, after 1508.5 cycles of spreading; 4000 edges in the next microsecond; shortest clkout high or low time 123.0 ps |
+| spread at ss | 0 of 22 | 5 cycles; 4000 down to 3993 edges; low 1514 cycles after 0x03, after 1508.5; 4000 edges; 123.8 ps |
+| spread at ff | 0 of 22 | 6 cycles; 3999 down to 3993 edges; low 1514 cycles after 0x03, after 1509.5; 4001 edges; 122.1 ps |
+| spread_restart | 0 of 46 | lock 1.838 us after N = 13, 1.839 us after N = 19 and 1.967 us after N = 16; flag 3.50 cycles after the last falling edge while spreading; lock 1.867 us after the return |
+| spread_unit | 0 of 35 | summed error within 0.99998 at N = 12, 16 and 18; mean ratio 11.969971, 15.960005 and 17.955022 against 11.970000, 15.960000 and 17.955000; first ratios at N = 16 are 16, 15, 17 and 16 |
+
+The flow bench on the same work tree (run `ssc-flow`) met both timing rows. Setup slack was 40 ps at
+the slow library and 334 ps at the fast one, hold slack 47 ps and 19 ps, with no routing or antenna
+violation. The block grew to 29.9 µm square with 301 µm² of cells (46%). The worst setup path runs
+from the offset register through the first accumulator's subtract, which the flow maps to one chain
+of full adders of about 1.15 ns. A carry-select split of the two accumulators would be the first step
+if that margin is needed.
+
 In every lock case the band is the one nearest the target at vmid. The lock at tt and N = 16 is the sequence itself (bias, five steps and four windows) with no acquisition transient, and ss and ff at N = 16 take one more window.
 
 With the planted fault `logic_lor_late_flag` applied to a copy of the project (run `logic-fault`, one case at a time), the flag came 4.52 locked fb cycles after the last falling edge in both stop cases and 4.46 cycles in `stop_in_ack`, 0.46 to 0.52 cycles past the 4-cycle limit. Each of the three cases counted one failed check and the bench printed `failures = 3`, so `logic_bench` is missed.
@@ -196,7 +254,7 @@ The stronger checks were also run against single changes in a copy (runs under `
 
 ## Synthesis and lint
 
-`yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"` (Yosys 0.69, TMPDIR=/tmp) reads the RTL with no error or warning and infers no latch (`select -assert-none t:$dlatch t:$_DLATCH*` passes). The generic netlist has 826 cells, of which 174 are flip-flops (work tree of the acquisition time-out). `verilator --lint-only -Wall rtl/*.sv --top-module pll_logic` (Verilator 5.046) is clean. The only waiver is on the unused write-data bits 7:5 in `pll_regs`.
+`yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"` (Yosys 0.69, TMPDIR=/tmp) reads the RTL with no error or warning and infers no latch (`select -assert-none t:$dlatch t:$_DLATCH*` passes). The generic netlist has 1590 cells, of which 287 are flip-flops (with the spread-spectrum modulator, which added 113). It has 826 cells and 174 flip-flops without it. `verilator --lint-only -Wall rtl/*.sv --top-module pll_logic` (Verilator 5.046) is clean. The waivers are on the unused write-data bits 7:5 in `pll_regs` and on `period_offset` in `pll_spread`, which only testbenches read.
 
 ## Open points
 
