@@ -177,3 +177,13 @@ def test_later_runs_at_the_same_place_and_load_are_refused(tmp_path):
     second = run_folder(tmp_path, "b", "fmax,tt wire_scale=2.0,4.7,GHz,schematic\n")
     with pytest.raises(TableError, match="in both a and b"):
         wires_table.read_later([], [(first, "one"), (second, "two")])
+
+
+def test_move_between_two_later_runs_uses_their_own_figures(tmp_path):
+    path = small_table(tmp_path)
+    plain = run_folder(tmp_path, "q1", "fmax,tt,6.44449,GHz,schematic\n")
+    doubled = run_folder(tmp_path, "q2", "fmax,tt wire_scale=2.0,6.44551,GHz,schematic\n")
+    later = [(plain, 1.0, "signoff sim", wires_table.read_runs([plain], 1.0, bare=1.0)),
+             (doubled, 2.0, "signoff sim", wires_table.read_runs([doubled], 2.0))]
+    wires_table.update(path, ROWS, later, set())
+    assert "| fmax | tt | ≥ 4.75 | GHz | schematic | 6.444 | 1.694 | 6.446 | 1.696 | 0.00102 | met |" in path.read_text()

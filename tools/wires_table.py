@@ -176,7 +176,7 @@ def update_table(text, rows, later, pending):
     start, table = split_table(lines, HEADER)
     places = {(cells[0], cells[1]): index for index, cells in enumerate(table)}
 
-    unlisted = []
+    unlisted, exact = [], {}
     for folder, load, _, figures in later:
         for (name, where), (value, netlist) in figures.items():
             if (name, where) not in places:
@@ -190,7 +190,13 @@ def update_table(text, rows, later, pending):
             cells[4] = kind
             column = 5 if load == 1.0 else 7
             cells[column:column + 2] = [number(value), number(margin(row, value))]
-            one, two = figure_cell(cells[5], where), figure_cell(cells[7], where)
+
+            # Take the move from the runs' own figures where this update has them, because the
+            # cells are rounded to four digits.
+            exact.setdefault((name, where), {})[load] = value
+            measured = exact[name, where]
+            one = measured.get(1.0, figure_cell(cells[5], where))
+            two = measured.get(2.0, figure_cell(cells[7], where))
             cells[9] = number(two - one) if one is not None and two is not None else ""
             if load == 2.0:
                 cells[10] = status(row, where, value, pending)
