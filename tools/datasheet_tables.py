@@ -8,8 +8,8 @@ from pathlib import Path
 
 import area
 from results_table import ROOT, TableError, limit_text, load_rows, pending_keys, worst
-from wires_table import (add_later_arguments, generated_line, held_at, join_cells, later_sentence, margin,
-                         read_later, read_runs, set_later, source, split_table)
+from wires_table import (add_later_arguments, earlier_sentence, generated_line, held_at, join_cells, later_sentence,
+                         margin, read_later, read_runs, set_later, source, split_table)
 
 CORNERS = ("tt", "ss", "ff")
 BLOCKS = ("ring", "bias", "gate", "counters", "prescaler", "pfd", "pump")
@@ -169,7 +169,7 @@ def update_results(text, rows, later, pending):
         cells[10] = row_status(by_name[name], missed, measured, pending)
 
     lines[start + 2:start + 2 + len(table)] = [join_cells(cells) for cells in table]
-    lines = set_later(lines, start, later_sentence(rows, cells_by_run))
+    lines = set_later(lines, start, later_sentence(rows, cells_by_run, earlier_sentence(lines, start)))
     return "\n".join(lines), printed_only
 
 
@@ -216,8 +216,10 @@ def update(text, rows, later, pending):
     results_text, printed_only = update_results(block(text, "results"), rows, later, pending)
     names = [(folder.name, words) for folder, _, words, _ in later]
     text = replace(text, "results", generated_line(results_text, "tools/datasheet_tables.py", names))
-    power = [(folder, words) for folder, load, words, _ in later
-             if load == 1.0 and (folder / "spec" / "power").is_dir()]
+    figure = {row["name"]: row["figure"] for row in rows}
+    power = [(folder, words) for folder, load, words, figures in later
+             if load == 1.0 and (folder / "spec" / "power").is_dir()
+             and any(figure.get(name, "").startswith("power.") for name, _ in figures)]
     if len(power) > 1:
         raise TableError(f"expected at most one later power run at 1x, found {len(power)}")
     for folder, words in power:

@@ -15,6 +15,7 @@ HEADER = "| Row | Where | Limit | Unit | Source | 1x | Margin 1x | 2x | Margin 2
 GAINS_HEADER = "| Corner | Load | Band | vctrl (V) | Icp (uA) | Kvco (GHz/V) | Crossover (MHz) | Phase margin (deg) |"
 LATER = "Later runs replaced these cells: "
 LATER_GAINS = "Later runs replaced these lines: "
+GAIN_FIGURES = ("model.crossover_mhz", "model.phase_margin_deg")
 
 
 def corner_load(config):
@@ -31,9 +32,10 @@ def corner_load(config):
     return loads.pop() if len(loads) == 1 else None
 
 
-def read_runs(folders, load, bare=None):
-    """Figures by (row, where without the wire load), from each folder's spec/values.csv. A place
-    that names no wire load was run at the corner's own, bare."""
+def read_runs(folders, load, bare=None, names=None):
+    """Figures by (row, where without the wire load), from each folder's spec/values.csv, of the
+    rows in names or of every row. A place that names no wire load was run at the corner's own,
+    bare."""
     figures = {}
     for folder in folders:
         path = folder / "spec" / "values.csv"
@@ -44,6 +46,8 @@ def read_runs(folders, load, bare=None):
             if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
                 raise TableError(f"{path}: no row, where, value and netlist columns")
             for record in reader:
+                if names and record["row"] not in names:
+                    continue
                 words = record["where"].split()
                 loads = [word for word in words if word.startswith(LOAD + "=")]
                 found = bare if not loads else float(loads[0].split("=")[1]) if len(loads) == 1 else None
@@ -62,12 +66,21 @@ def read_runs(folders, load, bare=None):
 
 
 def read_later(plain, doubled):
-    """(folder, load, words, figures) for each later run, given as (folder, words) at 1x and 2x."""
+    """(folder, load, words, figures) for each later run, given as (folder, words, row, ...) at 1x
+    and 2x. With no row named, every row of the run is taken."""
     bare = corner_load(ROOT / "signoff/pll.toml")
     later, seen = [], {}
     for load, given in ((1.0, plain), (2.0, doubled)):
-        for folder, words in given:
-            figures = read_runs([Path(folder)], load, bare)
+        for entry in given:
+            if len(entry) < 2:
+                raise TableError(f"a later run needs a folder and words naming it, got {' '.join(entry)!r}")
+            folder, words, *names = entry
+            if "(" in words or ")" in words:
+                raise TableError(f"the words naming {Path(folder).name} may not hold parentheses")
+            figures = read_runs([Path(folder)], load, bare, names)
+            absent = [name for name in names if name not in {row for row, _ in figures}]
+            if absent:
+                raise TableError(f"{Path(folder).name}: no figure of {', '.join(absent)} at {load:g}x")
             for name, where in figures:
                 if (name, where, load) in seen:
                     raise TableError(f"{name} at {where} at {load:g}x is in both {seen[name, where, load]} "
@@ -80,16 +93,61 @@ def read_later(plain, doubled):
 def add_later_arguments(parser):
     parser.add_argument("--update", action="store_true",
                         help="update the generated table in place from later runs, keeping every other cell")
-    parser.add_argument("--rerun-plain", nargs=2, action="append", default=[], metavar=("DIR", "RUN"),
-                        help="a later run folder at wire_scale 1, with words naming the run")
-    parser.add_argument("--rerun-doubled", nargs=2, action="append", default=[], metavar=("DIR", "RUN"),
-                        help="the same at wire_scale 2")
+    parser.add_argument("--rerun-plain", nargs="+", action="append", default=[], metavar="ARG",
+                        help="DIR RUN [ROW ...]: a later run folder at wire_scale 1 (a signoff sim --out folder or "
+                             "build/signoff/NAME of signoff run), words naming the run and, optionally, the rows "
+                             "to take from it, every row otherwise")
+    parser.add_argument("--rerun-doubled", nargs="+", action="append", default=[], metavar="ARG",
+                        help="DIR RUN [ROW ...]: the same at wire_scale 2")
 
 
-def later_sentence(rows, replaced):
+def earlier_parts(sentence, prefix):
+    """The parts of a sentence written by later_sentence or update_gains, each as (text, run name,
+    load, names), where names are the rows or corners that the part replaced."""
+    body = sentence.removeprefix(prefix).removesuffix(".")
+    parts, position = [], 0
+    for end in re.finditer(r"\)", body):
+        text = body[position:end.end()]
+        if parts:
+            text = text.removeprefix(", ").removeprefix(" and ")
+        position = end.end()
+        if prefix == LATER:
+            found = re.fullmatch(r"(.+) from `([^`]+)` \(.+, ([\d.]+)x wire load\)", text)
+            names = re.findall(r"`([^`]+)`", found[1]) if found else []
+        else:
+            found = re.fullmatch(r"(.+) at ([\d.]+)x from `([^`]+)` \([^()]*\)", text)
+            names = re.split(r", | and ", found[1]) if found else []
+        if not found or not names:
+            raise TableError(f"unparsed part {text!r} of {sentence!r}")
+        name, load = (found[2], found[3]) if prefix == LATER else (found[3], found[2])
+        parts.append((text, name, float(load), set(names)))
+    if body[position:]:
+        raise TableError(f"unparsed end {body[position:]!r} of {sentence!r}")
+    return parts
+
+
+def keep_earlier(earlier, prefix, new):
+    """The texts of the earlier parts whose runs are not given again. A kept part may not name a
+    row or corner at the load of a new part that names it too, because the old text would then
+    claim a cell that the new run replaced."""
+    given = {name for _, name, _, _ in new}
+    kept = []
+    for text, name, load, names in earlier_parts(earlier, prefix) if earlier else []:
+        if name in given:
+            continue
+        for _, other, other_load, other_names in new:
+            if other_load == load and names & other_names:
+                raise TableError(f"{other} replaces {', '.join(sorted(names & other_names))} at {load:g}x, as the "
+                                 f"earlier run {name} did, which must be given again")
+        kept.append(text)
+    return kept
+
+
+def later_sentence(rows, replaced, earlier=""):
     """One sentence naming the cells that each later run (folder, load, words, {(row, place): (value,
-    netlist)}) replaced, grouped by the places where each row was replaced."""
-    parts = []
+    netlist)}) replaced, grouped by the places where each row was replaced. The parts of the earlier
+    sentence whose runs are not given again are kept ahead of the new ones."""
+    parts, new = [], []
     for folder, load, words, figures in replaced:
         if not figures:
             continue
@@ -101,9 +159,10 @@ def later_sentence(rows, replaced):
         kinds = sorted({source(row, figures[key][1]) for row in rows for key in figures if key[0] == row["name"]})
         cells = series(f"{series(names)} at {series(places)}" for places, names in groups.items())
         parts.append(f"{cells} from `{folder.name}` ({words}, {series(kinds)}, {load:g}x wire load)")
+        new.append((parts[-1], folder.name, load, {name for name, _ in figures}))
     if not parts:
         raise TableError("the later runs replace no cell")
-    return LATER + series(parts) + "."
+    return LATER + series(keep_earlier(earlier, LATER, new) + parts) + "."
 
 
 def series(items):
@@ -112,17 +171,18 @@ def series(items):
 
 
 def generated_line(text, tool, names):
-    """The generated-by line of text with the later runs (folder name, words) added. The runs of an
-    earlier update must be named again, so that the sentence above the table names them all."""
+    """The generated-by line of text with the later runs (folder name, words) added after the runs of
+    earlier updates that are not given again."""
     pattern = re.compile(rf"<!-- generated by {re.escape(tool)} from (.+?)(?:, updated from (.+?))?; do not edit -->")
     found = pattern.search(text)
     if not found:
         raise TableError(f"no generated-by line of {tool}")
-    earlier = re.findall(r"`([^`]+)`", found[2] or "")
-    dropped = [name for name in earlier if name not in [name for name, _ in names]]
-    if dropped:
-        raise TableError(f"the table was already updated from {', '.join(dropped)}, which must be given again")
-    runs = series(f"`{name}` ({words})" for name, words in names)
+    earlier = re.findall(r"`([^`]+)` \(([^()]*)\)", found[2] or "")
+    if found[2] and series(f"`{name}` ({words})" for name, words in earlier) != found[2]:
+        raise TableError(f"unparsed runs {found[2]!r} in the generated-by line of {tool}")
+    given = [name for name, _ in names]
+    runs = series(f"`{name}` ({words})" for name, words in
+                  [(name, words) for name, words in earlier if name not in given] + list(names))
     line = f"<!-- generated by {tool} from {found[1]}, updated from {runs}; do not edit -->"
     return text[:found.start()] + line + text[found.end():]
 
@@ -148,6 +208,13 @@ def split_table(lines, header):
 
 def join_cells(cells):
     return "| " + " | ".join(cells) + " |"
+
+
+def earlier_sentence(lines, start, prefix=LATER):
+    """The sentence of an earlier update right above the table that starts at lines[start], or ""."""
+    if start >= 2 and lines[start - 1] == "" and lines[start - 2].startswith(prefix):
+        return lines[start - 2]
+    return ""
 
 
 def set_later(lines, start, sentence):
@@ -204,7 +271,7 @@ def update_table(text, rows, later, pending):
                     unlisted.append(f"{name} at {where}")
 
     lines[start + 2:start + 2 + len(table)] = [join_cells(cells) for cells in table]
-    lines = set_later(lines, start, later_sentence(rows, later))
+    lines = set_later(lines, start, later_sentence(rows, later, earlier_sentence(lines, start)))
     return "\n".join(lines), unlisted
 
 
@@ -213,7 +280,7 @@ def update_gains(text, later):
     lines = text.split("\n")
     start, table = split_table(lines, GAINS_HEADER)
     index = {(cells[0], cells[1]): position for position, cells in enumerate(table)}
-    replaced = []
+    replaced, new = [], []
     for folder, load, words, figures in later:
         gains = loop_gains([folder])
         for corner, found in gains.items():
@@ -226,10 +293,12 @@ def update_gains(text, later):
             table[index[key]] = [new or old for new, old in zip(cells, table[index[key]])]
         if gains:
             replaced.append(f"{series(sorted(gains, key=place_order))} at {load:g}x from `{folder.name}` ({words})")
+            new.append((replaced[-1], folder.name, load, set(gains)))
     if not replaced:
         return text
     lines[start + 2:start + 2 + len(table)] = [join_cells(cells) for cells in table]
-    lines = set_later(lines, start, LATER_GAINS + series(replaced) + ".")
+    kept = keep_earlier(earlier_sentence(lines, start, LATER_GAINS), LATER_GAINS, new)
+    lines = set_later(lines, start, LATER_GAINS + series(kept + replaced) + ".")
     return "\n".join(lines)
 
 
@@ -340,7 +409,13 @@ def table(rows, plain, doubled, pending, left_out):
 def update(path, rows, later, pending):
     text = path.read_text()
     text, unlisted = update_table(text, rows, later, pending)
-    text = update_gains(text, [run for run in later if run[0].joinpath("spec", "model").is_dir()])
+
+    # A gain line holds a run's crossover and margin, so it is replaced only from a run whose
+    # crossover or margin is taken, and never from one taken for other rows alone.
+    figure = {row["name"]: row["figure"] for row in rows}
+    gains = [run for run in later if run[0].joinpath("spec", "model").is_dir()
+             and any(figure.get(name) in GAIN_FIGURES for name, _ in run[3])]
+    text = update_gains(text, gains)
     text = generated_line(text, "tools/wires_table.py", [(folder.name, words) for folder, _, words, _ in later])
     path.write_text(text)
     return unlisted

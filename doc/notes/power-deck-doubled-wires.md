@@ -58,3 +58,10 @@ datasheet's results could not be written again from them. `tools/wires_table.py 
 same row, corner and wire load, and keep every other cell. The generated-by line of each table
 names the later runs, and a sentence above it says which cells came from which run. Here the two
 runs above replaced the `power` cells at tt at both loads, and `hp3-power-x1` the power by block.
+
+A later run can also be taken for some rows alone, named after the folder and its words, so the
+folder that `signoff run` leaves (with every bench's figures in one `spec/values.csv` and the model
+bench's corners under `spec/model`) can give the 1x `random_jitter` cells and nothing else. A run
+taken for other rows alone leaves the loop-gain lines and the power by block as they are. The runs
+of an earlier update need not be given again: their part of the sentence and of the generated-by
+line is kept, and the update fails if a new run replaces a row at the load where a kept run did.

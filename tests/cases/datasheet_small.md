@@ -9,6 +9,7 @@
 | fmax | ≥ 4.75 | GHz | schematic | 6.45 | 4.7 | 7.66 | not run | 5 | 7.36 | missed at ss, pending |
 | window | ≥ 7.2, ≤ 8.8 |  |  | not run |  |  | 7.73 |  |  | met |
 | cold | ≤ 2 | ps | schematic |  | 19.6 |  |  | 27.4 |  | missed at ss, ss, 2x, pending |
+| power | ≤ 14 | mW | schematic | 0.994 |  |  | not run |  |  | met |
 <!-- results: end -->
 
 ## Power by block
