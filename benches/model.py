@@ -4,6 +4,7 @@ import itertools
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -17,6 +18,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import jitter  # noqa: E402
 import measure  # noqa: E402
+import spread  # noqa: E402
 from jitter import JitterError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -98,6 +100,19 @@ LOR_AFTER = 2e-6
 LOR_MARGIN = 0.3e-6
 LOCKED_WINDOW = 200e-9
 STEP_SETTLE_CYCLES = 40
+
+# SPREAD-SPECTRUM RUNS
+SPREAD_WRITE = 2.4e-6  # every lock time so far has been under 2 us
+SPREAD_FROM = 3.5e-6  # one profile period is analysed from the first reference edge after this
+SPREAD_END = 34.5e-6
+# The reference stops at the bottom of the profile, which the modulator reaches 3813 reference
+# cycles after it starts, a few cycles after the write.
+SPREAD_LOR_STOP = 17.68e-6
+SPREAD_LOR_END = 20e-6
+SPREAD_LOR_CLOCK = 17.5e-6
+SPREAD_LOR_BOTTOM = 3813
+SPREAD_LOR_REACH = 40  # profile steps from the bottom, 1% of the depth
+SPREAD_RUNS = 2  # model runs at a time
 DISABLED_CYCLES = 3  # reference cycles before the step with the pump held off, beyond the enable lead
 
 BLOCKS = ("pfd", "pump", "filter", "ring", "prescaler", "counters", "bias", "gate")
@@ -1246,9 +1261,13 @@ def lock_time(events):
     return max(asserted, settled)
 
 
-def lor_figures(events):
+def lor_figures(events, nominal=None):
     """Feedback cycles from the last reference edge to the flag, and the largest output drift (%)
-    over every output period from that edge to LOR_AFTER after the flag."""
+    over every output period from that edge to LOR_AFTER after the flag.
+
+    With nominal (Hz) the drift is taken against it rather than the locked frequency, over LOR_AFTER
+    from the last reference edge, as in the spread-spectrum mode, where the locked frequency moves.
+    """
     stop = edges_of(events, "stop", 1)[0]
     last = max(edges_of(events, "ref", 1)[-1], edges_of(events, "ref_fall", 1)[-1])
     if abs(last - stop) > 1e-15:
@@ -1263,15 +1282,22 @@ def lor_figures(events):
 
     feedback = edges_of(events, "fb")
     locked_fb = feedback[(feedback >= last - LOCKED_WINDOW) & (feedback <= last)]
-    clock = edges_of(events, "clk")
-    locked_clock = clock[(clock >= last - LOCKED_WINDOW) & (clock <= last)]
-    if locked_fb.size < 10 or locked_clock.size < 100:
+    if locked_fb.size < 10:
         raise MeasureError("too few locked edges before the reference stops")
     fb_period = (locked_fb[-1] - locked_fb[0]) / (locked_fb.size - 1)
-    frequency = measure.mean_frequency(locked_clock)
-    if events["end"] < flag + LOR_AFTER:
+    clock = edges_of(events, "clk")
+    if nominal is None:
+        locked_clock = clock[(clock >= last - LOCKED_WINDOW) & (clock <= last)]
+        if locked_clock.size < 100:
+            raise MeasureError("too few locked edges before the reference stops")
+        frequency = measure.mean_frequency(locked_clock)
+        hold_end = flag + LOR_AFTER
+    else:
+        frequency = measure._number("nominal", nominal, positive=True)
+        hold_end = last + LOR_AFTER
+    if events["end"] < hold_end or clock[-1] < hold_end:
         raise MeasureError("the run ends before the hold window does")
-    drift = measure.output_drift(clock, frequency, last, flag + LOR_AFTER)
+    drift = measure.output_drift(clock, frequency, last, hold_end)
     return (flag - last) / fb_period, drift, frequency
 
 
@@ -1458,6 +1484,85 @@ def loss_of_reference(work, image, params, divide, stop_level):
     return name, cycles, drift
 
 
+def spread_run(work, image, params, span, corner):
+    """Figures of the spread run at N = 16, with the reason when its rows are left out; the line
+    spectrum of its analysis period goes to spread_spectrum.txt."""
+    events = run_model(work, image, "spread", params,
+                       [f"+divide={LOCK_DIVIDE}", "+stop=0", f"+end={SPREAD_END * 1e9:.3f}",
+                        f"+clk_from={(SPREAD_FROM - T_REF) * 1e9:.3f}", f"+spread={SPREAD_WRITE * 1e9:.3f}"])
+    figures, lines, reason = spread.run_figures(events, LOCK_DIVIDE, SPREAD_FROM, span)
+    if lines is not None:
+        spread.write_spectrum(Path(work) / "spread_spectrum.txt", *lines,
+                              f"spread run at N = {LOCK_DIVIDE}, {corner}, one profile period from "
+                              f"{SPREAD_FROM * 1e6:.1f} us, model")
+    return figures, reason
+
+
+def spread_loss_of_reference(work, image, params, stop_level, span):
+    """Flag cycles and drift against N x 250 MHz with the reference stopped at the bottom of the profile."""
+    name = f"spread_lor_{'high' if stop_level else 'low'}"
+    events = run_model(work, image, name, params,
+                       [f"+divide={LOCK_DIVIDE}", f"+stop={SPREAD_LOR_STOP * 1e9:.3f}", f"+stop_level={stop_level}",
+                        f"+end={SPREAD_LOR_END * 1e9:.3f}", f"+clk_from={SPREAD_LOR_CLOCK * 1e9:.3f}",
+                        f"+spread={SPREAD_WRITE * 1e9:.3f}"])
+    last = max(edges_of(events, "ref", 1)[-1], edges_of(events, "ref_fall", 1)[-1])
+    write, _ = spread.entered(events, last)
+    worst = spread.largest_phase_error(edges_of(events, "ref"), edges_of(events, "fb"), write, last)
+    if abs(worst) > span:
+        raise MeasureError(f"{name}: the phase error reaches {worst * 1e12:.1f} ps, beyond the "
+                           f"{span * 1e12:.0f} ps of the model's net charge table")
+    step = spread.stop_offset(events, LOCK_DIVIDE)
+    if abs(step - SPREAD_LOR_BOTTOM) > SPREAD_LOR_REACH:
+        raise MeasureError(f"{name}: the reference stops at profile step {step:.0f}, not near {SPREAD_LOR_BOTTOM}")
+    cycles, drift, _ = lor_figures(events, nominal=LOCK_DIVIDE * F_REF)
+    log(f"{name}: stopped at profile step {step:.0f}, flag after {cycles:.3f} feedback cycles, "
+        f"drift {drift.value:+.3f}% at {drift.key * 1e9:.2f} ns, largest phase error {worst * 1e12:+.1f} ps")
+    return name, cycles, drift
+
+
+def start_spread_runs(work, image, params, span, corner):
+    pool = ThreadPoolExecutor(max_workers=SPREAD_RUNS)
+    started = time.time()
+
+    def timed(job):
+        def run():
+            result = job()
+            log(f"spread-spectrum model run done {time.time() - started:.0f} s after the first was started")
+            return result
+        return run
+
+    runs = {"spread": pool.submit(timed(lambda: spread_run(work, image, params, span, corner)))}
+    for level in (0, 1):
+        runs[level] = pool.submit(timed(lambda level=level: spread_loss_of_reference(work, image, params, level, span)))
+    pool.shutdown(wait=False)
+    return runs
+
+
+def spread_figures(runs, figure):
+    """Print what the spread runs give. A run that failed leaves its figures out, so that their rows
+    fail as not measured, and the figures of the other runs still stand."""
+    waited = time.time()
+    try:
+        figures, reason = runs["spread"].result()
+        for name in ("spread_phase_error_ps", "spread_guard_trips", "spread_min_period_pct"):
+            figure(name, figures.pop(name))
+        if reason:
+            log(f"spread_depth_pct, spread_top_pct, spread_reduction_db and spread_jitter_ps not printed: {reason}")
+        for name, value in figures.items():
+            figure(name, value)
+    except Exception as error:
+        log(f"spread run gave no figures: {type(error).__name__}: {error}")
+    try:
+        cases = [runs[level].result() for level in (0, 1)]
+        slowest, farthest = worst_loss_of_reference(cases)
+        log(f"spread: slowest flag {slowest.key}, largest drift {farthest.key}")
+        figure("spread_lor_cycles", slowest.value)
+        figure("spread_lor_drift_pct", farthest.magnitude)
+    except Exception as error:
+        log(f"spread_lor_cycles and spread_lor_drift_pct not printed: {type(error).__name__}: {error}")
+    return time.time() - waited
+
+
 def jitter_figures(work, header, netlist, vdd, params, band):
     """Random-jitter estimate at 4.0 GHz from the jitter budget, fed with the loop as measured."""
     found = crossing(params, band, LOCK_DIVIDE * F_REF)
@@ -1510,6 +1615,7 @@ def main():
     # cold start with the logic
     image = compile_model(work, "tb_logic", with_logic=True)
     band, figures, reasons = cold_start_figures(cold_start(work, image, params_path), rows)
+    runs = start_spread_runs(work, image, params_path, spread.fitted_span(params), corner)
     for name, value in figures.items():
         if value is None:
             log(f"{name} not printed: {reasons[name]}")
@@ -1532,6 +1638,12 @@ def main():
         figure("rj_ps", float(result["rj_ps"]))
     except Exception as error:
         log(f"jitter estimate failed, rj_ps not printed: {type(error).__name__}: {error}")
+
+    # spread-spectrum figures
+    waited = spread_figures(runs, figure)
+    largest = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+    log(f"model bench wall time {(time.time() - begun) / 60:.1f} min, of which {waited / 60:.1f} min "
+        f"waiting for the spread-spectrum runs; largest process {largest:.0f} MB")
     return 0
 
 

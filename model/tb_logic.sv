@@ -1,4 +1,4 @@
-// Model testbench with the control logic: cold start, and a reference that stops low or high.
+// Model testbench with the control logic: cold start, spread-spectrum entry, and a reference that stops low or high.
 `timescale 1ns / 1fs
 
 module tb_logic;
@@ -16,7 +16,7 @@ module tb_logic;
   logic       hold, pump_en, lock, out_en, s, lor, cal_fail;
   logic       fb_clk, clkout;
 
-  real    stop_time, end_time, clk_from;
+  real    stop_time, end_time, clk_from, spread_time;
   integer divide, stop_level, log;
   string  path;
 
@@ -39,6 +39,7 @@ module tb_logic;
     if (!$value$plusargs("stop_level=%d", stop_level)) stop_level = 0;
     if (!$value$plusargs("end=%f", end_time)) $fatal(1, "tb_logic: no +end (ns)");
     if (!$value$plusargs("clk_from=%f", clk_from)) clk_from = end_time;
+    if (!$value$plusargs("spread=%f", spread_time)) spread_time = 0.0;
     if (!$value$plusargs("log=%s", path)) $fatal(1, "tb_logic: no +log");
     if (divide < 10 || divide > 19) $fatal(1, "tb_logic: divide must be 10 to 19");
     log = $fopen(path, "w");
@@ -59,6 +60,20 @@ module tb_logic;
       @(posedge ref_clk);
       reg_wr <= 1'b0;
     end
+  end
+
+  // SPREAD-SPECTRUM REQUEST
+  // 0x07 keeps start and out_en set, so the write restarts nothing.
+  initial begin
+    wait (spread_time > 0.0);
+    #(spread_time);
+    @(posedge ref_clk);
+    reg_addr <= 2'd0;
+    reg_wdata <= 8'h07;
+    reg_wr <= 1'b1;
+    $fdisplay(log, "write %.6f", $realtime * 1.0e3);
+    @(posedge ref_clk);
+    reg_wr <= 1'b0;
   end
 
   // REFERENCE
@@ -84,6 +99,12 @@ module tb_logic;
   always @(lor) $fdisplay(log, "lor %.6f %0d", $realtime * 1.0e3, lor);
   always @(band) $fdisplay(log, "band %.6f %0d", $realtime * 1.0e3, band);
   always @(cal_fail) $fdisplay(log, "cal_fail %.6f %0d", $realtime * 1.0e3, cal_fail);
+  always @(posedge dut.detector_pump.kill) $fdisplay(log, "guard %.6f", $realtime * 1.0e3);
+
+  // The offset is read before the edge's own updates, so it is the one of the period that begins there.
+  always @(posedge fb_clk)
+    if (spread_time > 0.0) $fdisplay(log, "offset %.6f %0d", $realtime * 1.0e3, logic_i.spread_i.period_offset);
+  always @(logic_i.spread_i.running) $fdisplay(log, "spreading %.6f %0d", $realtime * 1.0e3, logic_i.spread_i.running);
 
   initial begin
     #(end_time);

@@ -68,6 +68,23 @@ The crossover at N = 16 scales with the loop current, the ring gain and R at eac
 
 The loop current is the mean of the two branch slopes of the measured net charge, not the DC current of the pump. The spread over corners is set mainly by the ring gain. The rows are from the work-tree model bench runs `f26/model-tt`, `x3/model-ss` and `f26/model-ff` (schematic, R1 4.3 kOhm, C1 26 pF), which take the pump at the vctrl of the step band. The same runs gave a lock time of 1.85, 1.978 and 1.85 us, a drift of 2.60%, 1.75% and 3.78%, a smallest phase margin of 64.83, 65.89 and 57.17 deg and a jitter estimate of 3.23, 3.85 and 3.05 ps (tt, ss, ff).
 
+## Spread-spectrum runs
+
+The cold-start testbench takes `+spread=TIME` (ns), which writes 0x07 to the control register at the first reference edge after that time. It then logs the write, the modulator's `running` state, its `period_offset` at every fb rising edge and every kill of the in-lock guard. The offset is read before the edge's own register updates, so it is the offset of the period that the edge begins. The model bench starts three such runs at N = 16 after the cold start, two at a time, beside the loss-of-reference runs and the jitter estimate.
+
+| Run | Length | Reference | Output edges logged |
+|---|---|---|---|
+| `spread` | 34.5 µs | runs throughout | from 3.5 µs |
+| `spread_lor_low`, `spread_lor_high` | 20 µs | stopped low or high at 17.68 µs, the bottom of the profile | from 17.5 µs |
+
+A run that is not locked at the write, or that loses lock or stops spreading before the end of its analysis, prints no spread figures, so their rows fail as not measured. The spread run is analysed over one profile period, the 7626 reference cycles from the first reference edge after 3.5 µs. The output phase is the index of the clock edge, interpolated linearly between edges.
+
+- Depth and top come from 1 µs means of the output phase over windows that start at every reference edge of the period. A window that runs past the end of the period continues from its start, since the phase is periodic over one profile period once its mean frequency is removed.
+- The spectrum is exp(j2π(θ − f̄t)) on a 1 ns grid, transformed over exactly one period without a window and normalised so that a pure tone reads 0 dB. The reduction is minus the largest sum of the lines weighted by a Gaussian of 1 MHz at −3 dB. The lines within 30 MHz of N × 250 MHz are written to `spread_spectrum.txt` in the run folder.
+- The jitter is the rms time interval error of the output phase at every rising reference edge against the ideal spread clock, whose period from each fb edge is N − period_offset/2^23 ring periods. The mean is removed and the rms divided by N × 250 MHz. The alignment matters: the same tt run reads 13.4 ps as logged, 14.5 ps with the offset taken one cycle late and 21.6 ps three cycles late.
+- The loss-of-reference runs count the flag as in integer mode and take the drift against N × 250 MHz over every output period for 2 µs from the last reference edge. The last offset before the stop must lie within 40 steps of the profile's bottom (r = 3813).
+- The bench also prints the largest phase error from the write on (`spread_phase_error_ps`), the guard kills per 1000 reference cycles (`spread_guard_trips`) and the shortest output period against the nominal one (`spread_min_period_pct`). The rows of the spread run are left out when that phase error lies beyond either end of the pump's charge table (±300 ps), where the model's charge is extrapolated. The loss-of-reference runs apply the same limit up to the stop.
+
 ## Faults
 
 `tests/faults/filter_c2_decade.patch` types C2 of the filter a decade low, and the `lor_hold` row must fail with it. Applied to a copy of the project with the earlier parameter files (pump of four-device stacks, no idle deficit or tail), the model bench gave these drifts:
