@@ -112,7 +112,9 @@ SPREAD_LOR_END = 20e-6
 SPREAD_LOR_CLOCK = 17.5e-6
 SPREAD_LOR_BOTTOM = 3813
 SPREAD_LOR_REACH = 40  # profile steps from the bottom, 1% of the depth
-SPREAD_RUNS = 2  # model runs at a time
+# The spread runs go one at a time in the background. The loss-of-reference runs and then the
+# jitter estimate's two ngspice runs go beside them, so the bench never holds more than three processes.
+SPREAD_RUNS = 1
 DISABLED_CYCLES = 3  # reference cycles before the step with the pump held off, beyond the enable lead
 
 BLOCKS = ("pfd", "pump", "filter", "ring", "prescaler", "counters", "bias", "gate")
