@@ -440,6 +440,53 @@ under mismatch as at the corners, and the stretch phase margin misses only with 
 (`crossings-model` in `signoff/pending`).
 <!-- long runs: end -->
 
+## Spread-spectrum mode
+
+In this mode the locked loop moves the output down from N × 250 MHz by up to 0.5% and back in a
+triangle of 32.78 kHz, as described under Operation. No analog block changes. The figures below are
+from the model at N = 16 (4.0 GHz) and tt, in run `ssc-model-tt-serial` of the model bench on commit
+ed4dafd. The model's gains and block parameters were measured on the schematic in the same run. The
+depth, top, reduction and jitter are taken over one profile period (7626 reference cycles from
+3.5 µs), and the loss-of-reference runs stop the reference at the bottom of the profile. The mode
+has not yet been run at ss and ff.
+
+| Row | Measures | Limit | tt, model | Status |
+|---|---|---|---|---|
+| spread_depth | N × 250 MHz less the lowest 1 µs mean output frequency, over N × 250 MHz | 0.45 to 0.52 % | 0.496 % | met |
+| spread_top | highest 1 µs mean output frequency less N × 250 MHz, over N × 250 MHz | -0.05 to 0.01 % | -0.0026 % | met |
+| spread_reduction | peak power of the unspread clock over the spread clock in a 1 MHz Gaussian bandwidth | at least 11 dB | 13.0 dB | met |
+| spread_jitter | rms time interval error against the ideal spread clock at every reference edge | at most 20 ps | 13.4 ps | met |
+| spread_lor_flag | feedback cycles from the last reference edge to the flag, reference stopped low and high | at most 4 | 3.54 | met |
+| spread_lor_hold | output drift against N × 250 MHz for 2 µs from the last reference edge | at most 5 % | 2.35 % | met |
+
+The same run gives three figures that have no row:
+
+| Figure | tt, model |
+|---|---|
+| largest phase error at the detector while spreading | -281 ps, inside the ±300 ps of the fitted net charge |
+| in-lock guard trips | 87.9 per 1000 reference cycles |
+| shortest output period against the nominal period | -1.58 % |
+
+Note the following when the mode is used:
+
+- The jitter figure is the deterministic jitter of the modulator through the loop, taken from a
+  noiseless model. It is not random jitter, and it is more than the 5 ps that the specification
+  allows for random jitter, which stays a figure of the integer mode.
+- The reduction holds for an averaged spectrum, measured with an rms detector and a sweep long
+  against 30.5 µs. A peak detector in a 1 MHz bandwidth follows the sweep and reads only about
+  0.6 dB below the unspread clock (Spread-spectrum mode: plan, section Peak reduction).
+- The fabric must accept output periods 1.6% under the nominal period while spreading, because the
+  pump's kicks after each reference edge raise the instantaneous frequency.
+- The depth is 0.004% more than that of the ideal profile (0.492%), and the top 0.006% higher. The
+  modulator's phase error, up to one ring period, is not wholly removed by the loop and moves each
+  1 µs mean by a few thousandths of a percent.
+
+![Spread spectrum at 4.0 GHz and tt](img/spread_tt.png)
+
+Power in a 1 MHz Gaussian bandwidth of the spread clock against the unspread carrier at 4.0 GHz and
+tt, over one profile period of the spread run of `ssc-model-tt-serial` (model, with gains measured
+on the schematic in the same run).
+
 ## Plots
 
 ![Ring tuning curves at tt](img/tuning_tt.png)
