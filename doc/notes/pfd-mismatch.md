@@ -40,9 +40,34 @@ Every channel is now 21 nm, and the threshold is placed with fins, flavours and 
 
 Attempt 6 is the detector now. A lower threshold in the divider (lvt over rvt) narrows the up branch's spread over corners from about 3 ps to about 1 ps, and an sram pull-up in the down branch's first buffer lowers its trip point by less than a fin would. The up threshold still moves by about 2.5 ps between tt and ff, because one fin in the pull-up shifts it by 1 to 2 ps at tt and by up to 2.5 ps at ff. The branches also pull on each other through the reset NOR, so a change on one side moved the other by up to 1.5 ps (attempt 10).
 
+## Four times the fins
+
+The offset sigma falls with the square root of the fin count, so we tried every device from the precharged stages to the second buffer stage of each chain at four times its fins, which halves the sigma. The up side kept its ratios. The down side's modified inverter pull-up was re-centred at 10 and 8 fins instead of four times 3 and 3. Pump bench at tt on the schematic, run `pfdatt-tt`. The table gives the smallest phase error on the bench's grid (1, 2, 3, 5 and 10 ps) at which each branch delivers more than about 5 ps of charge.
+
+| Devices | In-phase | Dead zone | Up fires from | Down fires from |
+|---|---|---|---|---|
+| nominal | 0.00 ps | 6.69 ps | 2 ps | 10 ps |
+| seed 1 | 0.00 ps | 5.51 ps | 3 ps | 5 ps |
+| seed 2 | 0.00 ps | 7.27 ps | 5 ps | 5 ps |
+| seed 3 | 0.00 ps | 5.36 ps | 3 ps | 5 ps |
+| seed 4 | 0.00 ps | 6.47 ps | 2 ps | 10 ps |
+| seed 5 | 0.00 ps | 4.94 ps | 3 ps | 5 ps |
+
+No branch fires in phase in any seed (the largest in-phase on-time is 7.5e-6 ps), so inphase_pulse is met at tt. Both thresholds now sit above the reset pulse, though, and dead_zone is missed at 7.27 ps (seed 2). The other rows at tt:
+
+| Row | Figure | Limit |
+|---|---|---|
+| static_phase_error | 5.04 ps (seed 4) | at most 80 ps |
+| guard_cut | 385.6 ps | at most 1000 ps |
+| pump_linearity | 439.1% | at most 20% (stretch) |
+
+At zero phase error the detector draws 4.07 µW, about twice the 2.03 µW of attempt 6 (run `pump2/pump_tt`, schematic).
+
+Most of the dead zone is a shift of the centre and not spread, since nominal devices already give 6.69 ps. With its ratios unchanged the up branch now starts at 2 ps instead of 0.5 ps, and the re-centred down branch at 10 ps. Re-centring both would have to take each threshold down by several ps at every corner, while the up branch alone still starts anywhere from 2 to 5 ps over the seeds, which uses most of the 3 ps the dead zone allows. We did not run ss and ff, and the detector was restored to attempt 6.
+
 ## Status
 
-The lengths are fixed and the detector is re-centred for nominal devices at tt, ss and ff. The mismatch failure is not solved. Pump bench on the schematic, run folders `pump2/pump_tt`, `pump_ss` and `pump_ff`:
+The lengths are fixed and the detector is attempt 6, re-centred for nominal devices at tt, ss and ff. The mismatch failure is not solved. Four times the fins removed the in-phase pulse at tt but opened the dead zone to 7.27 ps (run `pfdatt-tt`), so it was not kept. Pump bench on the schematic, run folders `pump2/pump_tt`, `pump_ss` and `pump_ff`:
 
 | Corner | Nominal in-phase, dead zone | Worst over the seeds, in-phase and dead zone |
 |---|---|---|
