@@ -21,7 +21,7 @@ Nring_diode ring_diode ring_diode 0 0 nmos_rvt l=21n nfin=4 asej=5.84e-15 adej=5
 
 * LOOP FILTER C1 THROUGH A HOLD SWITCH
 Rhold vmid hold_node 1k
-Chold hold_node 0 {26p*cap_scale}
+Chold hold_node 0 {27.5p*cap_scale}
 
 .options method=trap
 .tran 20p 1u 0 100p

@@ -79,5 +79,5 @@ def test_project_blocks():
     top, cells = area.read_blocks(area.ROOT / "spice")
     assert list(cells) == ["pfd", "pump", "filter", "ring", "prescaler", "counters", "bias", "gate"]
     rows = area.table_rows(cells)
-    assert rows[0].name == "filter C1" and rows[0].capacitance == pytest.approx(26e-12)
+    assert rows[0].name == "filter C1" and rows[0].capacitance == pytest.approx(27.5e-12)
     assert rows[-1].area == pytest.approx(sum(row.area for row in rows[:-1]))

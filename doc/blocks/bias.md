@@ -16,7 +16,7 @@ The currents follow the resistor as a beta multiplier does, so they move with th
 
 ## Bias bench
 
-`benches/bias.sp` ramps the supply from zero in 10 ns, loads each current output with a diode-connected rvt NMOS of 4 fins through a 0 V sense source, and loads `vmid` with 26 pF (C1) through 1 kOhm. It runs 1 µs and writes the waveforms. `benches/bias_start.py` takes each current's last value as final and reports the latest time at which either current enters the band of 5% about its final value for good. It fails when a current ends below 1 µA (a dead reference) or still moves by more than 1% over the last 100 ns, and on a missing or garbled file.
+`benches/bias.sp` ramps the supply from zero in 10 ns, loads each current output with a diode-connected rvt NMOS of 4 fins through a 0 V sense source, and loads `vmid` with 27.5 pF (C1) through 1 kOhm. It runs 1 µs and writes the waveforms. `benches/bias_start.py` takes each current's last value as final and reports the latest time at which either current enters the band of 5% about its final value for good. It fails when a current ends below 1 µA (a dead reference) or still moves by more than 1% over the last 100 ns, and on a missing or garbled file.
 
 | Figure | Meaning |
 |---|---|

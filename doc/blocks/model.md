@@ -80,7 +80,7 @@ The loop current is the mean of the two branch slopes of the measured net charge
 
 The other rows of the bench stayed met with the fault (lock 1.594 to 1.722 us, flag 3.52 to 3.54 cycles, smallest phase margin 61.8 deg or more).
 
-On the present filter (R1 4.3 kOhm, C1 26 pF) the fault reads 8.21% at ss (work-tree run `g1/fault-ss`, against 1.75% clean in `f26/model-ss`). In the last clean-clone CI run before the pump tail was taken over 16 cycles, the fault's model run at ss stopped without figures, because its cold start ended 88.5 ps off (Model bench: pump tail read from two cycles), and signoff counted the fault as not caught. A cold start that does not settle now leaves only `lock_time_us` unprinted.
+With R1 at 4.3 kOhm and C1 at 26 pF the fault reads 8.21% at ss (work-tree run `g1/fault-ss`, against 1.75% clean in `f26/model-ss`). In the last clean-clone CI run before the pump tail was taken over 16 cycles, the fault's model run at ss stopped without figures, because its cold start ended 88.5 ps off (Model bench: pump tail read from two cycles), and signoff counted the fault as not caught. A cold start that does not settle now leaves only `lock_time_us` unprinted.
 
 ## Limits
 

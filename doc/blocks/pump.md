@@ -8,7 +8,7 @@ The bias block sources 10 µA into `ibias`, which is the drain and gate of a dio
 
 The hold switches are transmission gates (slvt NMOS of 12 fins, lvt PMOS of 16 fins) from `vctrl` and from `vc1` to `vmid`. Low-threshold devices are needed because each gate sees only about 0.34 V of drive at vmid with a 0.665 V supply.
 
-The filter (`spice/filter.sp`) is R1 = 4.3 kΩ from `vctrl` to `vc1`, C1 = 26 pF on `vc1` and C2 = 0.779 pF on `vctrl`, all scaled by the corner parameters. C2 assumes that the ring adds about 1 fF at `vctrl` for 0.78 pF in all. R1 sets the 8 MHz crossover at tt with the doubled ring core. C1 is larger than the plan's 19.4 pF so that the bands that cross at the bottom of the window at ff, where the ring gain is lowest and the passives are 20% low, keep 55 deg of margin (Loop phase margin and crossover over corners). The pump itself added about 5.5 fF at `vctrl` with four 21 nm devices a stack (tt, schematic, scratch transient), and this was not remeasured for two 42 nm devices.
+The filter (`spice/filter.sp`) is R1 = 4.3 kΩ from `vctrl` to `vc1`, C1 = 27.5 pF on `vc1` and C2 = 0.779 pF on `vctrl`, all scaled by the corner parameters. C2 assumes that the ring adds about 1 fF at `vctrl` for 0.78 pF in all. R1 sets the 8 MHz crossover at tt with the doubled ring core. C1 is larger than the plan's 19.4 pF so that the bands that cross at the bottom of the window at ff, where the ring gain is lowest and the passives are 20% low, keep 55 deg of margin (Loop phase margin and crossover over corners). It was raised again from 26 pF to 27.5 pF for the bands at the top of the window at ss with the passives at 0.8 (Phase margin at the passives crossing: filter attempts). The pump itself added about 5.5 fF at `vctrl` with four 21 nm devices a stack (tt, schematic, scratch transient), and this was not remeasured for two 42 nm devices.
 
 | Port | Direction | Notes |
 |---|---|---|
