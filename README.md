@@ -196,7 +196,7 @@ in the band the cold start settles in, and the power from the power deck.
 | Pump current, fitted | 37.1 | 38.2 | 39.0 | µA | ss, tt, ff |
 | Ring gain at 4.0 GHz | 3.23 | 4.93 | 5.68 | GHz/V | ss, tt, ff, in the band the cold start settles in |
 | R | 3.44 | 4.3 | 5.16 | kΩ | passives ±20% |
-| C1 | 20.8 | 26 | 31.2 | pF | passives ±20% |
+| C1 | 22 | 27.5 | 33 | pF | passives ±20% |
 | C2 | 0.62 | 0.78 | 0.93 | pF | with the ring's input |
 | Power at 4.75 GHz | | 0.99 | | mW | tt, whole PLL |
 

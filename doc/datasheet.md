@@ -91,7 +91,7 @@ the three corners, and the corner is named.
 | Control voltage window | 0.20 | | 0.45 | V | range of the ring table and the pump's compliance (Ring oscillator, section Design) |
 | vmid | 0.314 | 0.329 | 0.344 | V | ss, tt, ff, bias bench, schematic (Bias, section Results) |
 | R1 | 3.44 | 4.3 | 5.16 | kΩ | `spice/filter.sp` |
-| C1 | 20.8 | 26 | 31.2 | pF | `spice/filter.sp` |
+| C1 | 22 | 27.5 | 33 | pF | `spice/filter.sp` |
 | C2 | 0.62 | 0.78 | 0.93 | pF | 0.779 pF in `spice/filter.sp` and about 1 fF of ring input |
 
 ## Operation
