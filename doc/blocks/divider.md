@@ -23,7 +23,7 @@ Two details are not usual for TSPC logic:
 - Each flop has weak keepers (one fin, 42 nm) on its internal nodes and output, because a TSPC flop leaves nodes held by leakage alone while pclk is static.
 - The feedback and swallow flops store a signal that is never high on two successive edges. A TSPC output that should stay high dips while its precharged node discharges, and this polarity keeps the dip away from fb and mc.
 
-Terminal count is decoded in state 1 and in the unused states 0 and 10 to 15, so the counters load within nine pclk cycles of any power-up state (see `divider-startup.md`).
+Terminal count is decoded in state 1 and in the unused states 0 and 10 to 15, so the counters load within nine pclk cycles of any power-up state (Divider start-up).
 
 ## Ports
 
@@ -33,7 +33,7 @@ Terminal count is decoded in state 1 and in the unused states 0 and 10 to 15, so
 | prescaler | mc | in | high for divide by 3 |
 | prescaler | pclk | out | drives the counters and the pump guard flop |
 | counters | pclk | in | |
-| counters | p0 to p3, s | in | static, loaded at terminal count |
+| counters | p0 to p3, s | in | loaded at terminal count, free to change from fb rising to half a clock period before the next load |
 | counters | mc | out | to the prescaler |
 | counters | fb | out | to the detector |
 
@@ -57,8 +57,29 @@ The clock inputs of the prescaler are charged by the ring's output buffers and a
 |---|---|
 | `miscounts` | feedback periods over all N whose clock count differs from N |
 | `ftop_ghz` | ring frequency during the judged periods (lowest over the ten runs) |
+| `spread_wrong_periods` | feedback periods of the spread run whose clock count differs from the 2P + S present at their load |
 
-The divider is powered from its own supply, ramped from zero in every run, and the deck sets `rshunt=1e10` (see `divider-operating-point.md`).
+The divider is powered from its own supply, ramped from zero in every run, and the deck sets `rshunt=1e9` (Divider operating point).
+
+### Spread run
+
+In the spread-spectrum mode the logic registers new P and S on every fb rising edge, and the counters load them at the next terminal count. The last transient of the bench drives p and s the same way. XSPICE digital parts and behavioural sources in the deck stand in for the logic's register. They step through a table of entries, one per fb rising edge, and drive each entry through the bench's 1 kOhm sources with a 10 ps edge at a time that the table also sets. Early entries are timed from the fb rising edge. Late entries are timed back from the next load, using the clock period from the first transient and the pclk-to-fb delay and fb high time measured in the last run of the sweep.
+
+| Entry | N | P | Change time (edge midpoint) |
+|---|---|---|---|
+| 0 | 10 | 5 | at power-up, loaded in the unjudged first period |
+| 1 | 12 | 6 | 10 ps after fb rises |
+| 2 | 15 | 7 | 1 clock period before the next load |
+| 3 | 16 | 8 | 10 ps after fb rises |
+| 4 | 19 | 9 | 0.5 clock period before the next load |
+| 5 | 14 | 7 | 20 ps after fb rises |
+| 6 | 10 | 5 | 10 ps after fb rises, loaded at the end of the last judged period |
+
+The five judged periods load every P from 5 to 9 on the fly, including the changes from 5 to 6, from 7 to 8 (every bit) and from 8 to 9. Every program bit and S changes in both directions. fb rises 52 to 96 ps after the loading pclk edge, and a flop clocked by fb adds its own delay, so the changes 10 ps after fb rises come before any the logic can make. The latest changes come half a clock period before the load (69 to 95 ps over the corners). The run starts from a supply ramp and stops when entry 7 is due, 10 ps after the fb edge that ends the last judged period.
+
+The sequence is kept this short because of the bench's wall time. The run adds about 90 clock periods at tt to the 965 of the sweep, and up to 24 more where the counters wake far from terminal count. A first table with 16 judged periods took 253 clock periods at tt. S is not changed alone, because the swallow flop sees only s, whichever program bits change with it.
+
+The script reads p and s at the pclk rising edge before each fb rising edge, which is the edge that loaded them, and judges every period after the first against 2P + S read there. It writes each period's loaded and counted values and the time of the change that set them to `divider_spread.log`. A level between 20% and 80% of the supply at a load, a judged period that loads the same value as the one before, fewer than 7 fb edges or a missing file makes it exit with an error. The second check catches a register that never fires, which would otherwise leave every period at the power-up entry.
 
 ## Results
 
@@ -83,3 +104,4 @@ Highest clock frequency with correct counts for N = 10 and 11, from the same ben
 | ff crossing | 12 GHz | 14 GHz or more |
 
 The limit with N = 11 is the swallow path from pclk rising through the swallow flop to the second flop of the prescaler, which must settle within two clock periods. The prescaler itself toggles up to the divide-by-2 limit.
+
