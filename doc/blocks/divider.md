@@ -93,6 +93,18 @@ Divider bench through `signoff sim`, schematic, with the ring as it stood at the
 | ss crossing | 0.665 V | -40 C | 4.66 | 0 |
 | ff crossing | 0.665 V | 125 C | 7.39 | 0 |
 
+The spread run has so far been run at tt only (run ssc-div-tt, divider bench through `signoff sim`, schematic). The same run gave `ftop_ghz` 6.42 and `miscounts` 0 on the present ring, and `spread_wrong_periods` 0.
+
+| Period | Loaded N | Counted | Change after the previous fb edge | Change before the load |
+|---|---|---|---|---|
+| 1 | 12 | 12 | 12 ps | 1467 ps |
+| 2 | 15 | 15 | 1645 ps | 155 ps |
+| 3 | 16 | 16 | 12 ps | 2255 ps |
+| 4 | 19 | 19 | 2345 ps | 78 ps |
+| 5 | 14 | 14 | 24 ps | 2866 ps |
+
+Change times are taken where the first bit to move crosses half the supply.
+
 Highest clock frequency with correct counts for N = 10 and 11, from the same bench with the ring replaced by pulse clocks through two inverters, in 1 GHz steps:
 
 | Corner | N = 11 (divide by 2 and 3) | N = 10 (divide by 2 only) |
