@@ -390,7 +390,10 @@ work, and each row stays under the pending item ``spread-mode`` until the part t
      - moderate
      - Sequences over 10 to 13 and 16 to 19 as well, with the change time swept from the earliest
        real arrival after the load to the latest.
-     - Divider bench row ``divider_counts_spread``.
+     - Divider bench row ``divider_counts_spread``. Every P from 5 to 9 is loaded on the fly, with
+       changes 10 to 20 ps after fb and one or half a clock period before the load. S changed alone
+       and the downward changes 6 to 5, 8 to 7 and 9 to 8 are left out of the sequence to keep the
+       bench within its CI time.
    * - 37
      - The known answers of the reduction were wrong at half depth (9.47 dB against 9.73 dB exact),
        at N = 12 (11.1 against 11.49) and at N = 18 (13.1 against 13.24).
