@@ -126,3 +126,24 @@ at its crossing) met every row of the model bench at the three crossings except 
 phase_margin, which read 54.66° against 55° at ss with the passives at 0.8. The filter zero moves up
 with R and C1 at 0.8 while the ss ring gain stays low. The random-jitter estimate read 4.22 ps at ss
 and -40 °C, 3.45 ps with the passives at 0.8, and 2.70 ps at ff, 0.665 V and 125 °C.
+
+## Model at the crossings with C1 at 27.5 pF
+
+C1 was raised from 26 pF to 27.5 pF for the margin at the passives crossing (Phase margin at the
+passives crossing: filter attempts). We ran the model bench once more at each crossing on the new
+filter, with `signoff sim` on the schematic, each run characterised at its own crossing. The
+passives run is `filt-3` on 0db0805, and the cold and hot runs are `mp/cold-ss` and `mp/hot-ff` on
+6c2962f. Every row of the bench is met at the three crossings, spread-spectrum rows included.
+
+| Figure | Row | Limit | ss, -40 °C | ff, 0.665 V, 125 °C | ss, passives 0.8 |
+|---|---|---|---|---|---|
+| `lock_time_us` | lock_time | ≤ 3 µs | 1.85 | 1.978 | 1.978 |
+| `rj_ps` (estimate) | random_jitter | ≤ 5 ps | 4.22 | 2.69 | 3.45 |
+| `lor_cycles` | lor_flag | ≤ 4 | 3.52 | 3.52 | 3.52 |
+| `lor_drift_pct` | lor_hold | ≤ 5% | 1.63 | 2.74 | 2.11 |
+| `phase_margin_deg` | phase_margin (stretch) | ≥ 55° | 66.29 | 61.14 | 55.85 |
+| `crossover_mhz` | crossover (tt only) | 7.2 to 8.8 MHz | 6.38 | 6.85 | 4.63 |
+
+The spread-spectrum rows were printed by the cold and hot runs: depth 0.495% and 0.496%, peak
+reduction 12.74 dB and 12.91 dB, added jitter 12.66 ps and 15.47 ps, flag after 3.54 and 3.55
+cycles and drift 1.62% and 2.82%, all within their limits.
