@@ -124,6 +124,26 @@ estimate at tt of the same run (3.33 ps).
 
 ![Phase noise by source at tt](doc/img/phase_noise_tt.png)
 
+## Release run
+
+`signoff run -j 6 signoff/pll.toml --release` was run once, on a clean clone of commit 240f0ac at the
+lowest scheduling priority beside other bench runs, and took 115 minutes. It ended `SIGNOFF FAIL`,
+so the IP is not released. The faults check caught all four planted faults. The `spec` check passed
+28 of 40 items, and its open items are these:
+
+| Item | Figure in that run | Reason |
+|---|---|---|
+| inphase_pulse | 27.67 ps at ss (17.3 to 27.67 over the corners) | one detector branch fires in phase under mismatch, because the branch threshold and the reset pulse come from different devices (seventeen detector attempts recorded) |
+| dead_zone | 7.16 ps at ff | the same threshold spread |
+| inphase_pulse_cold, _hot, _passives | 19.62, 35.32 and 39.07 ps | the same threshold spread at the crossings |
+| dead_zone_hot, dead_zone_passives | 3.07 and 3.1 ps | the same threshold spread at the crossings |
+| model_agreement | no value at ff | pending in its own right (35.1% at ss in the last CI run before, ten attempts recorded), and here also timed out at ff as below |
+| lock_corners, reference_spur, lock_wander, lock_sideband | no value at ff | the loop bench at ff had not finished after 60 minutes, because the run was starved beside other runs; these rows are met at ff in the clean-clone CI run of the results table |
+
+The stretch row pump_linearity was missed at every corner (373.9% to 837.9%), and the stretch row
+phase_margin was met (55.78° to 65.89°). A release admits a missed row only where the row's entry in
+the limits lists the records of its three attempts (`out_of_reach`), and no entry lists them yet.
+
 ## CI wall time
 
 The wall time of each bench run in the same clean-clone `.ci/run`, in minutes, taken from the first
