@@ -11,3 +11,9 @@ The clean-clone `.ci/run` of c9b3a01 took 62 minutes (3717 s), above the 60 minu
 ## Fix
 
 `make test` now runs `signoff run -j 12`. In that run the loop runs started 3 to 7 minutes into the check (8 to 10 before), and each fault's copy gets 4 slots, so the C2 fault runs its three model corners side by side. The ring bench without the node shunt also showed that range_high_temp binds at the ss corner itself, so its extra run at -40 C was dropped. The clean-clone run of ad82116 took 47.5 minutes (2847 s), with 36.9 minutes of `spec` and 10.2 of `faults`.
+
+## The flow bench and the spread-spectrum runs
+
+The clean-clone `.ci/run` of 2496dab took 65.8 minutes (3949 s), with 50.6 minutes of `spec` and 14.6 of `faults`. Since ad82116 the check has gained the flow bench (20 minutes beside the other runs) and its fault, the spread-spectrum runs in the model bench and in its C2 fault copy, and the spread run of the divider bench. The machine stayed loaded at 20 to 24 on its 8 cores for most of the `spec` check, so the loop runs took 42 minutes each and the divider runs 32 to 37. The loop run at ff started 9 minutes into the check, behind the gate and power runs, and ended 5 minutes after the other two, at the end of the check.
+
+`make test` now runs `signoff run -j 16`, so every loop run starts in the first minute, and the divider bench's time limit is 60 minutes.
