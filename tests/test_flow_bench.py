@@ -70,7 +70,7 @@ def test_power_of_one_corner_fails():
 
 
 def test_die_size():
-    assert flow.parse_die(text("final_head.def")) == (23.331, 23.331)
+    assert flow.parse_die(text("final_head_def.txt")) == (23.331, 23.331)
 
 
 def test_area_line():
