@@ -25,14 +25,13 @@ unit:
 	python3 -m pytest -q tests
 
 # signoff hands out one core a bench run and starts the runs in the order of the rows, which puts
-# the loop runs, the longest, behind the ring, divider, pump and gate runs. Sixteen slots start
-# every loop run within seconds, so the check ends with the loops instead of 6 minutes after them,
-# and let each fault's copy run its three model corners side by side.
+# the loop runs, the longest, behind the ring, divider and pump runs. Twelve slots start them some
+# minutes sooner, and let each fault's copy run its three model corners side by side.
 signoff:
 	@mkdir -p build
 	@echo 'Pending items (signoff/pending):'
 	@cat signoff/pending
-	signoff run -j 16 $(CONFIG) | tee build/signoff.log
+	signoff run -j 12 $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # LOGIC LAYOUT

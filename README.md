@@ -240,7 +240,7 @@ CI prints.
 | Command | What it does |
 |---|---|
 | `make lock` | the main job: the closed loop locking at 4.0 GHz at the typical corner, with the plot `doc/img/lock_tt.png` |
-| `make test` | the tests: unit tests, then `signoff run -j 16 signoff/pll.toml` over every corner (`.ci/run` calls this) |
+| `make test` | the tests: unit tests, then `signoff run -j 12 signoff/pll.toml` over every corner (`.ci/run` calls this) |
 
 Longer runs are make targets outside CI: `make layout` (the flow bench alone, and the drawing of the
 routed logic), `make corners`, `make crossings`, `make wires`,
