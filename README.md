@@ -153,6 +153,10 @@ the limits lists the records of its three attempts (`out_of_reach`), and no entr
 
 ## CI wall time
 
+The last green clean-clone `.ci/run` is that of commit 2496dab, which took 65.8 minutes, above the
+60 minutes that we keep it under (note "CI over its hour"). A later clean-clone run of e3c9d0d with
+sixteen bench runs at a time failed when the power deck timed out, and that change was reverted.
+
 The wall time of each bench run in the same clean-clone `.ci/run`, in minutes, taken from the first
 to the last file that the run wrote. `signoff run` starts twelve bench runs at a time on the 8
 cores, and the loop and model benches each run three ngspice processes of their own, so the runs

@@ -16,4 +16,6 @@ The clean-clone `.ci/run` of c9b3a01 took 62 minutes (3717 s), above the 60 minu
 
 The clean-clone `.ci/run` of 2496dab took 65.8 minutes (3949 s), with 50.6 minutes of `spec` and 14.6 of `faults`. Since ad82116 the check has gained the flow bench (20 minutes beside the other runs) and its fault, the spread-spectrum runs in the model bench and in its C2 fault copy, and the spread run of the divider bench. The machine stayed loaded at 20 to 24 on its 8 cores for most of the `spec` check, so the loop runs took 42 minutes each and the divider runs 32 to 37. The loop run at ff started 9 minutes into the check, behind the gate and power runs, and ended 5 minutes after the other two, at the end of the check.
 
-`make test` now runs `signoff run -j 16`, so every loop run starts in the first minute, and the divider bench's time limit is 60 minutes.
+We then tried `signoff run -j 16`, so that every loop run would start in the first minute, with the divider bench's time limit at 60 minutes. The clean-clone run of e3c9d0d did start the three loop runs within 5 seconds, but with sixteen runs at once the load rose to 31, the loop runs took 51 minutes and the power deck at tt had not finished after its 30 minutes, so the `spec` check failed with an error after 55.9 minutes (3353 s). The run was stopped there, and the change was reverted, so `make test` runs `signoff run -j 12` again as in the run of 2496dab.
+
+The check is bound by the machine's CPU, not by the order of the runs, so more slots only share the same cores more thinly. The run of 2496dab, 65.8 minutes, is still above the 60 minutes that we keep it under, and below the 120 minutes that CI allows. It is listed as unmet. Bringing it under 60 needs less work in the check, for example the C2 fault judged on a row that the model bench holds at tt alone, so that its copy runs one corner instead of three, or fewer sweep points in the divider bench. Neither was tried here.
