@@ -19,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import jitter  # noqa: E402
 import measure  # noqa: E402
 import spread  # noqa: E402
+from spread import edges_of  # noqa: E402
 from jitter import JitterError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -1193,13 +1194,6 @@ def read_events(path):
     if end is None:
         raise MeasureError(f"{path} has no end marker, so the run did not finish")
     return {"edges": {kind: np.array(times) for kind, times in edges.items()}, "levels": levels, "end": end}
-
-
-def edges_of(events, kind, minimum=2):
-    times = events["edges"].get(kind)
-    if times is None or times.size < minimum:
-        raise MeasureError(f"fewer than {minimum} '{kind}' edges in the model run")
-    return times
 
 
 def last_level(events, kind, before=None):

@@ -261,7 +261,7 @@ def fitted_span(params):
 
 # RUN FIGURES
 
-def times_of(events, kind, minimum=2):
+def edges_of(events, kind, minimum=2):
     times = events["edges"].get(kind)
     if times is None or times.size < minimum:
         raise MeasureError(f"fewer than {minimum} '{kind}' edges in the model run")
@@ -277,9 +277,9 @@ def run_figures(events, divide, start, span):
     the model's net charge. A run that was not locked at the write, lost lock or stopped spreading
     raises.
     """
-    reference = times_of(events, "ref")
-    feedback = times_of(events, "fb")
-    clock = times_of(events, "clk")
+    reference = edges_of(events, "ref")
+    feedback = edges_of(events, "fb")
+    clock = edges_of(events, "clk")
     edges = analysis_edges(reference, start)
     write, _ = entered(events, edges[-1])
     if write >= edges[0]:
@@ -300,7 +300,7 @@ def run_figures(events, divide, start, span):
 
 def stop_offset(events, divide):
     """Profile count r of the period in which the reference stops, from the offset logged last before it."""
-    stop = times_of(events, "stop", 1)[0]
+    stop = edges_of(events, "stop", 1)[0]
     logged = [value for moment, value in events["levels"].get("offset", []) if moment <= stop]
     if not logged:
         raise MeasureError("no offset logged before the reference stops")
