@@ -415,3 +415,9 @@ work, and each row stays under the pending item ``spread-mode`` until the part t
        run, and the spread rows are not measured when it leaves the fitted span. The figures at
        N = 12 are labelled as extrapolated.
      - Model bench spread run.
+   * - 40
+     - A 1 µs supply ramp leaves the ring's bias filter unsettled at reset; the search ends on
+       code 0.
+     - serious
+     - ``rst_n`` held low 60 µs after the supply, unless it rises within 10 ns.
+     - None: a condition of use (datasheet, Start-up).

@@ -200,7 +200,7 @@ These are the pins that a user of the IP connects.
 |---|---|---|---|
 | vdd, vss | supply | | 0.70 V ±5% |
 | ref | in | | 250 MHz reference, into the detector and the logic (`ref_clk`) |
-| rst_n | in | async | power-on reset, asserted low |
+| rst_n | in | async | power-on reset, asserted low; held low at least 60 µs after the supply is within its range, unless the supply rises from zero within 10 ns (datasheet, Start-up) |
 | reg_wr, reg_addr[1:0], reg_wdata[7:0] | in | ref | register write |
 | reg_rdata[7:0] | out | ref | register at `reg_addr`, one cycle after the address |
 | clkout | out | | output clock, 2.5 to 4.75 GHz into 20 fF, gated by `out_en` |
