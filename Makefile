@@ -84,7 +84,7 @@ model-params:
 # Every bench at tt, ss and ff with the wire loads at 1x and 2x, each load and corner in its own
 # folder, and the detector at its own crossings. The corners run side by side and the loads one
 # after the other. With both loads at once, 26 processes shared the 8 cores, at which rate the
-# loop benches would have run past their 60 minutes. A missed row makes signoff sim exit non-zero, so
+# loop benches would have run past their time limit. A missed row makes signoff sim exit non-zero, so
 # the runs are judged by tools/wires_table.py, which fails on a figure missing from a run or a row
 # missed at 2x that is not on the pending list.
 WIRES_RUN ?= make wires on commit $(shell git describe --always --dirty)

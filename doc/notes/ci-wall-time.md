@@ -19,3 +19,7 @@ The clean-clone `.ci/run` of 2496dab took 65.8 minutes (3949 s), with 50.6 minut
 We then tried `signoff run -j 16`, so that every loop run would start in the first minute, with the divider bench's time limit at 60 minutes. The clean-clone run of e3c9d0d did start the three loop runs within 5 seconds, but with sixteen runs at once the load rose to 31, the loop runs took 51 minutes and the power deck at tt had not finished after its 30 minutes, so the `spec` check failed with an error after 55.9 minutes (3353 s). The run was stopped there, and the change was reverted, so `make test` runs `signoff run -j 12` again as in the run of 2496dab.
 
 The check is bound by the machine's CPU, not by the order of the runs, so more slots only share the same cores more thinly. The run of 2496dab, 65.8 minutes, is still above the 60 minutes that we keep it under, and below the 120 minutes that CI allows. It is listed as unmet. Bringing it under 60 needs less work in the check, for example the C2 fault judged on a row that the model bench holds at tt alone, so that its copy runs one corner instead of three, or fewer sweep points in the divider bench. Neither was tried here.
+
+## The runs' time limits
+
+The clean-clone `.ci/run` of 7ffe7fd, with the same benches and `-j 12` as the run of 2496dab, ended SIGNOFF FAIL after 70.1 minutes (4208 s): the divider bench at tt and ff had not finished after its 45 minutes and the power deck at tt after its 30, so `divider_counts`, `divider_counts_spread` and `power` gave no value. Every other row read as in the run of 2496dab. Most runs of the `spec` check took longer than in that run on the same work: the divider 43 minutes at ss against 32.3, the loop 50.3 against 42.6 at most, the ring and the pump about half as long again; the detector and the fault copies took less. The divider bench now has 60 minutes, the power deck 45 and the loop bench 75. These are the runs' allowances for run time, not limits of the specification, and the check still does the same work, so the wall time stays above the hour and is still listed.
