@@ -5,8 +5,9 @@ N = 10 to 19 and gives the fabric clock of a network-on-chip switch die, 2.5 to 
 steps, from 0.70 V ±5% over -40 to 125 °C. Its detector is a variable pulse-height phase-frequency
 detector, which keeps the in-phase reset pulse below the next buffer's threshold so that the pump
 sees no pulse at zero phase error. The logic brings the loop up from power-on without a register
-write, provided that `rst_n` is held low until the ring's bias has settled (Start-up). It holds the control voltage, searches the ring's 16 bands, detects lock and its loss, and
-flags a lost reference. The design is pre-layout on the kit's predictive FinFET models and no block
+write, provided that `rst_n` is held low until the ring's bias has settled (Start-up). It holds the
+control voltage, searches the ring's 16 bands, detects lock and its loss, and flags a lost
+reference. The design is pre-layout on the kit's predictive FinFET models and no block
 is drawn, so every figure below comes from the schematic or from the real-number model, as stated
 with it.
 
