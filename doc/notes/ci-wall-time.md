@@ -22,4 +22,4 @@ The check is bound by the machine's CPU, not by the order of the runs, so more s
 
 ## The runs' time limits
 
-The clean-clone `.ci/run` of 7ffe7fd, with the same benches and `-j 12` as the run of 2496dab, ended SIGNOFF FAIL after 70.1 minutes (4208 s): the divider bench at tt and ff had not finished after its 45 minutes and the power deck at tt after its 30, so `divider_counts`, `divider_counts_spread` and `power` gave no value. The `spec` check passed 36 of 47 items, the 39 of the run of 2496dab less these three. Most runs of the `spec` check took longer than in that run on the same work: the divider 43 minutes at ss against 32.3, the loop 50.3 against 42.6 at most, the ring and the pump about half as long again; the detector and the fault copies took less. The divider bench now has 60 minutes, the power deck 45 and the loop bench 75. These are the runs' allowances for run time, not limits of the specification, and the check still does the same work, so the wall time stays above the hour and is still listed. The clean-clone run of 69fa64d, with these limits, was green in 63.6 minutes (3818 s), with 48.7 minutes of `spec` and 14.6 of `faults`; its longest runs were the loop bench at 41.2 minutes, the divider at 36.3 and the power deck at 21.2, all within the old limits as well, so the run of 7ffe7fd met a slower machine rather than more work.
+The clean-clone `.ci/run` of 7ffe7fd, with the same benches and `-j 12` as the run of 2496dab, ended SIGNOFF FAIL after 70.1 minutes (4208 s): the divider bench at tt and ff had not finished after its 45 minutes and the power deck at tt after its 30, so `divider_counts`, `divider_counts_spread` and `power` gave no value. The `spec` check passed 36 of 47 items, the 39 of the run of 2496dab less these three. Most runs of the `spec` check took longer than in that run on the same work: the divider 43 minutes at ss against 32.3, the loop 50.3 against 42.6 at most, the ring and the pump about half as long again; the detector and the fault copies took less. The divider bench now has 60 minutes, the power deck 45 and the loop bench 75. These are the runs' allowances for run time, not limits of the specification, and the check still does the same work, so the wall time stays above the hour and is still listed. The clean-clone run of 69fa64d, with these limits, was green in 63.6 minutes (3818 s), with 48.7 minutes of `spec` and 14.6 of `faults`; its longest runs were the loop bench at 41.2 minutes, the divider at 36.3 and the power deck at 21.2, all within the old limits as well, so the run of 7ffe7fd met a slower machine rather than more work. The clean-clone run of 45f4396, on the same work, took 75.2 minutes (4514 s), with 57.9 minutes of `spec` and 16.7 of `faults`; its longest runs were the loop bench at 48.9 minutes, the divider at 42.2 and the power deck at 23.6. The same work thus took from 63.6 to 75.2 minutes on this machine across three runs of one day.
